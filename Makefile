@@ -1,0 +1,42 @@
+# weft build
+
+SHELL := /bin/bash
+WEFT := bin/weft
+SOURCES := $(wildcard src/*.tcl) tech/template.tcl tech/sizing.tcl
+DRAWN := INVX1 INVX4 TAP FILLX1
+VIEWS := sch sym spice cdl mag lef
+
+.PHONY: all views unit signoff test clean
+
+all: $(foreach cell,$(DRAWN),build/cells/$(cell)/$(cell).mag)
+
+# generate each drawn cell from its parameters
+build/cells/INVX1/INVX1.mag: $(SOURCES)
+	$(WEFT) gen inv -drive 1
+
+build/cells/INVX4/INVX4.mag: $(SOURCES)
+	$(WEFT) gen inv -drive 4
+
+build/cells/TAP/TAP.mag: $(SOURCES)
+	$(WEFT) gen tap
+
+build/cells/FILLX1/FILLX1.mag: $(SOURCES)
+	$(WEFT) gen fill -width 1
+
+# copy the built views into the committed tree
+views: all
+	for cell in $(DRAWN); do \
+	    mkdir -p cells/$$cell; \
+	    for view in $(VIEWS); do cp build/cells/$$cell/$$cell.$$view cells/$$cell/; done; \
+	done
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/weft.toml
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,96 @@
+# weft cell descriptions
+
+namespace eval ::weft::cells {
+    namespace export describe
+}
+
+# Build the parameter set of one cell
+proc ::weft::cells::describe {kind args} {
+    switch -- $kind {
+        inv {
+            set opts [::weft::cells::options $kind $args {-drive} {-wn -wp}]
+            set drive [::weft::cells::positive -drive [dict get $opts -drive]]
+            set unit $::weft::sizing::unit
+            set wn [dict get $unit wn]
+            set wp [dict get $unit wp]
+            if {[dict exists $opts -wn]} {
+                set wn [::weft::cells::microns -wn [dict get $opts -wn]]
+            }
+            if {[dict exists $opts -wp]} {
+                set wp [::weft::cells::microns -wp [dict get $opts -wp]]
+            }
+            ::weft::cells::check_width N $wn
+            ::weft::cells::check_width P $wp
+            set stage [dict create in A out Y \
+                nf_n $drive nf_p $drive wn $wn wp $wp l [dict get $unit l]]
+            return [dict create name INVX$drive kind inv \
+                ports {A Y VPWR VGND} inputs {A} outputs {Y} \
+                stages [list $stage] function "!A"]
+        }
+        tap {
+            ::weft::cells::options $kind $args {} {}
+            return [dict create name TAP kind tap sites 2 \
+                ports {VPWR VGND} inputs {} outputs {} stages {}]
+        }
+        fill {
+            set opts [::weft::cells::options $kind $args {-width} {}]
+            set width [::weft::cells::positive -width [dict get $opts -width]]
+            return [dict create name FILLX$width kind fill sites $width \
+                ports {VPWR VGND} inputs {} outputs {} stages {}]
+        }
+        default {
+            error "unknown cell kind '$kind' (known: inv, tap, fill)"
+        }
+    }
+}
+
+# Parse -name value pairs against the required and optional names
+proc ::weft::cells::options {kind words required optional} {
+    set allowed [concat $required $optional]
+    if {[llength $words] % 2 != 0} {
+        error "gen $kind: options come in pairs, got '$words'"
+    }
+    set opts [dict create]
+    foreach {name value} $words {
+        if {$name ni $allowed} {
+            set known [expr {[llength $allowed] ? [join $allowed {, }] : "none"}]
+            error "gen $kind: unknown option '$name' (allowed: $known)"
+        }
+        dict set opts $name $value
+    }
+    foreach name $required {
+        if {![dict exists $opts $name]} {
+            error "gen $kind: $name is required"
+        }
+    }
+    return $opts
+}
+
+# Accept a positive whole number only
+proc ::weft::cells::positive {name value} {
+    if {![string is integer -strict $value] || $value < 1 || [string index $value 0] in {+ 0}} {
+        error "$name must be a positive integer, got '$value'"
+    }
+    return [expr {$value}]
+}
+
+# Convert a width in microns to nanometres on the grid
+proc ::weft::cells::microns {name value} {
+    if {![string is double -strict $value] || $value <= 0} {
+        error "$name must be a width in um, got '$value'"
+    }
+    set nm [expr {round($value * 1000.0)}]
+    if {abs($nm - $value * 1000.0) > 1e-6 || $nm % 5 != 0} {
+        error "$name $value um is off the 5 nm grid"
+    }
+    return $nm
+}
+
+# Check a device width against the models' smallest
+proc ::weft::cells::check_width {what width} {
+    set least [dict get $::weft::template::rules min_width]
+    if {$width < $least} {
+        error [format "%s width %.3f um is below the models' smallest, %.2f um" \
+            $what [expr {$width / 1000.0}] [expr {$least / 1000.0}]]
+    }
+}

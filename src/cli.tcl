@@ -1,0 +1,96 @@
+# weft command line
+
+namespace eval ::weft::cli {
+    variable usage {usage: weft COMMAND ...
+  weft gen inv -drive D [-wn UM] [-wp UM]   inverter INVXD
+  weft gen tap                              TAP, two sites of taps
+  weft gen fill -width N                    FILLXN, N sites
+  weft check CELL                           drawn checks of signoff, this cell's items
+  options of gen: -kit NAME (default: $PDK, else sky130A)}
+}
+
+# Run one command line and return the exit status
+proc ::weft::cli::main {argv} {
+    variable usage
+    if {[catch {dispatch $argv} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "WEFT"} {
+            puts stderr "weft: $message"
+        } else {
+            puts stderr "weft: $message"
+            puts stderr [dict get $options -errorinfo]
+        }
+        return 1
+    }
+    return 0
+}
+
+# Raise an error that the user caused
+proc ::weft::cli::fail {message} {
+    return -code error -errorcode {WEFT USAGE} $message
+}
+
+# Pick the command
+proc ::weft::cli::dispatch {argv} {
+    variable usage
+    set command [lindex $argv 0]
+    set rest [lrange $argv 1 end]
+    switch -- $command {
+        gen {
+            gen {*}$rest
+        }
+        check {
+            if {[llength $rest] != 1} {
+                fail "check takes one cell name\n$usage"
+            }
+            ::weft::check::cell [lindex $rest 0]
+        }
+        help - -h - --help {
+            puts $usage
+        }
+        "" {
+            fail "no command given\n$usage"
+        }
+        default {
+            fail "unknown command '$command'\n$usage"
+        }
+    }
+}
+
+# Generate one cell after checking every input
+proc ::weft::cli::gen {args} {
+    variable usage
+    if {[llength $args] < 1} {
+        fail "gen needs a cell kind\n$usage"
+    }
+    set kind [lindex $args 0]
+    set words [lrange $args 1 end]
+
+    # take the kit option out before the cell options
+    set kit ""
+    if {[info exists ::env(PDK)]} {
+        set kit $::env(PDK)
+    }
+    set rest {}
+    for {set i 0} {$i < [llength $words]} {incr i} {
+        set word [lindex $words $i]
+        if {$word eq "-kit"} {
+            incr i
+            if {$i >= [llength $words]} {
+                fail "-kit needs a kit name"
+            }
+            set kit [lindex $words $i]
+        } else {
+            lappend rest $word
+        }
+    }
+    if {$kit eq ""} {
+        set kit sky130A
+    }
+
+    if {[catch {::weft::cells::describe $kind {*}$rest} cell]} {
+        fail $cell
+    }
+    ::weft::env::require $kit
+    ::weft::views::generate $cell
+}

@@ -1,0 +1,94 @@
+# weft view writer
+
+namespace eval ::weft::views {
+    # Magic stamps the save time into a .mag; a fixed stamp keeps rebuilt views equal
+    variable timestamp 1700000000
+}
+
+# Write every view of one cell into build/cells/CELL
+proc ::weft::views::generate {cell} {
+    set name [dict get $cell name]
+    if {[catch {::weft::layout::plan $cell} plan]} {
+        ::weft::cli::fail $plan
+    }
+
+    set cells [::weft::env::path build cells]
+    set final [file join $cells $name]
+    set temp [file join $cells .$name.partial]
+    set work [file join $temp work]
+    file delete -force $temp
+    file mkdir $work
+    puts "weft: generating $name in [::weft::views::relative $final]"
+
+    if {[catch {
+        # schematic, symbol and netlists
+        write_file [file join $temp $name.sch] [::weft::schematic::sch_text $cell]
+        write_file [file join $temp $name.sym] [::weft::schematic::sym_text $cell]
+        ::weft::schematic::netlist $cell [file join $temp $name.sch] [file join $temp $name.spice]
+        write_file [file join $temp $name.cdl] \
+            [::weft::schematic::cdl_text $cell [read_file [file join $temp $name.spice]]]
+
+        # layout, stream and abstract
+        ::weft::layout::run_magic [::weft::layout::script $cell $plan $work] $work
+        foreach view {mag gds lef} {
+            set path [file join $work $name.$view]
+            if {![file exists $path]} {
+                error "magic wrote no $name.$view, see [file join $work magic.log]"
+            }
+            file rename $path [file join $temp $name.$view]
+        }
+        pin_timestamp [file join $temp $name.mag]
+    } message]} {
+        set logs [::weft::env::path build log $name]
+        file delete -force $logs
+        file mkdir [file dirname $logs]
+        file rename $work $logs
+        file delete -force $temp
+        error "$name: $message (logs in [::weft::views::relative $logs])"
+    }
+
+    # swap the finished views in whole
+    file delete -force $work
+    file delete -force $final
+    file rename $temp $final
+    foreach path [lsort [glob -directory $final *]] {
+        puts "  [::weft::views::relative $path]"
+    }
+}
+
+# Replace Magic's save time with the fixed stamp
+proc ::weft::views::pin_timestamp {path} {
+    variable timestamp
+    set text [read_file $path]
+    if {![regsub -line {^timestamp [0-9]+$} $text "timestamp $timestamp" text]} {
+        error "$path has no timestamp line"
+    }
+    write_file $path $text
+}
+
+# Path relative to the project root where it lies inside
+proc ::weft::views::relative {path} {
+    set root [::weft::env::path]
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
+# Read a whole file
+proc ::weft::views::read_file {path} {
+    set handle [open $path r]
+    fconfigure $handle -translation lf
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Write a whole file with unix line ends
+proc ::weft::views::write_file {path text} {
+    set handle [open $path w]
+    fconfigure $handle -translation lf
+    puts -nonewline $handle $text
+    close $handle
+}

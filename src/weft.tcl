@@ -1,0 +1,17 @@
+# weft package loader
+
+set ::weft_root [file dirname [file dirname [file normalize [info script]]]]
+foreach file {
+    tech/template.tcl
+    tech/sizing.tcl
+    src/env.tcl
+    src/cells.tcl
+    src/layout.tcl
+    src/schematic.tcl
+    src/views.tcl
+    src/check.tcl
+    src/cli.tcl
+} {
+    source [file join $::weft_root $file]
+}
+unset file

@@ -1,0 +1,35 @@
+# weft9t template rules
+#
+# Every generator reads this table. Lengths are in nanometres so that all
+# arithmetic stays on the 5 nm manufacturing grid. The README shows the same
+# table and tests/template.test holds the two equal.
+
+namespace eval ::weft::template {
+    variable rules [dict create \
+        height            3330 \
+        tracks            9 \
+        site_name         weft9t \
+        site_width        480 \
+        met1_pitch        370 \
+        met1_offset       185 \
+        li1_pitch         480 \
+        li1_offset        240 \
+        met2_pitch        480 \
+        met2_offset       240 \
+        rail_width        480 \
+        tap_height        170 \
+        nband_bottom      355 \
+        nband_top         925 \
+        pband_bottom      1520 \
+        pband_top         2975 \
+        gate_contact_y    1200 \
+        nwell_bottom      1300 \
+        implant_split     1395 \
+        well_overhang     180 \
+        implant_overhang  130 \
+        contact_pitch     430 \
+        diff_margin       260 \
+        gate_length       150 \
+        min_width         420 \
+        grid              5]
+}

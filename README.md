@@ -1,0 +1,106 @@
+# weft
+
+weft generates SKY130 standard cells on 3.33 um rows. From one parameter set it writes every view of an inverter, and of the tap and filler cells that a row needs: the xschem schematic and symbol, the xschem netlist, the CDL netlist, the Magic layout, the GDS that Magic streams from it, and the LEF abstract. Buffers, clock buffers, tie cells, characterisation, Liberty and Verilog follow in later steps of release one.
+
+The cells follow the style of the kit's high-speed library: nine met1 tracks, equal rise and fall, and well and substrate taps inside every cell, as chosen for the OSU library in *Design and Characterization of a Standard Cell Library for the SkyWater 130nm Process* (Ene, 2020), section 2.4.
+
+## Requirements
+
+You need the following on PATH, with `PDK_ROOT` naming the folder that holds `sky130A`:
+
+| tool | used for |
+|---|---|
+| tclsh 8.6 with tcllib | weft itself and its tests |
+| xschem 3.4 | netlisting the schematics |
+| Magic 8.3 | painting the layouts and writing GDS and LEF |
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality and, later, the models |
+
+`signoff` judges everything that weft builds. Its last line is the verdict, and a cell is signed off only where that line reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the list of what is not met yet.
+
+## Commands
+
+Build every drawn cell into `build/cells/`:
+
+```
+make
+```
+
+Run the unit tests, build from source and run the whole sign-off:
+
+```
+make test
+```
+
+`make views` copies the built views into `cells/`, where they are committed. The sign-off's `rebuilt` check holds the committed copies equal to a fresh build, so run it after every change to the generator or the tables.
+
+The generator itself is `bin/weft`:
+
+| command | writes |
+|---|---|
+| `bin/weft gen inv -drive D` | INVXD, an inverter of D units |
+| `bin/weft gen inv -drive D -wn 0.6 -wp 1.2` | the same with other finger widths, in um |
+| `bin/weft gen tap` | TAP, two sites of well and substrate taps |
+| `bin/weft gen fill -width N` | FILLXN, N sites of rails, well and implants |
+| `bin/weft check CELL` | runs signoff's drawn checks and prints the items of CELL |
+
+Every view lands in `build/cells/CELL/`. A run that fails leaves the old views in place and writes its logs to `build/log/CELL/`. Bad input (an unknown kind or option, a drive that is not a positive integer, a finger narrower than the models' 0.42 um or wider than its band, a missing `PDK_ROOT` or tool, a kit other than sky130A) is refused with a message and exit status 1, and nothing is written.
+
+## Template
+
+Every generator reads the rule table in `tech/template.tcl`. The table below is the same table, and a unit test holds the two equal. Lengths are y from the cell's bottom edge (the VGND rail's centre line).
+
+| rule | value | meaning |
+|---|---|---|
+| `height` | 3.330 um | cell height, the row pitch |
+| `tracks` | 9 | horizontal met1 tracks |
+| `site_name` | weft9t | placement site, declared in `tech/weft9t.lef` |
+| `site_width` | 0.480 um | site width; every cell is a whole number of sites |
+| `met1_pitch` | 0.370 um | horizontal met1 track pitch |
+| `met1_offset` | 0.185 um | first met1 track |
+| `li1_pitch` | 0.480 um | vertical li1 track pitch |
+| `li1_offset` | 0.240 um | first li1 track |
+| `met2_pitch` | 0.480 um | vertical met2 track pitch |
+| `met2_offset` | 0.240 um | first met2 track |
+| `rail_width` | 0.480 um | met1 rails, VGND centred on the bottom edge and VPWR on the top edge |
+| `tap_height` | 0.170 um | p tap under VGND and n tap under VPWR, centred on the rails |
+| `nband_bottom` | 0.355 um | lowest edge of an N finger |
+| `nband_top` | 0.925 um | highest edge of an N finger |
+| `pband_bottom` | 1.520 um | lowest edge of a P finger |
+| `pband_top` | 2.975 um | highest edge of a P finger |
+| `gate_contact_y` | 1.200 um | centre of the gate contacts between the bands |
+| `nwell_bottom` | 1.300 um | lower edge of the nwell |
+| `implant_split` | 1.395 um | boundary of nsdm below and psdm above |
+| `well_overhang` | 0.180 um | nwell reach past each side of a cell |
+| `implant_overhang` | 0.130 um | nsdm and psdm reach past each side of a cell |
+| `contact_pitch` | 0.430 um | source and drain contact pitch along a row of fingers |
+| `diff_margin` | 0.260 um | least distance from a cell side to the first contact centre |
+| `gate_length` | 0.150 um | L of every device |
+| `min_width` | 0.420 um | narrowest finger, the models' smallest width |
+| `grid` | 0.005 um | manufacturing grid |
+
+Signal pins are on li1, and each covers at least one crossing of an li1 track and a met1 track. The nwell, nsdm and psdm are drawn in the same horizontal bands in every cell and reach past the cell sides, so abutted cells form continuous wells and implants, and a cell that ends a row still encloses its taps. Magic would otherwise derive the implants from the diffusion, so weft writes them as mask hints in the `.mag` file.
+
+The taps sit under the rails and are shared with the mirrored row above or below. This leaves 2.025 um of diffusion height for the N and P bands together. The unit inverter uses N 0.57 um and P 1.455 um, the ratio that gives equal rise and fall at TT 1.80 V 25 C with a fanout of four (`bench/sizing/`).
+
+## Adding a drive
+
+An inverter's drive is its number of units, and one unit is one N finger and one P finger of the widths in `tech/sizing.tcl`. Drive is added by fingers at fixed height, so a drive of D needs D gate columns at the contact pitch. For example, to add INVX2:
+
+1. Run `bin/weft gen inv -drive 2` and look at the views in `build/cells/INVX2/`.
+2. Add a rule for `build/cells/INVX2/INVX2.mag` to the `Makefile` and add INVX2 to `DRAWN`.
+3. Run `make views` and `make test`, and remove the INVX2 rows from `signoff/pending` once its items pass.
+
+The cell width follows from the finger count: `ceil((0.43 D + 0.52) / 0.48)` sites.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `bin/` | the `weft` command |
+| `src/` | the Tcl package: command line, cell descriptions, schematic, layout, view writer |
+| `tech/` | the rule table, the sizing table and the site LEF |
+| `cells/CELL/` | committed views |
+| `bench/` | the sizing bench |
+| `doc/` | the design review table and the roadmap |
+| `signoff/` | the sign-off configuration, its locked limits, and the pending list |
+| `tests/` | tcltest unit tests, run by `tclsh tests/all.tcl` |

@@ -36,7 +36,14 @@ unit:
 signoff: all
 	signoff run signoff/weft.toml
 
-test: unit signoff
+# time each stage so that CI's log shows where the minutes go
+test:
+	@set -e; start=$$(date +%s); $(MAKE) --no-print-directory unit; \
+	echo "time: unit tests $$(( $$(date +%s) - start )) s"
+	@set -e; start=$$(date +%s); $(MAKE) --no-print-directory all; \
+	echo "time: generate $$(( $$(date +%s) - start )) s"
+	@set -e; start=$$(date +%s); signoff run signoff/weft.toml; \
+	echo "time: signoff run $$(( $$(date +%s) - start )) s"
 
 clean:
 	rm -rf build

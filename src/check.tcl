@@ -22,12 +22,11 @@ proc ::weft::check::cell {name} {
     puts "weft: signoff run $config --only drawn"
     set root [::weft::env::path]
     set status [catch {exec -ignorestderr sh -c "cd '$root' && signoff run $config --only drawn" 2>@1} output]
-    set last [lindex [split [string trim $output] \n] end]
-    if {![string match "SIGNOFF *" $last]} {
+    if {![regexp -line {^SIGNOFF .*$} $output last]} {
         error "signoff ended without a verdict:\n$output"
     }
 
-    set items [cell_items [read_report [::weft::env::path $report]] $name]
+    set items [cell_items [read_report [::weft::env::path $report]] $name $cells]
     if {![llength $items]} {
         error "report.json holds no item of $name"
     }
@@ -53,7 +52,7 @@ proc ::weft::check::configured_cells {path} {
     set handle [open $path r]
     set text [read $handle]
     close $handle
-    if {![regexp {(?n)^cells\s*=\s*\[([^\]]*)\]} $text -> list]} {
+    if {![regexp {(?:^|\n)cells\s*=\s*\[([^\]]*)\]} $text -> list]} {
         error "$path has no cells list"
     }
     return [regexp -all -inline {[A-Za-z0-9_]+} $list]
@@ -77,7 +76,7 @@ proc ::weft::check::read_report {path} {
 }
 
 # Items of one cell, and the abutment rows that every cell shares
-proc ::weft::check::cell_items {report name} {
+proc ::weft::check::cell_items {report name cells} {
     set found {}
     dict for {check body} [dict get $report checks] {
         if {![dict exists $body items]} {
@@ -85,7 +84,9 @@ proc ::weft::check::cell_items {report name} {
         }
         foreach item [dict get $body items] {
             set item_name [dict get $item name]
-            if {$item_name eq $name || [string match $name/* $item_name] || $check eq "abutment"} {
+            set owner [lindex [split $item_name /] 0]
+            set shared [expr {$check eq "abutment" && $owner ni $cells}]
+            if {$owner eq $name || $shared} {
                 lappend found [list $check $item_name [dict get $item status] [dict get $item text]]
             }
         }

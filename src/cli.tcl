@@ -13,11 +13,8 @@ namespace eval ::weft::cli {
 proc ::weft::cli::main {argv} {
     variable usage
     if {[catch {dispatch $argv} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "WEFT"} {
-            puts stderr "weft: $message"
-        } else {
-            puts stderr "weft: $message"
+        puts stderr "weft: $message"
+        if {[info exists ::env(WEFT_TRACE)]} {
             puts stderr [dict get $options -errorinfo]
         }
         return 1

@@ -1,0 +1,5 @@
+include = "signoff/weft.limits.toml"
+
+[library]
+cells = ["INVX1", "INVX2",
+         "TAP"]

@@ -1,0 +1,3 @@
+include = "signoff/weft.limits.toml"
+[library]
+layout = "x"

@@ -46,12 +46,7 @@ proc ::weft::check::cell {name} {
 
 # Cell names listed in a signoff configuration
 proc ::weft::check::configured_cells {path} {
-    if {![file exists $path]} {
-        error "$path is missing"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_existing $path]
     if {![regexp {(?:^|\n)cells\s*=\s*\[([^\]]*)\]} $text -> list]} {
         error "$path has no cells list"
     }
@@ -60,12 +55,7 @@ proc ::weft::check::configured_cells {path} {
 
 # Parsed report of the last signoff run
 proc ::weft::check::read_report {path} {
-    if {![file exists $path]} {
-        error "$path is missing"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_existing $path]
     if {[catch {::json::json2dict $text} report]} {
         error "$path is not valid JSON: $report"
     }
@@ -92,4 +82,12 @@ proc ::weft::check::cell_items {report name cells} {
         }
     }
     return $found
+}
+
+# Whole text of a file that must exist
+proc ::weft::check::read_existing {path} {
+    if {![file exists $path]} {
+        error "$path is missing"
+    }
+    return [::weft::views::read_file $path]
 }

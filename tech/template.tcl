@@ -19,12 +19,12 @@ namespace eval ::weft::template {
         rail_width        480 \
         tap_height        170 \
         nband_bottom      355 \
-        nband_top         925 \
-        pband_bottom      1520 \
+        nband_top         920 \
+        pband_bottom      1515 \
         pband_top         2975 \
-        gate_contact_y    1200 \
+        gate_contact_y    1195 \
         nwell_bottom      1300 \
-        implant_split     1395 \
+        implant_split     1390 \
         well_overhang     180 \
         implant_overhang  130 \
         contact_pitch     430 \

@@ -79,10 +79,10 @@ set cases {
     drawn         {}                          0 "the template as drawn"
     nband_low     {nband_bottom 350}          0 "N fingers 5 nm nearer the p tap"
     pband_high    {pband_top 2980}            0 "P fingers 5 nm nearer the n tap"
-    contact_low   {gate_contact_y 1195}       0 "gate contact 5 nm nearer the N band"
-    contact_high  {gate_contact_y 1205}       0 "gate contact 5 nm nearer the P band"
-    well_low      {nwell_bottom 1260}         0 "nwell edge 5 nm below its lowest legal place"
-    well_high     {nwell_bottom 1345}         0 "nwell edge 5 nm above its highest legal place"
+    contact_low   {gate_contact_y 1190}       0 "gate contact 5 nm nearer the N band"
+    contact_high  {gate_contact_y 1200}       0 "gate contact 5 nm nearer the P band"
+    well_low      {nwell_bottom 1255}         0 "nwell edge 5 nm below its lowest legal place"
+    well_high     {nwell_bottom 1340}         0 "nwell edge 5 nm above its highest legal place"
     butted        {}                          1 "N sources butted to the p tap, fingers down to the gate's limit"
 }
 set names {}

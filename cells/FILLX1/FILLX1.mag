@@ -17,6 +17,6 @@ string FIXED_BBOX 0 0 96 666
 string LEFclass CORE SPACER
 string LEFsite weft9t
 string LEFsymmetry X Y
-string MASKHINTS_NSDM -26 622 122 710 -26 44 122 279
-string MASKHINTS_PSDM -26 279 122 622 -26 -44 122 44
+string MASKHINTS_NSDM -26 622 122 710 -26 44 122 278
+string MASKHINTS_PSDM -26 278 122 622 -26 -44 122 44
 << end >>

@@ -5,36 +5,36 @@ timestamp 1700000000
 << nwell >>
 rect -36 260 516 719
 << nmos >>
-rect 96 71 126 185
-rect 182 71 212 185
-rect 268 71 298 185
-rect 354 71 384 185
+rect 96 71 126 184
+rect 182 71 212 184
+rect 268 71 298 184
+rect 354 71 384 184
 << pmos >>
-rect 96 304 126 595
-rect 182 304 212 595
-rect 268 304 298 595
-rect 354 304 384 595
+rect 96 303 126 595
+rect 182 303 212 595
+rect 268 303 298 595
+rect 354 303 384 595
 << ndiff >>
-rect 43 145 96 185
-rect 43 111 51 145
-rect 85 111 96 145
-rect 43 71 96 111
-rect 126 145 182 185
-rect 126 111 137 145
-rect 171 111 182 145
-rect 126 71 182 111
-rect 212 145 268 185
-rect 212 111 223 145
-rect 257 111 268 145
-rect 212 71 268 111
-rect 298 145 354 185
-rect 298 111 309 145
-rect 343 111 354 145
-rect 298 71 354 111
-rect 384 145 437 185
-rect 384 111 395 145
-rect 429 111 437 145
-rect 384 71 437 111
+rect 43 144 96 184
+rect 43 110 51 144
+rect 85 110 96 144
+rect 43 71 96 110
+rect 126 144 182 184
+rect 126 110 137 144
+rect 171 110 182 144
+rect 126 71 182 110
+rect 212 144 268 184
+rect 212 110 223 144
+rect 257 110 268 144
+rect 212 71 268 110
+rect 298 144 354 184
+rect 298 110 309 144
+rect 343 110 354 144
+rect 298 71 354 110
+rect 384 144 437 184
+rect 384 110 395 144
+rect 429 110 437 144
+rect 384 71 437 110
 << pdiff >>
 rect 43 568 96 595
 rect 43 534 51 568
@@ -48,7 +48,7 @@ rect 85 398 96 432
 rect 43 364 96 398
 rect 43 330 51 364
 rect 85 330 96 364
-rect 43 304 96 330
+rect 43 303 96 330
 rect 126 568 182 595
 rect 126 534 137 568
 rect 171 534 182 568
@@ -61,7 +61,7 @@ rect 171 398 182 432
 rect 126 364 182 398
 rect 126 330 137 364
 rect 171 330 182 364
-rect 126 304 182 330
+rect 126 303 182 330
 rect 212 568 268 595
 rect 212 534 223 568
 rect 257 534 268 568
@@ -74,7 +74,7 @@ rect 257 398 268 432
 rect 212 364 268 398
 rect 212 330 223 364
 rect 257 330 268 364
-rect 212 304 268 330
+rect 212 303 268 330
 rect 298 568 354 595
 rect 298 534 309 568
 rect 343 534 354 568
@@ -87,7 +87,7 @@ rect 343 398 354 432
 rect 298 364 354 398
 rect 298 330 309 364
 rect 343 330 354 364
-rect 298 304 354 330
+rect 298 303 354 330
 rect 384 568 437 595
 rect 384 534 395 568
 rect 429 534 437 568
@@ -100,13 +100,13 @@ rect 429 398 437 432
 rect 384 364 437 398
 rect 384 330 395 364
 rect 429 330 437 364
-rect 384 304 437 330
+rect 384 303 437 330
 << ndiffc >>
-rect 51 111 85 145
-rect 137 111 171 145
-rect 223 111 257 145
-rect 309 111 343 145
-rect 395 111 429 145
+rect 51 110 85 144
+rect 137 110 171 144
+rect 223 110 257 144
+rect 309 110 343 144
+rect 395 110 429 144
 << pdiffc >>
 rect 51 534 85 568
 rect 51 466 85 500
@@ -159,26 +159,26 @@ rect 96 595 126 621
 rect 182 595 212 621
 rect 268 595 298 621
 rect 354 595 384 621
-rect 96 273 126 304
-rect 56 257 126 273
-rect 56 223 66 257
-rect 100 255 126 257
-rect 182 255 212 304
-rect 268 255 298 304
-rect 354 255 384 304
-rect 100 225 384 255
-rect 100 223 126 225
-rect 56 207 126 223
-rect 96 185 126 207
-rect 182 185 212 225
-rect 268 185 298 225
-rect 354 185 384 225
+rect 96 272 126 303
+rect 56 256 126 272
+rect 56 222 66 256
+rect 100 254 126 256
+rect 182 254 212 303
+rect 268 254 298 303
+rect 354 254 384 303
+rect 100 224 384 254
+rect 100 222 126 224
+rect 56 206 126 222
+rect 96 184 126 206
+rect 182 184 212 224
+rect 268 184 298 224
+rect 354 184 384 224
 rect 96 45 126 71
 rect 182 45 212 71
 rect 268 45 298 71
 rect 354 45 384 71
 << polycont >>
-rect 66 223 100 257
+rect 66 222 100 256
 << locali >>
 rect 0 649 31 683
 rect 65 649 127 683
@@ -195,7 +195,7 @@ rect 137 568 171 584
 rect 137 500 171 534
 rect 137 432 171 466
 rect 137 364 171 398
-rect 137 273 171 330
+rect 137 272 171 330
 rect 223 568 257 649
 rect 223 500 257 534
 rect 223 432 257 466
@@ -205,26 +205,26 @@ rect 309 568 343 584
 rect 309 500 343 534
 rect 309 432 343 466
 rect 309 364 343 398
-rect 309 273 343 330
+rect 309 272 343 330
 rect 395 568 429 649
 rect 395 500 429 534
 rect 395 432 429 466
 rect 395 364 429 398
 rect 395 314 429 330
-rect 31 257 100 273
-rect 31 223 66 257
-rect 31 207 100 223
-rect 137 207 343 273
-rect 51 145 85 161
-rect 51 17 85 111
-rect 137 145 171 207
-rect 137 95 171 111
-rect 223 145 257 161
-rect 223 17 257 111
-rect 309 145 343 207
-rect 309 95 343 111
-rect 395 145 429 161
-rect 395 17 429 111
+rect 31 256 100 272
+rect 31 222 66 256
+rect 31 206 100 222
+rect 137 206 343 272
+rect 51 144 85 160
+rect 51 17 85 110
+rect 137 144 171 206
+rect 137 94 171 110
+rect 223 144 257 160
+rect 223 17 257 110
+rect 309 144 343 206
+rect 309 94 343 110
+rect 395 144 429 160
+rect 395 17 429 110
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -260,9 +260,9 @@ rect 353 -17 415 17
 rect 449 -17 480 17
 rect 0 -48 480 -17
 << labels >>
-rlabel locali 31 207 100 273 0 A
+rlabel locali 31 206 100 272 0 A
 port 1 nsew signal input
-rlabel locali 137 207 343 273 0 Y
+rlabel locali 137 206 343 272 0 Y
 port 2 nsew signal output
 rlabel metal1 0 618 480 714 0 VPWR
 port 3 nsew power bidirectional
@@ -273,6 +273,6 @@ string FIXED_BBOX 0 0 480 666
 string LEFclass CORE
 string LEFsite weft9t
 string LEFsymmetry X Y
-string MASKHINTS_NSDM -26 622 506 710 -26 44 506 279
-string MASKHINTS_PSDM -26 279 506 622 -26 -44 506 44
+string MASKHINTS_NSDM -26 622 506 710 -26 44 506 278
+string MASKHINTS_PSDM -26 278 506 622 -26 -44 506 44
 << end >>

@@ -51,6 +51,6 @@ string FIXED_BBOX 0 0 192 666
 string LEFclass CORE WELLTAP
 string LEFsite weft9t
 string LEFsymmetry X Y
-string MASKHINTS_NSDM -26 622 218 710 -26 44 218 279
-string MASKHINTS_PSDM -26 279 218 622 -26 -44 218 44
+string MASKHINTS_NSDM -26 622 218 710 -26 44 218 278
+string MASKHINTS_PSDM -26 278 218 622 -26 -44 218 44
 << end >>

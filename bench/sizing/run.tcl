@@ -1,0 +1,117 @@
+#!/usr/bin/env tclsh
+# weft sizing bench
+
+set bench [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $bench]]
+source [file join $bench sizing.tcl]
+source [file join $root tech template.tcl]
+
+proc fail {message} {
+    puts stderr "sizing: $message"
+    exit 1
+}
+
+# Write a file under a temporary name, then rename it
+proc write_file {path text} {
+    set temporary $path.tmp[pid]
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+}
+
+# Read the options
+set write 0
+foreach word $argv {
+    switch -- $word {
+        -write { set write 1 }
+        default { fail "unknown option '$word' (usage: tclsh bench/sizing/run.tcl ?-write?)" }
+    }
+}
+
+set deck [file join $bench inv_fo4.sp]
+set run_dir [file join $root build bench sizing]
+set log [file join $run_dir inv_fo4.log]
+set sizing_file [file join $root tech sizing.tcl]
+set corner "TT 1.80 V 25 C"
+
+try {
+    # Check the deck against the template
+    set channel [open $deck]
+    set deck_text [read $channel]
+    close $channel
+    set ratios [::weft::bench::sizing::deck_ratios $deck_text]
+    set rules $::weft::template::rules
+    set total [expr {[dict get $rules nband_top] - [dict get $rules nband_bottom]
+                     + [dict get $rules pband_top] - [dict get $rules pband_bottom]}]
+    set deck_total [::weft::bench::sizing::deck_total $deck_text]
+    if {$deck_total != $total} {
+        error "deck splits $deck_total nm, the template's bands hold $total nm"
+    }
+
+    # Check the tools and models
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    if {![regexp -line {^\.lib\s+(\S+)} $deck_text -> models]} {
+        error "deck has no .lib line"
+    }
+    if {![file readable $models]} {
+        error "model library $models is missing (is the sky130A PDK installed?)"
+    }
+} on error message {
+    fail $message
+}
+
+# Run the sweep in the bench's own folder
+file mkdir $run_dir
+puts "sizing: running ngspice on [file join bench sizing inv_fo4.sp] in [file join build bench sizing]"
+puts "sizing: [llength $ratios] ratios, $corner, N + P = $total nm"
+cd $run_dir
+set status [catch {exec ngspice -b $deck >$log.tmp 2>@1} message]
+file rename -force $log.tmp $log
+if {$status} {
+    fail "ngspice failed ($message), see $log"
+}
+
+# Read the results and find the crossing
+set channel [open $log]
+set output [read $channel]
+close $channel
+try {
+    set rows [::weft::bench::sizing::parse $output $ratios]
+    set ratio [::weft::bench::sizing::crossing $rows]
+    lassign [::weft::bench::sizing::split_unit $ratio $total [dict get $rules grid]] wn wp
+    set least [dict get $rules min_width]
+    if {$wn < $least || $wp < $least} {
+        error "unit N $wn nm / P $wp nm falls below the models' smallest width, $least nm"
+    }
+} on error message {
+    fail "$message (log: $log)"
+}
+
+puts ""
+puts [::weft::bench::sizing::table $rows]
+puts ""
+puts [format "tr = tf at P/N %.3f" $ratio]
+puts [format "unit: N %.3f um, P %.3f um (wn %d wp %d nm)" \
+    [expr {$wn / 1000.0}] [expr {$wp / 1000.0}] $wn $wp]
+
+if {!$write} {
+    exit 0
+}
+
+# Put the unit and its run into the sizing table
+set note [list \
+    "One unit is one N finger and one P finger, in nanometres." \
+    "Provisional: equal rise and fall at $corner with a fanout-of-4 load," \
+    [format "from bench/sizing/inv_fo4.sp, where tr = tf at P/N %.3f." $ratio]]
+try {
+    set channel [open $sizing_file]
+    set text [read $channel]
+    close $channel
+    write_file $sizing_file [::weft::bench::sizing::rewrite $text $wn $wp $note]
+} on error message {
+    fail "cannot update $sizing_file: $message"
+}
+puts "sizing: wrote wn $wn wp $wp into [file join tech sizing.tcl]"

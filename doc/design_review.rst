@@ -1,0 +1,159 @@
+Design review
+=============
+
+weft generates SKY130 inverters, buffers and clock buffers on 3.33 um rows,
+from one parameter set per cell, and ``signoff`` judges every view it builds.
+Before any cell was drawn, the plan was searched for cases in which the design
+would fail or could not be checked. This page lists each of those cases, the
+change that the plan made for it, and the test or run that covers it, so you
+can see which failures are already guarded and which wait for a later part.
+
+Where a part is not built yet, the last column names the issue that carries
+its test. Until then the part's items stand in ``signoff/pending``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A clock buffer whose stages are each sized for equal rise and fall at
+       TT with a fanout-of-4 load misses the 10% balance limit at slow input
+       slews, at TT and SS alike. The first stage's switching point moves by
+       2 to 3% of VDD between the two corners for any plain inverter, and at a
+       1.5 ns slew every 1% of VDD pulls the two edges apart by about 18% of
+       the small-load delay.
+     - High
+     - The first stage is sized so that its output edge tracks a slow input
+       edge, which cancels most of the drift. The clock buffer is
+       sized by a minimax search of the worst balance over all 49 table
+       points at both CI corners, on extracted netlists, and the chosen point
+       is recorded in ``tech/sizing.tcl`` with the search.
+     - The spec rows ``clkbufx4_balance`` and ``clkbufx16_balance`` of
+       ``signoff run`` at both CI corners. CLKBUFX4, its balance bench and the
+       sizing study come in issue "central cells 3".
+   * - 2
+     - The fault that inverts the clock buffer's ratio cannot be caught. The
+       balance row it was meant to break already fails on the clean design,
+       and inverting the ratio with N held fixed asks for a 0.24 um P finger,
+       which the models reject, so ngspice stops before any check can fail.
+     - High
+     - The fault swaps the per-unit P and N widths, so every finger stays at
+       0.42 um or wider. It targets ``clkbufx4_balance_clock``, the row for
+       input slews up to 0.2823 ns, which the clean design must pass.
+       ``weft gen`` refuses a finger narrower than 0.42 um as bad input.
+     - Built: the ``bad-width-narrow-n``, ``bad-width-narrow-p`` and
+       ``narrow-width-message`` cases in ``tests/gen.test``. The
+       ``clkbufx4_ratio_inverted`` fault in ``signoff run`` is added with
+       CLKBUFX4 in issue "central cells 3".
+   * - 3
+     - The block cannot be routed while only the central cells exist. The
+       planned tree instantiates BUFX2, BUFX8, INVX2, INVX8, CLKBUFX16, TIEHI
+       and TIELO, and ``link_design`` stops at the first of them.
+     - High
+     - The first tree uses drawn cells only: CLKBUFX4, four CLKBUFX4, 16
+       INVX4 and 64 INVX1, with TAP and FILLX1. The input chain, the
+       CLKBUFX16 root and the ties join it as they are drawn.
+     - ``weft block`` in CI and signoff's routed check, in issue "central
+       cells 4".
+   * - 4
+     - A view that CI rebuilds never equals its committed copy. xschem puts
+       the absolute path of the schematic on the first line of every netlist,
+       and without ``-o`` it writes into a simulations folder under ``$HOME``
+       that parallel runs and signoff's fault copies share.
+     - High
+     - Every xschem run gets its own ``-o`` folder, weft replaces the
+       absolute schematic path with the path inside the project, and the
+       timestamp line of each saved ``.mag`` is set to a fixed value. The
+       Magic on the machine (8.3.629) has no ``cellname timestamp`` command,
+       so weft rewrites the line after ``save``.
+     - Built: ``two-folders-equal`` in ``tests/gen.test``, which builds INVX1
+       in two folders and compares every view byte for byte. Signoff's
+       rebuilt check compares the committed views with the CI build.
+   * - 5
+     - Characterisation is too slow for CI. One ngspice session for each cell
+       and corner loads the models 20 times at about 9 s a load, and at a
+       fixed 1 ps step a single CLKBUFX16 table point takes 15 s.
+     - High
+     - One session per corner holds every cell, and one transient serves all
+       of them at a table point. The corner's model files are included
+       directly, which loads in 0.44 s, and the integration settings follow
+       signoff's, which take 0.7 s for a CLKBUFX16 point and stayed within
+       0.4 ps of the fixed 1 ps step.
+     - A characterisation test that compares one table point with a fixed
+       1 ps step run, and the session count and time in the CI log. Both
+       come with the characteriser in issue "central cells 2".
+   * - 6
+     - The faults either catch nothing or overrun the CI budget. Without a
+       build step a fault copy keeps the old ``build/`` folder, so
+       ``lvs:INVX8`` still passes, and a full rebuild for each fault costs
+       about 23 min on 2 cores.
+     - High
+     - Every fault has a build that remakes its one cell
+       (``bin/weft gen inv -drive 8``,
+       ``bin/weft gen clkbuf -drive 4 -stages 2``), and signoff extracts and
+       checks only that cell.
+     - The faults check of ``signoff run``, with its time in the CI log. Each
+       fault is added with its cell: ``clkbufx4_ratio_inverted`` with
+       CLKBUFX4 in issue "central cells 3", ``invx8_finger_short`` with
+       INVX8.
+   * - 7
+     - A rule that every shape be legal in a lone cell cannot be met. A
+       one-site FILLX1 has a 0.48 um nwell where nwell.1 asks for 0.84 um,
+       a one-site TAP has no room for an ntap contact and its enclosures,
+       and a two-site filler would leave one-site gaps that nothing can fill
+       (*Design and Characterization of a Standard Cell Library for the
+       SkyWater 130nm Process*, section 2.3).
+     - Medium
+     - Cells are judged in the placements that signoff checks: between two
+       TAP cells, and in every abutted pair and flip. FILLX1 stays one site
+       wide and TAP two. The taps lie under the rails in every cell, and the
+       nwell and implants reach 0.18 um and 0.13 um past each cell side, so a
+       cell that ends a row still encloses its taps, and FILLX1's nwell is
+       0.84 um wide.
+     - Built: signoff's drc and abutment checks on TAP and FILLX1. The
+       routed block's drc follows in issue "central cells 4".
+   * - 8
+     - A pending row under one of signoff's keys for a part that is not
+       configured yet, such as ``weft:faults:invx8_finger_short``, has no
+       failing item under it, and signoff refuses such a row.
+     - Medium
+     - A part that signoff cannot fail yet is listed under the project's own
+       keys (``release1:...``). Its row moves to signoff's keys once the part
+       exists.
+     - Built: the ``release1`` rows of ``signoff/pending``. The first CI run
+       must end in ``SIGNOFF OPEN``.
+
+Second review
+-------------
+
+A later reading of the plan found one more case, in the pending list itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - Release one can never be signed off, because its pending list also
+       carries work planned after it: the next release's cells, and clock
+       tree synthesis of the block, which has no register sinks until
+       sequential cells exist.
+     - Medium
+     - ``signoff/pending`` holds release-one work only. The next release's
+       cells and clock tree synthesis with register sinks are listed in the
+       `Roadmap <roadmap.rst>`_. The skew report will state that the block's
+       clock tree is the structural tree.
+     - The content of ``signoff/pending`` now, and ``signoff run --release``
+       once release one is cut.

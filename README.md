@@ -64,12 +64,12 @@ Every generator reads the rule table in `tech/template.tcl`. The table below is 
 | `rail_width` | 0.480 um | met1 rails, VGND centred on the bottom edge and VPWR on the top edge |
 | `tap_height` | 0.170 um | p tap under VGND and n tap under VPWR, centred on the rails |
 | `nband_bottom` | 0.355 um | lowest edge of an N finger |
-| `nband_top` | 0.925 um | highest edge of an N finger |
-| `pband_bottom` | 1.520 um | lowest edge of a P finger |
+| `nband_top` | 0.920 um | highest edge of an N finger |
+| `pband_bottom` | 1.515 um | lowest edge of a P finger |
 | `pband_top` | 2.975 um | highest edge of a P finger |
-| `gate_contact_y` | 1.200 um | centre of the gate contacts between the bands |
+| `gate_contact_y` | 1.195 um | centre of the gate contacts between the bands |
 | `nwell_bottom` | 1.300 um | lower edge of the nwell |
-| `implant_split` | 1.395 um | boundary of nsdm below and psdm above |
+| `implant_split` | 1.390 um | boundary of nsdm below and psdm above |
 | `well_overhang` | 0.180 um | nwell reach past each side of a cell |
 | `implant_overhang` | 0.130 um | nsdm and psdm reach past each side of a cell |
 | `contact_pitch` | 0.430 um | source and drain contact pitch along a row of fingers |
@@ -80,7 +80,7 @@ Every generator reads the rule table in `tech/template.tcl`. The table below is 
 
 Signal pins are on li1, and each covers at least one crossing of an li1 track and a met1 track. The nwell, nsdm and psdm are drawn in the same horizontal bands in every cell and reach past the cell sides, so abutted cells form continuous wells and implants, and a cell that ends a row still encloses its taps. Magic would otherwise derive the implants from the diffusion, so weft writes them as mask hints in the `.mag` file.
 
-The taps sit under the rails and are shared with the mirrored row above or below. This leaves 2.025 um of diffusion height for the N and P bands together. The unit inverter uses N 0.57 um and P 1.455 um, the ratio that gives equal rise and fall at TT 1.80 V 25 C with a fanout of four (`bench/sizing/`).
+The taps sit under the rails and are shared with the mirrored row above or below. This leaves 2.025 um of diffusion height for the N and P bands together. The unit inverter uses N 0.565 um and P 1.460 um, the ratio (2.60) that gives equal rise and fall at TT 1.80 V 25 C with a fanout of four in `bench/sizing/`. `reports/bands.md` shows that every band edge is at its limit: moving any of them by 5 nm breaks a rule, and butting the N sources to the p tap gains nothing, because each drain must still keep 0.27 um from the tap.
 
 ## Adding a drive
 

@@ -21,8 +21,10 @@ proc ::weft::cells::describe {kind args} {
             }
             ::weft::cells::check_width N $wn
             ::weft::cells::check_width P $wp
-            set stage [dict create in A out Y \
-                nf_n $drive nf_p $drive wn $wn wp $wp l [dict get $unit l]]
+            set stage [dict create in A out Y l [dict get $unit l]]
+            set stage [dict merge $stage \
+                [::weft::cells::fingers n [expr {$drive * $wn}] [::weft::cells::band n]] \
+                [::weft::cells::fingers p [expr {$drive * $wp}] [::weft::cells::band p]]]
             return [dict create name INVX$drive kind inv \
                 ports {A Y VPWR VGND} inputs {A} outputs {Y} \
                 stages [list $stage] function "!A"]
@@ -72,6 +74,29 @@ proc ::weft::cells::positive {name value} {
         error "$name must be a positive integer, got '$value'"
     }
     return [expr {$value}]
+}
+
+# Widest finger that the template's band holds
+proc ::weft::cells::band {type} {
+    set rules $::weft::template::rules
+    if {$type eq "n"} {
+        return [expr {[dict get $rules nband_top] - [dict get $rules nband_bottom]}]
+    }
+    return [expr {[dict get $rules pband_top] - [dict get $rules pband_bottom]}]
+}
+
+# Split a device's total width into the fewest equal fingers that fit the band
+proc ::weft::cells::fingers {type total band} {
+    set grid [dict get $::weft::template::rules grid]
+    set count [expr {($total + $band - 1) / $band}]
+    set finger [expr {($total / $count) / $grid * $grid}]
+    if {$count > 1 && $finger < [dict get $::weft::template::rules min_width]} {
+        error [format "%s width %.3f um splits into no fingers between %.2f um and the band's %.3f um" \
+            [string toupper $type] [expr {$total / 1000.0}] \
+            [expr {[dict get $::weft::template::rules min_width] / 1000.0}] [expr {$band / 1000.0}]]
+    }
+    ::weft::cells::check_width [string toupper $type] $finger
+    return [dict create nf_$type $count w$type $finger]
 }
 
 # Convert a width in microns to nanometres on the grid

@@ -38,7 +38,7 @@ The generator itself is `bin/weft`:
 | command | writes |
 |---|---|
 | `bin/weft gen inv -drive D` | INVXD, an inverter of D units |
-| `bin/weft gen inv -drive D -wn 0.6 -wp 1.2` | the same with other finger widths, in um |
+| `bin/weft gen inv -drive D -wn 0.5 -wp 2.0` | the same with other unit widths of the N and P device, in um; each device is split into the fewest equal fingers that fit its band |
 | `bin/weft gen tap` | TAP, two sites of well and substrate taps |
 | `bin/weft gen fill -width N` | FILLXN, N sites of rails, well and implants |
 | `bin/weft check CELL` | runs signoff's drawn checks and prints the items of CELL |
@@ -80,7 +80,7 @@ Every generator reads the rule table in `tech/template.tcl`. The table below is 
 
 Signal pins are on li1, and each covers at least one crossing of an li1 track and a met1 track. The nwell, nsdm and psdm are drawn in the same horizontal bands in every cell and reach past the cell sides, so abutted cells form continuous wells and implants, and a cell that ends a row still encloses its taps. Magic would otherwise derive the implants from the diffusion, so weft writes them as mask hints in the `.mag` file.
 
-The taps sit under the rails and are shared with the mirrored row above or below. This leaves 2.025 um of diffusion height for the N and P bands together. The unit inverter uses N 0.565 um and P 1.460 um, the ratio (2.60) that gives equal rise and fall at TT 1.80 V 25 C with a fanout of four in `bench/sizing/`. `reports/bands.md` shows that every band edge is at its limit: moving any of them by 5 nm breaks a rule, and butting the N sources to the p tap gains nothing, because each drain must still keep 0.27 um from the tap.
+The taps sit under the rails and are shared with the mirrored row above or below. This leaves 2.025 um of diffusion height for the N and P bands together. The unit inverter uses N 0.565 um and P 1.460 um, the ratio (2.60) that gives equal rise and fall at TT 1.80 V 25 C with a fanout of four in `bench/sizing/`. `reports/layout.md` shows that every band edge is at its limit: moving any of them by 5 nm breaks a rule, and butting the N sources to the p tap gains nothing, because each drain must still keep 0.27 um from the tap. The same report shows inverters whose N and P devices split into different finger counts passing DRC and LVS.
 
 ## Adding a drive
 
@@ -100,7 +100,8 @@ The cell width follows from the finger count: `ceil((0.43 D + 0.52) / 0.48)` sit
 | `src/` | the Tcl package: command line, cell descriptions, schematic, layout, view writer |
 | `tech/` | the rule table, the sizing table and the site LEF |
 | `cells/CELL/` | committed views |
-| `bench/` | the sizing bench |
+| `bench/` | the sizing bench and the layout study |
+| `reports/` | short generated reports, such as the layout study |
 | `doc/` | the design review table and the roadmap |
 | `signoff/` | the sign-off configuration, its locked limits, and the pending list |
 | `tests/` | tcltest unit tests, run by `tclsh tests/all.tcl` |

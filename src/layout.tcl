@@ -3,6 +3,24 @@
 namespace eval ::weft::layout {
     variable shapes {}
     variable labels {}
+
+    # kit rule values that the drawing uses, in nm
+    variable kit [dict create \
+        cut             170 \
+        diff_enclosure  40 \
+        end_enclosure   60 \
+        li_end          80 \
+        endcap          130 \
+        poly_side       50 \
+        poly_end        80 \
+        bar_half        75 \
+        pad_shift       75]
+}
+
+# Read one kit rule value
+proc ::weft::layout::kit {name} {
+    variable kit
+    return [dict get $kit $name]
 }
 
 # Read one template rule
@@ -48,8 +66,8 @@ proc ::weft::layout::sites {cell} {
 
 # Contact positions along a finger of the given band
 proc ::weft::layout::contact_rows {bottom top} {
-    set enclosure 60
-    set cut 170
+    set enclosure [kit end_enclosure]
+    set cut [kit cut]
     set usable [expr {$top - $bottom - 2 * $enclosure}]
     set count [expr {($usable + $cut) / (2 * $cut)}]
     if {$count < 1} {
@@ -88,11 +106,14 @@ proc ::weft::layout::frame {width taps} {
     rect locali 0 [expr {$height - $tap}] $width [expr {$height + $tap}]
     rect psubdiff 0 [expr {-$tap}] $width $tap
     rect nsubdiff 0 [expr {$height - $tap}] $width [expr {$height + $tap}]
+    set c [expr {[kit cut] / 2}]
     for {set x [rule li1_offset]} {$x < $width} {incr x [rule li1_pitch]} {
-        rect psubdiffcont [expr {$x - 85}] -85 [expr {$x + 85}] 85
-        rect nsubdiffcont [expr {$x - 85}] [expr {$height - 85}] [expr {$x + 85}] [expr {$height + 85}]
-        rect viali [expr {$x - 85}] -85 [expr {$x + 85}] 85
-        rect viali [expr {$x - 85}] [expr {$height - 85}] [expr {$x + 85}] [expr {$height + 85}]
+        foreach layer {psubdiffcont viali} {
+            rect $layer [expr {$x - $c}] [expr {-$c}] [expr {$x + $c}] $c
+        }
+        foreach layer {nsubdiffcont viali} {
+            rect $layer [expr {$x - $c}] [expr {$height - $c}] [expr {$x + $c}] [expr {$height + $c}]
+        }
     }
 }
 
@@ -124,34 +145,38 @@ proc ::weft::layout::stage {stage x0} {
     set pbottom [expr {$ptop - [dict get $stage wp]}]
     set gate_y [rule gate_contact_y]
     set height [rule height]
+    set c [expr {[kit cut] / 2}]
+    set pad_half [expr {$c + [kit li_end]}]
 
     if {$ntop > [rule nband_top] || $pbottom < [rule pband_bottom]} {
         error "layout: finger widths [dict get $stage wn]/[dict get $stage wp] nm exceed the template's bands"
     }
 
     # diffusion of each device, contact to contact
-    set diff_half 125
+    set diff_half [expr {$c + [kit diff_enclosure]}]
     rect ndiff [expr {$x0 - $diff_half}] $nbottom [expr {$x0 + $pitch * $nf_n + $diff_half}] $ntop
     rect pdiff [expr {$x0 - $diff_half}] $pbottom [expr {$x0 + $pitch * $nf_p + $diff_half}] $ptop
 
     # gate columns and the poly bar that joins them
-    set bar_y1 [expr {$gate_y - 75}]
-    set bar_y2 [expr {$gate_y + 75}]
+    set bar_y1 [expr {$gate_y - [kit bar_half]}]
+    set bar_y2 [expr {$gate_y + [kit bar_half]}]
     for {set j 0} {$j < $columns} {incr j} {
         set xg [expr {$x0 + $pitch * $j + $pitch / 2}]
-        set y1 [expr {$j < $nf_n ? $nbottom - 130 : $bar_y1}]
-        set y2 [expr {$j < $nf_p ? $ptop + 130 : $bar_y2}]
+        set y1 [expr {$j < $nf_n ? $nbottom - [kit endcap] : $bar_y1}]
+        set y2 [expr {$j < $nf_p ? $ptop + [kit endcap] : $bar_y2}]
         rect poly [expr {$xg - $half_gate}] $y1 [expr {$xg + $half_gate}] $y2
     }
-    set pc_x [expr {$x0 + 75}]
+    set pc_x [expr {$x0 + [kit pad_shift]}]
+    set poly_x [expr {$c + [kit poly_side]}]
+    set poly_y [expr {$c + [kit poly_end]}]
     set last_gate [expr {$x0 + $pitch * ($columns - 1) + $pitch / 2}]
-    rect poly [expr {$pc_x - 135}] $bar_y1 [expr {$last_gate + $half_gate}] $bar_y2
+    rect poly [expr {$pc_x - $poly_x}] $bar_y1 [expr {$last_gate + $half_gate}] $bar_y2
 
     # gate contact and input pad
-    rect poly [expr {$pc_x - 135}] [expr {$gate_y - 165}] [expr {$pc_x + 135}] [expr {$gate_y + 165}]
-    rect polycont [expr {$pc_x - 85}] [expr {$gate_y - 85}] [expr {$pc_x + 85}] [expr {$gate_y + 85}]
-    set pad_left [expr {min($pc_x - 85, [rule li1_offset] - 85)}]
-    set pad [list $pad_left [expr {$gate_y - 165}] [expr {$pc_x + 85}] [expr {$gate_y + 165}]]
+    rect poly [expr {$pc_x - $poly_x}] [expr {$gate_y - $poly_y}] [expr {$pc_x + $poly_x}] [expr {$gate_y + $poly_y}]
+    rect polycont [expr {$pc_x - $c}] [expr {$gate_y - $c}] [expr {$pc_x + $c}] [expr {$gate_y + $c}]
+    set pad_left [expr {min($pc_x - $c, [rule li1_offset] - $c)}]
+    set pad [list $pad_left [expr {$gate_y - $pad_half}] [expr {$pc_x + $c}] [expr {$gate_y + $pad_half}]]
     rect locali {*}$pad
     port [dict get $stage in] locali {*}$pad input signal
 
@@ -159,9 +184,9 @@ proc ::weft::layout::stage {stage x0} {
     set nrows [contact_rows $nbottom $ntop]
     set prows [contact_rows $pbottom $ptop]
     set n_first [lindex $nrows 0]
-    set n_last [expr {[lindex $nrows end] + 170}]
+    set n_last [expr {[lindex $nrows end] + [kit cut]}]
     set p_first [lindex $prows 0]
-    set p_last [expr {[lindex $prows end] + 170}]
+    set p_last [expr {[lindex $prows end] + [kit cut]}]
     set drains {}
     for {set j 0} {$j <= $columns} {incr j} {
         set xc [expr {$x0 + $pitch * $j}]
@@ -169,37 +194,37 @@ proc ::weft::layout::stage {stage x0} {
         set has_p [expr {$j <= $nf_p}]
         if {$has_n} {
             foreach y $nrows {
-                rect ndiffc [expr {$xc - 85}] $y [expr {$xc + 85}] [expr {$y + 170}]
+                rect ndiffc [expr {$xc - $c}] $y [expr {$xc + $c}] [expr {$y + [kit cut]}]
             }
         }
         if {$has_p} {
             foreach y $prows {
-                rect pdiffc [expr {$xc - 85}] $y [expr {$xc + 85}] [expr {$y + 170}]
+                rect pdiffc [expr {$xc - $c}] $y [expr {$xc + $c}] [expr {$y + [kit cut]}]
             }
         }
         if {$j % 2 == 0} {
             if {$has_n} {
-                rect locali [expr {$xc - 85}] 0 [expr {$xc + 85}] [expr {$n_last + 80}]
+                rect locali [expr {$xc - $c}] 0 [expr {$xc + $c}] [expr {$n_last + [kit li_end]}]
             }
             if {$has_p} {
-                rect locali [expr {$xc - 85}] [expr {$p_first - 80}] [expr {$xc + 85}] $height
+                rect locali [expr {$xc - $c}] [expr {$p_first - [kit li_end]}] [expr {$xc + $c}] $height
             }
         } else {
-            set y1 [expr {$has_n ? $n_first - 80 : $gate_y - 85}]
-            set y2 [expr {$has_p ? $p_last + 80 : $gate_y + 85}]
-            rect locali [expr {$xc - 85}] $y1 [expr {$xc + 85}] $y2
+            set y1 [expr {$has_n ? $n_first - [kit li_end] : $gate_y - $c}]
+            set y2 [expr {$has_p ? $p_last + [kit li_end] : $gate_y + $c}]
+            rect locali [expr {$xc - $c}] $y1 [expr {$xc + $c}] $y2
             lappend drains $xc
         }
     }
 
     # output bar across the drains, reaching an li1 track
-    set left [expr {[lindex $drains 0] - 85}]
-    set right [expr {[lindex $drains end] + 85}]
+    set left [expr {[lindex $drains 0] - $c}]
+    set right [expr {[lindex $drains end] + $c}]
     set track [track_in $left $right]
     if {$track eq ""} {
-        set right [expr {[next_track $right] + 85}]
+        set right [expr {[next_track $right] + $c}]
     }
-    set bar [list $left [expr {$gate_y - 165}] $right [expr {$gate_y + 165}]]
+    set bar [list $left [expr {$gate_y - $pad_half}] $right [expr {$gate_y + $pad_half}]]
     rect locali {*}$bar
     port [dict get $stage out] locali {*}$bar output signal
     return [expr {$x0 + $pitch * $columns}]

@@ -1,10 +1,7 @@
 # weft9t template rules
-#
-# Every generator reads this table. Lengths are in nanometres so that all
-# arithmetic stays on the 5 nm manufacturing grid. The README shows the same
-# table and tests/template.test holds the two equal.
 
 namespace eval ::weft::template {
+    # Lengths are whole nanometres, so that every edge stays on the 5 nm grid
     variable rules [dict create \
         height            3330 \
         tracks            9 \

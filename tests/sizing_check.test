@@ -12,7 +12,7 @@ proc simulate {} {
     set wp [expr {[dict get $unit wp] / 1000.0}]
     set low [expr {($wn + $wp) / 3.0}]
     set handle [open [file join $::test_root tests cases sizing unit_check.sp] r]
-    set deck [string map [list @WN@ $wn @WP@ $wp @WN_LOW@ $low @WP_LOW@ [expr {2 * $low}]] [read $handle]]
+    set deck [string map [list @PDK_ROOT@ $::env(PDK_ROOT) @WN@ $wn @WP@ $wp @WN_LOW@ $low @WP_LOW@ [expr {2 * $low}]] [read $handle]]
     close $handle
     set dir [scratch sizing-check]
     set path [file join $dir unit_check.sp]

@@ -1,7 +1,7 @@
 weft unit inverter fanout-of-4 check at two ratios, fixed 1 ps step
 
 * Load the typical models at 25 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 25
 
 * Set the unit finger widths in um

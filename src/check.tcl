@@ -20,11 +20,7 @@ proc ::weft::check::cell {name} {
     }
 
     puts "weft: signoff run $config --only drawn"
-    set root [::weft::env::path]
-    set status [catch {exec -ignorestderr sh -c "cd '$root' && signoff run $config --only drawn" 2>@1} output]
-    if {![regexp -line {^SIGNOFF .*$} $output last]} {
-        error "signoff ended without a verdict:\n$output"
-    }
+    set last [run $config drawn]
 
     set items [cell_items [read_report [::weft::env::path $report]] $name $cells]
     if {![llength $items]} {
@@ -42,6 +38,16 @@ proc ::weft::check::cell {name} {
     if {$failed} {
         return -code error -errorcode {WEFT CHECK} "$name: $failed drawn items not passed"
     }
+}
+
+# Run some checks of signoff from the project root and return its verdict line
+proc ::weft::check::run {config only} {
+    set root [::weft::env::path]
+    catch {exec -ignorestderr sh -c "cd '$root' && signoff run '$config' --only $only" 2>@1} output
+    if {![regexp -line {^SIGNOFF .*$} $output last]} {
+        error "signoff ended without a verdict:\n$output"
+    }
+    return $last
 }
 
 # Cell names listed in a signoff configuration

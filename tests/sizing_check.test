@@ -11,9 +11,20 @@ proc simulate {} {
     set wn [expr {[dict get $unit wn] / 1000.0}]
     set wp [expr {[dict get $unit wp] / 1000.0}]
     set low [expr {($wn + $wp) / 3.0}]
-    set handle [open [file join $::test_root tests cases sizing unit_check.sp] r]
-    set deck [string map [list @PDK_ROOT@ $::env(PDK_ROOT) @WN@ $wn @WP@ $wp @WN_LOW@ $low @WP_LOW@ [expr {2 * $low}]] [read $handle]]
+
+    # Take the bench's circuit, with the unit's widths, and this test's own control block
+    set handle [open [file join $::test_root bench sizing inv_fo4.sp] r]
+    set bench [read $handle]
     close $handle
+    set start [string first .control $bench]
+    if {$start < 0 || ![regsub -line {^\.param wn=\S+ wp=\S+$} [string range $bench 0 $start-1] ".param wn=$wn wp=$wp" circuit]} {
+        error "bench/sizing/inv_fo4.sp has no .param wn wp line before its .control block"
+    }
+    set circuit [string map {"fanout-of-4 sizing" "fanout-of-4 check at a fixed 1 ps step"} $circuit]
+    set handle [open [file join $::test_root tests cases sizing unit_check_control.sp] r]
+    set control [string map [list @WN_LOW@ $low @WP_LOW@ [expr {2 * $low}]] [read $handle]]
+    close $handle
+    set deck $circuit$control
     set dir [scratch sizing-check]
     set path [file join $dir unit_check.sp]
     set handle [open $path w]

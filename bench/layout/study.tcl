@@ -71,10 +71,7 @@ proc judge {variants} {
     puts $handle "schematic = \"build/study/layout/{cell}/{cell}.spice\""
     puts $handle "tap = \"\""
     close $handle
-    set status [catch {exec sh -c "cd '$root' && signoff run build/study/layout/layout_study.toml --only drc,lvs" 2>@1} output]
-    if {![regexp -line {^SIGNOFF .*$} $output last]} {
-        error "signoff ended without a verdict:\n$output"
-    }
+    ::weft::check::run build/study/layout/layout_study.toml drc,lvs
     return [::weft::check::read_report [file join $root build signoff layout_study report.json]]
 }
 

@@ -1,76 +1,0 @@
-weft unit inverter fanout-of-4 check at two ratios, fixed 1 ps step
-
-* Load the typical models at 25 C
-.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 25
-
-* Set the unit finger widths in um
-.param wn=@WN@ wp=@WP@
-
-* Define the unit inverter
-.subckt unit_inv a y vpwr vgnd
-xn y a vgnd vgnd sky130_fd_pr__nfet_01v8 l=0.15 w={wn}
-+ ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xp y a vpwr vpwr sky130_fd_pr__pfet_01v8 l=0.15 w={wp}
-+ ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends
-
-* Drive the chain
-vpwr vpwr 0 1.8
-vin in 0 pulse(0 1.8 200p 50p 50p 1n 2.4n)
-
-* Shape the edge for the stage under test
-xshape in a vpwr 0 unit_inv
-
-* Stage under test
-xdut a y vpwr 0 unit_inv
-
-* Load it with four inverters, each loaded by four more
-* The loads are written out one by one because ngspice ignores m on a
-* subcircuit instance, which would leave the stage under test at fanout 1.
-xload1_0 y b0 vpwr 0 unit_inv
-xload1_1 y b1 vpwr 0 unit_inv
-xload1_2 y b2 vpwr 0 unit_inv
-xload1_3 y b3 vpwr 0 unit_inv
-xload2_00 b0 c00 vpwr 0 unit_inv
-xload2_01 b0 c01 vpwr 0 unit_inv
-xload2_02 b0 c02 vpwr 0 unit_inv
-xload2_03 b0 c03 vpwr 0 unit_inv
-xload2_10 b1 c10 vpwr 0 unit_inv
-xload2_11 b1 c11 vpwr 0 unit_inv
-xload2_12 b1 c12 vpwr 0 unit_inv
-xload2_13 b1 c13 vpwr 0 unit_inv
-xload2_20 b2 c20 vpwr 0 unit_inv
-xload2_21 b2 c21 vpwr 0 unit_inv
-xload2_22 b2 c22 vpwr 0 unit_inv
-xload2_23 b2 c23 vpwr 0 unit_inv
-xload2_30 b3 c30 vpwr 0 unit_inv
-xload2_31 b3 c31 vpwr 0 unit_inv
-xload2_32 b3 c32 vpwr 0 unit_inv
-xload2_33 b3 c33 vpwr 0 unit_inv
-
-.control
-set num_threads=1
-
-* Measure the unit as sized
-tran 1p 2.6n 0 1p
-meas tran tf trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1
-meas tran tr trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1
-let tf_ps = tf * 1e12
-let tr_ps = tr * 1e12
-echo "point = unit tf_ps = $&tf_ps tr_ps = $&tr_ps"
-destroy all
-
-* Measure P/N 2.0 at the same band total
-alterparam wn = @WN_LOW@
-alterparam wp = @WP_LOW@
-reset
-tran 1p 2.6n 0 1p
-meas tran tf trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1
-meas tran tr trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1
-let tf_ps = tf * 1e12
-let tr_ps = tr * 1e12
-echo "point = low tf_ps = $&tf_ps tr_ps = $&tr_ps"
-.endc
-
-.end

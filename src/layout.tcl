@@ -14,7 +14,12 @@ namespace eval ::weft::layout {
         poly_side       50 \
         poly_end        80 \
         bar_half        75 \
-        pad_shift       75]
+        pad_shift       75 \
+        tap_end         120 \
+        li_space        170 \
+        mcon_space      190 \
+        implant_enclosure 125 \
+        implant_width   380]
 }
 
 # Read one kit rule value
@@ -56,37 +61,28 @@ proc ::weft::layout::sites {cell} {
     if {[dict exists $cell sites]} {
         return [dict get $cell sites]
     }
-    set columns 0
-    foreach stage [dict get $cell stages] {
-        incr columns [expr {max([dict get $stage nf_n], [dict get $stage nf_p])}]
-    }
-    set need [expr {[rule contact_pitch] * $columns + 2 * [rule diff_margin]}]
+    set need [expr {[rule tap_margin] + [rule contact_pitch] * [columns $cell] + [rule side_margin]}]
     return [expr {($need + [rule site_width] - 1) / [rule site_width]}]
 }
 
-# Contact positions along a finger of the given band
-proc ::weft::layout::contact_rows {bottom top} {
-    set enclosure [kit end_enclosure]
-    set cut [kit cut]
-    set usable [expr {$top - $bottom - 2 * $enclosure}]
-    set count [expr {($usable + $cut) / (2 * $cut)}]
-    if {$count < 1} {
-        error "layout: finger from $bottom to $top nm holds no contact"
+# Gate columns of all stages together
+proc ::weft::layout::columns {cell} {
+    set count 0
+    foreach stage [dict get $cell stages] {
+        incr count [expr {max([dict get $stage nf_n], [dict get $stage nf_p])}]
     }
-    set span [expr {$count * $cut + ($count - 1) * $cut}]
-    set start [snap [expr {$bottom + $enclosure + ($usable - $span) / 2}]]
-    set rows {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend rows [expr {$start + 2 * $cut * $i}]
-    }
-    return $rows
+    return $count
 }
 
-# Rails, taps and well shared by every cell
-proc ::weft::layout::frame {width taps} {
+# Contact positions along a finger, between two limits of the cut edges
+proc ::weft::layout::contact_rows {low high} {
+    return [stack $low $high]
+}
+
+# Rails and well shared by every cell
+proc ::weft::layout::frame {width} {
     set height [rule height]
     set half [expr {[rule rail_width] / 2}]
-    set tap [expr {[rule tap_height] / 2}]
 
     # metal1 rails on the cell edges
     rect metal1 0 [expr {-$half}] $width $half
@@ -94,41 +90,156 @@ proc ::weft::layout::frame {width taps} {
     port VGND metal1 0 [expr {-$half}] $width $half inout ground
     port VPWR metal1 0 [expr {$height - $half}] $width [expr {$height + $half}] inout power
 
-    # nwell past both sides, as wide as the row's n tap needs
-    set over [rule well_overhang]
-    rect nwell [expr {-$over}] [rule nwell_bottom] [expr {$width + $over}] [expr {$height + $tap + $over}]
-    if {!$taps} {
-        return
+    # nwell from its lower edge to the top of the cell, side to side
+    rect nwell 0 [rule nwell_bottom] $width $height
+}
+
+# Run a li1 column from a contact stack to its rail and drop an mcon there
+proc ::weft::layout::tie {x1 x2 y1 y2 rail} {
+    set cut [kit cut]
+    set edge [expr {[kit li_space] / 2}]
+    set via [expr {[kit mcon_space] / 2}]
+    set xm [expr {($x1 + $x2) / 2}]
+    set height [rule height]
+
+    # li1 and mcons stay half a spacing inside the edge, clear of the mirrored row
+    if {$rail eq "VGND"} {
+        rect locali $x1 $edge $x2 $y2
+        set y $via
+    } else {
+        rect locali $x1 $y1 $x2 [expr {$height - $edge}]
+        set y [expr {$height - $via - $cut}]
     }
 
-    # tap strips centred on the rails, tied through li1 and mcon
-    rect locali 0 [expr {-$tap}] $width $tap
-    rect locali 0 [expr {$height - $tap}] $width [expr {$height + $tap}]
-    rect psubdiff 0 [expr {-$tap}] $width $tap
-    rect nsubdiff 0 [expr {$height - $tap}] $width [expr {$height + $tap}]
-    set c [expr {[kit cut] / 2}]
-    for {set x [rule li1_offset]} {$x < $width} {incr x [rule li1_pitch]} {
-        foreach layer {psubdiffcont viali} {
-            rect $layer [expr {$x - $c}] [expr {-$c}] [expr {$x + $c}] $c
-        }
-        foreach layer {nsubdiffcont viali} {
-            rect $layer [expr {$x - $c}] [expr {$height - $c}] [expr {$x + $c}] [expr {$height + $c}]
-        }
+    # tap strips carry their own mcons along the rail
+    if {[rule taps] ne "strips"} {
+        rect viali [expr {$xm - $cut / 2}] $y [expr {$xm + $cut / 2}] [expr {$y + $cut}]
     }
 }
 
-# Implant mask hints, in the same horizontal bands for every cell
-proc ::weft::layout::implants {width} {
+# Contact cuts stacked along a span, each [kit tap_end] clear of the span's ends
+proc ::weft::layout::stack {low high} {
+    set cut [kit cut]
+    set pitch [expr {2 * $cut}]
+    set span [expr {$high - $low}]
+    set count [expr {($span + $cut) / $pitch}]
+    if {$count < 1} {
+        error "layout: span from $low to $high nm holds no contact"
+    }
+    set used [expr {$count * $cut + ($count - 1) * $cut}]
+    set start [snap [expr {$low + ($span - $used) / 2}]]
+    set cuts {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend cuts [expr {$start + $pitch * $i}]
+    }
+    return $cuts
+}
+
+# One tap rectangle with its contacts, tied to its rail
+proc ::weft::layout::tap_block {type x1 y1 x2 y2 columns} {
+    set c [expr {[kit cut] / 2}]
+    set end [kit tap_end]
+    set diff [expr {$type eq "p" ? "psubdiff" : "nsubdiff"}]
+    set cont [expr {$type eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
+    set rail [expr {$type eq "p" ? "VGND" : "VPWR"}]
+    rect $diff $x1 $y1 $x2 $y2
+    set rows [stack [expr {$y1 + $end}] [expr {$y2 - $end}]]
+    foreach xm $columns {
+        foreach y $rows {
+            rect $cont [expr {$xm - $c}] $y [expr {$xm + $c}] [expr {$y + [kit cut]}]
+        }
+        tie [expr {$xm - $c}] [expr {$xm + $c}] \
+            [expr {[lindex $rows 0] - [kit li_end]}] [expr {[lindex $rows end] + [kit cut] + [kit li_end]}] $rail
+    }
+}
+
+# Tap strip along a rail: contacts in a row, li1 over them down to the rail
+proc ::weft::layout::tap_strip {type width x1 y1 x2 y2} {
+    set c [expr {[kit cut] / 2}]
+    set end [kit tap_end]
+    set diff [expr {$type eq "p" ? "psubdiff" : "nsubdiff"}]
+    set cont [expr {$type eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
+    rect $diff $x1 $y1 $x2 $y2
+    foreach x [stack [expr {$x1 + $end}] [expr {$x2 - $end}]] {
+        rect $cont $x $y1 [expr {$x + [kit cut]}] $y2
+    }
+    set height [rule height]
+    set edge [expr {[kit li_space] / 2}]
+    set via [expr {[kit mcon_space] / 2}]
+    if {$type eq "p"} {
+        rect locali 0 $edge $width $y2
+        set y $via
+    } else {
+        rect locali 0 $y1 $width [expr {$height - $edge}]
+        set y [expr {$height - $via - [kit cut]}]
+    }
+    for {set x [rule li1_offset]} {$x < $width} {incr x [rule li1_pitch]} {
+        rect viali [expr {$x - $c}] $y [expr {$x + $c}] [expr {$y + [kit cut]}]
+    }
+}
+
+# Well and substrate taps of a cell
+proc ::weft::layout::taps {width kind} {
+    if {$kind eq "fill"} {
+        return
+    }
+    set c [expr {[kit cut] / 2}]
+    if {[rule taps] eq "strips"} {
+        tap_strip p $width [rule ptap_left] [rule ptap_bottom] [expr {$width - [rule ptap_left]}] [rule ptap_top]
+        tap_strip n $width [rule ntap_left] [rule ntap_bottom] [expr {$width - [rule ntap_left]}] [rule ntap_top]
+        return
+    }
+
+    # column at the left side, or the whole cell for TAP
+    set pl [rule ptap_left]
+    set nl [rule ntap_left]
+    if {$kind eq "tap"} {
+        set pr [expr {$width - $pl}]
+        set nr [expr {$width - $nl}]
+        set pcols [list [expr {$pl + $c}] [expr {$pr - $c}]]
+        set ncols [list [expr {$nl + $c}] [expr {$nr - $c}]]
+    } else {
+        set pr [rule ptap_right]
+        set nr [rule ntap_right]
+        set pcols [list [expr {$pl + $c}]]
+        set ncols [list [expr {$nl + $c}]]
+    }
+    tap_block p $pl [rule ptap_bottom] $pr [rule ptap_top] $pcols
+    tap_block n $nl [rule ntap_bottom] $nr [rule ntap_top] $ncols
+}
+
+# Implant mask hints, with edges on the cell boundary
+proc ::weft::layout::implants {width kind} {
     set height [rule height]
     set split [rule implant_split]
-    set low [expr {([rule tap_height] / 2 + [rule nband_bottom]) / 2}]
-    set high [expr {$height - ([rule tap_height] / 2 + $height - [rule pband_top]) / 2}]
-    set low [snap $low]
-    set high [snap $high]
-    set left [expr {-[rule implant_overhang]}]
-    set right [expr {$width + [rule implant_overhang]}]
-    set psdm [list $left [expr {-$low}] $right $low  $left $split $right $high]
-    set nsdm [list $left $low $right $split  $left $high $right [expr {2 * $height - $high}]]
+    set enclose [kit implant_enclosure]
+    if {[rule taps] eq "strips"} {
+        set low [expr {[rule ptap_top] + $enclose}]
+        set high [expr {[rule ntap_bottom] - $enclose}]
+        return [dict create \
+            psdm [list 0 0 $width $low  0 $split $width $high] \
+            nsdm [list 0 $low $width $split  0 $high $width $height]]
+    }
+
+    # column pattern: p tap island, then the n tap island, closed by a psdm arm at the top
+    set arm [kit implant_width]
+    set island [expr {$split + $arm}]
+    set top [expr {[rule ntap_top] + $enclose}]
+    set column [rule tap_column]
+    switch -- $kind {
+        fill {
+            return [dict create psdm [list 0 $split $width $height] nsdm [list 0 0 $width $split]]
+        }
+        tap {
+            set column $width
+        }
+    }
+    set psdm [list 0 $arm $column $island  0 $top $column $height]
+    set nsdm [list 0 0 $column $arm  0 $island $column $top]
+    if {$column < $width} {
+        lappend psdm $column $split $width $height
+        lappend nsdm $column 0 $width $split
+    }
     return [dict create psdm $psdm nsdm $nsdm]
 }
 
@@ -175,44 +286,52 @@ proc ::weft::layout::stage {stage x0} {
     # gate contact and input pad
     rect poly [expr {$pc_x - $poly_x}] [expr {$gate_y - $poly_y}] [expr {$pc_x + $poly_x}] [expr {$gate_y + $poly_y}]
     rect polycont [expr {$pc_x - $c}] [expr {$gate_y - $c}] [expr {$pc_x + $c}] [expr {$gate_y + $c}]
-    set pad_left [expr {min($pc_x - $c, [rule li1_offset] - $c)}]
+    set pad_left [expr {min($pc_x, [previous_track $pc_x]) - $c}]
     set pad [list $pad_left [expr {$gate_y - $pad_half}] [expr {$pc_x + $c}] [expr {$gate_y + $pad_half}]]
     rect locali {*}$pad
     port [dict get $stage in] locali {*}$pad input signal
 
-    # source and drain contacts, li1 running 80 nm past the end cuts
-    set nrows [contact_rows $nbottom $ntop]
-    set prows [contact_rows $pbottom $ptop]
-    set n_first [lindex $nrows 0]
-    set n_last [expr {[lindex $nrows end] + [kit cut]}]
-    set p_first [lindex $prows 0]
-    set p_last [expr {[lindex $prows end] + [kit cut]}]
+    # contact rows: drains fill the finger, sources stay clear of the input pad and output bar
+    set end [kit end_enclosure]
+    set clear [expr {$pad_half + [kit li_space] + [kit li_end]}]
+    set n_drain [contact_rows [expr {$nbottom + $end}] [expr {$ntop - $end}]]
+    set n_source [contact_rows [expr {$nbottom + $end}] [expr {min($ntop - $end, $gate_y - $clear)}]]
+    set p_drain [contact_rows [expr {$pbottom + $end}] [expr {$ptop - $end}]]
+    set p_source [contact_rows [expr {max($pbottom + $end, $gate_y + $clear)}] [expr {$ptop - $end}]]
     set drains {}
     for {set j 0} {$j <= $columns} {incr j} {
         set xc [expr {$x0 + $pitch * $j}]
+        set x1 [expr {$xc - $c}]
+        set x2 [expr {$xc + $c}]
         set has_n [expr {$j <= $nf_n}]
         set has_p [expr {$j <= $nf_p}]
+        set nrows [expr {$j % 2 ? $n_drain : $n_source}]
+        set prows [expr {$j % 2 ? $p_drain : $p_source}]
         if {$has_n} {
             foreach y $nrows {
-                rect ndiffc [expr {$xc - $c}] $y [expr {$xc + $c}] [expr {$y + [kit cut]}]
+                rect ndiffc $x1 $y $x2 [expr {$y + [kit cut]}]
             }
         }
         if {$has_p} {
             foreach y $prows {
-                rect pdiffc [expr {$xc - $c}] $y [expr {$xc + $c}] [expr {$y + [kit cut]}]
+                rect pdiffc $x1 $y $x2 [expr {$y + [kit cut]}]
             }
         }
+        set n_low [expr {[lindex $nrows 0] - [kit li_end]}]
+        set n_high [expr {[lindex $nrows end] + [kit cut] + [kit li_end]}]
+        set p_low [expr {[lindex $prows 0] - [kit li_end]}]
+        set p_high [expr {[lindex $prows end] + [kit cut] + [kit li_end]}]
         if {$j % 2 == 0} {
             if {$has_n} {
-                rect locali [expr {$xc - $c}] 0 [expr {$xc + $c}] [expr {$n_last + [kit li_end]}]
+                tie $x1 $x2 $n_low $n_high VGND
             }
             if {$has_p} {
-                rect locali [expr {$xc - $c}] [expr {$p_first - [kit li_end]}] [expr {$xc + $c}] $height
+                tie $x1 $x2 $p_low $p_high VPWR
             }
         } else {
-            set y1 [expr {$has_n ? $n_first - [kit li_end] : $gate_y - $c}]
-            set y2 [expr {$has_p ? $p_last + [kit li_end] : $gate_y + $c}]
-            rect locali [expr {$xc - $c}] $y1 [expr {$xc + $c}] $y2
+            set y1 [expr {$has_n ? $n_low : $gate_y - $c}]
+            set y2 [expr {$has_p ? $p_high : $gate_y + $c}]
+            rect locali $x1 $y1 $x2 $y2
             lappend drains $xc
         }
     }
@@ -239,6 +358,14 @@ proc ::weft::layout::track_in {left right} {
     return [expr {$x <= $right ? $x : ""}]
 }
 
+# Last li1 track centre at or before a position
+proc ::weft::layout::previous_track {position} {
+    set pitch [rule li1_pitch]
+    set offset [rule li1_offset]
+    set k [expr {int(floor(double($position - $offset) / $pitch))}]
+    return [expr {$offset + $k * $pitch}]
+}
+
 # Next li1 track centre at or after a position
 proc ::weft::layout::next_track {position} {
     set pitch [rule li1_pitch]
@@ -251,22 +378,23 @@ proc ::weft::layout::next_track {position} {
 proc ::weft::layout::plan {cell} {
     variable shapes {}
     variable labels {}
+    set kind [dict get $cell kind]
     set width [expr {[sites $cell] * [rule site_width]}]
-    frame $width [expr {[dict get $cell kind] ne "fill"}]
+    frame $width
+    taps $width $kind
 
+    # fingers between the tap side and the plain side, centred in the slack
     set stages [dict get $cell stages]
     if {[llength $stages]} {
-        set columns 0
-        foreach stage $stages {
-            incr columns [expr {max([dict get $stage nf_n], [dict get $stage nf_p])}]
-        }
-        set x [snap [expr {($width - [rule contact_pitch] * $columns) / 2}]]
+        set span [expr {[rule contact_pitch] * [columns $cell]}]
+        set slack [expr {$width - [rule tap_margin] - $span - [rule side_margin]}]
+        set x [expr {[rule tap_margin] + [snap [expr {$slack / 2}]]}]
         foreach stage $stages {
             set x [stage $stage $x]
         }
     }
     return [dict create width $width shapes $shapes labels $labels \
-        implants [implants $width]]
+        implants [implants $width $kind]]
 }
 
 # Write the Magic script that paints a plan and saves every view

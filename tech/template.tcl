@@ -1,8 +1,9 @@
 # weft9t template rules
 
 namespace eval ::weft::template {
-    # Lengths are whole nanometres, so that every edge stays on the 5 nm grid
-    variable rules [dict create \
+    # Lengths are whole nanometres, so that every edge stays on the 5 nm grid.
+    # The rules from pband_bottom on follow from the ones above; derive sets them.
+    variable base [dict create \
         height            3330 \
         tracks            9 \
         site_name         weft9t \
@@ -13,20 +14,59 @@ namespace eval ::weft::template {
         li1_offset        240 \
         met2_pitch        480 \
         met2_offset       240 \
-        rail_width        480 \
-        tap_height        170 \
-        nband_bottom      355 \
-        nband_top         920 \
-        pband_bottom      1515 \
-        pband_top         2975 \
-        gate_contact_y    1195 \
-        nwell_bottom      1300 \
-        implant_split     1390 \
-        well_overhang     180 \
-        implant_overhang  130 \
+        rail_width        590 \
         contact_pitch     430 \
-        diff_margin       260 \
         gate_length       150 \
         min_width         420 \
-        grid              5]
+        grid              5 \
+        taps              column \
+        nband_bottom      235 \
+        nband_top         855 \
+        pband_top         3095]
+    variable rules {}
 }
+
+# Set the rules that follow from the bands and the tap placement
+proc ::weft::template::derive {base} {
+    set rules $base
+    set ntop [dict get $base nband_top]
+
+    # gate contact, well edge and implant split keep fixed distances from the N band
+    set pbottom [expr {$ntop + 595}]
+    set split [expr {$pbottom - 125}]
+    dict set rules pband_bottom $pbottom
+    dict set rules gate_contact_y [expr {$ntop + 275}]
+    dict set rules nwell_bottom [expr {$ntop + 380}]
+    dict set rules implant_split $split
+    dict set rules ptap_left 135
+    dict set rules ntap_left 180
+
+    switch -- [dict get $base taps] {
+        column {
+            # The column's n tap sits in an nsdm island 380 nm clear of the N side's nsdm
+            dict set rules ptap_right 305
+            dict set rules ntap_right 350
+            dict set rules ptap_bottom 505
+            dict set rules ptap_top 925
+            dict set rules ntap_bottom [expr {$split + 380 + 125}]
+            dict set rules ntap_top 2825
+            dict set rules tap_column 475
+            dict set rules tap_margin 745
+        }
+        strips {
+            dict set rules ptap_bottom 135
+            dict set rules ptap_top 305
+            dict set rules ntap_bottom 2980
+            dict set rules ntap_top 3150
+            dict set rules tap_column 0
+            dict set rules tap_margin 305
+        }
+        default {
+            error "template: taps must be column or strips, got '[dict get $base taps]'"
+        }
+    }
+    dict set rules side_margin 305
+    return $rules
+}
+
+set ::weft::template::rules [::weft::template::derive $::weft::template::base]

@@ -26,7 +26,7 @@ foreach {name words} {
     width-narrow-n {gen inv -drive 1 -wn 0.415}
     width-narrow-p {gen inv -drive 1 -wp 0.3}
     width-off-grid {gen inv -drive 1 -wn 0.5012}
-    width-past-band {gen inv -drive 1 -wn 0.6}
+    width-past-band {gen inv -drive 1 -wn 0.8}
     fill-width-zero {gen fill -width 0}
     tap-option     {gen tap -drive 2}
     kit-unknown    {gen inv -drive 1 -kit nokit}

@@ -36,7 +36,7 @@ test widths-whole-sites {every inverter drive is a whole number of sites, no wid
         set cell [::weft::cells::describe inv -drive $drive]
         set plan [::weft::layout::plan $cell]
         set width [dict get $plan width]
-        set need [expr {[r contact_pitch] * $drive + 2 * [r diff_margin]}]
+        set need [expr {[r tap_margin] + [r contact_pitch] * $drive + [r side_margin]}]
         if {$width % [r site_width] != 0 || $width < $need || $width - $need >= [r site_width]} {
             lappend bad $drive:$width
         }
@@ -44,11 +44,11 @@ test widths-whole-sites {every inverter drive is a whole number of sites, no wid
     set bad
 } -result {}
 
-test widths-known {INVX1 is two sites, INVX4 five, TAP two and FILLX1 one} -body {
-    lmap args {{inv -drive 1} {inv -drive 4} {tap} {fill -width 1}} {
+test widths-known {INVX1 is four sites, INVX4 six, INVX16 seventeen, TAP two and FILLX1 one} -body {
+    lmap args {{inv -drive 1} {inv -drive 4} {inv -drive 16} {tap} {fill -width 1}} {
         ::weft::layout::sites [::weft::cells::describe {*}$args]
     }
-} -result {2 5 2 1}
+} -result {4 6 17 2 1}
 
 test shapes-on-grid {every planned edge lies on the 5 nm grid} -body {
     set plan [::weft::layout::plan [::weft::cells::describe inv -drive 3]]
@@ -81,16 +81,40 @@ test pins-on-track-crossings {A and Y each cover a crossing of an li1 track and 
     set missing
 } -result {}
 
-test bands-fit-gap {the N and P bands leave the gate contact its spacing} -body {
+test bands-fit-gap {the N and P bands leave the gate contact and the well edge their spacings} -body {
     set gate [r gate_contact_y]
     list [expr {$gate - 85 - [r nband_top] >= 190}] [expr {[r pband_bottom] - ($gate + 85) >= 235}] \
         [expr {[r nwell_bottom] - [r nband_top] >= 340}] [expr {[r pband_bottom] - [r nwell_bottom] >= 180}]
 } -result {1 1 1 1}
 
-test unit-fits-bands {the sizing table's unit fits the template's bands} -body {
+test bands-clear-edges {poly end caps stay half a poly space inside the cell, P fingers 0.18 um inside the well} -body {
+    list [expr {[r nband_bottom] - 130 >= 105}] [expr {[r height] - [r pband_top] - 130 >= 105}] \
+        [expr {[r height] - [r pband_top] >= 180}]
+} -result {1 1 1}
+
+test taps-inside {both taps lie inside the cell, the n tap 0.18 um inside the well, the p tap 0.13 um clear of it} -body {
+    list [expr {[r ptap_left] >= 135 && [r ptap_bottom] >= 135}] \
+        [expr {[r ntap_bottom] - [r nwell_bottom] >= 180 && [r height] - [r ntap_top] >= 180 && [r ntap_left] >= 180}] \
+        [expr {[r nwell_bottom] - [r ptap_top] >= 130}]
+} -result {1 1 1}
+
+test derive-strips {the strip placement derives taps along both rails and a symmetric margin} -body {
+    set base $::weft::template::base
+    dict set base taps strips
+    set rules [::weft::template::derive $base]
+    list [dict get $rules ptap_bottom] [dict get $rules ntap_top] [dict get $rules tap_margin] [dict get $rules side_margin]
+} -result {135 3150 305 305}
+
+test derive-unknown {a tap placement that is neither column nor strips is refused} -body {
+    set base $::weft::template::base
+    dict set base taps middle
+    ::weft::template::derive $base
+} -returnCodes error -result {template: taps must be column or strips, got 'middle'}
+
+test unit-fills-bands {the sizing table's unit fills the template's bands exactly} -body {
     set unit $::weft::sizing::unit
-    list [expr {[r nband_bottom] + [dict get $unit wn] <= [r nband_top]}] \
-        [expr {[r pband_top] - [dict get $unit wp] >= [r pband_bottom]}]
+    list [expr {[r nband_bottom] + [dict get $unit wn] == [r nband_top]}] \
+        [expr {[r pband_top] - [dict get $unit wp] == [r pband_bottom]}]
 } -result {1 1}
 
 test readme-table {the README's template table equals the rule table} -body {

@@ -6,7 +6,7 @@ SOURCES := $(wildcard src/*.tcl) tech/template.tcl tech/sizing.tcl
 DRAWN := INVX1 INVX4 TAP FILLX1
 VIEWS := sch sym spice cdl mag lef
 
-.PHONY: all views unit signoff test clean
+.PHONY: all views unit template signoff test clean
 
 all: $(foreach cell,$(DRAWN),build/cells/$(cell)/$(cell).mag)
 
@@ -33,6 +33,9 @@ views: all
 unit:
 	tclsh tests/all.tcl
 
+template: all
+	$(WEFT) check -template $(DRAWN)
+
 signoff: all
 	signoff run signoff/weft.toml
 
@@ -42,6 +45,8 @@ test:
 	echo "time: unit tests $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); $(MAKE) --no-print-directory all; \
 	echo "time: generate $$(( $$(date +%s) - start )) s"
+	@set -e; start=$$(date +%s); $(WEFT) check -template $(DRAWN); \
+	echo "time: template check $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); signoff run signoff/weft.toml; \
 	echo "time: signoff run $$(( $$(date +%s) - start )) s"
 

@@ -1,4 +1,4 @@
-# weft drawn checks through signoff
+# weft template and drawn checks
 
 package require json
 
@@ -7,37 +7,119 @@ namespace eval ::weft::check {
     variable report build/signoff/weft/report.json
 }
 
-# Run signoff's drawn group and print one cell's items
-proc ::weft::check::cell {name} {
+# Check the named cells by the template and, unless told otherwise, by signoff's drawn group
+proc ::weft::check::cells {names template_only} {
     variable config
-    variable report
+
+    # Refuse cells that the sign-off does not list, or that are not built
     set cells [configured_cells [::weft::env::path $config]]
-    if {$name ni $cells} {
-        ::weft::cli::fail "cell '$name' is not in $config (cells: [join $cells {, }])"
+    foreach name $names {
+        if {$name ni $cells} {
+            ::weft::cli::fail "cell '$name' is not in $config (cells: [join $cells {, }])"
+        }
     }
-    if {[auto_execok signoff] eq ""} {
+    set python [python]
+    foreach name $names {
+        foreach view {gds lef} {
+            set path build/cells/$name/$name.$view
+            if {![file isfile [::weft::env::path $path]]} {
+                ::weft::cli::fail "$path is missing; build the cell first (make all)"
+            }
+        }
+    }
+    if {!$template_only && [auto_execok signoff] eq ""} {
         ::weft::cli::fail "signoff is not on PATH"
     }
 
+    # Judge every cell before reporting any failure
+    set failed {}
+    foreach name $names {
+        if {![check_template $python $name]} {
+            lappend failed $name
+        }
+    }
+    if {!$template_only} {
+        foreach name [drawn $names $cells] {
+            if {$name ni $failed} {
+                lappend failed $name
+            }
+        }
+    }
+    if {[llength $failed]} {
+        return -code error -errorcode {WEFT CHECK} "not passed: [join $failed {, }]"
+    }
+}
+
+# Python with the klayout module, from PYTHON_EXE
+proc ::weft::check::python {} {
+    if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
+        ::weft::cli::fail "PYTHON_EXE is not set; it must name a Python that has the klayout module"
+    }
+    set python $::env(PYTHON_EXE)
+    if {![file isfile $python] || ![file executable $python]} {
+        ::weft::cli::fail "PYTHON_EXE '$python' is not an executable file"
+    }
+    return $python
+}
+
+# Command line of the template check, with the rule table's values in nm
+proc ::weft::check::template_command {python gds lef} {
+    set rules $::weft::template::rules
+    return [list $python [::weft::env::path src template_check.py] --gds $gds --lef $lef \
+        --height [dict get $rules height] \
+        --li1 [dict get $rules li1_offset],[dict get $rules li1_pitch] \
+        --met1 [dict get $rules met1_offset],[dict get $rules met1_pitch] \
+        --tracks [dict get $rules tracks]]
+}
+
+# Run the template check on one built cell; true when it passed
+proc ::weft::check::check_template {python name} {
+    set command [template_command $python \
+        [::weft::env::path build cells $name $name.gds] [::weft::env::path build cells $name $name.lef]]
+    puts "weft: template check of $name"
+
+    # Keep the script's own lines only, because exec adds its exit note to them
+    set status [catch {exec {*}$command 2>@1} output options]
+    if {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    puts $output
+
+    # Count a pass only from a clean exit that names this cell
+    set lines [split [string trimright $output \n] \n]
+    return [expr {!$status && [lindex $lines end] eq "template: $name pass"}]
+}
+
+# Run signoff's drawn group once and print each cell's items; return the cells with items not passed
+proc ::weft::check::drawn {names cells} {
+    variable config
+    variable report
     puts "weft: signoff run $config --only drawn"
     set last [run $config drawn]
+    set parsed [read_report [::weft::env::path $report]]
 
-    set items [cell_items [read_report [::weft::env::path $report]] $name $cells]
-    if {![llength $items]} {
-        error "report.json holds no item of $name"
-    }
-    set failed 0
-    foreach item $items {
-        lassign $item check item_name item_status text
-        puts [format "%-6s %-9s %-24s %s" [string toupper $item_status] $check $item_name $text]
-        if {$item_status ni {pass n/a}} {
-            incr failed
+    set failed {}
+    foreach name $names {
+        set items [cell_items $parsed $name $cells]
+        if {![llength $items]} {
+            error "report.json holds no item of $name"
+        }
+        puts "weft: drawn items of $name"
+        set count 0
+        foreach item $items {
+            lassign $item check item_name item_status text
+            puts [format "%-6s %-9s %-24s %s" [string toupper $item_status] $check $item_name $text]
+            if {$item_status ni {pass n/a}} {
+                incr count
+            }
+        }
+        if {$count} {
+            puts "weft: $name has $count drawn items not passed"
+            lappend failed $name
         }
     }
     puts "signoff: $last"
-    if {$failed} {
-        return -code error -errorcode {WEFT CHECK} "$name: $failed drawn items not passed"
-    }
+    return $failed
 }
 
 # Run some checks of signoff from the project root and return its verdict line

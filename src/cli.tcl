@@ -5,7 +5,8 @@ namespace eval ::weft::cli {
   weft gen inv -drive D [-wn UM] [-wp UM]   inverter INVXD
   weft gen tap                              TAP, two sites of taps
   weft gen fill -width N                    FILLXN, N sites
-  weft check CELL                           drawn checks of signoff, this cell's items
+  weft check CELL ...                       template check, then signoff's drawn items of these cells
+  weft check -template CELL ...             template check only
   options of gen: -kit NAME (default: $PDK, else sky130A)}
 }
 
@@ -37,10 +38,7 @@ proc ::weft::cli::dispatch {argv} {
             gen {*}$rest
         }
         check {
-            if {[llength $rest] != 1} {
-                fail "check takes one cell name\n$usage"
-            }
-            ::weft::check::cell [lindex $rest 0]
+            check {*}$rest
         }
         help - -h - --help {
             puts $usage
@@ -90,4 +88,24 @@ proc ::weft::cli::gen {args} {
     }
     ::weft::env::require $kit
     ::weft::views::generate $cell
+}
+
+# Check cells after reading the options
+proc ::weft::cli::check {args} {
+    variable usage
+    set template_only 0
+    set names {}
+    foreach word $args {
+        if {$word eq "-template"} {
+            set template_only 1
+        } elseif {[string index $word 0] eq "-"} {
+            fail "unknown option '$word' of check\n$usage"
+        } elseif {$word ni $names} {
+            lappend names $word
+        }
+    }
+    if {![llength $names]} {
+        fail "check needs at least one cell name\n$usage"
+    }
+    ::weft::check::cells $names $template_only
 }

@@ -25,7 +25,7 @@ Build every drawn cell into `build/cells/`:
 make
 ```
 
-Run the unit tests, build from source and run the whole sign-off:
+Run the unit tests, build from source, check the template and run the whole sign-off:
 
 ```
 make test
@@ -41,9 +41,12 @@ The generator itself is `bin/weft`:
 | `bin/weft gen inv -drive D -wn 0.5 -wp 2.0` | the same with other unit widths of the N and P device, in um; each device is split into the fewest equal fingers that fit its band |
 | `bin/weft gen tap` | TAP, two sites of well and substrate taps |
 | `bin/weft gen fill -width N` | FILLXN, N sites of rails, well and implants |
-| `bin/weft check CELL` | runs signoff's drawn checks and prints the items of CELL |
+| `bin/weft check CELL ...` | runs the template check on each CELL, then signoff's drawn checks, and prints the items of each CELL |
+| `bin/weft check -template CELL ...` | runs the template check alone |
 
 Every view lands in `build/cells/CELL/`. A run that fails leaves the old views in place and writes its logs to `build/log/CELL/`. Bad input (an unknown kind or option, a drive that is not a positive integer, a finger narrower than the models' 0.42 um or wider than its band, a missing `PDK_ROOT` or tool, a kit other than sky130A) is refused with a message and exit status 1, and nothing is written.
+
+`bin/weft check` judges cells that are already built in `build/cells/`. The template check reads each cell's GDS and LEF and reports every nwell, diffusion, tap, nsdm and psdm shape that reaches past the cell boundary, and every signal pin that covers no crossing of an li1 track and a met1 track inside the cell. It ends with `template: CELL pass` or `template: CELL fail (N findings)` for each cell. You need `PYTHON_EXE` to name a Python that has the klayout module. The command exits with status 1 when any named cell fails, and refuses a cell that is not in `signoff/weft.toml` or has no GDS or LEF. `make template` runs the template check on every drawn cell, and `make test` runs it between the build and the sign-off.
 
 ## Template
 

@@ -110,16 +110,24 @@ Findings
        a one-site TAP has no room for an ntap contact and its enclosures,
        and a two-site filler would leave one-site gaps that nothing can fill
        (*Design and Characterization of a Standard Cell Library for the
-       SkyWater 130nm Process*, section 2.3).
+       SkyWater 130nm Process*, section 2.3). The first cells answered this
+       by breaking the template instead: their taps were centred on the
+       rails, and their nwell, nsdm and psdm reached 0.13 to 0.265 um past
+       the cell boundary, so half of each tap and 15 layer extents in all lay
+       outside the cell.
      - Medium
-     - Cells are judged in the placements that signoff checks: between two
-       TAP cells, and in every abutted pair and flip. FILLX1 stays one site
-       wide and TAP two. The taps lie under the rails in every cell, and the
-       nwell and implants reach 0.18 um and 0.13 um past each cell side, so a
-       cell that ends a row still encloses its taps, and FILLX1's nwell is
-       0.84 um wide.
-     - Built: signoff's drc and abutment checks on TAP and FILLX1. The
-       routed block's drc follows in issue "central cells 4".
+     - Every nwell, nsdm, psdm, diffusion and tap shape now lies inside the
+       boundary, with the well and implant edges on it, and every cell with
+       transistors carries both taps in a column at one side, as the layout
+       study chose over strips along the rails by area for each micrometre
+       of drive. Cells with transistors and TAP meet the well and implant
+       rules alone. FILLX1 stays one site wide, holds no tap and is legal
+       only beside other cells. TAP is two sites, so it can end a row.
+     - Built: ``bin/weft check -template`` on every drawn cell in
+       ``make test``, with its cases in ``tests/template_check.test``;
+       signoff's drc, abutment and lvs checks on TAP, FILLX1, INVX1 and
+       INVX4; the tap placement study in ``reports/layout.md``. The routed
+       block's drc follows in issue "central cells 4".
    * - 8
      - A pending row under one of signoff's keys for a part that is not
        configured yet, such as ``weft:faults:invx8_finger_short``, has no

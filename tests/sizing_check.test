@@ -20,7 +20,7 @@ proc simulate {} {
     if {$start < 0 || ![regsub -line {^\.param wn=\S+ wp=\S+$} [string range $bench 0 $start-1] ".param wn=$wn wp=$wp" circuit]} {
         error "bench/sizing/inv_fo4.sp has no .param wn wp line before its .control block"
     }
-    set circuit [string map {"fanout-of-4 sizing" "fanout-of-4 check at a fixed 1 ps step"} $circuit]
+    set circuit [string map [list "fanout-of-4 sizing" "fanout-of-4 check at a fixed 1 ps step" @PDK_ROOT@ $::env(PDK_ROOT)] $circuit]
     set handle [open [file join $::test_root tests cases sizing unit_check_control.sp] r]
     set control [string map [list @WN_LOW@ $low @WP_LOW@ [expr {2 * $low}]] [read $handle]]
     close $handle

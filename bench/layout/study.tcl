@@ -22,7 +22,12 @@ set placements {
     strips {taps strips nband_bottom 575 pband_top 2710}
     column {taps column nband_bottom 235 pband_top 3095}
 }
-set ratios {2.0 2.3 2.6 2.9 3.2}
+
+# P/N ratios of each sweep; the strips' N finger reaches 0.42 um near P/N 2.66
+set sweep_ratios {
+    strips {1.7 2.0 2.3 2.6}
+    column {2.0 2.3 2.6 2.9 3.2}
+}
 set slew 0.1223
 set load 10
 
@@ -161,6 +166,7 @@ set units [dict create]
 set sweeps [dict create]
 foreach placement [dict keys $placements] {
     set total [band_total $placement]
+    set ratios [dict get $sweep_ratios $placement]
     set names {}
     foreach ratio $ratios {
         lassign [::weft::bench::sizing::split_unit $ratio $total 5] wn wp

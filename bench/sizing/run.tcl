@@ -21,18 +21,13 @@ proc write_file {path text} {
 }
 
 # Read the options
-set write 0
 foreach word $argv {
-    switch -- $word {
-        -write { set write 1 }
-        default { fail "unknown option '$word' (usage: tclsh bench/sizing/run.tcl ?-write?)" }
-    }
+    fail "unknown option '$word' (usage: tclsh bench/sizing/run.tcl)"
 }
 
 set deck [file join $bench inv_fo4.sp]
 set run_dir [file join $root build bench sizing]
 set log [file join $run_dir inv_fo4.log]
-set sizing_file [file join $root tech sizing.tcl]
 set corner "TT 1.80 V 25 C"
 
 try {
@@ -53,6 +48,10 @@ try {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set; it must name the folder that holds sky130A"
+    }
+    set deck_text [string map [list @PDK_ROOT@ $::env(PDK_ROOT)] $deck_text]
     if {![regexp -line {^\.lib\s+(\S+)} $deck_text -> models]} {
         error "deck has no .lib line"
     }
@@ -63,8 +62,10 @@ try {
     fail $message
 }
 
-# Run the sweep in the bench's own folder
+# Run the sweep in the bench's own folder, on the deck with the kit's path put in
 file mkdir $run_dir
+write_file [file join $run_dir inv_fo4.sp] $deck_text
+set deck [file join $run_dir inv_fo4.sp]
 puts "sizing: running ngspice on [file join bench sizing inv_fo4.sp] in [file join build bench sizing]"
 puts "sizing: [llength $ratios] ratios, $corner, N + P = $total nm"
 cd $run_dir
@@ -97,21 +98,4 @@ puts [format "tr = tf at P/N %.3f" $ratio]
 puts [format "unit: N %.3f um, P %.3f um (wn %d wp %d nm)" \
     [expr {$wn / 1000.0}] [expr {$wp / 1000.0}] $wn $wp]
 
-if {!$write} {
-    exit 0
-}
-
-# Put the unit and its run into the sizing table
-set note [list \
-    "One unit is one N finger and one P finger, in nanometres." \
-    "Provisional: equal rise and fall at $corner with a fanout-of-4 load," \
-    [format "from bench/sizing/inv_fo4.sp, where tr = tf at P/N %.3f." $ratio]]
-try {
-    set channel [open $sizing_file]
-    set text [read $channel]
-    close $channel
-    write_file $sizing_file [::weft::bench::sizing::rewrite $text $wn $wp $note]
-} on error message {
-    fail "cannot update $sizing_file: $message"
-}
-puts "sizing: wrote wn $wn wp $wp into [file join tech sizing.tcl]"
+puts "sizing: this sweep is on schematic devices; the unit in tech/sizing.tcl comes from the layout study's sweep on extracted netlists"

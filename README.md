@@ -50,7 +50,7 @@ Every view lands in `build/cells/CELL/`. A run that fails leaves the old views i
 
 ## Template
 
-Every generator reads the rule table in `tech/template.tcl`. The table below is the same table, and a unit test holds the two equal. Lengths are y from the cell's bottom edge (the VGND rail's centre line).
+Every generator reads the rule table in `tech/template.tcl`. The table below is the same table, and a unit test holds the two equal. Lengths are y from the cell's bottom edge (the VGND rail's centre line), and x from the cell side that holds the tap column.
 
 | rule | value | meaning |
 |---|---|---|
@@ -64,26 +64,38 @@ Every generator reads the rule table in `tech/template.tcl`. The table below is 
 | `li1_offset` | 0.240 um | first li1 track |
 | `met2_pitch` | 0.480 um | vertical met2 track pitch |
 | `met2_offset` | 0.240 um | first met2 track |
-| `rail_width` | 0.480 um | met1 rails, VGND centred on the bottom edge and VPWR on the top edge |
-| `tap_height` | 0.170 um | p tap under VGND and n tap under VPWR, centred on the rails |
-| `nband_bottom` | 0.355 um | lowest edge of an N finger |
-| `nband_top` | 0.920 um | highest edge of an N finger |
-| `pband_bottom` | 1.515 um | lowest edge of a P finger |
-| `pband_top` | 2.975 um | highest edge of a P finger |
-| `gate_contact_y` | 1.195 um | centre of the gate contacts between the bands |
-| `nwell_bottom` | 1.300 um | lower edge of the nwell |
-| `implant_split` | 1.390 um | boundary of nsdm below and psdm above |
-| `well_overhang` | 0.180 um | nwell reach past each side of a cell |
-| `implant_overhang` | 0.130 um | nsdm and psdm reach past each side of a cell |
+| `rail_width` | 0.590 um | met1 rails, VGND centred on the bottom edge and VPWR on the top edge |
 | `contact_pitch` | 0.430 um | source and drain contact pitch along a row of fingers |
-| `diff_margin` | 0.260 um | least distance from a cell side to the first contact centre |
 | `gate_length` | 0.150 um | L of every device |
 | `min_width` | 0.420 um | narrowest finger, the models' smallest width |
 | `grid` | 0.005 um | manufacturing grid |
+| `taps` | column | placement of the well and substrate taps |
+| `nband_bottom` | 0.235 um | lowest edge of an N finger |
+| `nband_top` | 0.855 um | highest edge of an N finger |
+| `pband_top` | 3.095 um | highest edge of a P finger |
+| `pband_bottom` | 1.450 um | lowest edge of a P finger |
+| `gate_contact_y` | 1.130 um | centre of the gate contacts between the bands |
+| `nwell_bottom` | 1.235 um | lower edge of the nwell; it runs to the top edge |
+| `implant_split` | 1.325 um | boundary of nsdm below and psdm above, beside the tap column |
+| `ptap_left` | 0.135 um | left edge of the p tap |
+| `ptap_right` | 0.305 um | right edge of the p tap |
+| `ptap_bottom` | 0.505 um | lower edge of the p tap |
+| `ptap_top` | 0.925 um | upper edge of the p tap |
+| `ntap_left` | 0.180 um | left edge of the n tap |
+| `ntap_right` | 0.350 um | right edge of the n tap |
+| `ntap_bottom` | 1.830 um | lower edge of the n tap |
+| `ntap_top` | 2.825 um | upper edge of the n tap |
+| `tap_column` | 0.475 um | width of the implant column around the taps |
+| `tap_margin` | 0.745 um | least distance from the tap side to the first contact centre |
+| `side_margin` | 0.305 um | least distance from the other side to the last contact centre |
 
-Signal pins are on li1, and each covers at least one crossing of an li1 track and a met1 track. The nwell, nsdm and psdm are drawn in the same horizontal bands in every cell and reach past the cell sides, so abutted cells form continuous wells and implants, and a cell that ends a row still encloses its taps. Magic would otherwise derive the implants from the diffusion, so weft writes them as mask hints in the `.mag` file.
+Every nwell, nsdm, psdm, diffusion and tap shape lies inside the cell boundary, with the well and implant edges on it, so a cell meets the well and implant rules alone and abutted cells form continuous wells and implants in every flip. The nwell spans the cell from `nwell_bottom` to the top edge. Below the tap column's implants, nsdm runs along the whole bottom edge, and psdm along the whole top edge, so rows that share a rail see the same implant on both sides of it wherever their cells lie. Magic would otherwise derive the implants from the diffusion, so weft writes them as mask hints in the `.mag` file. Signal pins are on li1, and each covers at least one crossing of an li1 track and a met1 track; `bin/weft check -template` holds every built cell to this paragraph.
 
-The taps sit under the rails and are shared with the mirrored row above or below. This leaves 2.025 um of diffusion height for the N and P bands together. The unit inverter uses N 0.565 um and P 1.460 um, the ratio (2.60) that gives equal rise and fall at TT 1.80 V 25 C with a fanout of four in `bench/sizing/`. `reports/layout.md` shows that every band edge is at its limit: moving any of them by 5 nm breaks a rule, and butting the N sources to the p tap gains nothing, because each drain must still keep 0.27 um from the tap. The same report shows inverters whose N and P devices split into different finger counts passing DRC and LVS.
+Each cell with transistors carries a p tap and an n tap in a column at its left side (the right side when the cell is flipped). The taps stand apart from the fingers rather than butting the outer source, because a butted tap must end flush with the diffusion that it butts, and the tap's own implant would then reach the rail and meet the mirrored row's other implant at a corner. TAP carries the same two taps across its whole width. FILLX1 is one site wide and has no room for a tap, so it holds none. Its nwell is 0.48 um wide, below the 0.84 um minimum, so FILLX1 is legal only beside other cells, as every filler is.
+
+`reports/layout.md` compares this tap column with tap strips along both rails, and gives the figures behind the choice. In short, the strips take 0.88 um of height from the fingers, while the column takes 0.44 um of width from every cell. The column gives more drive for each square micrometre at every drive studied.
+
+The unit inverter is one N finger and one P finger that fill the two bands, N 0.620 um and P 1.645 um. Its ratio gives equal rise and fall at TT 1.80 V 25 C with a fanout of four on the extracted netlist, in the layout study.
 
 ## Adding a drive
 
@@ -93,7 +105,7 @@ An inverter's drive is its number of units, and one unit is one N finger and one
 2. Add a rule for `build/cells/INVX2/INVX2.mag` to the `Makefile` and add INVX2 to `DRAWN`.
 3. Run `make views` and `make test`, and remove the INVX2 rows from `signoff/pending` once its items pass.
 
-The cell width follows from the finger count: `ceil((0.43 D + 0.52) / 0.48)` sites.
+The cell width follows from the finger count: `ceil((0.745 + 0.43 D + 0.305) / 0.48)` sites, so INVX1 is four sites, INVX2 four, INVX4 six and INVX8 ten.
 
 ## Layout of the repository
 

@@ -286,18 +286,19 @@ proc ::weft::layout::stage {stage x0} {
     # gate contact and input pad
     rect poly [expr {$pc_x - $poly_x}] [expr {$gate_y - $poly_y}] [expr {$pc_x + $poly_x}] [expr {$gate_y + $poly_y}]
     rect polycont [expr {$pc_x - $c}] [expr {$gate_y - $c}] [expr {$pc_x + $c}] [expr {$gate_y + $c}]
+    lassign [pin_span [expr {$gate_y - $pad_half}] [expr {$gate_y + $pad_half}]] pin_y1 pin_y2
     set pad_left [expr {min($pc_x, [previous_track $pc_x]) - $c}]
-    set pad [list $pad_left [expr {$gate_y - $pad_half}] [expr {$pc_x + $c}] [expr {$gate_y + $pad_half}]]
+    set pad [list $pad_left $pin_y1 [expr {$pc_x + $c}] $pin_y2]
     rect locali {*}$pad
     port [dict get $stage in] locali {*}$pad input signal
 
     # contact rows: drains fill the finger, sources stay clear of the input pad and output bar
     set end [kit end_enclosure]
-    set clear [expr {$pad_half + [kit li_space] + [kit li_end]}]
+    set clear [expr {[kit li_space] + [kit li_end]}]
     set n_drain [contact_rows [expr {$nbottom + $end}] [expr {$ntop - $end}]]
-    set n_source [contact_rows [expr {$nbottom + $end}] [expr {min($ntop - $end, $gate_y - $clear)}]]
+    set n_source [contact_rows [expr {$nbottom + $end}] [expr {min($ntop - $end, $pin_y1 - $clear)}]]
     set p_drain [contact_rows [expr {$pbottom + $end}] [expr {$ptop - $end}]]
-    set p_source [contact_rows [expr {max($pbottom + $end, $gate_y + $clear)}] [expr {$ptop - $end}]]
+    set p_source [contact_rows [expr {max($pbottom + $end, $pin_y2 + $clear)}] [expr {$ptop - $end}]]
     set drains {}
     for {set j 0} {$j <= $columns} {incr j} {
         set xc [expr {$x0 + $pitch * $j}]
@@ -343,7 +344,7 @@ proc ::weft::layout::stage {stage x0} {
     if {$track eq ""} {
         set right [expr {[next_track $right] + $c}]
     }
-    set bar [list $left [expr {$gate_y - $pad_half}] $right [expr {$gate_y + $pad_half}]]
+    set bar [list $left $pin_y1 $right $pin_y2]
     rect locali {*}$bar
     port [dict get $stage out] locali {*}$bar output signal
     return [expr {$x0 + $pitch * $columns}]
@@ -356,6 +357,24 @@ proc ::weft::layout::track_in {left right} {
     set k [expr {int(ceil(double($left - $offset) / $pitch))}]
     set x [expr {$offset + $k * $pitch}]
     return [expr {$x <= $right ? $x : ""}]
+}
+
+# Grow a pin's vertical span until it holds an mcon landing on a met1 track
+proc ::weft::layout::pin_span {y1 y2} {
+    set c [expr {[kit cut] / 2}]
+    set best {}
+    for {set k 0} {$k < [rule tracks]} {incr k} {
+        set track [expr {[rule met1_offset] + $k * [rule met1_pitch]}]
+        set low [expr {min($y1, $track - $c)}]
+        set high [expr {max($y2, $track + $c)}]
+        set grow [expr {$high - $low - ($y2 - $y1)}]
+
+        # the lower track wins a tie, because the N sources hold fewer contacts to lose
+        if {$best eq {} || $grow < [lindex $best 0]} {
+            set best [list $grow $low $high]
+        }
+    }
+    return [lrange $best 1 2]
 }
 
 # Last li1 track centre at or before a position

@@ -21,7 +21,7 @@ namespace eval ::weft::template {
         grid              5 \
         taps              column \
         nband_bottom      235 \
-        nband_top         855 \
+        nband_top         840 \
         pband_top         3095]
     variable rules {}
 }

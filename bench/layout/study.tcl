@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 source [file join $root src weft.tcl]
 source [file join $root bench sizing sizing.tcl]
 source [file join $root bench layout resistance.tcl]
+source [file join $root bench layout placement.tcl]
 package require json
 
 set study [file join $root build study layout]
@@ -25,7 +26,7 @@ set placements {
 
 # P/N ratios of each sweep; the strips' N finger reaches 0.42 um near P/N 2.66
 set sweep_ratios {
-    strips {1.7 2.0 2.3 2.6}
+    strips {1.7 2.0 2.3 2.66}
     column {2.0 2.3 2.6 2.9 3.2}
 }
 set slew 0.1223
@@ -164,6 +165,7 @@ proc um {nm} {
 # Size the unit of each placement on extracted netlists
 set units [dict create]
 set sweeps [dict create]
+set unbalanced [dict create]
 foreach placement [dict keys $placements] {
     set total [band_total $placement]
     set ratios [dict get $sweep_ratios $placement]
@@ -184,12 +186,16 @@ foreach placement [dict keys $placements] {
         lappend rows [list $ratio $fall $rise]
     }
     dict set sweeps $placement $rows
+
+    # Where the sweep never balances, keep its nearest point and say so
     if {[catch {::weft::bench::sizing::crossing $rows} ratio]} {
-        fail "$placement: $ratio"
+        puts "study: $placement: $ratio"
+        set ratio [::weft::bench::placement::nearest $rows]
+        dict set unbalanced $placement $ratio
     }
     lassign [::weft::bench::sizing::split_unit $ratio $total 5] wn wp
     dict set units $placement [list $ratio $wn $wp]
-    puts [format "study: %s balances at P/N %.3f, unit N %d nm, P %d nm" $placement $ratio $wn $wp]
+    puts [format "study: %s unit at P/N %.3f, N %d nm, P %d nm" $placement $ratio $wn $wp]
 }
 
 # Draw the unit, INVX4 and a 16-unit inverter of each placement, with its TAP and FILLX1
@@ -225,30 +231,21 @@ foreach placement [dict keys $placements] {
 }
 
 # Choose by area for each um of N width at the balanced unit
-set wins [dict create]
+set height [dict get $::weft::template::rules height]
+set per_drive [dict create]
+set winners {}
 foreach drive $drives {
-    set best {}
+    set pairs {}
     foreach placement [dict keys $placements] {
         lassign [dict get $units $placement] ratio wn wp
-        set area [expr {[dict get $widths $placement $drive] * [dict get $::weft::template::rules height] / 1e6}]
-        set per [expr {$area / ($drive * $wn / 1000.0)}]
-        dict set per_drive $placement $drive [list $area $per]
-        if {$best eq {} || $per < [lindex $best 1]} {
-            set best [list $placement $per]
-        }
+        set per [::weft::bench::placement::per_drive [dict get $widths $placement $drive] $height $drive $wn]
+        dict set per_drive $placement $drive $per
+        lappend pairs [list $placement $per]
     }
-    dict set wins $drive [lindex $best 0]
+    lappend winners [::weft::bench::placement::least $pairs]
 }
-set counts [dict create]
-dict for {drive placement} $wins {
-    dict incr counts $placement
-}
-set choice [lindex [lsort -stride 2 -index 1 -integer -decreasing $counts] 0]
-puts "study: smallest area per um of N drive: [join [lmap {d p} $wins {format "X%s %s" $d $p}] {, }]"
-puts "study: choice $choice"
-if {$choice ne [dict get $::weft::template::base taps]} {
-    puts "study: the template draws '[dict get $::weft::template::base taps]', the study chooses '$choice'"
-}
+set choice [::weft::bench::placement::majority $winners]
+puts "study: least area per um of N drive at X[join $drives {, X}]: [join $winners {, }]; choice $choice"
 
 # Delay of the chosen placement's INVX1 and INVX4 with C and RC extraction
 set timing [dict create]
@@ -264,9 +261,167 @@ foreach drive {1 4} {
 }
 
 # Wire resistance from the pins of INVX4 to its transistors
-set netlist [::weft::views::read_file [file join $study ${choice}_x4 ${choice}_x4.rc.spice]]
-set resistance [dict create]
-foreach port {Y A} {
-    dict set resistance $port [::weft::bench::resistance::summary [::weft::bench::resistance::effective $netlist $port]]
+proc wires {name} {
+    global study
+    set netlist [::weft::views::read_file [file join $study $name $name.rc.spice]]
+    set found [dict create]
+    foreach port {Y A} {
+        foreach row [::weft::bench::resistance::summary [::weft::bench::resistance::effective $netlist $port]] {
+            lassign $row group count least greatest mean
+            dict set found $port $group [list $least $greatest]
+        }
+    }
+    return $found
 }
-puts "study: INVX4 wire resistance $resistance"
+set resistance [wires ${choice}_x4]
+
+# A second contact on each N drain needs a 0.63 um finger: draw INVX4 so, at the same band total
+lassign [dict get $units $choice] ratio wn wp
+set total [expr {$wn + $wp}]
+set strap_wn 630
+set strap_wp [expr {$total - $strap_wn}]
+draw ${choice}_x4_twocut [rules_for $choice $strap_wn] $strap_wn $strap_wp inv -drive 4
+draw ${choice}_x1_twocut [rules_for $choice $strap_wn] $strap_wn $strap_wp inv -drive 1
+extract [list ${choice}_x4_twocut ${choice}_x1_twocut] rc
+set strap_delay [delay point ${choice}_x4_twocut rc -slew $slew -load $load]
+set strap_fo4 [delay fo4 ${choice}_x1_twocut rc]
+set strap_resistance [wires ${choice}_x4_twocut]
+puts "study: INVX4 with two cuts on each N drain: $strap_delay ps, unit FO4 $strap_fo4 ps"
+
+# Finger splits of the chosen template, unequal P and N counts among them
+set splits {
+    p_two         {-drive 1 -wp 3.0}
+    n_three_p_two {-drive 3 -wn 0.5 -wp 0.9}
+    n_two_p_three {-drive 1 -wn 1.0 -wp 4.0}
+    narrow        {-drive 2 -wn 0.42 -wp 0.42}
+    wide          {-drive 8}
+}
+set rules [rules_for $choice $wn]
+set split_names {}
+set split_shapes [dict create]
+foreach {name words} $splits {
+    set cell [draw ${choice}_$name $rules $wn $wp inv {*}$words]
+    set stage [lindex [dict get $cell stages] 0]
+    dict set split_shapes $name [format "N %d x %.3f um, P %d x %.3f um, %d sites" \
+        [dict get $stage nf_n] [expr {[dict get $stage wn] / 1000.0}] \
+        [dict get $stage nf_p] [expr {[dict get $stage wp] / 1000.0}] \
+        [expr {[dict get $cell width] / [dict get $rules site_width]}]]
+    lappend split_names ${choice}_$name
+}
+puts "study: signoff drc and lvs on the finger splits"
+set split_result [judge splits_$choice [concat $split_names [list ${choice}_tap]] drc,lvs ${choice}_tap]
+
+# Report
+set lines [list "# Layout study of the weft9t template" "" \
+    "Generated by bench/layout/study.tcl, which draws every variant below with the project's generator, extracts it with `signoff extract`, simulates it with the delay benches in bench/delay/ and judges it with `signoff run`. Rerun it after a change to the template or the layout generator. All delays are at TT 1.80 V 25 C." "" \
+    "## Tap placements" "" \
+    "Every cell carries a p tap and an n tap inside its boundary, with its well and implant edges on the boundary. Two placements were drawn." "" \
+    "- **strips**: a p tap strip inside the bottom edge and an n tap strip inside the top edge, across the cell. The implants run in four horizontal bands, the same in every cell." \
+    "- **column**: both taps in a column at one side of the cell, each in an implant island, with nsdm along the whole bottom edge and psdm along the whole top edge." "" \
+    "Each placement's unit (one N and one P finger that fill the bands) is sized for equal rise and fall of the fanout-of-4 bench on RC-extracted netlists, over the sweep in the next section. Drive is counted in micrometres of N width, because the P width follows the N width at equal rise and fall." "" \
+    "| placement | N band | P band | N + P | unit N / P | FO4 tf / tr | INVX1 | INVX4 | INVX16 | um2 per um of N at X1 / X4 / X16 |" \
+    "|---|---|---|---|---|---|---|---|---|---|"]
+foreach placement [dict keys $placements] {
+    lassign [dict get $units $placement] ratio wn wp
+    set rules [rules_for $placement $wn]
+    set site [dict get $rules site_width]
+    lassign [dict get $fo4 $placement] fall rise
+    lappend lines [format "| %s | %s to %s um | %s to %s um | %s um | %s / %s um (P/N %.2f) | %.1f / %.1f ps | %d sites | %d sites | %d sites | %.2f / %.2f / %.2f |" \
+        $placement [um [dict get $rules nband_bottom]] [um [dict get $rules nband_top]] \
+        [um [dict get $rules pband_bottom]] [um [dict get $rules pband_top]] [um [expr {$wn + $wp}]] \
+        [um $wn] [um $wp] [expr {double($wp) / $wn}] $fall $rise \
+        {*}[lmap drive $drives {expr {[dict get $widths $placement $drive] / $site}}] \
+        {*}[lmap drive $drives {dict get $per_drive $placement $drive}]]
+}
+lappend lines "" "The column takes [um [expr {[dict get [rules_for column 600] tap_margin] - [dict get [rules_for strips 600] tap_margin]}]] um of width from every cell, and the strips take [um [expr {[band_total column] - [band_total strips]}]] um of height from the fingers. The column needs the least area for each micrometre of N drive at X[join $drives {, X}] ([join $winners {, }]), so the template uses the **$choice** placement." ""
+dict for {placement ratio} $unbalanced {
+    lappend lines "The $placement sweep does not balance inside its range: its N finger reaches the models' 0.42 um near P/N 2.66, so its unit is the sweep point nearest balance, P/N $ratio." ""
+}
+lappend lines "Signoff on each placement's INVX1, INVX4, INVX16, TAP and FILLX1, with its own TAP between cells and in rows:" "" \
+    "| placement | drc | lvs | abutment |" "|---|---|---|---|"
+foreach placement [dict keys $placements] {
+    set result [dict get $judged $placement]
+    set names [list ${placement}_x1 ${placement}_x4 ${placement}_x16 ${placement}_tap ${placement}_fill]
+    set verdicts {}
+    foreach check {drc lvs} {
+        set failing [lmap name $names {
+            set v [verdict $result $check $name]
+            expr {$v eq "pass" ? [continue] : "$name $v"}
+        }]
+        lappend verdicts [expr {[llength $failing] ? [join $failing {; }] : "pass"}]
+    }
+    lappend verdicts [verdict $result abutment rows]
+    lappend lines "| $placement | [join $verdicts { | }] |"
+}
+
+lappend lines "" "## Unit sweeps" "" "The fanout-of-4 bench on the RC-extracted unit inverter of each placement, at each P/N ratio of its band total. The unit is taken where tr - tf changes sign, by linear interpolation." "" \
+    "| placement | P/N | N | P | tf | tr | tr - tf |" "|---|---|---|---|---|---|---|"
+foreach placement [dict keys $placements] {
+    set total [band_total $placement]
+    foreach row [dict get $sweeps $placement] {
+        lassign $row ratio fall rise
+        lassign [::weft::bench::sizing::split_unit $ratio $total 5] wn wp
+        lappend lines [format "| %s | %s | %s um | %s um | %.2f ps | %.2f ps | %+.2f ps |" $placement $ratio [um $wn] [um $wp] $fall $rise [expr {$rise - $fall}]]
+    }
+}
+
+lassign [dict get $units $choice] ratio wn wp
+lappend lines "" "## Resistance and delay of the $choice cells" "" \
+    "INVX1 and INVX4 of the $choice placement at an input slew of $slew ns (20% to 80%) and a $load fF load, on the netlists that `signoff extract` writes with C only and with RC:" "" \
+    "| cell | C tf / tr | RC tf / tr | RC slower by |" "|---|---|---|---|"
+foreach drive {1 4} {
+    lassign [dict get $timing $drive c] cf cr
+    lassign [dict get $timing $drive rc] rf rr
+    lappend lines [format "| INVX%d | %.1f / %.1f ps | %.1f / %.1f ps | %.0f%% / %.0f%% |" $drive $cf $cr $rf $rr \
+        [expr {100.0 * ($rf - $cf) / $cf}] [expr {100.0 * ($rr - $cr) / $cr}]]
+}
+proc ohms {table port group} {
+    lassign [dict get $table $port $group] least greatest
+    if {abs($greatest - $least) < 0.5} {
+        return [format "%.0f ohm" $least]
+    }
+    return [format "%.0f to %.0f ohm" $least $greatest]
+}
+lappend lines "" "Wire resistance of INVX4 from each pin to its transistors' terminals in the RC netlist (bench/layout/resistance.tcl):" "" \
+    "| INVX4 | Y to N drains | Y to P drains | A to gates | tf / tr at $slew ns, $load fF | unit FO4 tf / tr |" "|---|---|---|---|---|---|"
+lassign [dict get $timing 4 rc] rf rr
+lassign [dict get $fo4 $choice] ff fr
+lappend lines [format "| unit N %s um, one cut on each N drain | %s | %s | %s | %.1f / %.1f ps | %.1f / %.1f ps |" [um $wn] \
+    [ohms $resistance Y sky130_fd_pr__nfet_01v8] [ohms $resistance Y sky130_fd_pr__pfet_01v8] [ohms $resistance A gate] $rf $rr $ff $fr]
+lappend lines [format "| N %s um, two cuts on each N drain | %s | %s | %s | %.1f / %.1f ps | %.1f / %.1f ps |" [um $strap_wn] \
+    [ohms $strap_resistance Y sky130_fd_pr__nfet_01v8] [ohms $strap_resistance Y sky130_fd_pr__pfet_01v8] [ohms $strap_resistance A gate] \
+    {*}$strap_delay {*}$strap_fo4]
+lappend lines "" "Most of the resistance from Y to an N drain is the single diffusion contact (185 ohm in Magic's extraction rules) and the diffusion behind it. A second contact needs a finger of at least 0.63 um, because each contact keeps 0.06 um of diffusion at the finger's ends. It costs no area, since the bands keep their total, but it moves the unit off equal rise and fall, as the last column shows. The template keeps the balanced unit. The gate resistance comes from the one poly contact at the left of the poly bar; a second contact would need a li1 path that crosses the output bar, so none is drawn."
+
+lappend lines "" "## Finger splits" "" \
+    "Inverters of the $choice template whose N and P devices split into different finger counts, and the narrowest and a wide case." "" \
+    "| variant | weft gen inv | fingers | drc | lvs |" "|---|---|---|---|---|"
+foreach {name words} $splits {
+    lappend lines "| $name | `$words` | [dict get $split_shapes $name] | [verdict $split_result drc ${choice}_$name] | [verdict $split_result lvs ${choice}_$name] |"
+}
+
+::weft::views::write_file $report [join $lines \n]\n
+puts "study: wrote [::weft::views::relative $report]"
+
+if {!$write} {
+    exit 0
+}
+
+# Put the chosen placement's bands and unit into the rule and sizing tables
+lassign [dict get $units $choice] ratio wn wp
+set rules [rules_for $choice $wn]
+set path [file join $root tech template.tcl]
+set text [::weft::views::read_file $path]
+foreach key {taps nband_bottom nband_top pband_top} {
+    if {[regsub -line "^(\\s*$key\\s+)\\w+" $text "\\1[dict get $rules $key]" text] != 1} {
+        fail "tech/template.tcl has no single '$key' line"
+    }
+}
+::weft::views::write_file $path $text
+set path [file join $root tech sizing.tcl]
+set note [list \
+    "One unit is one N finger and one P finger, in nanometres, filling the template's bands." \
+    "Equal rise and fall at TT 1.80 V 25 C with a fanout-of-4 load on the RC-extracted" \
+    [format "unit inverter, from bench/layout/study.tcl, where tr = tf at P/N %.3f." $ratio]]
+::weft::views::write_file $path [::weft::bench::sizing::rewrite [::weft::views::read_file $path] $wn $wp $note]
+puts "study: wrote the $choice bands and the unit N $wn nm, P $wp nm into tech/template.tcl and tech/sizing.tcl"

@@ -3,137 +3,145 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << nwell >>
-rect -36 260 228 719
+rect 0 244 384 666
 << nmos >>
-rect 81 71 111 184
+rect 221 47 251 168
 << pmos >>
-rect 81 303 111 595
+rect 221 287 251 619
 << ndiff >>
-rect 28 144 81 184
-rect 28 110 36 144
-rect 70 110 81 144
-rect 28 71 81 110
-rect 111 144 164 184
-rect 111 110 122 144
-rect 156 110 164 144
-rect 111 71 164 110
+rect 168 116 221 168
+rect 168 82 176 116
+rect 210 82 221 116
+rect 168 47 221 82
+rect 251 124 304 168
+rect 251 90 262 124
+rect 296 90 304 124
+rect 251 47 304 90
 << pdiff >>
-rect 28 568 81 595
-rect 28 534 36 568
-rect 70 534 81 568
-rect 28 500 81 534
-rect 28 466 36 500
-rect 70 466 81 500
-rect 28 432 81 466
-rect 28 398 36 432
-rect 70 398 81 432
-rect 28 364 81 398
-rect 28 330 36 364
-rect 70 330 81 364
-rect 28 303 81 330
-rect 111 568 164 595
-rect 111 534 122 568
-rect 156 534 164 568
-rect 111 500 164 534
-rect 111 466 122 500
-rect 156 466 164 500
-rect 111 432 164 466
-rect 111 398 122 432
-rect 156 398 164 432
-rect 111 364 164 398
-rect 111 330 122 364
-rect 156 330 164 364
-rect 111 303 164 330
+rect 168 585 221 619
+rect 168 551 176 585
+rect 210 551 221 585
+rect 168 517 221 551
+rect 168 483 176 517
+rect 210 483 221 517
+rect 168 449 221 483
+rect 168 415 176 449
+rect 210 415 221 449
+rect 168 381 221 415
+rect 168 347 176 381
+rect 210 347 221 381
+rect 168 287 221 347
+rect 251 606 304 619
+rect 251 572 262 606
+rect 296 572 304 606
+rect 251 538 304 572
+rect 251 504 262 538
+rect 296 504 304 538
+rect 251 470 304 504
+rect 251 436 262 470
+rect 296 436 304 470
+rect 251 402 304 436
+rect 251 368 262 402
+rect 296 368 304 402
+rect 251 334 304 368
+rect 251 300 262 334
+rect 296 300 304 334
+rect 251 287 304 300
 << ndiffc >>
-rect 36 110 70 144
-rect 122 110 156 144
+rect 176 82 210 116
+rect 262 90 296 124
 << pdiffc >>
-rect 36 534 70 568
-rect 36 466 70 500
-rect 36 398 70 432
-rect 36 330 70 364
-rect 122 534 156 568
-rect 122 466 156 500
-rect 122 398 156 432
-rect 122 330 156 364
+rect 176 551 210 585
+rect 176 483 210 517
+rect 176 415 210 449
+rect 176 347 210 381
+rect 262 572 296 606
+rect 262 504 296 538
+rect 262 436 296 470
+rect 262 368 296 402
+rect 262 300 296 334
 << psubdiff >>
-rect 0 -17 31 17
-rect 65 -17 127 17
-rect 161 -17 192 17
+rect 27 160 61 185
+rect 27 101 61 126
 << nsubdiff >>
-rect 0 649 31 683
-rect 65 649 127 683
-rect 161 649 192 683
+rect 36 515 70 565
+rect 36 447 70 481
+rect 36 363 70 413
 << psubdiffcont >>
-rect 31 -17 65 17
-rect 127 -17 161 17
+rect 27 126 61 160
 << nsubdiffcont >>
-rect 31 649 65 683
-rect 127 649 161 683
+rect 36 481 70 515
+rect 36 413 70 447
 << poly >>
-rect 81 595 111 621
-rect 81 272 111 303
-rect 41 256 111 272
-rect 41 222 51 256
-rect 85 222 111 256
-rect 41 206 111 222
-rect 81 184 111 206
-rect 81 45 111 71
+rect 221 619 251 645
+rect 221 256 251 287
+rect 181 240 251 256
+rect 181 206 191 240
+rect 225 206 251 240
+rect 181 190 251 206
+rect 221 168 251 190
+rect 221 21 251 47
 << polycont >>
-rect 51 222 85 256
+rect 191 206 225 240
 << locali >>
-rect 0 649 31 683
-rect 65 649 127 683
-rect 161 649 192 683
-rect 36 568 70 649
-rect 36 500 70 534
-rect 36 432 70 466
-rect 36 364 70 398
-rect 36 314 70 330
-rect 122 568 156 584
-rect 122 500 156 534
-rect 122 432 156 466
-rect 122 364 156 398
-rect 31 256 85 272
-rect 31 222 51 256
-rect 31 206 85 222
-rect 36 144 70 160
-rect 36 17 70 110
-rect 122 144 156 330
-rect 122 94 156 110
-rect 0 -17 31 17
-rect 65 -17 127 17
-rect 161 -17 192 17
+rect 36 647 70 649
+rect 36 515 70 613
+rect 36 447 70 481
+rect 36 397 70 413
+rect 176 647 210 649
+rect 176 585 210 613
+rect 176 517 210 551
+rect 176 449 210 483
+rect 176 381 210 415
+rect 176 331 210 347
+rect 262 606 296 622
+rect 262 538 296 572
+rect 262 470 296 504
+rect 262 402 296 436
+rect 262 334 296 368
+rect 262 276 296 300
+rect 127 240 225 276
+rect 127 206 191 240
+rect 127 190 225 206
+rect 262 190 353 276
+rect 27 160 61 176
+rect 27 53 61 126
+rect 27 17 61 19
+rect 176 116 210 132
+rect 176 53 210 82
+rect 262 124 296 190
+rect 262 74 296 90
+rect 176 17 210 19
 << viali >>
-rect 31 649 65 683
-rect 127 649 161 683
-rect 31 -17 65 17
-rect 127 -17 161 17
+rect 36 613 70 647
+rect 176 613 210 647
+rect 27 19 61 53
+rect 176 19 210 53
 << metal1 >>
-rect 0 683 192 714
-rect 0 649 31 683
-rect 65 649 127 683
-rect 161 649 192 683
-rect 0 618 192 649
-rect 0 17 192 48
-rect 0 -17 31 17
-rect 65 -17 127 17
-rect 161 -17 192 17
-rect 0 -48 192 -17
+rect 0 647 384 725
+rect 0 613 36 647
+rect 70 613 176 647
+rect 210 613 384 647
+rect 0 607 384 613
+rect 0 53 384 59
+rect 0 19 27 53
+rect 61 19 176 53
+rect 210 19 384 53
+rect 0 -59 384 19
 << labels >>
-rlabel locali 31 206 85 272 0 A
+rlabel locali 127 190 225 276 0 A
 port 1 nsew signal input
-rlabel locali 122 206 156 272 0 Y
+rlabel locali 262 190 353 276 0 Y
 port 2 nsew signal output
-rlabel metal1 0 618 192 714 0 VPWR
+rlabel metal1 0 607 384 725 0 VPWR
 port 3 nsew power bidirectional
-rlabel metal1 0 -48 192 48 0 VGND
+rlabel metal1 0 -59 384 59 0 VGND
 port 4 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 192 666
+string FIXED_BBOX 0 0 384 666
 string LEFclass CORE
 string LEFsite weft9t
 string LEFsymmetry X Y
-string MASKHINTS_NSDM -26 622 218 710 -26 44 218 278
-string MASKHINTS_PSDM -26 278 218 622 -26 -44 218 44
+string MASKHINTS_NSDM 0 338 95 590 95 76 384 262 0 0 384 76
+string MASKHINTS_PSDM 0 590 384 666 95 338 384 590 0 262 384 338 0 76 95 262
 << end >>

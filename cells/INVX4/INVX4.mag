@@ -3,276 +3,269 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << nwell >>
-rect -36 260 516 719
+rect 0 244 576 666
 << nmos >>
-rect 96 71 126 184
-rect 182 71 212 184
-rect 268 71 298 184
-rect 354 71 384 184
+rect 188 47 218 168
+rect 274 47 304 168
+rect 360 47 390 168
+rect 446 47 476 168
 << pmos >>
-rect 96 303 126 595
-rect 182 303 212 595
-rect 268 303 298 595
-rect 354 303 384 595
+rect 188 287 218 619
+rect 274 287 304 619
+rect 360 287 390 619
+rect 446 287 476 619
 << ndiff >>
-rect 43 144 96 184
-rect 43 110 51 144
-rect 85 110 96 144
-rect 43 71 96 110
-rect 126 144 182 184
-rect 126 110 137 144
-rect 171 110 182 144
-rect 126 71 182 110
-rect 212 144 268 184
-rect 212 110 223 144
-rect 257 110 268 144
-rect 212 71 268 110
-rect 298 144 354 184
-rect 298 110 309 144
-rect 343 110 354 144
-rect 298 71 354 110
-rect 384 144 437 184
-rect 384 110 395 144
-rect 429 110 437 144
-rect 384 71 437 110
+rect 135 116 188 168
+rect 135 82 143 116
+rect 177 82 188 116
+rect 135 47 188 82
+rect 218 124 274 168
+rect 218 90 229 124
+rect 263 90 274 124
+rect 218 47 274 90
+rect 304 116 360 168
+rect 304 82 315 116
+rect 349 82 360 116
+rect 304 47 360 82
+rect 390 124 446 168
+rect 390 90 401 124
+rect 435 90 446 124
+rect 390 47 446 90
+rect 476 116 529 168
+rect 476 82 487 116
+rect 521 82 529 116
+rect 476 47 529 82
 << pdiff >>
-rect 43 568 96 595
-rect 43 534 51 568
-rect 85 534 96 568
-rect 43 500 96 534
-rect 43 466 51 500
-rect 85 466 96 500
-rect 43 432 96 466
-rect 43 398 51 432
-rect 85 398 96 432
-rect 43 364 96 398
-rect 43 330 51 364
-rect 85 330 96 364
-rect 43 303 96 330
-rect 126 568 182 595
-rect 126 534 137 568
-rect 171 534 182 568
-rect 126 500 182 534
-rect 126 466 137 500
-rect 171 466 182 500
-rect 126 432 182 466
-rect 126 398 137 432
-rect 171 398 182 432
-rect 126 364 182 398
-rect 126 330 137 364
-rect 171 330 182 364
-rect 126 303 182 330
-rect 212 568 268 595
-rect 212 534 223 568
-rect 257 534 268 568
-rect 212 500 268 534
-rect 212 466 223 500
-rect 257 466 268 500
-rect 212 432 268 466
-rect 212 398 223 432
-rect 257 398 268 432
-rect 212 364 268 398
-rect 212 330 223 364
-rect 257 330 268 364
-rect 212 303 268 330
-rect 298 568 354 595
-rect 298 534 309 568
-rect 343 534 354 568
-rect 298 500 354 534
-rect 298 466 309 500
-rect 343 466 354 500
-rect 298 432 354 466
-rect 298 398 309 432
-rect 343 398 354 432
-rect 298 364 354 398
-rect 298 330 309 364
-rect 343 330 354 364
-rect 298 303 354 330
-rect 384 568 437 595
-rect 384 534 395 568
-rect 429 534 437 568
-rect 384 500 437 534
-rect 384 466 395 500
-rect 429 466 437 500
-rect 384 432 437 466
-rect 384 398 395 432
-rect 429 398 437 432
-rect 384 364 437 398
-rect 384 330 395 364
-rect 429 330 437 364
-rect 384 303 437 330
+rect 135 585 188 619
+rect 135 551 143 585
+rect 177 551 188 585
+rect 135 517 188 551
+rect 135 483 143 517
+rect 177 483 188 517
+rect 135 449 188 483
+rect 135 415 143 449
+rect 177 415 188 449
+rect 135 381 188 415
+rect 135 347 143 381
+rect 177 347 188 381
+rect 135 287 188 347
+rect 218 606 274 619
+rect 218 572 229 606
+rect 263 572 274 606
+rect 218 538 274 572
+rect 218 504 229 538
+rect 263 504 274 538
+rect 218 470 274 504
+rect 218 436 229 470
+rect 263 436 274 470
+rect 218 402 274 436
+rect 218 368 229 402
+rect 263 368 274 402
+rect 218 334 274 368
+rect 218 300 229 334
+rect 263 300 274 334
+rect 218 287 274 300
+rect 304 585 360 619
+rect 304 551 315 585
+rect 349 551 360 585
+rect 304 517 360 551
+rect 304 483 315 517
+rect 349 483 360 517
+rect 304 449 360 483
+rect 304 415 315 449
+rect 349 415 360 449
+rect 304 381 360 415
+rect 304 347 315 381
+rect 349 347 360 381
+rect 304 287 360 347
+rect 390 606 446 619
+rect 390 572 401 606
+rect 435 572 446 606
+rect 390 538 446 572
+rect 390 504 401 538
+rect 435 504 446 538
+rect 390 470 446 504
+rect 390 436 401 470
+rect 435 436 446 470
+rect 390 402 446 436
+rect 390 368 401 402
+rect 435 368 446 402
+rect 390 334 446 368
+rect 390 300 401 334
+rect 435 300 446 334
+rect 390 287 446 300
+rect 476 585 529 619
+rect 476 551 487 585
+rect 521 551 529 585
+rect 476 517 529 551
+rect 476 483 487 517
+rect 521 483 529 517
+rect 476 449 529 483
+rect 476 415 487 449
+rect 521 415 529 449
+rect 476 381 529 415
+rect 476 347 487 381
+rect 521 347 529 381
+rect 476 287 529 347
 << ndiffc >>
-rect 51 110 85 144
-rect 137 110 171 144
-rect 223 110 257 144
-rect 309 110 343 144
-rect 395 110 429 144
+rect 143 82 177 116
+rect 229 90 263 124
+rect 315 82 349 116
+rect 401 90 435 124
+rect 487 82 521 116
 << pdiffc >>
-rect 51 534 85 568
-rect 51 466 85 500
-rect 51 398 85 432
-rect 51 330 85 364
-rect 137 534 171 568
-rect 137 466 171 500
-rect 137 398 171 432
-rect 137 330 171 364
-rect 223 534 257 568
-rect 223 466 257 500
-rect 223 398 257 432
-rect 223 330 257 364
-rect 309 534 343 568
-rect 309 466 343 500
-rect 309 398 343 432
-rect 309 330 343 364
-rect 395 534 429 568
-rect 395 466 429 500
-rect 395 398 429 432
-rect 395 330 429 364
+rect 143 551 177 585
+rect 143 483 177 517
+rect 143 415 177 449
+rect 143 347 177 381
+rect 229 572 263 606
+rect 229 504 263 538
+rect 229 436 263 470
+rect 229 368 263 402
+rect 229 300 263 334
+rect 315 551 349 585
+rect 315 483 349 517
+rect 315 415 349 449
+rect 315 347 349 381
+rect 401 572 435 606
+rect 401 504 435 538
+rect 401 436 435 470
+rect 401 368 435 402
+rect 401 300 435 334
+rect 487 551 521 585
+rect 487 483 521 517
+rect 487 415 521 449
+rect 487 347 521 381
 << psubdiff >>
-rect 0 -17 31 17
-rect 65 -17 127 17
-rect 161 -17 223 17
-rect 257 -17 319 17
-rect 353 -17 415 17
-rect 449 -17 480 17
+rect 27 160 61 185
+rect 27 101 61 126
 << nsubdiff >>
-rect 0 649 31 683
-rect 65 649 127 683
-rect 161 649 223 683
-rect 257 649 319 683
-rect 353 649 415 683
-rect 449 649 480 683
+rect 36 515 70 565
+rect 36 447 70 481
+rect 36 363 70 413
 << psubdiffcont >>
-rect 31 -17 65 17
-rect 127 -17 161 17
-rect 223 -17 257 17
-rect 319 -17 353 17
-rect 415 -17 449 17
+rect 27 126 61 160
 << nsubdiffcont >>
-rect 31 649 65 683
-rect 127 649 161 683
-rect 223 649 257 683
-rect 319 649 353 683
-rect 415 649 449 683
+rect 36 481 70 515
+rect 36 413 70 447
 << poly >>
-rect 96 595 126 621
-rect 182 595 212 621
-rect 268 595 298 621
-rect 354 595 384 621
-rect 96 272 126 303
-rect 56 256 126 272
-rect 56 222 66 256
-rect 100 254 126 256
-rect 182 254 212 303
-rect 268 254 298 303
-rect 354 254 384 303
-rect 100 224 384 254
-rect 100 222 126 224
-rect 56 206 126 222
-rect 96 184 126 206
-rect 182 184 212 224
-rect 268 184 298 224
-rect 354 184 384 224
-rect 96 45 126 71
-rect 182 45 212 71
-rect 268 45 298 71
-rect 354 45 384 71
+rect 188 619 218 645
+rect 274 619 304 645
+rect 360 619 390 645
+rect 446 619 476 645
+rect 188 256 218 287
+rect 148 240 218 256
+rect 148 206 158 240
+rect 192 238 218 240
+rect 274 238 304 287
+rect 360 238 390 287
+rect 446 238 476 287
+rect 192 208 476 238
+rect 192 206 218 208
+rect 148 190 218 206
+rect 188 168 218 190
+rect 274 168 304 208
+rect 360 168 390 208
+rect 446 168 476 208
+rect 188 21 218 47
+rect 274 21 304 47
+rect 360 21 390 47
+rect 446 21 476 47
 << polycont >>
-rect 66 222 100 256
+rect 158 206 192 240
 << locali >>
-rect 0 649 31 683
-rect 65 649 127 683
-rect 161 649 223 683
-rect 257 649 319 683
-rect 353 649 415 683
-rect 449 649 480 683
-rect 51 568 85 649
-rect 51 500 85 534
-rect 51 432 85 466
-rect 51 364 85 398
-rect 51 314 85 330
-rect 137 568 171 584
-rect 137 500 171 534
-rect 137 432 171 466
-rect 137 364 171 398
-rect 137 272 171 330
-rect 223 568 257 649
-rect 223 500 257 534
-rect 223 432 257 466
-rect 223 364 257 398
-rect 223 314 257 330
-rect 309 568 343 584
-rect 309 500 343 534
-rect 309 432 343 466
-rect 309 364 343 398
-rect 309 272 343 330
-rect 395 568 429 649
-rect 395 500 429 534
-rect 395 432 429 466
-rect 395 364 429 398
-rect 395 314 429 330
-rect 31 256 100 272
-rect 31 222 66 256
-rect 31 206 100 222
-rect 137 206 343 272
-rect 51 144 85 160
-rect 51 17 85 110
-rect 137 144 171 206
-rect 137 94 171 110
-rect 223 144 257 160
-rect 223 17 257 110
-rect 309 144 343 206
-rect 309 94 343 110
-rect 395 144 429 160
-rect 395 17 429 110
-rect 0 -17 31 17
-rect 65 -17 127 17
-rect 161 -17 223 17
-rect 257 -17 319 17
-rect 353 -17 415 17
-rect 449 -17 480 17
+rect 36 647 70 649
+rect 36 515 70 613
+rect 36 447 70 481
+rect 36 397 70 413
+rect 143 647 177 649
+rect 315 647 349 649
+rect 143 585 177 613
+rect 143 517 177 551
+rect 143 449 177 483
+rect 143 381 177 415
+rect 143 331 177 347
+rect 229 606 263 622
+rect 229 538 263 572
+rect 229 470 263 504
+rect 229 402 263 436
+rect 229 334 263 368
+rect 487 647 521 649
+rect 315 585 349 613
+rect 315 517 349 551
+rect 315 449 349 483
+rect 315 381 349 415
+rect 315 331 349 347
+rect 401 606 435 622
+rect 401 538 435 572
+rect 401 470 435 504
+rect 401 402 435 436
+rect 401 334 435 368
+rect 229 276 263 300
+rect 487 585 521 613
+rect 487 517 521 551
+rect 487 449 521 483
+rect 487 381 521 415
+rect 487 331 521 347
+rect 401 276 435 300
+rect 127 240 192 276
+rect 127 206 158 240
+rect 127 190 192 206
+rect 229 190 435 276
+rect 27 160 61 176
+rect 27 53 61 126
+rect 27 17 61 19
+rect 143 116 177 132
+rect 143 53 177 82
+rect 229 124 263 190
+rect 229 74 263 90
+rect 315 116 349 132
+rect 143 17 177 19
+rect 315 53 349 82
+rect 401 124 435 190
+rect 401 74 435 90
+rect 487 116 521 132
+rect 315 17 349 19
+rect 487 53 521 82
+rect 487 17 521 19
 << viali >>
-rect 31 649 65 683
-rect 127 649 161 683
-rect 223 649 257 683
-rect 319 649 353 683
-rect 415 649 449 683
-rect 31 -17 65 17
-rect 127 -17 161 17
-rect 223 -17 257 17
-rect 319 -17 353 17
-rect 415 -17 449 17
+rect 36 613 70 647
+rect 143 613 177 647
+rect 315 613 349 647
+rect 487 613 521 647
+rect 27 19 61 53
+rect 143 19 177 53
+rect 315 19 349 53
+rect 487 19 521 53
 << metal1 >>
-rect 0 683 480 714
-rect 0 649 31 683
-rect 65 649 127 683
-rect 161 649 223 683
-rect 257 649 319 683
-rect 353 649 415 683
-rect 449 649 480 683
-rect 0 618 480 649
-rect 0 17 480 48
-rect 0 -17 31 17
-rect 65 -17 127 17
-rect 161 -17 223 17
-rect 257 -17 319 17
-rect 353 -17 415 17
-rect 449 -17 480 17
-rect 0 -48 480 -17
+rect 0 647 576 725
+rect 0 613 36 647
+rect 70 613 143 647
+rect 177 613 315 647
+rect 349 613 487 647
+rect 521 613 576 647
+rect 0 607 576 613
+rect 0 53 576 59
+rect 0 19 27 53
+rect 61 19 143 53
+rect 177 19 315 53
+rect 349 19 487 53
+rect 521 19 576 53
+rect 0 -59 576 19
 << labels >>
-rlabel locali 31 206 100 272 0 A
+rlabel locali 127 190 192 276 0 A
 port 1 nsew signal input
-rlabel locali 137 206 343 272 0 Y
+rlabel locali 229 190 435 276 0 Y
 port 2 nsew signal output
-rlabel metal1 0 618 480 714 0 VPWR
+rlabel metal1 0 607 576 725 0 VPWR
 port 3 nsew power bidirectional
-rlabel metal1 0 -48 480 48 0 VGND
+rlabel metal1 0 -59 576 59 0 VGND
 port 4 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 480 666
+string FIXED_BBOX 0 0 576 666
 string LEFclass CORE
 string LEFsite weft9t
 string LEFsymmetry X Y
-string MASKHINTS_NSDM -26 622 506 710 -26 44 506 278
-string MASKHINTS_PSDM -26 278 506 622 -26 -44 506 44
+string MASKHINTS_NSDM 0 338 95 590 95 76 576 262 0 0 576 76
+string MASKHINTS_PSDM 0 590 576 666 95 338 576 590 0 262 576 338 0 76 95 262
 << end >>

@@ -71,31 +71,31 @@ Every generator reads the rule table in `tech/template.tcl`. The table below is 
 | `grid` | 0.005 um | manufacturing grid |
 | `taps` | column | placement of the well and substrate taps |
 | `nband_bottom` | 0.235 um | lowest edge of an N finger |
-| `nband_top` | 0.855 um | highest edge of an N finger |
+| `nband_top` | 0.840 um | highest edge of an N finger |
 | `pband_top` | 3.095 um | highest edge of a P finger |
-| `pband_bottom` | 1.450 um | lowest edge of a P finger |
-| `gate_contact_y` | 1.130 um | centre of the gate contacts between the bands |
-| `nwell_bottom` | 1.235 um | lower edge of the nwell; it runs to the top edge |
-| `implant_split` | 1.325 um | boundary of nsdm below and psdm above, beside the tap column |
+| `pband_bottom` | 1.435 um | lowest edge of a P finger |
+| `gate_contact_y` | 1.115 um | centre of the gate contacts between the bands |
+| `nwell_bottom` | 1.220 um | lower edge of the nwell; it runs to the top edge |
+| `implant_split` | 1.310 um | boundary of nsdm below and psdm above, beside the tap column |
 | `ptap_left` | 0.135 um | left edge of the p tap |
 | `ptap_right` | 0.305 um | right edge of the p tap |
 | `ptap_bottom` | 0.505 um | lower edge of the p tap |
 | `ptap_top` | 0.925 um | upper edge of the p tap |
 | `ntap_left` | 0.180 um | left edge of the n tap |
 | `ntap_right` | 0.350 um | right edge of the n tap |
-| `ntap_bottom` | 1.830 um | lower edge of the n tap |
+| `ntap_bottom` | 1.815 um | lower edge of the n tap |
 | `ntap_top` | 2.825 um | upper edge of the n tap |
 | `tap_column` | 0.475 um | width of the implant column around the taps |
 | `tap_margin` | 0.745 um | least distance from the tap side to the first contact centre |
 | `side_margin` | 0.305 um | least distance from the other side to the last contact centre |
 
-Every nwell, nsdm, psdm, diffusion and tap shape lies inside the cell boundary, with the well and implant edges on it, so a cell meets the well and implant rules alone and abutted cells form continuous wells and implants in every flip. The nwell spans the cell from `nwell_bottom` to the top edge. Below the tap column's implants, nsdm runs along the whole bottom edge, and psdm along the whole top edge, so rows that share a rail see the same implant on both sides of it wherever their cells lie. Magic would otherwise derive the implants from the diffusion, so weft writes them as mask hints in the `.mag` file. Signal pins are on li1, and each covers at least one crossing of an li1 track and a met1 track; `bin/weft check -template` holds every built cell to this paragraph.
+Every nwell, nsdm, psdm, diffusion and tap shape lies inside the cell boundary, and the well and implant edges lie on it. A cell with transistors, and TAP, therefore meets the well and implant rules alone, and abutted cells form continuous wells and implants in every flip. The nwell spans the cell from `nwell_bottom` to the top edge. nsdm runs along the whole bottom edge and psdm along the whole top edge of every cell, so rows that share a rail meet the same implant on both sides of it wherever their cells lie. Magic would otherwise derive the implants from the diffusion, so weft writes them as mask hints in the `.mag` file. Signal pins are on li1, and each holds an mcon landing on a crossing of an li1 track and a met1 track. `bin/weft check -template` holds every built cell to this paragraph.
 
-Each cell with transistors carries a p tap and an n tap in a column at its left side (the right side when the cell is flipped). The taps stand apart from the fingers rather than butting the outer source, because a butted tap must end flush with the diffusion that it butts, and the tap's own implant would then reach the rail and meet the mirrored row's other implant at a corner. TAP carries the same two taps across its whole width. FILLX1 is one site wide and has no room for a tap, so it holds none. Its nwell is 0.48 um wide, below the 0.84 um minimum, so FILLX1 is legal only beside other cells, as every filler is.
+Each cell with transistors carries a p tap and an n tap in a column at its left side (the right side when the cell is flipped), each tap in an implant island of its own. The taps stand apart from the fingers instead of butting the outer source. A butted tap must end flush with the diffusion that it butts, so its implant would reach the rail and meet the mirrored row's other implant at a corner. TAP carries the same two taps across its whole width. FILLX1 is one site wide and has no room for a tap, so it holds none. Its nwell is 0.48 um wide, below the 0.84 um minimum, so FILLX1 is legal only beside other cells.
 
-`reports/layout.md` compares this tap column with tap strips along both rails, and gives the figures behind the choice. In short, the strips take 0.88 um of height from the fingers, while the column takes 0.44 um of width from every cell. The column gives more drive for each square micrometre at every drive studied.
+`reports/layout.md` compares this tap column with tap strips along both rails, and gives the figures behind the choice. The strips leave 1.540 um of height for the N and P fingers together and the column 2.265 um, while the column costs 0.44 um of width in every cell. In the run of `tclsh bench/layout/study.tcl -write` that wrote that report, INVX1, INVX4 and INVX16 take 3, 5 and 16 sites with strips and 4, 6 and 17 sites with the column. The column needs the least area for each micrometre of N width at all three drives (10.57, 3.96 and 2.81 um2 against 11.28, 4.70 and 3.76 um2).
 
-The unit inverter is one N finger and one P finger that fill the two bands, N 0.620 um and P 1.645 um. Its ratio gives equal rise and fall at TT 1.80 V 25 C with a fanout of four on the extracted netlist, in the layout study.
+The unit inverter is one N finger and one P finger that fill the two bands, N 0.605 um and P 1.660 um (P/N 2.74). This ratio gives equal rise and fall of the fanout-of-4 bench on the RC-extracted unit at TT 1.80 V 25 C (tf 70.1 ps and tr 69.8 ps in the same run). The layout study in `bench/layout/study.tcl` makes the sweep and, with `-write`, puts the bands and the unit into `tech/template.tcl` and `tech/sizing.tcl`.
 
 ## Adding a drive
 
@@ -115,7 +115,7 @@ The cell width follows from the finger count: `ceil((0.745 + 0.43 D + 0.305) / 0
 | `src/` | the Tcl package: command line, cell descriptions, schematic, layout, view writer |
 | `tech/` | the rule table, the sizing table and the site LEF |
 | `cells/CELL/` | committed views |
-| `bench/` | the sizing bench and the layout study |
+| `bench/` | the sizing bench, the delay benches on extracted netlists and the layout study |
 | `reports/` | short generated reports, such as the layout study |
 | `doc/` | the design review table and the roadmap |
 | `signoff/` | the sign-off configuration, its locked limits, and the pending list |

@@ -118,11 +118,17 @@ Findings
      - Medium
      - Every nwell, nsdm, psdm, diffusion and tap shape now lies inside the
        boundary, with the well and implant edges on it, and every cell with
-       transistors carries both taps in a column at one side, as the layout
-       study chose over strips along the rails by area for each micrometre
-       of drive. Cells with transistors and TAP meet the well and implant
-       rules alone. FILLX1 stays one site wide, holds no tap and is legal
-       only beside other cells. TAP is two sites, so it can end a row.
+       transistors carries both taps in a column at one side. The layout
+       study drew tap strips along both rails against this column. Strips
+       leave 1.540 um of finger height and the column 2.265 um, at a cost of
+       0.44 um of width in every cell. With each unit balanced on its
+       extracted netlist, INVX1, INVX4 and INVX16 take 3, 5 and 16 sites
+       with strips and 4, 6 and 17 with the column, that is 11.28, 4.70 and
+       3.76 um2 against 10.57, 3.96 and 2.81 um2 for each micrometre of N
+       width, so the column is chosen at every drive. Cells with transistors
+       and TAP meet the well and implant rules alone. FILLX1 stays one site
+       wide, holds no tap and is legal only beside other cells. TAP is two
+       sites, so it can end a row.
      - Built: ``bin/weft check -template`` on every drawn cell in
        ``make test``, with its cases in ``tests/template_check.test``;
        signoff's drc, abutment and lvs checks on TAP, FILLX1, INVX1 and

@@ -337,10 +337,10 @@ proc ::weft::layout::stage {stage x0} {
         }
     }
 
-    # output bar across the drains, reaching an li1 track
+    # output bar across the drains, holding an mcon landing on an li1 track
     set left [expr {[lindex $drains 0] - $c}]
     set right [expr {[lindex $drains end] + $c}]
-    set track [track_in $left $right]
+    set track [track_in [expr {$left + $c}] [expr {$right - $c}]]
     if {$track eq ""} {
         set right [expr {[next_track $right] + $c}]
     }

@@ -61,9 +61,9 @@ test shapes-on-grid {every planned edge lies on the 5 nm grid} -body {
     set off
 } -result {}
 
-test pins-on-track-crossings {A and Y each cover a crossing of an li1 track and a met1 track} -body {
+test pins-on-track-crossings {A and Y each hold a whole mcon on a crossing of an li1 track and a met1 track} -body {
     set missing {}
-    foreach drive {1 2 3 4 8} {
+    foreach drive {1 2 3 4 5 8 16} {
         set plan [::weft::layout::plan [::weft::cells::describe inv -drive $drive]]
         foreach label [dict get $plan labels] {
             lassign $label name layer x1 y1 x2 y2
@@ -72,7 +72,7 @@ test pins-on-track-crossings {A and Y each cover a crossing of an li1 track and 
             for {set x [r li1_offset]} {$x < [dict get $plan width]} {incr x [r li1_pitch]} {
                 for {set k 0} {$k < [r tracks]} {incr k} {
                     set y [expr {[r met1_offset] + $k * [r met1_pitch]}]
-                    if {$x >= $x1 && $x <= $x2 && $y >= $y1 && $y <= $y2} { set hit 1 }
+                    if {$x - 85 >= $x1 && $x + 85 <= $x2 && $y - 85 >= $y1 && $y + 85 <= $y2} { set hit 1 }
                 }
             }
             if {!$hit} { lappend missing INVX$drive/$name }

@@ -157,6 +157,36 @@ proc verdict {result check name} {
     return [expr {[llength $rules] ? "fails [join $rules {, }]" : "pass"}]
 }
 
+# Magic's full DRC on each variant alone, with nothing beside it; returns name -> rules broken
+proc lone {names} {
+    global study
+    set script [file join $study lone.tcl]
+    set lines {}
+    foreach name $names {
+        lappend lines "load [list [file join $study $name $name]]" "select top cell" "drc style drc(full)" \
+            "drc check" "drc catchup" "puts \"lone $name \[list \[drc listall why\]\]\""
+    }
+    lappend lines "quit -noprompt"
+    ::weft::views::write_file $script [join $lines \n]\n
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    if {[catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1} output]} {
+        fail "magic failed on the lone cells:\n$output"
+    }
+    set found [dict create]
+    foreach name $names {
+        if {![regexp -line "^lone $name (.*)\$" $output -> why]} {
+            fail "magic printed no DRC result for $name"
+        }
+        set rules {}
+        foreach {text boxes} [lindex $why 0] {
+            regexp {\(([^()]+)\)$} $text -> text
+            lappend rules $text
+        }
+        dict set found $name [lsort -unique $rules]
+    }
+    return $found
+}
+
 # Microns with three decimals
 proc um {nm} {
     return [format %.3f [expr {$nm / 1000.0}]]
@@ -220,6 +250,7 @@ foreach placement [dict keys $placements] {
 
 # Judge each placement's cells alone and in rows, with its own TAP
 set judged [dict create]
+set alone [dict create]
 foreach placement [dict keys $placements] {
     set names {}
     foreach drive $drives {
@@ -228,6 +259,7 @@ foreach placement [dict keys $placements] {
     lappend names ${placement}_tap ${placement}_fill
     puts "study: signoff drc, lvs and abutment on the $placement cells"
     dict set judged $placement [judge study_$placement $names drc,lvs,abutment ${placement}_tap]
+    dict set alone $placement [lone $names]
 }
 
 # Choose by area for each um of N width at the balanced unit
@@ -333,12 +365,12 @@ foreach placement [dict keys $placements] {
         {*}[lmap drive $drives {expr {[dict get $widths $placement $drive] / $site}}] \
         {*}[lmap drive $drives {dict get $per_drive $placement $drive}]]
 }
-lappend lines "" "The column takes [um [expr {[dict get [rules_for column 600] tap_margin] - [dict get [rules_for strips 600] tap_margin]}]] um of width from every cell, and the strips take [um [expr {[band_total column] - [band_total strips]}]] um of height from the fingers. The column needs the least area for each micrometre of N drive at X[join $drives {, X}] ([join $winners {, }]), so the template uses the **$choice** placement." ""
+lappend lines "" "The column costs [um [expr {[dict get [rules_for column 600] tap_margin] - [dict get [rules_for strips 600] tap_margin]}]] um of width in every cell, and the strips leave [um [expr {[band_total column] - [band_total strips]}]] um less height for the fingers than the column. The column needs the least area for each micrometre of N drive at X[join $drives {, X}] ([join $winners {, }]), so the template uses the **$choice** placement." ""
 dict for {placement ratio} $unbalanced {
     lappend lines "The $placement sweep does not balance inside its range: its N finger reaches the models' 0.42 um near P/N 2.66, so its unit is the sweep point nearest balance, P/N $ratio." ""
 }
-lappend lines "Signoff on each placement's INVX1, INVX4, INVX16, TAP and FILLX1, with its own TAP between cells and in rows:" "" \
-    "| placement | drc | lvs | abutment |" "|---|---|---|---|"
+lappend lines "Signoff on each placement's INVX1, INVX4, INVX16, TAP and FILLX1, with its own TAP between cells and in rows, and Magic's full DRC on each cell alone, with nothing beside it:" "" \
+    "| placement | drc | lvs | abutment | alone |" "|---|---|---|---|---|"
 foreach placement [dict keys $placements] {
     set result [dict get $judged $placement]
     set names [list ${placement}_x1 ${placement}_x4 ${placement}_x16 ${placement}_tap ${placement}_fill]
@@ -351,17 +383,25 @@ foreach placement [dict keys $placements] {
         lappend verdicts [expr {[llength $failing] ? [join $failing {; }] : "pass"}]
     }
     lappend verdicts [verdict $result abutment rows]
+    set broken {}
+    dict for {name rules} [dict get $alone $placement] {
+        if {[llength $rules]} {
+            lappend broken "$name breaks [join $rules {, }]"
+        }
+    }
+    lappend verdicts [expr {[llength $broken] ? "[join $broken {; }], the others pass" : "pass"}]
     lappend lines "| $placement | [join $verdicts { | }] |"
 }
 
-lappend lines "" "## Unit sweeps" "" "The fanout-of-4 bench on the RC-extracted unit inverter of each placement, at each P/N ratio of its band total. The unit is taken where tr - tf changes sign, by linear interpolation." "" \
-    "| placement | P/N | N | P | tf | tr | tr - tf |" "|---|---|---|---|---|---|---|"
+lappend lines "" "## Unit sweeps" "" "The fanout-of-4 bench on the RC-extracted unit inverter of each placement, at each P/N ratio of its band total. The unit is taken where tr - tf changes sign, by linear interpolation. An N finger of 0.63 um or more holds two contacts on each drain, a shorter one holds one, so a sweep that crosses 0.63 um steps there, and the interpolation spans the step. The unit's own run, in the first table, gives the balance that the chosen unit reaches." "" \
+    "| placement | P/N | N | P | N drain contacts | tf | tr | tr - tf |" "|---|---|---|---|---|---|---|---|"
 foreach placement [dict keys $placements] {
     set total [band_total $placement]
     foreach row [dict get $sweeps $placement] {
         lassign $row ratio fall rise
         lassign [::weft::bench::sizing::split_unit $ratio $total 5] wn wp
-        lappend lines [format "| %s | %s | %s um | %s um | %.2f ps | %.2f ps | %+.2f ps |" $placement $ratio [um $wn] [um $wp] $fall $rise [expr {$rise - $fall}]]
+        set cuts [llength [::weft::layout::contact_rows 60 [expr {$wn - 60}]]]
+        lappend lines [format "| %s | %s | %s um | %s um | %d | %.2f ps | %.2f ps | %+.2f ps |" $placement $ratio [um $wn] [um $wp] $cuts $fall $rise [expr {$rise - $fall}]]
     }
 }
 

@@ -16,30 +16,30 @@ Each placement's unit (one N and one P finger that fill the bands) is sized for 
 | strips | 0.575 to 1.000 um | 1.595 to 2.710 um | 1.540 um | 0.425 / 1.115 um (P/N 2.62) | 71.7 / 71.9 ps | 3 sites | 5 sites | 16 sites | 11.28 / 4.70 / 3.76 |
 | column | 0.235 to 0.840 um | 1.435 to 3.095 um | 2.265 um | 0.605 / 1.660 um (P/N 2.74) | 70.1 / 69.8 ps | 4 sites | 6 sites | 17 sites | 10.57 / 3.96 / 2.81 |
 
-The column takes 0.440 um of width from every cell, and the strips take 0.725 um of height from the fingers. The column needs the least area for each micrometre of N drive at X1, X4, X16 (column, column, column), so the template uses the **column** placement.
+The column costs 0.440 um of width in every cell, and the strips leave 0.725 um less height for the fingers than the column. The column needs the least area for each micrometre of N drive at X1, X4, X16 (column, column, column), so the template uses the **column** placement.
 
-Signoff on each placement's INVX1, INVX4, INVX16, TAP and FILLX1, with its own TAP between cells and in rows:
+Signoff on each placement's INVX1, INVX4, INVX16, TAP and FILLX1, with its own TAP between cells and in rows, and Magic's full DRC on each cell alone, with nothing beside it:
 
-| placement | drc | lvs | abutment |
-|---|---|---|---|
-| strips | pass | pass | pass |
-| column | pass | pass | pass |
+| placement | drc | lvs | abutment | alone |
+|---|---|---|---|---|
+| strips | pass | pass | pass | strips_fill breaks nwell.4, the others pass |
+| column | pass | pass | pass | column_fill breaks nwell.4, the others pass |
 
 ## Unit sweeps
 
-The fanout-of-4 bench on the RC-extracted unit inverter of each placement, at each P/N ratio of its band total. The unit is taken where tr - tf changes sign, by linear interpolation.
+The fanout-of-4 bench on the RC-extracted unit inverter of each placement, at each P/N ratio of its band total. The unit is taken where tr - tf changes sign, by linear interpolation. An N finger of 0.63 um or more holds two contacts on each drain, a shorter one holds one, so a sweep that crosses 0.63 um steps there, and the interpolation spans the step. The unit's own run, in the first table, gives the balance that the chosen unit reaches.
 
-| placement | P/N | N | P | tf | tr | tr - tf |
-|---|---|---|---|---|---|---|
-| strips | 1.7 | 0.570 um | 0.970 um | 62.60 ps | 79.21 ps | +16.61 ps |
-| strips | 2.0 | 0.515 um | 1.025 um | 65.04 ps | 74.91 ps | +9.87 ps |
-| strips | 2.3 | 0.465 um | 1.075 um | 68.15 ps | 73.05 ps | +4.90 ps |
-| strips | 2.66 | 0.420 um | 1.120 um | 72.18 ps | 71.81 ps | -0.37 ps |
-| column | 2.0 | 0.755 um | 1.510 um | 59.63 ps | 73.20 ps | +13.57 ps |
-| column | 2.3 | 0.685 um | 1.580 um | 64.73 ps | 72.40 ps | +7.67 ps |
-| column | 2.6 | 0.630 um | 1.635 um | 67.97 ps | 70.25 ps | +2.28 ps |
-| column | 2.9 | 0.580 um | 1.685 um | 72.11 ps | 69.14 ps | -2.97 ps |
-| column | 3.2 | 0.540 um | 1.725 um | 75.75 ps | 68.86 ps | -6.89 ps |
+| placement | P/N | N | P | N drain contacts | tf | tr | tr - tf |
+|---|---|---|---|---|---|---|---|
+| strips | 1.7 | 0.570 um | 0.970 um | 1 | 62.60 ps | 79.21 ps | +16.61 ps |
+| strips | 2.0 | 0.515 um | 1.025 um | 1 | 65.04 ps | 74.91 ps | +9.87 ps |
+| strips | 2.3 | 0.465 um | 1.075 um | 1 | 68.15 ps | 73.05 ps | +4.90 ps |
+| strips | 2.66 | 0.420 um | 1.120 um | 1 | 72.18 ps | 71.81 ps | -0.37 ps |
+| column | 2.0 | 0.755 um | 1.510 um | 2 | 59.63 ps | 73.20 ps | +13.57 ps |
+| column | 2.3 | 0.685 um | 1.580 um | 2 | 64.73 ps | 72.40 ps | +7.67 ps |
+| column | 2.6 | 0.630 um | 1.635 um | 2 | 67.97 ps | 70.25 ps | +2.28 ps |
+| column | 2.9 | 0.580 um | 1.685 um | 1 | 72.11 ps | 69.14 ps | -2.97 ps |
+| column | 3.2 | 0.540 um | 1.725 um | 1 | 75.75 ps | 68.86 ps | -6.89 ps |
 
 ## Resistance and delay of the column cells
 

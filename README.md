@@ -89,7 +89,7 @@ Every generator reads the rule table in `tech/template.tcl`. The table below is 
 | `tap_margin` | 0.745 um | least distance from the tap side to the first contact centre |
 | `side_margin` | 0.305 um | least distance from the other side to the last contact centre |
 
-Every nwell, nsdm, psdm, diffusion and tap shape lies inside the cell boundary, and the well and implant edges lie on it. A cell with transistors, and TAP, therefore meets the well and implant rules alone, and abutted cells form continuous wells and implants in every flip. The nwell spans the cell from `nwell_bottom` to the top edge. nsdm runs along the whole bottom edge and psdm along the whole top edge of every cell, so rows that share a rail meet the same implant on both sides of it wherever their cells lie. Magic would otherwise derive the implants from the diffusion, so weft writes them as mask hints in the `.mag` file. Signal pins are on li1, and each covers at least one crossing of an li1 track and a met1 track, with room for a whole mcon around it. `bin/weft check -template` checks every built cell for shapes past the boundary and for signal pins that cover no track crossing. The layout study runs Magic's full DRC on each cell alone, with nothing beside it.
+Every nwell, nsdm, psdm, diffusion and tap shape lies inside the cell boundary, and the well and implant edges lie on it. A cell with transistors, and TAP, therefore meets the well and implant rules alone, and abutted cells form continuous wells and implants in every flip. The nwell spans the cell from `nwell_bottom` to the top edge. nsdm runs along the whole bottom edge and psdm along the whole top edge of every cell, so rows that share a rail meet the same implant on both sides of it wherever their cells lie. Magic would otherwise derive the implants from the diffusion, so weft writes them as mask hints in the `.mag` file. li1 and mcons also stay inside the cell, because the mirrored row's cells lie at other x positions. Each mcon that ties a source or a tap to its rail sits 0.095 um inside the edge, half the mcon spacing, and the rails are 0.59 um wide so that met1 still covers it. Signal pins are on li1, and each covers at least one crossing of an li1 track and a met1 track, with room for a whole mcon around it. `bin/weft check -template` checks every built cell for shapes past the boundary and for signal pins that cover no track crossing. The layout study runs Magic's full DRC on each cell alone, with nothing beside it.
 
 Each cell with transistors carries a p tap and an n tap in a column at its left side (the right side when the cell is flipped), each tap in an implant island of its own. The taps stand apart from the fingers instead of butting the outer source. A butted tap must end flush with the diffusion that it butts, so its implant would reach the rail and meet the mirrored row's other implant at a corner. TAP carries the same two taps across its whole width. FILLX1 is one site wide and has no room for a tap, so it holds none. Its nwell is 0.48 um wide, below the 0.84 um minimum, so FILLX1 is legal only beside other cells.
 

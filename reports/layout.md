@@ -57,7 +57,7 @@ Wire resistance of INVX4 from each pin to its transistors' terminals in the RC n
 | unit N 0.605 um, one cut on each N drain | 257 ohm | 190 ohm | 310 to 890 ohm | 57.9 / 57.0 ps | 70.1 / 69.8 ps |
 | N 0.630 um, two cuts on each N drain | 158 ohm | 227 ohm | 314 to 886 ohm | 56.3 / 57.6 ps | 68.0 / 70.2 ps |
 
-Most of the resistance from Y to an N drain is the single diffusion contact (185 ohm in Magic's extraction rules) and the diffusion behind it. A second contact needs a finger of at least 0.63 um, because each contact keeps 0.06 um of diffusion at the finger's ends. It costs no area, since the bands keep their total, but it moves the unit off equal rise and fall, as the last column shows. The template keeps the balanced unit. The gate resistance comes from the one poly contact at the left of the poly bar; a second contact would need a li1 path that crosses the output bar, so none is drawn.
+Most of the resistance from Y to an N drain is the diffusion contact (185 ohm each in Magic's extraction rules, 1 on each drain of the unit) and the diffusion behind it. A second contact needs a finger of at least 0.63 um, because each contact keeps 0.06 um of diffusion at the finger's ends. It costs no area, since the bands keep their total, but it moves the unit off equal rise and fall, as the last column shows. The template keeps the balanced unit. From Y to a P drain, the path runs up the li1 of the drain column and through 5 contacts of 585 ohm each in parallel. A met1 strap over the drains would shorten only the li1 part of these paths, and it would take met1 tracks over the cell from the router, so none is drawn. The gate resistance comes from the one poly contact at the left of the poly bar. A second contact would need a li1 path that crosses the output bar, so none is drawn.
 
 ## Finger splits
 

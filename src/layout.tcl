@@ -74,11 +74,6 @@ proc ::weft::layout::columns {cell} {
     return $count
 }
 
-# Contact positions along a finger, between two limits of the cut edges
-proc ::weft::layout::contact_rows {low high} {
-    return [stack $low $high]
-}
-
 # Rails and well shared by every cell
 proc ::weft::layout::frame {width} {
     set height [rule height]
@@ -117,8 +112,8 @@ proc ::weft::layout::tie {x1 x2 y1 y2 rail} {
     }
 }
 
-# Contact cuts stacked along a span, each [kit tap_end] clear of the span's ends
-proc ::weft::layout::stack {low high} {
+# Lower edges of contact cuts, two cut widths apart, centred between two limits
+proc ::weft::layout::contact_rows {low high} {
     set cut [kit cut]
     set pitch [expr {2 * $cut}]
     set span [expr {$high - $low}]
@@ -143,7 +138,7 @@ proc ::weft::layout::tap_block {type x1 y1 x2 y2 columns} {
     set cont [expr {$type eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
     set rail [expr {$type eq "p" ? "VGND" : "VPWR"}]
     rect $diff $x1 $y1 $x2 $y2
-    set rows [stack [expr {$y1 + $end}] [expr {$y2 - $end}]]
+    set rows [contact_rows [expr {$y1 + $end}] [expr {$y2 - $end}]]
     foreach xm $columns {
         foreach y $rows {
             rect $cont [expr {$xm - $c}] $y [expr {$xm + $c}] [expr {$y + [kit cut]}]
@@ -160,7 +155,7 @@ proc ::weft::layout::tap_strip {type width x1 y1 x2 y2} {
     set diff [expr {$type eq "p" ? "psubdiff" : "nsubdiff"}]
     set cont [expr {$type eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
     rect $diff $x1 $y1 $x2 $y2
-    foreach x [stack [expr {$x1 + $end}] [expr {$x2 - $end}]] {
+    foreach x [contact_rows [expr {$x1 + $end}] [expr {$x2 - $end}]] {
         rect $cont $x $y1 [expr {$x + [kit cut]}] $y2
     }
     set height [rule height]

@@ -400,7 +400,7 @@ foreach placement [dict keys $placements] {
     foreach row [dict get $sweeps $placement] {
         lassign $row ratio fall rise
         lassign [::weft::bench::sizing::split_unit $ratio $total 5] wn wp
-        set cuts [llength [::weft::layout::contact_rows 60 [expr {$wn - 60}]]]
+        set cuts [llength [::weft::layout::contact_rows [::weft::layout::kit end_enclosure] [expr {$wn - [::weft::layout::kit end_enclosure]}]]]
         lappend lines [format "| %s | %s | %s um | %s um | %d | %.2f ps | %.2f ps | %+.2f ps |" $placement $ratio [um $wn] [um $wp] $cuts $fall $rise [expr {$rise - $fall}]]
     }
 }
@@ -431,8 +431,8 @@ lappend lines [format "| unit N %s um, one cut on each N drain | %s | %s | %s | 
 lappend lines [format "| N %s um, two cuts on each N drain | %s | %s | %s | %.1f / %.1f ps | %.1f / %.1f ps |" [um $strap_wn] \
     [ohms $strap_resistance Y sky130_fd_pr__nfet_01v8] [ohms $strap_resistance Y sky130_fd_pr__pfet_01v8] [ohms $strap_resistance A gate] \
     {*}$strap_delay {*}$strap_fo4]
-set n_cuts [llength [::weft::layout::contact_rows 60 [expr {$wn - 60}]]]
-set p_cuts [llength [::weft::layout::contact_rows 60 [expr {$wp - 60}]]]
+set n_cuts [llength [::weft::layout::contact_rows [::weft::layout::kit end_enclosure] [expr {$wn - [::weft::layout::kit end_enclosure]}]]]
+set p_cuts [llength [::weft::layout::contact_rows [::weft::layout::kit end_enclosure] [expr {$wp - [::weft::layout::kit end_enclosure]}]]]
 lappend lines "" "Most of the resistance from Y to an N drain is the diffusion contact (185 ohm each in Magic's extraction rules, $n_cuts on each drain of the unit) and the diffusion behind it. A second contact needs a finger of at least 0.63 um, because each contact keeps 0.06 um of diffusion at the finger's ends. It costs no area, since the bands keep their total, but it moves the unit off equal rise and fall, as the last column shows. The template keeps the balanced unit. From Y to a P drain, the path runs up the li1 of the drain column and through $p_cuts contacts of 585 ohm each in parallel. A met1 strap over the drains would shorten only the li1 part of these paths, and it would take met1 tracks over the cell from the router, so none is drawn. The gate resistance comes from the one poly contact at the left of the poly bar. A second contact would need a li1 path that crosses the output bar, so none is drawn."
 
 lappend lines "" "## Finger splits" "" \

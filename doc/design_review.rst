@@ -127,7 +127,9 @@ Findings
        3.76 um2 against 10.57, 3.96 and 2.81 um2 for each micrometre of N
        width, so the column is chosen at every drive. Cells with transistors
        and TAP meet the well and implant rules alone. FILLX1 stays one site
-       wide, holds no tap and is legal only beside other cells. TAP is two
+       wide, holds no tap and is legal only beside other cells, so it breaks
+       nwell.1 and nwell.4 alone. ``signoff/pending`` lists that under
+       ``release1:template:FILLX1`` until the filler rule is decided. TAP is two
        sites, so it can end a row.
      - Built: ``bin/weft check -template`` on every drawn cell in
        ``make test``, with its cases in ``tests/template_check.test``;

@@ -91,7 +91,7 @@ Every generator reads the rule table in `tech/template.tcl`. The table below is 
 
 Every nwell, nsdm, psdm, diffusion and tap shape lies inside the cell boundary, and the well and implant edges lie on it. A cell with transistors, and TAP, therefore meets the well and implant rules alone, and abutted cells form continuous wells and implants in every flip. The nwell spans the cell from `nwell_bottom` to the top edge. nsdm runs along the whole bottom edge and psdm along the whole top edge of every cell, so rows that share a rail meet the same implant on both sides of it wherever their cells lie. Magic would otherwise derive the implants from the diffusion, so weft writes them as mask hints in the `.mag` file. li1 and mcons also stay inside the cell, because the mirrored row's cells lie at other x positions. Each mcon that ties a source or a tap to its rail sits 0.095 um inside the edge, half the mcon spacing, and the rails are 0.59 um wide so that met1 still covers it. Signal pins are on li1, and each covers at least one crossing of an li1 track and a met1 track, with room for a whole mcon around it. `bin/weft check -template` checks every built cell for shapes past the boundary and for signal pins that cover no track crossing. The layout study runs Magic's full DRC on each cell alone, with nothing beside it.
 
-Each cell with transistors carries a p tap and an n tap in a column at its left side (the right side when the cell is flipped), each tap in an implant island of its own. The taps stand apart from the fingers instead of butting the outer source. A butted tap must end flush with the diffusion that it butts, so its implant would reach the rail and meet the mirrored row's other implant at a corner. TAP carries the same two taps across its whole width. FILLX1 is one site wide and has no room for a tap, so it holds none. Its nwell is 0.48 um wide, below the 0.84 um minimum, so FILLX1 is legal only beside other cells.
+Each cell with transistors carries a p tap and an n tap in a column at its left side (the right side when the cell is flipped), each tap in an implant island of its own. The taps stand apart from the fingers instead of butting the outer source. A butted tap must end flush with the diffusion that it butts, so its implant would reach the rail and meet the mirrored row's other implant at a corner. TAP carries the same two taps across its whole width. FILLX1 is one site wide and has no room for a tap, so it holds none. Its nwell is 0.48 um wide, below the 0.84 um minimum, so FILLX1 is legal only beside other cells. It therefore does not meet the well rules alone, and `signoff/pending` lists that under `release1:template:FILLX1`.
 
 `reports/layout.md` compares this tap column with tap strips along both rails, and gives the figures behind the choice. The strips leave 1.540 um of height for the N and P fingers together and the column 2.265 um, while the column costs 0.44 um of width in every cell. In the run of `tclsh bench/layout/study.tcl -write` that wrote that report, INVX1, INVX4 and INVX16 take 3, 5 and 16 sites with strips and 4, 6 and 17 sites with the column. The column needs the least area for each micrometre of N width at all three drives (10.57, 3.96 and 2.81 um2 against 11.28, 4.70 and 3.76 um2).
 

@@ -6,6 +6,7 @@ source [file join $root src weft.tcl]
 source [file join $root bench sizing sizing.tcl]
 source [file join $root bench layout resistance.tcl]
 source [file join $root bench layout placement.tcl]
+source [file join $root bench delay delay.tcl]
 package require json
 
 set study [file join $root build study layout]
@@ -103,13 +104,19 @@ proc config {file names {parasitics {}} {tap {}}} {
 proc extract {names parasitics} {
     global root study
     set toml [config extract_$parasitics $names $parasitics]
+
+    # signoff writes every extraction of a cell to one file, so an older C or RC
+    # netlist left there would otherwise pass for this one
+    foreach name $names {
+        file delete -force [file join $root build extracted $name.spice]
+    }
     if {[catch {exec -ignorestderr sh -c "cd '$root' && signoff extract '$toml' $names" 2>@1} output]} {
         fail "signoff extract failed:\n$output"
     }
     foreach name $names {
         set from [file join $root build extracted $name.spice]
-        if {![file exists $from]} {
-            fail "signoff extract wrote no netlist for $name:\n$output"
+        if {[catch {::weft::bench::delay::check_netlist $from $name} message]} {
+            fail "signoff extract left no netlist of $name: $message\n$output"
         }
         file copy -force $from [file join $study $name $name.$parasitics.spice]
     }

@@ -6,7 +6,7 @@ SOURCES := $(wildcard src/*.tcl) tech/template.tcl tech/sizing.tcl
 DRAWN := INVX1 INVX4 TAP FILLX1
 VIEWS := sch sym spice cdl mag lef
 
-.PHONY: all views unit template signoff test clean
+.PHONY: all views unit template signoff test clean corners-table
 
 all: $(foreach cell,$(DRAWN),build/cells/$(cell)/$(cell).mag)
 
@@ -49,6 +49,11 @@ test:
 	echo "time: template check $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); signoff run signoff/weft.toml; \
 	echo "time: signoff run $$(( $$(date +%s) - start )) s"
+
+# cut the corner table from the thesis text
+THESIS ?= ../shared/docs/sky130-standard-cell-library-thesis.txt
+corners-table:
+	tclsh tech/cut_corners.tcl $(THESIS) tech/corners.tsv
 
 clean:
 	rm -rf build

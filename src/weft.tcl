@@ -5,6 +5,7 @@ foreach file {
     tech/template.tcl
     tech/sizing.tcl
     src/env.tcl
+    src/corners.tcl
     src/cells.tcl
     src/layout.tcl
     src/schematic.tcl

@@ -113,10 +113,29 @@ The cell width follows from the finger count: `ceil((0.745 + 0.43 D + 0.305) / 0
 |---|---|
 | `bin/` | the `weft` command |
 | `src/` | the Tcl package: command line, cell descriptions, schematic, layout, view writer |
-| `tech/` | the rule table, the sizing table and the site LEF |
+| `tech/` | the rule table, the sizing table, the site LEF, the corner table and the script that cuts it |
 | `cells/CELL/` | committed views |
 | `bench/` | the sizing bench, the delay benches on extracted netlists and the layout study |
 | `reports/` | short generated reports, such as the layout study |
 | `doc/` | the design review table and the roadmap |
 | `signoff/` | the sign-off configuration, its locked limits, and the pending list |
 | `tests/` | tcltest unit tests, run by `tclsh tests/all.tcl` |
+
+## Corners
+
+The library's characterisation corners are the 21 corners of Table 3.1 in *Design and Characterization of a Standard Cell Library for the SkyWater 130nm Process* (Ene, 2020), section 3.4. `tech/corners.tsv` lists them in the thesis's order, one row each with the kit's corner name, the process, the supply in V and the temperature in C. A name gives the process, the temperature in three characters (n for below zero) and the supply, so `ss_n40C_1v60` is SS at -40 C and 1.60 V. The names equal those of `signoff/corners.limits.toml` in the same order, and a unit test holds the two equal.
+
+The table is generated and must not be edited by hand. `tech/cut_corners.tcl` cuts it from a plain-text copy of the thesis, and refuses a table that does not hold exactly 21 rows of FF, SS or TT corners. To regenerate it, run the following, where `THESIS` names the text file (the Makefile has a default):
+
+```
+make corners-table THESIS=thesis.txt
+```
+
+Continuous integration uses two of the corners, as set in `signoff/weft.limits.toml`:
+
+| corner | process | supply | temperature |
+|---|---|---|---|
+| `tt_025C_1v80` | TT | 1.80 V | 25 C |
+| `ss_100C_1v60` | SS | 1.60 V | 100 C |
+
+In Tcl, `::weft::corners::select` picks corners from the table by `ci`, `all` or a comma-separated list of names.

@@ -9,7 +9,7 @@ source [file join $::test_root bench delay delay.tcl]
 set cases [file join $::test_root tests cases delay]
 
 # Copy the bench into a scratch project, so that every run writes there
-proc bench_project {name {parts {bench}}} {
+proc bench_project {name {parts {bench src}}} {
     set dir [scratch $name]
     foreach part $parts {
         file copy [file join $::test_root $part] [file join $dir $part]
@@ -302,7 +302,7 @@ test delay-extract-2 {extract.tcl fails clearly when signoff is not on PATH} -bo
 } -result {1 {extract: signoff is not on PATH} 0}
 
 test delay-extract-3 {a failed extraction fails clearly and writes no netlist} -setup {
-    set dir [bench_project delay-extract-bad {bench signoff tech}]
+    set dir [bench_project delay-extract-bad {bench src signoff tech}]
     file mkdir [file join $dir build cells BAD]
     close [open [file join $dir build cells BAD BAD.mag] w]
     close [open [file join $dir build cells BAD BAD.lef] w]

@@ -1,5 +1,7 @@
 # weft delay bench
 
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] src models.tcl]
+
 namespace eval ::weft::bench::delay {
     variable corners [dict create \
         tt [dict create process tt vdd 1.80 temp 25] \
@@ -19,9 +21,6 @@ namespace eval ::weft::bench::delay {
 
     # The fanout-of-4 deck drives its shaping stage with the sizing bench's 50 ps edges
     variable fo4_slew 0.03
-
-    # Nested .lib sections deeper than this are taken for a loop
-    variable max_depth 8
 
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
@@ -44,78 +43,12 @@ proc ::weft::bench::delay::corner_text {name} {
 
 # Find the kit's combined model library
 proc ::weft::bench::delay::library {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file readable $path]} {
-        error "model library $path is missing"
-    }
-    return $path
+    ::weft::models::library
 }
 
 # Write out a section of a model library as .param cards and .include lines
-proc ::weft::bench::delay::section {path name {depth 0}} {
-    variable max_depth
-    if {$depth > $max_depth} {
-        error "model sections nest deeper than $max_depth at $path section $name"
-    }
-    if {![file readable $path]} {
-        error "model library $path is missing"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-
-    # Find the section's body
-    set start [lsearch -regexp [split $text \n] "^\\.lib\\s+[string map {. \\.} $name]\\s*\$"]
-    if {$start < 0} {
-        error "model library $path has no section $name"
-    }
-    set folder [file dirname [file normalize $path]]
-    set lines {}
-    set closed 0
-    set open_card 0
-    foreach line [lrange [split $text \n] $start+1 end] {
-        set words [lmap word [regexp -all -inline {\S+} $line] {string trim $word "\"'"}]
-        switch -regexp -- [string tolower [lindex $words 0]] {
-            {^\.endl$} {
-                set closed 1
-                break
-            }
-            {^\.lib$} {
-                if {[llength $words] == 2} {
-                    break
-                }
-                if {[llength $words] != 3} {
-                    error "model library $path: cannot read '$line'"
-                }
-                lappend lines {*}[section [file join $folder [lindex $words 1]] [lindex $words 2] [expr {$depth + 1}]]
-            }
-            {^\.inc(lude)?$} {
-                if {[llength $words] != 2} {
-                    error "model library $path: cannot read '$line'"
-                }
-                lappend lines ".include [file normalize [file join $folder [lindex $words 1]]]"
-            }
-            {^\.} {
-                lappend lines [string trim $line]
-                set open_card 1
-                continue
-            }
-            {^\+} {
-                if {$open_card} {
-                    lappend lines [string trim $line]
-                    continue
-                }
-            }
-        }
-        set open_card 0
-    }
-    if {!$closed} {
-        error "model library $path: section $name does not end in .endl"
-    }
-    return $lines
+proc ::weft::bench::delay::section {path name} {
+    ::weft::models::section $path $name
 }
 
 # List the model cards of a corner, written out so that no .lib is parsed
@@ -124,9 +57,7 @@ proc ::weft::bench::delay::models {name {path {}}} {
     if {$path eq {}} {
         set path [library]
     }
-    set lines [section $path [dict get $corner process]]
-    lappend lines ".temp [dict get $corner temp]"
-    return $lines
+    ::weft::models::cards [dict get $corner process] [dict get $corner temp] $path
 }
 
 # Check a netlist file for the cell's subcircuit

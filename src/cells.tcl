@@ -119,3 +119,17 @@ proc ::weft::cells::check_width {what width} {
             $what [expr {$width / 1000.0}] [expr {$least / 1000.0}]]
     }
 }
+
+# Find the description of a library cell from its name
+proc ::weft::cells::lookup {name} {
+    if {[regexp {^INVX([1-9][0-9]*)$} $name -> drive]} {
+        return [dict merge [describe inv -drive $drive] [dict create drive $drive]]
+    }
+    if {$name eq "TAP"} {
+        return [describe tap]
+    }
+    if {[regexp {^FILLX([1-9][0-9]*)$} $name -> width]} {
+        return [describe fill -width $width]
+    }
+    error "unknown cell '$name' (known: INVXn, TAP, FILLXn)"
+}

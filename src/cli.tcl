@@ -7,6 +7,8 @@ namespace eval ::weft::cli {
   weft gen fill -width N                    FILLXN, N sites
   weft check CELL ...                       template check, then signoff's drawn items of these cells
   weft check -template CELL ...             template check only
+  weft char CELL ... -corners ci|all|NAME,... [-jobs N]
+                                            extract, simulate and write build/lib/weft__CORNER.lib
   options of gen: -kit NAME (default: $PDK, else sky130A)}
 }
 
@@ -39,6 +41,9 @@ proc ::weft::cli::dispatch {argv} {
         }
         check {
             check {*}$rest
+        }
+        char {
+            char {*}$rest
         }
         help - -h - --help {
             puts $usage
@@ -108,4 +113,50 @@ proc ::weft::cli::check {args} {
         fail "check needs at least one cell name\n$usage"
     }
     ::weft::check::cells $names $template_only
+}
+
+# Characterise cells after reading the options
+proc ::weft::cli::char {args} {
+    variable usage
+    set spec ""
+    set jobs 2
+    set names {}
+    for {set i 0} {$i < [llength $args]} {incr i} {
+        set word [lindex $args $i]
+        switch -- $word {
+            -corners - -jobs {
+                incr i
+                if {$i >= [llength $args]} {
+                    fail "$word needs a value\n$usage"
+                }
+                set [dict get {-corners spec -jobs jobs} $word] [lindex $args $i]
+            }
+            default {
+                if {[string index $word 0] eq "-"} {
+                    fail "unknown option '$word' of char\n$usage"
+                }
+                if {$word ni $names} {
+                    lappend names $word
+                }
+            }
+        }
+    }
+    if {![llength $names]} {
+        fail "char needs at least one cell name\n$usage"
+    }
+    if {$spec eq ""} {
+        fail "char needs -corners ci, all or a list of corner names\n$usage"
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        fail "-jobs must be a positive integer, got '$jobs'"
+    }
+    foreach name $names {
+        if {[catch {::weft::cells::lookup $name} message]} {
+            fail $message
+        }
+    }
+    if {[catch {::weft::corners::select $spec} message]} {
+        fail $message
+    }
+    ::weft::char::main $names $spec $jobs
 }

@@ -11,6 +11,10 @@ foreach file {
     src/schematic.tcl
     src/views.tcl
     src/check.tcl
+    src/models.tcl
+    src/wave.tcl
+    src/liberty.tcl
+    src/char.tcl
     src/cli.tcl
 } {
     source [file join $::weft_root $file]

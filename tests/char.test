@@ -1,0 +1,188 @@
+# weft characterisation tests
+
+package require tcltest
+namespace import ::tcltest::*
+::tcltest::configure -verbose {pass error} {*}$argv
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $::test_root src weft.tcl]
+
+set cases [file join $::test_root tests cases char]
+set tt [lindex [::weft::corners::select tt_025C_1v80] 0]
+
+# Scratch project with INVX1 generated and extracted by signoff
+set project [copy_project [scratch char-project]]
+puts "char: generating INVX1 in [file tail $project]"
+lassign [run_weft $project gen inv -drive 1] status output
+if {$status} {
+    error "weft gen inv -drive 1 failed:\n$output"
+}
+puts "char: extracting INVX1 with signoff"
+set here [pwd]
+cd $project
+set status [catch {exec signoff extract signoff/weft.toml INVX1 2>@1} output]
+cd $here
+if {$status} {
+    error "signoff extract failed:\n$output"
+}
+set netlist [file join $project build extracted INVX1.spice]
+
+# Run one session at TT over some table points and return its result
+proc session {name cells points {fixed 0}} {
+    set folder [file join $::project sessions $name]
+    set session [dict create folder $folder corner $::tt cells $cells points $points fixed $fixed]
+    puts "char: session $name, [llength $points] points"
+    lindex [::weft::char::run [list $session] 1] 0
+}
+
+proc inverter {name path} {
+    dict create name $name netlist $path drive 1
+}
+
+# Second simulation at a fixed 1 ps step
+
+test char-fixed-1 {INVX1 at 0.1224745 ns and the fourth load: default step within 1 ps of a fixed 1 ps step} -body {
+    set cells [list [inverter INVX1 $netlist]]
+    set default [dict get [session default $cells {{3 3}}] points {3 3} INVX1]
+    set fixed [dict get [session fixed $cells {{3 3}} 1] points {3 3} INVX1]
+    set result {}
+    foreach key {cell_rise cell_fall rise_transition fall_transition} {
+        set gap [expr {abs([dict get $default $key] - [dict get $fixed $key]) * 1000.0}]
+        puts [format "char: %s %.2f ps, at 1 ps %.2f ps" $key \
+            [expr {[dict get $default $key] * 1000}] [expr {[dict get $fixed $key] * 1000}]]
+        lappend result [expr {$gap <= 1.0}]
+    }
+    set result
+} -result {1 1 1 1}
+
+# Hand calculations: a known capacitor added to the input, then inside the output
+
+set hand [session hand [list [inverter INVX1 $netlist] [inverter INVX1PIN [file join $cases pin_5f.spice]] \
+    [inverter INVX1OUT [file join $cases out_20f.spice]]] {{3 2} {3 5}}]
+set plain [dict get $hand points {3 2} INVX1]
+set vdd [dict get $tt vdd]
+
+test char-hand-1 {5 fF on the input adds 5 fF of pin capacitance, charge over swing, on each edge} -body {
+    set pin [dict get $hand points {3 2} INVX1PIN]
+    lmap key {rise_capacitance fall_capacitance} {
+        set added [expr {([dict get $pin $key] - [dict get $plain $key]) * 1000.0}]
+        puts [format "char: %s of INVX1 %.3f fF, %.3f fF added" $key [expr {[dict get $plain $key] * 1000}] $added]
+        expr {abs($added - 5.0) < 0.05}
+    }
+} -result {1 1}
+
+test char-hand-2 {20 fF inside the output adds CV2 to the rising output's energy and nothing to the falling one} -body {
+    set out [dict get $hand points {3 2} INVX1OUT]
+    set expected [expr {20e-3 * $vdd * $vdd}]
+    set rise [expr {[dict get $out rise_power] - [dict get $plain rise_power]}]
+    set fall [expr {[dict get $out fall_power] - [dict get $plain fall_power]}]
+    puts [format "char: CV2 of 20 fF is %.2f fJ; rise energy grew %.2f fJ, fall energy %.2f fJ" \
+        [expr {$expected * 1000}] [expr {$rise * 1000}] [expr {$fall * 1000}]]
+    list [expr {abs($rise - $expected) < 0.05 * $expected}] [expr {abs($fall) < 0.05 * $expected}]
+} -result {1 1}
+
+test char-hand-3 {the load's CV2 is taken out: the rising output's energy barely moves with the load} -body {
+    set far [dict get $hand points {3 5} INVX1]
+    set loads [::weft::char::loads 1]
+    set swing [expr {([lindex $loads 5] - [lindex $loads 2]) * $vdd * $vdd}]
+    set moved [expr {[dict get $far rise_power] - [dict get $plain rise_power]}]
+    puts [format "char: load CV2 grows %.2f fJ, rise energy moves %.2f fJ" [expr {$swing * 1000}] [expr {$moved * 1000}]]
+    expr {abs($moved) < 0.05 * $swing}
+} -result 1
+
+test char-hand-4 {leakage is the supply current times VDD in each state, the higher with A high} -body {
+    set low [dict get $hand leakage_low INVX1]
+    set high [dict get $hand leakage_high INVX1]
+    list [expr {$low > 0 && $high > $low}] [expr {$high < 100.0}]
+} -result {1 1}
+
+# Failures of a session name the deck and the log
+
+test char-fail-1 {an ngspice error stops the session} -body {
+    session no-model [list [inverter INVX1 [file join $cases no_model.spice]]] {{0 0}}
+} -returnCodes error -match glob -result "*(deck */session.sp, log */session.log)"
+
+test char-fail-2 {an output that never falls is a failed measurement} -body {
+    session stuck [list [inverter INVX1 [file join $cases stuck.spice]]] {{0 0}}
+} -returnCodes error -match glob -result "INVX1 at slew 0.01* no falling crossing*(deck */session.sp, log */session.log)"
+
+test char-fail-3 {a missing waveform file stops the measurement} -body {
+    set cells [list [inverter INVX1 $netlist]]
+    set folder [file join $::project sessions default]
+    file delete [file join $folder point_3_3]
+    ::weft::char::collect [dict create corner $::tt cells $cells points {{3 3}}] $folder
+} -returnCodes error -match glob -result "waveform file */point_3_3 is missing (deck *, log *)"
+
+# The command: bad input writes no Liberty
+
+# Put the stand-in for signoff extract first on PATH of a weft run
+proc run_char {netlist args} {
+    set bin [file join $::project fake]
+    file mkdir $bin
+    file copy -force [file join $::cases fake_signoff] [file join $bin signoff]
+    set saved $::env(PATH)
+    set ::env(PATH) $bin:$saved
+    set ::env(WEFT_TEST_NETLIST) $netlist
+    try {
+        run_weft $::project char {*}$args
+    } finally {
+        set ::env(PATH) $saved
+        unset ::env(WEFT_TEST_NETLIST)
+    }
+}
+
+# Leave an old Liberty file where a failed run must remove it
+proc old_liberty {} {
+    set path [file join $::project build lib weft__tt_025C_1v80.lib]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle "/* old */"
+    close $handle
+    return $path
+}
+
+test char-cli-1 {an unknown corner is refused} -body {
+    lassign [run_weft $project char INVX1 -corners tt_025C_9v99] status output
+    list $status [string match "*unknown corner*tt_025C_9v99*" $output]
+} -result {1 1}
+
+test char-cli-2 {a cell name that weft does not know is refused} -body {
+    lassign [run_weft $project char INVY1 -corners ci] status output
+    list $status [string match "*unknown cell 'INVY1'*" $output]
+} -result {1 1}
+
+test char-cli-3 {a cell with no generated views is refused} -body {
+    lassign [run_weft $project char INVX4 -corners tt_025C_1v80] status output
+    list $status [string match "*INVX4 has no LEF*run weft gen*" $output]
+} -result {1 1}
+
+test char-cli-4 {no -corners, a bad -jobs and no cells are refused} -body {
+    list [lindex [run_weft $project char INVX1] 0] \
+        [lindex [run_weft $project char INVX1 -corners ci -jobs 0] 0] \
+        [lindex [run_weft $project char -corners ci] 0]
+} -result {1 1 1}
+
+test char-cli-5 {a cell with no extracted netlist stops the run and leaves no Liberty} -body {
+    set old [old_liberty]
+    lassign [run_char "" INVX1 -corners tt_025C_1v80] status output
+    list $status [string match "*INVX1 has no extracted netlist*" $output] [file exists $old]
+} -result {1 1 0}
+
+test char-cli-6 {an ngspice error stops the run, names the deck and log, and leaves no Liberty} -body {
+    set old [old_liberty]
+    lassign [run_char [file join $cases no_model.spice] INVX1 -corners tt_025C_1v80] status output
+    list $status [string match "*deck *session.sp, log *session.log*" $output] [file exists $old]
+} -result {1 1 0}
+
+test char-cli-7 {a failed measurement stops the run, names the deck and log, and leaves no Liberty} -body {
+    set old [old_liberty]
+    lassign [run_char [file join $cases stuck.spice] INVX1 -corners tt_025C_1v80] status output
+    list $status [string match "*no falling crossing*deck *session.sp, log *session.log*" $output] [file exists $old]
+} -result {1 1 0}
+
+file delete -force $project
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+if {[info script] eq $::argv0 && $failed} {
+    exit 1
+}

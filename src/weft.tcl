@@ -9,6 +9,9 @@ foreach file {
     src/layout.tcl
     src/schematic.tcl
     src/views.tcl
+    src/libtable.tcl
+    src/verilog.tcl
+    src/lef.tcl
     src/check.tcl
     src/cli.tcl
 } {

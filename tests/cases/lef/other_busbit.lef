@@ -1,0 +1,8 @@
+VERSION 5.7 ;
+BUSBITCHARS "<>" ;
+MACRO CASEA
+  CLASS CORE ;
+  SIZE 0.480 BY 3.330 ;
+  SITE weft9t ;
+END CASEA
+END LIBRARY

@@ -1,0 +1,10 @@
+VERSION 5.7 ;
+UNITS
+  DATABASE MICRONS 1000 ;
+END UNITS
+MACRO CASEA
+  CLASS CORE ;
+  SIZE 0.480 BY 3.330 ;
+  SITE weft9t ;
+END CASEA
+END LIBRARY

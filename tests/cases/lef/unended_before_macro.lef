@@ -1,0 +1,11 @@
+VERSION 5.7 ;
+MACRO CASEA
+  CLASS CORE ;
+  SIZE 0.480 BY 3.330 ;
+  SITE weft9t ;
+MACRO CASEB
+  CLASS CORE ;
+  SIZE 0.480 BY 3.330 ;
+  SITE weft9t ;
+END CASEB
+END LIBRARY

@@ -1,0 +1,29 @@
+/* A string with no closing quote */
+library ("unclosed") {
+    time_unit : "1ns";
+    capacitive_load_unit(1, "pf");
+    lu_table_template ("del_3_3") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+    }
+
+    /* the last row opens a string that never closes */
+    cell ("CASEINV") {
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("Y") {
+            direction : "output";
+            timing () {
+                related_pin : "A";
+                cell_rise ("del_3_3") {
+                    index_1("0.01, 0.05, 0.2");
+                    index_2("0.001, 0.01, 0.05");
+                    values("0.020, 0.050, 0.170", \
+                        "0.030, 0.065, 0.190", \
+                        "0.060, 0.100, 0.240);
+                }
+            }
+        }
+    }
+}

@@ -13,6 +13,7 @@ You need the following on PATH, with `PDK_ROOT` naming the folder that holds `sk
 | tclsh 8.6 with tcllib | weft itself and its tests |
 | xschem 3.4 | netlisting the schematics |
 | Magic 8.3 | painting the layouts and writing GDS and LEF |
+| Icarus Verilog (`iverilog`, `vvp`) | compiling and simulating the Verilog models in the unit tests |
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality and, later, the models |
 
 `signoff` judges everything that weft builds. Its last line is the verdict, and a cell is signed off only where that line reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the list of what is not met yet.
@@ -112,10 +113,10 @@ The cell width follows from the finger count: `ceil((0.745 + 0.43 D + 0.305) / 0
 | folder | contents |
 |---|---|
 | `bin/` | the `weft` command |
-| `src/` | the Tcl package: command line, cell descriptions, schematic, layout, view writer |
+| `src/` | the Tcl package: command line, cell descriptions, schematic, layout, view writer, Liberty table reader, Verilog models, LEF merge |
 | `tech/` | the rule table, the sizing table and the site LEF |
 | `cells/CELL/` | committed views |
-| `bench/` | the sizing bench, the delay benches on extracted netlists and the layout study |
+| `bench/` | the sizing bench, the delay benches on extracted netlists, the layout study and the Liberty comparison with the kit |
 | `reports/` | short generated reports, such as the layout study |
 | `doc/` | the design review table and the roadmap |
 | `signoff/` | the sign-off configuration, its locked limits, and the pending list |

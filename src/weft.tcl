@@ -10,6 +10,9 @@ foreach file {
     src/layout.tcl
     src/schematic.tcl
     src/views.tcl
+    src/libtable.tcl
+    src/verilog.tcl
+    src/lef.tcl
     src/check.tcl
     src/models.tcl
     src/wave.tcl

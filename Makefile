@@ -4,9 +4,10 @@ SHELL := /bin/bash
 WEFT := bin/weft
 SOURCES := $(wildcard src/*.tcl) tech/template.tcl tech/sizing.tcl
 DRAWN := INVX1 INVX4 TAP FILLX1
+CORNERS := ci
 VIEWS := sch sym spice cdl mag lef
 
-.PHONY: all views unit template signoff test clean corners-table
+.PHONY: all lib views unit template signoff test clean corners-table
 
 all: $(foreach cell,$(DRAWN),build/cells/$(cell)/$(cell).mag)
 
@@ -23,12 +24,18 @@ build/cells/TAP/TAP.mag: $(SOURCES)
 build/cells/FILLX1/FILLX1.mag: $(SOURCES)
 	$(WEFT) gen fill -width 1
 
-# copy the built views into the committed tree
-views: all
+# characterise at the CI corners, then write the Verilog and merge the library into build/lib
+lib: all
+	$(WEFT) char $(DRAWN) -corners $(CORNERS)
+	$(WEFT) lib $(DRAWN) -corners $(CORNERS) -out build/lib
+
+# copy the built views into the committed tree, and merge the library into lib
+views: lib
 	for cell in $(DRAWN); do \
 	    mkdir -p cells/$$cell; \
-	    for view in $(VIEWS); do cp build/cells/$$cell/$$cell.$$view cells/$$cell/; done; \
+	    for view in $(VIEWS) v; do cp build/cells/$$cell/$$cell.$$view cells/$$cell/; done; \
 	done
+	$(WEFT) lib $(DRAWN) -corners $(CORNERS)
 
 unit:
 	tclsh tests/all.tcl
@@ -36,7 +43,7 @@ unit:
 template: all
 	$(WEFT) check -template $(DRAWN)
 
-signoff: all
+signoff: lib
 	signoff run signoff/weft.toml
 
 # time each stage so that CI's log shows where the minutes go
@@ -45,6 +52,8 @@ test:
 	echo "time: unit tests $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); $(MAKE) --no-print-directory all; \
 	echo "time: generate $$(( $$(date +%s) - start )) s"
+	@set -e; start=$$(date +%s); $(MAKE) --no-print-directory lib; \
+	echo "time: characterisation and library $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); $(WEFT) check -template $(DRAWN); \
 	echo "time: template check $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); signoff run signoff/weft.toml; \

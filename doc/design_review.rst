@@ -87,9 +87,10 @@ Findings
        directly, which loads in 0.44 s, and the integration settings follow
        signoff's, which take 0.7 s for a CLKBUFX16 point and stayed within
        0.4 ps of the fixed 1 ps step.
-     - A characterisation test that compares one table point with a fixed
-       1 ps step run, and the session count and time in the CI log. Both
-       come with the characteriser in issue "central cells 2".
+     - Built: ``char-fixed-1`` in ``tests/char.test`` compares INVX1 at one
+       table point with a fixed 1 ps step run, and ``weft char`` prints each
+       corner session's transients and time, which the CI log keeps.
+       ``bench/char/session.tcl`` prints the same figures as a table.
    * - 6
      - The faults either catch nothing or overrun the CI budget. Without a
        build step a fault copy keeps the old ``build/`` folder, so

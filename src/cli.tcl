@@ -9,6 +9,9 @@ namespace eval ::weft::cli {
   weft check -template CELL ...             template check only
   weft char CELL ... -corners ci|all|NAME,... [-jobs N]
                                             extract, simulate and write build/lib/weft__CORNER.lib
+  weft lib CELL ... [-corners ci|all|NAME,...] [-out DIR]
+                                            Verilog of each cell, and LEF, Liberty and Verilog
+                                            merged into DIR (default lib)
   options of gen: -kit NAME (default: $PDK, else sky130A)}
 }
 
@@ -44,6 +47,9 @@ proc ::weft::cli::dispatch {argv} {
         }
         char {
             char {*}$rest
+        }
+        lib {
+            lib {*}$rest
         }
         help - -h - --help {
             puts $usage
@@ -159,4 +165,43 @@ proc ::weft::cli::char {args} {
         fail $message
     }
     ::weft::char::main $names $spec $jobs
+}
+
+# Merge the library views after reading the options
+proc ::weft::cli::lib {args} {
+    variable usage
+    set spec ci
+    set out [::weft::env::path lib]
+    set names {}
+    for {set i 0} {$i < [llength $args]} {incr i} {
+        set word [lindex $args $i]
+        switch -- $word {
+            -corners - -out {
+                incr i
+                if {$i >= [llength $args]} {
+                    fail "$word needs a value\n$usage"
+                }
+                set [dict get {-corners spec -out out} $word] [lindex $args $i]
+            }
+            default {
+                if {[string index $word 0] eq "-"} {
+                    fail "unknown option '$word' of lib\n$usage"
+                }
+                if {$word ni $names} {
+                    lappend names $word
+                }
+            }
+        }
+    }
+    if {![llength $names]} {
+        fail "lib needs at least one cell name\n$usage"
+    }
+    foreach name $names {
+        if {[catch {::weft::cells::lookup $name} message]} {
+            fail $message
+        }
+    }
+    if {[catch {::weft::lib::main $names $spec [file normalize $out]} message]} {
+        fail $message
+    }
 }

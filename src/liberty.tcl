@@ -7,7 +7,7 @@ namespace eval ::weft::liberty {
 
 # Format a number for a table
 proc ::weft::liberty::number {value} {
-    set text [format %.6g $value]
+    set text [format %.8g $value]
     if {$text eq "-0"} {
         return 0
     }

@@ -1,6 +1,6 @@
 # weft
 
-weft generates SKY130 standard cells on 3.33 um rows. From one parameter set it writes every view of an inverter, and of the tap and filler cells that a row needs: the xschem schematic and symbol, the xschem netlist, the CDL netlist, the Magic layout, the GDS that Magic streams from it, and the LEF abstract. Buffers, clock buffers, tie cells, characterisation, Liberty and Verilog follow in later steps of release one.
+weft generates SKY130 standard cells on 3.33 um rows. From one parameter set it writes every view of an inverter, and of the tap and filler cells that a row needs: the xschem schematic and symbol, the xschem netlist, the CDL netlist, the Magic layout, the GDS that Magic streams from it, and the LEF abstract. It then characterises the cells on their extracted netlists and writes a Liberty file for each corner and a Verilog model for each cell. Buffers, clock buffers and tie cells follow in later steps of release one.
 
 The cells follow the style of the kit's high-speed library: nine met1 tracks, equal rise and fall, and well and substrate taps inside every cell, as chosen for the OSU library in *Design and Characterization of a Standard Cell Library for the SkyWater 130nm Process* (Ene, 2020), section 2.4.
 
@@ -13,8 +13,9 @@ You need the following on PATH, with `PDK_ROOT` naming the folder that holds `sk
 | tclsh 8.6 with tcllib | weft itself and its tests |
 | xschem 3.4 | netlisting the schematics |
 | Magic 8.3 | painting the layouts and writing GDS and LEF |
+| ngspice 45 | characterisation and the delay benches |
 | Icarus Verilog (`iverilog`, `vvp`) | compiling and simulating the Verilog models in the unit tests |
-| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality and, later, the models |
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, and the Liberty and Verilog models against fresh ngspice runs |
 
 `signoff` judges everything that weft builds. Its last line is the verdict, and a cell is signed off only where that line reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the list of what is not met yet.
 
@@ -26,13 +27,13 @@ Build every drawn cell into `build/cells/`:
 make
 ```
 
-Run the unit tests, build from source, check the template and run the whole sign-off:
+Run the unit tests, build from source, characterise, check the template and run the whole sign-off:
 
 ```
 make test
 ```
 
-`make views` copies the built views into `cells/`, where they are committed. The sign-off's `rebuilt` check holds the committed copies equal to a fresh build, so run it after every change to the generator or the tables.
+`make lib` characterises the drawn cells at the two CI corners and merges the library into `build/lib/`. `make views` copies the built views into `cells/` and merges the library into `lib/`, where both are committed. The sign-off's `rebuilt` check holds the committed copies equal to a fresh build, so run it after every change to the generator or the tables.
 
 The generator itself is `bin/weft`:
 
@@ -44,6 +45,8 @@ The generator itself is `bin/weft`:
 | `bin/weft gen fill -width N` | FILLXN, N sites of rails, well and implants |
 | `bin/weft check CELL ...` | runs the template check on each CELL, then signoff's drawn checks, and prints the items of each CELL |
 | `bin/weft check -template CELL ...` | runs the template check alone |
+| `bin/weft char CELL ... -corners ci` | extracts each CELL with `signoff extract`, simulates its 7 x 7 tables and writes `build/lib/weft__CORNER.lib` for each corner; `-corners` takes `ci`, `all` or a comma-separated list of corner names, and `-jobs N` (default 2) sets how many corner sessions run at once |
+| `bin/weft lib CELL ... -corners ci` | writes `build/cells/CELL/CELL.v` for each CELL, and merges the LEF, the Liberty files of the corners and the Verilog into `lib/` (`-out DIR` for another folder) |
 
 Every view lands in `build/cells/CELL/`. A run that fails leaves the old views in place and writes its logs to `build/log/CELL/`. Bad input (an unknown kind or option, a drive that is not a positive integer, a finger narrower than the models' 0.42 um or wider than its band, a missing `PDK_ROOT` or tool, a kit other than sky130A) is refused with a message and exit status 1, and nothing is written.
 
@@ -108,6 +111,34 @@ An inverter's drive is its number of units, and one unit is one N finger and one
 
 The cell width follows from the finger count: `ceil((0.745 + 0.43 D + 0.305) / 0.48)` sites, so INVX1 is four sites, INVX2 four, INVX4 six and INVX8 ten.
 
+## Characterisation
+
+`weft char` characterises each cell on the netlist that `signoff extract` writes from its layout, with wire resistance, because signoff's `arcs` check simulates that same netlist again. Each corner runs as one ngspice session in its own folder, `build/char/CORNER/`. The session loads the corner's models once, by writing out the corner's section of the kit's combined model library as `.include` lines, and runs on one thread. It holds every cell being characterised, each with its own supply, input source and load, so one transient serves all cells at a table point. A `.control` block walks the 49 points with `alterparam` and `reset` and writes each point's waveforms with `wrdata`. weft then measures the waveforms in Tcl (`src/wave.tcl`).
+
+| quantity | definition |
+|---|---|
+| table | 7 input slews x 7 loads |
+| input slews | 0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428 and 1.5 ns, those of the kit's hd tables |
+| loads | 0.5 fF to 0.18 pF per unit of drive, in equal ratios (INVX1 0.5 fF to 180 fF, INVX4 0.5 fF to 720 fF); the largest is the output's `max_capacitance` |
+| input waveform | a straight ramp whose 20% to 80% time is the table slew, so the full swing takes slew / 0.6 |
+| delay | 50% of the input to 50% of the output |
+| transition | 20% to 80% of the output, `slew_derate_from_library` 1 |
+| pin capacitance | charge into A over the whole edge, divided by VDD, for each edge, at 0.1224745 ns and the fourth load |
+| energy | energy from VPWR over each edge, less leakage, less C VDD^2 of the load on the edge where the cell charges it |
+| leakage | VPWR current times VDD at the operating point with A low and with A high, and their mean for the cell |
+
+Each point runs the input up, then down. The output must come within 2% of VDD of each rail before the next edge, and the measured input slew must be the table's within 1%, or the run stops. The time step is a twentieth of the input ramp, between 1 ps and 10 ps, with the integration settings of signoff's own decks (`klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`). A unit test compares one INVX1 point with a run at a fixed 1 ps step.
+
+A run that cannot finish writes no Liberty file and removes the one of each corner that it was asked for. That happens for an unknown corner or cell, a cell with no generated views or no extracted netlist, an ngspice error and a failed measurement. The message names the session's deck and log.
+
+`bench/char/session.tcl` runs `weft char` on the drawn cells and prints each corner session's transients and times. `bench/char/compare.tcl` sets INVX1 and INVX4 beside the kit's hd inverters at one table point.
+
+## Liberty and Verilog
+
+There is one Liberty file for each corner, `weft__CORNER.lib`, with the library name `weft__CORNER`. It follows the kit's hd library in units (ns, V, pF, mA, kohm, nW) and thresholds (50% for delays, 20% and 80% for transitions). Every cell has the power pins VPWR and VGND. TAP and FILLX1 carry area and power pins only, and are marked `dont_use`. Areas come from the LEF.
+
+Each cell's Verilog model is `CELL.v` beside its other views, with the power pins under `USE_POWER_PINS`. The inverters' `specify` delays are `cell_rise` and `cell_fall` of the TT Liberty at 0.1224745 ns and 10 fF. `weft lib` writes the models and merges `weft.lef` (the site and every cell), `weft.v` and the Liberty files into one folder.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -115,8 +146,9 @@ The cell width follows from the finger count: `ceil((0.745 + 0.43 D + 0.305) / 0
 | `bin/` | the `weft` command |
 | `src/` | the Tcl package: command line, cell descriptions, schematic, layout, view writer, characteriser, Liberty writer and reader, Verilog models, LEF merge |
 | `tech/` | the rule table, the sizing table, the site LEF, the corner table and the script that cuts it |
-| `cells/CELL/` | committed views |
-| `bench/` | the sizing bench, the delay benches on extracted netlists, the layout study and the Liberty comparison with the kit |
+| `cells/CELL/` | committed views, the Verilog model among them |
+| `lib/` | the committed library: `weft.lef`, `weft.v` and `weft__CORNER.lib` at the CI corners |
+| `bench/` | the sizing bench, the delay benches on extracted netlists, the layout study, the characterisation benchmark and the Liberty comparison with the kit |
 | `reports/` | short generated reports, such as the layout study |
 | `doc/` | the design review table and the roadmap |
 | `signoff/` | the sign-off configuration, its locked limits, and the pending list |

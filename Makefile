@@ -59,9 +59,9 @@ test:
 	@set -e; start=$$(date +%s); signoff run signoff/weft.toml; \
 	echo "time: signoff run $$(( $$(date +%s) - start )) s"
 
-# cut the corner table from the thesis text
-THESIS ?= ../shared/docs/sky130-standard-cell-library-thesis.txt
+# cut the corner table from the thesis text, named by THESIS
 corners-table:
+	@test -n "$(THESIS)" || { echo "corners-table: set THESIS to the thesis text file" >&2; exit 1; }
 	tclsh tech/cut_corners.tcl $(THESIS) tech/corners.tsv
 
 clean:

@@ -19,6 +19,9 @@ namespace eval ::weft::char {
     variable settle_base 0.4
     variable settle_load 6.0
 
+    # A session whose outputs do not settle runs again with the settling time doubled, this often
+    variable settle_retries 3
+
     # The output must come this close to its rail, as a share of the supply, before the next edge
     variable settle_share 0.02
 
@@ -56,11 +59,11 @@ proc ::weft::char::step {ramp fixed} {
     return [expr {min(10.0, max(1.0, $ramp * 1000.0 / 20.0))}]
 }
 
-# Lay out the two input edges of a point, in ns
-proc ::weft::char::timing {slew share} {
+# Lay out the two input edges of a point, in ns; stretch multiplies the settling time
+proc ::weft::char::timing {slew share {stretch 1}} {
     variable lead
     set ramp [expr {$slew / 0.6}]
-    set settle [settle $share]
+    set settle [expr {[settle $share] * $stretch}]
     set rise $lead
     set fall [expr {$rise + $ramp + $settle}]
     set end [expr {$fall + $ramp + $settle}]
@@ -79,7 +82,7 @@ proc ::weft::char::vectors {cell} {
 
 # Build the deck of one corner session
 #   cells: list of dicts {name netlist drive}; points: list of {slew_index load_index}
-proc ::weft::char::deck {cells corner points fixed} {
+proc ::weft::char::deck {cells corner points fixed {stretch 1}} {
     variable slews
     variable options
     set vdd [dict get $corner vdd]
@@ -98,7 +101,7 @@ proc ::weft::char::deck {cells corner points fixed} {
     lappend lines ""
 
     # Give every cell its own supply, input and load, so that one run serves all
-    set first [timing [lindex $slews 0] 0]
+    set first [timing [lindex $slews 0] 0 $stretch]
     lappend lines [format ".param vdd=%g high=0 rise=%gn ramp=%gn settle=%gn" $vdd \
         [dict get $first rise] [dict get $first ramp] [dict get $first settle]]
     foreach cell $cells {
@@ -129,7 +132,7 @@ proc ::weft::char::deck {cells corner points fixed} {
     foreach point $points {
         lassign $point s l
         set slew [lindex $slews $s]
-        set time [timing $slew [expr {$l / 6.0}]]
+        set time [timing $slew [expr {$l / 6.0}] $stretch]
         set step [step [dict get $time ramp] $fixed]
         lappend lines "" "* slew $slew ns, load index $l"
         lappend lines [format "alterparam ramp=%.7gn" [dict get $time ramp]]
@@ -148,18 +151,6 @@ proc ::weft::char::deck {cells corner points fixed} {
     }
     lappend lines ".endc" "" ".end"
     return [join $lines \n]\n
-}
-
-# Find the lines of a log that make its results worthless
-proc ::weft::char::errors {output} {
-    set pattern {^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|unable to open|could not find|too (few|many) parameters for subcircuit|unknown subckt|no such vector|not found|undefined}
-    set found {}
-    foreach line [split $output \n] {
-        if {[regexp -nocase $pattern $line]} {
-            lappend found [string trim $line]
-        }
-    }
-    return $found
 }
 
 # Write a file under a temporary name, then rename it
@@ -184,8 +175,10 @@ proc ::weft::char::start {folder} {
     set here [pwd]
     cd $folder
     try {
-        # ngspice lets go of its output when it opens the log, so a shell holds the pipe until it ends
-        set channel [open [list | sh -c {ngspice -b -o session.log session.sp; echo "ngspice exit $?"} 2>@1] r]
+        # ngspice lets go of its output when it opens the log, so a shell holds the pipe until it
+        # ends and prints the session's start and end in seconds
+        set channel [open [list | sh -c {start=$(date +%s.%N); ngspice -b -o session.log session.sp;\
+            echo "ngspice exit $? $start $(date +%s.%N)"} 2>@1] r]
     } finally {
         cd $here
     }
@@ -201,7 +194,8 @@ proc ::weft::char::finish {folder channel output} {
     if {![file exists $log]} {
         error "ngspice wrote no log (deck $deck, log $log)"
     }
-    if {$status || ![regexp {ngspice exit ([0-9]+)\s*$} $output -> code]} {
+    set pattern {ngspice exit ([0-9]+) ([0-9.]+) ([0-9.]+)\s*$}
+    if {$status || ![regexp $pattern $output -> code started ended]} {
         error "ngspice did not run ([string trim "$output $message"]) (deck $deck, log $log)"
     }
     if {$code != 0} {
@@ -210,10 +204,11 @@ proc ::weft::char::finish {folder channel output} {
     set handle [open $log r]
     set output [read $handle]
     close $handle
-    set bad [errors $output]
+    set bad [::weft::models::log_errors $output]
     if {[llength $bad]} {
         error "ngspice reported '[lindex $bad 0]' (deck $deck, log $log)"
     }
+    return [expr {$ended - $started}]
 }
 
 # Read the leakage power of each cell in one input state, in nW
@@ -230,13 +225,13 @@ proc ::weft::char::leakage {folder cells state vdd} {
 }
 
 # Measure every cell at one table point
-proc ::weft::char::measure {folder cells point vdd leak_low leak_high} {
+proc ::weft::char::measure {folder cells point vdd leak_low leak_high {stretch 1}} {
     variable slews
     variable settle_share
     variable slew_tolerance
     lassign $point s l
     set slew [lindex $slews $s]
-    set time [timing $slew [expr {$l / 6.0}]]
+    set time [timing $slew [expr {$l / 6.0}] $stretch]
     set rise [expr {[dict get $time rise] * 1e-9}]
     set fall [expr {[dict get $time fall] * 1e-9}]
     set end [expr {[dict get $time end] * 1e-9}]
@@ -256,12 +251,30 @@ proc ::weft::char::measure {folder cells point vdd leak_low leak_high} {
         set load [expr {[lindex [loads [dict get $cell drive]] $l] * 1e-12}]
         set where "$cellname at slew $slew ns, load [lindex [loads [dict get $cell drive]] $l] pF ($path)"
 
+        # An output still between its rails when an edge's window ends needs a longer window
+        set margin [expr {$settle_share * $vdd}]
+        set outputs [dict get $table $y]
+        set low [::weft::wave::value_at $times $outputs $fall]
+        set high [::weft::wave::value_at $times $outputs $end]
+        foreach level [list $low $high] {
+            if {$level > $margin && $level < $vdd - $margin} {
+                error [format "%s: output at %.4g V before the falling input and %.4g V at the end, not within %.3g V of its rails" \
+                    $where $low $high $margin] {} {WEFT SETTLE}
+            }
+        }
+
         # Output falls on the rising input, rises on the falling one
         if {[catch {
             set falling [::weft::wave::edge $table $a $y fall $vdd $rise $fall]
             set rising [::weft::wave::edge $table $a $y rise $vdd $fall $end]
         } message]} {
             error "$where: $message"
+        }
+
+        # An output that ends at the wrong rail has crossed back
+        if {$low > $margin || $high < $vdd - $margin} {
+            error [format "%s: output at %.4g V before the falling input and %.4g V at the end, not at its rails" \
+                $where $low $high]
         }
 
         # Each input ramp must be the table's slew
@@ -272,15 +285,6 @@ proc ::weft::char::measure {folder cells point vdd leak_low leak_high} {
             }
         }
 
-        # The output must have reached each rail before the next edge and at the end
-        set margin [expr {$settle_share * $vdd}]
-        set outputs [dict get $table $y]
-        set low [::weft::wave::value_at $times $outputs $fall]
-        set high [::weft::wave::value_at $times $outputs $end]
-        if {$low > $margin || $high < $vdd - $margin} {
-            error [format "%s: output at %.4g V before the falling input and %.4g V at the end, not within %.3g V of its rails" \
-                $where $low $high $margin]
-        }
 
         # Charge into the input over each whole edge, over the swing
         set inputs [dict get $table $source]
@@ -319,84 +323,98 @@ proc ::weft::char::table_points {} {
     return $points
 }
 
-# Note the end of a session's ngspice when its output closes
+# Keep a session's output, and note when it closes
 proc ::weft::char::ended {index channel} {
     variable finished
     variable outputs
     dict append outputs $index [read $channel]
     if {[eof $channel]} {
         fileevent $channel readable {}
-        dict set finished $index [clock milliseconds]
+        dict set finished $index 1
     }
 }
 
-# Run the sessions of several corners at once, at most jobs at a time, then read them
+# Write a session's deck into a fresh folder and start ngspice on it
+proc ::weft::char::launch {index session} {
+    variable outputs
+    set folder [file normalize [dict get $session folder]]
+    file delete -force $folder
+    file mkdir $folder
+    write_file [file join $folder session.sp] [deck [dict get $session cells] [dict get $session corner] \
+        [dict get $session points] [dict get $session fixed] [dict get $session stretch]]
+    set channel [start $folder]
+    dict set outputs $index ""
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list ::weft::char::ended $index $channel]
+    puts "weft: corner [dict get $session corner name] started in [::weft::views::relative $folder]"
+    flush stdout
+    return $channel
+}
+
+# Run the sessions of several corners, at most jobs at a time, and measure each as it ends
 #   sessions: list of dicts {folder corner cells points fixed}; returns one result a session
+#   A session whose outputs do not settle runs again, a limited number of times, with twice the time
 proc ::weft::char::run {sessions jobs} {
     variable finished
-    set folders {}
-    foreach session $sessions {
-        set folder [file normalize [dict get $session folder]]
-        file delete -force $folder
-        file mkdir $folder
-        write_file [file join $folder session.sp] \
-            [deck [dict get $session cells] [dict get $session corner] [dict get $session points] [dict get $session fixed]]
-        lappend folders $folder
-    }
-
-    # Keep at most jobs sessions running until every one has ended
+    variable outputs
+    variable settle_retries
+    set sessions [lmap session $sessions {dict set session stretch 1}]
     set finished [dict create]
-    variable outputs [dict create]
+    set outputs [dict create]
     set running [dict create]
-    set next 0
+    set queue {}
+    for {set index 0} {$index < [llength $sessions]} {incr index} {
+        lappend queue $index
+    }
+    set results [dict create]
     set errors {}
-    set seconds [dict create]
-    while {$next < [llength $sessions] || [dict size $running]} {
-        while {$next < [llength $sessions] && [dict size $running] < $jobs} {
-            set folder [lindex $folders $next]
-            puts "weft: corner [dict get [lindex $sessions $next] corner name] started in [::weft::views::relative $folder]"
-            flush stdout
-            set channel [start $folder]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list ::weft::char::ended $next $channel]
-            dict set running $next [list [clock milliseconds] $channel]
-            incr next
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < $jobs} {
+            set index [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            dict set running $index [launch $index [lindex $sessions $index]]
         }
         vwait ::weft::char::finished
         foreach index [dict keys $finished] {
-            if {![dict exists $running $index]} {
+            set channel [dict get $running $index]
+            dict unset running $index
+            dict unset finished $index
+            set session [lindex $sessions $index]
+            set folder [file normalize [dict get $session folder]]
+            set name [dict get $session corner name]
+            fconfigure $channel -blocking 1
+            if {[catch {finish $folder $channel [dict get $outputs $index]} seconds]} {
+                lappend errors $seconds
                 continue
             }
-            lassign [dict get $running $index] started channel
-            dict unset running $index
-            fconfigure $channel -blocking 1
-            set session [lindex $sessions $index]
-            set time [expr {([dict get $finished $index] - $started) / 1000.0}]
-            dict set seconds $index $time
-            if {[catch {finish [lindex $folders $index] $channel [dict get $outputs $index]} message]} {
-                lappend errors $message
-            } else {
-                puts [format "weft: corner %s simulated, %d transients in %.1f s" \
-                    [dict get $session corner name] [llength [dict get $session points]] $time]
-                flush stdout
+            puts [format "weft: corner %s simulated, %d transients in %.1f s" \
+                $name [llength [dict get $session points]] $seconds]
+            flush stdout
+
+            # Measure now, while the other sessions go on
+            set started [clock milliseconds]
+            if {[catch {collect $session $folder} result options]} {
+                set stretch [dict get $session stretch]
+                if {[dict get $options -errorcode] eq {WEFT SETTLE} && $stretch < (1 << $settle_retries)} {
+                    puts "weft: corner $name did not settle; running it again with [expr {2 * $stretch}] times the settling time"
+                    lset sessions $index [dict set session stretch [expr {2 * $stretch}]]
+                    lappend queue $index
+                } else {
+                    lappend errors $result
+                }
+                continue
             }
+            dict set result seconds $seconds
+            dict set result stretch [dict get $session stretch]
+            dict set results $index $result
+            puts [format "weft: corner %s measured in %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
+            flush stdout
         }
     }
     if {[llength $errors]} {
         error [join $errors \n]
     }
-
-    # Measure every session only once all have passed
-    set results {}
-    foreach session $sessions folder $folders index [lsort -integer [dict keys $seconds]] {
-        set started [clock milliseconds]
-        set result [collect $session $folder]
-        dict set result seconds [dict get $seconds $index]
-        puts [format "weft: corner %s measured in %.1f s" [dict get $session corner name] \
-            [expr {([clock milliseconds] - $started) / 1000.0}]]
-        lappend results $result
-    }
-    return $results
+    return [lmap index [lsort -integer [dict keys $results]] {dict get $results $index}]
 }
 
 # Read every measurement of one finished session
@@ -405,15 +423,16 @@ proc ::weft::char::collect {session folder} {
     set vdd [dict get $session corner vdd]
     set deck [file join $folder session.sp]
     set log [file join $folder session.log]
+    set stretch [expr {[dict exists $session stretch] ? [dict get $session stretch] : 1}]
     if {[catch {
         set low [leakage $folder $cells low $vdd]
         set high [leakage $folder $cells high $vdd]
         set points [dict create]
         foreach point [dict get $session points] {
-            dict set points $point [measure $folder $cells $point $vdd $low $high]
+            dict set points $point [measure $folder $cells $point $vdd $low $high $stretch]
         }
-    } message]} {
-        error "$message (deck $deck, log $log)"
+    } message options]} {
+        error "$message (deck $deck, log $log)" {} [dict get $options -errorcode]
     }
     dict create corner [dict get $session corner] leakage_low $low leakage_high $high points $points
 }
@@ -501,7 +520,7 @@ proc ::weft::char::groups {result cells} {
 }
 
 # Characterise cells at the selected corners and write one Liberty file a corner
-proc ::weft::char::main {names spec jobs {fixed 0}} {
+proc ::weft::char::main {names spec jobs {out ""}} {
     set corners [::weft::corners::select $spec]
 
     # Describe every cell before any run
@@ -518,7 +537,9 @@ proc ::weft::char::main {names spec jobs {fixed 0}} {
     }
 
     # Old Liberty files of these corners must not outlive a failed run
-    set out [::weft::env::path build lib]
+    if {$out eq ""} {
+        set out [::weft::env::path build lib]
+    }
     foreach corner $corners {
         file delete -force [file join $out weft__[dict get $corner name].lib]
     }
@@ -531,7 +552,7 @@ proc ::weft::char::main {names spec jobs {fixed 0}} {
     if {[llength $cells]} {
         foreach corner $corners {
             lappend sessions [dict create folder [::weft::env::path build char [dict get $corner name]] \
-                corner $corner cells $cells points [table_points] fixed $fixed]
+                corner $corner cells $cells points [table_points] fixed 0]
         }
         set results [run $sessions $jobs]
     } else {

@@ -7,8 +7,9 @@ namespace eval ::weft::cli {
   weft gen fill -width N                    FILLXN, N sites
   weft check CELL ...                       template check, then signoff's drawn items of these cells
   weft check -template CELL ...             template check only
-  weft char CELL ... -corners ci|all|NAME,... [-jobs N]
-                                            extract, simulate and write build/lib/weft__CORNER.lib
+  weft char CELL ... -corners ci|all|NAME,... [-jobs N] [-out DIR]
+                                            extract, simulate and write weft__CORNER.lib into DIR
+                                            (default build/lib)
   weft lib CELL ... [-corners ci|all|NAME,...] [-out DIR]
                                             Verilog of each cell, and LEF, Liberty and Verilog
                                             merged into DIR (default lib)
@@ -126,16 +127,17 @@ proc ::weft::cli::char {args} {
     variable usage
     set spec ""
     set jobs 2
+    set out ""
     set names {}
     for {set i 0} {$i < [llength $args]} {incr i} {
         set word [lindex $args $i]
         switch -- $word {
-            -corners - -jobs {
+            -corners - -jobs - -out {
                 incr i
                 if {$i >= [llength $args]} {
                     fail "$word needs a value\n$usage"
                 }
-                set [dict get {-corners spec -jobs jobs} $word] [lindex $args $i]
+                set [dict get {-corners spec -jobs jobs -out out} $word] [lindex $args $i]
             }
             default {
                 if {[string index $word 0] eq "-"} {
@@ -164,7 +166,10 @@ proc ::weft::cli::char {args} {
     if {[catch {::weft::corners::select $spec} message]} {
         fail $message
     }
-    ::weft::char::main $names $spec $jobs
+    if {$out ne ""} {
+        set out [file normalize $out]
+    }
+    ::weft::char::main $names $spec $jobs $out
 }
 
 # Merge the library views after reading the options

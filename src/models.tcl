@@ -96,3 +96,18 @@ proc ::weft::models::cards {process temp {path {}}} {
     lappend lines ".temp $temp"
     return $lines
 }
+
+# Find the lines of an ngspice log that make its results worthless; lines matching skip are left to the caller
+proc ::weft::models::log_errors {output {skip ""}} {
+    set pattern {^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|unable to open|could not find|too (few|many) parameters for subcircuit|unknown subckt|no such vector|not found|undefined}
+    set found {}
+    foreach line [split $output \n] {
+        if {$skip ne "" && [regexp -nocase $skip $line]} {
+            continue
+        }
+        if {[regexp -nocase $pattern $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}

@@ -112,6 +112,22 @@ test char-fail-3 {a missing waveform file stops the measurement} -body {
     ::weft::char::collect [dict create corner $::tt cells $cells points {{3 3}}] $folder
 } -returnCodes error -match glob -result "waveform file */point_3_3 is missing (deck *, log *)"
 
+# Outputs that settle late: the session runs again with the window doubled, three times at most
+
+test char-settle-1 {an output with a 200 ps time constant settles once the window is stretched} -body {
+    set result [session slow [list [inverter INVX1 $netlist] [inverter INVX1SLOW [file join $cases slow_200p.spice]]] {{0 0}}]
+    list [expr {[dict get $result stretch] > 1}] [expr {[dict get $result stretch] <= 8}]
+} -result {1 1}
+
+test char-settle-2 {an output with a 10 ns time constant fails after the last retry, at 8 times the window} -body {
+    session never [list [inverter INVX1 $netlist] [inverter INVX1STUCK [file join $cases slow_10n.spice]]] {{0 0}}
+} -returnCodes error -match glob -result "INVX1STUCK at slew 0.01* not within * of its rails*"
+
+test char-settle-3 {the retry count is a count: a first window of 0.4 ns grows to 3.2 ns and no further} -body {
+    list [dict get [::weft::char::timing 0.01 0 1] settle] [dict get [::weft::char::timing 0.01 0 8] settle] \
+        [expr {1 << $::weft::char::settle_retries}]
+} -result {0.4 3.2 8}
+
 # The command: bad input writes no Liberty
 
 # Put the stand-in for signoff extract first on PATH of a weft run

@@ -246,17 +246,7 @@ proc ::weft::bench::delay::check_settled {figures vdd settle deck log} {
 
 # Find the lines of a log that make its results worthless, apart from failed measurements
 proc ::weft::bench::delay::errors {output} {
-    set pattern {^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|unable to open|could not find|too (few|many) parameters for subcircuit|unknown subckt}
-    set found {}
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*error:\s*measure\s} $line]} {
-            continue
-        }
-        if {[regexp -nocase $pattern $line]} {
-            lappend found [string trim $line]
-        }
-    }
-    return $found
+    ::weft::models::log_errors $output {^\s*error:\s*measure\s}
 }
 
 # Write a file under a temporary name, then rename it

@@ -127,7 +127,7 @@ The cell width follows from the finger count: `ceil((0.745 + 0.43 D + 0.305) / 0
 | energy | energy from VPWR over each edge, less leakage, less C VDD^2 of the load on the edge where the cell charges it |
 | leakage | VPWR current times VDD at the operating point with A low and with A high, and their mean for the cell |
 
-Each point runs the input up, then down. The output must come within 2% of VDD of each rail before the next edge, and the measured input slew must be the table's within 1%, or the run stops. The time step is a twentieth of the input ramp, between 1 ps and 10 ps, with the integration settings of signoff's own decks (`klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`). A unit test compares one INVX1 point with a run at a fixed 1 ps step.
+Each point runs the input up, then down. After each input ramp the output gets 0.4 ns plus up to 6 ns, in proportion to the load's place in the table, to settle within 2% of VDD of its rail. A session whose outputs are still between the rails at the end of an edge runs again with twice that time, at most three times, because slow corners such as `ss_n40C_1v28` need longer. The measured input slew must be the table's within 1%, or the run stops. The time step is a twentieth of the input ramp, between 1 ps and 10 ps, with the integration settings of signoff's own decks (`klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`). A unit test compares one INVX1 point with a run at a fixed 1 ps step.
 
 A run that cannot finish writes no Liberty file and removes the one of each corner that it was asked for. That happens for an unknown corner or cell, a cell with no generated views or no extracted netlist, an ngspice error and a failed measurement. The message names the session's deck and log.
 
@@ -135,7 +135,7 @@ A run that cannot finish writes no Liberty file and removes the one of each corn
 
 ## Liberty and Verilog
 
-There is one Liberty file for each corner, `weft__CORNER.lib`, with the library name `weft__CORNER`. It follows the kit's hd library in units (ns, V, pF, mA, kohm, nW) and thresholds (50% for delays, 20% and 80% for transitions). Every cell has the power pins VPWR and VGND. TAP and FILLX1 carry area and power pins only, and are marked `dont_use`. Areas come from the LEF.
+There is one Liberty file for each corner, `weft__CORNER.lib`, and each holds the library `weft` with the corner's operating conditions. It follows the kit's hd library in units (ns, V, pF, mA, kohm, nW) and thresholds (50% for delays, 20% and 80% for transitions). Every cell has the power pins VPWR and VGND. TAP and FILLX1 carry area and power pins only, and are marked `dont_use`. Areas come from the LEF.
 
 Each cell's Verilog model is `CELL.v` beside its other views, with the power pins under `USE_POWER_PINS`. The inverters' `specify` delays are `cell_rise` and `cell_fall` of the TT Liberty at 0.1224745 ns and 10 fF. `weft lib` writes the models and merges `weft.lef` (the site and every cell), `weft.v` and the Liberty files into one folder.
 
@@ -158,7 +158,7 @@ Each cell's Verilog model is `CELL.v` beside its other views, with the power pin
 
 The library's characterisation corners are the 21 corners of Table 3.1 in *Design and Characterization of a Standard Cell Library for the SkyWater 130nm Process* (Ene, 2020), section 3.4. `tech/corners.tsv` lists them in the thesis's order, one row each with the kit's corner name, the process, the supply in V and the temperature in C. A name gives the process, the temperature in three characters (n for below zero) and the supply, so `ss_n40C_1v60` is SS at -40 C and 1.60 V. The names equal those of `signoff/corners.limits.toml` in the same order, and a unit test holds the two equal.
 
-The table is generated and must not be edited by hand. `tech/cut_corners.tcl` cuts it from a plain-text copy of the thesis, and refuses a table that does not hold exactly 21 rows of FF, SS or TT corners. To regenerate it, run the following, where `THESIS` names the text file (the Makefile has a default):
+The table is generated and must not be edited by hand. `tech/cut_corners.tcl` cuts it from a plain-text copy of the thesis, and refuses a table that does not hold exactly 21 rows of FF, SS or TT corners. To regenerate it, run the following, where `THESIS` names the text file:
 
 ```
 make corners-table THESIS=thesis.txt

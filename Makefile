@@ -5,9 +5,10 @@ WEFT := bin/weft
 SOURCES := $(wildcard src/*.tcl) tech/template.tcl tech/sizing.tcl
 DRAWN := INVX1 INVX4 TAP FILLX1
 CORNERS := ci
+JOBS ?= $(shell nproc)
 VIEWS := sch sym spice cdl mag lef
 
-.PHONY: all lib views unit template signoff test clean corners-table
+.PHONY: all lib views unit template signoff corners test clean corners-table
 
 all: $(foreach cell,$(DRAWN),build/cells/$(cell)/$(cell).mag)
 
@@ -46,6 +47,11 @@ template: all
 signoff: lib
 	signoff run signoff/weft.toml
 
+# characterise at all 21 corners of the thesis's table and sign them off
+corners: lib
+	$(WEFT) char $(DRAWN) -corners all -jobs $(JOBS) -out build/lib/corners
+	signoff run signoff/corners.toml
+
 # time each stage so that CI's log shows where the minutes go
 test:
 	@set -e; start=$$(date +%s); $(MAKE) --no-print-directory unit; \
@@ -58,6 +64,10 @@ test:
 	echo "time: template check $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); signoff run signoff/weft.toml; \
 	echo "time: signoff run $$(( $$(date +%s) - start )) s"
+	@set -e; start=$$(date +%s); $(WEFT) char $(DRAWN) -corners all -jobs $(JOBS) -out build/lib/corners; \
+	echo "time: characterisation at 21 corners $$(( $$(date +%s) - start )) s"
+	@set -e; start=$$(date +%s); signoff run signoff/corners.toml; \
+	echo "time: signoff run at 21 corners $$(( $$(date +%s) - start )) s"
 
 # cut the corner table from the thesis text, named by THESIS
 corners-table:

@@ -27,7 +27,7 @@ Build every drawn cell into `build/cells/`:
 make
 ```
 
-Run the unit tests, build from source, characterise, check the template and run the whole sign-off:
+Run the unit tests, build from source, characterise, check the template, run the whole sign-off, and characterise and sign off all 21 corners:
 
 ```
 make test
@@ -164,7 +164,7 @@ The table is generated and must not be edited by hand. `tech/cut_corners.tcl` cu
 make corners-table THESIS=thesis.txt
 ```
 
-Continuous integration uses two of the corners, as set in `signoff/weft.limits.toml`:
+`make corners` characterises the drawn cells at all 21 corners into `build/lib/corners/` and runs `signoff run signoff/corners.toml`, whose locked limits name the same 21 corners. `make test` runs it last. The main sign-off, `signoff/weft.toml`, and the committed library in `lib/` use two of the corners, as set in `signoff/weft.limits.toml`:
 
 | corner | process | supply | temperature |
 |---|---|---|---|

@@ -139,6 +139,22 @@ There is one Liberty file for each corner, `weft__CORNER.lib`, and each holds th
 
 Each cell's Verilog model is `CELL.v` beside its other views, with the power pins under `USE_POWER_PINS`. The inverters' `specify` delays are `cell_rise` and `cell_fall` of the TT Liberty at 0.1224745 ns and 10 fF. `weft lib` writes the models and merges `weft.lef` (the site and every cell), `weft.v` and the Liberty files into one folder.
 
+## Continuous integration
+
+`.ci/run` installs the Debian packages that it uses, checks that every EDA tool is on PATH, and runs `make test` with an empty HOME. Each stage of `make test` prints its time. On a clean clone of the commit that added the 21-corner sign-off, on an 8-core machine, the whole run took 9 min:
+
+| stage | time |
+|---|---|
+| unit tests | 107 s |
+| generate the drawn cells | 4 s |
+| characterise at the CI corners and merge the library | 36 s |
+| template check | 1 s |
+| `signoff run signoff/weft.toml` | 14 s |
+| characterise at the 21 corners | 343 s |
+| `signoff run signoff/corners.toml` | 28 s |
+
+The 21-corner characterisation runs as many sessions at once as the machine has cores, and weft measures each session's waveforms in turn as it ends, so it takes longer on fewer cores. It has not been run on a 2-core machine.
+
 ## Layout of the repository
 
 | folder | contents |

@@ -1,0 +1,311 @@
+#!/usr/bin/env tclsh
+# Clock buffer sizing study
+
+set bench [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $bench]]
+source [file join $root src weft.tcl]
+source [file join $bench clkbuf_study.tcl]
+
+set usage "usage: tclsh bench/sizing/clkbuf.tcl \[-jobs N\] \[-rounds N\] \[-write\]"
+set drive 4
+set name CLKBUFX$drive
+set work [file join $root build sizing clkbuf]
+
+# Coarse candidates, in the order they run: P/N of each stage, load, first-stage strength, taper, four stages
+proc coarse {} {
+    set points {}
+    foreach wp1 {1500 1660 1820} {
+        foreach wp2 {1450 1660} {
+            foreach load {0 3 6} {
+                lappend points [dict create stages 2 taper 4 load $load \
+                    widths [list [dict create wn 605 wp $wp1] [dict create wn 605 wp $wp2]]]
+            }
+        }
+    }
+    foreach wp1 {1100 1250} {
+        foreach load {0 2} {
+            lappend points [dict create stages 2 taper 4 load $load \
+                widths [list [dict create wn 420 wp $wp1] [dict create wn 605 wp 1450]]]
+        }
+    }
+    foreach load {0 3} {
+        lappend points [dict create stages 2 taper 2.5 load $load \
+            widths [list [dict create wn 605 wp 1660] [dict create wn 605 wp 1450]]]
+    }
+    foreach load {0 6} {
+        lappend points [dict create stages 4 taper 1.5874 load $load \
+            widths [list [dict create wn 605 wp 1660] [dict create wn 605 wp 1450] \
+                [dict create wn 605 wp 1450] [dict create wn 605 wp 1450]]]
+    }
+    return $points
+}
+
+proc fail {message} {
+    puts stderr "clkbuf study: $message"
+    exit 1
+}
+
+# Write a file under a temporary name, then rename it
+proc write_file {path text} {
+    set temporary $path.tmp[pid]
+    set handle [open $temporary w]
+    fconfigure $handle -translation lf
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $temporary $path
+}
+
+proc read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Model header of one corner, as signoff hands it to a bench
+proc header {corner} {
+    set lines [list "* Models of [dict get $corner name], written by bench/sizing/clkbuf.tcl"]
+    lappend lines {*}[::weft::models::cards [dict get $corner process] [dict get $corner temp]]
+    return [join $lines \n]\n
+}
+
+# Build, extract and simulate one candidate in its own folder
+proc candidate {folder} {
+    global root drive name
+    set point [read_file [file join $folder point.txt]]
+    set cell [::weft::cells::buffer clkbuf $drive [dict get $point stages] [::weft::bench::clkbuf::sizing $point]]
+    set cells [file join $folder cells]
+    file mkdir $cells
+    ::weft::views::generate $cell $cells
+
+    # Extract as signoff does, into the candidate's folder
+    cd $root
+    exec signoff extract signoff/weft.toml -D cells=$cells --to [file join $folder extracted] \
+        --out [file join $folder signoff] $name >& [file join $folder extract.log]
+    set netlist [file join $folder extracted $name.spice]
+    if {![file readable $netlist]} {
+        error "signoff extract wrote no $netlist"
+    }
+
+    # Balance bench at each CI corner
+    set result [dict create corners {}]
+    foreach corner [::weft::corners::select ci] {
+        set run [file join $folder [dict get $corner name]]
+        file delete -force $run
+        file mkdir $run
+        write_file [file join $run header.spice] [header $corner]
+        set env [list SIGNOFF_HEADER=[file join $run header.spice] SIGNOFF_NETLIST=$netlist \
+            SIGNOFF_DIR=$run SIGNOFF_CORNER=[dict get $corner name] \
+            SIGNOFF_PROCESS=[dict get $corner process] SIGNOFF_VDD=[dict get $corner vdd] \
+            SIGNOFF_TEMP=[dict get $corner temp] SIGNOFF_SEED=1]
+        if {[catch {exec env {*}$env tclsh [file join $root bin weft] balance $name 2>@1} output]} {
+            error "balance bench failed at [dict get $corner name] in $run:\n$output"
+        }
+        write_file [file join $run balance.out] $output
+        dict set result corners [dict get $corner name] [::weft::bench::clkbuf::figures $output]
+        if {[dict get $corner name] eq "tt_025C_1v80"} {
+            dict set result delay [::weft::bench::clkbuf::small_delay \
+                [read_file [file join $run balance_table.tsv]]]
+        }
+    }
+    dict set result area [::weft::char::area $name [file join $cells $name $name.lef]]
+    write_file [file join $folder result.txt] $result
+}
+
+# Run candidates, jobs at a time, each in its own folder, and read their results
+proc run_all {points first jobs} {
+    global work bench
+    set folders {}
+    set index $first
+    foreach point $points {
+        set folder [file join $work [format c%03d $index]]
+        file delete -force $folder
+        file mkdir $folder
+        write_file [file join $folder point.txt] $point
+        lappend folders $folder
+        incr index
+    }
+    set list [file join $work queue.txt]
+    write_file $list [join $folders \n]\n
+    set script [file join $bench clkbuf.tcl]
+    set status [catch {exec xargs -P $jobs -I@ tclsh $script -candidate @ < $list >@ stdout 2>@ stderr} message]
+    set results {}
+    set index $first
+    foreach folder $folders point $points {
+        set path [file join $folder result.txt]
+        if {![file readable $path]} {
+            fail "candidate [format c%03d $index] ([::weft::bench::clkbuf::key $point]) has no result; see $folder"
+        }
+        set result [read_file $path]
+        dict set result index $index
+        dict set result point $point
+        lappend results $result
+        incr index
+    }
+    if {$status} {
+        fail "a candidate failed: $message"
+    }
+    return $results
+}
+
+# One row of the candidate table
+proc row {result} {
+    set point [dict get $result point]
+    set cells {}
+    foreach corner {tt_025C_1v80 ss_100C_1v60} {
+        lappend cells [format %.2f [dict get $result corners $corner worst_pct]]
+    }
+    foreach corner {tt_025C_1v80 ss_100C_1v60} {
+        lappend cells [format %.2f [dict get $result corners $corner clock_worst_pct]]
+    }
+    set widths [join [lmap stage [dict get $point widths] {format %d/%d [dict get $stage wn] [dict get $stage wp]}] " "]
+    format "| c%03d | %d | %s | %s | %s | %s | %.1f | %.2f |" [dict get $result index] \
+        [dict get $point stages] [dict get $point taper] [dict get $point load] $widths \
+        [join $cells " | "] [dict get $result delay] [dict get $result area]
+}
+
+set table_head {| run | stages | taper | load | N/P per unit, nm | worst TT % | worst SS % | clock TT % | clock SS % | delay ps | area um2 |
+|---|---|---|---|---|---|---|---|---|---|---|}
+
+# One candidate, when called by the pool
+if {[lindex $argv 0] eq "-candidate"} {
+    set folder [file normalize [lindex $argv 1]]
+    if {[catch {candidate $folder} message]} {
+        puts stderr "candidate [file tail $folder]: $message"
+        exit 1
+    }
+    set result [read_file [file join $folder result.txt]]
+    puts [format "clkbuf study: %s done, worst %.2f%%" [file tail $folder] [::weft::bench::clkbuf::score [dict set result index 0]]]
+    exit 0
+}
+
+# Read the options
+set jobs 4
+set rounds 8
+set write 0
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set word [lindex $argv $i]
+    switch -- $word {
+        -jobs - -rounds {
+            incr i
+            set value [lindex $argv $i]
+            if {![string is integer -strict $value] || $value < 1} {
+                fail "$word needs a positive integer, got '$value'\n$usage"
+            }
+            set [string range $word 1 end] $value
+        }
+        -write {
+            set write 1
+        }
+        default {
+            fail "unknown option '$word'\n$usage"
+        }
+    }
+}
+foreach tool {ngspice signoff magic xschem xargs} {
+    if {[auto_execok $tool] eq ""} {
+        fail "$tool is not on PATH"
+    }
+}
+
+# Keep the candidates that the generator accepts
+proc feasible {points} {
+    global drive
+    set kept {}
+    foreach point $points {
+        if {[catch {::weft::cells::buffer clkbuf $drive [dict get $point stages] [::weft::bench::clkbuf::sizing $point]} message]} {
+            puts "clkbuf study: skipped [::weft::bench::clkbuf::key $point]: $message"
+            continue
+        }
+        lappend kept $point
+    }
+    return $kept
+}
+
+file mkdir $work
+set started [clock seconds]
+set seen [dict create]
+
+# Coarse grid
+set points [feasible [coarse]]
+puts "clkbuf study: $name, [llength $points] coarse candidates, $jobs at a time, one ngspice thread each"
+set results [run_all $points 0 $jobs]
+foreach result $results {
+    dict set seen [::weft::bench::clkbuf::key [dict get $result point]] 1
+    puts [row $result]
+}
+
+# Pattern search from the best: try one step each way on every axis, halve the steps when none is better
+set steps [dict create wp 80 load 1]
+set least [dict create wp 20 load 0.5]
+set best [::weft::bench::clkbuf::best $results]
+for {set round 1} {$round <= $rounds} {incr round} {
+    set fresh {}
+    foreach point [feasible [::weft::bench::clkbuf::neighbours [dict get $best point] $steps]] {
+        set key [::weft::bench::clkbuf::key $point]
+        if {![dict exists $seen $key]} {
+            dict set seen $key 1
+            lappend fresh $point
+        }
+    }
+    puts "clkbuf study: round $round from c[format %03d [dict get $best index]], steps wp [dict get $steps wp] nm, load [dict get $steps load], [llength $fresh] new candidates"
+    set new [expr {[llength $fresh] ? [run_all $fresh [llength $results] $jobs] : {}}]
+    foreach result $new {
+        puts [row $result]
+    }
+    lappend results {*}$new
+    set next [::weft::bench::clkbuf::best $results]
+    if {[dict get $next index] == [dict get $best index]} {
+        if {[dict get $steps wp] <= [dict get $least wp] && [dict get $steps load] <= [dict get $least load]} {
+            puts "clkbuf study: no step improves c[format %03d [dict get $best index]] at the smallest steps"
+            break
+        }
+        dict set steps wp [expr {max([dict get $least wp], [dict get $steps wp] / 2)}]
+        dict set steps load [expr {max([dict get $least load], [dict get $steps load] / 2.0)}]
+    }
+    set best $next
+}
+
+# Report the table and the choice
+set table [concat [list $table_head] [lmap result $results {row $result}]]
+set chosen [dict create]
+foreach stages {2 4} {
+    dict set chosen $stages [::weft::bench::clkbuf::best $results $stages]
+}
+set winner [::weft::bench::clkbuf::best $results]
+set seconds [expr {[clock seconds] - $started}]
+set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+set summary [format "c%03d (%s): worst %.2f%%, clock worst %.2f%%, small-load delay %.1f ps, area %.2f um2" \
+    [dict get $winner index] [::weft::bench::clkbuf::key [dict get $winner point]] \
+    [::weft::bench::clkbuf::score $winner] \
+    [tcl::mathfunc::max {*}[lmap {c f} [dict get $winner corners] {dict get $f clock_worst_pct}]] \
+    [dict get $winner delay] [dict get $winner area]]
+puts ""
+puts [join $table \n]
+puts ""
+puts "clkbuf study: [llength $results] candidates in $seconds s; chosen $summary"
+
+set report [list "# Clock buffer sizing study" "" \
+    "Written by `tclsh bench/sizing/clkbuf.tcl -jobs $jobs -rounds $rounds -write` on $date, on $name's RC-extracted netlists (signoff extract), with the balance bench at tt_025C_1v80 and ss_100C_1v60. worst is worst_pct over all 49 table points, clock is clock_worst_pct (input slew up to 0.2823 ns), delay is the mean of rise and fall at TT, 0.1225 ns and 0.5 fF, area is from the LEF. Load is in units of MOS-capacitor gate per unit of the first stage." \
+    "" {*}$table "" "Chosen: $summary." \
+    "Best with four stages: c[format %03d [dict get $chosen 4 index]] ([::weft::bench::clkbuf::key [dict get $chosen 4 point]]), worst [format %.2f [::weft::bench::clkbuf::score [dict get $chosen 4]]]%." ""]
+write_file [file join $work record.md] [join $report \n]
+puts "clkbuf study: record in [::weft::views::relative [file join $work record.md]]"
+
+if {$write} {
+    set record [list \
+        "Clock buffers, by stage count: each stage's N and P width for one unit, first stage first, in nm," \
+        "the taper from stage to stage, and the MOS-capacitor load on the first stage's output in units" \
+        "per unit of the first stage. Written by bench/sizing/clkbuf.tcl on $date ([llength $results] candidates" \
+        "on RC-extracted $name at the CI corners; record in reports/clkbuf_sizing.md). Chosen:" \
+        [format "c%03d, worst_pct %.2f%% over both corners." [dict get $winner index] [::weft::bench::clkbuf::score $winner]]]
+    if {[dict get $winner point stages] != 2} {
+        lappend record "The four-stage point won; the two-stage entry is the best two-stage candidate."
+    }
+    set path [file join $root tech sizing.tcl]
+    write_file $path [::weft::bench::clkbuf::rewrite [read_file $path] \
+        [::weft::bench::clkbuf::block [dict map {s r} $chosen {dict get $r point}] $record]]
+    file mkdir [file join $root reports]
+    write_file [file join $root reports clkbuf_sizing.md] [join $report \n]
+    puts "clkbuf study: wrote tech/sizing.tcl and reports/clkbuf_sizing.md"
+}

@@ -29,6 +29,20 @@ proc ::weft::cells::describe {kind args} {
                 ports {A Y VPWR VGND} inputs {A} outputs {Y} \
                 stages [list $stage] function "!A"]
         }
+        buf {
+            set opts [::weft::cells::options $kind $args {-drive} {}]
+            set drive [::weft::cells::positive -drive [dict get $opts -drive]]
+            return [::weft::cells::buffer buf $drive 2 [::weft::cells::entry buf 2]]
+        }
+        clkbuf {
+            set opts [::weft::cells::options $kind $args {-drive} {-stages}]
+            set drive [::weft::cells::positive -drive [dict get $opts -drive]]
+            set stages 2
+            if {[dict exists $opts -stages]} {
+                set stages [::weft::cells::stage_count -stages [dict get $opts -stages]]
+            }
+            return [::weft::cells::buffer clkbuf $drive $stages [::weft::cells::entry clkbuf $stages]]
+        }
         tap {
             ::weft::cells::options $kind $args {} {}
             return [dict create name TAP kind tap sites 2 \
@@ -41,9 +55,101 @@ proc ::weft::cells::describe {kind args} {
                 ports {VPWR VGND} inputs {} outputs {} stages {}]
         }
         default {
-            error "unknown cell kind '$kind' (known: inv, tap, fill)"
+            error "unknown cell kind '$kind' (known: inv, buf, clkbuf, tap, fill)"
         }
     }
+}
+
+# Build a buffer of even stage count from one sizing entry
+proc ::weft::cells::buffer {kind drive stages sizing} {
+    if {$kind ni {buf clkbuf}} {
+        error "unknown buffer kind '$kind' (known: buf, clkbuf)"
+    }
+    set drive [::weft::cells::positive drive $drive]
+    set stages [::weft::cells::stage_count stages $stages]
+    set name [string toupper $kind]X$drive
+
+    # read the entry
+    foreach key {stages taper load} {
+        if {[catch {dict exists $sizing $key} found] || !$found} {
+            error "$name: sizing entry has no $key"
+        }
+    }
+    set widths [dict get $sizing stages]
+    if {[llength $widths] != $stages} {
+        error "$name: sizing entry gives [llength $widths] stage widths for $stages stages"
+    }
+    set taper [dict get $sizing taper]
+    if {![string is double -strict $taper] || $taper <= 0} {
+        error "$name: taper must be a positive number, got '$taper'"
+    }
+    set load [dict get $sizing load]
+    if {![string is double -strict $load] || $load < 0} {
+        error "$name: load must be zero or a positive number, got '$load'"
+    }
+    set unit $::weft::sizing::unit
+    set length [dict get $unit l]
+
+    # chain the stages from A through n1, n2 and on to Y, the last of drive units
+    set chain {}
+    for {set k 1} {$k <= $stages} {incr k} {
+        set per [lindex $widths $k-1]
+        foreach key {wn wp} {
+            if {[catch {dict get $per $key} value] || ![string is double -strict $value] || $value <= 0} {
+                error "$name: stage $k of the sizing entry needs a positive $key in nm, got '$per'"
+            }
+        }
+        set units [expr {double($drive) / $taper ** ($stages - $k)}]
+        set in [expr {$k == 1 ? "A" : "n[expr {$k - 1}]"}]
+        set out [expr {$k == $stages ? "Y" : "n$k"}]
+        set stage [dict create in $in out $out l $length units $units]
+        lappend chain [dict merge $stage [::weft::cells::devices "$name stage $k" $units \
+            [dict get $per wn] [dict get $per wp]]]
+    }
+
+    # gate load on n1, in plain units
+    set loads {}
+    if {$load > 0} {
+        set units [expr {$load * [dict get [lindex $chain 0] units]}]
+        set device [dict create net n1 l $length units $units]
+        lappend loads [dict merge $device [::weft::cells::devices "$name load on n1" $units \
+            [dict get $unit wn] [dict get $unit wp]]]
+    }
+    return [dict create name $name kind $kind drive $drive \
+        ports {A Y VPWR VGND} inputs {A} outputs {Y} \
+        stages $chain loads $loads function "A"]
+}
+
+# Sizing entry of a buffer kind for a stage count
+proc ::weft::cells::entry {kind stages} {
+    set table [set ::weft::sizing::$kind]
+    if {![dict exists $table $stages]} {
+        error "gen $kind: tech/sizing.tcl has no $kind entry for $stages stages (entries: [join [dict keys $table] {, }])"
+    }
+    return [dict get $table $stages]
+}
+
+# Accept an even stage count of at least 2
+proc ::weft::cells::stage_count {name value} {
+    if {![string is integer -strict $value] || $value < 2 || $value % 2 != 0
+            || [string index $value 0] in {+ 0}} {
+        error "$name must be an even integer of at least 2, got '$value'"
+    }
+    return [expr {$value}]
+}
+
+# N and P widths of a device pair of some units, on the grid and split into fingers
+proc ::weft::cells::devices {what units wn wp} {
+    set grid [dict get $::weft::template::rules grid]
+    set result {}
+    foreach type {n p} per [list $wn $wp] {
+        set total [expr {int(round($units * $per / $grid)) * $grid}]
+        if {[catch {::weft::cells::fingers $type $total [::weft::cells::band $type]} split]} {
+            error "$what: $split"
+        }
+        set result [dict merge $result $split]
+    }
+    return $result
 }
 
 # Parse -name value pairs against the required and optional names
@@ -125,11 +231,17 @@ proc ::weft::cells::lookup {name} {
     if {[regexp {^INVX([1-9][0-9]*)$} $name -> drive]} {
         return [dict merge [describe inv -drive $drive] [dict create drive $drive]]
     }
+    if {[regexp {^BUFX([1-9][0-9]*)$} $name -> drive]} {
+        return [describe buf -drive $drive]
+    }
+    if {[regexp {^CLKBUFX([1-9][0-9]*)$} $name -> drive]} {
+        return [describe clkbuf -drive $drive]
+    }
     if {$name eq "TAP"} {
         return [describe tap]
     }
     if {[regexp {^FILLX([1-9][0-9]*)$} $name -> width]} {
         return [describe fill -width $width]
     }
-    error "unknown cell '$name' (known: INVXn, TAP, FILLXn)"
+    error "unknown cell '$name' (known: INVXn, BUFXn, CLKBUFXn, TAP, FILLXn)"
 }

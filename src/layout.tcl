@@ -18,6 +18,8 @@ namespace eval ::weft::layout {
         tap_end         120 \
         li_space        170 \
         mcon_space      190 \
+        diff_space      270 \
+        poly_space      210 \
         implant_enclosure 125 \
         implant_width   380]
 }
@@ -61,17 +63,79 @@ proc ::weft::layout::sites {cell} {
     if {[dict exists $cell sites]} {
         return [dict get $cell sites]
     }
-    set need [expr {[rule tap_margin] + [rule contact_pitch] * [columns $cell] + [rule side_margin]}]
+    set need [expr {[rule tap_margin] + [lindex [placement $cell] 1] + [rule side_margin]}]
     return [expr {($need + [rule site_width] - 1) / [rule site_width]}]
 }
 
-# Gate columns of all stages together
-proc ::weft::layout::columns {cell} {
-    set count 0
+# Stages in signal order, with the gate loads on n1 beside the first stage
+proc ::weft::layout::elements {cell} {
+    set loads [expr {[dict exists $cell loads] ? [dict get $cell loads] : {}}]
+    set order {}
+    set index 0
     foreach stage [dict get $cell stages] {
-        incr count [expr {max([dict get $stage nf_n], [dict get $stage nf_p])}]
+        lappend order [dict merge $stage {role stage}]
+        if {[incr index] == 1} {
+            foreach device $loads {
+                lappend order [dict merge $device {role load}]
+            }
+        }
     }
-    return $count
+    return $order
+}
+
+# Gate columns of one stage or load
+proc ::weft::layout::columns {element} {
+    return [expr {max([dict get $element nf_n], [dict get $element nf_p])}]
+}
+
+# A stage's odd contact columns are drains; every column of a load ties to its rail
+proc ::weft::layout::drain {element column} {
+    return [expr {[dict get $element role] eq "stage" && $column % 2}]
+}
+
+# Gap after an element, and the device types whose last contact column it shares with the next
+proc ::weft::layout::joint {element} {
+    set pitch [rule contact_pitch]
+    set count [columns $element]
+    set c [expr {[kit cut] / 2}]
+    set diff_half [expr {$c + [kit diff_enclosure]}]
+
+    # the next gate pad keeps the poly space from this element's last gate
+    set reach [expr {$pitch / 2 - [dict get $element l] / 2 + [kit pad_shift] - $c - [kit poly_side]}]
+    set gap [expr {max(0, [kit poly_space] - $reach)}]
+
+    # a drain or a finger that stops short breaks the diffusion, clear of the next source
+    set shared {}
+    foreach type {n p} {
+        set fingers [dict get $element nf_$type]
+        if {$fingers == $count && ![drain $element $count]} {
+            lappend shared $type
+            continue
+        }
+        set gap [expr {max($gap, [kit diff_space] + 2 * $diff_half - $pitch * ($count - $fingers))}]
+        if {$fingers == $count} {
+            set gap [expr {max($gap, [kit li_space] + [kit cut])}]
+        }
+    }
+
+    # a shared column sits halfway across the gap, so keep both halves on the grid
+    set step [expr {2 * [rule grid]}]
+    return [list [expr {($gap + $step - 1) / $step * $step}] $shared]
+}
+
+# Offset of each element's first contact column, the gap and shared types before it, and the whole span
+proc ::weft::layout::placement {cell} {
+    set x 0
+    set gap 0
+    set shared {}
+    set places {}
+    foreach element [elements $cell] {
+        incr x $gap
+        lappend places [dict create x $x gap $gap shared $shared columns [columns $element]]
+        incr x [expr {[rule contact_pitch] * [columns $element]}]
+        lassign [joint $element] gap shared
+    }
+    return [list $places $x]
 }
 
 # Rails and well shared by every cell
@@ -238,8 +302,14 @@ proc ::weft::layout::implants {width kind} {
     return [dict create psdm $psdm nsdm $nsdm]
 }
 
-# One inverting stage: fingers, gate contact and output
-proc ::weft::layout::stage {stage x0} {
+# One inverting stage or gate load: fingers, gate contact, and a stage's output.
+# left names the types whose first contact column the element before draws; right, when
+# set, moves the last column to x and fits its contacts to both elements' fingers there.
+proc ::weft::layout::stage {stage x0 {left {}} {right {}}} {
+    if {![dict exists $stage role]} {
+        dict set stage role stage
+    }
+    set load [expr {[dict get $stage role] eq "load"}]
     set pitch [rule contact_pitch]
     set half_gate [expr {[dict get $stage l] / 2}]
     set nf_n [dict get $stage nf_n]
@@ -285,7 +355,9 @@ proc ::weft::layout::stage {stage x0} {
     set pad_left [expr {min($pc_x, [previous_track $pc_x]) - $c}]
     set pad [list $pad_left $pin_y1 [expr {$pc_x + $c}] $pin_y2]
     rect locali {*}$pad
-    port [dict get $stage in] locali {*}$pad input signal
+    if {!$load} {
+        port [dict get $stage in] locali {*}$pad input signal
+    }
 
     # contact rows: drains fill the finger, sources stay clear of the input pad and output bar
     set end [kit end_enclosure]
@@ -297,12 +369,29 @@ proc ::weft::layout::stage {stage x0} {
     set drains {}
     for {set j 0} {$j <= $columns} {incr j} {
         set xc [expr {$x0 + $pitch * $j}]
-        set x1 [expr {$xc - $c}]
-        set x2 [expr {$xc + $c}]
         set has_n [expr {$j <= $nf_n}]
         set has_p [expr {$j <= $nf_p}]
-        set nrows [expr {$j % 2 ? $n_drain : $n_source}]
-        set prows [expr {$j % 2 ? $p_drain : $p_source}]
+        set is_drain [drain $stage $j]
+        set nrows [expr {$is_drain ? $n_drain : $n_source}]
+        set prows [expr {$is_drain ? $p_drain : $p_source}]
+
+        # shared columns: drawn once, between the two elements, inside both fingers
+        if {$j == 0} {
+            set has_n [expr {$has_n && "n" ni $left}]
+            set has_p [expr {$has_p && "p" ni $left}]
+        }
+        if {$j == $columns && [llength $right]} {
+            set xc [dict get $right x]
+            set nrows [contact_rows [expr {$nbottom + $end}] \
+                [expr {min(min($ntop, [dict get $right ntop]) - $end, $pin_y1 - $clear)}]]
+            set prows [contact_rows [expr {max(max($pbottom, [dict get $right pbottom]) + $end, $pin_y2 + $clear)}] \
+                [expr {$ptop - $end}]]
+        }
+        if {!$has_n && !$has_p} {
+            continue
+        }
+        set x1 [expr {$xc - $c}]
+        set x2 [expr {$xc + $c}]
         if {$has_n} {
             foreach y $nrows {
                 rect ndiffc $x1 $y $x2 [expr {$y + [kit cut]}]
@@ -317,7 +406,7 @@ proc ::weft::layout::stage {stage x0} {
         set n_high [expr {[lindex $nrows end] + [kit cut] + [kit li_end]}]
         set p_low [expr {[lindex $prows 0] - [kit li_end]}]
         set p_high [expr {[lindex $prows end] + [kit cut] + [kit li_end]}]
-        if {$j % 2 == 0} {
+        if {!$is_drain} {
             if {$has_n} {
                 tie $x1 $x2 $n_low $n_high VGND
             }
@@ -332,17 +421,21 @@ proc ::weft::layout::stage {stage x0} {
         }
     }
 
-    # output bar across the drains, holding an mcon landing on an li1 track
-    set left [expr {[lindex $drains 0] - $c}]
-    set right [expr {[lindex $drains end] + $c}]
-    set track [track_in [expr {$left + $c}] [expr {$right - $c}]]
-    if {$track eq ""} {
-        set right [expr {[next_track $right] + $c}]
+    if {$load} {
+        return [dict create pad $pad bar {}]
     }
-    set bar [list $left $pin_y1 $right $pin_y2]
+
+    # output bar across the drains, holding an mcon landing on an li1 track
+    set bar_left [expr {[lindex $drains 0] - $c}]
+    set bar_right [expr {[lindex $drains end] + $c}]
+    set track [track_in [expr {$bar_left + $c}] [expr {$bar_right - $c}]]
+    if {$track eq ""} {
+        set bar_right [expr {[next_track $bar_right] + $c}]
+    }
+    set bar [list $bar_left $pin_y1 $bar_right $pin_y2]
     rect locali {*}$bar
     port [dict get $stage out] locali {*}$bar output signal
-    return [expr {$x0 + $pitch * $columns}]
+    return [dict create pad $pad bar $bar]
 }
 
 # First li1 track centre inside a span, or empty
@@ -398,17 +491,52 @@ proc ::weft::layout::plan {cell} {
     taps $width $kind
 
     # fingers between the tap side and the plain side, centred in the slack
-    set stages [dict get $cell stages]
-    if {[llength $stages]} {
-        set span [expr {[rule contact_pitch] * [columns $cell]}]
+    set elements [elements $cell]
+    set drawn {}
+    if {[llength $elements]} {
+        lassign [placement $cell] places span
         set slack [expr {$width - [rule tap_margin] - $span - [rule side_margin]}]
-        set x [expr {[rule tap_margin] + [snap [expr {$slack / 2}]]}]
-        foreach stage $stages {
-            set x [stage $stage $x]
+        set origin [expr {[rule tap_margin] + [snap [expr {$slack / 2}]]}]
+        set last [expr {[llength $elements] - 1}]
+        for {set i 0} {$i <= $last} {incr i} {
+            set element [lindex $elements $i]
+            set place [lindex $places $i]
+            set x0 [expr {$origin + [dict get $place x]}]
+            set right {}
+            if {$i < $last && [llength [dict get [lindex $places $i+1] shared]]} {
+                set next [lindex $elements $i+1]
+                set boundary [expr {$x0 + [rule contact_pitch] * [columns $element]}]
+                set right [dict create x [expr {$boundary + [dict get [lindex $places $i+1] gap] / 2}] \
+                    ntop [expr {[rule nband_bottom] + [dict get $next wn]}] \
+                    pbottom [expr {[rule pband_top] - [dict get $next wp]}]]
+            }
+            set ends [stage $element $x0 [dict get $place shared] $right]
+            dict set place x $x0
+            dict set place role [dict get $element role]
+            if {[dict exists $element out]} {
+                dict set place out [dict get $element out]
+            }
+            lappend drawn [dict merge $place $ends]
         }
     }
+
+    # join each stage's output to the next stage's input along the pin row, over any loads
+    set links {}
+    set outputs {}
+    foreach item $drawn {
+        if {[dict get $item role] eq "stage"} {
+            lappend outputs $item
+        }
+    }
+    for {set k 1} {$k < [llength $outputs]} {incr k} {
+        set from [lindex $outputs $k-1]
+        lassign [dict get $from bar] x1 y1
+        lassign [dict get [lindex $outputs $k] pad] -> -> x2 y2
+        rect locali $x1 $y1 $x2 $y2
+        lappend links [list [dict get $from out] $x1 $y1 $x2 $y2]
+    }
     return [dict create width $width shapes $shapes labels $labels \
-        implants [implants $width $kind]]
+        implants [implants $width $kind] elements $drawn links $links]
 }
 
 # Write the Magic script that paints a plan and saves every view

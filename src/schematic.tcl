@@ -107,8 +107,50 @@ proc ::weft::schematic::sch_text {cell} {
         }
     }
 
+    # draw each gate load as one more pair, drains and sources on their rails
+    foreach device [loads $cell] {
+        incr index
+        set x [expr {($index - 1) * $stage_pitch}]
+        set gate [expr {$x - 20}]
+        set drain [expr {$x + 20}]
+        set net [dict get $device net]
+        set bulk [expr {$x + 120}]
+        set length [dict get $device l]
+
+        lappend wires "N $gate -80 $gate 0 {lab=$net}" \
+            "N $gate 0 $gate 80 {lab=$net}" \
+            "N $drain -80 $bulk -80 {lab=VPWR}" \
+            "N $drain 80 $bulk 80 {lab=VGND}"
+
+        lappend instances \
+            [instance sky130_fd_pr/pfet_01v8.sym $x -80 0 [fet_props MP$index pfet_01v8 \
+                [dict get $device wp] $length [dict get $device nf_p]]] \
+            [instance sky130_fd_pr/nfet_01v8.sym $x 80 0 [fet_props MN$index nfet_01v8 \
+                [dict get $device wn] $length [dict get $device nf_n]]]
+
+        foreach {px py flip net} [list \
+                $gate 0 0 $net \
+                $drain -50 1 VPWR \
+                $drain -110 1 VPWR \
+                $bulk -80 1 VPWR \
+                $bulk 80 1 VGND \
+                $drain 50 1 VGND \
+                $drain 110 1 VGND] {
+            incr label
+            lappend instances [instance devices/lab_pin.sym $px $py $flip "name=l$label lab=$net"]
+        }
+    }
+
     set lines [list $header {G {}} {K {}} {V {}} {S {}} {E {}}]
     return [join [concat $lines $wires $instances] \n]\n
+}
+
+# Gate loads of a cell, none for cells without them
+proc ::weft::schematic::loads {cell} {
+    if {[dict exists $cell loads]} {
+        return [dict get $cell loads]
+    }
+    return {}
 }
 
 # Build the matching xschem symbol
@@ -327,7 +369,7 @@ proc ::weft::schematic::check_netlist {what cell text} {
 
     set expected {}
     set index 0
-    foreach stage [dict get $cell stages] {
+    foreach stage [concat [dict get $cell stages] [loads $cell]] {
         incr index
         lappend expected XMN$index XMP$index
     }

@@ -5,14 +5,21 @@ namespace eval ::weft::views {
     variable timestamp 1700000000
 }
 
-# Write every view of one cell into build/cells/CELL
-proc ::weft::views::generate {cell} {
+# Write every view of one cell into build/cells/CELL, or into FOLDER/CELL
+proc ::weft::views::generate {cell {folder ""}} {
     set name [dict get $cell name]
     if {[catch {::weft::layout::plan $cell} plan]} {
         ::weft::cli::fail $plan
     }
 
-    set cells [::weft::env::path build cells]
+    # a folder of the caller's keeps its own logs, so that studies can build side by side
+    if {$folder eq ""} {
+        set cells [::weft::env::path build cells]
+        set logs [::weft::env::path build log $name]
+    } else {
+        set cells [file normalize [::weft::env::path $folder]]
+        set logs [file join $cells log $name]
+    }
     set final [file join $cells $name]
     set temp [file join $cells .$name.partial]
     set work [file join $temp work]
@@ -39,7 +46,6 @@ proc ::weft::views::generate {cell} {
         }
         pin_timestamp [file join $temp $name.mag]
     } message]} {
-        set logs [::weft::env::path build log $name]
         file delete -force $logs
         file mkdir [file dirname $logs]
         file rename $work $logs

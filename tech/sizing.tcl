@@ -6,3 +6,15 @@ namespace eval ::weft::sizing {
     # unit inverter, from bench/layout/study.tcl, where tr = tf at P/N 2.730.
     variable unit [dict create wn 605 wp 1660 l 150]
 }
+
+# Buffers by stage count, left unindented so that the sizing study can rewrite the entries.
+# Each stage's per-unit N and P widths in nm, first stage first; stage k of S has
+# drive / taper^(S-k) units. load adds gate capacitance on n1 in plain units for each
+# unit of the first stage. The values are placeholders until the study has run.
+namespace eval ::weft::sizing {
+variable clkbuf [dict create \
+    2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1660}} taper 4 load 0] \
+    4 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1660} {wn 605 wp 1660} {wn 605 wp 1660}} taper 2 load 0]]
+variable buf [dict create \
+    2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1660}} taper 4 load 0]]
+}

@@ -1,6 +1,6 @@
 # weft
 
-weft generates SKY130 standard cells on 3.33 um rows. From one parameter set it writes every view of an inverter, and of the tap and filler cells that a row needs: the xschem schematic and symbol, the xschem netlist, the CDL netlist, the Magic layout, the GDS that Magic streams from it, and the LEF abstract. It then characterises the cells on their extracted netlists and writes a Liberty file for each corner and a Verilog model for each cell. Buffers, clock buffers and tie cells follow in later steps of release one.
+weft generates SKY130 standard cells on 3.33 um rows. From one parameter set it writes every view of an inverter, a buffer or a clock buffer, and of the tap and filler cells that a row needs: the xschem schematic and symbol, the xschem netlist, the CDL netlist, the Magic layout, the GDS that Magic streams from it, and the LEF abstract. It then characterises the cells on their extracted netlists and writes a Liberty file for each corner and a Verilog model for each cell. The buffers' sizing is still provisional, so they are not yet among the cells that `make` builds and `cells/` holds. Tie cells follow in a later step of release one.
 
 The cells follow the style of the kit's high-speed library: nine met1 tracks, equal rise and fall, and well and substrate taps inside every cell, as chosen for the OSU library in *Design and Characterization of a Standard Cell Library for the SkyWater 130nm Process* (Ene, 2020), section 2.4.
 
@@ -41,6 +41,9 @@ The generator itself is `bin/weft`:
 |---|---|
 | `bin/weft gen inv -drive D` | INVXD, an inverter of D units |
 | `bin/weft gen inv -drive D -wn 0.5 -wp 2.0` | the same with other unit widths of the N and P device, in um; each device is split into the fewest equal fingers that fit its band |
+| `bin/weft gen buf -drive D` | BUFXD, a two-stage buffer whose output stage has D units |
+| `bin/weft gen clkbuf -drive D` | CLKBUFXD, a clock buffer of two stages whose output stage has D units |
+| `bin/weft gen clkbuf -drive D -stages S` | the same with S stages; S must be even and have an entry in the sizing table |
 | `bin/weft gen tap` | TAP, two sites of well and substrate taps |
 | `bin/weft gen fill -width N` | FILLXN, N sites of rails, well and implants |
 | `bin/weft check CELL ...` | runs the template check on each CELL, then signoff's drawn checks, and prints the items of each CELL |
@@ -48,7 +51,7 @@ The generator itself is `bin/weft`:
 | `bin/weft char CELL ... -corners ci` | extracts each CELL with `signoff extract`, simulates its 7 x 7 tables and writes `build/lib/weft__CORNER.lib` for each corner; `-corners` takes `ci`, `all` or a comma-separated list of corner names, and `-jobs N` (default 2) sets how many corner sessions run at once |
 | `bin/weft lib CELL ... -corners ci` | writes `build/cells/CELL/CELL.v` for each CELL, and merges the LEF, the Liberty files of the corners and the Verilog into `lib/` (`-out DIR` for another folder) |
 
-Every view lands in `build/cells/CELL/`. A run that fails leaves the old views in place and writes its logs to `build/log/CELL/`. Bad input (an unknown kind or option, a drive that is not a positive integer, a finger narrower than the models' 0.42 um or wider than its band, a missing `PDK_ROOT` or tool, a kit other than sky130A) is refused with a message and exit status 1, and nothing is written.
+Every view lands in `build/cells/CELL/`. A run that fails leaves the old views in place and writes its logs to `build/log/CELL/`. Bad input (an unknown kind or option, a drive that is not a positive integer, a stage count that is odd, below 2, not an integer or without a sizing entry, a device or finger narrower than the models' 0.42 um or wider than its band, a missing `PDK_ROOT` or tool, a kit other than sky130A) is refused with a message and exit status 1, and nothing is written.
 
 `bin/weft check` judges cells that are already built in `build/cells/`. The template check reads each cell's GDS and LEF and reports every nwell, diffusion, tap, nsdm and psdm shape that reaches past the cell boundary, and every signal pin that covers no crossing of an li1 track and a met1 track inside the cell. It ends with `template: CELL pass` or `template: CELL fail (N findings)` for each cell. You need `PYTHON_EXE` to name a Python that has the klayout module. The command exits with status 1 when any named cell fails, and refuses a cell that is not in `signoff/weft.toml` or has no GDS or LEF. `make template` runs the template check on every drawn cell, and `make test` runs it between the build and the sign-off.
 
@@ -110,6 +113,46 @@ An inverter's drive is its number of units, and one unit is one N finger and one
 3. Run `make views` and `make test`, and remove the INVX2 rows from `signoff/pending` once its items pass.
 
 The cell width follows from the finger count: `ceil((0.745 + 0.43 D + 0.305) / 0.48)` sites, so INVX1 is four sites, INVX2 four, INVX4 six and INVX8 ten.
+
+## Buffers
+
+A buffer is a chain of an even number of inverting stages, from A through the inner nets n1, n2 and so on to Y. Stage k of S has drive / taper^(S-k) units, so the last stage has D units and each stage before it is taper times smaller. A fraction of a unit is allowed. Each stage takes its own per-unit N and P widths from the sizing table, and each device's total width is rounded to the 5 nm grid and split into the fewest equal fingers that fit its band. Unequal finger counts on N and P, and P/N ratios below 1, are therefore normal. A total or finger width below 0.42 um is refused, as is a buffer whose first stage would fall below it.
+
+`tech/sizing.tcl` holds one entry for each kind (`buf`, `clkbuf`) and stage count. `buf` has two stages only, and `clkbuf` without `-stages` takes its two-stage entry.
+
+| key | meaning |
+|---|---|
+| `stages` | per-unit `wn` and `wp` of each stage in nm, first stage first |
+| `taper` | units of each stage over the units of the stage before it |
+| `load` | added gate load on n1, in plain units (N 0.605 um, P 1.660 um) for each unit of the first stage |
+
+The load is an nfet with its drain, source and body on VGND and a pfet with all three on VPWR, both gated by n1. They follow the stages in the netlist as one more device pair, so a two-stage buffer's load is MN3 and MP3. A load of 0 adds no devices.
+
+The entries are placeholders until the sizing study has run. With them, `weft gen buf -drive 2` is refused, because a first stage of half a unit has an N device of 0.305 um.
+
+A study can build a candidate from its own entry without editing the table. In Tcl, after sourcing `src/weft.tcl`, the following writes CLKBUFX4 into `build/sizing/c03/CLKBUFX4/`, and the logs of a failed run into `build/sizing/c03/log/CLKBUFX4/`:
+
+```
+set entry {stages {{wn 605 wp 1660} {wn 605 wp 1660}} taper 4 load 2}
+::weft::views::generate [::weft::cells::buffer clkbuf 4 2 $entry] build/sizing/c03
+```
+
+The stages are drawn left to right, with the load between the first and second stage. Each stage's output bar is joined to the next stage's input pad by li1 along the pin row, and this n1 link runs over the load, whose contact columns all tie to their rails below and above it. Where two of these meet, the gap depends on the last contact column of the one on the left:
+
+| last column on the left | gap | diffusion |
+|---|---|---|
+| a source (even column count) or a load's column | 0.13 um | shared, with one contact column in the middle of the gap |
+| a drain (odd column count) | 0.52 um | broken, 0.27 um apart |
+
+The 0.13 um gap keeps the next input pad's poly 0.21 um from the last gate on the left. A device that ends one column short of its neighbour keeps at least 0.27 um of diffusion space across the gap too.
+
+| cell | units per stage | load | sites |
+|---|---|---|---|
+| CLKBUFX4 | 1, 4 | 0 | 8 |
+| CLKBUFX4 | 1, 4 | 2 | 10 |
+| BUFX8 | 2, 8 | 0 | 12 |
+| CLKBUFX16 | 4, 16 | 0 | 21 |
+| CLKBUFX16, `-stages 4` | 2, 4, 8, 16 | 0 | 30 |
 
 ## Characterisation
 

@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 WEFT := bin/weft
 SOURCES := $(wildcard src/*.tcl) tech/template.tcl tech/sizing.tcl
-DRAWN := INVX1 INVX4 TAP FILLX1
+DRAWN := INVX1 INVX4 CLKBUFX4 TAP FILLX1
 CORNERS := ci
 JOBS ?= $(shell nproc)
 VIEWS := sch sym spice cdl mag lef
@@ -18,6 +18,9 @@ build/cells/INVX1/INVX1.mag: $(SOURCES)
 
 build/cells/INVX4/INVX4.mag: $(SOURCES)
 	$(WEFT) gen inv -drive 4
+
+build/cells/CLKBUFX4/CLKBUFX4.mag: $(SOURCES)
+	$(WEFT) gen clkbuf -drive 4 -stages 2
 
 build/cells/TAP/TAP.mag: $(SOURCES)
 	$(WEFT) gen tap

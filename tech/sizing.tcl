@@ -16,5 +16,5 @@ variable clkbuf [dict create \
     2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1660}} taper 4 load 0] \
     4 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1660} {wn 605 wp 1660} {wn 605 wp 1660}} taper 2 load 0]]
 variable buf [dict create \
-    2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1660}} taper 4 load 0]]
+    2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1660}} taper 2 load 0]]
 }

@@ -8,8 +8,17 @@ if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
     set env(PDK_ROOT) /opt/pdk
 }
 
+# Use the tests' own sizing table, here and in every copy of the project
+set sizing_table [file join $::test_root tests cases buffer sizing.tcl]
+source $sizing_table
+proc copy_buffer_project {dir} {
+    copy_project $dir
+    file copy -force $::sizing_table [file join $dir tech sizing.tcl]
+    return $dir
+}
+
 set base [scratch buffer]
-set project [copy_project [file join $base project]]
+set project [copy_buffer_project [file join $base project]]
 
 set unit {wn 605 wp 1660}
 set plain [dict create stages [list $unit $unit] taper 4 load 0]
@@ -386,7 +395,7 @@ test joint-rules {the gap after an element follows its last column} -body {
 # Views
 
 test gen-clkbuf {weft gen clkbuf writes every view of CLKBUFX4 into build/cells} -body {
-    set dir [copy_project [file join $::base gen]]
+    set dir [copy_buffer_project [file join $::base gen]]
     lassign [run_weft $dir gen clkbuf -drive 4] status output
     if {$status} { error $output }
     puts "  built CLKBUFX4 in $dir"
@@ -403,7 +412,7 @@ test gen-four-stages {weft gen clkbuf -stages 4 netlists four stages} -body {
 } -result {XMN1 XMN2 XMN3 XMN4 XMP1 XMP2 XMP3 XMP4}
 
 test generate-folder {generate takes a folder of the project in place of build/cells} -body {
-    set dir [copy_project [file join $::base folder]]
+    set dir [copy_buffer_project [file join $::base folder]]
     set script [file join $::base folder.tcl]
     set handle [open $script w]
     puts $handle [list source [file join $dir src weft.tcl]]

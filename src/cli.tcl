@@ -13,6 +13,9 @@ namespace eval ::weft::cli {
   weft lib CELL ... [-corners ci|all|NAME,...] [-out DIR]
                                             Verilog of each cell, and LEF, Liberty and Verilog
                                             merged into DIR (default lib)
+  weft balance CELL                         rise and fall delay balance over the table, as a
+                                            signoff command bench (SIGNOFF_* environment)
+  weft balance -report                      gather build/balance/*.md into reports/balance.md
   options of gen: -kit NAME (default: $PDK, else sky130A)}
 }
 
@@ -51,6 +54,9 @@ proc ::weft::cli::dispatch {argv} {
         }
         lib {
             lib {*}$rest
+        }
+        balance {
+            balance {*}$rest
         }
         help - -h - --help {
             puts $usage
@@ -209,4 +215,24 @@ proc ::weft::cli::lib {args} {
     if {[catch {::weft::lib::main $names $spec [file normalize $out]} message]} {
         fail $message
     }
+}
+
+# Run the balance bench on one cell, or gather its results
+proc ::weft::cli::balance {args} {
+    variable usage
+    if {$args eq "-report"} {
+        if {[catch {::weft::balance::report} message]} {
+            fail $message
+        }
+        return
+    }
+    foreach word $args {
+        if {[string index $word 0] eq "-"} {
+            fail "unknown option '$word' of balance\n$usage"
+        }
+    }
+    if {[llength $args] != 1} {
+        fail "balance needs exactly one cell name\n$usage"
+    }
+    ::weft::balance::main [lindex $args 0]
 }

@@ -3,6 +3,9 @@
 namespace eval ::weft::lib {
     # The corner whose Liberty gives the Verilog delays
     variable typical tt_025C_1v80
+
+    # Verilog model kind of each cell kind that has a timing arc
+    variable models [dict create inv inverter buf buffer clkbuf buffer]
 }
 
 # Read a whole file
@@ -16,6 +19,7 @@ proc ::weft::lib::slurp {path} {
 # Merge the cells' LEF, Liberty and Verilog into one folder
 proc ::weft::lib::main {names spec out} {
     variable typical
+    variable models
     set corners [::weft::corners::select $spec]
     set built [::weft::env::path build lib]
 
@@ -41,7 +45,7 @@ proc ::weft::lib::main {names spec out} {
     }
 
     # Verilog of each cell, its delays from the typical corner
-    set models [dict create]
+    set texts [dict create]
     set lefs {}
     foreach cell $names {
         set kind [dict get [::weft::cells::lookup $cell] kind]
@@ -50,19 +54,20 @@ proc ::weft::lib::main {names spec out} {
             error "$cell has no LEF at [::weft::views::relative $lef]; run weft gen for it first"
         }
         lappend lefs $lef
-        if {$kind eq "inv"} {
-            dict set models $cell [::weft::verilog::cell $cell inverter {*}[::weft::verilog::specify_delays $source $cell]]
+        if {[dict exists $models $kind]} {
+            dict set texts $cell [::weft::verilog::cell $cell [dict get $models $kind] \
+                {*}[::weft::verilog::specify_delays $source $cell]]
         } else {
-            dict set models $cell [::weft::verilog::cell $cell $kind]
+            dict set texts $cell [::weft::verilog::cell $cell $kind]
         }
     }
     set merged_lef [::weft::lef::merge [::weft::env::path tech weft9t.lef] $lefs]
-    set merged_verilog [::weft::verilog::library [dict values $models]]
+    set merged_verilog [::weft::verilog::library [dict values $texts]]
 
     # Write every file under a temporary name, then put them all in place
     file mkdir $out
     set writes [dict create]
-    dict for {cell text} $models {
+    dict for {cell text} $texts {
         dict set writes [::weft::env::path build cells $cell $cell.v] $text
     }
     dict set writes [file join $out weft.v] $merged_verilog

@@ -3,6 +3,9 @@
 namespace eval ::weft::liberty {
     # Largest input and output transition that the tables cover, in ns
     variable max_transition 1.5
+
+    # Function of Y for each timing sense of the arc from A
+    variable functions [dict create negative (!A) positive A]
 }
 
 # Format a number for a table
@@ -112,10 +115,14 @@ proc ::weft::liberty::physical_cell {name area} {
     return $lines
 }
 
-# Write an inverting cell A to Y from its characterised tables
+# Write a cell A to Y from its characterised tables; sense is negative (inverter) or positive (buffer)
 #   tables: dict of 7 x 7 row lists by group name; leakage: {low NW high NW}; capacitance: {rise PF fall PF}
-proc ::weft::liberty::inverter_cell {name area slews loads tables leakage capacitance} {
+proc ::weft::liberty::logic_cell {name sense area slews loads tables leakage capacitance} {
     variable max_transition
+    variable functions
+    if {![dict exists $functions $sense]} {
+        error "$name has sense '$sense', expected negative or positive"
+    }
     set low [dict get $leakage low]
     set high [dict get $leakage high]
     set rise [dict get $capacitance rise]
@@ -135,7 +142,8 @@ proc ::weft::liberty::inverter_cell {name area slews loads tables leakage capaci
     lappend lines "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";" "        \}"
 
     # Output pin, its energy and its timing
-    lappend lines "        pin (\"Y\") \{" "            direction : \"output\";" "            function : \"(!A)\";"
+    lappend lines "        pin (\"Y\") \{" "            direction : \"output\";" \
+        "            function : \"[dict get $functions $sense]\";"
     lappend lines "            max_capacitance : [number [lindex $loads end]];"
     lappend lines "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
     lappend lines "            internal_power () \{" "                related_pin : \"A\";"
@@ -144,7 +152,7 @@ proc ::weft::liberty::inverter_cell {name area slews loads tables leakage capaci
     }
     lappend lines "            \}"
     lappend lines "            timing () \{" "                related_pin : \"A\";" \
-        "                timing_sense : \"negative_unate\";" "                timing_type : \"combinational\";"
+        "                timing_sense : \"${sense}_unate\";" "                timing_type : \"combinational\";"
     foreach group {cell_rise rise_transition cell_fall fall_transition} {
         lappend lines {*}[table 16 $group del_1_7_7 $slews $loads [dict get $tables $group]]
     }

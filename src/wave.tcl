@@ -185,29 +185,37 @@ proc ::weft::wave::integral {times values from to} {
 }
 
 # Measure one edge of a cell: input from, output to, in the window [from, to]
-proc ::weft::wave::edge {table input output sense vdd from to} {
+#   Each sense is the direction in which that signal moves in the window, rise or fall
+proc ::weft::wave::edge {table input output input_sense output_sense vdd from to} {
+    foreach sense [list $input_sense $output_sense] {
+        if {$sense ni {rise fall}} {
+            error "unknown sense '$sense' (known: rise, fall)"
+        }
+    }
     set times [dict get $table time]
     set in [dict get $table $input]
     set out [dict get $table $output]
-    set other [expr {$sense eq "rise" ? "fall" : "rise"}]
     set half [expr {0.5 * $vdd}]
     set low [expr {0.2 * $vdd}]
     set high [expr {0.8 * $vdd}]
 
-    # Delay from the input's half swing to the output's, the output moving in the given sense
-    set start [crossing $times $in $half $other $from $to]
-    set middle [crossing $times $out $half $sense $from $to]
-    if {$sense eq "rise"} {
-        set first [crossing $times $out $low rise $from $to]
-        set last [crossing $times $out $high rise $first $to]
-        set in_first [crossing $times $in $high fall $from $to]
-        set in_last [crossing $times $in $low fall $in_first $to]
-    } else {
-        set first [crossing $times $out $high fall $from $to]
-        set last [crossing $times $out $low fall $first $to]
-        set in_first [crossing $times $in $low rise $from $to]
-        set in_last [crossing $times $in $high rise $in_first $to]
-    }
+    # Delay from the input's half swing to the output's
+    set start [crossing $times $in $half $input_sense $from $to]
+    set middle [crossing $times $out $half $output_sense $from $to]
+
+    # Transitions from 20% to 80% of the swing, in the order that the edge passes them
+    lassign [slew $times $out $output_sense $low $high $from $to] first last
+    lassign [slew $times $in $input_sense $low $high $from $to] in_first in_last
     return [dict create delay [expr {$middle - $start}] transition [expr {$last - $first}] \
         input_slew [expr {$in_last - $in_first}]]
+}
+
+# First and last crossing of an edge through the band between two levels
+proc ::weft::wave::slew {times values sense low high from to} {
+    if {$sense eq "rise"} {
+        set first [crossing $times $values $low rise $from $to]
+        return [list $first [crossing $times $values $high rise $first $to]]
+    }
+    set first [crossing $times $values $high fall $from $to]
+    return [list $first [crossing $times $values $low fall $first $to]]
 }

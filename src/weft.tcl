@@ -18,6 +18,7 @@ foreach file {
     src/wave.tcl
     src/liberty.tcl
     src/char.tcl
+    src/balance.tcl
     src/lib.tcl
     src/cli.tcl
 } {

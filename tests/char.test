@@ -35,7 +35,11 @@ proc session {name cells points {fixed 0}} {
 }
 
 proc inverter {name path} {
-    dict create name $name netlist $path drive 1
+    dict create name $name netlist $path drive 1 sense negative
+}
+
+proc buffer {name path} {
+    dict create name $name netlist $path drive 4 sense positive
 }
 
 # Second simulation at a fixed 1 ps step
@@ -94,6 +98,62 @@ test char-hand-4 {leakage is the supply current times VDD in each state, the hig
     set high [dict get $hand leakage_high INVX1]
     list [expr {$low > 0 && $high > $low}] [expr {$high < 100.0}]
 } -result {1 1}
+
+# Timing sense from the cell description's kind
+
+test char-sense-1 {inverters are negative, buffers and clock buffers positive, taps and fillers have no arc} -body {
+    lmap kind {inv buf clkbuf tap fill} {
+        ::weft::char::sense [dict create name CELL$kind kind $kind ports {A Y VPWR VGND}]
+    }
+} -result {negative positive positive none none}
+
+test char-sense-2 {a kind without a known sense is refused} -body {
+    ::weft::char::sense [dict create name LATX1 kind latch]
+} -returnCodes error -result "LATX1 is of kind 'latch', whose timing sense weft does not know"
+
+# A hand-written buffer: its output rises on the rising input
+
+set buffer_netlist [file join $::test_root tests cases balance buffer.spice]
+set buffers [session buffer [list [buffer BUFTEST $buffer_netlist] \
+    [buffer BUFTESTOUT [file join $cases buffer_out_20f.spice]]] {{1 5} {3 2}}]
+
+test char-buffer-1 {cell_rise is the output-rising edge: rise and fall delay within 1% of .meas} -body {
+    set point [dict get $buffers points {1 5} BUFTEST]
+    set folder [file join $::project reference]
+    file mkdir $folder
+    lassign [reference_delays $folder [model_header [file join $folder header.spice]] $buffer_netlist \
+        BUFTEST positive 0.0230506 [lindex [::weft::char::loads 4] 5]] rise fall
+    puts [format "char: BUFTEST cell_rise %.4f ns, cell_fall %.4f ns; .meas rise %.4f ns, fall %.4f ns" \
+        [dict get $point cell_rise] [dict get $point cell_fall] $rise $fall]
+    list [expr {abs([dict get $point cell_rise] - $rise) <= 0.01 * $rise}] \
+        [expr {abs([dict get $point cell_fall] - $fall) <= 0.01 * $fall}]
+} -result {1 1}
+
+test char-buffer-2 {20 fF inside a buffer's output adds CV2 to the rising output's energy and nothing to the falling one} -body {
+    set plain [dict get $buffers points {3 2} BUFTEST]
+    set out [dict get $buffers points {3 2} BUFTESTOUT]
+    set expected [expr {20e-3 * $vdd * $vdd}]
+    set rise [expr {[dict get $out rise_power] - [dict get $plain rise_power]}]
+    set fall [expr {[dict get $out fall_power] - [dict get $plain fall_power]}]
+    puts [format "char: CV2 of 20 fF is %.2f fJ; BUFTEST rise energy grew %.2f fJ, fall energy %.2f fJ" \
+        [expr {$expected * 1000}] [expr {$rise * 1000}] [expr {$fall * 1000}]]
+    list [expr {abs($rise - $expected) < 0.05 * $expected}] [expr {abs($fall) < 0.05 * $expected}]
+} -result {1 1}
+
+test char-buffer-3 {a buffer measured as an inverter finds no falling output on the rising input} -body {
+    session buffer-negative [list [dict replace [buffer BUFTEST $buffer_netlist] sense negative]] {{0 0}}
+} -returnCodes error -match glob -result "BUFTEST at slew 0.01* no falling crossing*"
+
+test char-buffer-4 {the buffer's Liberty group is positive_unate with function A} -body {
+    set point [dict get $buffers points {1 5} BUFTEST]
+    set result [dict create leakage_low [dict get $buffers leakage_low] leakage_high [dict get $buffers leakage_high]]
+    foreach index [::weft::char::table_points] {
+        dict set result points $index BUFTEST $point
+    }
+    set text [join [dict get [::weft::char::groups $result [list [dict create name BUFTEST drive 4 sense positive area 5.0]]] BUFTEST] \n]
+    list [regexp -all {timing_sense : "positive_unate";} $text] [regexp -all {function : "A";} $text] \
+        [regexp {negative_unate|!A\)} $text]
+} -result {1 1 0}
 
 # Failures of a session name the deck and the log
 

@@ -48,3 +48,51 @@ proc scratch {name} {
     file mkdir $dir
     return $dir
 }
+
+# Write a header of the tt models at 25 C and a 1.8 V supply, as signoff gives a command bench
+proc model_header {path} {
+    set handle [open $path w]
+    puts $handle "* tt models at 25 C, for the tests"
+    puts $handle [join [::weft::models::cards tt 25] \n]
+    puts $handle ".param vdd=1.8"
+    close $handle
+    return $path
+}
+
+# Measure a cell's rise and fall delay at one slew and load with .meas in a plain deck, in ns
+#   sense: positive when the output follows the input, negative when it opposes it
+proc reference_delays {folder header netlist cell sense slew load} {
+    file mkdir $folder
+    set ramp [expr {$slew / 0.6}]
+    set edges [expr {$sense eq "positive" ? {RISE FALL} : {FALL RISE}}]
+    set deck [list "reference delays of $cell" \
+        ".include \"$header\"" ".include \"$netlist\"" \
+        "vpwr vpwr 0 1.8" \
+        [format "vin a 0 pwl(0 0 0.1n 0 %.7gn 1.8 %.7gn 1.8 %.7gn 0)" \
+            [expr {0.1 + $ramp}] [expr {5.1 + $ramp}] [expr {5.1 + 2 * $ramp}]] \
+        "x1 a y vpwr 0 $cell" "cload y 0 ${load}p" \
+        [format ".tran 1p %.7gn 0 1p" [expr {10.1 + 2 * $ramp}]] \
+        ".meas tran rise_delay TRIG v(a) VAL=0.9 [lindex $edges 0]=1 TARG v(y) VAL=0.9 RISE=1" \
+        ".meas tran fall_delay TRIG v(a) VAL=0.9 [lindex $edges 1]=1 TARG v(y) VAL=0.9 FALL=1" \
+        ".end"]
+    foreach {name text} [list reference.sp [join $deck \n]\n .spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\n"] {
+        set handle [open [file join $folder $name] w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+    set here [pwd]
+    cd $folder
+    try {
+        set output [exec ngspice -b reference.sp 2>@1]
+    } finally {
+        cd $here
+    }
+    set delays {}
+    foreach name {rise_delay fall_delay} {
+        if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
+            error "reference deck in $folder measured no $name:\n$output"
+        }
+        lappend delays [expr {$value * 1e9}]
+    }
+    return $delays
+}

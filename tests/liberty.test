@@ -31,7 +31,7 @@ proc tables {} {
 
 # Write a one-inverter library into a scratch file
 proc write_library {name tables} {
-    set cell [::weft::liberty::inverter_cell INVX1 6.3936 $::slews $::loads $tables \
+    set cell [::weft::liberty::logic_cell INVX1 negative 6.3936 $::slews $::loads $tables \
         {low 0.5 high 600} {rise 0.0032 fall 0.0031}]
     set path [file join [scratch liberty-$name] weft__tt_025C_1v80.lib]
     set handle [open $path w]
@@ -85,6 +85,26 @@ test liberty-write-6 {a table entry that is not a number fails} -body {
     dict set tables cell_rise [lreplace [dict get $tables cell_rise] 0 0 {0.1 0.2 nan? 0.4 0.5 0.6 0.7}]
     write_library garbled $tables
 } -returnCodes error -result "cell_rise holds 'nan?', which is not a number"
+
+# A buffer's group
+
+proc group {name sense} {
+    join [::weft::liberty::logic_cell $name $sense 5.0 $::slews $::loads [tables] \
+        {low 0.5 high 600} {rise 0.0032 fall 0.0031}] \n
+}
+
+test liberty-buffer-1 {a buffer's group is positive_unate with function A} -body {
+    set text [group BUFX2 positive]
+    concat [regexp -all -inline {timing_sense : "[a-z_]+";} $text] [regexp -all -inline {function : "[^"]*";} $text]
+} -result {{timing_sense : "positive_unate";} {function : "A";}}
+
+test liberty-buffer-2 {apart from the name, sense and function a buffer's group is the inverter's} -body {
+    string map {BUFX2 INVX1 positive_unate negative_unate {function : "A";} {function : "(!A)";}} [group BUFX2 positive]
+} -result [group INVX1 negative]
+
+test liberty-buffer-3 {an unknown sense is refused} -body {
+    group BUFX2 non_unate
+} -returnCodes error -result "BUFX2 has sense 'non_unate', expected negative or positive"
 
 test liberty-loads-1 {loads run in equal ratios from 0.5 fF to 0.18 pF per unit of drive} -body {
     set four [::weft::char::loads 4]

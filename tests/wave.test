@@ -67,18 +67,42 @@ set unequal [dict create time {0 1e-9 2e-9 2.5e-9 4e-9 5e-9 6e-9 7e-9 9e-9 10e-9
     y {1.8 1.8 1.8 1.8 0 0 0 0 1.8 1.8}]
 
 test wave-edge-1 {the falling output's delay and 80% to 20% transition} -body {
-    set edge [::weft::wave::edge $unequal a y fall 1.8 0 5e-9]
+    set edge [::weft::wave::edge $unequal a y rise fall 1.8 0 5e-9]
     lmap key {delay transition input_slew} {format %.3f [expr {[dict get $edge $key] * 1e9}]}
 } -result {1.750 0.900 0.600}
 
 test wave-edge-2 {the rising output's delay and 20% to 80% transition} -body {
-    set edge [::weft::wave::edge $unequal a y rise 1.8 5e-9 10e-9]
+    set edge [::weft::wave::edge $unequal a y fall rise 1.8 5e-9 10e-9]
     lmap key {delay transition input_slew} {format %.3f [expr {[dict get $edge $key] * 1e9}]}
 } -result {2.500 1.200 0.600}
 
 test wave-edge-3 {an output that does not move in the window fails} -body {
-    ::weft::wave::edge $unequal a y rise 1.8 0 5e-9
+    ::weft::wave::edge $unequal a y rise rise 1.8 0 5e-9
 } -returnCodes error -match glob -result "no *crossing*"
+
+# Edges of a non-inverting cell, the output following the input with unequal delays
+
+set following [dict create time {0 1e-9 2e-9 2.5e-9 4e-9 5e-9 6e-9 7e-9 9e-9 10e-9} \
+    a {0 0 1.8 1.8 1.8 1.8 0 0 0 0} \
+    y {0 0 0 0 1.8 1.8 1.8 1.8 0 0}]
+
+test wave-edge-4 {a buffer's output rises on the rising input: delay and 20% to 80% transition} -body {
+    set edge [::weft::wave::edge $following a y rise rise 1.8 0 5e-9]
+    lmap key {delay transition input_slew} {format %.3f [expr {[dict get $edge $key] * 1e9}]}
+} -result {1.750 0.900 0.600}
+
+test wave-edge-5 {a buffer's output falls on the falling input: delay and 80% to 20% transition} -body {
+    set edge [::weft::wave::edge $following a y fall fall 1.8 5e-9 10e-9]
+    lmap key {delay transition input_slew} {format %.3f [expr {[dict get $edge $key] * 1e9}]}
+} -result {2.500 1.200 0.600}
+
+test wave-edge-6 {a buffer measured as an inverter finds no falling output on the rising input} -body {
+    ::weft::wave::edge $following a y rise fall 1.8 0 5e-9
+} -returnCodes error -match glob -result "no falling crossing*"
+
+test wave-edge-7 {an unknown input sense fails} -body {
+    ::weft::wave::edge $following a y up rise 1.8 0 5e-9
+} -returnCodes error -result "unknown sense 'up' (known: rise, fall)"
 
 # Values and integrals
 

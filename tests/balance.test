@@ -1,0 +1,259 @@
+# weft balance bench tests
+
+package require tcltest
+namespace import ::tcltest::*
+::tcltest::configure -verbose {pass error} {*}$argv
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $::test_root src weft.tcl]
+
+set cases [file join $::test_root tests cases balance]
+set scratch [scratch balance]
+set ::weft::balance::results [file join $scratch results]
+
+proc figures {name} {
+    ::weft::balance::figures [file join $::cases $name]
+}
+
+proc summary {name} {
+    set figures [figures $name]
+    list [dict get $figures worst_pct] [dict get $figures misses] [dict get $figures clock_worst_pct]
+}
+
+# Limit and percentage
+
+test balance-limit-1 {a point just over 10% is a miss} -body {
+    summary just_over.tsv
+} -result {10.01 1 10.01}
+
+test balance-limit-2 {a point just under 10% is no miss} -body {
+    summary just_under.tsv
+} -result {9.99 0 9.99}
+
+test balance-limit-3 {a point at exactly 10% is no miss} -body {
+    summary exactly_ten.tsv
+} -result {10.0 0 10.0}
+
+test balance-limit-4 {the limit is one variable} -body {
+    set saved $::weft::balance::limit
+    set ::weft::balance::limit 10.02
+    try {
+        dict get [figures just_over.tsv] misses
+    } finally {
+        set ::weft::balance::limit $saved
+    }
+} -result 0
+
+test balance-order-1 {rise above fall and fall above rise give the same percentage} -body {
+    list [::weft::balance::percent 0.214 0.186] [::weft::balance::percent 0.186 0.214]
+} -result {14.0 14.0}
+
+test balance-order-2 {tables with the worst point's delays either way round give the same figures} -body {
+    list [summary rise_over.tsv] [summary fall_over.tsv]
+} -result {{14.0 1 14.0} {14.0 1 14.0}}
+
+test balance-worst-1 {the worst point is found when it comes first} -body {
+    summary worst_first.tsv
+} -result {14.0 2 14.0}
+
+test balance-worst-2 {the worst point is found when it comes last} -body {
+    summary worst_last.tsv
+} -result {14.0 2 12.0}
+
+test balance-clock-1 {clock_worst_pct ignores a worse point at 0.6507428 ns and counts the one at 0.2823108 ns} -body {
+    summary clock.tsv
+} -result {15.0 1 6.0}
+
+# Printed lines
+
+test balance-lines-1 {three figure lines, then one line a missing point} -body {
+    ::weft::balance::lines [figures worst_first.tsv]
+} -result {{worst_pct = 14.0000} {misses = 2} {clock_worst_pct = 14.0000} {miss at slew 0.01 ns, load 0.0005 pF: rise 0.214000 ns, fall 0.186000 ns, 14.0000 %} {miss at slew 1.5 ns, load 0.72 pF: rise 0.212000 ns, fall 0.188000 ns, 12.0000 %}}
+
+test balance-lines-2 {a table with no miss prints the three figures alone} -body {
+    ::weft::balance::lines [figures just_under.tsv]
+} -result {{worst_pct = 9.9900} {misses = 0} {clock_worst_pct = 9.9900}}
+
+# Missing and garbled tables
+
+test balance-bad-1 {a missing table fails} -body {
+    figures none.tsv
+} -returnCodes error -match glob -result "balance table */none.tsv is missing"
+
+test balance-bad-2 {a field that is not a number fails} -body {
+    figures non_number.tsv
+} -returnCodes error -match glob -result "balance table */non_number.tsv line 26: '0.2x4' is not a number"
+
+test balance-bad-3 {a short row fails} -body {
+    figures short_row.tsv
+} -returnCodes error -match glob -result "balance table */short_row.tsv line 12 has 3 fields, expected 4"
+
+test balance-bad-4 {a table without its header line fails} -body {
+    figures no_header.tsv
+} -returnCodes error -match glob -result "balance table */no_header.tsv begins with '0.01*', not the header *"
+
+test balance-bad-5 {a table that lacks one of the 49 points fails} -body {
+    figures missing_point.tsv
+} -returnCodes error -match glob -result "balance table */missing_point.tsv holds 48 points at 7 loads, expected 49 at 7"
+
+test balance-bad-6 {a table that holds a point twice fails} -body {
+    figures repeated_point.tsv
+} -returnCodes error -match glob -result "balance table */repeated_point.tsv line 26 repeats the point at slew 0.1224745 ns, load 0.005646216 pF"
+
+test balance-bad-7 {a garbled table writes no markdown and gives no lines} -body {
+    set environment [dict create corner tt_025C_1v80 vdd 1.8 temp 25 dir $scratch]
+    set status [catch {::weft::balance::summarise BUFTEST $environment [file join $cases short_row.tsv]} lines]
+    list $status [string match "*fields*" $lines] [file exists [file join $::weft::balance::results BUFTEST__tt_025C_1v80.md]]
+} -result {1 1 0}
+
+test balance-markdown-1 {a good table writes the run's markdown with its figures and misses} -body {
+    set environment [dict create corner tt_025C_1v80 vdd 1.8 temp 25 dir $scratch]
+    set lines [::weft::balance::summarise BUFTEST $environment [file join $cases worst_last.tsv]]
+    set text [slurp [file join $::weft::balance::results BUFTEST__tt_025C_1v80.md]]
+    list [llength $lines] [lindex [split $text \n] 0] [regexp -all -line {^\| [0-9.]+ \| [0-9.]+ \|} $text] \
+        [string match "*| worst_pct | 14.0000 |*| misses | 2 |*| clock_worst_pct | 12.0000 |*" $text]
+} -result {5 {## BUFTEST at tt_025C_1v80} 2 1}
+
+# One table point against a plain deck with .meas, on a hand-written buffer
+
+set header [model_header [file join $scratch header.spice]]
+set buffer [file join $cases buffer.spice]
+set bench [file join $scratch bench]
+file mkdir $bench
+file copy $header [file join $bench header.spice]
+
+test balance-meas-1 {rise, fall and percentage at 0.0230506 ns and 0.2142588 pF within 1% of .meas} -body {
+    array set ::env [list SIGNOFF_HEADER [file join $bench header.spice] SIGNOFF_NETLIST $buffer SIGNOFF_DIR $bench \
+        SIGNOFF_CORNER tt_025C_1v80 SIGNOFF_VDD 1.8 SIGNOFF_TEMP 25]
+    try {
+        set environment [::weft::balance::environment]
+    } finally {
+        foreach name $::weft::balance::environment {
+            unset ::env($name)
+        }
+    }
+    set cell [dict create name BUFTEST drive 4 sense positive]
+    puts "balance: BUFTEST at one point, bench and reference deck"
+    lassign [lindex [::weft::balance::simulate $cell $environment {{1 5}}] 0] slew load rise fall
+    lassign [reference_delays [file join $scratch reference] $header $buffer BUFTEST positive $slew $load] \
+        meas_rise meas_fall
+    set pct [::weft::balance::percent $rise $fall]
+    set meas_pct [::weft::balance::percent $meas_rise $meas_fall]
+    puts [format "balance: bench rise %.4f ns, fall %.4f ns, %.3f %%; .meas rise %.4f ns, fall %.4f ns, %.3f %%" \
+        $rise $fall $pct $meas_rise $meas_fall $meas_pct]
+    list $slew $load [expr {abs($rise - $meas_rise) <= 0.01 * $meas_rise}] \
+        [expr {abs($fall - $meas_fall) <= 0.01 * $meas_fall}] [expr {abs($pct - $meas_pct) <= 0.01 * $meas_pct}]
+} -result {0.0230506 0.2142588 1 1 1}
+
+test balance-meas-2 {the session leaves signoff's own files in the bench's folder} -body {
+    list [file exists [file join $bench header.spice]] [file exists [file join $bench session.sp]] \
+        [file exists [file join $bench point_1_5]]
+} -result {1 1 1}
+
+# The command
+
+set project [copy_project [scratch balance-project]]
+set bench_env [dict create SIGNOFF_HEADER $header SIGNOFF_NETLIST [file join $::test_root tests cases char no_model.spice] \
+    SIGNOFF_DIR [file join $scratch command] SIGNOFF_CORNER tt_025C_1v80 SIGNOFF_VDD 1.8 SIGNOFF_TEMP 25]
+
+# Run weft balance in the scratch project with the bench's environment, less the names given
+proc run_balance {environment unset args} {
+    dict for {name value} $environment {
+        if {$name ni $unset} {
+            set ::env($name) $value
+        }
+    }
+    file delete -force [dict get $environment SIGNOFF_DIR]
+    file mkdir [dict get $environment SIGNOFF_DIR]
+    try {
+        run_weft $::project balance {*}$args
+    } finally {
+        dict for {name value} $environment {
+            unset -nocomplain ::env($name)
+        }
+    }
+}
+
+# Files that a refused or failed run must not leave
+proc written {} {
+    list [tree [dict get $::bench_env SIGNOFF_DIR]] [file exists [file join $::project build]] \
+        [file exists [file join $::project reports]]
+}
+
+test balance-cli-1 {no cell is refused} -body {
+    lassign [run_balance $bench_env {}] status output
+    list $status [string match "*balance needs exactly one cell name*" $output] {*}[written]
+} -result {1 1 {} 0 0}
+
+test balance-cli-2 {an unknown cell is refused} -body {
+    lassign [run_balance $bench_env {} INVY1] status output
+    list $status [string match "*unknown cell 'INVY1'*" $output] {*}[written]
+} -result {1 1 {} 0 0}
+
+test balance-cli-3 {without SIGNOFF_NETLIST the bench is refused} -body {
+    lassign [run_balance $bench_env SIGNOFF_NETLIST INVX1] status output
+    list $status [string match "*SIGNOFF_NETLIST is not set*" $output] {*}[written]
+} -result {1 1 {} 0 0}
+
+test balance-cli-4 {a cell without an arc is refused} -body {
+    lassign [run_balance $bench_env {} TAP] status output
+    list $status [string match "*TAP has no arc from A to Y*" $output] {*}[written]
+} -result {1 1 {} 0 0}
+
+test balance-cli-5 {a netlist without the cell's subcircuit is refused} -body {
+    lassign [run_balance [dict replace $bench_env SIGNOFF_NETLIST $buffer] {} INVX1] status output
+    list $status [string match "*has no '.subckt INVX1 A Y VPWR VGND' line*" $output] {*}[written]
+} -result {1 1 {} 0 0}
+
+test balance-cli-6 {an ngspice error fails the bench with no figure lines} -body {
+    lassign [run_balance $bench_env {} INVX1] status output
+    list $status [string match "*deck *session.sp, log *session.log*" $output] [regexp {_pct =|misses =} $output] \
+        [glob -nocomplain -directory [file join $project build balance] *.md]
+} -result {1 1 0 {}}
+
+test balance-cli-7 {a failed measurement fails the bench with no figure lines} -body {
+    set environment [dict replace $bench_env SIGNOFF_NETLIST [file join $::test_root tests cases char stuck.spice]]
+    lassign [run_balance $environment {} INVX1] status output
+    list $status [string match "*no falling crossing*" $output] [regexp {_pct =|misses =} $output] \
+        [glob -nocomplain -directory [file join $project build balance] *.md]
+} -result {1 1 0 {}}
+
+test balance-env-1 {a supply that is not a number is refused} -body {
+    lassign [run_balance [dict replace $bench_env SIGNOFF_VDD 1v8] {} INVX1] status output
+    list $status [string match "*SIGNOFF_VDD '1v8' is not a supply in V*" $output] {*}[written]
+} -result {1 1 {} 0 0}
+
+test balance-cli-8 {an unknown option is refused} -body {
+    lassign [run_balance $bench_env {} -cells INVX1] status output
+    list $status [string match "*unknown option '-cells' of balance*" $output]
+} -result {1 1}
+
+# The report
+
+test balance-report-1 {the report with no results fails} -body {
+    file delete -force [file join $project build balance]
+    lassign [run_weft $project balance -report] status output
+    list $status [string match "*no bench results in build/balance*" $output] [file exists [file join $project reports balance.md]]
+} -result {1 1 0}
+
+test balance-report-2 {the report gathers every run's markdown under a heading that names the runs} -body {
+    set folder [file join $project build balance]
+    file mkdir $folder
+    foreach corner {tt_025C_1v80 ss_100C_1v60} {
+        set handle [open [file join $folder CLKBUFX4__$corner.md] w]
+        puts $handle "## CLKBUFX4 at $corner\n\nrun at $corner"
+        close $handle
+    }
+    lassign [run_weft $project balance -report] status output
+    set text [slurp [file join $project reports balance.md]]
+    list $status [lindex [split $text \n] 0] \
+        [string match "*Generated by `weft balance -report`*for CLKBUFX4 at ss_100C_1v60, tt_025C_1v80*" $text] \
+        [regexp -all -line {^## CLKBUFX4 at} $text]
+} -result {0 {# Rise and fall delay balance} 1 2}
+
+file delete -force $project $scratch
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+if {[info script] eq $::argv0 && $failed} {
+    exit 1
+}

@@ -1,0 +1,63 @@
+#!/usr/bin/env tclsh
+# Balance bench test tables
+
+set here [file dirname [file normalize [info script]]]
+set slews {0.01 0.0230506 0.0531329 0.1224745 0.2823108 0.6507428 1.5}
+set loads {0.0005 0.001680211 0.005646216 0.01897367 0.06375951 0.2142588 0.72}
+
+# Build a table whose points differ by 1% to 4%, each by a different amount
+proc base {} {
+    set rows {}
+    foreach slew $::slews s {0 1 2 3 4 5 6} {
+        foreach load $::loads l {0 1 2 3 4 5 6} {
+            set mean [expr {0.05 + 0.02 * $s + 0.1 * $l}]
+            set pct [expr {1.0 + 0.3 * $s + 0.2 * $l}]
+            lappend rows [list $slew $load [format %.6f [expr {$mean * (1 + $pct / 200.0)}]] \
+                [format %.6f [expr {$mean * (1 - $pct / 200.0)}]]]
+        }
+    }
+    return $rows
+}
+
+# Set the rise and fall delay of one point, by slew and load index
+proc point {rows s l rise fall} {
+    lset rows [expr {7 * $s + $l}] 2 $rise
+    lset rows [expr {7 * $s + $l}] 3 $fall
+    return $rows
+}
+
+# Write a table with its header line, then each row
+proc write {name rows {header "slew_ns\tload_pF\trise_ns\tfall_ns"}} {
+    set handle [open [file join $::here $name] w]
+    if {$header ne ""} {
+        puts $handle $header
+    }
+    foreach row $rows {
+        puts $handle [join $row \t]
+    }
+    close $handle
+    puts "make_tables: wrote $name"
+}
+
+# Limit cases
+write just_over.tsv [point [base] 2 3 0.21001 0.18999]
+write just_under.tsv [point [base] 2 3 0.20999 0.19001]
+write exactly_ten.tsv [point [base] 2 3 0.21 0.19]
+
+# The same difference either way round
+write rise_over.tsv [point [base] 3 3 0.214 0.186]
+write fall_over.tsv [point [base] 3 3 0.186 0.214]
+
+# The worst point first, then last
+write worst_first.tsv [point [point [base] 0 0 0.214 0.186] 6 6 0.212 0.188]
+write worst_last.tsv [point [point [base] 0 0 0.212 0.188] 6 6 0.214 0.186]
+
+# A worse point at 0.6507428 ns, and the clock range's worst at 0.2823108 ns
+write clock.tsv [point [point [base] 5 2 0.215 0.185] 4 1 0.206 0.194]
+
+# Garbled tables
+write non_number.tsv [point [base] 3 3 0.2x4 0.186]
+write short_row.tsv [lreplace [base] 10 10 [lrange [lindex [base] 10] 0 2]]
+write no_header.tsv [base] ""
+write missing_point.tsv [lreplace [base] 24 24]
+write repeated_point.tsv [lreplace [base] 24 24 [lindex [base] 23]]

@@ -47,6 +47,8 @@ The generator itself is `bin/weft`:
 | `bin/weft check -template CELL ...` | runs the template check alone |
 | `bin/weft char CELL ... -corners ci` | extracts each CELL with `signoff extract`, simulates its 7 x 7 tables and writes `build/lib/weft__CORNER.lib` for each corner; `-corners` takes `ci`, `all` or a comma-separated list of corner names, and `-jobs N` (default 2) sets how many corner sessions run at once |
 | `bin/weft lib CELL ... -corners ci` | writes `build/cells/CELL/CELL.v` for each CELL, and merges the LEF, the Liberty files of the corners and the Verilog into `lib/` (`-out DIR` for another folder) |
+| `bin/weft balance CELL` | the balance bench that signoff runs at each corner: simulates the 7 x 7 table of CELL, prints `worst_pct`, `misses` and `clock_worst_pct`, and writes `build/balance/CELL__CORNER.md` |
+| `bin/weft balance -report` | gathers every `build/balance/*.md` into `reports/balance.md` |
 
 Every view lands in `build/cells/CELL/`. A run that fails leaves the old views in place and writes its logs to `build/log/CELL/`. Bad input (an unknown kind or option, a drive that is not a positive integer, a finger narrower than the models' 0.42 um or wider than its band, a missing `PDK_ROOT` or tool, a kit other than sky130A) is refused with a message and exit status 1, and nothing is written.
 
@@ -127,6 +129,8 @@ The cell width follows from the finger count: `ceil((0.745 + 0.43 D + 0.305) / 0
 | energy | energy from VPWR over each edge, less leakage, less C VDD^2 of the load on the edge where the cell charges it |
 | leakage | VPWR current times VDD at the operating point with A low and with A high, and their mean for the cell |
 
+A cell's timing sense follows its kind. An inverter's output falls on the rising input, and the output of a buffer or clock buffer rises on it, so `cell_rise`, `rise_transition` and `rise_power` always come from the edge on which the output rises. The Liberty group of a buffer has the function `A` and `timing_sense` `positive_unate`.
+
 Each point runs the input up, then down. After each input ramp the output gets 0.4 ns plus up to 6 ns, in proportion to the load's place in the table, to settle within 2% of VDD of its rail. A session whose outputs are still between the rails at the end of an edge runs again with twice that time, at most three times, because slow corners such as `ss_n40C_1v28` need longer. The measured input slew must be the table's within 1%, or the run stops. The time step is a twentieth of the input ramp, between 1 ps and 10 ps, with the integration settings of signoff's own decks (`klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`). A unit test compares one INVX1 point with a run at a fixed 1 ps step.
 
 A run that cannot finish writes no Liberty file and removes the one of each corner that it was asked for. That happens for an unknown corner or cell, a cell with no generated views or no extracted netlist, an ngspice error and a failed measurement. The message names the session's deck and log.
@@ -137,7 +141,34 @@ A run that cannot finish writes no Liberty file and removes the one of each corn
 
 There is one Liberty file for each corner, `weft__CORNER.lib`, and each holds the library `weft` with the corner's operating conditions. It follows the kit's hd library in units (ns, V, pF, mA, kohm, nW) and thresholds (50% for delays, 20% and 80% for transitions). Every cell has the power pins VPWR and VGND. TAP and FILLX1 carry area and power pins only, and are marked `dont_use`. Areas come from the LEF.
 
-Each cell's Verilog model is `CELL.v` beside its other views, with the power pins under `USE_POWER_PINS`. The inverters' `specify` delays are `cell_rise` and `cell_fall` of the TT Liberty at 0.1224745 ns and 10 fF. `weft lib` writes the models and merges `weft.lef` (the site and every cell), `weft.v` and the Liberty files into one folder.
+Each cell's Verilog model is `CELL.v` beside its other views, with the power pins under `USE_POWER_PINS`. An inverter is a `not` primitive with the path `(A -=> Y)`, and a buffer or clock buffer a `buf` primitive with the path `(A => Y)`. Their `specify` delays are `cell_rise` and `cell_fall` of the TT Liberty at 0.1224745 ns and 10 fF. `weft lib` writes the models and merges `weft.lef` (the site and every cell), `weft.v` and the Liberty files into one folder.
+
+## Balance
+
+A clock buffer must rise and fall alike, so that the clock keeps its duty cycle through a tree. At each point of the buffer's 7 x 7 table, the rise and fall delay must differ by at most 10% of their mean. `bin/weft balance CELL` is the testbench that signoff runs as a command bench, once for each corner, on the netlist that `signoff extract` writes. It simulates the whole table in one ngspice session with the characteriser's deck and measurements, so its delays are those of the Liberty tables. The deck includes the header that signoff writes for the corner, which holds the models, the temperature and the supply, instead of the characteriser's own model lines.
+
+The bench reads the corner from the environment that signoff sets:
+
+| variable | holds |
+|---|---|
+| `SIGNOFF_HEADER` | models, temperature and supply of the corner |
+| `SIGNOFF_NETLIST` | the extracted netlist, with `.subckt CELL A Y VPWR VGND` |
+| `SIGNOFF_DIR` | the run's folder, where the deck, its log and the waveforms are written |
+| `SIGNOFF_CORNER` | the corner's name |
+| `SIGNOFF_VDD` | the supply in V |
+| `SIGNOFF_TEMP` | the temperature in C |
+
+The measured delays go to `balance_table.tsv` in the run's folder, one line per point with the columns `slew_ns`, `load_pF`, `rise_ns` and `fall_ns`. The figures are then computed from that file alone, and a file that lacks one of the 49 points, holds one twice or holds a field that is not a positive number fails the bench:
+
+| figure | meaning |
+|---|---|
+| `worst_pct` | the largest `abs(rise - fall) / ((rise + fall) / 2) x 100` over the 49 points |
+| `misses` | the number of points above 10% |
+| `clock_worst_pct` | the largest of the same over the points whose input slew is at most 0.2823 ns, the range of a built clock tree |
+
+Each point's percentage is rounded to 0.0001 % before it is compared, so the printed figure is the one that is judged, and a point at exactly 10% is not a miss. The bench prints the three figures as `name = value` lines, then one line for each missing point with its slew, load, rise and fall delay and percentage. It writes the same list to `build/balance/CELL__CORNER.md`, and `bin/weft balance -report` gathers every such file into `reports/balance.md`.
+
+While you work on a clock buffer, `signoff sim` runs the bench alone at one corner and prints its figures (read `signoff help spec`). A missing variable, an unknown cell, a cell without an arc from A to Y and a netlist without the cell's subcircuit are refused with exit status 1 before anything is written. An ngspice error or a failed measurement ends the bench with exit status 1, names the deck and log, and prints no figures.
 
 ## Continuous integration
 
@@ -160,12 +191,12 @@ The 21-corner characterisation runs as many sessions at once as the machine has 
 | folder | contents |
 |---|---|
 | `bin/` | the `weft` command |
-| `src/` | the Tcl package: command line, cell descriptions, schematic, layout, view writer, characteriser, Liberty writer and reader, Verilog models, LEF merge |
+| `src/` | the Tcl package: command line, cell descriptions, schematic, layout, view writer, characteriser, balance bench, Liberty writer and reader, Verilog models, LEF merge |
 | `tech/` | the rule table, the sizing table, the site LEF, the corner table and the script that cuts it |
 | `cells/CELL/` | committed views, the Verilog model among them |
 | `lib/` | the committed library: `weft.lef`, `weft.v` and `weft__CORNER.lib` at the CI corners |
 | `bench/` | the sizing bench, the delay benches on extracted netlists, the layout study, the characterisation benchmark and the Liberty comparison with the kit |
-| `reports/` | short generated reports, such as the layout study |
+| `reports/` | short generated reports, such as the layout study and the balance list |
 | `doc/` | the design review table and the roadmap |
 | `signoff/` | the sign-off configuration, its locked limits, and the pending list |
 | `tests/` | tcltest unit tests, run by `tclsh tests/all.tcl` |

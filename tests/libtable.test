@@ -281,6 +281,12 @@ test compare-kit-rows {the bench prints a row for each of the kit's inverters} -
     list $status [regexp -all -line {^\| sky130_fd_sc_hd__inv_[14] (\| [0-9.]+ ){5}\|$} $output]
 } -result {0 2}
 
+test compare-buffer-rows {the bench sets the case library's clock buffer beside the kit's, whose output is X} -body {
+    lassign [compare [file join $cases pair.lib]] status output
+    list $status [regexp -all -inline -line {^\| CLKBUFX4 .*$} $output] \
+        [regexp -all -line {^\| sky130_fd_sc_hd__clkbuf_4 (\| [0-9.]+ ){5}\|$} $output]
+} -result {0 {{| CLKBUFX4 | 60.00 | 55.00 | 45.00 | 40.00 | 1.091 |}} 1}
+
 test compare-missing {a missing weft file stops the bench with status 1} -body {
     compare [file join $cases nofile.lib]
 } -result {1 {compare: weft Liberty file tests/cases/libtable/nofile.lib is missing; write it first}}

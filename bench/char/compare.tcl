@@ -1,12 +1,12 @@
 #!/usr/bin/env tclsh
-# Inverter delays beside the kit's
+# Cell delays beside the kit's
 
 set bench [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $bench]]
 source [file join $root src libtable.tcl]
 
 set usage "usage: tclsh bench/char/compare.tcl ?LIBERTY? ?-slew NS? ?-load FF?"
-set pairs {INVX1 sky130_fd_sc_hd__inv_1 INVX4 sky130_fd_sc_hd__inv_4}
+set pairs {INVX1 sky130_fd_sc_hd__inv_1 Y INVX4 sky130_fd_sc_hd__inv_4 Y CLKBUFX4 sky130_fd_sc_hd__clkbuf_4 X}
 set tables {cell_rise cell_fall rise_transition fall_transition}
 
 proc fail {message} {
@@ -76,12 +76,12 @@ if {![file isfile $kit]} {
 
 # Interpolate every table of each cell
 set rows {}
-foreach {cell kit_cell} $pairs {
-    foreach {path name} [list $liberty $cell $kit $kit_cell] {
+foreach {cell kit_cell kit_pin} $pairs {
+    foreach {path name pin} [list $liberty $cell Y $kit $kit_cell $kit_pin] {
         set start [clock milliseconds]
         set row [list $name]
         foreach table $tables {
-            if {[catch {::weft::libtable::read $path $name Y $table A} found]} {
+            if {[catch {::weft::libtable::read $path $name $pin $table A} found]} {
                 fail $found
             }
             if {[catch {::weft::libtable::interpolate $found $slew $load_pf} value]} {
@@ -100,7 +100,7 @@ foreach {cell kit_cell} $pairs {
 
 # Print the table in ps
 puts ""
-puts "Y related to A at an input slew of $slew ns and a load of $load_ff fF:"
+puts "The output (Y, or X in the kit's buffer) related to A at an input slew of $slew ns and a load of $load_ff fF:"
 puts ""
 puts "| cell | rise delay (ps) | fall delay (ps) | rise transition (ps) | fall transition (ps) | rise/fall delay |"
 puts "|---|---:|---:|---:|---:|---:|"

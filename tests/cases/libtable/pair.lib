@@ -96,4 +96,47 @@ library ("weft__tt_025C_1v80") {
             }
         }
     }
+    cell ("CLKBUFX4") {
+        pin ("A") {
+            capacitance : 0.0020000000;
+            direction : "input";
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(A)";
+            timing () {
+                cell_fall ("del_1_3_3") {
+                    index_1("0.0100000000, 0.1223000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0100000000, 0.1800000000");
+                    values("0.0135000000, 0.0310000000, 0.0485000000", \
+                        "0.0245000000, 0.0550000000, 0.0595000000", \
+                        "0.0355000000, 0.0530000000, 0.0705000000");
+                }
+                cell_rise ("del_1_3_3") {
+                    index_1("0.0100000000, 0.1223000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0100000000, 0.1800000000");
+                    values("0.0160000000, 0.0370000000, 0.0580000000", \
+                        "0.0290000000, 0.0600000000, 0.0710000000", \
+                        "0.0420000000, 0.0630000000, 0.0840000000");
+                }
+                fall_transition ("del_1_3_3") {
+                    index_1("0.0100000000, 0.1223000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0100000000, 0.1800000000");
+                    values("0.0160000000, 0.0370000000, 0.0580000000", \
+                        "0.0290000000, 0.0400000000, 0.0710000000", \
+                        "0.0420000000, 0.0630000000, 0.0840000000");
+                }
+                rise_transition ("del_1_3_3") {
+                    index_1("0.0100000000, 0.1223000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0100000000, 0.1800000000");
+                    values("0.0210000000, 0.0490000000, 0.0770000000", \
+                        "0.0380000000, 0.0450000000, 0.0940000000", \
+                        "0.0550000000, 0.0830000000, 0.1110000000");
+                }
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+            }
+        }
+    }
 }

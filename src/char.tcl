@@ -511,8 +511,10 @@ proc ::weft::char::collect {session folder} {
 }
 
 # Read a cell's area from its LEF, in um2
-proc ::weft::char::area {cell} {
-    set path [::weft::env::path build cells $cell $cell.lef]
+proc ::weft::char::area {cell {path ""}} {
+    if {$path eq ""} {
+        set path [::weft::env::path build cells $cell $cell.lef]
+    }
     if {![file readable $path]} {
         error "$cell has no LEF at [::weft::views::relative $path]; run weft gen for it first"
     }

@@ -84,26 +84,15 @@ test clkbuf-figures-4 {a figure printed twice fails} -body {
 
 # Small-load delay
 
-set table "slew_ns load_pF rise_ns fall_ns
-0.01 0.0005 0.150 0.160
-0.1224745 0.0005 0.170 0.180
-0.1224745 0.0016 0.175 0.185"
+set rows {{0.01 0.0005 0.150 0.160} {0.1224745 0.0005 0.170 0.180} {0.1224745 0.0016 0.175 0.185}}
 
 test clkbuf-delay-1 {the small-load delay is the mean at 0.1225 ns and 0.5 fF, in ps} -body {
-    format %.3f [::weft::bench::clkbuf::small_delay $table]
+    format %.3f [::weft::bench::clkbuf::small_delay $rows]
 } -result 175.000
 
-test clkbuf-delay-2 {a table without the point fails} -body {
-    ::weft::bench::clkbuf::small_delay [join [lrange [split $table \n] 0 1] \n]
+test clkbuf-delay-2 {rows without the point fail} -body {
+    ::weft::bench::clkbuf::small_delay [lrange $rows 0 0]
 } -returnCodes error -match glob -result {balance table has no point*}
-
-test clkbuf-delay-3 {a garbled line fails} -body {
-    ::weft::bench::clkbuf::small_delay "slew_ns load_pF rise_ns fall_ns\n0.1224745 0.0005 x 0.180"
-} -returnCodes error -match glob -result {*holds 'x', not a number}
-
-test clkbuf-delay-4 {a missing header fails} -body {
-    ::weft::bench::clkbuf::small_delay "0.1224745 0.0005 0.170 0.180"
-} -returnCodes error -match glob -result {balance table has no*header}
 
 # Sizing table rewrite
 

@@ -105,7 +105,7 @@ proc candidate {folder} {
         dict set result corners [dict get $corner name] [::weft::bench::clkbuf::figures $output]
         if {[dict get $corner name] eq "tt_025C_1v80"} {
             dict set result delay [::weft::bench::clkbuf::small_delay \
-                [read_file [file join $run balance_table.tsv]]]
+                [::weft::balance::read_table [file join $run balance_table.tsv]]]
         }
     }
     dict set result area [::weft::char::area $name [file join $cells $name $name.lef]]
@@ -235,35 +235,38 @@ foreach result $results {
     puts [row $result]
 }
 
-# Pattern search from the best: try one step each way on every axis, halve the steps when none is better
-set steps [dict create wp 80 load 1]
-set least [dict create wp 20 load 0.5]
-set best [::weft::bench::clkbuf::best $results]
-for {set round 1} {$round <= $rounds} {incr round} {
-    set fresh {}
-    foreach point [feasible [::weft::bench::clkbuf::neighbours [dict get $best point] $steps]] {
-        set key [::weft::bench::clkbuf::key $point]
-        if {![dict exists $seen $key]} {
-            dict set seen $key 1
-            lappend fresh $point
+# Pattern search from the best of each stage count: try one step each way on every axis, and
+# halve the steps when none is better
+foreach stages {2 4} {
+    set steps [dict create wp 80 load 1]
+    set least [dict create wp 20 load 0.5]
+    set best [::weft::bench::clkbuf::best $results $stages]
+    for {set round 1} {$round <= $rounds} {incr round} {
+        set fresh {}
+        foreach point [feasible [::weft::bench::clkbuf::neighbours [dict get $best point] $steps]] {
+            set key [::weft::bench::clkbuf::key $point]
+            if {![dict exists $seen $key]} {
+                dict set seen $key 1
+                lappend fresh $point
+            }
         }
-    }
-    puts "clkbuf study: round $round from c[format %03d [dict get $best index]], steps wp [dict get $steps wp] nm, load [dict get $steps load], [llength $fresh] new candidates"
-    set new [expr {[llength $fresh] ? [run_all $fresh [llength $results] $jobs] : {}}]
-    foreach result $new {
-        puts [row $result]
-    }
-    lappend results {*}$new
-    set next [::weft::bench::clkbuf::best $results]
-    if {[dict get $next index] == [dict get $best index]} {
-        if {[dict get $steps wp] <= [dict get $least wp] && [dict get $steps load] <= [dict get $least load]} {
-            puts "clkbuf study: no step improves c[format %03d [dict get $best index]] at the smallest steps"
-            break
+        puts "clkbuf study: $stages stages, round $round from c[format %03d [dict get $best index]], steps wp [dict get $steps wp] nm, load [dict get $steps load], [llength $fresh] new candidates"
+        set new [expr {[llength $fresh] ? [run_all $fresh [llength $results] $jobs] : {}}]
+        foreach result $new {
+            puts [row $result]
         }
-        dict set steps wp [expr {max([dict get $least wp], [dict get $steps wp] / 2)}]
-        dict set steps load [expr {max([dict get $least load], [dict get $steps load] / 2.0)}]
+        lappend results {*}$new
+        set next [::weft::bench::clkbuf::best $results $stages]
+        if {[dict get $next index] == [dict get $best index]} {
+            if {[dict get $steps wp] <= [dict get $least wp] && [dict get $steps load] <= [dict get $least load]} {
+                puts "clkbuf study: no step improves c[format %03d [dict get $best index]] at the smallest steps"
+                break
+            }
+            dict set steps wp [expr {max([dict get $least wp], [dict get $steps wp] / 2)}]
+            dict set steps load [expr {max([dict get $least load], [dict get $steps load] / 2.0)}]
+        }
+        set best $next
     }
-    set best $next
 }
 
 # Report the table and the choice
@@ -275,20 +278,27 @@ foreach stages {2 4} {
 set winner [::weft::bench::clkbuf::best $results]
 set seconds [expr {[clock seconds] - $started}]
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
-set summary [format "c%03d (%s): worst %.2f%%, clock worst %.2f%%, small-load delay %.1f ps, area %.2f um2" \
-    [dict get $winner index] [::weft::bench::clkbuf::key [dict get $winner point]] \
-    [::weft::bench::clkbuf::score $winner] \
-    [tcl::mathfunc::max {*}[lmap {c f} [dict get $winner corners] {dict get $f clock_worst_pct}]] \
-    [dict get $winner delay] [dict get $winner area]]
+
+# One line on a chosen candidate
+proc summary {result} {
+    format "c%03d (%s): worst %.2f%%, clock worst %.2f%%, small-load delay %.1f ps, area %.2f um2" \
+        [dict get $result index] [::weft::bench::clkbuf::key [dict get $result point]] \
+        [::weft::bench::clkbuf::score $result] \
+        [tcl::mathfunc::max {*}[lmap {corner figures} [dict get $result corners] {dict get $figures clock_worst_pct}]] \
+        [dict get $result delay] [dict get $result area]
+}
+set lines [list "Best with two stages, the default: [summary [dict get $chosen 2]]." \
+    "Best with four stages: [summary [dict get $chosen 4]]." \
+    "Best of all: c[format %03d [dict get $winner index]]."]
 puts ""
 puts [join $table \n]
 puts ""
-puts "clkbuf study: [llength $results] candidates in $seconds s; chosen $summary"
+puts "clkbuf study: [llength $results] candidates in $seconds s"
+puts [join $lines \n]
 
 set report [list "# Clock buffer sizing study" "" \
-    "Written by `tclsh bench/sizing/clkbuf.tcl -jobs $jobs -rounds $rounds -write` on $date, on $name's RC-extracted netlists (signoff extract), with the balance bench at tt_025C_1v80 and ss_100C_1v60. worst is worst_pct over all 49 table points, clock is clock_worst_pct (input slew up to 0.2823 ns), delay is the mean of rise and fall at TT, 0.1225 ns and 0.5 fF, area is from the LEF. Load is in units of MOS-capacitor gate per unit of the first stage." \
-    "" {*}$table "" "Chosen: $summary." \
-    "Best with four stages: c[format %03d [dict get $chosen 4 index]] ([::weft::bench::clkbuf::key [dict get $chosen 4 point]]), worst [format %.2f [::weft::bench::clkbuf::score [dict get $chosen 4]]]%." ""]
+    "Written by `tclsh bench/sizing/clkbuf.tcl -jobs $jobs -rounds $rounds -write` on $date in $seconds s, on $name's RC-extracted netlists (signoff extract), with the balance bench at tt_025C_1v80 and ss_100C_1v60. worst is worst_pct over all 49 table points, clock is clock_worst_pct (input slew up to 0.2823 ns), delay is the mean of rise and fall at TT, 0.1225 ns and 0.5 fF, and area is from the LEF. Load is in units of MOS-capacitor gate per unit of the first stage. The first [llength $points] candidates are the coarse grid, and the rest are the pattern search from the best of each stage count." \
+    "" {*}$table "" {*}$lines ""]
 write_file [file join $work record.md] [join $report \n]
 puts "clkbuf study: record in [::weft::views::relative [file join $work record.md]]"
 
@@ -296,15 +306,15 @@ if {$write} {
     set record [list \
         "Clock buffers, by stage count: each stage's N and P width for one unit, first stage first, in nm," \
         "the taper from stage to stage, and the MOS-capacitor load on the first stage's output in units" \
-        "per unit of the first stage. Written by bench/sizing/clkbuf.tcl on $date ([llength $results] candidates" \
-        "on RC-extracted $name at the CI corners; record in reports/clkbuf_sizing.md). Chosen:" \
-        [format "c%03d, worst_pct %.2f%% over both corners." [dict get $winner index] [::weft::bench::clkbuf::score $winner]]]
-    if {[dict get $winner point stages] != 2} {
-        lappend record "The four-stage point won; the two-stage entry is the best two-stage candidate."
-    }
+        "per unit of the first stage. Each entry is the least worst_pct of its stage count found by" \
+        "bench/sizing/clkbuf.tcl on $date, over [llength $results] candidates on RC-extracted $name at the" \
+        "CI corners (record in reports/clkbuf_sizing.md):" \
+        [format "two stages c%03d, %.2f%%; four stages c%03d, %.2f%%." \
+            [dict get $chosen 2 index] [::weft::bench::clkbuf::score [dict get $chosen 2]] \
+            [dict get $chosen 4 index] [::weft::bench::clkbuf::score [dict get $chosen 4]]]]
     set path [file join $root tech sizing.tcl]
     write_file $path [::weft::bench::clkbuf::rewrite [read_file $path] \
-        [::weft::bench::clkbuf::block [dict map {s r} $chosen {dict get $r point}] $record]]
+        [::weft::bench::clkbuf::block [dict map {stages result} $chosen {dict get $result point}] $record]]
     file mkdir [file join $root reports]
     write_file [file join $root reports clkbuf_sizing.md] [join $report \n]
     puts "clkbuf study: wrote tech/sizing.tcl and reports/clkbuf_sizing.md"

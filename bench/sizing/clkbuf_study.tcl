@@ -75,38 +75,17 @@ proc ::weft::bench::clkbuf::figures {output} {
     return $found
 }
 
-# Mean of rise and fall delay at the small-load point of a balance table, in ps
-proc ::weft::bench::clkbuf::small_delay {text} {
+# Mean of rise and fall delay at the small-load point, in ps, from the rows of a balance table
+proc ::weft::bench::clkbuf::small_delay {rows} {
     variable small_slew
     variable small_load
-    set lines [lmap line [split [string trim $text] \n] {string trim $line}]
-    if {[lindex $lines 0] ne "slew_ns load_pF rise_ns fall_ns"} {
-        error "balance table has no 'slew_ns load_pF rise_ns fall_ns' header"
-    }
-    set found {}
-    foreach line [lrange $lines 1 end] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 4} {
-            error "balance table line '$line' does not hold four numbers"
-        }
-        foreach word $words {
-            if {![string is double -strict $word]} {
-                error "balance table line '$line' holds '$word', not a number"
-            }
-        }
-        lassign $words slew load rise fall
+    foreach row $rows {
+        lassign $row slew load rise fall
         if {abs($slew - $small_slew) < 1e-6 && abs($load - $small_load) < 1e-9} {
-            if {[llength $found]} {
-                error "balance table holds the point $small_slew ns, $small_load pF twice"
-            }
-            set found [list $rise $fall]
+            return [expr {($rise + $fall) / 2.0 * 1000.0}]
         }
     }
-    if {![llength $found]} {
-        error "balance table has no point at $small_slew ns and $small_load pF"
-    }
-    lassign $found rise fall
-    return [expr {($rise + $fall) / 2.0 * 1000.0}]
+    error "balance table has no point at $small_slew ns and $small_load pF"
 }
 
 # A candidate's score: its largest worst_pct over the corners

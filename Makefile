@@ -47,8 +47,10 @@ unit:
 template: all
 	$(WEFT) check -template $(DRAWN)
 
+# sign off, then gather the balance bench's lists into reports/balance.md
 signoff: lib
 	signoff run signoff/weft.toml
+	$(WEFT) balance -report
 
 # characterise at all 21 corners of the thesis's table and sign them off
 corners: lib
@@ -65,7 +67,7 @@ test:
 	echo "time: characterisation and library $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); $(WEFT) check -template $(DRAWN); \
 	echo "time: template check $$(( $$(date +%s) - start )) s"
-	@set -e; start=$$(date +%s); signoff run signoff/weft.toml; \
+	@set -e; start=$$(date +%s); signoff run signoff/weft.toml; $(WEFT) balance -report; \
 	echo "time: signoff run $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); $(WEFT) char $(DRAWN) -corners all -jobs $(JOBS) -out build/lib/corners; \
 	echo "time: characterisation at 21 corners $$(( $$(date +%s) - start )) s"

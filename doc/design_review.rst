@@ -36,9 +36,11 @@ Findings
        sized by a minimax search of the worst balance over all 49 table
        points at both CI corners, on extracted netlists, and the chosen point
        is recorded in ``tech/sizing.tcl`` with the search.
-     - The spec rows ``clkbufx4_balance`` and ``clkbufx16_balance`` of
-       ``signoff run`` at both CI corners. CLKBUFX4, its balance bench and the
-       sizing study come in issue "central cells 3".
+     - Built: the clock buffer study, ``bench/sizing/clkbuf.tcl``, whose
+       record is in ``tech/sizing.tcl`` and ``reports/clkbuf_sizing.md``; the
+       spec rows ``clkbufx4_balance`` and ``clkbufx4_balance_clock`` of
+       ``signoff run`` at both CI corners, through ``weft balance``. The rows
+       of CLKBUFX16 stay in ``signoff/pending`` until it is drawn.
    * - 2
      - The fault that inverts the clock buffer's ratio cannot be caught. The
        balance row it was meant to break already fails on the clean design,
@@ -50,9 +52,9 @@ Findings
        input slews up to 0.2823 ns, which the clean design must pass.
        ``weft gen`` refuses a finger narrower than 0.42 um as bad input.
      - Built: the ``bad-width-narrow-n``, ``bad-width-narrow-p`` and
-       ``narrow-width-message`` cases in ``tests/gen.test``. The
-       ``clkbufx4_ratio_inverted`` fault in ``signoff run`` is added with
-       CLKBUFX4 in issue "central cells 3".
+       ``narrow-width-message`` cases in ``tests/gen.test``, and the
+       ``clkbufx4_ratio_inverted`` fault in ``signoff run``, which
+       ``spec:clkbufx4_balance_clock`` catches.
    * - 3
      - The block cannot be routed while only the central cells exist. The
        planned tree instantiates BUFX2, BUFX8, INVX2, INVX8, CLKBUFX16, TIEHI
@@ -102,9 +104,9 @@ Findings
        ``bin/weft gen clkbuf -drive 4 -stages 2``), and signoff extracts and
        checks only that cell.
      - The faults check of ``signoff run``, with its time in the CI log. Each
-       fault is added with its cell: ``clkbufx4_ratio_inverted`` with
-       CLKBUFX4 in issue "central cells 3", ``invx8_finger_short`` with
-       INVX8.
+       fault is added with its cell: ``clkbufx4_ratio_inverted`` is in
+       ``signoff/weft.toml`` with CLKBUFX4, and ``invx8_finger_short`` comes
+       with INVX8.
    * - 7
      - A rule that every shape be legal in a lone cell cannot be met. A
        one-site FILLX1 has a 0.48 um nwell where nwell.1 asks for 0.84 um,

@@ -15,8 +15,9 @@ namespace eval ::weft::cli {
   weft lib CELL ... [-corners ci|all|NAME,...] [-out DIR]
                                             Verilog of each cell, and LEF, Liberty and Verilog
                                             merged into DIR (default lib)
-  weft balance CELL                         rise and fall delay balance over the table, as a
-                                            signoff command bench (SIGNOFF_* environment)
+  weft balance CELL [-results DIR]          rise and fall delay balance over the table, as a
+                                            signoff command bench (SIGNOFF_* environment); the
+                                            list goes to DIR (default build/balance)
   weft balance -report                      gather build/balance/*.md into reports/balance.md
   options of gen: -kit NAME (default: $PDK, else sky130A)}
 }
@@ -228,13 +229,28 @@ proc ::weft::cli::balance {args} {
         }
         return
     }
-    foreach word $args {
-        if {[string index $word 0] eq "-"} {
+    set names {}
+    set results ""
+    for {set i 0} {$i < [llength $args]} {incr i} {
+        set word [lindex $args $i]
+        if {$word eq "-results"} {
+            incr i
+            if {$i >= [llength $args]} {
+                fail "-results needs a folder\n$usage"
+            }
+            set results [file normalize [lindex $args $i]]
+            if {![file isdirectory $results]} {
+                fail "-results names [lindex $args $i], which is not a folder"
+            }
+        } elseif {[string index $word 0] eq "-"} {
             fail "unknown option '$word' of balance\n$usage"
+        } else {
+            lappend names $word
         }
     }
-    if {[llength $args] != 1} {
+    if {[llength $names] != 1} {
         fail "balance needs exactly one cell name\n$usage"
     }
-    ::weft::balance::main [lindex $args 0]
+    set ::weft::balance::results $results
+    ::weft::balance::main [lindex $names 0]
 }

@@ -7,14 +7,21 @@ namespace eval ::weft::sizing {
     variable unit [dict create wn 605 wp 1660 l 150]
 }
 
-# Buffers by stage count, left unindented so that the sizing study can rewrite the entries.
-# Each stage's per-unit N and P widths in nm, first stage first; stage k of S has
-# drive / taper^(S-k) units. load adds gate capacitance on n1 in plain units for each
-# unit of the first stage. The values are placeholders until the study has run.
+# Buffers by stage count. Each stage's per-unit N and P widths in nm, first stage first; stage k
+# of S has drive / taper^(S-k) units. load adds gate capacitance on n1 in plain units for each
+# unit of the first stage. bench/sizing/clkbuf.tcl rewrites the clkbuf entry.
 namespace eval ::weft::sizing {
-variable clkbuf [dict create \
-    2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1660}} taper 4 load 0] \
-    4 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1660} {wn 605 wp 1660} {wn 605 wp 1660}} taper 2 load 0]]
-variable buf [dict create \
-    2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1660}} taper 2 load 0]]
+    # Clock buffers, by stage count: each stage's N and P width for one unit, first stage first, in nm,
+    # the taper from stage to stage, and the MOS-capacitor load on the first stage's output in units
+    # per unit of the first stage. Each entry is the least worst_pct of its stage count found by
+    # bench/sizing/clkbuf.tcl on 2026-12-19, over 98 candidates on RC-extracted CLKBUFX4 at the
+    # CI corners (record in reports/clkbuf_sizing.md):
+    # two stages c050, 8.58%; four stages c093, 6.45%.
+    variable clkbuf [dict create \
+        2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1430}} taper 4 load 5] \
+        4 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1450} {wn 605 wp 1490} {wn 605 wp 1450}} taper 1.5874 load 9]]
+
+    # Buffers: plain units and a taper of 2, until they are sized for delay and area
+    variable buf [dict create \
+        2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1660}} taper 2 load 0]]
 }

@@ -227,6 +227,23 @@ test balance-cli-8 {an unknown option is refused} -body {
     list $status [string match "*unknown option '-cells' of balance*" $output]
 } -result {1 1}
 
+test balance-cli-9 {-results without a folder is refused} -body {
+    lassign [run_balance $bench_env {} INVX1 -results] status output
+    list $status [string match "*-results needs a folder*" $output] {*}[written]
+} -result {1 1 {} 0 0}
+
+test balance-cli-10 {-results naming no folder is refused} -body {
+    lassign [run_balance $bench_env {} INVX1 -results [file join $project nofolder]] status output
+    list $status [string match "*-results names * which is not a folder*" $output] {*}[written]
+} -result {1 1 {} 0 0}
+
+test balance-cli-11 {a failed run with -results leaves no list in that folder} -body {
+    set folder [file join $scratch own_results]
+    file mkdir $folder
+    lassign [run_balance $bench_env {} INVX1 -results $folder] status output
+    list $status [glob -nocomplain -directory $folder *.md] [file exists [file join $project build balance]]
+} -result {1 {} 0}
+
 # The report
 
 test balance-report-1 {the report with no results fails} -body {

@@ -98,7 +98,7 @@ proc candidate {folder} {
             SIGNOFF_DIR=$run SIGNOFF_CORNER=[dict get $corner name] \
             SIGNOFF_PROCESS=[dict get $corner process] SIGNOFF_VDD=[dict get $corner vdd] \
             SIGNOFF_TEMP=[dict get $corner temp] SIGNOFF_SEED=1]
-        if {[catch {exec env {*}$env tclsh [file join $root bin weft] balance $name 2>@1} output]} {
+        if {[catch {exec env {*}$env tclsh [file join $root bin weft] balance $name -results $run 2>@1} output]} {
             error "balance bench failed at [dict get $corner name] in $run:\n$output"
         }
         write_file [file join $run balance.out] $output

@@ -1,6 +1,6 @@
 # weft
 
-weft generates SKY130 standard cells on 3.33 um rows. From one parameter set it writes every view of an inverter, a buffer or a clock buffer, and of the tap and filler cells that a row needs: the xschem schematic and symbol, the xschem netlist, the CDL netlist, the Magic layout, the GDS that Magic streams from it, and the LEF abstract. It then characterises the cells on their extracted netlists and writes a Liberty file for each corner and a Verilog model for each cell. The buffers' sizing is still provisional, so they are not yet among the cells that `make` builds and `cells/` holds. Tie cells follow in a later step of release one.
+weft generates SKY130 standard cells on 3.33 um rows. From one parameter set it writes every view of an inverter, a buffer or a clock buffer, and of the tap and filler cells that a row needs: the xschem schematic and symbol, the xschem netlist, the CDL netlist, the Magic layout, the GDS that Magic streams from it, and the LEF abstract. It then characterises the cells on their extracted netlists and writes a Liberty file for each corner and a Verilog model for each cell. CLKBUFX4 is the first buffer that `make` builds and `cells/` holds. BUFX2, BUFX8 and CLKBUFX16 can be generated but are not drawn into the library yet, and the tie cells follow in a later step of release one.
 
 The cells follow the style of the kit's high-speed library: nine met1 tracks, equal rise and fall, and well and substrate taps inside every cell, as chosen for the OSU library in *Design and Characterization of a Standard Cell Library for the SkyWater 130nm Process* (Ene, 2020), section 2.4.
 
@@ -50,7 +50,7 @@ The generator itself is `bin/weft`:
 | `bin/weft check -template CELL ...` | runs the template check alone |
 | `bin/weft char CELL ... -corners ci` | extracts each CELL with `signoff extract`, simulates its 7 x 7 tables and writes `build/lib/weft__CORNER.lib` for each corner; `-corners` takes `ci`, `all` or a comma-separated list of corner names, and `-jobs N` (default 2) sets how many corner sessions run at once |
 | `bin/weft lib CELL ... -corners ci` | writes `build/cells/CELL/CELL.v` for each CELL, and merges the LEF, the Liberty files of the corners and the Verilog into `lib/` (`-out DIR` for another folder) |
-| `bin/weft balance CELL` | the balance bench that signoff runs at each corner: simulates the 7 x 7 table of CELL, prints `worst_pct`, `misses` and `clock_worst_pct`, and writes `build/balance/CELL__CORNER.md` |
+| `bin/weft balance CELL` | the balance bench that signoff runs at each corner: simulates the 7 x 7 table of CELL, prints `worst_pct`, `misses` and `clock_worst_pct`, and writes `build/balance/CELL__CORNER.md` (`-results DIR` for another folder, as the sizing study uses) |
 | `bin/weft balance -report` | gathers every `build/balance/*.md` into `reports/balance.md` |
 
 Every view lands in `build/cells/CELL/`. A run that fails leaves the old views in place and writes its logs to `build/log/CELL/`. Bad input (an unknown kind or option, a drive that is not a positive integer, a stage count that is odd, below 2, not an integer or without a sizing entry, a device or finger narrower than the models' 0.42 um or wider than its band, a missing `PDK_ROOT` or tool, a kit other than sky130A) is refused with a message and exit status 1, and nothing is written.
@@ -130,7 +130,7 @@ A buffer is a chain of an even number of inverting stages, from A through the in
 
 The load is an nfet with its drain, source and body on VGND and a pfet with all three on VPWR, both gated by n1. They follow the stages in the netlist as one more device pair, so a two-stage buffer's load is MN3 and MP3. A load of 0 adds no devices.
 
-The entries are placeholders until the sizing study has run. With them, `weft gen buf -drive 2` is refused, because a first stage of half a unit has an N device of 0.305 um.
+The `clkbuf` entries come from the clock buffer study below. The `buf` entry is still a placeholder with plain units and a taper of 2, so BUFX2 has stages of 1 and 2 units and BUFX8 of 4 and 8, until the buffers are sized for delay and area.
 
 A study can build a candidate from its own entry without editing the table. In Tcl, after sourcing `src/weft.tcl`, the following writes CLKBUFX4 into `build/sizing/c03/CLKBUFX4/`, and the logs of a failed run into `build/sizing/c03/log/CLKBUFX4/`:
 
@@ -150,11 +150,36 @@ The 0.13 um gap keeps the next input pad's poly 0.21 um from the last gate on th
 
 | cell | units per stage | load | sites |
 |---|---|---|---|
-| CLKBUFX4 | 1, 4 | 0 | 8 |
-| CLKBUFX4 | 1, 4 | 2 | 10 |
-| BUFX8 | 2, 8 | 0 | 12 |
-| CLKBUFX16 | 4, 16 | 0 | 21 |
-| CLKBUFX16, `-stages 4` | 2, 4, 8, 16 | 0 | 30 |
+| CLKBUFX4 | 1, 4 | 5 | 13 |
+| CLKBUFX4, `-stages 4` | 1, 1.59, 2.52, 4 | 9 | 22 |
+| BUFX2 | 1, 2 | 0 | 6 |
+| BUFX8 | 4, 8 | 0 | 14 |
+| CLKBUFX16 | 4, 16 | 20 | 39 |
+
+These are the widths with the current sizing table. CLKBUFX16 takes the two-stage clock buffer entry that the study chose for CLKBUFX4, so its load grows with its first stage, and it is not sized on its own yet.
+
+## Clock buffer sizing
+
+A clock buffer cannot be sized stage by stage for equal rise and fall. At a 1.5 ns input slew the input ramp lasts 2.5 ns, so a first-stage switching point 1% of VDD away from VDD/2 moves the two edges about 25 ps apart. The switching point of a plain inverter moves by 2 to 3% of VDD between TT 1.80 V 25 C and SS 1.60 V 100 C, so a buffer balanced at TT misses the 10% limit at slow slews at one corner or the other. CLKBUFX4 therefore loads its first stage's output with MOS capacitors, so that this output ramps slowly enough to follow a slow input, and the second stage's drift then cancels most of the first's. The first stage's P/N ratio sets where the slow-slew points sit, and the output stage's P/N sets the balance at the heaviest loads.
+
+The sizing comes from a minimax search, `bench/sizing/clkbuf.tcl`. Each candidate is built with `::weft::cells::buffer` into its own folder under `build/sizing/clkbuf/`, extracted with `signoff extract` (with `-D cells=` pointing `signoff/weft.toml` at the folder), and run through `weft balance` at both CI corners with the corner's model header, as signoff runs it. A candidate's score is the larger worst_pct of the two corners. Ties go to the shorter small-load delay (the mean of rise and fall at TT, 0.1225 ns and 0.5 fF), then to the smaller area from the LEF, then to the earlier candidate.
+
+The search runs a fixed coarse grid of 26 candidates first: the first stage's P width per unit (1.50, 1.66 and 1.82 um), the output stage's (1.45 and 1.66 um) and the load (0, 3 and 6 units), a weaker first stage (N 0.42 um), a taper of 2.5, and four stages with a taper of 4^(1/3). From the best candidate of each stage count it then runs a pattern search. Each round tries one step up and one step down on every stage's P width and on the load, and halves the steps (from 80 nm and 1 unit, down to 20 nm and 0.5) when no neighbour is better. `-rounds` (default 8) limits the rounds of each stage count. Candidates run `-jobs` at a time (default 4), each in its own folder with one ngspice thread, and the run is the same every time.
+
+```
+tclsh bench/sizing/clkbuf.tcl -jobs 8 -rounds 5 -write
+```
+
+The run prints every candidate as it ends and writes the table to `build/sizing/clkbuf/record.md`. With `-write` it also puts the best point of each stage count into `tech/sizing.tcl` and the table into `reports/clkbuf_sizing.md`. CLKBUFX4 is built with two stages, the default, from the two-stage entry.
+
+The run above, on 2026-12-19, tried 98 candidates in 73 min on 8 cores. Its table is in `reports/clkbuf_sizing.md`, and the best of each stage count is:
+
+| candidate | stages | P per unit, first to last (um) | load | worst_pct TT / SS | clock_worst_pct TT / SS | small-load delay | area |
+|---|---|---|---|---|---|---|---|
+| c050 | 2 | 1.66, 1.43 | 5 | 8.58 / 8.44 | 6.94 / 6.94 | 182.3 ps | 20.78 um2 |
+| c093 | 4 | 1.66, 1.45, 1.49, 1.45 | 9 | 6.39 / 6.45 | 6.08 / 4.73 | 314.0 ps | 35.16 um2 |
+
+Every N device has 0.605 um per unit. Without a load, the best two-stage candidate reached 15.7% (c000). The four-stage buffer balances better but is 1.7 times slower and 1.7 times larger, so CLKBUFX4 keeps two stages.
 
 ## Characterisation
 
@@ -212,6 +237,19 @@ The measured delays go to `balance_table.tsv` in the run's folder, one line per 
 Each point's percentage is rounded to 0.0001 % before it is compared, so the printed figure is the one that is judged, and a point at exactly 10% is not a miss. The bench prints the three figures as `name = value` lines, then one line for each missing point with its slew, load, rise and fall delay and percentage. It writes the same list to `build/balance/CELL__CORNER.md`, and `bin/weft balance -report` gathers every such file into `reports/balance.md`.
 
 While you work on a clock buffer, `signoff sim` runs the bench alone at one corner and prints its figures (read `signoff help spec`). A missing variable, an unknown cell, a cell without an arc from A to Y and a netlist without the cell's subcircuit are refused with exit status 1 before anything is written. An ngspice error or a failed measurement ends the bench with exit status 1, names the deck and log, and prints no figures.
+
+### CLKBUFX4 beside the kit's clock buffer
+
+`signoff run signoff/weft.toml` runs the bench on CLKBUFX4 through the locked row `clkbufx4_balance` (worst_pct at most 10) and the project's row `clkbufx4_balance_clock` (clock_worst_pct at most 10), at both CI corners. The kit's sky130_fd_sc_hd__clkbuf_4 is set beside it by `tclsh bench/char/balance_kit.tcl`, which works out the same figures with the same arithmetic from the kit's own delay tables, at the characteriser's slews and the kit's TT loads (0.5 fF to 0.517 pF). At TT those are the kit's own table points, and at SS the kit's tables are interpolated to them.
+
+| cell | corner | worst_pct | misses | clock_worst_pct |
+|---|---|---|---|---|
+| CLKBUFX4 | tt_025C_1v80 | 8.58 | 0 | 6.94 |
+| CLKBUFX4 | ss_100C_1v60 | 8.44 | 0 | 6.94 |
+| sky130_fd_sc_hd__clkbuf_4 | tt_025C_1v80 | 44.5 | 35 | 32.4 |
+| sky130_fd_sc_hd__clkbuf_4 | ss_100C_1v60 | 22.8 | 13 | 22.8 |
+
+The CLKBUFX4 rows come from `signoff run signoff/weft.toml` on the commit that drew CLKBUFX4, and the kit's rows from `tclsh bench/char/balance_kit.tcl`. CLKBUFX4's loads run to 0.72 pF, against 0.517 pF in the kit's table, so the two grids share the slews but not the largest loads.
 
 ## Continuous integration
 

@@ -54,7 +54,6 @@ proc ::weft::schematic::fet_props {name model width length fingers} {
 # Build the xschem schematic of a cell
 proc ::weft::schematic::sch_text {cell} {
     variable header
-    variable stage_pitch
     variable pin_pitch
 
     set wires {}
@@ -74,75 +73,52 @@ proc ::weft::schematic::sch_text {cell} {
     set index 0
     foreach stage [dict get $cell stages] {
         incr index
-        set x [expr {($index - 1) * $stage_pitch}]
-        set gate [expr {$x - 20}]
-        set drain [expr {$x + 20}]
-        set in [dict get $stage in]
-        set out [dict get $stage out]
-        set bulk [expr {$x + 120}]
-        set length [dict get $stage l]
-
-        lappend wires "N $gate -80 $gate 0 {lab=$in}" \
-            "N $gate 0 $gate 80 {lab=$in}" \
-            "N $drain -50 $drain 0 {lab=$out}" \
-            "N $drain 0 $drain 50 {lab=$out}" \
-            "N $drain -80 $bulk -80 {lab=VPWR}" \
-            "N $drain 80 $bulk 80 {lab=VGND}"
-
-        lappend instances \
-            [instance sky130_fd_pr/pfet_01v8.sym $x -80 0 [fet_props MP$index pfet_01v8 \
-                [dict get $stage wp] $length [dict get $stage nf_p]]] \
-            [instance sky130_fd_pr/nfet_01v8.sym $x 80 0 [fet_props MN$index nfet_01v8 \
-                [dict get $stage wn] $length [dict get $stage nf_n]]]
-
-        foreach {px py flip net} [list \
-                $gate 0 0 $in \
-                $drain 0 1 $out \
-                $drain -110 1 VPWR \
-                $bulk -80 1 VPWR \
-                $bulk 80 1 VGND \
-                $drain 110 1 VGND] {
-            incr label
-            lappend instances [instance devices/lab_pin.sym $px $py $flip "name=l$label lab=$net"]
-        }
+        pair $index [dict get $stage in] [dict get $stage out] $stage wires instances label
     }
 
     # draw each gate load as one more pair, drains and sources on their rails
     foreach device [loads $cell] {
         incr index
-        set x [expr {($index - 1) * $stage_pitch}]
-        set gate [expr {$x - 20}]
-        set drain [expr {$x + 20}]
-        set net [dict get $device net]
-        set bulk [expr {$x + 120}]
-        set length [dict get $device l]
-
-        lappend wires "N $gate -80 $gate 0 {lab=$net}" \
-            "N $gate 0 $gate 80 {lab=$net}" \
-            "N $drain -80 $bulk -80 {lab=VPWR}" \
-            "N $drain 80 $bulk 80 {lab=VGND}"
-
-        lappend instances \
-            [instance sky130_fd_pr/pfet_01v8.sym $x -80 0 [fet_props MP$index pfet_01v8 \
-                [dict get $device wp] $length [dict get $device nf_p]]] \
-            [instance sky130_fd_pr/nfet_01v8.sym $x 80 0 [fet_props MN$index nfet_01v8 \
-                [dict get $device wn] $length [dict get $device nf_n]]]
-
-        foreach {px py flip net} [list \
-                $gate 0 0 $net \
-                $drain -50 1 VPWR \
-                $drain -110 1 VPWR \
-                $bulk -80 1 VPWR \
-                $bulk 80 1 VGND \
-                $drain 50 1 VGND \
-                $drain 110 1 VGND] {
-            incr label
-            lappend instances [instance devices/lab_pin.sym $px $py $flip "name=l$label lab=$net"]
-        }
+        pair $index [dict get $device net] "" $device wires instances label
     }
 
     set lines [list $header {G {}} {K {}} {V {}} {S {}} {E {}}]
     return [join [concat $lines $wires $instances] \n]\n
+}
+
+# Draw one pfet over one nfet; with no output net the drains go to the rails, as a gate load
+proc ::weft::schematic::pair {index in out device wires_name instances_name label_name} {
+    variable stage_pitch
+    upvar 1 $wires_name wires $instances_name instances $label_name label
+    set x [expr {($index - 1) * $stage_pitch}]
+    set gate [expr {$x - 20}]
+    set drain [expr {$x + 20}]
+    set bulk [expr {$x + 120}]
+    set length [dict get $device l]
+
+    lappend wires "N $gate -80 $gate 0 {lab=$in}" "N $gate 0 $gate 80 {lab=$in}"
+    if {$out ne ""} {
+        lappend wires "N $drain -50 $drain 0 {lab=$out}" "N $drain 0 $drain 50 {lab=$out}"
+    }
+    lappend wires "N $drain -80 $bulk -80 {lab=VPWR}" "N $drain 80 $bulk 80 {lab=VGND}"
+
+    lappend instances \
+        [instance sky130_fd_pr/pfet_01v8.sym $x -80 0 [fet_props MP$index pfet_01v8 \
+            [dict get $device wp] $length [dict get $device nf_p]]] \
+        [instance sky130_fd_pr/nfet_01v8.sym $x 80 0 [fet_props MN$index nfet_01v8 \
+            [dict get $device wn] $length [dict get $device nf_n]]]
+
+    if {$out ne ""} {
+        set pins [list $gate 0 0 $in  $drain 0 1 $out  $drain -110 1 VPWR \
+            $bulk -80 1 VPWR  $bulk 80 1 VGND  $drain 110 1 VGND]
+    } else {
+        set pins [list $gate 0 0 $in  $drain -50 1 VPWR  $drain -110 1 VPWR \
+            $bulk -80 1 VPWR  $bulk 80 1 VGND  $drain 50 1 VGND  $drain 110 1 VGND]
+    }
+    foreach {px py flip net} $pins {
+        incr label
+        lappend instances [instance devices/lab_pin.sym $px $py $flip "name=l$label lab=$net"]
+    }
 }
 
 # Gate loads of a cell, none for cells without them

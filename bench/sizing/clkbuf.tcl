@@ -45,23 +45,6 @@ proc fail {message} {
     exit 1
 }
 
-# Write a file under a temporary name, then rename it
-proc write_file {path text} {
-    set temporary $path.tmp[pid]
-    set handle [open $temporary w]
-    fconfigure $handle -translation lf
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $temporary $path
-}
-
-proc read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Model header of one corner, as signoff hands it to a bench
 proc header {corner} {
     set lines [list "* Models of [dict get $corner name], written by bench/sizing/clkbuf.tcl"]
@@ -72,7 +55,7 @@ proc header {corner} {
 # Build, extract and simulate one candidate in its own folder
 proc candidate {folder} {
     global root drive name
-    set point [read_file [file join $folder point.txt]]
+    set point [::weft::views::read_file [file join $folder point.txt]]
     set cell [::weft::cells::buffer clkbuf $drive [dict get $point stages] [::weft::bench::clkbuf::sizing $point]]
     set cells [file join $folder cells]
     file mkdir $cells
@@ -93,7 +76,7 @@ proc candidate {folder} {
         set run [file join $folder [dict get $corner name]]
         file delete -force $run
         file mkdir $run
-        write_file [file join $run header.spice] [header $corner]
+        ::weft::char::write_file [file join $run header.spice] [header $corner]
         set env [list SIGNOFF_HEADER=[file join $run header.spice] SIGNOFF_NETLIST=$netlist \
             SIGNOFF_DIR=$run SIGNOFF_CORNER=[dict get $corner name] \
             SIGNOFF_PROCESS=[dict get $corner process] SIGNOFF_VDD=[dict get $corner vdd] \
@@ -101,7 +84,7 @@ proc candidate {folder} {
         if {[catch {exec env {*}$env tclsh [file join $root bin weft] balance $name -results $run 2>@1} output]} {
             error "balance bench failed at [dict get $corner name] in $run:\n$output"
         }
-        write_file [file join $run balance.out] $output
+        ::weft::char::write_file [file join $run balance.out] $output
         dict set result corners [dict get $corner name] [::weft::bench::clkbuf::figures $output]
         if {[dict get $corner name] eq "tt_025C_1v80"} {
             dict set result delay [::weft::bench::clkbuf::small_delay \
@@ -109,7 +92,7 @@ proc candidate {folder} {
         }
     }
     dict set result area [::weft::char::area $name [file join $cells $name $name.lef]]
-    write_file [file join $folder result.txt] $result
+    ::weft::char::write_file [file join $folder result.txt] $result
 }
 
 # Run candidates, jobs at a time, each in its own folder, and read their results
@@ -121,12 +104,12 @@ proc run_all {points first jobs} {
         set folder [file join $work [format c%03d $index]]
         file delete -force $folder
         file mkdir $folder
-        write_file [file join $folder point.txt] $point
+        ::weft::char::write_file [file join $folder point.txt] $point
         lappend folders $folder
         incr index
     }
     set list [file join $work queue.txt]
-    write_file $list [join $folders \n]\n
+    ::weft::char::write_file $list [join $folders \n]\n
     set script [file join $bench clkbuf.tcl]
     set status [catch {exec xargs -P $jobs -I@ tclsh $script -candidate @ < $list >@ stdout 2>@ stderr} message]
     set results {}
@@ -136,7 +119,7 @@ proc run_all {points first jobs} {
         if {![file readable $path]} {
             fail "candidate [format c%03d $index] ([::weft::bench::clkbuf::key $point]) has no result; see $folder"
         }
-        set result [read_file $path]
+        set result [::weft::views::read_file $path]
         dict set result index $index
         dict set result point $point
         lappend results $result
@@ -174,7 +157,7 @@ if {[lindex $argv 0] eq "-candidate"} {
         puts stderr "candidate [file tail $folder]: $message"
         exit 1
     }
-    set result [read_file [file join $folder result.txt]]
+    set result [::weft::views::read_file [file join $folder result.txt]]
     puts [format "clkbuf study: %s done, worst %.2f%%" [file tail $folder] [::weft::bench::clkbuf::score [dict set result index 0]]]
     exit 0
 }
@@ -299,7 +282,7 @@ puts [join $lines \n]
 set report [list "# Clock buffer sizing study" "" \
     "Written by `tclsh bench/sizing/clkbuf.tcl -jobs $jobs -rounds $rounds -write` on $date in $seconds s, on $name's RC-extracted netlists (signoff extract), with the balance bench at tt_025C_1v80 and ss_100C_1v60. worst is worst_pct over all 49 table points, clock is clock_worst_pct (input slew up to 0.2823 ns), delay is the mean of rise and fall at TT, 0.1225 ns and 0.5 fF, and area is from the LEF. Load is in units of MOS-capacitor gate per unit of the first stage. The first [llength $points] candidates are the coarse grid, and the rest are the pattern search from the best of each stage count." \
     "" {*}$table "" {*}$lines ""]
-write_file [file join $work record.md] [join $report \n]
+::weft::char::write_file [file join $work record.md] [join $report \n]
 puts "clkbuf study: record in [::weft::views::relative [file join $work record.md]]"
 
 if {$write} {
@@ -313,9 +296,9 @@ if {$write} {
             [dict get $chosen 2 index] [::weft::bench::clkbuf::score [dict get $chosen 2]] \
             [dict get $chosen 4 index] [::weft::bench::clkbuf::score [dict get $chosen 4]]]]
     set path [file join $root tech sizing.tcl]
-    write_file $path [::weft::bench::clkbuf::rewrite [read_file $path] \
+    ::weft::char::write_file $path [::weft::bench::clkbuf::rewrite [::weft::views::read_file $path] \
         [::weft::bench::clkbuf::block [dict map {stages result} $chosen {dict get $result point}] $record]]
     file mkdir [file join $root reports]
-    write_file [file join $root reports clkbuf_sizing.md] [join $report \n]
+    ::weft::char::write_file [file join $root reports clkbuf_sizing.md] [join $report \n]
     puts "clkbuf study: wrote tech/sizing.tcl and reports/clkbuf_sizing.md"
 }

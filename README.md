@@ -164,7 +164,7 @@ A clock buffer cannot be sized stage by stage for equal rise and fall. At a 1.5 
 
 The sizing comes from a minimax search, `bench/sizing/clkbuf.tcl`. Each candidate is built with `::weft::cells::buffer` into its own folder under `build/sizing/clkbuf/`, extracted with `signoff extract` (with `-D cells=` pointing `signoff/weft.toml` at the folder), and run through `weft balance` at both CI corners with the corner's model header, as signoff runs it. A candidate's score is the larger worst_pct of the two corners. Ties go to the shorter small-load delay (the mean of rise and fall at TT, 0.1225 ns and 0.5 fF), then to the smaller area from the LEF, then to the earlier candidate.
 
-The search runs a fixed coarse grid of 26 candidates first: the first stage's P width per unit (1.50, 1.66 and 1.82 um), the output stage's (1.45 and 1.66 um) and the load (0, 3 and 6 units), a weaker first stage (N 0.42 um), a taper of 2.5, and four stages with a taper of 4^(1/3). From the best candidate of each stage count it then runs a pattern search. Each round tries one step up and one step down on every stage's P width and on the load, and halves the steps (from 80 nm and 1 unit, down to 20 nm and 0.5) when no neighbour is better. `-rounds` (default 8) limits the rounds of each stage count. Candidates run `-jobs` at a time (default 4), each in its own folder with one ngspice thread, and the run is the same every time.
+The search runs a fixed coarse grid of 26 candidates first: the first stage's P width per unit (1.50, 1.66 and 1.82 um), the output stage's (1.45 and 1.66 um) and the load (0, 3 and 6 units), a weaker first stage (N 0.42 um), a taper of 2.5, and four stages with a taper of 4^(1/3). From the best candidate of each stage count it then runs a pattern search. Each round tries one step up and one step down on every stage's P width and on the load, and halves the steps (from 80 nm and 1 unit, down to 20 nm and 0.5) when no neighbour is better. `-rounds` (default 8) limits the rounds of each stage count. Candidates run `-jobs` at a time (default 4), each in its own folder with one ngspice thread. The order of the candidates is fixed, and two runs of the coarse grid gave the same figures.
 
 ```
 tclsh bench/sizing/clkbuf.tcl -jobs 8 -rounds 5 -write
@@ -203,7 +203,7 @@ Each point runs the input up, then down. After each input ramp the output gets 0
 
 A run that cannot finish writes no Liberty file and removes the one of each corner that it was asked for. That happens for an unknown corner or cell, a cell with no generated views or no extracted netlist, an ngspice error and a failed measurement. The message names the session's deck and log.
 
-`bench/char/session.tcl` runs `weft char` on the drawn cells and prints each corner session's transients and times. `bench/char/compare.tcl` sets INVX1 and INVX4 beside the kit's hd inverters at one table point.
+`bench/char/session.tcl` runs `weft char` on the drawn cells and prints each corner session's transients and times. `bench/char/compare.tcl` sets INVX1, INVX4 and CLKBUFX4 beside the kit's hd inverters and clkbuf_4 at one table point (0.1223 ns and 10 fF unless `-slew` and `-load` say otherwise). At 0.1223 ns and 16 fF at TT, CLKBUFX4 has a rise delay of 216.9 ps and a fall delay of 224.6 ps, against 176.0 ps and 189.7 ps for sky130_fd_sc_hd__clkbuf_4 (`tclsh bench/char/compare.tcl lib/weft__tt_025C_1v80.lib -load 16`).
 
 ## Liberty and Verilog
 

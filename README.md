@@ -253,17 +253,17 @@ The CLKBUFX4 rows come from `signoff run signoff/weft.toml` on the commit that d
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages that it uses, checks that every EDA tool is on PATH, and runs `make test` with an empty HOME. Each stage of `make test` prints its time. On a clean clone of the commit that added the 21-corner sign-off, on an 8-core machine, the whole run took 9 min:
+`.ci/run` installs the Debian packages that it uses, checks that every EDA tool is on PATH, and runs `make test` with an empty HOME. Each stage of `make test` prints its time. On a clean clone of the commit that drew CLKBUFX4 (e5b7764), on an 8-core machine, the whole run took 10 min:
 
 | stage | time |
 |---|---|
-| unit tests | 107 s |
-| generate the drawn cells | 4 s |
-| characterise at the CI corners and merge the library | 36 s |
-| template check | 1 s |
-| `signoff run signoff/weft.toml` | 14 s |
-| characterise at the 21 corners | 343 s |
-| `signoff run signoff/corners.toml` | 28 s |
+| unit tests | 88 s |
+| generate the drawn cells | 3 s |
+| characterise at the CI corners and merge the library | 69 s |
+| template check | 2 s |
+| `signoff run signoff/weft.toml`, with the balance benches and the ratio fault | 139 s |
+| characterise at the 21 corners | 286 s |
+| `signoff run signoff/corners.toml` | 29 s |
 
 The 21-corner characterisation runs as many sessions at once as the machine has cores, and weft measures each session's waveforms in turn as it ends, so it takes longer on fewer cores. It has not been run on a 2-core machine.
 

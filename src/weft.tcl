@@ -20,6 +20,7 @@ foreach file {
     src/char.tcl
     src/balance.tcl
     src/lib.tcl
+    src/sta.tcl
     src/cli.tcl
 } {
     source [file join $::weft_root $file]

@@ -63,7 +63,7 @@ test liberty-write-3 {units, thresholds, corner and the pins of the cells} -body
         {time_unit : "1ns";} {capacitive_load_unit (1.0000000000, "pf");} {leakage_power_unit : "1nW";}
         {slew_lower_threshold_pct_rise : 20;} {slew_upper_threshold_pct_fall : 80;}
         {input_threshold_pct_rise : 50;} {voltage : 1.8;} {temperature : 25;}
-        {library ("weft")} {function : "(!A)";} {timing_sense : "negative_unate";}
+        {library ("weft__tt_025C_1v80")} {function : "(!A)";} {timing_sense : "negative_unate";}
         {pg_pin ("VPWR")} {pg_pin ("VGND")} {cell ("TAP")} {cell_leakage_power : 300.25;}
     } {expr {[string first $pattern $text] >= 0}}
 } -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}

@@ -150,6 +150,11 @@ proc verdict {result check name} {
     foreach item [dict get $result checks $check items] {
         set parts [split [dict get $item name] /]
         set owner [lindex $parts 0]
+
+        # signoff's note on a pending row of the project's own cells judges no variant
+        if {$owner eq "pending"} {
+            continue
+        }
         if {$check eq "abutment" || $owner eq $name} {
             set found 1
             if {[dict get $item status] ne "pass"} {
@@ -188,6 +193,33 @@ proc lone {names} {
         foreach {text boxes} [lindex $why 0] {
             regexp {\(([^()]+)\)$} $text -> text
             lappend rules $text
+        }
+        dict set found $name [lsort -unique $rules]
+    }
+    return $found
+}
+
+# The kit's KLayout deck on each variant's GDS alone; returns name -> rules broken
+proc lone_klayout {names} {
+    global study
+    set deck [file join $::env(PDK_ROOT) sky130A libs.tech klayout drc sky130A_mr.drc]
+    set found [dict create]
+    foreach name $names {
+        set gds [file join $study $name $name.gds]
+        set report [file join $study $name lone.lyrdb]
+        file delete -force $report
+        if {[catch {exec klayout -b -rd input=$gds -rd topcell=$name -rd report=$report \
+                -rd feol=true -rd beol=true -r $deck < /dev/null 2>@1} output] || ![file exists $report]} {
+            fail "klayout's DRC failed on $name alone:\n$output"
+        }
+        set handle [open $report r]
+        set text [read $handle]
+        close $handle
+
+        # only categories that hold an item are broken rules
+        set rules {}
+        foreach {-> rule} [regexp -all -inline {<item>\s*<tags/>\s*<category>'?([^'<]+)'?</category>} $text] {
+            lappend rules $rule
         }
         dict set found $name [lsort -unique $rules]
     }
@@ -266,7 +298,11 @@ foreach placement [dict keys $placements] {
     lappend names ${placement}_tap ${placement}_fill
     puts "study: signoff drc, lvs and abutment on the $placement cells"
     dict set judged $placement [judge study_$placement $names drc,lvs,abutment ${placement}_tap]
-    dict set alone $placement [lone $names]
+    set magic [lone $names]
+    set kit [lone_klayout $names]
+    dict set alone $placement [dict map {name rules} $magic {
+        lsort -unique [concat $rules [dict get $kit $name]]
+    }]
 }
 
 # Choose by area for each um of N width at the balanced unit
@@ -376,7 +412,7 @@ lappend lines "" "The column costs [um [expr {[dict get [rules_for column 600] t
 dict for {placement ratio} $unbalanced {
     lappend lines "The $placement sweep does not balance inside its range: its N finger reaches the models' 0.42 um near P/N 2.66, so its unit is the sweep point nearest balance, P/N $ratio." ""
 }
-lappend lines "Signoff on each placement's INVX1, INVX4, INVX16, TAP and FILLX1, with its own TAP between cells and in rows, and Magic's full DRC on each cell alone, with nothing beside it:" "" \
+lappend lines "Signoff on each placement's INVX1, INVX4, INVX16, TAP and FILLX1, with its own TAP between cells and in rows, and Magic's full DRC and the kit's KLayout deck on each cell alone, with nothing beside it:" "" \
     "| placement | drc | lvs | abutment | alone |" "|---|---|---|---|---|"
 foreach placement [dict keys $placements] {
     set result [dict get $judged $placement]
@@ -392,7 +428,13 @@ foreach placement [dict keys $placements] {
     lappend verdicts [verdict $result abutment rows]
     set broken {}
     dict for {name rules} [dict get $alone $placement] {
-        if {[llength $rules]} {
+        if {![llength $rules]} {
+            continue
+        }
+        # a one-site filler is legal only between cells, so its lone errors are listed as such
+        if {$name eq "${placement}_fill"} {
+            lappend broken "$name breaks [join $rules {, }], as a one-site filler that is legal only between cells"
+        } else {
             lappend broken "$name breaks [join $rules {, }]"
         }
     }

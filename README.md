@@ -14,6 +14,7 @@ You need the following on PATH, with `PDK_ROOT` naming the folder that holds `sk
 | xschem 3.4 | netlisting the schematics |
 | Magic 8.3 | painting the layouts and writing GDS and LEF |
 | ngspice 45 | characterisation and the delay benches |
+| OpenSTA (`sta`) | reading the Liberty files of several corners in one timing session, in the unit tests |
 | Icarus Verilog (`iverilog`, `vvp`) | compiling and simulating the Verilog models in the unit tests |
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, and the Liberty and Verilog models against fresh ngspice runs |
 
@@ -98,9 +99,11 @@ Every generator reads the rule table in `tech/template.tcl`. The table below is 
 | `tap_margin` | 0.745 um | least distance from the tap side to the first contact centre |
 | `side_margin` | 0.305 um | least distance from the other side to the last contact centre |
 
-Every nwell, nsdm, psdm, diffusion and tap shape lies inside the cell boundary, and the well and implant edges lie on it. A cell with transistors, and TAP, therefore meets the well and implant rules alone, and abutted cells form continuous wells and implants in every flip. The nwell spans the cell from `nwell_bottom` to the top edge. nsdm runs along the whole bottom edge and psdm along the whole top edge of every cell, so rows that share a rail meet the same implant on both sides of it wherever their cells lie. Magic would otherwise derive the implants from the diffusion, so weft writes them as mask hints in the `.mag` file. li1 and mcons also stay inside the cell, because the mirrored row's cells lie at other x positions. Each mcon that ties a source or a tap to its rail sits 0.095 um inside the edge, half the mcon spacing, and the rails are 0.59 um wide so that met1 still covers it. Signal pins are on li1, and each covers at least one crossing of an li1 track and a met1 track, with room for a whole mcon around it. `bin/weft check -template` checks every built cell for shapes past the boundary and for signal pins that cover no track crossing. The layout study runs Magic's full DRC on each cell alone, with nothing beside it.
+Every nwell, nsdm, psdm, diffusion and tap shape lies inside the cell boundary, and the well and implant edges lie on it. A cell with transistors, and TAP, therefore meets the well and implant rules alone, and abutted cells form continuous wells and implants in every flip. The nwell spans the cell from `nwell_bottom` to the top edge. nsdm runs along the whole bottom edge and psdm along the whole top edge of every cell, so rows that share a rail meet the same implant on both sides of it wherever their cells lie. Magic would otherwise derive the implants from the diffusion, so weft writes them as mask hints in the `.mag` file. li1 and mcons also stay inside the cell, because the mirrored row's cells lie at other x positions. Each mcon that ties a source or a tap to its rail sits 0.095 um inside the edge, half the mcon spacing, and the rails are 0.59 um wide so that met1 still covers it. Signal pins are on li1, and each covers at least one crossing of an li1 track and a met1 track, with room for a whole mcon around it. `bin/weft check -template` checks every built cell for shapes past the boundary and for signal pins that cover no track crossing. The layout study runs Magic's full DRC and the kit's KLayout deck on each cell alone, with nothing beside it.
 
-Each cell with transistors carries a p tap and an n tap in a column at its left side (the right side when the cell is flipped), each tap in an implant island of its own. The taps stand apart from the fingers instead of butting the outer source. A butted tap must end flush with the diffusion that it butts, so its implant would reach the rail and meet the mirrored row's other implant at a corner. TAP carries the same two taps across its whole width. FILLX1 is one site wide and has no room for a tap, so it holds none. Its nwell is 0.48 um wide, below the 0.84 um minimum, so FILLX1 is legal only beside other cells. It therefore does not meet the well rules alone, and `signoff/pending` lists that under `release1:template:FILLX1`.
+Each cell with transistors carries a p tap and an n tap in a column at its left side (the right side when the cell is flipped), each tap in an implant island of its own. The taps stand apart from the fingers instead of butting the outer source. A butted tap must end flush with the diffusion that it butts, so its implant would reach the rail and meet the mirrored row's other implant at a corner. TAP carries the same two taps across its whole width. FILLX1 is one site wide and has no room for a tap, so it holds none. Its nwell is 0.48 um wide, below the 0.84 um minimum of nwell.1, and has no tap of its own (nwell.4).
+
+A one-site filler is legal only between other cells, as the kit's one-site filler is. signoff's `drc` check judges FILLX1 in a row between TAP cells and its `abutment` check judges it beside every cell in every flip, and both pass. Alone, FILLX1 breaks the well rules, and `reports/layout.md` lists those errors as the lone-cell errors of such a filler.
 
 `reports/layout.md` compares this tap column with tap strips along both rails, and gives the figures behind the choice. The strips leave 1.540 um of height for the N and P fingers together and the column 2.265 um, while the column costs 0.44 um of width in every cell. In the run of `tclsh bench/layout/study.tcl -write` that wrote that report, INVX1, INVX4 and INVX16 take 3, 5 and 16 sites with strips and 4, 6 and 17 sites with the column. The column needs the least area for each micrometre of N width at all three drives (10.57, 3.96 and 2.81 um2 against 11.28, 4.70 and 3.76 um2).
 
@@ -207,7 +210,7 @@ A run that cannot finish writes no Liberty file and removes the one of each corn
 
 ## Liberty and Verilog
 
-There is one Liberty file for each corner, `weft__CORNER.lib`, and each holds the library `weft` with the corner's operating conditions. It follows the kit's hd library in units (ns, V, pF, mA, kohm, nW) and thresholds (50% for delays, 20% and 80% for transitions). Every cell has the power pins VPWR and VGND. TAP and FILLX1 carry area and power pins only, and are marked `dont_use`. Areas come from the LEF.
+There is one Liberty file for each corner, `weft__CORNER.lib`, and each names its library after its file (`weft__tt_025C_1v80` and so on) and holds the corner's operating conditions. The kit names its libraries the same way, so a timing session of several corners can hold them side by side. `tests/sta.test` reads the two CI corners' files into one OpenSTA session with two corners and fails on any warning or error. It follows the kit's hd library in units (ns, V, pF, mA, kohm, nW) and thresholds (50% for delays, 20% and 80% for transitions). Every cell has the power pins VPWR and VGND. TAP and FILLX1 carry area and power pins only, and are marked `dont_use`. Areas come from the LEF.
 
 Each cell's Verilog model is `CELL.v` beside its other views, with the power pins under `USE_POWER_PINS`. An inverter is a `not` primitive with the path `(A -=> Y)`, and a buffer or clock buffer a `buf` primitive with the path `(A => Y)`. Their `specify` delays are `cell_rise` and `cell_fall` of the TT Liberty at 0.1224745 ns and 10 fF. `weft lib` writes the models and merges `weft.lef` (the site and every cell), `weft.v` and the Liberty files into one folder.
 

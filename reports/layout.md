@@ -18,12 +18,12 @@ Each placement's unit (one N and one P finger that fill the bands) is sized for 
 
 The column costs 0.440 um of width in every cell, and the strips leave 0.725 um less height for the fingers than the column. The column needs the least area for each micrometre of N drive at X1, X4, X16 (column, column, column), so the template uses the **column** placement.
 
-Signoff on each placement's INVX1, INVX4, INVX16, TAP and FILLX1, with its own TAP between cells and in rows, and Magic's full DRC on each cell alone, with nothing beside it:
+Signoff on each placement's INVX1, INVX4, INVX16, TAP and FILLX1, with its own TAP between cells and in rows, and Magic's full DRC and the kit's KLayout deck on each cell alone, with nothing beside it:
 
 | placement | drc | lvs | abutment | alone |
 |---|---|---|---|---|
-| strips | pass | pass | pass | strips_fill breaks nwell.4, the others pass |
-| column | pass | pass | pass | column_fill breaks nwell.4, the others pass |
+| strips | pass | pass | pass | strips_fill breaks nwell.1, nwell.4, as a one-site filler that is legal only between cells, the others pass |
+| column | pass | pass | pass | column_fill breaks nwell.1, nwell.4, as a one-site filler that is legal only between cells, the others pass |
 
 ## Unit sweeps
 

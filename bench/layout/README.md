@@ -2,7 +2,7 @@
 
 ## Tap placement study
 
-`bench/layout/study.tcl` compares two placements of the in-cell well and substrate taps: strips along both rails, and a column at one side of the cell. For each placement it sweeps the unit inverter's P/N ratio, extracts every variant with `signoff extract` and resistance, and runs the fanout-of-4 deck of `bench/delay/` on it. The unit of each placement is taken where rise and fall delay cross. The script then draws INVX1, INVX4, INVX16, TAP and FILLX1 of each placement, judges them with `signoff run` (drc, lvs and abutment, with the placement's own TAP) and with Magic's full DRC on each cell alone, and counts the area for each micrometre of N width. The placement that needs the least area at most of the three drives is chosen. For the chosen placement it also measures INVX1 and INVX4 at one delay table point with C and RC extraction, the wire resistance of INVX4, a variant with two contacts on each N drain, and inverters whose N and P devices split into different finger counts.
+`bench/layout/study.tcl` compares two placements of the in-cell well and substrate taps: strips along both rails, and a column at one side of the cell. For each placement it sweeps the unit inverter's P/N ratio, extracts every variant with `signoff extract` and resistance, and runs the fanout-of-4 deck of `bench/delay/` on it. The unit of each placement is taken where rise and fall delay cross. The script then draws INVX1, INVX4, INVX16, TAP and FILLX1 of each placement, judges them with `signoff run` (drc, lvs and abutment, with the placement's own TAP) and with Magic's full DRC and the kit's KLayout deck on each cell alone, and counts the area for each micrometre of N width. The placement that needs the least area at most of the three drives is chosen. For the chosen placement it also measures INVX1 and INVX4 at one delay table point with C and RC extraction, the wire resistance of INVX4, a variant with two contacts on each N drain, and inverters whose N and P devices split into different finger counts.
 
 From the top of the repository, run:
 

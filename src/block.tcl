@@ -1,0 +1,215 @@
+# weft fan-out block
+
+namespace eval ::weft::block {
+    # Input chain, in order from CLK, where each cell is drawn
+    variable chain {BUFX2 BUFX8 INVX2 INVX8}
+
+    # Levels below the root: instance prefix, cell, count, digits of the index
+    variable levels {
+        {branch CLKBUFX4 4 1}
+        {twig INVX4 16 2}
+        {leaf INVX1 64 2}
+    }
+
+    # Tie cells and the output port that each drives
+    variable ties {TIEHI HI TIELO LO}
+
+    # Cells that the flow places itself
+    variable physical {TAP FILLX1}
+
+    # The same tree on sky130hd: kit cell, input pin, output pin
+    variable hd {
+        INVX1 {sky130_fd_sc_hd__inv_1 A Y}
+        INVX2 {sky130_fd_sc_hd__inv_2 A Y}
+        INVX4 {sky130_fd_sc_hd__inv_4 A Y}
+        INVX8 {sky130_fd_sc_hd__inv_8 A Y}
+        BUFX2 {sky130_fd_sc_hd__buf_2 A X}
+        BUFX8 {sky130_fd_sc_hd__buf_8 A X}
+        CLKBUFX4 {sky130_fd_sc_hd__clkbuf_4 A X}
+        CLKBUFX16 {sky130_fd_sc_hd__clkbuf_16 A X}
+        TIEHI {sky130_fd_sc_hd__conb_1 {} HI}
+        TIELO {sky130_fd_sc_hd__conb_1 {} LO}
+    }
+}
+
+# Plan the tree from the cells that are drawn; returns an ordered list of instances
+#   each instance: {name cell input_net output_net}, the ties with an empty input
+proc ::weft::block::plan {cells} {
+    variable chain
+    variable levels
+    variable ties
+    variable physical
+    variable hd
+
+    foreach cell $cells {
+        if {![dict exists $hd $cell] && $cell ni $physical} {
+            error "$cell is not a cell of the fan-out tree"
+        }
+    }
+    foreach cell {CLKBUFX4 INVX4 INVX1} {
+        if {$cell ni $cells} {
+            error "the fan-out tree needs $cell, which is not in the cell list"
+        }
+    }
+
+    # input chain, then the root
+    set instances {}
+    set net CLK
+    set index 0
+    foreach cell $chain {
+        if {$cell in $cells} {
+            set output n_chain$index
+            lappend instances [list chain$index $cell $net $output]
+            set net $output
+            incr index
+        }
+    }
+    set root [expr {"CLKBUFX16" in $cells ? "CLKBUFX16" : "CLKBUFX4"}]
+    lappend instances [list root $root $net n_root]
+
+    # four levels of fan-out by four
+    set drivers [list n_root]
+    foreach level $levels {
+        lassign $level prefix cell count digits
+        set fanout [expr {$count / [llength $drivers]}]
+        set outputs {}
+        for {set i 0} {$i < $count} {incr i} {
+            set name $prefix[format %0${digits}d $i]
+            set input [lindex $drivers [expr {$i / $fanout}]]
+            set output [expr {$prefix eq "leaf" ? "Y[format %02d $i]" : "n_$name"}]
+            lappend instances [list $name $cell $input $output]
+            lappend outputs $output
+        }
+        set drivers $outputs
+    }
+
+    foreach {cell port} $ties {
+        if {$cell in $cells} {
+            lappend instances [list [string tolower $cell] $cell {} $port]
+        }
+    }
+    return $instances
+}
+
+# Short description of the tree, level by level
+proc ::weft::block::describe {instances} {
+    set groups {}
+    foreach instance $instances {
+        lassign $instance name cell input
+        if {$input eq ""} {
+            continue
+        }
+        set level [regsub {[0-9]+$} $name ""]
+        if {$level eq "chain" || ![llength $groups] || [lindex $groups end 0] ne $level} {
+            lappend groups [list $level $cell 1]
+        } else {
+            lset groups end 2 [expr {[lindex $groups end 2] + 1}]
+        }
+    }
+    set parts [list CLK]
+    foreach group $groups {
+        lassign $group level cell count
+        lappend parts [expr {$count > 1 ? "$count $cell" : $cell}]
+    }
+    return [join $parts {, }]
+}
+
+# Leaf instances, whose input pins are the tree's sinks
+proc ::weft::block::leaves {instances} {
+    lmap instance $instances {
+        expr {[string match leaf* [lindex $instance 0]] ? [lindex $instance 0] : [continue]}
+    }
+}
+
+# Instances from CLK to one leaf, in order
+proc ::weft::block::path {instances leaf} {
+    set driver [dict create]
+    set found ""
+    foreach instance $instances {
+        lassign $instance name cell input output
+        dict set driver $output $instance
+        if {$name eq $leaf} {
+            set found $instance
+        }
+    }
+    if {$found eq ""} {
+        error "the tree has no instance $leaf"
+    }
+    set path [list $found]
+    while {[set net [lindex $path 0 2]] ne "CLK"} {
+        set path [linsert $path 0 [dict get $driver $net]]
+    }
+    return $path
+}
+
+# Structural Verilog of the tree on weft's cells or the kit's hd cells
+proc ::weft::block::verilog {instances library} {
+    variable hd
+    if {$library ni {weft hd}} {
+        error "unknown library '$library' of the fan-out tree, expected weft or hd"
+    }
+    set ports [list CLK]
+    set outputs {}
+    set wires {}
+    foreach instance $instances {
+        set output [lindex $instance 3]
+        if {[string match n_* $output]} {
+            lappend wires $output
+        } else {
+            lappend outputs $output
+        }
+    }
+    lappend ports {*}$outputs
+
+    set lines [list "// Fan-out tree [describe $instances], on the $library cells." \
+        "// Generated by weft block (src/block.tcl); rebuild, never edit." "" \
+        "module fanout ([join $ports {, }]);" "  input CLK;"]
+    foreach port $outputs {
+        lappend lines "  output $port;"
+    }
+    foreach wire $wires {
+        lappend lines "  wire $wire;"
+    }
+    lappend lines ""
+    foreach instance $instances {
+        lassign $instance name cell input output
+        if {$library eq "hd"} {
+            lassign [dict get $hd $cell] master in out
+        } else {
+            lassign [list $cell A [expr {$input eq "" ? [dict get {TIEHI HI TIELO LO} $cell] : "Y"}]] master in out
+        }
+        set pins {}
+        if {$input ne ""} {
+            lappend pins ".$in\($input\)"
+        }
+        lappend pins ".$out\($output\)"
+        lappend lines "  $master $name ([join $pins {, }]);"
+    }
+    lappend lines "endmodule"
+    return [join $lines \n]\n
+}
+
+# Write the two trees into a folder, checking that every cell in the list is drawn
+proc ::weft::block::write_trees {cells folder {built ""}} {
+    variable physical
+    if {$built eq ""} {
+        set built [::weft::env::path build cells]
+    }
+    foreach cell $cells {
+        if {![file exists [file join $built $cell $cell.lef]]} {
+            error "$cell is not drawn: [file join $built $cell $cell.lef] is missing"
+        }
+    }
+    set instances [plan $cells]
+    file mkdir $folder
+    set written {}
+    foreach {library file} {weft tree.v hd tree_hd.v} {
+        set path [file join $folder $file]
+        ::weft::views::write_file $path.partial [verilog $instances $library]
+        lappend written $path
+    }
+    foreach path $written {
+        file rename -force $path.partial $path
+    }
+    return $instances
+}

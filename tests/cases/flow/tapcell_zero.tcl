@@ -1,0 +1,1 @@
+tapcell -distance 0 -tapcell_master TAP

@@ -254,6 +254,54 @@ While you work on a clock buffer, `signoff sim` runs the bench alone at one corn
 
 The CLKBUFX4 rows come from `signoff run signoff/weft.toml` on the commit that drew CLKBUFX4, and the kit's rows from `tclsh bench/char/balance_kit.tcl`. CLKBUFX4's loads run to 0.72 pF, against 0.517 pF in the kit's table, so the two grids share the slews but not the largest loads.
 
+## Fan-out block
+
+The fan-out block is a clock tree of the drawn cells, placed and routed with OpenROAD so that the cells are shown to work in a real row. A CLKBUFX4 root drives four CLKBUFX4, sixteen INVX4 and sixty-four INVX1, and each INVX1 drives one output port (Y00 to Y63). The tree writer in `src/block.tcl` writes it twice into `build/block/`, once on weft's cells (`tree.v`) and once on the kit's hd cells (`tree_hd.v`), from the cells that are drawn:
+
+```
+echo 'source src/weft.tcl; ::weft::block::write_trees {INVX1 INVX4 CLKBUFX4 TAP FILLX1} build/block' | tclsh
+```
+
+`block/flow.tcl` places and routes either tree. Run it from the project's root after `make lib`, with `FLOW_HOME` naming the OpenROAD flow scripts' `flow` folder:
+
+```
+BLOCK_LIBRARY=weft BLOCK_NETLIST=build/block/tree.v BLOCK_OUT=build/block/weft \
+    openroad -exit -no_init -threads 3 block/flow.tcl
+BLOCK_LIBRARY=hd BLOCK_NETLIST=build/block/tree_hd.v BLOCK_OUT=build/block/hd \
+    openroad -exit -no_init -threads 3 block/flow.tcl
+```
+
+The weft run reads the sky130hs platform's technology LEF, RC rules and layer map, because its rows and tracks equal weft's, with `build/lib/weft.lef` and the TT Liberty. Its li1, met1 and met2 tracks come from the rule table in `tech/template.tcl`, and its met1 rails are the rule table's 0.59 um wide. TAP is the tap and end cell, and FILLX1 fills the gaps. The hd run takes every setting from the sky130hd platform. Both runs name the supply nets VPWR and VGND, floorplan at 40% utilisation, and draw the platform's met4 and met5 straps. The flow never buffers or resizes: it fails if the routed block holds any instance other than those of the tree, the taps and the fillers, or if any connection has changed. `block/fanout.sdc` holds the block's constraints.
+
+Clock tree synthesis runs in a process of its own on the placed block, and `cts.txt` keeps what it printed. It has no register sinks to balance, so it must change nothing. On weft's cells it stops with RSZ-0022 (no buffers found), because OpenROAD's resizer leaves out every buffer whose name marks it as a clock buffer, and weft has no other buffer drawn yet. On the hd cells OpenROAD 26Q2 crashes inside `TritonCTS::separateMacroRegSinks` when it follows the tree to the nets that end at output ports. In both cases the flow goes on with the placed block as it was.
+
+The run folder holds these files, and appears only when the run has finished with no routing violation. A failed run leaves `BLOCK_OUT.partial` behind.
+
+| file | contents |
+|---|---|
+| `fanout.def`, `fanout.odb` | the routed block |
+| `fanout.v` | the routed netlist without taps and fillers, for OpenSTA |
+| `fanout.spef` | parasitics from OpenRCX with the platform's `rcx_patterns.rules` |
+| `fanout.gds` | the routed DEF streamed by `block/stream.py`, with each cell's own GDS (weft: `build/cells/CELL/CELL.gds`) |
+| `figures.tcl` | the block's figures, also printed at the end of the run |
+| `cts.txt` | what clock tree synthesis printed, and its result |
+| `drc.rpt` | the detailed router's violations, empty when there are none |
+| `placed.odb` | the placed block that clock tree synthesis reads |
+
+Two runs of either library give the same DEF and GDS. The figures below come from one run of each, on the commit that added the flow, on an 8-core machine with three threads:
+
+| figure | weft | hd |
+|---|---|---|
+| die area | 2008.8 um2 | 1206.5 um2 |
+| core area | 1476.9 um2 | 908.4 um2 |
+| cell area of the tree | 666.5 um2 | 377.9 um2 |
+| instances (tree, taps, fillers) | 85, 35, 437 | 85, 13, 112 |
+| routed wire length | 1115.9 um | 759.3 um |
+| routing violations | 0 | 0 |
+| run time | 7.8 s | 14.0 s |
+
+`signoff run signoff/weft.toml --only routed` judges the weft block: it must use every row cell as now drawn, and its GDS must pass Magic's and the kit's KLayout DRC and Magic and netgen LVS. The hd block is not signed off.
+
 ## Continuous integration
 
 `.ci/run` installs the Debian packages that it uses, checks that every EDA tool is on PATH, and runs `make test` with an empty HOME. Each stage of `make test` prints its time. On a clean clone of the commit that drew CLKBUFX4 (e5b7764), on an 8-core machine, the whole run took 10 min:
@@ -279,6 +327,7 @@ The 21-corner characterisation runs as many sessions at once as the machine has 
 | `tech/` | the rule table, the sizing table, the site LEF, the corner table and the script that cuts it |
 | `cells/CELL/` | committed views, the Verilog model among them |
 | `lib/` | the committed library: `weft.lef`, `weft.v` and `weft__CORNER.lib` at the CI corners |
+| `block/` | the fan-out block's flow, its stream script and its constraints |
 | `bench/` | the sizing bench, the delay benches on extracted netlists, the layout study, the characterisation benchmark and the Liberty comparison with the kit |
 | `reports/` | short generated reports, such as the layout study and the balance list |
 | `doc/` | the design review table and the roadmap |

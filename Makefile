@@ -8,7 +8,7 @@ CORNERS := ci
 JOBS ?= $(shell nproc)
 VIEWS := sch sym spice cdl mag lef
 
-.PHONY: all lib views unit template signoff corners test clean corners-table
+.PHONY: all lib views block block-views unit template signoff corners test clean corners-table
 
 all: $(foreach cell,$(DRAWN),build/cells/$(cell)/$(cell).mag)
 
@@ -41,6 +41,15 @@ views: lib
 	done
 	$(WEFT) lib $(DRAWN) -corners $(CORNERS)
 
+# place, route and time the fan-out tree on weft and on sky130hd
+block: lib
+	$(WEFT) block $(DRAWN) -jobs $(JOBS)
+
+# copy the trees and the skew report of the last block run into the committed tree
+block-views: block
+	cp build/block/tree.v build/block/tree_hd.v block/
+	cp build/block/skew.md reports/skew.md
+
 unit:
 	tclsh tests/all.tcl
 
@@ -48,7 +57,7 @@ template: all
 	$(WEFT) check -template $(DRAWN)
 
 # sign off, then gather the balance bench's lists into reports/balance.md
-signoff: lib
+signoff: block
 	signoff run signoff/weft.toml
 	$(WEFT) balance -report
 
@@ -67,6 +76,8 @@ test:
 	echo "time: characterisation and library $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); $(WEFT) check -template $(DRAWN); \
 	echo "time: template check $$(( $$(date +%s) - start )) s"
+	@set -e; start=$$(date +%s); $(WEFT) block $(DRAWN) -jobs $(JOBS); \
+	echo "time: block $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); signoff run signoff/weft.toml; $(WEFT) balance -report; \
 	echo "time: signoff run $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); $(WEFT) char $(DRAWN) -corners all -jobs $(JOBS) -out build/lib/corners; \

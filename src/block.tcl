@@ -213,3 +213,123 @@ proc ::weft::block::write_trees {cells folder {built ""}} {
     }
     return $instances
 }
+
+# Read a routed DEF: die area in um2, instances by master, and routed wire length by layer in um
+proc ::weft::block::read_def {path} {
+    if {![file isfile $path]} {
+        error "DEF file $path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^\s*UNITS DISTANCE MICRONS (\d+) ;} $text -> units]} {
+        error "$path has no UNITS DISTANCE MICRONS line"
+    }
+    if {![regexp -line {^\s*DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \) ;} $text -> x1 y1 x2 y2]} {
+        error "$path has no DIEAREA of two points"
+    }
+    if {![regexp -line {^END DESIGN\s*$} $text]} {
+        error "$path is cut off: it has no END DESIGN"
+    }
+    set area [expr {double($x2 - $x1) * ($y2 - $y1) / $units / $units}]
+
+    # Count instances by master
+    if {![regexp {\nCOMPONENTS (\d+) ;(.*?)\nEND COMPONENTS} $text -> count body]} {
+        error "$path has no COMPONENTS section"
+    }
+    set masters [dict create]
+    set found 0
+    foreach statement [split $body ";"] {
+        set words [string trim $statement]
+        if {$words eq ""} {
+            continue
+        }
+        if {[lindex $words 0] ne "-" || [llength $words] < 3} {
+            error "$path has a garbled component: [string range $words 0 60]"
+        }
+        dict incr masters [lindex $words 2]
+        incr found
+    }
+    if {$found != $count} {
+        error "$path declares $count components and lists $found"
+    }
+
+    # Add up the routed segments of the signal nets
+    if {![regexp {\nNETS (\d+) ;(.*?)\nEND NETS} $text -> count body]} {
+        error "$path has no NETS section"
+    }
+    set lengths [dict create]
+    foreach statement [split $body ";"] {
+        set words [string map {( " ( " ) " ) "} $statement]
+        set layer ""
+        set last {}
+        set i 0
+        while {$i < [llength $words]} {
+            set word [lindex $words $i]
+            if {$word in {ROUTED FIXED COVER NOSHIELD NEW}} {
+                incr i
+                set layer [lindex $words $i]
+                set last {}
+            } elseif {$word eq "RECT" || $word eq "VIRTUAL"} {
+                # a patch or a virtual point carries no wire length
+                set i [expr {[lsearch -start $i $words ")"]}]
+                set last {}
+            } elseif {$word eq "(" && $layer ne ""} {
+                set close [lsearch -start $i $words ")"]
+                if {$close < 0} {
+                    error "$path has an unclosed point in a route on $layer"
+                }
+                lassign [lrange $words [expr {$i + 1}] [expr {$close - 1}]] x y
+                if {$x eq "*"} {
+                    set x [lindex $last 0]
+                }
+                if {$y eq "*"} {
+                    set y [lindex $last 1]
+                }
+                if {![string is integer -strict $x] || ![string is integer -strict $y]} {
+                    error "$path has a garbled point ( [lrange $words [expr {$i + 1}] [expr {$close - 1}]] ) on $layer"
+                }
+                if {[llength $last]} {
+                    if {![dict exists $lengths $layer]} {
+                        dict set lengths $layer 0.0
+                    }
+                    dict set lengths $layer [expr {[dict get $lengths $layer] \
+                        + double(abs($x - [lindex $last 0]) + abs($y - [lindex $last 1])) / $units}]
+                }
+                set last [list $x $y]
+                set i $close
+            } elseif {$word eq "+"} {
+                set layer ""
+                set last {}
+            }
+            incr i
+        }
+    }
+    return [dict create area_um2 $area masters $masters wire_um $lengths]
+}
+
+# Place and route one tree with block/flow.tcl; returns the run's figures
+proc ::weft::block::flow {library netlist out threads} {
+    foreach tool {openroad klayout} {
+        if {[auto_execok $tool] eq ""} {
+            error "$tool is not on PATH"
+        }
+    }
+    if {![info exists ::env(FLOW_HOME)] || ![file isdirectory $::env(FLOW_HOME)]} {
+        error "FLOW_HOME must name the OpenROAD flow scripts' flow folder"
+    }
+    set log $out.log
+    puts "weft: placing and routing the $library tree into [::weft::views::relative $out]"
+    set here [pwd]
+    cd [::weft::env::path]
+    set status [catch {
+        exec env BLOCK_LIBRARY=$library BLOCK_NETLIST=$netlist BLOCK_OUT=$out \
+            openroad -exit -no_init -threads $threads [::weft::env::path block flow.tcl] \
+            > $log 2>@1 < /dev/null
+    } message]
+    cd $here
+    if {$status || ![file isfile [file join $out figures.tcl]]} {
+        error "the $library flow failed, see [::weft::views::relative $log]"
+    }
+    return [::weft::flow::read_figures [file join $out figures.tcl]]
+}

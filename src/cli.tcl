@@ -19,6 +19,9 @@ namespace eval ::weft::cli {
                                             signoff command bench (SIGNOFF_* environment); the
                                             list goes to DIR (default build/balance)
   weft balance -report                      gather build/balance/*.md into reports/balance.md
+  weft block CELL ... [-out DIR] [-jobs N]   fan-out tree of the drawn cells on weft and on sky130hd,
+                                            placed, routed and timed, with the skew report, into DIR
+                                            (default build/block)
   options of gen: -kit NAME (default: $PDK, else sky130A)}
 }
 
@@ -60,6 +63,9 @@ proc ::weft::cli::dispatch {argv} {
         }
         balance {
             balance {*}$rest
+        }
+        block {
+            block {*}$rest
         }
         help - -h - --help {
             puts $usage
@@ -253,4 +259,42 @@ proc ::weft::cli::balance {args} {
     }
     set ::weft::balance::results $results
     ::weft::balance::main [lindex $names 0]
+}
+
+# Build and time the fan-out block after reading the options
+proc ::weft::cli::block {args} {
+    variable usage
+    set out [::weft::env::path build block]
+    set jobs 2
+    set names {}
+    for {set i 0} {$i < [llength $args]} {incr i} {
+        set word [lindex $args $i]
+        switch -- $word {
+            -out - -jobs {
+                incr i
+                if {$i >= [llength $args]} {
+                    fail "$word needs a value\n$usage"
+                }
+                set [dict get {-out out -jobs jobs} $word] [lindex $args $i]
+            }
+            default {
+                if {[string index $word 0] eq "-"} {
+                    fail "unknown option '$word' of block\n$usage"
+                }
+                if {$word ni $names} {
+                    lappend names $word
+                }
+            }
+        }
+    }
+    if {![llength $names]} {
+        fail "block needs the drawn cells' names\n$usage"
+    }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        fail "-jobs must be a positive integer, got '$jobs'"
+    }
+    if {[catch {::weft::block::plan $names} message]} {
+        fail $message
+    }
+    ::weft::block::main $names [file normalize $out] $jobs
 }

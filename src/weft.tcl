@@ -21,6 +21,7 @@ foreach file {
     src/balance.tcl
     src/lib.tcl
     src/sta.tcl
+    block/procs.tcl
     src/block.tcl
     src/cli.tcl
 } {

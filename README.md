@@ -279,7 +279,7 @@ The 21-corner characterisation runs as many sessions at once as the machine has 
 | `tech/` | the rule table, the sizing table, the site LEF, the corner table and the script that cuts it |
 | `cells/CELL/` | committed views, the Verilog model among them |
 | `lib/` | the committed library: `weft.lef`, `weft.v` and `weft__CORNER.lib` at the CI corners |
-| `bench/` | the sizing bench, the delay benches on extracted netlists, the layout study, the characterisation benchmark and the Liberty comparison with the kit |
+| `bench/` | the sizing bench, the delay benches on extracted netlists, the layout study, the characterisation benchmark, the Liberty comparison with the kit and the fan-out tree in SPICE |
 | `reports/` | short generated reports, such as the layout study and the balance list |
 | `doc/` | the design review table and the roadmap |
 | `signoff/` | the sign-off configuration, its locked limits, and the pending list |

@@ -44,7 +44,7 @@ proc ::weft::path::split_node {token delimiter} {
 }
 
 # Read an OpenRCX SPEF; returns a dict of path, ports and nets
-#   each net: total (pF), line, conn {{P port dir} {I instance pin dir}}, caps {{nodes pF line}},
+#   each net: total (pF), line, conn {{P port dir} {I instance pin dir cell}}, caps {{nodes pF line}},
 #   res {{node node ohm line}}; a node is {port} or {owner suffix}, names unescaped
 proc ::weft::path::read_spef {path} {
     variable cap_units
@@ -274,10 +274,11 @@ proc ::weft::path::attributes {words} {
     return 1
 }
 
-# One *P or *I line of a D_NET as {P port dir} or {I instance pin dir}
+# One *P or *I line of a D_NET as {P port dir} or {I instance pin dir cell}, the cell from *D if given
 proc ::weft::path::connection {words map delimiter bad} {
     lassign $words kind token direction
-    if {[llength $words] < 3 || $direction ni {I O B} || ![attributes [lrange $words 3 end]]} {
+    set fields [lrange $words 3 end]
+    if {[llength $words] < 3 || $direction ni {I O B} || ![attributes $fields]} {
         error $bad
     }
     set node [node $token $map $delimiter $bad]
@@ -290,7 +291,9 @@ proc ::weft::path::connection {words map delimiter bad} {
     if {[llength $node] != 2} {
         error $bad
     }
-    return [list I {*}$node $direction]
+    set at [lsearch -exact $fields *D]
+    set cell [expr {$at < 0 ? "" : [unescape [lindex $fields $at+1]]}]
+    return [list I {*}$node $direction $cell]
 }
 
 # Every net of the tree with its driver and sinks: a pin as {I instance pin}, a port as {P name}
@@ -319,14 +322,32 @@ proc ::weft::path::nets {instances} {
     return $nets
 }
 
-# Check that every net of the tree has a D_NET that connects the tree's pins and nothing else
+# Check that every net of the tree has a D_NET that connects the tree's pins and nothing else, on
+# the plan's cells
 proc ::weft::path::check_connections {spef instances} {
     set path [dict get $spef path]
+    set cells [dict create]
+    foreach instance $instances {
+        dict set cells [lindex $instance 0] [lindex $instance 1]
+    }
     dict for {net pins} [nets $instances] {
         if {![dict exists $spef nets $net]} {
             error "SPEF $path has no D_NET for the tree's net $net"
         }
-        set found [lsort -unique [lmap entry [dict get $spef nets $net conn] {lrange $entry 0 end-1}]]
+        set line [dict get $spef nets $net line]
+        set found {}
+        foreach entry [dict get $spef nets $net conn] {
+            if {[lindex $entry 0] eq "P"} {
+                lappend found [lrange $entry 0 1]
+                continue
+            }
+            lassign $entry -> instance pin direction cell
+            lappend found [list I $instance $pin]
+            if {$cell ne "" && [dict exists $cells $instance] && $cell ne [dict get $cells $instance]} {
+                error "SPEF $path line $line: D_NET $net gives $instance as $cell, the tree as [dict get $cells $instance]"
+            }
+        }
+        set found [lsort -unique $found]
         set pins [lsort $pins]
         if {$found ne $pins} {
             set missing [lmap pin $pins {expr {$pin in $found ? [continue] : [pin_name $pin]}}]
@@ -338,7 +359,7 @@ proc ::weft::path::check_connections {spef instances} {
             if {[llength $extra]} {
                 lappend parts "also connects [join $extra {, }]"
             }
-            error "SPEF $path line [dict get $spef nets $net line]: D_NET $net [join $parts { and }]"
+            error "SPEF $path line $line: D_NET $net [join $parts { and }]"
         }
         foreach port [lsearch -all -inline -index 0 $pins P] {
             if {![dict exists $spef ports [lindex $port 1]]} {

@@ -73,7 +73,7 @@ test path-spef-1 {the pair's SPEF reads into nets in pF, with names from the NAM
     list [dict get $spef ports] [lsort [dict keys [dict get $spef nets]]] \
         [dict get $spef nets n_root total] [dict get $spef nets n_root conn] \
         [lindex [dict get $spef nets n_root res] 1] [lindex [dict get $spef nets CLK caps] 0]
-} -result {{CLK I Y00 O} {CLK Y00 n_root} 0.00243548 {{I root Y O} {I leaf00 A I}} {{n_root 1} {leaf00 A} 20.0 48} {CLK 0.0002 32}}
+} -result {{CLK I Y00 O} {CLK Y00 n_root} 0.00243548 {{I root Y O CLKBUFX4} {I leaf00 A I INVX1}} {{n_root 1} {leaf00 A} 20.0 48} {CLK 0.0002 32}}
 
 test path-spef-2 {capacitance in fF and resistance in kohm come out in pF and ohm} -body {
     set path [variant units "*C_UNIT 1 PF\n*R_UNIT 1 OHM" "*C_UNIT 1 FF\n*R_UNIT 1 KOHM"]
@@ -146,22 +146,27 @@ test path-conn-4 {a D_NET that lacks a pin of the tree fails} -body {
     refusal ::weft::path::check_connections $spef $pair
 } -result {SPEF lack.spef line 51: D_NET Y00 lacks port Y00}
 
-test path-conn-5 {a resistor to another net's node fails in the network model} -body {
+test path-conn-5 {a D_NET that puts another cell on an instance fails} -body {
+    set spef [::weft::path::read_spef [variant cell "*I *4:Y O *D CLKBUFX4" "*I *4:Y O *D CLKBUFX16"]]
+    refusal ::weft::path::check_connections $spef $pair
+} -result {SPEF cell.spef line 38: D_NET n_root gives root as CLKBUFX16, the tree as CLKBUFX4}
+
+test path-conn-6 {a resistor to another net's node fails in the network model} -body {
     set spef [::weft::path::read_spef [variant foreign "2 *3:1 *5:A 20" "2 *3:1 *1:4 20"]]
     refusal ::weft::path::circuit $spef $pair network 0.002
 } -result {SPEF foreign.spef D_NET n_root line 48: a resistor ends on CLK:4, which is not on n_root}
 
-test path-conn-6 {a pin that no resistor reaches fails in the network model} -body {
+test path-conn-7 {a pin that no resistor reaches fails in the network model} -body {
     set spef [::weft::path::read_spef [variant open "2 *3:1 *5:A 20" "2 *3:1 *3:2 20"]]
     refusal ::weft::path::circuit $spef $pair network 0.002
 } -result {SPEF open.spef D_NET n_root: no path of resistors joins leaf00/A to the driver}
 
-test path-conn-7 {the lumped model puts each D_NET total on one node and the port load on Y00} -body {
+test path-conn-8 {the lumped model puts each D_NET total on one node and the port load on Y00} -body {
     set circuit [::weft::path::circuit [::weft::path::read_spef $pair_spef] $pair lumped 0.002]
     list [dict get $circuit instances] [dict get $circuit elements] [dict get $circuit sources] [dict get $circuit probes]
 } -result {{{root CLKBUFX4 t_clk t_n_root} {leaf00 INVX1 t_n_root t_y00}} {{c_w_clk t_clk 0 0.0004p} {c_w_n_root t_n_root 0 0.00243548p} {c_w_y00 t_y00 0 0.0006p} {cload_w_y00 t_y00 0 0.002p}} t_clk {leaf00 t_n_root}}
 
-test path-conn-8 {a coupling capacitor is grounded on the side of the net that lists it} -body {
+test path-conn-9 {a coupling capacitor is grounded on the side of the net that lists it} -body {
     set spef [::weft::path::read_spef [variant coupling "2 Y00 0.0003" "2 *1:1 Y00 0.0003"]]
     set circuit [::weft::path::circuit $spef $pair network 0.002]
     lsearch -all -inline -glob [dict get $circuit elements] c_w_y00*

@@ -4,7 +4,7 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root src weft.tcl]
 
-set usage "usage: tclsh bench/path/run.tcl -spef PATH ?-sta FILE? ?-corners ci|NAME,...? ?-model lumped|network? ?-work DIR? ?-netlists DIR?"
+set usage "usage: tclsh bench/path/run.tcl -spef PATH ?-sta FILE? ?-corners ci|NAME,...? ?-model lumped|network? ?-work DIR? ?-netlists DIR? ?-cells LIST?"
 
 proc fail {message} {
     puts stderr "path: $message"
@@ -13,12 +13,12 @@ proc fail {message} {
 
 # Read the options
 set given [dict create -corners ci -model lumped -work [file join $root build bench path] \
-    -netlists [file join $root build extracted] -sta ""]
+    -netlists [file join $root build extracted] -sta "" -cells {INVX1 INVX4 CLKBUFX4 TAP FILLX1}]
 if {[llength $argv] % 2} {
     fail "options come in pairs\n$usage"
 }
 foreach {option value} $argv {
-    if {$option ni {-spef -sta -corners -model -work -netlists}} {
+    if {$option ni {-spef -sta -corners -model -work -netlists -cells}} {
         fail "unknown option '$option'\n$usage"
     }
     dict set given $option $value
@@ -30,7 +30,7 @@ if {![dict exists $given -spef]} {
 # Check the inputs before any run
 try {
     set corners [lmap row [::weft::corners::select [dict get $given -corners]] {dict get $row name}]
-    set instances [::weft::block::plan {INVX1 INVX4 CLKBUFX4 TAP FILLX1}]
+    set instances [::weft::block::plan [dict get $given -cells]]
     set sta ""
     if {[dict get $given -sta] ne ""} {
         set sta [::weft::views::read_file [dict get $given -sta]]

@@ -21,7 +21,7 @@ An arrival runs from 50% of CLK to 50% of the leaf input, for the CLK rise and t
 
 ## Checks on the inputs
 
-The whole SPEF is read before the deck is written. A line that does not parse, a value for more than one corner, a reduced net (`*R_NET`), a name missing from the NAME_MAP and a D_NET whose total differs from the sum of its CAP lines by more than 0.1% each stop the run with the file and line. Every net of the tree must have a D_NET, and that D_NET's `*CONN` section must list exactly the tree's pins and ports on the net. A routed netlist that differs from the plan, for example by an inserted buffer, therefore stops the run. In the network model, every pin and inner node of a net must be joined to the net's driver by resistors.
+The whole SPEF is read before the deck is written. A line that does not parse, a value for more than one corner, a reduced net (`*R_NET`), a name missing from the NAME_MAP and a D_NET whose total differs from the sum of its CAP lines by more than 0.1% each stop the run with the file and line. Every net of the tree must have a D_NET, and that D_NET's `*CONN` section must list exactly the tree's pins and ports on the net, with the plan's cell wherever it names one (`*D`). A routed netlist that differs from the plan, for example by an inserted buffer, therefore stops the run. In the network model, every pin and inner node of a net must be joined to the net's driver by resistors.
 
 Every cell must have its netlist with `.subckt CELL A Y VPWR VGND`. An ngspice error, a missing or garbled waveform file and a failed measurement stop the run, and the message names the deck and the log.
 
@@ -46,6 +46,7 @@ tclsh bench/path/run.tcl -spef fanout.spef -sta arrivals.tcl
 | `-model lumped\|network` | the model of the nets (default `lumped`) |
 | `-work DIR` | folder of the run folders, one for each corner and model (default `build/bench/path`) |
 | `-netlists DIR` | folder of the cells' netlists (default `build/extracted`) |
+| `-cells LIST` | the drawn cells that the tree is planned from (default `"INVX1 INVX4 CLKBUFX4 TAP FILLX1"`) |
 
 For each corner the bench prints the run folder, the ngspice time, and the simulated slowest and fastest leaf of each CLK edge. With `-sta` it adds the comparison table and exits with status 1 if a corner fails.
 

@@ -23,6 +23,7 @@ foreach file {
     src/sta.tcl
     block/procs.tcl
     src/block.tcl
+    src/path.tcl
     src/cli.tcl
 } {
     source [file join $::weft_root $file]

@@ -22,6 +22,7 @@ foreach file {
     src/lib.tcl
     src/sta.tcl
     src/block.tcl
+    src/skew.tcl
     src/cli.tcl
 } {
     source [file join $::weft_root $file]

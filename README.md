@@ -14,7 +14,7 @@ You need the following on PATH, with `PDK_ROOT` naming the folder that holds `sk
 | xschem 3.4 | netlisting the schematics |
 | Magic 8.3 | painting the layouts and writing GDS and LEF |
 | ngspice 45 | characterisation and the delay benches |
-| OpenSTA (`sta`) | reading the Liberty files of several corners in one timing session, in the unit tests |
+| OpenSTA (`sta`) | reading the Liberty files of several corners in one timing session, and timing the fan-out block |
 | Icarus Verilog (`iverilog`, `vvp`) | compiling and simulating the Verilog models in the unit tests |
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, and the Liberty and Verilog models against fresh ngspice runs |
 
@@ -254,6 +254,51 @@ While you work on a clock buffer, `signoff sim` runs the bench alone at one corn
 
 The CLKBUFX4 rows come from `signoff run signoff/weft.toml` on the commit that drew CLKBUFX4, and the kit's rows from `tclsh bench/char/balance_kit.tcl`. CLKBUFX4's loads run to 0.72 pF, against 0.517 pF in the kit's table, so the two grids share the slews but not the largest loads.
 
+## Fan-out block timing
+
+The fan-out block is a clock tree of the drawn cells: CLK drives a CLKBUFX4 root, which drives four CLKBUFX4 branches, sixteen INVX4 twigs and sixty-four INVX1 leaves, and leaf NN drives the output YNN. `src/block.tcl` plans it and writes it twice, on weft's cells (`tree.v`) and on the kit's sky130_fd_sc_hd__clkbuf_4, inv_4 and inv_1 (`tree_hd.v`), with the same instance names. The input pins of the leaves are the sinks of the tree. The tree inverts once, at the twigs, so a rising CLK edge makes a falling leaf input and a falling CLK edge a rising one.
+
+`block/fanout.sdc` holds the constraints: a 10 ns clock on CLK with a 0.1224745 ns input transition, 2 fF on every output, and propagated clocks. `block/sta.tcl` is the OpenSTA script that times one tree at both CI corners in one session. It defines the corners, reads each corner's Liberty file, the netlist, the constraints and, for a routed tree, the same SPEF at each corner, and then prints `report_arrival -digits 5` for CLK and for every leaf input at each corner, between the lines `begin arrivals` and `end arrivals`. Its inputs come from a preamble of `set` commands, which `::weft::skew::measure` writes:
+
+| variable | holds |
+|---|---|
+| `corners` | the corner names, in order |
+| `libraries` | corner and Liberty file, as a dict |
+| `netlist` | the Verilog of module `fanout` |
+| `sdc` | the constraints |
+| `spef` | the parasitics, or empty for the unrouted tree |
+| `leaves` | the leaf instances, from `::weft::block::leaves` |
+| `pin` | the input pin of a leaf (`A`) |
+
+To time a routed tree, run the following with tclsh from the top of the repository, where `NETLIST` and `SPEF` name the flow's routed Verilog and its parasitics. For the kit's tree, give the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd__ss_100C_1v60.lib` instead.
+
+```
+source src/weft.tcl
+set tree [::weft::block::plan {INVX1 INVX4 CLKBUFX4 TAP FILLX1}]
+set result [::weft::skew::measure $tree NETLIST \
+    {{tt lib/weft__tt_025C_1v80.lib} {ss lib/weft__ss_100C_1v60.lib}} build/skew/weft SPEF]
+puts [::weft::skew::table [dict get $result figures]]
+```
+
+The run stops on any line of OpenSTA's output that begins with `Warning` or `Error`, and the log stays in the work folder as `sta.log`. `::weft::skew::measure` returns a dict with three keys:
+
+| key | holds |
+|---|---|
+| `arrivals` | leaf, corner and CLK edge (`rise`, `fall`) to the arrival at the leaf input in ns, measured from the same CLK edge at the port |
+| `senses` | CLK edge to the transition that it makes at every leaf input, `rise fall fall rise` for this tree |
+| `figures` | corner to the figures of each CLK edge and the corner's DCD |
+
+The figures of each corner and CLK edge are computed from the printed five-decimal arrivals, in whole units of 0.00001 ns:
+
+| figure | meaning |
+|---|---|
+| `skew` | the latest leaf arrival less the earliest |
+| `insertion` | the mean leaf arrival |
+| `slowest`, `fastest` | the leaf of the latest and of the earliest arrival; a tie goes to the leaf whose name sorts first |
+| `dcd` | the corner's mean arrival after the CLK rise edge less that after the CLK fall edge |
+
+A positive DCD means that the falling leaf input comes later than the rising one, so the leaf inputs are high for 5 ns plus the DCD. The report is refused when its arrival section is missing or unended, a line in it cannot be read, a leaf or a corner is missing or reported twice, a pin is not a leaf input, the min and max arrivals differ, or the leaves do not all make the same transition on a CLK edge. `::weft::skew::read_log` reads a saved `sta.log` the same way.
+
 ## Continuous integration
 
 `.ci/run` installs the Debian packages that it uses, checks that every EDA tool is on PATH, and runs `make test` with an empty HOME. Each stage of `make test` prints its time. On a clean clone of the commit that drew CLKBUFX4 (e5b7764), on an 8-core machine, the whole run took 10 min:
@@ -279,6 +324,7 @@ The 21-corner characterisation runs as many sessions at once as the machine has 
 | `tech/` | the rule table, the sizing table, the site LEF, the corner table and the script that cuts it |
 | `cells/CELL/` | committed views, the Verilog model among them |
 | `lib/` | the committed library: `weft.lef`, `weft.v` and `weft__CORNER.lib` at the CI corners |
+| `block/` | the fan-out block's constraints and its OpenSTA script |
 | `bench/` | the sizing bench, the delay benches on extracted netlists, the layout study, the characterisation benchmark and the Liberty comparison with the kit |
 | `reports/` | short generated reports, such as the layout study and the balance list |
 | `doc/` | the design review table and the roadmap |

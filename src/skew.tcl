@@ -131,6 +131,9 @@ proc ::weft::skew::read_report {output leaves corners} {
         }
         dict set found $leaf $corner $edge $arrival
         if {$leaf eq "CLK"} {
+            if {$sense ne $edge} {
+                error "CLK at $corner makes a $sense transition on its own $edge edge"
+            }
             continue
         }
 

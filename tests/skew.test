@@ -154,23 +154,27 @@ test skew-bad-16 {a report with one CLK edge fails} -body {
     refusal case_figures one_edge.txt
 } -result {the STA report of leaf00/A at ss has 1 of the two CLK edges}
 
-test skew-bad-17 {a corner that was not asked for fails} -body {
+test skew-bad-17 {a CLK port that falls on its rise edge fails} -body {
+    refusal case_figures clock_sense.txt
+} -result {CLK at tt makes a fall transition on its own rise edge}
+
+test skew-bad-18 {a corner that was not asked for fails} -body {
     refusal ::weft::skew::arrivals [slurp [file join $cases tie.txt]] $pair tt
 } -result {the STA report has corner ss, which is not one of tt}
 
-test skew-bad-18 {a leaf that was not run fails} -body {
+test skew-bad-19 {a leaf that was not run fails} -body {
     refusal ::weft::skew::arrivals [slurp [file join $cases tie.txt]] {leaf00 leaf01 leaf02} $corners
 } -result {the STA report has no arrival of leaf02/A at tt}
 
-test skew-bad-19 {figures of a leaf without a corner fail} -body {
+test skew-bad-20 {figures of a leaf without a corner fail} -body {
     refusal ::weft::skew::figures {leaf00 {tt {rise 0.5 fall 0.5} ss {rise 0.7 fall 0.7}} leaf01 {tt {rise 0.5 fall 0.5}}}
 } -result {leaf leaf01 has corners tt, expected tt, ss}
 
-test skew-bad-20 {figures of a garbled arrival fail} -body {
+test skew-bad-21 {figures of a garbled arrival fail} -body {
     refusal ::weft::skew::figures {leaf00 {tt {rise 0.5 fall fast}}}
 } -result {'fast' is not an arrival in ns}
 
-test skew-bad-21 {a missing netlist fails before OpenSTA runs} -body {
+test skew-bad-22 {a missing netlist fails before OpenSTA runs} -body {
     refusal ::weft::skew::measure $tree [file join $work none.v] $libraries [file join $work none]
 } -result {netlist none.v is missing}
 
@@ -191,6 +195,15 @@ test skew-real-2 {OpenSTA on the unrouted tree prints the captured report's line
     list [dict size [dict get $result arrivals]] [dict get $result senses] \
         [expr {[shapes $output] eq [shapes [slurp [file join $cases unrouted_weft.txt]]]}]
 } -result {64 {rise fall fall rise} 1}
+
+test skew-real-3 {a garbled SPEF fails on OpenSTA's error} -body {
+    puts "running OpenSTA on a garbled SPEF"
+    set spef [file join $work garbled.spef]
+    set handle [open $spef w]
+    puts $handle "*SPEF \"ieee 1481-1999\"\n*DESIGN \"fanout\"\n*D_NET"
+    close $handle
+    refusal ::weft::skew::measure $tree [file join $work block tree.v] $libraries [file join $work garbled] $spef
+} -match glob -result {OpenSTA: Error*garbled.spef line 3, syntax error*}
 
 file delete -force $work
 cleanupTests

@@ -25,6 +25,7 @@ proc ::weft::skew::records {output} {
     }
 
     set value {(-?[0-9]+\.[0-9]{5}|---):(-?[0-9]+\.[0-9]{5}|---)}
+    set pattern "^\\((\\S+) (\\^|v)\\) r $value f $value\$"
     set records {}
     set header ""
     set seen {}
@@ -48,7 +49,6 @@ proc ::weft::skew::records {output} {
             set seen {}
             continue
         }
-        set pattern "^\\((\\S+) (\\^|v)\\) r $value f $value\$"
         if {$header eq "" || ![regexp $pattern $line -> clock mark rmin rmax fmin fmax]} {
             error "unparsed line [expr {$index + 1}] of the STA report: '$line'"
         }
@@ -113,7 +113,6 @@ proc ::weft::skew::read_report {output leaves corners} {
     }
 
     # index every report by pin, corner and CLK edge
-    set clock [dict create]
     set found [dict create]
     set senses [dict create]
     foreach record [records $output] {
@@ -137,14 +136,14 @@ proc ::weft::skew::read_report {output leaves corners} {
             continue
         }
 
-        # every leaf must make the same transition on one CLK edge
+        # require the same transition of every leaf on one CLK edge
         if {[dict exists $senses $edge] && [dict get $senses $edge] ne $sense} {
             error "$name at $corner makes a $sense transition on the CLK $edge edge, other leaves a [dict get $senses $edge] one"
         }
         dict set senses $edge $sense
     }
 
-    # every leaf and CLK at every corner
+    # require every leaf and CLK at every corner
     foreach corner $corners {
         foreach leaf [list CLK {*}$leaves] {
             if {![dict exists $found $leaf $corner]} {
@@ -236,7 +235,7 @@ proc ::weft::skew::figures {arrivals} {
                 slowest $slowest fastest $fastest]
         }
 
-        # DCD from the two sums, so it is rounded once
+        # take DCD from the two sums, so that it is rounded once
         set difference [expr {[dict get $sums rise] - [dict get $sums fall]}]
         dict set figures $corner dcd [ns [expr {double($difference) / [llength $leaves]}]]
     }
@@ -308,7 +307,7 @@ proc ::weft::skew::measure {instances netlist libraries work {spef ""}} {
         }
     }
 
-    # preamble, then the script itself
+    # write the preamble, then source the script
     set spef_path [expr {$spef eq "" ? "" : [file normalize $spef]}]
     set lines [list \
         [list set corners $corners] \

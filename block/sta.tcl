@@ -18,11 +18,14 @@ read_verilog $netlist
 link_design fanout
 read_sdc $sdc
 
-# read the same parasitics at every corner
+# read the same parasitics at every corner, then list the drivers that they miss
 if {$spef ne ""} {
     foreach corner $corners {
         read_spef -corner $corner $spef
     }
+    puts "begin annotation"
+    report_parasitic_annotation -report_unannotated
+    puts "end annotation"
 }
 
 # report CLK, then every leaf input, at each corner

@@ -6,6 +6,9 @@ namespace eval ::weft::skew {
 
     # OpenSTA's marks of the two CLK edges
     variable marks {^ rise v fall}
+
+    # Supply ports, the only drivers that a SPEF may leave without parasitics
+    variable supplies {VPWR VGND}
 }
 
 # Read the arrival section of block/sta.tcl's output
@@ -78,6 +81,51 @@ proc ::weft::skew::records {output} {
         lappend records [list {*}$header $edge {*}$found]
     }
     return $records
+}
+
+# Drivers that the SPEF leaves wholly or partly without parasitics, from block/sta.tcl's output
+proc ::weft::skew::unannotated {output} {
+    set lines [split $output \n]
+    set begin [lsearch -exact $lines "begin annotation"]
+    set end [lsearch -exact $lines "end annotation"]
+    if {$begin < 0 || $end < $begin} {
+        error "the STA report has no complete annotation section"
+    }
+    set lines [lrange $lines [expr {$begin + 1}] [expr {$end - 1}]]
+    set number [expr {$begin + 2}]
+
+    # read the two lists in OpenSTA's order, each after its count
+    set drivers {}
+    foreach kind {unannotated {partially unannotated}} {
+        if {![llength $lines]} {
+            error "the annotation section of the STA report has no count of $kind drivers"
+        }
+        set line [lindex $lines 0]
+        if {![regexp "^Found (\\d+) $kind drivers\\.\$" $line -> count]} {
+            error "unparsed line $number of the STA report: '$line'"
+        }
+        set lines [lrange $lines 1 end]
+        incr number
+        set listed 0
+        while {[llength $lines] && ![string match Found* [lindex $lines 0]]} {
+            set line [lindex $lines 0]
+            if {[regexp {^ (\S+)$} $line -> driver]} {
+                lappend drivers $driver
+                incr listed
+            } elseif {$kind eq "unannotated" || !$listed || ![regexp {^  \S+$} $line]} {
+                error "unparsed line $number of the STA report: '$line'"
+            }
+            set lines [lrange $lines 1 end]
+            incr number
+        }
+        if {$listed != $count} {
+            error "the STA report counts $count $kind drivers but lists $listed"
+        }
+    }
+    if {[llength $lines]} {
+        error "unparsed line $number of the STA report: '[lindex $lines 0]'"
+    }
+    return $drivers
 }
 
 # Arrival in ns as a whole number of 0.00001 ns
@@ -319,6 +367,15 @@ proc ::weft::skew::measure {instances netlist libraries work {spef ""}} {
         [list set pin $pin] \
         [list source $script]]
     set output [::weft::sta::run [join $lines \n]\n $work]
+
+    # refuse a SPEF that misses any driver but a supply
+    if {$spef ne ""} {
+        variable supplies
+        set missed [lmap driver [unannotated $output] {expr {$driver in $supplies ? [continue] : $driver}}]
+        if {[llength $missed]} {
+            error "the SPEF leaves [join $missed {, }] without parasitics (log in [file join $work sta.log])"
+        }
+    }
 
     set report [read_report $output $leaves $corners]
     set senses [dict get $report senses]

@@ -34,6 +34,42 @@ proc refusal {args} {
     return [string map [list $::cases/ "" $::work/ "" $::test_root/ ""] $message]
 }
 
+# Write a SPEF of the plan's nets, one node and a resistor to every pin
+#   skip_net: a net left out; skip_pin: a pin whose resistor is left out
+proc lumped_spef {instances path {skip_net ""} {skip_pin ""}} {
+    set pins [dict create CLK [list [list P CLK I]]]
+    foreach instance $instances {
+        lassign $instance name cell input output
+        dict lappend pins $input [list I $name:A I]
+        dict lappend pins $output [list I $name:Y O]
+        if {![string match n_* $output]} {
+            dict lappend pins $output [list P $output O]
+        }
+    }
+    set lines {{*SPEF "ieee 1481-1999"} {*DESIGN "fanout"} {*DATE "0"} {*VENDOR "weft"}
+        {*PROGRAM "skew.test"} {*VERSION "1"} {*DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"}
+        {*DIVIDER /} {*DELIMITER :} {*BUS_DELIMITER []} {*T_UNIT 1 NS} {*C_UNIT 1 PF}
+        {*R_UNIT 1 OHM} {*L_UNIT 1 HENRY} {}}
+    dict for {net connections} $pins {
+        if {$net eq $skip_net} {
+            continue
+        }
+        set resistors {}
+        foreach connection $connections {
+            lassign $connection kind pin
+            if {$pin ne $skip_pin} {
+                lappend resistors "[expr {[llength $resistors] + 1}] $pin $net:1 10"
+            }
+        }
+        lappend lines "*D_NET $net 0.001" *CONN {*}[lmap connection $connections {join [list *[lindex $connection 0] {*}[lrange $connection 1 end]]}] \
+            *CAP "1 $net:1 0.001" *RES {*}$resistors *END ""
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
 # Line shapes of an STA report, with every number masked
 proc shapes {text} {
     lsort -unique [lmap line [split $text \n] {regsub -all {[0-9]+} $line N}]
@@ -178,6 +214,36 @@ test skew-bad-22 {a missing netlist fails before OpenSTA runs} -body {
     refusal ::weft::skew::measure $tree [file join $work none.v] $libraries [file join $work none]
 } -result {netlist none.v is missing}
 
+# Parasitic annotation
+
+test skew-annotation-1 {the supply ports are listed as unannotated} -body {
+    ::weft::skew::unannotated [slurp [file join $cases annotation_supplies.txt]]
+} -result {VGND VPWR}
+
+test skew-annotation-2 {a net missing from the SPEF lists its driver} -body {
+    ::weft::skew::unannotated [slurp [file join $cases annotation_dropped.txt]]
+} -result {VGND VPWR twig05/Y}
+
+test skew-annotation-3 {a net that misses a pin lists its driver} -body {
+    ::weft::skew::unannotated [slurp [file join $cases annotation_partial.txt]]
+} -result {VGND VPWR twig00/Y}
+
+test skew-annotation-4 {a count that differs from the list fails} -body {
+    refusal ::weft::skew::unannotated [slurp [file join $cases annotation_miscount.txt]]
+} -result {the STA report counts 3 unannotated drivers but lists 2}
+
+test skew-annotation-5 {a pin line without its driver fails} -body {
+    refusal ::weft::skew::unannotated [slurp [file join $cases annotation_orphan.txt]]
+} -result {unparsed line 7 of the STA report: '  leaf03/A'}
+
+test skew-annotation-6 {a section without the second list fails} -body {
+    refusal ::weft::skew::unannotated [slurp [file join $cases annotation_short.txt]]
+} -result {the annotation section of the STA report has no count of partially unannotated drivers}
+
+test skew-annotation-7 {a report without an annotation section fails} -body {
+    refusal ::weft::skew::unannotated [slurp [file join $cases tie.txt]]
+} -result {the STA report has no complete annotation section}
+
 # Real OpenSTA output
 
 test skew-real-1 {the captured report of the unrouted tree reads to a zero skew} -body {
@@ -204,6 +270,26 @@ test skew-real-3 {a garbled SPEF fails on OpenSTA's error} -body {
     close $handle
     refusal ::weft::skew::measure $tree [file join $work block tree.v] $libraries [file join $work garbled] $spef
 } -match glob -result {OpenSTA: Error*garbled.spef line 3, syntax error*}
+
+test skew-real-4 {a SPEF of every net gives equal leaves a later insertion delay} -body {
+    puts "running OpenSTA with a SPEF of every net"
+    set spef [lumped_spef $tree [file join $work lumped.spef]]
+    set result [::weft::skew::measure $tree [file join $work block tree.v] $libraries [file join $work lumped] $spef]
+    set figures [dict get $result figures]
+    list [picks $figures tt rise] [expr {[dict get $figures tt rise insertion] > 0.51516}]
+} -result {{leaf00 leaf00 0.00000} 1}
+
+test skew-real-5 {a SPEF without one net fails, naming its driver} -body {
+    puts "running OpenSTA with a SPEF that lacks n_twig05"
+    set spef [lumped_spef $tree [file join $work dropped.spef] n_twig05]
+    refusal ::weft::skew::measure $tree [file join $work block tree.v] $libraries [file join $work dropped] $spef
+} -result {the SPEF leaves twig05/Y without parasitics (log in dropped/sta.log)}
+
+test skew-real-6 {a SPEF net that misses one leaf fails, naming its driver} -body {
+    puts "running OpenSTA with a SPEF whose n_twig00 misses leaf03"
+    set spef [lumped_spef $tree [file join $work partial.spef] "" leaf03:A]
+    refusal ::weft::skew::measure $tree [file join $work block tree.v] $libraries [file join $work partial] $spef
+} -result {the SPEF leaves twig00/Y without parasitics (log in partial/sta.log)}
 
 file delete -force $work
 cleanupTests

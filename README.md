@@ -258,7 +258,7 @@ The CLKBUFX4 rows come from `signoff run signoff/weft.toml` on the commit that d
 
 The fan-out block is a clock tree of the drawn cells: CLK drives a CLKBUFX4 root, which drives four CLKBUFX4 branches, sixteen INVX4 twigs and sixty-four INVX1 leaves, and leaf NN drives the output YNN. `src/block.tcl` plans it and writes it twice, on weft's cells (`tree.v`) and on the kit's sky130_fd_sc_hd__clkbuf_4, inv_4 and inv_1 (`tree_hd.v`), with the same instance names. The input pins of the leaves are the sinks of the tree. The tree inverts once, at the twigs, so a rising CLK edge makes a falling leaf input and a falling CLK edge a rising one.
 
-`block/fanout.sdc` holds the constraints: a 10 ns clock on CLK with a 0.1224745 ns input transition, 2 fF on every output, and propagated clocks. `block/sta.tcl` is the OpenSTA script that times one tree at both CI corners in one session. It defines the corners, reads each corner's Liberty file, the netlist, the constraints and, for a routed tree, the same SPEF at each corner, and then prints `report_arrival -digits 5` for CLK and for every leaf input at each corner, between the lines `begin arrivals` and `end arrivals`. Its inputs come from a preamble of `set` commands, which `::weft::skew::measure` writes:
+`block/fanout.sdc` holds the constraints: a 10 ns clock on CLK with a 0.1224745 ns input transition, 2 fF on every output, and propagated clocks. `block/sta.tcl` is the OpenSTA script that times one tree at both CI corners in one session. It defines the corners, reads each corner's Liberty file, the netlist, the constraints and, for a routed tree, the same SPEF at each corner with OpenSTA's list of the drivers that the SPEF misses, and then prints `report_arrival -digits 5` for CLK and for every leaf input at each corner, between the lines `begin arrivals` and `end arrivals`. Its inputs come from a preamble of `set` commands, which `::weft::skew::measure` writes:
 
 | variable | holds |
 |---|---|
@@ -280,7 +280,7 @@ set result [::weft::skew::measure $tree NETLIST \
 puts [::weft::skew::table [dict get $result figures]]
 ```
 
-The run stops on any line of OpenSTA's output that begins with `Warning` or `Error`, and the log stays in the work folder as `sta.log`. `::weft::skew::measure` returns a dict with three keys:
+The run stops on any line of OpenSTA's output that begins with `Warning` or `Error`, and the log stays in the work folder as `sta.log`. OpenSTA reads a SPEF that lacks a net, or whose net misses a pin, without a warning and times that net without wire, so the run also fails when any driver but the supply ports VPWR and VGND is wholly or partly unannotated. `::weft::skew::measure` returns a dict with three keys:
 
 | key | holds |
 |---|---|

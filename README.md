@@ -256,7 +256,7 @@ The CLKBUFX4 rows come from `signoff run signoff/weft.toml` on the commit that d
 
 ## Fan-out block timing
 
-The fan-out block is a clock tree of the drawn cells: CLK drives a CLKBUFX4 root, which drives four CLKBUFX4 branches, sixteen INVX4 twigs and sixty-four INVX1 leaves, and leaf NN drives the output YNN. `src/block.tcl` plans it and writes it twice, on weft's cells (`tree.v`) and on the kit's sky130_fd_sc_hd__clkbuf_4, inv_4 and inv_1 (`tree_hd.v`), with the same instance names. The input pins of the leaves are the sinks of the tree. The tree inverts once, at the twigs, so a rising CLK edge makes a falling leaf input and a falling CLK edge a rising one.
+The fan-out block is a clock tree of the drawn cells. CLK drives a CLKBUFX4 root, which drives four CLKBUFX4 branches, sixteen INVX4 twigs and sixty-four INVX1 leaves, and leaf NN drives the output YNN. `src/block.tcl` plans it and writes it twice, on weft's cells (`tree.v`) and on the kit's sky130_fd_sc_hd__clkbuf_4, inv_4 and inv_1 (`tree_hd.v`), with the same instance names. The input pins of the leaves are the sinks of the tree. The tree inverts once, at the twigs, so a rising CLK edge makes a falling leaf input and a falling CLK edge a rising one.
 
 `block/fanout.sdc` holds the constraints: a 10 ns clock on CLK with a 0.1224745 ns input transition, 2 fF on every output, and propagated clocks. `block/sta.tcl` is the OpenSTA script that times one tree at both CI corners in one session. It defines the corners, reads each corner's Liberty file, the netlist, the constraints and, for a routed tree, the same SPEF at each corner with OpenSTA's list of the drivers that the SPEF misses, and then prints `report_arrival -digits 5` for CLK and for every leaf input at each corner, between the lines `begin arrivals` and `end arrivals`. Its inputs come from a preamble of `set` commands, which `::weft::skew::measure` writes:
 
@@ -294,7 +294,7 @@ The figures of each corner and CLK edge are computed from the printed five-decim
 |---|---|
 | `skew` | the latest leaf arrival less the earliest |
 | `insertion` | the mean leaf arrival |
-| `slowest`, `fastest` | the leaf of the latest and of the earliest arrival; a tie goes to the leaf whose name sorts first |
+| `slowest`, `fastest` | the leaf of the latest and of the earliest arrival, or of two equal arrivals the leaf whose name sorts first |
 | `dcd` | the corner's mean arrival after the CLK rise edge less that after the CLK fall edge |
 
 A positive DCD means that the falling leaf input comes later than the rising one, so the leaf inputs are high for 5 ns plus the DCD. The report is refused when its arrival section is missing or unended, a line in it cannot be read, a leaf or a corner is missing or reported twice, a pin is not a leaf input, the min and max arrivals differ, or the leaves do not all make the same transition on a CLK edge. `::weft::skew::read_log` reads a saved `sta.log` the same way.

@@ -24,6 +24,7 @@ foreach file {
     block/procs.tcl
     src/block.tcl
     src/path.tcl
+    src/skew.tcl
     src/cli.tcl
 } {
     source [file join $::weft_root $file]

@@ -63,8 +63,10 @@ Findings
      - The first tree uses drawn cells only: CLKBUFX4, four CLKBUFX4, 16
        INVX4 and 64 INVX1, with TAP and FILLX1. The input chain, the
        CLKBUFX16 root and the ties join it as they are drawn.
-     - ``weft block`` in CI and signoff's routed check, in issue "central
-       cells 4".
+     - Built: ``weft block`` in ``make test``, which writes the tree from the
+       drawn cells, places and routes it and times it, and signoff's
+       ``routed`` check, which runs DRC and LVS on the routed block. The tree
+       writer's cases are in ``tests/block.test``.
    * - 4
      - A view that CI rebuilds never equals its committed copy. xschem puts
        the absolute path of the schematic on the first line of every netlist,
@@ -130,15 +132,16 @@ Findings
        3.76 um2 against 10.57, 3.96 and 2.81 um2 for each micrometre of N
        width, so the column is chosen at every drive. Cells with transistors
        and TAP meet the well and implant rules alone. FILLX1 stays one site
-       wide, holds no tap and is legal only beside other cells, so it breaks
-       nwell.1 and nwell.4 alone. ``signoff/pending`` lists that under
-       ``release1:template:FILLX1`` until the filler rule is decided. TAP is two
-       sites, so it can end a row.
+       wide, holds no tap and, like the kit's one-site filler, is legal only
+       between other cells, so it breaks nwell.1 and nwell.4 alone. The
+       layout study lists those lone-cell errors. TAP is two sites, so it can
+       end a row.
      - Built: ``bin/weft check -template`` on every drawn cell in
        ``make test``, with its cases in ``tests/template_check.test``;
        signoff's drc, abutment and lvs checks on TAP, FILLX1, INVX1 and
-       INVX4; the tap placement study in ``reports/layout.md``. The routed
-       block's drc follows in issue "central cells 4".
+       INVX4; the tap placement study in ``reports/layout.md``, with Magic's
+       and the kit's KLayout DRC on each cell alone; signoff's ``routed``
+       check, which runs both DRC decks on the routed block.
    * - 8
      - A pending row under one of signoff's keys for a part that is not
        configured yet, such as ``weft:faults:invx8_finger_short``, has no
@@ -172,7 +175,7 @@ A later reading of the plan found one more case, in the pending list itself.
      - Medium
      - ``signoff/pending`` holds release-one work only. The next release's
        cells and clock tree synthesis with register sinks are listed in the
-       `Roadmap <roadmap.rst>`_. The skew report will state that the block's
+       `Roadmap <roadmap.rst>`_. The skew report states that the block's
        clock tree is the structural tree.
      - The content of ``signoff/pending`` now, and ``signoff run --release``
        once release one is cut.

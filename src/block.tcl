@@ -325,11 +325,11 @@ proc ::weft::block::flow {library netlist out threads} {
     set status [catch {
         exec env BLOCK_LIBRARY=$library BLOCK_NETLIST=$netlist BLOCK_OUT=$out \
             openroad -exit -no_init -threads $threads [::weft::env::path block flow.tcl] \
-            > $log 2>@1 < /dev/null
+            < /dev/null > $log 2>@1
     } message]
     cd $here
     if {$status || ![file isfile [file join $out figures.tcl]]} {
-        error "the $library flow failed, see [::weft::views::relative $log]"
+        error "the $library flow failed ([lindex [split $message \n] 0]), see [::weft::views::relative $log]"
     }
     return [::weft::flow::read_figures [file join $out figures.tcl]]
 }

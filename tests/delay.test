@@ -353,7 +353,7 @@ file delete -force $project
 
 # Second simulation on extracted netlists
 
-set project [bench_project delay-extracted {bin src tech signoff bench}]
+set project [bench_project delay-extracted {bin src tech signoff bench block}]
 
 # Generate a cell and extract it, in the scratch project and never in the project's own build
 proc extract {cell parasitics} {

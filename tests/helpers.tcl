@@ -6,7 +6,7 @@ set ::test_root [file dirname [file dirname [file normalize [info script]]]]
 proc copy_project {dir} {
     file delete -force $dir
     file mkdir $dir
-    foreach part {bin src tech signoff} {
+    foreach part {bin src tech signoff block} {
         file copy [file join $::test_root $part] [file join $dir $part]
     }
     return $dir

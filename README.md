@@ -16,6 +16,9 @@ You need the following on PATH, with `PDK_ROOT` naming the folder that holds `sk
 | ngspice 45 | characterisation and the delay benches |
 | OpenSTA (`sta`) | reading the Liberty files of several corners in one timing session, and timing the fan-out block |
 | Icarus Verilog (`iverilog`, `vvp`) | compiling and simulating the Verilog models in the unit tests |
+| OpenROAD (`openroad`) and the OpenROAD flow scripts' platforms in `FLOW_HOME` | placing and routing the fan-out block on the sky130hs technology and the sky130hd cells |
+| KLayout | streaming the routed block to GDS, and the layout study's DRC on each cell alone |
+| Yosys | linking the hd tree against the kit's Liberty in the unit tests |
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, and the Liberty and Verilog models against fresh ngspice runs |
 
 `signoff` judges everything that weft builds. Its last line is the verdict, and a cell is signed off only where that line reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the list of what is not met yet.
@@ -28,7 +31,7 @@ Build every drawn cell into `build/cells/`:
 make
 ```
 
-Run the unit tests, build from source, characterise, check the template, run the whole sign-off, and characterise and sign off all 21 corners:
+Run the unit tests, build from source, characterise, check the template, place, route and time the fan-out block, run the whole sign-off, and characterise and sign off all 21 corners:
 
 ```
 make test
@@ -53,6 +56,7 @@ The generator itself is `bin/weft`:
 | `bin/weft lib CELL ... -corners ci` | writes `build/cells/CELL/CELL.v` for each CELL, and merges the LEF, the Liberty files of the corners and the Verilog into `lib/` (`-out DIR` for another folder) |
 | `bin/weft balance CELL` | the balance bench that signoff runs at each corner: simulates the 7 x 7 table of CELL, prints `worst_pct`, `misses` and `clock_worst_pct`, and writes `build/balance/CELL__CORNER.md` (`-results DIR` for another folder, as the sizing study uses) |
 | `bin/weft balance -report` | gathers every `build/balance/*.md` into `reports/balance.md` |
+| `bin/weft block CELL ...` | writes the fan-out tree of the drawn CELLs on weft's and on the hd cells, places, routes and times both, simulates the weft tree again in ngspice, and writes `build/block/skew.md` (`-out DIR` for another folder, `-jobs N` for OpenROAD's threads, default 2) |
 
 Every view lands in `build/cells/CELL/`. A run that fails leaves the old views in place and writes its logs to `build/log/CELL/`. Bad input (an unknown kind or option, a drive that is not a positive integer, a stage count that is odd, below 2, not an integer or without a sizing entry, a device or finger narrower than the models' 0.42 um or wider than its band, a missing `PDK_ROOT` or tool, a kit other than sky130A) is refused with a message and exit status 1, and nothing is written.
 
@@ -256,13 +260,29 @@ The CLKBUFX4 rows come from `signoff run signoff/weft.toml` on the commit that d
 
 ## Fan-out block
 
-The fan-out block is a clock tree of the drawn cells, placed and routed with OpenROAD so that the cells are shown to work in a real row. A CLKBUFX4 root drives four CLKBUFX4, sixteen INVX4 and sixty-four INVX1, and each INVX1 drives one output port (Y00 to Y63). The tree writer in `src/block.tcl` writes it twice into `build/block/`, once on weft's cells (`tree.v`) and once on the kit's hd cells (`tree_hd.v`), from the cells that are drawn:
+The fan-out block shows that the cells work in a real placed and routed block. It is a clock tree of the drawn cells: CLK drives a CLKBUFX4 root, which drives four CLKBUFX4 branches, sixteen INVX4 twigs and sixty-four INVX1 leaves, and leaf NN drives the output port YNN. Every leaf path passes the same cells, so the leaf skew measures placement and wiring. The input chain (BUFX2, BUFX8, INVX2, INVX8), the CLKBUFX16 root and the tie cells on the ports HI and LO join the tree as they are drawn. The same tree is also built on the kit's hd cells (sky130_fd_sc_hd__clkbuf_4, inv_4 and inv_1) for comparison.
+
+Build, route and time both trees with:
 
 ```
-echo 'source src/weft.tcl; ::weft::block::write_trees {INVX1 INVX4 CLKBUFX4 TAP FILLX1} build/block' | tclsh
+make block
 ```
 
-`block/flow.tcl` places and routes either tree. Run it from the project's root after `make lib`, with `FLOW_HOME` naming the OpenROAD flow scripts' `flow` folder:
+This runs `bin/weft block` on the drawn cells, which writes `build/block/`:
+
+| file | contents |
+|---|---|
+| `tree.v`, `tree_hd.v` | the tree on weft's cells and on the hd cells, from `src/block.tcl`, with the same instance names |
+| `weft/`, `hd/` | each tree placed and routed by `block/flow.tcl` |
+| `sta_weft/`, `sta_hd/` | the OpenSTA script and log of each tree |
+| `path/CORNER/` | the ngspice deck, log and waveforms of the second simulation |
+| `skew.md` | the skew report |
+
+`make block-views` copies the trees to `block/` and the report to `reports/skew.md`, where they are committed. The sign-off's `rebuilt` check holds the committed trees equal to the built ones. `bin/weft block` refuses a cell that the tree does not know, a cell list without CLKBUFX4, INVX4 or INVX1, and a cell that is not drawn.
+
+### Place and route
+
+`block/flow.tcl` places and routes one tree. `bin/weft block` runs it as follows, and you can run it the same way from the project's root after `make lib`, with `FLOW_HOME` naming the OpenROAD flow scripts' `flow` folder:
 
 ```
 BLOCK_LIBRARY=weft BLOCK_NETLIST=build/block/tree.v BLOCK_OUT=build/block/weft \
@@ -271,9 +291,9 @@ BLOCK_LIBRARY=hd BLOCK_NETLIST=build/block/tree_hd.v BLOCK_OUT=build/block/hd \
     openroad -exit -no_init -threads 3 block/flow.tcl
 ```
 
-The weft run reads the sky130hs platform's technology LEF, RC rules and layer map, because its rows and tracks equal weft's, with `build/lib/weft.lef` and the TT Liberty. Its li1, met1 and met2 tracks come from the rule table in `tech/template.tcl`, and its met1 rails are the rule table's 0.59 um wide. TAP is the tap and end cell, and FILLX1 fills the gaps. The hd run takes every setting from the sky130hd platform. Both runs name the supply nets VPWR and VGND, floorplan at 40% utilisation, and draw the platform's met4 and met5 straps. The flow never buffers or resizes: it fails if the routed block holds any instance other than those of the tree, the taps and the fillers, or if any connection has changed. `block/fanout.sdc` holds the block's constraints.
+The weft run reads the sky130hs platform's technology LEF, RC rules and layer map, because its rows and tracks equal weft's, with `build/lib/weft.lef` and the TT Liberty. Its li1, met1 and met2 tracks come from the rule table in `tech/template.tcl`, and its met1 rails are the rule table's 0.59 um wide. TAP is the tap and end cell, and FILLX1 fills the gaps. The hd run takes every setting from the sky130hd platform. Both runs name the supply nets VPWR and VGND, floorplan at 40% utilisation, and draw the platform's met4 and met5 straps. The steps are floorplan, make_tracks, place_pins, tapcell, pdngen, global and detailed placement, clock_tree_synthesis, filler_placement, global and detailed routing, and extract_parasitics with OpenRCX. The flow never buffers or resizes: it fails if the routed block holds any instance other than those of the tree, the taps and the fillers, or if any connection has changed. `block/fanout.sdc` holds the block's constraints: a 10 ns clock on CLK with a 0.1224745 ns input transition, 2 fF on every output, and propagated clocks.
 
-Clock tree synthesis runs in a process of its own on the placed block, and `cts.txt` keeps what it printed. It has no register sinks to balance, so it must change nothing. On weft's cells it stops with RSZ-0022 (no buffers found), because OpenROAD's resizer leaves out every buffer whose name marks it as a clock buffer, and weft has no other buffer drawn yet. On the hd cells OpenROAD 26Q2 crashes inside `TritonCTS::separateMacroRegSinks` when it follows the tree to the nets that end at output ports. In both cases the flow goes on with the placed block as it was.
+The tree has no register sinks, so the structural fan-out tree is the clock tree. Clock tree synthesis runs in a process of its own on the placed block, and `cts.txt` keeps what it printed. It must change nothing. On weft's cells it stops with RSZ-0022 (no buffers found), because OpenROAD's resizer leaves out every buffer whose name marks it as a clock buffer, and weft has no other buffer drawn yet. On the hd cells OpenROAD 26Q2 crashes inside `TritonCTS::separateMacroRegSinks` when it follows the tree to the nets that end at output ports. In both cases the flow goes on with the placed block as it was. Clock tree synthesis with register sinks waits for the sequential cells, as the roadmap (`doc/roadmap.rst`) says.
 
 The run folder holds these files, and appears only when the run has finished with no routing violation. A failed run leaves `BLOCK_OUT.partial` behind.
 
@@ -288,25 +308,11 @@ The run folder holds these files, and appears only when the run has finished wit
 | `drc.rpt` | the detailed router's violations, empty when there are none |
 | `placed.odb` | the placed block that clock tree synthesis reads |
 
-Two runs of either library give the same DEF and GDS. The figures below come from one run of each, on the commit that added the flow, on an 8-core machine with three threads:
+Two runs of either library give the same DEF and GDS. `signoff run signoff/weft.toml` (and `signoff/corners.toml`) judges the weft block in its `routed` check: the block must use every row cell as now drawn, and its GDS must pass Magic's and the kit's KLayout DRC and Magic and netgen LVS. The hd block is not signed off. A unit test adds up the routed segments of a weft block's DEF and sets the sum beside the wire length that OpenROAD reported for it (1120.5 um against 1115.9 um), and the die area beside the DEF's DIEAREA.
 
-| figure | weft | hd |
-|---|---|---|
-| die area | 2008.8 um2 | 1206.5 um2 |
-| core area | 1476.9 um2 | 908.4 um2 |
-| cell area of the tree | 666.5 um2 | 377.9 um2 |
-| instances (tree, taps, fillers) | 85, 35, 437 | 85, 13, 112 |
-| routed wire length | 1115.9 um | 759.3 um |
-| routing violations | 0 | 0 |
-| run time | 7.8 s | 14.0 s |
+### Timing
 
-`signoff run signoff/weft.toml --only routed` judges the weft block: it must use every row cell as now drawn, and its GDS must pass Magic's and the kit's KLayout DRC and Magic and netgen LVS. The hd block is not signed off.
-
-## Fan-out block timing
-
-The fan-out block is a clock tree of the drawn cells. CLK drives a CLKBUFX4 root, which drives four CLKBUFX4 branches, sixteen INVX4 twigs and sixty-four INVX1 leaves, and leaf NN drives the output YNN. `src/block.tcl` plans it and writes it twice, on weft's cells (`tree.v`) and on the kit's sky130_fd_sc_hd__clkbuf_4, inv_4 and inv_1 (`tree_hd.v`), with the same instance names. The input pins of the leaves are the sinks of the tree. The tree inverts once, at the twigs, so a rising CLK edge makes a falling leaf input and a falling CLK edge a rising one.
-
-`block/fanout.sdc` holds the constraints: a 10 ns clock on CLK with a 0.1224745 ns input transition, 2 fF on every output, and propagated clocks. `block/sta.tcl` is the OpenSTA script that times one tree at both CI corners in one session. It defines the corners, reads each corner's Liberty file, the netlist, the constraints and, for a routed tree, the same SPEF at each corner with OpenSTA's list of the drivers that the SPEF misses, and then prints `report_arrival -digits 5` for CLK and for every leaf input at each corner, between the lines `begin arrivals` and `end arrivals`. Its inputs come from a preamble of `set` commands, which `::weft::skew::measure` writes:
+`block/sta.tcl` is the OpenSTA script that times one routed tree at both CI corners in one session. It defines the corners, reads each corner's Liberty file (weft's `build/lib/weft__CORNER.lib`, or the kit's hd Liberty of the same corner), the routed netlist, the constraints and the same SPEF at each corner, with OpenSTA's list of the drivers that the SPEF misses. It then prints `report_arrival -digits 5` for CLK and for every leaf input at each corner, between the lines `begin arrivals` and `end arrivals`. Its inputs come from a preamble of `set` commands, which `::weft::skew::measure` (`src/skew.tcl`) writes:
 
 | variable | holds |
 |---|---|
@@ -318,34 +324,40 @@ The fan-out block is a clock tree of the drawn cells. CLK drives a CLKBUFX4 root
 | `leaves` | the leaf instances, from `::weft::block::leaves` |
 | `pin` | the input pin of a leaf (`A`) |
 
-To time a routed tree, run the following with tclsh from the top of the repository, where `NETLIST` and `SPEF` name the flow's routed Verilog and its parasitics. For the kit's tree, give the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` and `sky130_fd_sc_hd__ss_100C_1v60.lib` instead.
-
-```
-source src/weft.tcl
-set tree [::weft::block::plan {INVX1 INVX4 CLKBUFX4 TAP FILLX1}]
-set result [::weft::skew::measure $tree NETLIST \
-    {{tt lib/weft__tt_025C_1v80.lib} {ss lib/weft__ss_100C_1v60.lib}} build/skew/weft SPEF]
-puts [::weft::skew::table [dict get $result figures]]
-```
-
-The run stops on any line of OpenSTA's output that begins with `Warning` or `Error`, and the log stays in the work folder as `sta.log`. OpenSTA reads a SPEF that lacks a net, or whose net misses a pin, without a warning and times that net without wire, so the run also fails when any driver but the supply ports VPWR and VGND is wholly or partly unannotated. `::weft::skew::measure` returns a dict with three keys:
-
-| key | holds |
-|---|---|
-| `arrivals` | leaf, corner and CLK edge (`rise`, `fall`) to the arrival at the leaf input in ns, measured from the same CLK edge at the port |
-| `senses` | CLK edge to the transition that it makes at every leaf input, `rise fall fall rise` for this tree |
-| `figures` | corner to the figures of each CLK edge and the corner's DCD |
-
-The figures of each corner and CLK edge are computed from the printed five-decimal arrivals, in whole units of 0.00001 ns:
+The run stops on any line of OpenSTA's output that begins with `Warning` or `Error`, and the log stays in the work folder as `sta.log`. OpenSTA reads a SPEF that lacks a net, or whose net misses a pin, without a warning and times that net without wire, so the run also fails when any driver but the supply ports VPWR and VGND is wholly or partly unannotated. The tree inverts once, at the twigs, so a rising CLK edge makes a falling leaf input and a falling CLK edge a rising one, and the run fails if OpenSTA's transitions disagree with the plan. The figures of each corner and CLK edge are computed from the printed five-decimal arrivals, each measured from the same edge at CLK:
 
 | figure | meaning |
 |---|---|
-| `skew` | the latest leaf arrival less the earliest |
-| `insertion` | the mean leaf arrival |
-| `slowest`, `fastest` | the leaf of the latest and of the earliest arrival, or of two equal arrivals the leaf whose name sorts first |
-| `dcd` | the corner's mean arrival after the CLK rise edge less that after the CLK fall edge |
+| leaf skew | the latest leaf arrival less the earliest |
+| insertion delay | the mean leaf arrival |
+| slowest, fastest leaf | the leaf of the latest and of the earliest arrival, or of two equal arrivals the leaf whose name sorts first |
+| duty-cycle distortion | the corner's mean arrival after the CLK rise edge less that after the CLK fall edge |
 
-A positive DCD means that the falling leaf input comes later than the rising one, so the leaf inputs are high for 5 ns plus the DCD. The report is refused when its arrival section is missing or unended, a line in it cannot be read, a leaf or a corner is missing or reported twice, a pin is not a leaf input, the min and max arrivals differ, or the leaves do not all make the same transition on a CLK edge. `::weft::skew::read_log` reads a saved `sta.log` the same way.
+A positive duty-cycle distortion means that the falling leaf input comes later than the rising one, so the leaf inputs are high for 5 ns plus that figure. The report is refused when its arrival section is missing or unended, a line in it cannot be read, a leaf or a corner is missing or reported twice, a pin is not a leaf input, the min and max arrivals differ, or the leaves do not all make the same transition on a CLK edge.
+
+### Second simulation
+
+`src/path.tcl` rebuilds the routed weft tree in ngspice from the cells' RC-extracted netlists (`build/extracted/CELL.spice`) and one grounded capacitor on each net, the SPEF's total for that net, and measures when each CLK edge reaches every leaf input. `bin/weft block` runs it at both CI corners. OpenSTA's slowest and fastest leaf of each CLK edge must arrive within 10% of OpenSTA's figure in the simulation, and the slowest must arrive no earlier than the fastest, or `bin/weft block` exits with status 1. `bench/path/README.md` describes the circuit, its checks on the SPEF and a second model of the nets with the SPEF's resistors.
+
+### Results
+
+`reports/skew.md` holds the figures of the last committed run. On the run of `make block` that wrote it, on an 8-core machine with `-jobs 4`, the figures were:
+
+| figure | weft | hd |
+|---|---|---|
+| leaf skew at TT, CLK rise / fall | 6.77 / 6.38 ps | 9.95 / 10.88 ps |
+| leaf skew at SS, CLK rise / fall | 8.59 / 8.39 ps | 13.29 / 16.43 ps |
+| insertion delay at TT, CLK rise / fall | 531.7 / 533.4 ps | 419.1 / 441.1 ps |
+| insertion delay at SS, CLK rise / fall | 754.1 / 713.5 ps | 742.5 / 745.2 ps |
+| duty-cycle distortion at TT / SS | -1.7 / 40.6 ps | -21.9 / -2.7 ps |
+| die area | 2008.8 um2 | 1206.5 um2 |
+| core area | 1476.9 um2 | 908.4 um2 |
+| cell area of the tree | 666.5 um2 | 377.9 um2 |
+| instances (tree, taps, fillers) | 85, 35, 437 | 85, 13, 112 |
+| routed wire length | 1115.9 um | 759.3 um |
+| flow run time | 7.5 s | 12.5 s |
+
+The weft tree's leaf skew is between half and two thirds of the hd tree's at both corners, and its duty-cycle distortion is smaller at TT. At SS the falling leaf input comes 40.6 ps later than the rising one. In the committed SS Liberty at 0.1225 ns and 19 fF, CLKBUFX4 rises 8.5 ps slower than it falls and INVX4 falls 12.8 ps slower than it rises, and on the path of the rising CLK edge both differences add (two CLKBUFX4 rises and one INVX4 fall). In the second simulation every arrival lay within 2.6% of OpenSTA's at both corners, with the order kept. The whole `make block` took 58 s, of which ngspice took 17 s for each corner.
 
 ## Continuous integration
 

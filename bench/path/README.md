@@ -60,7 +60,7 @@ set comparison [::weft::path::compare $sta_extremes [dict get $result arrivals]]
 
 ## Results
 
-The figures below come from one routed weft block of the block flow (1115.9 um of wire, 86 nets). The SPEF's MD5 without its `*DATE` line is `ab83d4cf4ae83ce7ca0ec12c14e35992`, and a later run of the flow wrote the same SPEF. OpenSTA's arrivals were read on the same SPEF and routed netlist, with `build/lib/weft__tt_025C_1v80.lib` and `build/lib/weft__ss_100C_1v60.lib`, by the block's skew measurement, which this branch does not hold. The simulations were run with `tclsh bench/path/run.tcl -spef fanout.spef -sta arrivals.tcl -model lumped`, and again with `-model network`. OpenSTA and the network model name the same slowest leaf (leaf52) and fastest leaf (leaf12) at both corners and on both edges. The lumped model finds the same two twigs, where leaf52 and leaf12 come first among four leaves of equal arrival.
+The figures below come from one routed weft block of the block flow (1115.9 um of wire, 86 nets). The SPEF's MD5 without its `*DATE` line is `ab83d4cf4ae83ce7ca0ec12c14e35992`, and a later run of the flow wrote the same SPEF. OpenSTA's arrivals were read on the same SPEF and routed netlist, with `build/lib/weft__tt_025C_1v80.lib` and `build/lib/weft__ss_100C_1v60.lib`, by the block's skew measurement (`::weft::skew::measure`), written out as a Tcl dict for `-sta`. The simulations were run with `tclsh bench/path/run.tcl -spef fanout.spef -sta arrivals.tcl -model lumped`, and again with `-model network`. OpenSTA and the network model name the same slowest leaf (leaf52) and fastest leaf (leaf12) at both corners and on both edges. The lumped model finds the same two twigs, where leaf52 and leaf12 come first among four leaves of equal arrival.
 
 | corner | CLK edge | leaf | OpenSTA (ns) | lumped (ns) | share | network (ns) | share |
 |---|---|---|---|---|---|---|---|

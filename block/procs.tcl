@@ -50,8 +50,23 @@ proc ::weft::flow::settings {library flow_home} {
                 gds_pattern [file join $platform gds sky130_fd_sc_hd.gds] \
                 layer_tech [file join $platform sky130hd.lyt]]
         }
+        hs {
+            set platform [file join $flow_home platforms sky130hs]
+            return [dict create \
+                platform $platform \
+                tech_lef [file join $platform lef sky130_fd_sc_hs.tlef] \
+                cell_lefs [list [file join $platform lef sky130_fd_sc_hs_merged.lef]] \
+                liberty [list [file join $platform lib sky130_fd_sc_hs__tt_025C_1v80.lib]] \
+                site unit \
+                tap sky130_fd_sc_hs__tapvpwrvgnd_1 \
+                endcap "" \
+                fillers [lmap width {1 2 4 8} {string cat sky130_fd_sc_hs__fill_ $width}] \
+                clock_buffer sky130_fd_sc_hs__clkbuf_4 \
+                gds_pattern [file join $platform gds sky130_fd_sc_hs.gds] \
+                layer_tech [file join $platform sky130hs.lyt]]
+        }
         default {
-            error "unknown library '$library', expected weft or hd"
+            error "unknown library '$library', expected weft, hd or hs"
         }
     }
 }

@@ -17,19 +17,22 @@ namespace eval ::weft::block {
     # Cells that the flow places itself
     variable physical {TAP FILLX1}
 
-    # The same tree on sky130hd: kit cell, input pin, output pin
-    variable hd {
-        INVX1 {sky130_fd_sc_hd__inv_1 A Y}
-        INVX2 {sky130_fd_sc_hd__inv_2 A Y}
-        INVX4 {sky130_fd_sc_hd__inv_4 A Y}
-        INVX8 {sky130_fd_sc_hd__inv_8 A Y}
-        BUFX2 {sky130_fd_sc_hd__buf_2 A X}
-        BUFX8 {sky130_fd_sc_hd__buf_8 A X}
-        CLKBUFX4 {sky130_fd_sc_hd__clkbuf_4 A X}
-        CLKBUFX16 {sky130_fd_sc_hd__clkbuf_16 A X}
-        TIEHI {sky130_fd_sc_hd__conb_1 {} HI}
-        TIELO {sky130_fd_sc_hd__conb_1 {} LO}
+    # The same tree on a kit library: cell after the library's prefix, input pin, output pin
+    variable kit {
+        INVX1 {inv_1 A Y}
+        INVX2 {inv_2 A Y}
+        INVX4 {inv_4 A Y}
+        INVX8 {inv_8 A Y}
+        BUFX2 {buf_2 A X}
+        BUFX8 {buf_8 A X}
+        CLKBUFX4 {clkbuf_4 A X}
+        CLKBUFX16 {clkbuf_16 A X}
+        TIEHI {conb_1 {} HI}
+        TIELO {conb_1 {} LO}
     }
+
+    # Kit libraries of the comparison and the prefix of their cell names
+    variable prefixes {hd sky130_fd_sc_hd__ hs sky130_fd_sc_hs__}
 }
 
 # Plan the tree from the cells that are drawn; returns an ordered list of instances
@@ -39,10 +42,10 @@ proc ::weft::block::plan {cells} {
     variable levels
     variable ties
     variable physical
-    variable hd
+    variable kit
 
     foreach cell $cells {
-        if {![dict exists $hd $cell] && $cell ni $physical} {
+        if {![dict exists $kit $cell] && $cell ni $physical} {
             error "$cell is not a cell of the fan-out tree"
         }
     }
@@ -142,11 +145,12 @@ proc ::weft::block::path {instances leaf} {
     return $path
 }
 
-# Structural Verilog of the tree on weft's cells or the kit's hd cells
+# Structural Verilog of the tree on weft's cells or a kit library's
 proc ::weft::block::verilog {instances library} {
-    variable hd
-    if {$library ni {weft hd}} {
-        error "unknown library '$library' of the fan-out tree, expected weft or hd"
+    variable kit
+    variable prefixes
+    if {$library ne "weft" && ![dict exists $prefixes $library]} {
+        error "unknown library '$library' of the fan-out tree, expected weft, [join [dict keys $prefixes] { or }]"
     }
     set ports [list CLK]
     set outputs {}
@@ -173,8 +177,9 @@ proc ::weft::block::verilog {instances library} {
     lappend lines ""
     foreach instance $instances {
         lassign $instance name cell input output
-        if {$library eq "hd"} {
-            lassign [dict get $hd $cell] master in out
+        if {$library ne "weft"} {
+            lassign [dict get $kit $cell] master in out
+            set master [dict get $prefixes $library]$master
         } else {
             lassign [list $cell A [expr {$input eq "" ? [dict get {TIEHI HI TIELO LO} $cell] : "Y"}]] master in out
         }
@@ -203,7 +208,7 @@ proc ::weft::block::write_trees {cells folder {built ""}} {
     set instances [plan $cells]
     file mkdir $folder
     set written {}
-    foreach {library file} {weft tree.v hd tree_hd.v} {
+    foreach {library file} {weft tree.v hd tree_hd.v hs tree_hs.v} {
         set path [file join $folder $file]
         ::weft::views::write_file $path.partial [verilog $instances $library]
         lappend written $path
@@ -335,14 +340,24 @@ proc ::weft::block::flow {library netlist out threads} {
 }
 
 # Liberty files of each library at the CI corners, as {corner path} pairs
+#   The sky130hs platform ships a TT Liberty only, so hs is timed at TT alone.
 proc ::weft::block::libraries {library} {
     set pairs {}
     foreach corner [::weft::corners::select ci] {
         set name [dict get $corner name]
-        if {$library eq "weft"} {
-            set path [::weft::env::path build lib weft__$name.lib]
-        } else {
-            set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$name.lib]
+        switch -- $library {
+            weft {
+                set path [::weft::env::path build lib weft__$name.lib]
+            }
+            hd {
+                set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$name.lib]
+            }
+            hs {
+                set path [file join $::env(FLOW_HOME) platforms sky130hs lib sky130_fd_sc_hs__$name.lib]
+                if {![file exists $path]} {
+                    continue
+                }
+            }
         }
         lappend pairs [list $name $path]
     }
@@ -370,7 +385,7 @@ proc ::weft::block::main {cells out jobs} {
         # place and route each tree, then time it at the CI corners
         set runs [dict create]
         set timing [dict create]
-        foreach {library netlist} {weft tree.v hd tree_hd.v} {
+        foreach {library netlist} {weft tree.v hd tree_hd.v hs tree_hs.v} {
             set folder [file join $out $library]
             dict set runs $library [flow $library [file join $out $netlist] $folder $jobs]
             puts "weft: timing the $library tree with OpenSTA"
@@ -414,38 +429,35 @@ proc ::weft::block::main {cells out jobs} {
 
 # The skew report
 proc ::weft::block::report {cells instances runs timing checks seconds jobs} {
-    set corners [lmap pair [libraries weft] {lindex $pair 0}]
+    set libraries {weft hd hs}
     set lines [list "# Leaf skew of the fan-out block" ""]
     lappend lines "Generated by `weft block [join $cells]` (src/block.tcl) with `-jobs $jobs`, in $seconds s on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]; never edit it by hand." ""
-    lappend lines "The tree is [describe $instances], and each leaf INVX1 drives an output port. The same tree is mapped to the kit's hd cells (sky130_fd_sc_hd__clkbuf_4, inv_4 and inv_1 where weft has CLKBUFX4, INVX4 and INVX1). `block/flow.tcl` places and routes each tree with OpenROAD, weft's on the weft9t site with the sky130hs platform's technology LEF and RC rules, and hd's on the sky130hd platform. OpenRCX extracts the SPEF, and OpenSTA (`block/sta.tcl`) propagates CLK through the routed tree at [join $corners { and }], with a 0.1224745 ns input transition on CLK (`block/fanout.sdc`). An arrival is measured at a leaf's input pin A, from the same edge at CLK." ""
-    lappend lines "The tree has no register sinks, so the structural fan-out tree is the clock tree. The flow runs `clock_tree_synthesis` on the placed block, and it changes nothing (weft: [dict get $runs weft cts], hd: [dict get $runs hd cts]; the README's Fan-out block section gives the reasons)." ""
+    lappend lines "The tree is [describe $instances], and each leaf INVX1 drives an output port. The same tree is mapped to the kit's hd and hs cells (clkbuf_4, inv_4 and inv_1 where weft has CLKBUFX4, INVX4 and INVX1). hs is the kit's library at weft's row height. `block/flow.tcl` places and routes each tree with OpenROAD: weft's on the weft9t site with the sky130hs platform's technology LEF and RC rules, hd's on the sky130hd platform and hs's on the sky130hs platform. OpenRCX extracts the SPEF, and OpenSTA (`block/sta.tcl`) propagates CLK through the routed tree with a 0.1224745 ns input transition on CLK (`block/fanout.sdc`), at tt_025C_1v80 and ss_100C_1v60. The sky130hs platform has a TT Liberty only, so hs is timed at TT alone. An arrival is measured at a leaf's input pin A, from the same edge at CLK." ""
+    set outcomes [join [lmap library $libraries {string cat "$library: " [dict get $runs $library cts]}] {, }]
+    lappend lines "The tree has no register sinks, so the structural fan-out tree is the clock tree. The flow runs `clock_tree_synthesis` on the placed block, and it changes nothing ($outcomes; the README's Fan-out block section gives the reasons)." ""
 
     # leaf skew and insertion delay
     lappend lines "## Leaf skew and insertion delay" "" \
         "The insertion delay is the mean leaf arrival, and the leaf skew the slowest minus the fastest leaf arrival, for each CLK edge. The duty-cycle distortion is the insertion delay after the rising CLK edge minus that after the falling one." "" \
         "| library | corner | CLK edge | leaf input | insertion delay (ps) | leaf skew (ps) | slowest leaf | fastest leaf |" \
         "|---|---|---|---|---|---|---|---|"
-    foreach library {weft hd} {
+    set dcd [list "" "| library | corner | duty-cycle distortion (ps) |" "|---|---|---|"]
+    foreach library $libraries {
         set result [dict get $timing $library]
-        foreach corner $corners {
+        foreach corner [dict keys [dict get $result figures]] {
             foreach edge {rise fall} {
                 set row [dict get $result figures $corner $edge]
-                set leaf [dict get $row slowest]
                 lappend lines [format "| %s | %s | %s | %s | %.2f | %.2f | %s | %s |" $library $corner $edge \
                     [dict get $result senses $edge] [ps [dict get $row insertion]] \
-                    [ps [dict get $row skew]] $leaf [dict get $row fastest]]
+                    [ps [dict get $row skew]] [dict get $row slowest] [dict get $row fastest]]
             }
+            lappend dcd [format "| %s | %s | %.2f |" $library $corner [ps [dict get $result figures $corner dcd]]]
         }
     }
-    lappend lines "" "| library | corner | duty-cycle distortion (ps) |" "|---|---|---|"
-    foreach library {weft hd} {
-        foreach corner $corners {
-            lappend lines [format "| %s | %s | %.2f |" $library $corner [ps [dict get $timing $library figures $corner dcd]]]
-        }
-    }
+    lappend lines {*}$dcd
 
     # the blocks
-    lappend lines "" "## The routed blocks" "" "| figure | weft | hd |" "|---|---|---|"
+    lappend lines "" "## The routed blocks" "" "| figure | [join $libraries { | }] |" "|---|---|---|---|"
     foreach {name label format} {
         die_area_um2 "die area (um2)" %.1f
         core_area_um2 "core area (um2)" %.1f
@@ -455,7 +467,8 @@ proc ::weft::block::report {cells instances runs timing checks seconds jobs} {
         drc_count "routing violations" %d
         run_time_s "flow run time (s)" %.1f
     } {
-        lappend lines "| $label | [format $format [dict get $runs weft $name]] | [format $format [dict get $runs hd $name]] |"
+        set values [lmap library $libraries {format $format [dict get $runs $library $name]}]
+        lappend lines "| $label | [join $values { | }] |"
     }
 
     # the second simulation

@@ -97,8 +97,22 @@ test block-tree-10 {the hd tree takes the kit's pins, X on a buffer and HI or LO
 } -result {1 1 1 1}
 
 test block-tree-11 {an unknown library is refused} -body {
-    refusal ::weft::block::verilog [::weft::block::plan $central] hs
-} -result {unknown library 'hs' of the fan-out tree, expected weft or hd}
+    refusal ::weft::block::verilog [::weft::block::plan $central] nokit
+} -result {unknown library 'nokit' of the fan-out tree, expected weft, hd or hs}
+
+test block-tree-15 {the hs tree takes the hs cells with the same instance names and pins} -body {
+    set hd [::weft::block::verilog [::weft::block::plan $release] hd]
+    set hs [::weft::block::verilog [::weft::block::plan $release] hs]
+    list [regexp {sky130_fd_sc_hs__clkbuf_16 root \(\.A\(n_chain3\), \.X\(n_root\)\);} $hs] \
+        [expr {[string map {sky130_fd_sc_hd__ sky130_fd_sc_hs__ "hd cells" "hs cells"} $hd] eq $hs}]
+} -result {1 1}
+
+test block-tree-16 {write_trees writes the weft, hd and hs trees} -body {
+    set folder [drawn built16 $central]
+    set out [file join $work out16]
+    ::weft::block::write_trees $central $out $folder
+    lsort [glob -tails -directory $out *]
+} -result {tree.v tree_hd.v tree_hs.v}
 
 test block-tree-12 {the path to a leaf that the tree lacks is refused} -body {
     refusal ::weft::block::path [::weft::block::plan $central] leaf64

@@ -20,9 +20,14 @@ test settings-hd {hd takes every setting from its platform and has no end cell} 
     list [dict get $settings site] [dict get $settings endcap] [llength [dict get $settings fillers]]
 } -result {unithd {} 4}
 
+test settings-hs {hs takes every setting from its platform, on the unit site} -body {
+    set settings [::weft::flow::settings hs /flow]
+    list [dict get $settings site] [dict get $settings tap] [dict get $settings endcap] [llength [dict get $settings fillers]]
+} -result {unit sky130_fd_sc_hs__tapvpwrvgnd_1 {} 4}
+
 test settings-unknown {an unknown library is refused} -body {
-    ::weft::flow::settings hs /flow
-} -returnCodes error -result {unknown library 'hs', expected weft or hd}
+    ::weft::flow::settings nokit /flow
+} -returnCodes error -result {unknown library 'nokit', expected weft, hd or hs}
 
 # tracks
 test tracks-read {each make_tracks line gives its layer's four values} -body {

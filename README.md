@@ -260,7 +260,7 @@ The CLKBUFX4 rows come from `signoff run signoff/weft.toml` on the commit that d
 
 ## Fan-out block
 
-The fan-out block shows that the cells work in a real placed and routed block. It is a clock tree of the drawn cells: CLK drives a CLKBUFX4 root, which drives four CLKBUFX4 branches, sixteen INVX4 twigs and sixty-four INVX1 leaves, and leaf NN drives the output port YNN. Every leaf path passes the same cells, so the leaf skew measures placement and wiring. The input chain (BUFX2, BUFX8, INVX2, INVX8), the CLKBUFX16 root and the tie cells on the ports HI and LO join the tree as they are drawn. The same tree is also built on the kit's hd cells (sky130_fd_sc_hd__clkbuf_4, inv_4 and inv_1) for comparison.
+The fan-out block shows that the cells work in a real placed and routed block. It is a clock tree of the drawn cells: CLK drives a CLKBUFX4 root, which drives four CLKBUFX4 branches, sixteen INVX4 twigs and sixty-four INVX1 leaves, and leaf NN drives the output port YNN. Every leaf path passes the same cells, so the leaf skew measures placement and wiring. The input chain (BUFX2, BUFX8, INVX2, INVX8), the CLKBUFX16 root and the tie cells on the ports HI and LO join the tree as they are drawn. The same tree is also built on the kit's hd cells (sky130_fd_sc_hd__clkbuf_4, inv_4 and inv_1) and on its hs cells (sky130_fd_sc_hs__clkbuf_4, inv_4 and inv_1), because hd is the kit's common library and hs its library at weft's row height.
 
 Build, route and time both trees with:
 
@@ -272,9 +272,9 @@ This runs `bin/weft block` on the drawn cells, which writes `build/block/`:
 
 | file | contents |
 |---|---|
-| `tree.v`, `tree_hd.v` | the tree on weft's cells and on the hd cells, from `src/block.tcl`, with the same instance names |
-| `weft/`, `hd/` | each tree placed and routed by `block/flow.tcl` |
-| `sta_weft/`, `sta_hd/` | the OpenSTA script and log of each tree |
+| `tree.v`, `tree_hd.v`, `tree_hs.v` | the tree on weft's, the hd and the hs cells, from `src/block.tcl`, with the same instance names |
+| `weft/`, `hd/`, `hs/` | each tree placed and routed by `block/flow.tcl` |
+| `sta_weft/`, `sta_hd/`, `sta_hs/` | the OpenSTA script and log of each tree |
 | `path/CORNER/` | the ngspice deck, log and waveforms of the second simulation |
 | `skew.md` | the skew report |
 
@@ -289,11 +289,13 @@ BLOCK_LIBRARY=weft BLOCK_NETLIST=build/block/tree.v BLOCK_OUT=build/block/weft \
     openroad -exit -no_init -threads 3 block/flow.tcl
 BLOCK_LIBRARY=hd BLOCK_NETLIST=build/block/tree_hd.v BLOCK_OUT=build/block/hd \
     openroad -exit -no_init -threads 3 block/flow.tcl
+BLOCK_LIBRARY=hs BLOCK_NETLIST=build/block/tree_hs.v BLOCK_OUT=build/block/hs \
+    openroad -exit -no_init -threads 3 block/flow.tcl
 ```
 
-The weft run reads the sky130hs platform's technology LEF, RC rules and layer map, because its rows and tracks equal weft's, with `build/lib/weft.lef` and the TT Liberty. Its li1, met1 and met2 tracks come from the rule table in `tech/template.tcl`, and its met1 rails are the rule table's 0.59 um wide. TAP is the tap and end cell, and FILLX1 fills the gaps. The hd run takes every setting from the sky130hd platform. Both runs name the supply nets VPWR and VGND, floorplan at 40% utilisation, and draw the platform's met4 and met5 straps. The steps are floorplan, make_tracks, place_pins, tapcell, pdngen, global and detailed placement, clock_tree_synthesis, filler_placement, global and detailed routing, and extract_parasitics with OpenRCX. The flow never buffers or resizes: it fails if the routed block holds any instance other than those of the tree, the taps and the fillers, or if any connection has changed. `block/fanout.sdc` holds the block's constraints: a 10 ns clock on CLK with a 0.1224745 ns input transition, 2 fF on every output, and propagated clocks.
+The weft run reads the sky130hs platform's technology LEF, RC rules and layer map, because its rows and tracks equal weft's, with `build/lib/weft.lef` and the TT Liberty. Its li1, met1 and met2 tracks come from the rule table in `tech/template.tcl`, and its met1 rails are the rule table's 0.59 um wide. TAP is the tap and end cell, and FILLX1 fills the gaps. The hd and hs runs take every setting from their own platforms, sky130hd and sky130hs. All three runs name the supply nets VPWR and VGND, floorplan at 40% utilisation, and draw the platform's met4 and met5 straps. The steps are floorplan, make_tracks, place_pins, tapcell, pdngen, global and detailed placement, clock_tree_synthesis, filler_placement, global and detailed routing, and extract_parasitics with OpenRCX. The flow never buffers or resizes: it fails if the routed block holds any instance other than those of the tree, the taps and the fillers, or if any connection has changed. `block/fanout.sdc` holds the block's constraints: a 10 ns clock on CLK with a 0.1224745 ns input transition, 2 fF on every output, and propagated clocks.
 
-The tree has no register sinks, so the structural fan-out tree is the clock tree. Clock tree synthesis runs in a process of its own on the placed block, and `cts.txt` keeps what it printed. It must change nothing. On weft's cells it stops with RSZ-0022 (no buffers found), because OpenROAD's resizer leaves out every buffer whose name marks it as a clock buffer, and weft has no other buffer drawn yet. On the hd cells OpenROAD 26Q2 crashes inside `TritonCTS::separateMacroRegSinks` when it follows the tree to the nets that end at output ports. In both cases the flow goes on with the placed block as it was. Clock tree synthesis with register sinks waits for the sequential cells, as the roadmap (`doc/roadmap.rst`) says.
+The tree has no register sinks, so the structural fan-out tree is the clock tree. Clock tree synthesis runs in a process of its own on the placed block, and `cts.txt` keeps what it printed. It must change nothing. On weft's cells it stops with RSZ-0022 (no buffers found), because OpenROAD's resizer leaves out every buffer whose name marks it as a clock buffer, and weft has no other buffer drawn yet. On the hd and hs cells OpenROAD 26Q2 crashes inside `TritonCTS::separateMacroRegSinks` when it follows the tree to the nets that end at output ports. In every case the flow goes on with the placed block as it was. Clock tree synthesis with register sinks waits for the sequential cells, as the roadmap (`doc/roadmap.rst`) says.
 
 The run folder holds these files, and appears only when the run has finished with no routing violation. A failed run leaves `BLOCK_OUT.partial` behind.
 
@@ -308,11 +310,11 @@ The run folder holds these files, and appears only when the run has finished wit
 | `drc.rpt` | the detailed router's violations, empty when there are none |
 | `placed.odb` | the placed block that clock tree synthesis reads |
 
-Two runs of either library give the same DEF and GDS. `signoff run signoff/weft.toml` (and `signoff/corners.toml`) judges the weft block in its `routed` check: the block must use every row cell as now drawn, and its GDS must pass Magic's and the kit's KLayout DRC and Magic and netgen LVS. The hd block is not signed off. A unit test adds up the routed segments of a weft block's DEF and sets the sum beside the wire length that OpenROAD reported for it (1120.5 um against 1115.9 um), and the die area beside the DEF's DIEAREA.
+Two runs of one library give the same DEF and GDS. `signoff run signoff/weft.toml` (and `signoff/corners.toml`) judges the weft block in its `routed` check: the block must use every row cell as now drawn, and its GDS must pass Magic's and the kit's KLayout DRC and Magic and netgen LVS. The hd and hs blocks are not signed off. A unit test adds up the routed segments of a weft block's DEF and sets the sum beside the wire length that OpenROAD reported for it (1120.5 um against 1115.9 um), and the die area beside the DEF's DIEAREA.
 
 ### Timing
 
-`block/sta.tcl` is the OpenSTA script that times one routed tree at both CI corners in one session. It defines the corners, reads each corner's Liberty file (weft's `build/lib/weft__CORNER.lib`, or the kit's hd Liberty of the same corner), the routed netlist, the constraints and the same SPEF at each corner, with OpenSTA's list of the drivers that the SPEF misses. It then prints `report_arrival -digits 5` for CLK and for every leaf input at each corner, between the lines `begin arrivals` and `end arrivals`. Its inputs come from a preamble of `set` commands, which `::weft::skew::measure` (`src/skew.tcl`) writes:
+`block/sta.tcl` is the OpenSTA script that times one routed tree at both CI corners in one session. It defines the corners, reads each corner's Liberty file (weft's `build/lib/weft__CORNER.lib`, the kit's hd Liberty of the same corner, or the sky130hs platform's Liberty, which exists at TT only, so the hs tree is timed at TT alone), the routed netlist, the constraints and the same SPEF at each corner, with OpenSTA's list of the drivers that the SPEF misses. It then prints `report_arrival -digits 5` for CLK and for every leaf input at each corner, between the lines `begin arrivals` and `end arrivals`. Its inputs come from a preamble of `set` commands, which `::weft::skew::measure` (`src/skew.tcl`) writes:
 
 | variable | holds |
 |---|---|
@@ -343,21 +345,21 @@ A positive duty-cycle distortion means that the falling leaf input comes later t
 
 `reports/skew.md` holds the figures of the last committed run. On the run of `make block` that wrote it, on an 8-core machine with `-jobs 4`, the figures were:
 
-| figure | weft | hd |
-|---|---|---|
-| leaf skew at TT, CLK rise / fall | 6.77 / 6.38 ps | 9.95 / 10.88 ps |
-| leaf skew at SS, CLK rise / fall | 8.59 / 8.39 ps | 13.29 / 16.43 ps |
-| insertion delay at TT, CLK rise / fall | 531.7 / 533.4 ps | 419.1 / 441.1 ps |
-| insertion delay at SS, CLK rise / fall | 754.1 / 713.5 ps | 742.5 / 745.2 ps |
-| duty-cycle distortion at TT / SS | -1.7 / 40.6 ps | -21.9 / -2.7 ps |
-| die area | 2008.8 um2 | 1206.5 um2 |
-| core area | 1476.9 um2 | 908.4 um2 |
-| cell area of the tree | 666.5 um2 | 377.9 um2 |
-| instances (tree, taps, fillers) | 85, 35, 437 | 85, 13, 112 |
-| routed wire length | 1115.9 um | 759.3 um |
-| flow run time | 7.5 s | 12.5 s |
+| figure | weft | hd | hs |
+|---|---|---|---|
+| leaf skew at TT, CLK rise / fall | 6.77 / 6.38 ps | 9.95 / 10.88 ps | 9.15 / 10.73 ps |
+| leaf skew at SS, CLK rise / fall | 8.59 / 8.39 ps | 13.29 / 16.43 ps | no SS Liberty |
+| insertion delay at TT, CLK rise / fall | 531.7 / 533.4 ps | 419.1 / 441.1 ps | 332.8 / 360.1 ps |
+| insertion delay at SS, CLK rise / fall | 754.1 / 713.5 ps | 742.5 / 745.2 ps | no SS Liberty |
+| duty-cycle distortion at TT / SS | -1.7 / 40.6 ps | -21.9 / -2.7 ps | -27.3 ps / none |
+| die area | 2008.8 um2 | 1206.5 um2 | 1500.8 um2 |
+| core area | 1476.9 um2 | 908.4 um2 | 1134.9 um2 |
+| cell area of the tree | 666.5 um2 | 377.9 um2 | 482.7 um2 |
+| instances (tree, taps, fillers) | 85, 35, 437 | 85, 13, 112 | 85, 12, 104 |
+| routed wire length | 1115.9 um | 759.3 um | 791.1 um |
+| flow run time | 8.0 s | 12.4 s | 14.3 s |
 
-The weft tree's leaf skew is between half and two thirds of the hd tree's at both corners, and its duty-cycle distortion is smaller at TT. At SS the falling leaf input comes 40.6 ps later than the rising one. In the committed SS Liberty at 0.1225 ns and 19 fF, CLKBUFX4 rises 8.5 ps slower than it falls and INVX4 falls 12.8 ps slower than it rises, and on the path of the rising CLK edge both differences add (two CLKBUFX4 rises and one INVX4 fall). In the second simulation every arrival lay within 2.6% of OpenSTA's at both corners, with the order kept. The whole `make block` took 58 s, of which ngspice took 17 s for each corner.
+The weft tree's leaf skew is between half and three quarters of the kit trees' at both corners, and its duty-cycle distortion at TT is 1.7 ps against 22 and 27 ps. At TT its insertion delay is 92 to 113 ps longer than hd's and 173 to 199 ps longer than hs's, because each CLKBUFX4 is slower than the kit's clkbuf_4, as the Balance section shows. At SS the falling leaf input comes 40.6 ps later than the rising one. In the committed SS Liberty at 0.1225 ns and 19 fF, CLKBUFX4 rises 8.5 ps slower than it falls and INVX4 falls 12.8 ps slower than it rises, and on the path of the rising CLK edge both differences add (two CLKBUFX4 rises and one INVX4 fall). In the second simulation every arrival lay within 2.6% of OpenSTA's at both corners, with the order kept. The whole `make block` took 71 s, of which ngspice took 17 s for each corner.
 
 ## Continuous integration
 

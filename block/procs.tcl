@@ -35,35 +35,21 @@ proc ::weft::flow::settings {library flow_home} {
                 gds_pattern build/cells/{cell}/{cell}.gds \
                 layer_tech [file join $platform sky130hs.lyt]]
         }
-        hd {
-            set platform [file join $flow_home platforms sky130hd]
+        hd - hs {
+            set platform [file join $flow_home platforms sky130$library]
+            set kit sky130_fd_sc_$library
             return [dict create \
                 platform $platform \
-                tech_lef [file join $platform lef sky130_fd_sc_hd.tlef] \
-                cell_lefs [list [file join $platform lef sky130_fd_sc_hd_merged.lef]] \
-                liberty [list [file join $platform lib sky130_fd_sc_hd__tt_025C_1v80.lib]] \
-                site unithd \
-                tap sky130_fd_sc_hd__tapvpwrvgnd_1 \
+                tech_lef [file join $platform lef $kit.tlef] \
+                cell_lefs [list [file join $platform lef ${kit}_merged.lef]] \
+                liberty [list [file join $platform lib ${kit}__tt_025C_1v80.lib]] \
+                site [dict get {hd unithd hs unit} $library] \
+                tap ${kit}__tapvpwrvgnd_1 \
                 endcap "" \
-                fillers [lmap width {1 2 4 8} {string cat sky130_fd_sc_hd__fill_ $width}] \
-                clock_buffer sky130_fd_sc_hd__clkbuf_4 \
-                gds_pattern [file join $platform gds sky130_fd_sc_hd.gds] \
-                layer_tech [file join $platform sky130hd.lyt]]
-        }
-        hs {
-            set platform [file join $flow_home platforms sky130hs]
-            return [dict create \
-                platform $platform \
-                tech_lef [file join $platform lef sky130_fd_sc_hs.tlef] \
-                cell_lefs [list [file join $platform lef sky130_fd_sc_hs_merged.lef]] \
-                liberty [list [file join $platform lib sky130_fd_sc_hs__tt_025C_1v80.lib]] \
-                site unit \
-                tap sky130_fd_sc_hs__tapvpwrvgnd_1 \
-                endcap "" \
-                fillers [lmap width {1 2 4 8} {string cat sky130_fd_sc_hs__fill_ $width}] \
-                clock_buffer sky130_fd_sc_hs__clkbuf_4 \
-                gds_pattern [file join $platform gds sky130_fd_sc_hs.gds] \
-                layer_tech [file join $platform sky130hs.lyt]]
+                fillers [lmap width {1 2 4 8} {string cat ${kit}__fill_ $width}] \
+                clock_buffer ${kit}__clkbuf_4 \
+                gds_pattern [file join $platform gds $kit.gds] \
+                layer_tech [file join $platform sky130$library.lyt]]
         }
         default {
             error "unknown library '$library', expected weft, hd or hs"

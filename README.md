@@ -363,19 +363,20 @@ The weft tree's leaf skew is between half and three quarters of the kit trees' a
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages that it uses, checks that every EDA tool is on PATH, and runs `make test` with an empty HOME. Each stage of `make test` prints its time. On a clean clone of the commit that drew CLKBUFX4 (e5b7764), on an 8-core machine, the whole run took 10 min:
+`.ci/run` installs the Debian packages that it uses, checks that every EDA tool is on PATH and that `FLOW_HOME` holds the sky130hs and sky130hd platforms, and runs `make test` with an empty HOME. Each stage of `make test` prints its time. On a clean clone of the commit that added the fan-out block to `make test` (28d2a0a), on an 8-core machine, the whole run took 14 min:
 
 | stage | time |
 |---|---|
-| unit tests | 88 s |
-| generate the drawn cells | 3 s |
-| characterise at the CI corners and merge the library | 69 s |
+| unit tests | 136 s |
+| generate the drawn cells | 4 s |
+| characterise at the CI corners and merge the library | 67 s |
 | template check | 2 s |
-| `signoff run signoff/weft.toml`, with the balance benches and the ratio fault | 139 s |
-| characterise at the 21 corners | 286 s |
-| `signoff run signoff/corners.toml` | 29 s |
+| `weft block`: place, route and time the weft and hd trees, and the second simulation | 57 s |
+| `signoff run signoff/weft.toml`, with the balance benches, the ratio fault and the routed block | 154 s |
+| characterise at the 21 corners | 377 s |
+| `signoff run signoff/corners.toml`, with the routed block | 32 s |
 
-The 21-corner characterisation runs as many sessions at once as the machine has cores, and weft measures each session's waveforms in turn as it ends, so it takes longer on fewer cores. It has not been run on a 2-core machine.
+The hs tree joined `weft block` after that run, and adds about 15 s. The 21-corner characterisation runs as many sessions at once as the machine has cores, and weft measures each session's waveforms in turn as it ends, so it takes longer on fewer cores. It has not been run on a 2-core machine.
 
 ## Layout of the repository
 

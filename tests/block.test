@@ -199,5 +199,34 @@ test block-def-7 {the routed weft block's die area and wire length agree with th
         [expr {[lsort -stride 2 [dict get $figures masters]] eq [lsort -stride 2 [dict get $flow masters]]}]
 } -result {1 1 1}
 
+# Command line
+set project [copy_project [file join $work project]]
+
+test block-cli-1 {block without cells is refused} -body {
+    lassign [run_weft $project block] status output
+    list $status [string match "weft: block needs the drawn cells' names*" $output]
+} -result {1 1}
+
+test block-cli-2 {an unknown option is refused} -body {
+    lassign [run_weft $project block INVX1 INVX4 CLKBUFX4 -seed 3] status output
+    list $status [string match "weft: unknown option '-seed' of block*" $output]
+} -result {1 1}
+
+test block-cli-3 {a -jobs that is not a positive integer is refused} -body {
+    lassign [run_weft $project block INVX1 INVX4 CLKBUFX4 -jobs 0] status output
+    list $status [lindex [split $output \n] 0]
+} -result {1 {weft: -jobs must be a positive integer, got '0'}}
+
+test block-cli-4 {a cell that the tree does not know is refused} -body {
+    lassign [run_weft $project block INVX1 INVX4 CLKBUFX4 NAND2X1] status output
+    list $status [lindex [split $output \n] 0]
+} -result {1 {weft: NAND2X1 is not a cell of the fan-out tree}}
+
+test block-cli-5 {cells that are not built are refused and nothing is written} -body {
+    lassign [run_weft $project block INVX1 INVX4 CLKBUFX4 TAP FILLX1 -out build/block] status output
+    list $status [lindex [split $output \n] 0] \
+        [file exists [file join $project build block]]
+} -match glob -result {1 {weft: block: INVX1 is not drawn: */build/cells/INVX1/INVX1.lef is missing} 0}
+
 file delete -force $work
 cleanupTests

@@ -376,7 +376,7 @@ proc ::weft::block::extremes {timing corner} {
     return $result
 }
 
-# Place, route and time both trees, simulate the weft tree again, and write the skew report
+# Place, route and time every tree, simulate the weft tree again, and write the skew report
 proc ::weft::block::main {cells out jobs} {
     set started [clock seconds]
     if {[catch {

@@ -19,7 +19,7 @@ namespace eval ::weft::cli {
                                             signoff command bench (SIGNOFF_* environment); the
                                             list goes to DIR (default build/balance)
   weft balance -report                      gather build/balance/*.md into reports/balance.md
-  weft block CELL ... [-out DIR] [-jobs N]   fan-out tree of the drawn cells on weft and on sky130hd,
+  weft block CELL ... [-out DIR] [-jobs N]   fan-out tree of the drawn cells on weft, hd and hs,
                                             placed, routed and timed, with the skew report, into DIR
                                             (default build/block)
   options of gen: -kit NAME (default: $PDK, else sky130A)}

@@ -56,7 +56,7 @@ The generator itself is `bin/weft`:
 | `bin/weft lib CELL ... -corners ci` | writes `build/cells/CELL/CELL.v` for each CELL, and merges the LEF, the Liberty files of the corners and the Verilog into `lib/` (`-out DIR` for another folder) |
 | `bin/weft balance CELL` | the balance bench that signoff runs at each corner: simulates the 7 x 7 table of CELL, prints `worst_pct`, `misses` and `clock_worst_pct`, and writes `build/balance/CELL__CORNER.md` (`-results DIR` for another folder, as the sizing study uses) |
 | `bin/weft balance -report` | gathers every `build/balance/*.md` into `reports/balance.md` |
-| `bin/weft block CELL ...` | writes the fan-out tree of the drawn CELLs on weft's and on the hd cells, places, routes and times both, simulates the weft tree again in ngspice, and writes `build/block/skew.md` (`-out DIR` for another folder, `-jobs N` for OpenROAD's threads, default 2) |
+| `bin/weft block CELL ...` | writes the fan-out tree of the drawn CELLs on weft's, the hd and the hs cells, places, routes and times each, simulates the weft tree again in ngspice, and writes `build/block/skew.md` (`-out DIR` for another folder, `-jobs N` for OpenROAD's threads, default 2) |
 
 Every view lands in `build/cells/CELL/`. A run that fails leaves the old views in place and writes its logs to `build/log/CELL/`. Bad input (an unknown kind or option, a drive that is not a positive integer, a stage count that is odd, below 2, not an integer or without a sizing entry, a device or finger narrower than the models' 0.42 um or wider than its band, a missing `PDK_ROOT` or tool, a kit other than sky130A) is refused with a message and exit status 1, and nothing is written.
 
@@ -262,7 +262,7 @@ The CLKBUFX4 rows come from `signoff run signoff/weft.toml` on the commit that d
 
 The fan-out block shows that the cells work in a real placed and routed block. It is a clock tree of the drawn cells: CLK drives a CLKBUFX4 root, which drives four CLKBUFX4 branches, sixteen INVX4 twigs and sixty-four INVX1 leaves, and leaf NN drives the output port YNN. Every leaf path passes the same cells, so the leaf skew measures placement and wiring. The input chain (BUFX2, BUFX8, INVX2, INVX8), the CLKBUFX16 root and the tie cells on the ports HI and LO join the tree as they are drawn. The same tree is also built on the kit's hd cells (sky130_fd_sc_hd__clkbuf_4, inv_4 and inv_1) and on its hs cells (sky130_fd_sc_hs__clkbuf_4, inv_4 and inv_1), because hd is the kit's common library and hs its library at weft's row height.
 
-Build, route and time both trees with:
+Build, route and time the three trees with:
 
 ```
 make block

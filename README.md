@@ -343,7 +343,7 @@ A positive duty-cycle distortion means that the falling leaf input comes later t
 
 ### Results
 
-`reports/skew.md` holds the figures of the last committed run. On the run of `make block` that wrote it, on an 8-core machine with `-jobs 4`, the figures were:
+`reports/skew.md` holds the figures of the last committed run. On the run of `bin/weft block INVX1 INVX4 CLKBUFX4 TAP FILLX1 -jobs 4` that wrote it, on an 8-core machine, the figures were:
 
 | figure | weft | hd | hs |
 |---|---|---|---|
@@ -357,9 +357,9 @@ A positive duty-cycle distortion means that the falling leaf input comes later t
 | cell area of the tree | 666.5 um2 | 377.9 um2 | 482.7 um2 |
 | instances (tree, taps, fillers) | 85, 35, 437 | 85, 13, 112 | 85, 12, 104 |
 | routed wire length | 1115.9 um | 759.3 um | 791.1 um |
-| flow run time | 8.0 s | 12.4 s | 14.3 s |
+| flow run time | 7.9 s | 12.3 s | 13.2 s |
 
-The weft tree's leaf skew is between half and three quarters of the kit trees' at both corners, and its duty-cycle distortion at TT is 1.7 ps against 22 and 27 ps. At TT its insertion delay is 92 to 113 ps longer than hd's and 173 to 199 ps longer than hs's, because each CLKBUFX4 is slower than the kit's clkbuf_4, as the Balance section shows. At SS the falling leaf input comes 40.6 ps later than the rising one. In the committed SS Liberty at 0.1225 ns and 19 fF, CLKBUFX4 rises 8.5 ps slower than it falls and INVX4 falls 12.8 ps slower than it rises, and on the path of the rising CLK edge both differences add (two CLKBUFX4 rises and one INVX4 fall). In the second simulation every arrival lay within 2.6% of OpenSTA's at both corners, with the order kept. The whole `make block` took 71 s, of which ngspice took 17 s for each corner.
+The weft tree's leaf skew is between half and three quarters of the kit trees' at both corners, and its duty-cycle distortion at TT is 1.7 ps against 22 and 27 ps. At TT its insertion delay is 92 to 113 ps longer than hd's and 173 to 199 ps longer than hs's, because each CLKBUFX4 is slower than the kit's clkbuf_4, as the Balance section shows. At SS the falling leaf input comes 40.6 ps later than the rising one. In the committed SS Liberty at 0.1225 ns and 19 fF, CLKBUFX4 rises 8.5 ps slower than it falls and INVX4 falls 12.8 ps slower than it rises, and on the path of the rising CLK edge both differences add (two CLKBUFX4 rises and one INVX4 fall). In the second simulation every arrival lay within 2.6% of OpenSTA's at both corners, with the order kept, and the simulated leaf skews lay within 1.2 ps of OpenSTA's. The duty-cycle distortion agrees less well: ngspice gives 10.1 ps at TT and 58.2 ps at SS, against OpenSTA's -1.7 and 40.6 ps, because the arrivals after the falling CLK edge come 13 to 17 ps earlier in ngspice, while those after the rising edge agree within 1.3 ps. At TT the two methods therefore do not agree on the sign of a distortion this small. The whole `bin/weft block` took 64 s, of which ngspice took 17 s for each corner.
 
 ## Continuous integration
 

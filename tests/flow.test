@@ -6,7 +6,6 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $::test_root block procs.tcl]
 
 set cases [file join $::test_root tests cases flow]
-set fixtures [file join $::test_root tests fixtures]
 proc case {name} { file join $::cases $name }
 
 # settings
@@ -98,7 +97,7 @@ test tap-distance-zero {a distance of 0 is refused} -body {
 
 # detailed router reports
 test drc-router {the router's own report of one violation counts one} -body {
-    ::weft::flow::count_drc [file join $fixtures drc_iter0.rpt]
+    ::weft::flow::count_drc [case drc_iter0.rpt]
 } -result 1
 
 test drc-two {two violations count two} -body {

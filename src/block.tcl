@@ -145,6 +145,20 @@ proc ::weft::block::path {instances leaf} {
     return $path
 }
 
+# Direction in which a leaf's input moves on the CLK rise and on the CLK fall
+proc ::weft::block::senses {instances leaf} {
+    set inverted 0
+    foreach instance [lrange [::weft::block::path $instances $leaf] 0 end-1] {
+        set cell [lindex $instance 1]
+        switch -- [::weft::char::sense [::weft::cells::lookup $cell]] {
+            negative { set inverted [expr {!$inverted}] }
+            positive {}
+            default { error "$cell on the path to $leaf has no timing sense" }
+        }
+    }
+    expr {$inverted ? {fall rise} : {rise fall}}
+}
+
 # Structural Verilog of the tree on weft's cells or a kit library's
 proc ::weft::block::verilog {instances library} {
     variable kit
@@ -224,9 +238,7 @@ proc ::weft::block::read_def {path} {
     if {![file isfile $path]} {
         error "DEF file $path is missing"
     }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [::weft::views::read_file $path]
     if {![regexp -line {^\s*UNITS DISTANCE MICRONS (\d+) ;} $text -> units]} {
         error "$path has no UNITS DISTANCE MICRONS line"
     }

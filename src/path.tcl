@@ -561,20 +561,6 @@ proc ::weft::path::reach {links start} {
     return [dict keys $reached]
 }
 
-# Direction in which a leaf's input moves on the CLK rise and on the CLK fall
-proc ::weft::path::senses {instances leaf} {
-    set inverted 0
-    foreach instance [lrange [::weft::block::path $instances $leaf] 0 end-1] {
-        set cell [lindex $instance 1]
-        switch -- [::weft::char::sense [::weft::cells::lookup $cell]] {
-            negative { set inverted [expr {!$inverted}] }
-            positive {}
-            default { error "$cell on the path to $leaf has no timing sense" }
-        }
-    }
-    expr {$inverted ? {fall rise} : {rise fall}}
-}
-
 # Times of the two CLK edges in ns
 proc ::weft::path::timing {slew settle} {
     variable lead
@@ -674,7 +660,7 @@ proc ::weft::path::simulate {instances spef corner work args} {
     }
     set senses [dict create]
     foreach leaf [dict keys [dict get $circuit probes]] {
-        dict set senses $leaf [senses $instances $leaf]
+        dict set senses $leaf [::weft::block::senses $instances $leaf]
     }
 
     # Deck into a clean folder

@@ -303,20 +303,6 @@ proc ::weft::skew::table {figures} {
     return [join $lines \n]
 }
 
-# Leaf input transition that a CLK edge makes on one leaf's path through the plan
-proc ::weft::skew::expected_sense {instances leaf edge} {
-    set inversions 0
-    foreach instance [lrange [::weft::block::path $instances $leaf] 0 end-1] {
-        if {[string match INV* [lindex $instance 1]]} {
-            incr inversions
-        }
-    }
-    if {$inversions % 2} {
-        return [dict get {rise fall fall rise} $edge]
-    }
-    return $edge
-}
-
 # Run block/sta.tcl on one tree and measure its leaves
 #   instances: the plan of ::weft::block::plan; libraries: {corner path} pairs
 #   returns {figures F arrivals A senses S}
@@ -379,8 +365,9 @@ proc ::weft::skew::measure {instances netlist libraries work {spef ""}} {
 
     set report [read_report $output $leaves $corners]
     set senses [dict get $report senses]
+    set transitions [::weft::block::senses $instances [lindex $leaves 0]]
     foreach edge {rise fall} {
-        set expected [expected_sense $instances [lindex $leaves 0] $edge]
+        set expected [lindex $transitions [lsearch {rise fall} $edge]]
         if {[dict get $senses $edge] ne $expected} {
             error "the CLK $edge edge makes a [dict get $senses $edge] leaf input, but the plan inverts to $expected (log in [file join $work sta.log])"
         }

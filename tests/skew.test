@@ -121,7 +121,7 @@ test skew-sense-1 {a rising CLK gives a falling leaf input} -body {
 } -result {rise fall fall rise}
 
 test skew-sense-2 {the plan inverts once above the leaf inputs} -body {
-    lmap edge {rise fall} {::weft::skew::expected_sense $tree leaf37 $edge}
+    ::weft::block::senses $tree leaf37
 } -result {fall rise}
 
 # Reports that must fail

@@ -295,7 +295,7 @@ BLOCK_LIBRARY=hs BLOCK_NETLIST=build/block/tree_hs.v BLOCK_OUT=build/block/hs \
 
 The weft run reads the sky130hs platform's technology LEF, RC rules and layer map, because its rows and tracks equal weft's, with `build/lib/weft.lef` and the TT Liberty. Its li1, met1 and met2 tracks come from the rule table in `tech/template.tcl`, and its met1 rails are the rule table's 0.59 um wide. TAP is the tap and end cell, and FILLX1 fills the gaps. The hd and hs runs take every setting from their own platforms, sky130hd and sky130hs. All three runs name the supply nets VPWR and VGND, floorplan at 40% utilisation, and draw the platform's met4 and met5 straps. The steps are floorplan, make_tracks, place_pins, tapcell, pdngen, global and detailed placement, clock_tree_synthesis, filler_placement, global and detailed routing, and extract_parasitics with OpenRCX. The flow never buffers or resizes: it fails if the routed block holds any instance other than those of the tree, the taps and the fillers, or if any connection has changed. `block/fanout.sdc` holds the block's constraints: a 10 ns clock on CLK with a 0.1224745 ns input transition, 2 fF on every output, and propagated clocks.
 
-The tree has no register sinks, so the structural fan-out tree is the clock tree. Clock tree synthesis runs in a process of its own on the placed block, and `cts.txt` keeps what it printed. It must change nothing. On weft's cells it stops with RSZ-0022 (no buffers found), because OpenROAD's resizer leaves out every buffer whose name marks it as a clock buffer, and weft has no other buffer drawn yet. On the hd and hs cells OpenROAD 26Q2 crashes inside `TritonCTS::separateMacroRegSinks` when it follows the tree to the nets that end at output ports. In every case the flow goes on with the placed block as it was. Clock tree synthesis with register sinks waits for the sequential cells, as the roadmap (`doc/roadmap.rst`) says.
+The tree has no register sinks, so the structural fan-out tree is the clock tree. Clock tree synthesis runs in a process of its own on the placed block, and `cts.txt` keeps what it printed. It must change nothing. On weft's cells it stops with RSZ-0022 (no buffers found), because OpenROAD's resizer leaves out every buffer whose name marks it as a clock buffer, and weft has no other buffer drawn yet. On the hd and hs cells OpenROAD 26Q2 crashes inside `TritonCTS::separateMacroRegSinks` when it follows the tree to the nets that end at output ports. In every case the flow goes on with the placed block as it was. Because the step does not complete, `signoff/pending` lists it under `release1:block:cts_run` until it does. Clock tree synthesis with register sinks waits for the sequential cells, as the roadmap (`doc/roadmap.rst`) says.
 
 The run folder holds these files, and appears only when the run has finished with no routing violation. A failed run leaves `BLOCK_OUT.partial` behind.
 

@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 WEFT := bin/weft
 SOURCES := $(wildcard src/*.tcl) tech/template.tcl tech/sizing.tcl
-DRAWN := INVX1 INVX4 CLKBUFX4 TAP FILLX1
+DRAWN := INVX1 INVX4 CLKBUFX4 TIEHI TIELO TAP FILLX1
 CORNERS := ci
 JOBS ?= $(shell nproc)
 VIEWS := sch sym spice cdl mag lef
@@ -21,6 +21,12 @@ build/cells/INVX4/INVX4.mag: $(SOURCES)
 
 build/cells/CLKBUFX4/CLKBUFX4.mag: $(SOURCES)
 	$(WEFT) gen clkbuf -drive 4 -stages 2
+
+build/cells/TIEHI/TIEHI.mag: $(SOURCES)
+	$(WEFT) gen tiehi
+
+build/cells/TIELO/TIELO.mag: $(SOURCES)
+	$(WEFT) gen tielo
 
 build/cells/TAP/TAP.mag: $(SOURCES)
 	$(WEFT) gen tap

@@ -43,6 +43,10 @@ proc ::weft::cells::describe {kind args} {
             }
             return [::weft::cells::buffer clkbuf $drive $stages [::weft::cells::entry clkbuf $stages]]
         }
+        tiehi - tielo {
+            ::weft::cells::options $kind $args {} {}
+            return [::weft::cells::tie $kind]
+        }
         tap {
             ::weft::cells::options $kind $args {} {}
             return [dict create name TAP kind tap sites 2 \
@@ -55,9 +59,26 @@ proc ::weft::cells::describe {kind args} {
                 ports {VPWR VGND} inputs {} outputs {} stages {}]
         }
         default {
-            error "unknown cell kind '$kind' (known: inv, buf, clkbuf, tap, fill)"
+            error "unknown cell kind '$kind' (known: inv, buf, clkbuf, tiehi, tielo, tap, fill)"
         }
     }
+}
+
+# Build a tie cell: the output device's gate n1 is held by the other device, diode-connected
+proc ::weft::cells::tie {kind} {
+    switch -- $kind {
+        tiehi { lassign {TIEHI HI n 1} name out diode function }
+        tielo { lassign {TIELO LO p 0} name out diode function }
+        default { error "unknown tie kind '$kind' (known: tiehi, tielo)" }
+    }
+    set unit $::weft::sizing::unit
+    set stage [dict create in n1 out $out diode $diode l [dict get $unit l]]
+    set stage [dict merge $stage \
+        [::weft::cells::fingers n [dict get $unit wn] [::weft::cells::band n]] \
+        [::weft::cells::fingers p [dict get $unit wp] [::weft::cells::band p]]]
+    return [dict create name $name kind $kind \
+        ports [list $out VPWR VGND] inputs {} outputs [list $out] \
+        stages [list $stage] function $function]
 }
 
 # Build a buffer of even stage count from one sizing entry
@@ -237,11 +258,14 @@ proc ::weft::cells::lookup {name} {
     if {[regexp {^CLKBUFX([1-9][0-9]*)$} $name -> drive]} {
         return [describe clkbuf -drive $drive]
     }
+    if {$name in {TIEHI TIELO}} {
+        return [describe [string tolower $name]]
+    }
     if {$name eq "TAP"} {
         return [describe tap]
     }
     if {[regexp {^FILLX([1-9][0-9]*)$} $name -> width]} {
         return [describe fill -width $width]
     }
-    error "unknown cell '$name' (known: INVXn, BUFXn, CLKBUFXn, TAP, FILLXn)"
+    error "unknown cell '$name' (known: INVXn, BUFXn, CLKBUFXn, TIEHI, TIELO, TAP, FILLXn)"
 }

@@ -31,8 +31,15 @@ namespace eval ::weft::char {
     # A measured input slew may differ from the table's by this share
     variable slew_tolerance 0.01
 
-    # Sense of the arc from A to Y for each kind of cell; none for cells without logic
-    variable senses [dict create inv negative buf positive clkbuf positive tap none fill none]
+    # Sense of the arc from A to Y for each kind of cell; none for cells without an input
+    variable senses [dict create inv negative buf positive clkbuf positive tiehi none tielo none tap none fill none]
+
+    # Output pin of each tie kind, which is measured for leakage alone
+    variable ties [dict create tiehi HI tielo LO]
+
+    # A tie draws less than the operating point resolves, which is ngspice's default abstol,
+    # in A, since the deck leaves it as it is
+    variable current_resolution 1e-12
 
     # Channel of the progress lines
     variable progress stdout
@@ -86,6 +93,28 @@ proc ::weft::char::timing {slew share {stretch 1}} {
     dict create ramp $ramp settle $settle rise $rise fall $fall end $end
 }
 
+# Output pin of a described tie cell, or empty for any other cell
+proc ::weft::char::tie_output {description} {
+    variable ties
+    set kind [dict get $description kind]
+    expr {[dict exists $ties $kind] ? [dict get $ties $kind] : ""}
+}
+
+# Leakage of a tie in nW: a supply current within the resolution reads as none, and a tie that
+# returns more than that to its supply is refused
+proc ::weft::char::tie_leakage {name power vdd} {
+    variable current_resolution
+    if {![string is double -strict $power] || ![string is double -strict $vdd] || $vdd <= 0} {
+        error "$name: leakage '$power' nW at '$vdd' V is not a measurement"
+    }
+    set floor [expr {$current_resolution * $vdd * 1e9}]
+    if {$power <= -$floor} {
+        error [format "%s returns %.4g nW to its supply, past the %.4g nW that the operating point resolves" \
+            $name [expr {-$power}] $floor]
+    }
+    expr {$power < $floor ? 0 : $power}
+}
+
 # Lower-case node name of a cell's net
 proc ::weft::char::node {net cell} {
     return [string tolower ${net}_$cell]
@@ -117,13 +146,20 @@ proc ::weft::char::models {session} {
     return $lines
 }
 
+# Tie cells of a session, each {name netlist output}
+proc ::weft::char::session_ties {session} {
+    expr {[dict exists $session ties] ? [dict get $session ties] : {}}
+}
+
 # Build the deck of one corner session
 #   session: dict of cells {name netlist drive sense}, corner, points {slew_index load_index}, fixed,
-#   stretch, and optionally models (deck lines that load the models), title and origin
+#   stretch, and optionally ties {name netlist output}, models (deck lines that load the models),
+#   title and origin
 proc ::weft::char::deck {session} {
     variable slews
     variable options
     set cells [dict get $session cells]
+    set ties [session_ties $session]
     set corner [dict get $session corner]
     set fixed [dict get $session fixed]
     set stretch [expr {[dict exists $session stretch] ? [dict get $session stretch] : 1}]
@@ -136,7 +172,7 @@ proc ::weft::char::deck {session} {
     lappend lines ".option $options" ""
 
     lappend lines "* Cells"
-    foreach cell $cells {
+    foreach cell [concat $cells $ties] {
         lappend lines ".include \"[file normalize [dict get $cell netlist]]\""
     }
     lappend lines ""
@@ -160,10 +196,19 @@ proc ::weft::char::deck {session} {
         lappend lines "[node c $cellname] $y 0 {[node load $cellname]}"
     }
 
+    # Ties have a supply of their own and an open output
+    foreach tie $ties {
+        set name [dict get $tie name]
+        set supply [node vpwr $name]
+        lappend lines "" "* $name"
+        lappend lines "$supply $supply 0 {vdd}"
+        lappend lines "x_$name [node [dict get $tie output] $name] $supply 0 $name"
+    }
+
     lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
 
     # Leakage in each input state
-    set currents [lmap cell $cells {format "i(%s)" [node vpwr [dict get $cell name]]}]
+    set currents [lmap cell [concat $cells $ties] {format "i(%s)" [node vpwr [dict get $cell name]]}]
     foreach {state level} {low 0 high 1} {
         lappend lines "alterparam high=$level" "reset" "op" "wrdata leakage_$state [join $currents]"
     }
@@ -497,9 +542,10 @@ proc ::weft::char::collect {session folder} {
     set deck [file join $folder session.sp]
     set log [file join $folder session.log]
     set stretch [expr {[dict exists $session stretch] ? [dict get $session stretch] : 1}]
+    set supplied [concat $cells [session_ties $session]]
     if {[catch {
-        set low [leakage $folder $cells low $vdd]
-        set high [leakage $folder $cells high $vdd]
+        set low [leakage $folder $supplied low $vdd]
+        set high [leakage $folder $supplied high $vdd]
         set points [dict create]
         foreach point [dict get $session points] {
             dict set points $point [measure $folder $cells $point $vdd $low $high $stretch]
@@ -556,29 +602,35 @@ proc ::weft::char::extract {names} {
         if {![file readable $path]} {
             error "$name has no extracted netlist: signoff extract wrote no [::weft::views::relative $path]"
         }
-        check_netlist $path $name
+        check_netlist $path $name [dict get [::weft::cells::lookup $name] ports]
     }
     return $paths
 }
 
-# Check that a netlist holds the cell's subcircuit with the ports A Y VPWR VGND
-proc ::weft::char::check_netlist {path name} {
+# Check that a netlist holds the cell's subcircuit with its ports, A Y VPWR VGND unless told
+proc ::weft::char::check_netlist {path name {ports {A Y VPWR VGND}}} {
     if {![file isfile $path] || ![file readable $path]} {
         error "netlist [::weft::views::relative $path] is missing"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
-    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$name\\s+A\\s+Y\\s+VPWR\\s+VGND\\s*\$" $text]} {
-        error "netlist [::weft::views::relative $path] has no '.subckt $name A Y VPWR VGND' line"
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$name\\s+[join $ports {\s+}]\\s*\$" $text]} {
+        error "netlist [::weft::views::relative $path] has no '.subckt $name $ports' line"
     }
 }
 
-# Turn a session's results into each cell's Liberty group
-proc ::weft::char::groups {result cells} {
+# Turn a session's results into each cell's Liberty group, the ties' from their leakage alone
+proc ::weft::char::groups {result cells {ties {}}} {
     variable slews
     variable capacitance_point
     set groups [dict create]
+    foreach tie $ties {
+        set name [dict get $tie name]
+        set leakage [tie_leakage $name [dict get $result leakage_low $name] [dict get $result corner vdd]]
+        dict set groups $name [::weft::liberty::tie_cell $name [dict get $tie output] [dict get $tie function] \
+            [dict get $tie area] $leakage]
+    }
     foreach cell $cells {
         set name [dict get $cell name]
         set tables [dict create]
@@ -608,13 +660,17 @@ proc ::weft::char::main {names spec jobs {out ""}} {
 
     # Describe every cell before any run
     set cells {}
+    set ties {}
     set physical {}
     foreach name $names {
         set description [::weft::cells::lookup $name]
         set area [area $name]
         set sense [sense $description]
+        set output [tie_output $description]
         if {$sense ne "none"} {
             lappend cells [dict create name $name drive [dict get $description drive] area $area sense $sense]
+        } elseif {$output ne ""} {
+            lappend ties [dict create name $name output $output function [dict get $description function] area $area]
         } else {
             lappend physical [list $name $area]
         }
@@ -628,15 +684,19 @@ proc ::weft::char::main {names spec jobs {out ""}} {
         file delete -force [file join $out weft__[dict get $corner name].lib]
     }
 
-    puts "weft: extracting [join [lmap cell $cells {dict get $cell name}] {, }]"
-    set netlists [extract [lmap cell $cells {dict get $cell name}]]
+    set extracted [lmap cell [concat $cells $ties] {dict get $cell name}]
+    puts "weft: extracting [join $extracted {, }]"
+    set netlists [extract $extracted]
     set cells [lmap cell $cells {dict set cell netlist [dict get $netlists [dict get $cell name]]}]
+    set ties [lmap tie $ties {dict set tie netlist [dict get $netlists [dict get $tie name]]}]
 
+    # Ties need only the operating points, so a session of ties alone runs no table
     set sessions {}
-    if {[llength $cells]} {
+    if {[llength $extracted]} {
+        set points [expr {[llength $cells] ? [table_points] : {}}]
         foreach corner $corners {
             lappend sessions [dict create folder [::weft::env::path build char [dict get $corner name]] \
-                corner $corner cells $cells points [table_points] fixed 0]
+                corner $corner cells $cells ties $ties points $points fixed 0]
         }
         set results [run $sessions $jobs]
     } else {
@@ -646,7 +706,7 @@ proc ::weft::char::main {names spec jobs {out ""}} {
     # Write every corner's file once all sessions have passed
     file mkdir $out
     foreach corner $corners result $results {
-        set groups [expr {[llength $cells] ? [groups $result $cells] : {}}]
+        set groups [expr {[llength $extracted] ? [groups $result $cells $ties] : {}}]
         set texts {}
         foreach name $names {
             if {[dict exists $groups $name]} {

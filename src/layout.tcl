@@ -310,6 +310,7 @@ proc ::weft::layout::stage {stage x0 {left {}} {right {}}} {
         dict set stage role stage
     }
     set load [expr {[dict get $stage role] eq "load"}]
+    set diode [expr {[dict exists $stage diode] ? [dict get $stage diode] : ""}]
     set pitch [rule contact_pitch]
     set half_gate [expr {[dict get $stage l] / 2}]
     set nf_n [dict get $stage nf_n]
@@ -326,6 +327,9 @@ proc ::weft::layout::stage {stage x0 {left {}} {right {}}} {
 
     if {$ntop > [rule nband_top] || $pbottom < [rule pband_bottom]} {
         error "layout: finger widths [dict get $stage wn]/[dict get $stage wp] nm exceed the template's bands"
+    }
+    if {$diode ne "" && ($nf_n != 1 || $nf_p != 1)} {
+        error "layout: a tie is drawn with one N and one P finger, got $nf_n and $nf_p"
     }
 
     # diffusion of each device, contact to contact
@@ -351,11 +355,18 @@ proc ::weft::layout::stage {stage x0 {left {}} {right {}}} {
     # gate contact and input pad
     rect poly [expr {$pc_x - $poly_x}] [expr {$gate_y - $poly_y}] [expr {$pc_x + $poly_x}] [expr {$gate_y + $poly_y}]
     rect polycont [expr {$pc_x - $c}] [expr {$gate_y - $c}] [expr {$pc_x + $c}] [expr {$gate_y + $c}]
-    lassign [pin_span [expr {$gate_y - $pad_half}] [expr {$gate_y + $pad_half}]] pin_y1 pin_y2
-    set pad_left [expr {min($pc_x, [previous_track $pc_x]) - $c}]
-    set pad [list $pad_left $pin_y1 [expr {$pc_x + $c}] $pin_y2]
+    if {$diode eq ""} {
+        lassign [pin_span [expr {$gate_y - $pad_half}] [expr {$gate_y + $pad_half}]] pin_y1 pin_y2
+        set pad_left [expr {min($pc_x, [previous_track $pc_x]) - $c}]
+        set pad [list $pad_left $pin_y1 [expr {$pc_x + $c}] $pin_y2]
+    } else {
+        # a tie's gate pad is no pin: it only runs over to the diode's drain column
+        set pin_y1 [expr {$gate_y - $pad_half}]
+        set pin_y2 [expr {$gate_y + $pad_half}]
+        set pad [list [expr {$pc_x - $c}] $pin_y1 [expr {$x0 + $pitch + $c}] $pin_y2]
+    }
     rect locali {*}$pad
-    if {!$load} {
+    if {!$load && $diode eq ""} {
         port [dict get $stage in] locali {*}$pad input signal
     }
 
@@ -374,6 +385,13 @@ proc ::weft::layout::stage {stage x0 {left {}} {right {}}} {
         set is_drain [drain $stage $j]
         set nrows [expr {$is_drain ? $n_drain : $n_source}]
         set prows [expr {$is_drain ? $p_drain : $p_source}]
+
+        # a tie's output drain stays clear of the gate pad, as a source does
+        if {$is_drain && $diode eq "n"} {
+            set prows $p_source
+        } elseif {$is_drain && $diode eq "p"} {
+            set nrows $n_source
+        }
 
         # shared columns: drawn once, between the two elements, inside both fingers
         if {$j == 0} {
@@ -413,6 +431,18 @@ proc ::weft::layout::stage {stage x0 {left {}} {right {}}} {
             if {$has_p} {
                 tie $x1 $x2 $p_low $p_high VPWR
             }
+        } elseif {$diode ne ""} {
+            # the diode's drain runs into the gate pad, the output's stands alone
+            if {$diode eq "n"} {
+                rect locali $x1 $n_low $x2 $pin_y2
+                rect locali $x1 $p_low $x2 $p_high
+                set output [list $p_low $p_high]
+            } else {
+                rect locali $x1 $pin_y1 $x2 $p_high
+                rect locali $x1 $n_low $x2 $n_high
+                set output [list $n_low $n_high]
+            }
+            lappend drains $xc
         } else {
             set y1 [expr {$has_n ? $n_low : $gate_y - $c}]
             set y2 [expr {$has_p ? $p_high : $gate_y + $c}]
@@ -433,6 +463,10 @@ proc ::weft::layout::stage {stage x0 {left {}} {right {}}} {
         set bar_right [expr {[next_track $bar_right] + $c}]
     }
     set bar [list $bar_left $pin_y1 $bar_right $pin_y2]
+    if {$diode ne ""} {
+        set y [met1_track_in {*}$output]
+        set bar [list $bar_left [expr {$y - $c}] $bar_right [expr {$y + $c}]]
+    }
     rect locali {*}$bar
     port [dict get $stage out] locali {*}$bar output signal
     return [dict create pad $pad bar $bar]
@@ -445,6 +479,26 @@ proc ::weft::layout::track_in {left right} {
     set k [expr {int(ceil(double($left - $offset) / $pitch))}]
     set x [expr {$offset + $k * $pitch}]
     return [expr {$x <= $right ? $x : ""}]
+}
+
+# Centre of the met1 track nearest the middle of a span that holds a whole mcon on it
+proc ::weft::layout::met1_track_in {low high} {
+    set c [expr {[kit cut] / 2}]
+    set middle [expr {($low + $high) / 2.0}]
+    set best ""
+    for {set k 0} {$k < [rule tracks]} {incr k} {
+        set track [expr {[rule met1_offset] + $k * [rule met1_pitch]}]
+        if {$track - $c < $low || $track + $c > $high} {
+            continue
+        }
+        if {$best eq "" || abs($track - $middle) < abs($best - $middle)} {
+            set best $track
+        }
+    }
+    if {$best eq ""} {
+        error "layout: span from $low to $high nm holds no mcon on a met1 track"
+    }
+    return $best
 }
 
 # Grow a pin's vertical span until it holds an mcon landing on a met1 track
@@ -578,7 +632,8 @@ proc ::weft::layout::script {cell plan dir} {
 
     # abstract and mask properties
     set kind [dict get $cell kind]
-    set class [dict get {inv CORE buf CORE clkbuf CORE tap {CORE WELLTAP} fill {CORE SPACER}} $kind]
+    set class [dict get {inv CORE buf CORE clkbuf CORE tiehi {CORE TIEHIGH} tielo {CORE TIELOW}
+        tap {CORE WELLTAP} fill {CORE SPACER}} $kind]
     lappend lines "property LEFclass {$class}" \
         "property LEFsite [rule site_name]" \
         "property LEFsymmetry {X Y}" \

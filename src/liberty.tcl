@@ -115,6 +115,24 @@ proc ::weft::liberty::physical_cell {name area} {
     return $lines
 }
 
+# Write a tie cell: an output of constant function "1" or "0", its leakage in nW, and no arc
+proc ::weft::liberty::tie_cell {name pin function area leakage} {
+    if {$function ni {0 1}} {
+        error "$name has function '$function', expected 1 or 0"
+    }
+    if {![string is double -strict $leakage]} {
+        error "$name has leakage '$leakage', which is not a number"
+    }
+    set lines [list "    cell (\"$name\") \{" "        area : [number $area];"]
+    lappend lines "        cell_leakage_power : [number $leakage];"
+    lappend lines {*}[pg_pins]
+    lappend lines "        pin (\"$pin\") \{" "            direction : \"output\";" \
+        "            function : \"$function\";"
+    lappend lines "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";" "        \}"
+    lappend lines "    \}"
+    return $lines
+}
+
 # Write a cell A to Y from its characterised tables; sense is negative (inverter) or positive (buffer)
 #   tables: dict of 7 x 7 row lists by group name; leakage: {low NW high NW}; capacitance: {rise PF fall PF}
 proc ::weft::liberty::logic_cell {name sense area slews loads tables leakage capacitance} {

@@ -86,7 +86,8 @@ proc ::weft::schematic::sch_text {cell} {
     return [join [concat $lines $wires $instances] \n]\n
 }
 
-# Draw one pfet over one nfet; with no output net the drains go to the rails, as a gate load
+# Draw one pfet over one nfet; with no output net the drains go to the rails, as a gate load,
+# and in a tie one drain goes to the gate
 proc ::weft::schematic::pair {index in out device wires_name instances_name label_name} {
     variable stage_pitch
     upvar 1 $wires_name wires $instances_name instances $label_name label
@@ -95,9 +96,10 @@ proc ::weft::schematic::pair {index in out device wires_name instances_name labe
     set drain [expr {$x + 20}]
     set bulk [expr {$x + 120}]
     set length [dict get $device l]
+    set inverter [expr {$out ne "" && ![dict exists $device diode]}]
 
     lappend wires "N $gate -80 $gate 0 {lab=$in}" "N $gate 0 $gate 80 {lab=$in}"
-    if {$out ne ""} {
+    if {$inverter} {
         lappend wires "N $drain -50 $drain 0 {lab=$out}" "N $drain 0 $drain 50 {lab=$out}"
     }
     lappend wires "N $drain -80 $bulk -80 {lab=VPWR}" "N $drain 80 $bulk 80 {lab=VGND}"
@@ -108,16 +110,30 @@ proc ::weft::schematic::pair {index in out device wires_name instances_name labe
         [instance sky130_fd_pr/nfet_01v8.sym $x 80 0 [fet_props MN$index nfet_01v8 \
             [dict get $device wn] $length [dict get $device nf_n]]]
 
-    if {$out ne ""} {
+    if {$inverter} {
         set pins [list $gate 0 0 $in  $drain 0 1 $out  $drain -110 1 VPWR \
             $bulk -80 1 VPWR  $bulk 80 1 VGND  $drain 110 1 VGND]
     } else {
-        set pins [list $gate 0 0 $in  $drain -50 1 VPWR  $drain -110 1 VPWR \
-            $bulk -80 1 VPWR  $bulk 80 1 VGND  $drain 50 1 VGND  $drain 110 1 VGND]
+        lassign [drain_nets $device $in $out] pdrain ndrain
+        set pins [list $gate 0 0 $in  $drain -50 1 $pdrain  $drain -110 1 VPWR \
+            $bulk -80 1 VPWR  $bulk 80 1 VGND  $drain 50 1 $ndrain  $drain 110 1 VGND]
     }
     foreach {px py flip net} $pins {
         incr label
         lappend instances [instance devices/lab_pin.sym $px $py $flip "name=l$label lab=$net"]
+    }
+}
+
+# Drain nets of the pfet and the nfet: a gate load's go to the rails, and a tie's diode-connected
+# device has its drain on the gate net while the other drives the output
+proc ::weft::schematic::drain_nets {device in out} {
+    if {![dict exists $device diode]} {
+        return {VPWR VGND}
+    }
+    switch -- [dict get $device diode] {
+        n { return [list $out $in] }
+        p { return [list $in $out] }
+        default { error "diode-connected device must be n or p, got '[dict get $device diode]'" }
     }
 }
 

@@ -27,6 +27,13 @@ proc ::weft::verilog::cell {name kind args} {
             lassign $args rise fall
             set source "specify delays from cell_rise and cell_fall of Y related to A in the TT Liberty"
         }
+        tiehi - tielo {
+            if {[llength $args]} {
+                error "verilog: $name is a $kind cell and takes no delays"
+            }
+            lassign [dict get {tiehi {HI 1} tielo {LO 0}} $kind] pin level
+            set source "from the cell description, a constant output and no timing"
+        }
         tap - fill {
             if {[llength $args]} {
                 error "verilog: $name is a $kind cell and takes no delays"
@@ -34,7 +41,7 @@ proc ::weft::verilog::cell {name kind args} {
             set source "from the cell description, power pins only and no logic"
         }
         default {
-            error "verilog: unknown kind '$kind' of $name, expected inverter, buffer, tap or fill"
+            error "verilog: unknown kind '$kind' of $name, expected inverter, buffer, tiehi, tielo, tap or fill"
         }
     }
 
@@ -63,6 +70,18 @@ proc ::weft::verilog::cell {name kind args} {
             "    specify" \
             [format "        (A %s Y) = (%.4f, %.4f);" $path $rise $fall] \
             "    endspecify" \
+            "" \
+            "endmodule"
+    } elseif {$kind in {tiehi tielo}} {
+        lappend lines \
+            "    output wire $pin" \
+            "`ifdef USE_POWER_PINS" \
+            "  , inout wire VPWR" \
+            "  , inout wire VGND" \
+            "`endif" \
+            ");" \
+            "" \
+            "    assign $pin = 1'b$level;" \
             "" \
             "endmodule"
     } else {

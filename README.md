@@ -1,6 +1,6 @@
 # weft
 
-weft generates SKY130 standard cells on 3.33 um rows. From one parameter set it writes every view of an inverter, a buffer or a clock buffer, and of the tap and filler cells that a row needs: the xschem schematic and symbol, the xschem netlist, the CDL netlist, the Magic layout, the GDS that Magic streams from it, and the LEF abstract. It then characterises the cells on their extracted netlists and writes a Liberty file for each corner and a Verilog model for each cell. CLKBUFX4 is the first buffer that `make` builds and `cells/` holds. BUFX2, BUFX8 and CLKBUFX16 can be generated but are not drawn into the library yet, and the tie cells follow in a later step of release one.
+weft generates SKY130 standard cells on 3.33 um rows. From one parameter set it writes every view of an inverter, a buffer, a clock buffer or a tie cell, and of the tap and filler cells that a row needs: the xschem schematic and symbol, the xschem netlist, the CDL netlist, the Magic layout, the GDS that Magic streams from it, and the LEF abstract. It then characterises the cells on their extracted netlists and writes a Liberty file for each corner and a Verilog model for each cell. CLKBUFX4 is the first buffer that `make` builds and `cells/` holds. BUFX2, BUFX8 and CLKBUFX16 can be generated but are not drawn into the library yet. The tie cells TIEHI and TIELO are drawn, but the fan-out block does not place them yet.
 
 The cells follow the style of the kit's high-speed library: nine met1 tracks, equal rise and fall, and well and substrate taps inside every cell, as chosen for the OSU library in *Design and Characterization of a Standard Cell Library for the SkyWater 130nm Process* (Ene, 2020), section 2.4.
 
@@ -48,6 +48,8 @@ The generator itself is `bin/weft`:
 | `bin/weft gen buf -drive D` | BUFXD, a two-stage buffer whose output stage has D units |
 | `bin/weft gen clkbuf -drive D` | CLKBUFXD, a clock buffer of two stages whose output stage has D units |
 | `bin/weft gen clkbuf -drive D -stages S` | the same with S stages; S must be even and have an entry in the sizing table |
+| `bin/weft gen tiehi` | TIEHI, whose output HI is tied to VPWR through a pfet |
+| `bin/weft gen tielo` | TIELO, whose output LO is tied to VGND through an nfet |
 | `bin/weft gen tap` | TAP, two sites of well and substrate taps |
 | `bin/weft gen fill -width N` | FILLXN, N sites of rails, well and implants |
 | `bin/weft check CELL ...` | runs the template check on each CELL, then signoff's drawn checks, and prints the items of each CELL |
@@ -188,6 +190,28 @@ The run above, on 2026-12-19, tried 98 candidates in 73 min on 8 cores. Its tabl
 
 Every N device has 0.605 um per unit. Without a load, the best two-stage candidate reached 15.7% (c000). The four-stage buffer balances better but is 1.7 times slower and 1.7 times larger, so CLKBUFX4 keeps two stages.
 
+## Tie cells
+
+A tie cell gives a constant to an input that a design ties off, so that no gate in the design is wired straight to a rail. In TIEHI the pfet MP1 connects HI to VPWR. Its gate n1 is held low by the nfet MN1, whose gate and drain are both on n1 and whose source is on VGND. TIELO is the mirror: the nfet MN1 connects LO to VGND, and its gate n1 is held high by the diode-connected pfet MP1. Neither cell has an input, and the taps in the cell tie the bodies as in every other cell.
+
+| cell | ports | output device | diode-connected device | LEF class | Liberty function |
+|---|---|---|---|---|---|
+| TIEHI | HI, VPWR, VGND | pfet, W 1.66 um | nfet, W 0.605 um | CORE TIEHIGH | "1" |
+| TIELO | LO, VPWR, VGND | nfet, W 0.605 um | pfet, W 1.66 um | CORE TIELOW | "0" |
+
+Both devices are one unit, L 0.15 um, and the cell is four sites wide, as INVX1. The layout is the inverter's: one poly gate crosses both devices and is contacted between the bands. The diode-connected device's drain runs into the gate pad, which is no pin, while the output device's drain stands alone, clear of the pad, and carries the output pin on li1. The pin is an li1 bar on the met1 track nearest the middle of the drain's contacts, and it reaches to the next li1 track.
+
+The output must stay within 100 mV of its rail while it sources or sinks 10 uA. One unit meets that with room to spare. The figures below are ngspice operating points of the RC-extracted cells (`build/extracted/CELL.spice`) with the corner's models and a 10 uA DC current drawn out of HI or pushed into LO:
+
+| corner | VPWR - V(HI) | V(LO) |
+|---|---|---|
+| tt_025C_1v80 | 26.6 mV | 20.3 mV |
+| ss_100C_1v60 | 32.9 mV | 30.5 mV |
+
+At TT, 10 mV across each device alone, with its gate at the far rail, gives 2.10 kohm for the pfet and 1.56 kohm for the nfet. That is 21.0 mV and 15.6 mV at 10 uA, and the extracted wiring adds the rest.
+
+`weft char` extracts a tie and simulates its operating point alone, with the output open. With the output open, no junction in the extracted tie is biased, and its supply current lies below what the operating point resolves (ngspice's default current tolerance of 1 pA, which is 0.0018 nW at 1.8 V). Its `cell_leakage_power` is therefore written as 0. A tie that returns more than that to its supply stops the run. A tie has no timing group, and its Verilog model is an `assign` of the constant (`assign HI = 1'b1;`) with no `specify` block.
+
 ## Characterisation
 
 `weft char` characterises each cell on the netlist that `signoff extract` writes from its layout, with wire resistance, because signoff's `arcs` check simulates that same netlist again. Each corner runs as one ngspice session in its own folder, `build/char/CORNER/`. The session loads the corner's models once, by writing out the corner's section of the kit's combined model library as `.include` lines, and runs on one thread. It holds every cell being characterised, each with its own supply, input source and load, so one transient serves all cells at a table point. A `.control` block walks the 49 points with `alterparam` and `reset` and writes each point's waveforms with `wrdata`. weft then measures the waveforms in Tcl (`src/wave.tcl`).
@@ -202,7 +226,7 @@ Every N device has 0.605 um per unit. Without a load, the best two-stage candida
 | transition | 20% to 80% of the output, `slew_derate_from_library` 1 |
 | pin capacitance | charge into A over the whole edge, divided by VDD, for each edge, at 0.1224745 ns and the fourth load |
 | energy | energy from VPWR over each edge, less leakage, less C VDD^2 of the load on the edge where the cell charges it |
-| leakage | VPWR current times VDD at the operating point with A low and with A high, and their mean for the cell |
+| leakage | VPWR current times VDD at the operating point with A low and with A high, and their mean for the cell; a tie's at its one operating point |
 
 A cell's timing sense follows its kind. An inverter's output falls on the rising input, and the output of a buffer or clock buffer rises on it, so `cell_rise`, `rise_transition` and `rise_power` always come from the edge on which the output rises. The Liberty group of a buffer has the function `A` and `timing_sense` `positive_unate`.
 
@@ -214,7 +238,7 @@ A run that cannot finish writes no Liberty file and removes the one of each corn
 
 ## Liberty and Verilog
 
-There is one Liberty file for each corner, `weft__CORNER.lib`, and each names its library after its file (`weft__tt_025C_1v80` and so on) and holds the corner's operating conditions. The kit names its libraries the same way, so a timing session of several corners can hold them side by side. `tests/sta.test` reads the two CI corners' files into one OpenSTA session with two corners and fails on any warning or error. It follows the kit's hd library in units (ns, V, pF, mA, kohm, nW) and thresholds (50% for delays, 20% and 80% for transitions). Every cell has the power pins VPWR and VGND. TAP and FILLX1 carry area and power pins only, and are marked `dont_use`. Areas come from the LEF.
+There is one Liberty file for each corner, `weft__CORNER.lib`, and each names its library after its file (`weft__tt_025C_1v80` and so on) and holds the corner's operating conditions. The kit names its libraries the same way, so a timing session of several corners can hold them side by side. `tests/sta.test` reads the two CI corners' files into one OpenSTA session with two corners and fails on any warning or error. It follows the kit's hd library in units (ns, V, pF, mA, kohm, nW) and thresholds (50% for delays, 20% and 80% for transitions). Every cell has the power pins VPWR and VGND. TIEHI and TIELO have an output pin with the function "1" or "0" and no timing. TAP and FILLX1 carry area and power pins only, and are marked `dont_use`. Areas come from the LEF.
 
 Each cell's Verilog model is `CELL.v` beside its other views, with the power pins under `USE_POWER_PINS`. An inverter is a `not` primitive with the path `(A -=> Y)`, and a buffer or clock buffer a `buf` primitive with the path `(A => Y)`. Their `specify` delays are `cell_rise` and `cell_fall` of the TT Liberty at 0.1224745 ns and 10 fF. `weft lib` writes the models and merges `weft.lef` (the site and every cell), `weft.v` and the Liberty files into one folder.
 
@@ -260,7 +284,7 @@ The CLKBUFX4 rows come from `signoff run signoff/weft.toml` on the commit that d
 
 ## Fan-out block
 
-The fan-out block shows that the cells work in a real placed and routed block. It is a clock tree of the drawn cells: CLK drives a CLKBUFX4 root, which drives four CLKBUFX4 branches, sixteen INVX4 twigs and sixty-four INVX1 leaves, and leaf NN drives the output port YNN. Every leaf path passes the same cells, so the leaf skew measures placement and wiring. The input chain (BUFX2, BUFX8, INVX2, INVX8), the CLKBUFX16 root and the tie cells on the ports HI and LO join the tree as they are drawn. The same tree is also built on the kit's hd cells (sky130_fd_sc_hd__clkbuf_4, inv_4 and inv_1) and on its hs cells (sky130_fd_sc_hs__clkbuf_4, inv_4 and inv_1), because hd is the kit's common library and hs its library at weft's row height.
+The fan-out block shows that the cells work in a real placed and routed block. It is a clock tree of the drawn cells: CLK drives a CLKBUFX4 root, which drives four CLKBUFX4 branches, sixteen INVX4 twigs and sixty-four INVX1 leaves, and leaf NN drives the output port YNN. Every leaf path passes the same cells, so the leaf skew measures placement and wiring. The input chain (BUFX2, BUFX8, INVX2, INVX8) and the CLKBUFX16 root join the tree as they are drawn. The tie cells, on the ports HI and LO, are drawn but stay out of the tree for now. On the kit's trees each tie is a conb_1, whose other output has no wire, and the timing run refuses a driver that the SPEF leaves out. The `Makefile` therefore runs the block on `TREE`, the drawn cells without the ties. The same tree is also built on the kit's hd cells (sky130_fd_sc_hd__clkbuf_4, inv_4 and inv_1) and on its hs cells (sky130_fd_sc_hs__clkbuf_4, inv_4 and inv_1), because hd is the kit's common library and hs its library at weft's row height.
 
 Build, route and time the three trees with:
 

@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 WEFT := bin/weft
 SOURCES := $(wildcard src/*.tcl) tech/template.tcl tech/sizing.tcl
-DRAWN := INVX1 INVX4 CLKBUFX4 TAP FILLX1
+DRAWN := INVX1 INVX2 INVX4 INVX8 CLKBUFX4 TAP FILLX1
 CORNERS := ci
 JOBS ?= $(shell nproc)
 VIEWS := sch sym spice cdl mag lef
@@ -16,8 +16,14 @@ all: $(foreach cell,$(DRAWN),build/cells/$(cell)/$(cell).mag)
 build/cells/INVX1/INVX1.mag: $(SOURCES)
 	$(WEFT) gen inv -drive 1
 
+build/cells/INVX2/INVX2.mag: $(SOURCES)
+	$(WEFT) gen inv -drive 2
+
 build/cells/INVX4/INVX4.mag: $(SOURCES)
 	$(WEFT) gen inv -drive 4
+
+build/cells/INVX8/INVX8.mag: $(SOURCES)
+	$(WEFT) gen inv -drive 8
 
 build/cells/CLKBUFX4/CLKBUFX4.mag: $(SOURCES)
 	$(WEFT) gen clkbuf -drive 4 -stages 2
@@ -47,7 +53,7 @@ block: lib
 
 # copy the trees and the skew report of the last block run into the committed tree
 block-views: block
-	cp build/block/tree.v build/block/tree_hd.v block/
+	cp build/block/tree.v build/block/tree_hd.v build/block/tree_hs.v block/
 	cp build/block/skew.md reports/skew.md
 
 unit:

@@ -123,6 +123,8 @@ An inverter's drive is its number of units, and one unit is one N finger and one
 
 The cell width follows from the finger count: `ceil((0.745 + 0.43 D + 0.305) / 0.48)` sites, so INVX1 is four sites, INVX2 four, INVX4 six and INVX8 ten.
 
+INVX8 keeps the unit's widths, and its output strap runs across eight fingers. On its RC-extracted netlist, the fanout-of-4 deck of `bench/delay/` (`tclsh bench/delay/run.tcl fo4 -cell INVX8`) gives tf 75.05 ps and tr 76.07 ps at TT, 1.3% apart, against 70.06 ps and 69.83 ps for INVX1 in the same run. A fixed 1 ps step gives 75.04 ps and 76.04 ps. The wire resistance from Y to the farthest drain or source (`tclsh bench/layout/resistance.tcl NETLIST Y`) is 282 ohm on the N fingers and 216 ohm on the P fingers, against 250 ohm and 183 ohm in INVX1, so the strap adds little to the contact resistance that every drain has. Rise and fall stay within 5% of each other, so the layout needs no extra straps or contacts.
+
 ## Buffers
 
 A buffer is a chain of an even number of inverting stages, from A through the inner nets n1, n2 and so on to Y. Stage k of S has drive / taper^(S-k) units, so the last stage has D units and each stage before it is taper times smaller. A fraction of a unit is allowed. Each stage takes its own per-unit N and P widths from the sizing table, and each device's total width is rounded to the 5 nm grid and split into the fewest equal fingers that fit its band. Unequal finger counts on N and P, and P/N ratios below 1, are therefore normal. A total or finger width below 0.42 um is refused, as is a buffer whose first stage would fall below it.

@@ -25,8 +25,8 @@ proc ::weft::balance::results {} {
     expr {$results eq "" ? [::weft::env::path build balance] : $results}
 }
 
-# Read the bench's environment and check each value
-proc ::weft::balance::environment {} {
+# Read a command bench's environment and check each value
+proc ::weft::balance::environment {{command balance}} {
     variable environment
     set missing {}
     foreach name $environment {
@@ -35,7 +35,7 @@ proc ::weft::balance::environment {} {
         }
     }
     if {[llength $missing]} {
-        error "balance runs as a signoff command bench, and [join $missing {, }] [expr {[llength $missing] > 1 ? "are" : "is"}] not set"
+        error "$command runs as a signoff command bench, and [join $missing {, }] [expr {[llength $missing] > 1 ? "are" : "is"}] not set"
     }
     foreach {name key} {SIGNOFF_HEADER header SIGNOFF_NETLIST netlist} {
         if {![file isfile $::env($name)] || ![file readable $::env($name)]} {

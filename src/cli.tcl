@@ -19,6 +19,8 @@ namespace eval ::weft::cli {
                                             signoff command bench (SIGNOFF_* environment); the
                                             list goes to DIR (default build/balance)
   weft balance -report                      gather build/balance/*.md into reports/balance.md
+  weft tie CELL                             level of TIEHI or TIELO under 64 INVX1 inputs and
+                                            10 uA, as a signoff command bench (SIGNOFF_* environment)
   weft block CELL ... [-out DIR] [-jobs N]   fan-out tree of the drawn cells on weft, hd and hs,
                                             placed, routed and timed, with the skew report, into DIR
                                             (default build/block)
@@ -63,6 +65,9 @@ proc ::weft::cli::dispatch {argv} {
         }
         balance {
             balance {*}$rest
+        }
+        tie {
+            tie {*}$rest
         }
         block {
             block {*}$rest
@@ -259,6 +264,23 @@ proc ::weft::cli::balance {args} {
     }
     set ::weft::balance::results $results
     ::weft::balance::main [lindex $names 0]
+}
+
+# Run the tie bench on one tie cell
+proc ::weft::cli::tie {args} {
+    variable usage
+    foreach word $args {
+        if {[string index $word 0] eq "-"} {
+            fail "unknown option '$word' of tie\n$usage"
+        }
+    }
+    if {[llength $args] != 1} {
+        fail "tie needs exactly one cell name, TIEHI or TIELO\n$usage"
+    }
+    if {[catch {::weft::tie::cell [lindex $args 0]} message]} {
+        fail $message
+    }
+    ::weft::tie::main [lindex $args 0]
 }
 
 # Build and time the fan-out block after reading the options

@@ -56,6 +56,7 @@ The generator itself is `bin/weft`:
 | `bin/weft lib CELL ... -corners ci` | writes `build/cells/CELL/CELL.v` for each CELL, and merges the LEF, the Liberty files of the corners and the Verilog into `lib/` (`-out DIR` for another folder) |
 | `bin/weft balance CELL` | the balance bench that signoff runs at each corner: simulates the 7 x 7 table of CELL, prints `worst_pct`, `misses` and `clock_worst_pct`, and writes `build/balance/CELL__CORNER.md` (`-results DIR` for another folder, as the sizing study uses) |
 | `bin/weft balance -report` | gathers every `build/balance/*.md` into `reports/balance.md` |
+| `bin/weft tie CELL` | the tie bench that signoff runs at each corner: loads the output of TIEHI or TIELO and prints `level_mv` |
 | `bin/weft block CELL ...` | writes the fan-out tree of the drawn CELLs on weft's, the hd and the hs cells, places, routes and times each, simulates the weft tree again in ngspice, and writes `build/block/skew.md` (`-out DIR` for another folder, `-jobs N` for OpenROAD's threads, default 2) |
 
 Every view lands in `build/cells/CELL/`. A run that fails leaves the old views in place and writes its logs to `build/log/CELL/`. Bad input (an unknown kind or option, a drive that is not a positive integer, a stage count that is odd, below 2, not an integer or without a sizing entry, a device or finger narrower than the models' 0.42 um or wider than its band, a missing `PDK_ROOT` or tool, a kit other than sky130A) is refused with a message and exit status 1, and nothing is written.
@@ -258,6 +259,33 @@ While you work on a clock buffer, `signoff sim` runs the bench alone at one corn
 
 The CLKBUFX4 rows come from `signoff run signoff/weft.toml` on the commit that drew CLKBUFX4, and the kit's rows from `tclsh bench/char/balance_kit.tcl`. CLKBUFX4's loads run to 0.72 pF, against 0.517 pF in the kit's table, so the two grids share the slews but not the largest loads.
 
+## Tie cells
+
+TIEHI and TIELO give a constant high or low to inputs that a block ties off. TIEHI holds HI at VPWR through a pfet whose gate n1 is held low by a diode-connected nfet, and TIELO holds LO at VGND through an nfet whose gate n1 is held high by a diode-connected pfet. A tie output may sag from its rail only a little under load, because a net that sits between the rails wastes current in the gates that it drives and takes longer to recover from a coupled edge.
+
+`bin/weft tie CELL` is the tie bench that signoff runs as a command bench, once for each corner, on the netlist that `signoff extract` writes from the tie cell's layout. It reads the same `SIGNOFF_*` variables as the balance bench and writes the deck `tie.sp`, its `.spiceinit` and the log `tie.log` in the run's folder. The deck includes the corner's header, the tie cell's netlist and INVX1 from `cells/INVX1/INVX1.spice`. The tie output drives the inputs of 64 INVX1, whose outputs are left open, and a DC current of 10 uA is drawn out of HI or driven into LO. ngspice finds the operating point on one thread, and the bench prints the output's distance from its own rail:
+
+| figure | meaning | limit |
+|---|---|---|
+| `level_mv` | VPWR less V(HI) for TIEHI, V(LO) for TIELO, in mV to 0.0001 mV | at most 100 mV |
+
+At the operating point the inverter inputs draw only leakage, so the level is close to 10 uA times the on-resistance of the tie transistor. 100 mV at 10 uA is an output resistance of at most 10 kohm, so an edge that couples onto a tie net of 20 fF dies out within about 0.2 ns (10 kohm x 20 fF). `signoff/weft.toml` holds the rows `tiehi_level` and `tielo_level` on the benches `tie_tiehi` and `tie_tielo`, at both CI corners.
+
+The bench refuses a cell other than TIEHI and TIELO, a missing or bad variable, a netlist without `.subckt TIEHI HI VPWR VGND` (`.subckt TIELO LO VPWR VGND` for TIELO) and a missing INVX1 netlist with exit status 1 before it writes anything. An ngspice error, a log without exactly one number for the output and for VPWR, and an output beyond its rail end the bench with exit status 1. The message names the deck and log, and no figure is printed.
+
+Once the tie cells are drawn, you can run the bench alone at both CI corners with:
+
+```
+signoff sim signoff/weft.toml tie_tiehi tie_tielo
+```
+
+`tests/tie.test` runs the bench at TT 1.80 V 25 C on netlists of the two circuits in `tests/cases/tie/`, with unit devices (N 0.605 um, P 1.66 um, L 0.15 um), and compares each level with 10 uA times the on-resistance of the lone tie transistor at 2 mV across it, with its gate at n1:
+
+| cell | bench | on-resistance | 10 uA x on-resistance |
+|---|---|---|---|
+| TIEHI | 24.29 mV | 2404 ohm | 24.04 mV |
+| TIELO | 18.57 mV | 1841 ohm | 18.41 mV |
+
 ## Fan-out block
 
 The fan-out block shows that the cells work in a real placed and routed block. It is a clock tree of the drawn cells: CLK drives a CLKBUFX4 root, which drives four CLKBUFX4 branches, sixteen INVX4 twigs and sixty-four INVX1 leaves, and leaf NN drives the output port YNN. Every leaf path passes the same cells, so the leaf skew measures placement and wiring. The input chain (BUFX2, BUFX8, INVX2, INVX8), the CLKBUFX16 root and the tie cells on the ports HI and LO join the tree as they are drawn. The same tree is also built on the kit's hd cells (sky130_fd_sc_hd__clkbuf_4, inv_4 and inv_1) and on its hs cells (sky130_fd_sc_hs__clkbuf_4, inv_4 and inv_1), because hd is the kit's common library and hs its library at weft's row height.
@@ -383,7 +411,7 @@ The hs tree joined `weft block` after that run, and adds about 15 s. The 21-corn
 | folder | contents |
 |---|---|
 | `bin/` | the `weft` command |
-| `src/` | the Tcl package: command line, cell descriptions, schematic, layout, view writer, characteriser, balance bench, Liberty writer and reader, Verilog models, LEF merge |
+| `src/` | the Tcl package: command line, cell descriptions, schematic, layout, view writer, characteriser, balance and tie benches, Liberty writer and reader, Verilog models, LEF merge |
 | `tech/` | the rule table, the sizing table, the site LEF, the corner table and the script that cuts it |
 | `cells/CELL/` | committed views, the Verilog model among them |
 | `lib/` | the committed library: `weft.lef`, `weft.v` and `weft__CORNER.lib` at the CI corners |

@@ -78,6 +78,78 @@ proc ::weft::libtable::read {path cell pin table {related ""}} {
     return [table_of $path $text [lindex $found 0] $template_type "$table of $where"]
 }
 
+# Parsed group of one cell
+proc ::weft::libtable::cell {path cell} {
+    set text [load $path]
+    set items [group_items $path $text [group_start $path $text cell $cell]]
+    return [dict create kind group name cell args [list $cell] items $items offset 0]
+}
+
+# Whether a file holds a cell of this name
+proc ::weft::libtable::has_cell {path cell} {
+    set text [load $path]
+    return [expr {[llength [group_starts $path $text cell $cell]] > 0}]
+}
+
+# Name of the library group that a file holds
+proc ::weft::libtable::library_name {path} {
+    variable gap
+    set text [load $path]
+    foreach offset [word_offsets $path $text library] {
+        if {[regexp -start $offset "\\Alibrary${gap}\\(${gap}\"?(\[^\"()\\s\]+)\"?${gap}\\)${gap}\\\{" $text -> name]} {
+            return $name
+        }
+    }
+    error "$path: no library group"
+}
+
+# Value of a simple attribute that the file states exactly once, such as voltage_unit
+proc ::weft::libtable::library_value {path name} {
+    variable gap
+    set text [load $path]
+    set values {}
+    foreach offset [word_offsets $path $text $name] {
+        if {[regexp -start $offset "\\A${name}${gap}:${gap}(\"\[^\"\]*\"|\[^;\\s\]+)${gap};" $text -> value]} {
+            lappend values [string trim $value \"]
+        }
+    }
+    if {[llength $values] != 1} {
+        error "$path: [llength $values] $name attributes, one is needed"
+    }
+    return [lindex $values 0]
+}
+
+# Arguments of every complex attribute NAME (a, b, ...) of a file, such as voltage_map
+proc ::weft::libtable::library_complex {path name} {
+    variable gap
+    set text [load $path]
+    set found {}
+    foreach offset [word_offsets $path $text $name] {
+        if {[regexp -start $offset "\\A${name}${gap}\\((\[^()\]*)\\)" $text -> inside]} {
+            lappend found [lmap field [fields $inside] {string trim $field \"}]
+        }
+    }
+    return $found
+}
+
+# Offsets of a whole word outside comments
+proc ::weft::libtable::word_offsets {path text word} {
+    set length [string length $word]
+    set offsets {}
+    set index 0
+    while {[set hit [string first $word $text $index]] >= 0} {
+        set index [expr {$hit + $length}]
+        if {$hit > 0 && [regexp {\w} [string index $text $hit-1]]} {
+            continue
+        }
+        if {[regexp {\w} [string index $text $hit+$length]] || [commented $path $text $hit]} {
+            continue
+        }
+        lappend offsets $hit
+    }
+    return $offsets
+}
+
 # Bilinear interpolation inside a table's grid, never outside it
 proc ::weft::libtable::interpolate {table slew load} {
     check_table $table "table"
@@ -326,14 +398,7 @@ proc ::weft::libtable::check_units {path text} {
 
 # Offset just inside the opening brace of the one group TYPE (NAME)
 proc ::weft::libtable::group_start {path text type name} {
-    variable cache
-    set key [file normalize $path]
-    if {[dict exists $cache $key groups $type $name]} {
-        set starts [dict get $cache $key groups $type $name]
-    } else {
-        set starts [find_groups $path $text $type $name]
-        dict set cache $key groups $type $name $starts
-    }
+    set starts [group_starts $path $text $type $name]
     if {![llength $starts]} {
         error "$path: no $type $name"
     }
@@ -342,6 +407,16 @@ proc ::weft::libtable::group_start {path text type name} {
         error "$path: $type $name appears [llength $starts] times (lines [join $lines {, }])"
     }
     return [lindex $starts 0]
+}
+
+# Body offsets of every group TYPE (NAME), found once for each text
+proc ::weft::libtable::group_starts {path text type name} {
+    variable cache
+    set key [file normalize $path]
+    if {![dict exists $cache $key groups $type $name]} {
+        dict set cache $key groups $type $name [find_groups $path $text $type $name]
+    }
+    return [dict get $cache $key groups $type $name]
 }
 
 # Body offsets of every group TYPE (NAME) outside comments

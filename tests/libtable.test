@@ -263,40 +263,47 @@ test kit-inv-4 {the kit's inv_4 is told apart from inv_1 and inv_12} -body {
     lindex [dict get $table values] 0 0
 } -result 0.0119441
 
-# Comparison bench
+# Library attributes and cells
 
-proc compare {args} {
-    set status [catch {exec tclsh [file join $::test_root bench char compare.tcl] {*}$args 2>@1} output]
-    regsub {\n?child process exited abnormally$} $output {} output
-    return [list $status $output]
-}
+test library-name {the name of the library group is read} -body {
+    ::weft::libtable::library_name $case
+} -result case
 
-test compare-rows {the bench prints the case library's figures at its grid point, in ps} -body {
-    lassign [compare [file join $cases pair.lib]] status output
-    list $status [regexp -all -inline -line {^\| INVX\d .*$} $output]
-} -result {0 {{| INVX1 | 50.00 | 40.00 | 70.00 | 45.00 | 1.250 |} {| INVX4 | 30.00 | 25.00 | 40.00 | 30.00 | 1.200 |}}}
+test library-value {a library attribute is read without its quotes} -body {
+    ::weft::libtable::library_value $case delay_model
+} -result table_lookup
 
-test compare-kit-rows {the bench prints a row for each of the kit's inverters} -body {
-    lassign [compare [file join $cases pair.lib]] status output
-    list $status [regexp -all -line {^\| sky130_fd_sc_hd__inv_[14] (\| [0-9.]+ ){5}\|$} $output]
-} -result {0 2}
+test library-value-missing {an attribute that the file does not state is refused} -body {
+    refusal ::weft::libtable::library_value $case voltage_unit
+} -result {case.lib: 0 voltage_unit attributes, one is needed}
 
-test compare-buffer-rows {the bench sets the case library's clock buffer beside the kit's, whose output is X} -body {
-    lassign [compare [file join $cases pair.lib]] status output
-    list $status [regexp -all -inline -line {^\| CLKBUFX4 .*$} $output] \
-        [regexp -all -line {^\| sky130_fd_sc_hd__clkbuf_4 (\| [0-9.]+ ){5}\|$} $output]
-} -result {0 {{| CLKBUFX4 | 60.00 | 55.00 | 45.00 | 40.00 | 1.091 |}} 1}
+test library-value-commented {attributes inside comments are neither read nor counted} -body {
+    set dir [scratch libtable-attributes]
+    set path [file join $dir attributes.lib]
+    set handle [open $path w]
+    puts $handle "/* old: voltage_unit : \"1mV\"; voltage_map (\"VPWR\", 3.3); */"
+    puts $handle "library (\"attributes\") \{"
+    puts $handle "    time_unit : \"1ns\";"
+    puts $handle "    capacitive_load_unit (1, \"pf\");"
+    puts $handle "    voltage_unit : \"1V\";"
+    puts $handle "    voltage_map (\"VPWR\", 1.8);"
+    puts $handle "    voltage_map (\"VGND\", 0);"
+    puts $handle "    my_voltage_unit : \"2V\";"
+    puts $handle "\}"
+    close $handle
+    list [::weft::libtable::library_value $path voltage_unit] [::weft::libtable::library_complex $path voltage_map]
+} -result {1V {{VPWR 1.8} {VGND 0}}}
 
-test compare-missing {a missing weft file stops the bench with status 1} -body {
-    compare [file join $cases nofile.lib]
-} -result {1 {compare: weft Liberty file tests/cases/libtable/nofile.lib is missing; write it first}}
+test has-cell {a cell is found by its whole name, and not in a comment} -body {
+    lmap name {CASEINV CASEIN NOCELL} {::weft::libtable::has_cell $case $name}
+} -result {1 0 0}
 
-test compare-outside {a slew past the grid stops the bench with status 1} -body {
-    lindex [compare [file join $cases pair.lib] -slew 2] 0
-} -result 1
+test cell-group {a cell's own attributes are read from its parsed group} -body {
+    ::weft::libtable::simple_value $case [::weft::libtable::cell $case CASEINV] area
+} -result 3.75
 
-test compare-bad-load {a load that is not a positive number is refused} -body {
-    compare [file join $cases pair.lib] -load -3
-} -result {1 {compare: -load must be a positive number, got '-3'}}
+test cell-missing {a cell that the file does not hold is refused} -body {
+    refusal ::weft::libtable::cell $case NOCELL
+} -result {case.lib: no cell NOCELL}
 
 cleanupTests

@@ -58,6 +58,7 @@ The generator itself is `bin/weft`:
 | `bin/weft lib CELL ... -corners ci` | writes `build/cells/CELL/CELL.v` for each CELL, and merges the LEF, the Liberty files of the corners and the Verilog into `lib/` (`-out DIR` for another folder) |
 | `bin/weft balance CELL` | the balance bench that signoff runs at each corner: simulates the 7 x 7 table of CELL, prints `worst_pct`, `misses` and `clock_worst_pct`, and writes `build/balance/CELL__CORNER.md` (`-results DIR` for another folder, as the sizing study uses) |
 | `bin/weft balance -report` | gathers every `build/balance/*.md` into `reports/balance.md` |
+| `bin/weft tie CELL` | the tie bench that signoff runs at each corner: loads the output of TIEHI or TIELO and prints `level_mv` |
 | `bin/weft block CELL ...` | writes the fan-out tree of the drawn CELLs on weft's, the hd and the hs cells, places, routes and times each, simulates the weft tree again in ngspice, and writes `build/block/skew.md` (`-out DIR` for another folder, `-jobs N` for OpenROAD's threads, default 2) |
 
 Every view lands in `build/cells/CELL/`. A run that fails leaves the old views in place and writes its logs to `build/log/CELL/`. Bad input (an unknown kind or option, a drive that is not a positive integer, a stage count that is odd, below 2, not an integer or without a sizing entry, a device or finger narrower than the models' 0.42 um or wider than its band, a missing `PDK_ROOT` or tool, a kit other than sky130A) is refused with a message and exit status 1, and nothing is written.
@@ -124,6 +125,8 @@ An inverter's drive is its number of units, and one unit is one N finger and one
 3. Run `make views` and `make test`, and remove the INVX2 rows from `signoff/pending` once its items pass.
 
 The cell width follows from the finger count: `ceil((0.745 + 0.43 D + 0.305) / 0.48)` sites, so INVX1 is four sites, INVX2 four, INVX4 six and INVX8 ten.
+
+INVX8 keeps the unit's widths, and its output strap runs across eight fingers. On its RC-extracted netlist, the fanout-of-4 deck of `bench/delay/` (`tclsh bench/delay/run.tcl fo4 -cell INVX8`) gives tf 75.05 ps and tr 76.07 ps at TT, 1.3% apart, against 70.06 ps and 69.83 ps for INVX1 in the same run. A fixed 1 ps step gives 75.04 ps and 76.04 ps. The wire resistance from Y to the farthest drain or source (`tclsh bench/layout/resistance.tcl NETLIST Y`) is 282 ohm on the N fingers and 216 ohm on the P fingers, against 250 ohm and 183 ohm in INVX1, so the strap adds little to the contact resistance that every drain has. Rise and fall stay within 5% of each other, so the layout needs no extra straps or contacts.
 
 ## Buffers
 
@@ -212,6 +215,33 @@ At TT, 10 mV across each device alone, with its gate at the far rail, gives 2.10
 
 `weft char` extracts a tie and simulates its operating point alone, with the output open. With the output open, no junction in the extracted tie is biased, and its supply current lies below what the operating point resolves (ngspice's default current tolerance of 1 pA, which is 0.0018 nW at 1.8 V). Its `cell_leakage_power` is therefore written as 0. A tie that returns more than that to its supply stops the run. A tie has no timing group, and its Verilog model is an `assign` of the constant (`assign HI = 1'b1;`) with no `specify` block.
 
+### Tie bench
+
+A tie output may sag from its rail only a little under load, because a net that sits between the rails wastes current in the gates that it drives and takes longer to recover from a coupled edge.
+
+`bin/weft tie CELL` is the tie bench that signoff runs as a command bench, once for each corner, on the netlist that `signoff extract` writes from the tie cell's layout. It reads the same `SIGNOFF_*` variables as the balance bench and writes the deck `tie.sp`, its `.spiceinit` and the log `tie.log` in the run's folder. The deck includes the corner's header, the tie cell's netlist and INVX1 from `cells/INVX1/INVX1.spice`. The tie output drives the inputs of 64 INVX1, whose outputs are left open, and a DC current of 10 uA is drawn out of HI or driven into LO. ngspice finds the operating point on one thread, and the bench prints the output's distance from its own rail:
+
+| figure | meaning | limit |
+|---|---|---|
+| `level_mv` | VPWR less V(HI) for TIEHI, V(LO) for TIELO, in mV to 0.0001 mV | at most 100 mV |
+
+At the operating point the inverter inputs draw only leakage, so the level is close to 10 uA times the on-resistance of the tie transistor. 100 mV at 10 uA is an output resistance of at most 10 kohm, so an edge that couples onto a tie net of 20 fF dies out within about 0.2 ns (10 kohm x 20 fF). `signoff/weft.toml` holds the rows `tiehi_level` and `tielo_level` on the benches `tie_tiehi` and `tie_tielo`, at both CI corners.
+
+The bench refuses a cell other than TIEHI and TIELO, a missing or bad variable, a netlist without `.subckt TIEHI HI VPWR VGND` (`.subckt TIELO LO VPWR VGND` for TIELO) and a missing INVX1 netlist with exit status 1 before it writes anything. An ngspice error, a log without exactly one number for the output and for VPWR, and an output beyond its rail end the bench with exit status 1. The message names the deck and log, and no figure is printed.
+
+You can run the bench alone at both CI corners with:
+
+```
+signoff sim signoff/weft.toml tie_tiehi tie_tielo
+```
+
+`tests/tie.test` runs the bench at TT 1.80 V 25 C on netlists of the two circuits in `tests/cases/tie/`, with unit devices (N 0.605 um, P 1.66 um, L 0.15 um), and compares each level with 10 uA times the on-resistance of the lone tie transistor at 2 mV across it, with its gate at n1:
+
+| cell | bench | on-resistance | 10 uA x on-resistance |
+|---|---|---|---|
+| TIEHI | 24.29 mV | 2404 ohm | 24.04 mV |
+| TIELO | 18.57 mV | 1841 ohm | 18.41 mV |
+
 ## Characterisation
 
 `weft char` characterises each cell on the netlist that `signoff extract` writes from its layout, with wire resistance, because signoff's `arcs` check simulates that same netlist again. Each corner runs as one ngspice session in its own folder, `build/char/CORNER/`. The session loads the corner's models once, by writing out the corner's section of the kit's combined model library as `.include` lines, and runs on one thread. It holds every cell being characterised, each with its own supply, input source and load, so one transient serves all cells at a table point. A `.control` block walks the 49 points with `alterparam` and `reset` and writes each point's waveforms with `wrdata`. weft then measures the waveforms in Tcl (`src/wave.tcl`).
@@ -234,7 +264,7 @@ Each point runs the input up, then down. After each input ramp the output gets 0
 
 A run that cannot finish writes no Liberty file and removes the one of each corner that it was asked for. That happens for an unknown corner or cell, a cell with no generated views or no extracted netlist, an ngspice error and a failed measurement. The message names the session's deck and log.
 
-`bench/char/session.tcl` runs `weft char` on the drawn cells and prints each corner session's transients and times. `bench/char/compare.tcl` sets INVX1, INVX4 and CLKBUFX4 beside the kit's hd inverters and clkbuf_4 at one table point (0.1223 ns and 10 fF unless `-slew` and `-load` say otherwise). At 0.1223 ns and 16 fF at TT, CLKBUFX4 has a rise delay of 216.9 ps and a fall delay of 224.6 ps, against 176.0 ps and 189.7 ps for sky130_fd_sc_hd__clkbuf_4 (`tclsh bench/char/compare.tcl lib/weft__tt_025C_1v80.lib -load 16`).
+`bench/char/session.tcl` runs `weft char` on the drawn cells and prints each corner session's transients and times. `bench/char/compare.tcl` sets each inverter, CLKBUFX4 and the tie cells beside the nearest cells of the kit's hd library, at TT or SS, on area, pin capacitance, delays, transitions, energy per cycle and leakage, at one table point (0.1223 ns and 10 fF unless `-slew` and `-load` say otherwise). At 0.1223 ns and 16 fF at TT, CLKBUFX4 has a rise delay of 216.9 ps and a fall delay of 224.6 ps, against 176.0 ps and 189.7 ps for sky130_fd_sc_hd__clkbuf_4 (`tclsh bench/char/compare.tcl lib/weft__tt_025C_1v80.lib -load 16`).
 
 ## Liberty and Verilog
 
@@ -407,7 +437,7 @@ The hs tree joined `weft block` after that run, and adds about 15 s. The 21-corn
 | folder | contents |
 |---|---|
 | `bin/` | the `weft` command |
-| `src/` | the Tcl package: command line, cell descriptions, schematic, layout, view writer, characteriser, balance bench, Liberty writer and reader, Verilog models, LEF merge |
+| `src/` | the Tcl package: command line, cell descriptions, schematic, layout, view writer, characteriser, balance and tie benches, Liberty writer and reader, Verilog models, LEF merge |
 | `tech/` | the rule table, the sizing table, the site LEF, the corner table and the script that cuts it |
 | `cells/CELL/` | committed views, the Verilog model among them |
 | `lib/` | the committed library: `weft.lef`, `weft.v` and `weft__CORNER.lib` at the CI corners |

@@ -204,16 +204,16 @@ A tie cell gives a constant to an input that a design ties off, so that no gate 
 
 Both devices are one unit, L 0.15 um, and the cell is four sites wide, as INVX1. The layout is the inverter's: one poly gate crosses both devices and is contacted between the bands. The diode-connected device's drain runs into the gate pad, which is no pin, while the output device's drain stands alone, clear of the pad, and carries the output pin on li1. The pin is an li1 bar on the met1 track nearest the middle of the drain's contacts, and it reaches to the next li1 track.
 
-The output must stay within 100 mV of its rail while it sources or sinks 10 uA. One unit meets that with room to spare. The figures below are ngspice operating points of the RC-extracted cells (`build/extracted/CELL.spice`) with the corner's models and a 10 uA DC current drawn out of HI or pushed into LO:
+The output must stay within 100 mV of its rail with 64 INVX1 inputs and 10 uA on it, which the tie bench below checks. One unit meets that with room to spare. In `signoff run signoff/weft.toml` on the commit that drew the tie cells, the rows `tiehi_level` and `tielo_level` read, on the RC-extracted cells:
 
 | corner | VPWR - V(HI) | V(LO) |
 |---|---|---|
 | tt_025C_1v80 | 26.6 mV | 20.3 mV |
 | ss_100C_1v60 | 32.9 mV | 30.5 mV |
 
-At TT, 10 mV across each device alone, with its gate at the far rail, gives 2.10 kohm for the pfet and 1.56 kohm for the nfet. That is 21.0 mV and 15.6 mV at 10 uA, and the extracted wiring adds the rest.
+At TT, a lone device as the extraction writes it (without the schematic's `nrd` and `nrs`), with its gate at the far rail and 10 mV across it, has 2.10 kohm for the pfet and 1.56 kohm for the nfet. That is 21.0 mV and 15.6 mV at 10 uA, and the extracted wiring adds the rest.
 
-`weft char` extracts a tie and simulates its operating point alone, with the output open. With the output open, no junction in the extracted tie is biased, and its supply current lies below what the operating point resolves (ngspice's default current tolerance of 1 pA, which is 0.0018 nW at 1.8 V). Its `cell_leakage_power` is therefore written as 0. A tie that returns more than that to its supply stops the run. A tie has no timing group, and its Verilog model is an `assign` of the constant (`assign HI = 1'b1;`) with no `specify` block.
+`weft char` extracts a tie and simulates its operating point alone. With the output open, no junction in the extracted tie is biased, and its supply current lies below what the operating point resolves (ngspice's default current tolerance of 1 pA, which is 0.0018 nW at 1.8 V). Its `cell_leakage_power` is therefore written as 0. A tie that returns more than that to its supply stops the run. A tie has no timing group, and its Verilog model is an `assign` of the constant (`assign HI = 1'b1;`) with no `specify` block.
 
 ### Tie bench
 

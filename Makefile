@@ -5,10 +5,6 @@ WEFT := bin/weft
 SOURCES := $(wildcard src/*.tcl) tech/template.tcl tech/sizing.tcl
 DRAWN := INVX1 INVX2 INVX4 INVX8 CLKBUFX4 TIEHI TIELO TAP FILLX1
 
-# The fan-out tree leaves the ties out for now: on the kit's trees each tie is a conb_1 whose
-# other output has no wire, and the timing run refuses a driver that the SPEF leaves out
-TREE := $(filter-out TIEHI TIELO,$(DRAWN))
-
 CORNERS := ci
 JOBS ?= $(shell nproc)
 VIEWS := sch sym spice cdl mag lef
@@ -60,7 +56,7 @@ views: lib
 
 # place, route and time the fan-out tree on weft and on sky130hd
 block: lib
-	$(WEFT) block $(TREE) -jobs $(JOBS)
+	$(WEFT) block $(DRAWN) -jobs $(JOBS)
 
 # copy the trees and the skew report of the last block run into the committed tree
 block-views: block
@@ -93,7 +89,7 @@ test:
 	echo "time: characterisation and library $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); $(WEFT) check -template $(DRAWN); \
 	echo "time: template check $$(( $$(date +%s) - start )) s"
-	@set -e; start=$$(date +%s); $(WEFT) block $(TREE) -jobs $(JOBS); \
+	@set -e; start=$$(date +%s); $(WEFT) block $(DRAWN) -jobs $(JOBS); \
 	echo "time: block $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); signoff run signoff/weft.toml; $(WEFT) balance -report; \
 	echo "time: signoff run $$(( $$(date +%s) - start )) s"

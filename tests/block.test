@@ -88,13 +88,13 @@ test block-tree-9 {a list without INVX1 is refused} -body {
     refusal ::weft::block::plan {INVX4 CLKBUFX4 TAP FILLX1}
 } -result {the fan-out tree needs INVX1, which is not in the cell list}
 
-test block-tree-10 {the hd tree takes the kit's pins, X on a buffer and HI or LO on conb_1} -body {
+test block-tree-10 {the hd tree takes the kit's pins, X on a buffer and HI and LO on one conb_1} -body {
     set text [::weft::block::verilog [::weft::block::plan $release] hd]
     list [regexp {sky130_fd_sc_hd__clkbuf_16 root \(\.A\(n_chain3\), \.X\(n_root\)\);} $text] \
         [regexp {sky130_fd_sc_hd__inv_1 leaf63 \(\.A\(n_twig15\), \.Y\(Y63\)\);} $text] \
-        [regexp {sky130_fd_sc_hd__conb_1 tiehi \(\.HI\(HI\)\);} $text] \
-        [regexp {sky130_fd_sc_hd__conb_1 tielo \(\.LO\(LO\)\);} $text]
-} -result {1 1 1 1}
+        [regexp {sky130_fd_sc_hd__conb_1 ties \(\.HI\(HI\), \.LO\(LO\)\);} $text] \
+        [regexp {conb_1 tie(hi|lo) } $text]
+} -result {1 1 1 0}
 
 test block-tree-11 {an unknown library is refused} -body {
     refusal ::weft::block::verilog [::weft::block::plan $central] nokit
@@ -229,4 +229,16 @@ test block-cli-5 {cells that are not built are refused and nothing is written} -
 } -match glob -result {1 {weft: block: INVX1 is not drawn: */build/cells/INVX1/INVX1.lef is missing} 0}
 
 file delete -force $work
+test block-text-1 {the report names each tie and its port, and the shared conb_1} -body {
+    ::weft::block::ties_text [::weft::block::plan $release]
+} -result { TIEHI drives HI and TIELO drives LO, and on the kit's trees one conb_1 drives both.}
+
+test block-text-2 {a tree without ties has no sentence on them} -body {
+    ::weft::block::ties_text [::weft::block::plan $central]
+} -result {}
+
+test block-text-3 {the kit's cells are named in the tree's order, one each} -body {
+    ::weft::block::kit_text [::weft::block::plan $central]
+} -result {clkbuf_4 for CLKBUFX4, inv_4 for INVX4, inv_1 for INVX1}
+
 cleanupTests

@@ -1,0 +1,46 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N -20 -80 -20 0 {lab=n1}
+N -20 0 -20 80 {lab=n1}
+N 20 -80 120 -80 {lab=VPWR}
+N 20 80 120 80 {lab=VGND}
+C {devices/opin.sym} -280 -160 0 0 {name=p1 lab=LO sim_pinnumber=1}
+C {devices/iopin.sym} -280 -120 0 0 {name=p2 lab=VPWR sim_pinnumber=2}
+C {devices/iopin.sym} -280 -80 0 0 {name=p3 lab=VGND sim_pinnumber=3}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -80 0 0 {name=MP1
+L=0.15
+W=1.66
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=MN1
+L=0.15
+W=0.605
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=n1}
+C {devices/lab_pin.sym} 20 -50 0 1 {name=l2 lab=n1}
+C {devices/lab_pin.sym} 20 -110 0 1 {name=l3 lab=VPWR}
+C {devices/lab_pin.sym} 120 -80 0 1 {name=l4 lab=VPWR}
+C {devices/lab_pin.sym} 120 80 0 1 {name=l5 lab=VGND}
+C {devices/lab_pin.sym} 20 50 0 1 {name=l6 lab=LO}
+C {devices/lab_pin.sym} 20 110 0 1 {name=l7 lab=VGND}

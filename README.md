@@ -1,6 +1,6 @@
 # weft
 
-weft generates SKY130 standard cells on 3.33 um rows. From one parameter set it writes every view of an inverter, a buffer, a clock buffer or a tie cell, and of the tap and filler cells that a row needs: the xschem schematic and symbol, the xschem netlist, the CDL netlist, the Magic layout, the GDS that Magic streams from it, and the LEF abstract. It then characterises the cells on their extracted netlists and writes a Liberty file for each corner and a Verilog model for each cell. CLKBUFX4 is the first buffer that `make` builds and `cells/` holds. BUFX2, BUFX8 and CLKBUFX16 can be generated but are not drawn into the library yet. The tie cells TIEHI and TIELO are drawn, but the fan-out block does not place them yet.
+weft generates SKY130 standard cells on 3.33 um rows. From one parameter set it writes every view of an inverter, a buffer, a clock buffer or a tie cell, and of the tap and filler cells that a row needs: the xschem schematic and symbol, the xschem netlist, the CDL netlist, the Magic layout, the GDS that Magic streams from it, and the LEF abstract. It then characterises the cells on their extracted netlists and writes a Liberty file for each corner and a Verilog model for each cell. `make` builds and `cells/` holds INVX1, INVX2, INVX4, INVX8, CLKBUFX4, TIEHI, TIELO, TAP and FILLX1. BUFX2, BUFX8 and CLKBUFX16 can be generated but are not drawn into the library yet.
 
 The cells follow the style of the kit's high-speed library: nine met1 tracks, equal rise and fall, and well and substrate taps inside every cell, as chosen for the OSU library in *Design and Characterization of a Standard Cell Library for the SkyWater 130nm Process* (Ene, 2020), section 2.4.
 
@@ -126,7 +126,7 @@ An inverter's drive is its number of units, and one unit is one N finger and one
 
 The cell width follows from the finger count: `ceil((0.745 + 0.43 D + 0.305) / 0.48)` sites, so INVX1 is four sites, INVX2 four, INVX4 six and INVX8 ten.
 
-INVX8 keeps the unit's widths, and its output strap runs across eight fingers. On its RC-extracted netlist, the fanout-of-4 deck of `bench/delay/` (`tclsh bench/delay/run.tcl fo4 -cell INVX8`) gives tf 75.05 ps and tr 76.07 ps at TT, 1.3% apart, against 70.06 ps and 69.83 ps for INVX1 in the same run. A fixed 1 ps step gives 75.04 ps and 76.04 ps. The wire resistance from Y to the farthest drain or source (`tclsh bench/layout/resistance.tcl NETLIST Y`) is 282 ohm on the N fingers and 216 ohm on the P fingers, against 250 ohm and 183 ohm in INVX1, so the strap adds little to the contact resistance that every drain has. Rise and fall stay within 5% of each other, so the layout needs no extra straps or contacts.
+INVX8 keeps the unit's widths, and its output strap runs across eight fingers. On its RC-extracted netlist, the fanout-of-4 deck of `bench/delay/` (`tclsh bench/delay/run.tcl fo4 -cell INVX8`) gives tf 75.05 ps and tr 76.07 ps at TT, 1.3% apart, against 70.06 ps and 69.83 ps for INVX1 on the same deck. A fixed 1 ps step gives 75.04 ps and 76.04 ps. The wire resistance from Y to the farthest drain or source (`tclsh bench/layout/resistance.tcl NETLIST Y`) is 282 ohm on the N fingers and 216 ohm on the P fingers, against 250 ohm and 183 ohm in INVX1, so the strap adds little to the contact resistance that every drain has. Rise and fall stay within 5% of each other, so the layout needs no extra straps or contacts.
 
 ## Buffers
 
@@ -314,7 +314,7 @@ The CLKBUFX4 rows come from `signoff run signoff/weft.toml` on the commit that d
 
 ## Fan-out block
 
-The fan-out block shows that the cells work in a real placed and routed block. It is a clock tree of the drawn cells: CLK drives a CLKBUFX4 root, which drives four CLKBUFX4 branches, sixteen INVX4 twigs and sixty-four INVX1 leaves, and leaf NN drives the output port YNN. Every leaf path passes the same cells, so the leaf skew measures placement and wiring. The input chain (BUFX2, BUFX8, INVX2, INVX8) and the CLKBUFX16 root join the tree as they are drawn. The tie cells, on the ports HI and LO, are drawn but stay out of the tree for now. On the kit's trees each tie is a conb_1, whose other output has no wire, and the timing run refuses a driver that the SPEF leaves out. The `Makefile` therefore runs the block on `TREE`, the drawn cells without the ties. The same tree is also built on the kit's hd cells (sky130_fd_sc_hd__clkbuf_4, inv_4 and inv_1) and on its hs cells (sky130_fd_sc_hs__clkbuf_4, inv_4 and inv_1), because hd is the kit's common library and hs its library at weft's row height.
+The fan-out block shows that the cells work in a real placed and routed block. It is a clock tree of the drawn cells. CLK passes an input chain of INVX2 and INVX8 to a CLKBUFX4 root, which drives four CLKBUFX4 branches, sixteen INVX4 twigs and sixty-four INVX1 leaves, and leaf NN drives the output port YNN. TIEHI drives the output port HI and TIELO the port LO. Every leaf path passes the same cells, so the leaf skew measures placement and wiring. BUFX2 and BUFX8 join the front of the input chain, and CLKBUFX16 becomes the root, as they are drawn. The same tree is also built on the kit's hd cells (sky130_fd_sc_hd__inv_2, inv_8, clkbuf_4, inv_4 and inv_1) and on its hs cells (the sky130_fd_sc_hs__ cells of the same names), because hd is the kit's common library and hs its library at weft's row height. On the kit's trees one conb_1 drives both HI and LO, because a conb_1 with an open output leaves a driver that the SPEF does not annotate, which the timing run refuses.
 
 Build, route and time the three trees with:
 
@@ -397,23 +397,24 @@ A positive duty-cycle distortion means that the falling leaf input comes later t
 
 ### Results
 
-`reports/skew.md` holds the figures of the last committed run. On the run of `bin/weft block INVX1 INVX4 CLKBUFX4 TAP FILLX1 -jobs 4` that wrote it, on an 8-core machine, the figures were:
+`reports/skew.md` holds the figures of the last committed run. On the run of `bin/weft block INVX1 INVX2 INVX4 INVX8 CLKBUFX4 TIEHI TIELO TAP FILLX1 -jobs 4` that wrote it, on an 8-core machine, the figures were:
 
 | figure | weft | hd | hs |
 |---|---|---|---|
-| leaf skew at TT, CLK rise / fall | 6.77 / 6.38 ps | 9.95 / 10.88 ps | 9.15 / 10.73 ps |
-| leaf skew at SS, CLK rise / fall | 8.59 / 8.39 ps | 13.29 / 16.43 ps | no SS Liberty |
-| insertion delay at TT, CLK rise / fall | 531.7 / 533.4 ps | 419.1 / 441.1 ps | 332.8 / 360.1 ps |
-| insertion delay at SS, CLK rise / fall | 754.1 / 713.5 ps | 742.5 / 745.2 ps | no SS Liberty |
-| duty-cycle distortion at TT / SS | -1.7 / 40.6 ps | -21.9 / -2.7 ps | -27.3 ps / none |
-| die area | 2008.8 um2 | 1206.5 um2 | 1500.8 um2 |
-| core area | 1476.9 um2 | 908.4 um2 | 1134.9 um2 |
-| cell area of the tree | 666.5 um2 | 377.9 um2 | 482.7 um2 |
-| instances (tree, taps, fillers) | 85, 35, 437 | 85, 13, 112 | 85, 12, 104 |
-| routed wire length | 1115.9 um | 759.3 um | 791.1 um |
-| flow run time | 7.9 s | 12.3 s | 13.2 s |
+| leaf skew at TT, CLK rise / fall | 9.37 / 8.77 ps | 13.74 / 14.81 ps | 6.29 / 7.30 ps |
+| leaf skew at SS, CLK rise / fall | 12.19 / 11.44 ps | 20.45 / 22.83 ps | no SS Liberty |
+| insertion delay at TT, CLK rise / fall | 642.3 / 641.9 ps | 493.6 / 539.1 ps | 410.2 / 447.7 ps |
+| insertion delay at SS, CLK rise / fall | 911.5 / 858.1 ps | 883.2 / 923.9 ps | no SS Liberty |
+| duty-cycle distortion at TT / SS | 0.4 / 53.3 ps | -45.4 / -40.7 ps | -37.5 ps / none |
+| die area | 2105.4 um2 | 1259.5 um2 | 1567.4 um2 |
+| core area | 1649.5 um2 | 922.1 um2 | 1166.8 um2 |
+| cell area of the tree | 701.7 um2 | 396.6 um2 | 506.7 um2 |
+| instances, taps and fillers included | 644 | 190 | 189 |
+| routed wire length | 1085.1 um | 762.4 um | 759.6 um |
 
-The weft tree's leaf skew is between half and three quarters of the kit trees' at both corners, and its duty-cycle distortion at TT is 1.7 ps against 22 and 27 ps. At TT its insertion delay is 92 to 113 ps longer than hd's and 173 to 199 ps longer than hs's, because each CLKBUFX4 is slower than the kit's clkbuf_4, as the Balance section shows. At SS the falling leaf input comes 40.6 ps later than the rising one. In the committed SS Liberty at 0.1225 ns and 19 fF, CLKBUFX4 rises 8.5 ps slower than it falls and INVX4 falls 12.8 ps slower than it rises, and on the path of the rising CLK edge both differences add (two CLKBUFX4 rises and one INVX4 fall). In the second simulation every arrival lay within 2.6% of OpenSTA's at both corners, with the order kept, and the simulated leaf skews lay within 1.2 ps of OpenSTA's. The duty-cycle distortion agrees less well: ngspice gives 10.1 ps at TT and 58.2 ps at SS, against OpenSTA's -1.7 and 40.6 ps, because the arrivals after the falling CLK edge come 13 to 17 ps earlier in ngspice, while those after the rising edge agree within 1.3 ps. At TT the two methods therefore do not agree on the sign of a distortion this small. The whole `bin/weft block` took 64 s, of which ngspice took 17 s for each corner.
+The weft tree's leaf skew is 0.59 to 0.68 of the hd tree's at TT and 0.50 to 0.60 of it at SS. The hs tree has the least skew at TT, 6.29 and 7.30 ps. Before INVX2, INVX8 and the ties joined the tree, the weft tree's skew at TT was 6.77 and 6.38 ps, and hd's and hs's were 9.95 to 10.88 ps, and all three rose with the new chain and placement. At TT the weft tree's duty-cycle distortion is 0.4 ps against -45 ps for hd and -37 ps for hs, because weft's inverters rise and fall alike at TT, while the kit's hd inverters rise 1.4 to 2.1 times slower than they fall (`bench/char/compare.tcl`, Liberty comparison). At SS the falling leaf input comes 53 ps later than the rising one. In the SS Liberty CLKBUFX4 rises slower than it falls and the inverters fall slower than they rise, and on the path of the rising CLK edge these differences add. At TT the weft tree's insertion delay is 103 to 149 ps longer than hd's, because each CLKBUFX4 is slower than the kit's clkbuf_4, as the Balance section shows.
+
+In the second simulation every arrival lay within 2.8% of OpenSTA's at both corners, with the order kept, and the simulated leaf skews lay within 1.1 ps of OpenSTA's. The duty-cycle distortion agrees less well: ngspice gives 5.2 ps at TT and 59.0 ps at SS, against OpenSTA's 0.4 and 53.3 ps, because the arrivals after the falling CLK edge come 16.7 and 17.9 ps earlier in ngspice (TT, SS) while those after the rising edge come 12.0 and 12.3 ps earlier. The whole `bin/weft block` took 31 s, of which ngspice took 7 s for the TT corner and 6 s for the SS corner. Two runs gave the same figures apart from the flow's run times.
 
 ## Continuous integration
 

@@ -418,20 +418,20 @@ In the second simulation every arrival lay within 2.8% of OpenSTA's at both corn
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages that it uses, checks that every EDA tool is on PATH and that `FLOW_HOME` holds the sky130hs and sky130hd platforms, and runs `make test` with an empty HOME. Each stage of `make test` prints its time. On a clean clone of the commit that added the fan-out block to `make test` (28d2a0a), on an 8-core machine, the whole run took 14 min:
+`.ci/run` installs the Debian packages that it uses, checks that every EDA tool is on PATH and that `FLOW_HOME` holds the sky130hs and sky130hd platforms, and runs `make test` with an empty HOME. Each stage of `make test` prints its time. On a clean clone of the commit that put INVX2, INVX8 and the tie cells into the library and the fan-out block (07e6fb5), on an 8-core machine, the whole run took 11 min:
 
 | stage | time |
 |---|---|
-| unit tests | 136 s |
-| generate the drawn cells | 4 s |
-| characterise at the CI corners and merge the library | 67 s |
-| template check | 2 s |
-| `weft block`: place, route and time the weft and hd trees, and the second simulation | 57 s |
-| `signoff run signoff/weft.toml`, with the balance benches, the ratio fault and the routed block | 154 s |
-| characterise at the 21 corners | 377 s |
-| `signoff run signoff/corners.toml`, with the routed block | 32 s |
+| unit tests | 69 s |
+| generate the drawn cells | 3 s |
+| characterise at the CI corners and merge the library | 69 s |
+| template check | 1 s |
+| `weft block`: place, route and time the weft, hd and hs trees, and the second simulation | 30 s |
+| `signoff run signoff/weft.toml`, with the balance and tie benches, the two faults and the routed block | 79 s |
+| characterise at the 21 corners | 336 s |
+| `signoff run signoff/corners.toml`, with the routed block | 30 s |
 
-The hs tree joined `weft block` after that run, and adds about 15 s. The 21-corner characterisation runs as many sessions at once as the machine has cores, and weft measures each session's waveforms in turn as it ends, so it takes longer on fewer cores. It has not been run on a 2-core machine.
+The 21-corner characterisation runs as many sessions at once as the machine has cores, and weft measures each session's waveforms in turn as it ends, so it takes longer on fewer cores. It has not been run on a 2-core machine.
 
 ## Layout of the repository
 

@@ -60,7 +60,7 @@ test compare-rows {the weft cells' rows at a grid point of the case library, in 
 test compare-kit-case-rows {each kit cell follows its weft cell, conb_1 beside both ties} -body {
     lassign [case -slew 0.1 -load 10] status output
     list $status [lmap row [rows $output {\w+}] {lindex [split $row |] 1}]
-} -result {0 {{ cell } { INVX1 } { sky130_fd_sc_hd__inv_1 } { INVX2 } { sky130_fd_sc_hd__inv_2 } { INVX4 } { sky130_fd_sc_hd__inv_4 } { INVX8 } { sky130_fd_sc_hd__inv_8 } { CLKBUFX4 } { sky130_fd_sc_hd__clkbuf_4 } { TIEHI } { sky130_fd_sc_hd__conb_1 } { TIELO } { sky130_fd_sc_hd__conb_1 }}}
+} -result {0 {{ cell } { INVX1 } { sky130_fd_sc_hd__inv_1 } { INVX2 } { sky130_fd_sc_hd__inv_2 } { INVX4 } { sky130_fd_sc_hd__inv_4 } { INVX8 } { sky130_fd_sc_hd__inv_8 } { BUFX2 } { sky130_fd_sc_hd__buf_2 } { BUFX8 } { sky130_fd_sc_hd__buf_8 } { CLKBUFX4 } { sky130_fd_sc_hd__clkbuf_4 } { CLKBUFX16 } { sky130_fd_sc_hd__clkbuf_16 } { TIEHI } { sky130_fd_sc_hd__conb_1 } { TIELO } { sky130_fd_sc_hd__conb_1 }}}
 
 test compare-tie-note {the note under the table says that conb_1 holds both ties and states no leakage_power} -body {
     lassign [case] status output
@@ -173,11 +173,11 @@ test compare-missing-explicit {a weft cell that is missing but named in -cells i
 test compare-missing-all {a weft library that holds none of the cells is refused} -body {
     set path [variant other {cell \("(\w+)"\)} {cell ("OTHER\1")} all]
     compare $path -kit $kit_tt
-} -result {1 {compare: other.lib holds none of the cells INVX1, INVX2, INVX4, INVX8, CLKBUFX4, TIEHI, TIELO}}
+} -result {1 {compare: other.lib holds none of the cells INVX1, INVX2, INVX4, INVX8, BUFX2, BUFX8, CLKBUFX4, CLKBUFX16, TIEHI, TIELO}}
 
 test compare-unknown-cell {a cell without a pair is refused} -body {
     case -cells INVX3
-} -result {1 {compare: no pair for cell 'INVX3'; the pairs are INVX1, INVX2, INVX4, INVX8, CLKBUFX4, TIEHI, TIELO}}
+} -result {1 {compare: no pair for cell 'INVX3'; the pairs are INVX1, INVX2, INVX4, INVX8, BUFX2, BUFX8, CLKBUFX4, CLKBUFX16, TIEHI, TIELO}}
 
 test compare-missing {a missing weft file stops the bench with status 1} -body {
     compare [file join $cases nofile.lib]

@@ -13,7 +13,10 @@ set pairs {
     INVX2 sky130_fd_sc_hd__inv_2 A Y Y
     INVX4 sky130_fd_sc_hd__inv_4 A Y Y
     INVX8 sky130_fd_sc_hd__inv_8 A Y Y
+    BUFX2 sky130_fd_sc_hd__buf_2 A Y X
+    BUFX8 sky130_fd_sc_hd__buf_8 A Y X
     CLKBUFX4 sky130_fd_sc_hd__clkbuf_4 A Y X
+    CLKBUFX16 sky130_fd_sc_hd__clkbuf_16 A Y X
     TIEHI sky130_fd_sc_hd__conb_1 {} {} {}
     TIELO sky130_fd_sc_hd__conb_1 {} {} {}
 }

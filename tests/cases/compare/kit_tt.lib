@@ -304,7 +304,220 @@ library ("sky130_fd_sc_hd__tt_025C_1v80") {
         }
     }
 
+    cell ("sky130_fd_sc_hd__buf_2") {
+        area : 7.5072;
+        cell_leakage_power : 0.004600773;
+        leakage_power () {
+            value : 0.0043252;
+            when : "A";
+        }
+        leakage_power () {
+            value : 0.0048763;
+            when : "!A";
+        }
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.002106;
+        }
+        pin ("X") {
+            direction : "output";
+            function : "A";
+            internal_power () {
+                related_pin : "A";
+                rise_power ("power_3_3") {
+                    index_1("0.0100000, 0.1000000, 1.5000000");
+                    index_2("0.0005000, 0.0100000, 0.1800000");
+                    values("0.0428100, 0.0587000, 0.3334000", \
+                        "0.0430100, 0.0590000, 0.3331000", \
+                        "0.0508100, 0.0667000, 0.3406000");
+                }
+                fall_power ("power_3_3") {
+                    index_1("0.0100000, 0.1000000, 1.5000000");
+                    index_2("0.0005000, 0.0100000, 0.1800000");
+                    values("-0.0007100, -0.0160000, -0.2916000", \
+                        "-0.0006100, -0.0159000, -0.2915000", \
+                        "0.0021900, -0.0130000, -0.2888000");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_rise ("del_1_3_3") {
+                    index_1("0.0100000, 0.1000000, 1.5000000");
+                    index_2("0.0005000, 0.0100000, 0.1800000");
+                    values("0.1337500, 0.1480000, 0.4030000", \
+                        "0.1607500, 0.1750000, 0.4300000", \
+                        "0.5807500, 0.5950000, 0.8500000");
+                }
+                cell_fall ("del_1_3_3") {
+                    index_1("0.0100000, 0.1000000, 1.5000000");
+                    index_2("0.0005000, 0.0100000, 0.1800000");
+                    values("0.1072000, 0.1224000, 0.3944000", \
+                        "0.1288000, 0.1440000, 0.4160000", \
+                        "0.4648000, 0.4800000, 0.7520000");
+                }
+                rise_transition ("del_1_3_3") {
+                    index_1("0.0100000, 0.1000000, 1.5000000");
+                    index_2("0.0005000, 0.0100000, 0.1800000");
+                    values("0.1478000, 0.1763000, 0.6863000", \
+                        "0.1775000, 0.2060000, 0.7160000", \
+                        "0.6395000, 0.6680000, 1.1780000");
+                }
+                fall_transition ("del_1_3_3") {
+                    index_1("0.0100000, 0.1000000, 1.5000000");
+                    index_2("0.0005000, 0.0100000, 0.1800000");
+                    values("0.1013500, 0.1317500, 0.6757500", \
+                        "0.1216000, 0.1520000, 0.6960000", \
+                        "0.4366000, 0.4670000, 1.0110000");
+                }
+            }
+        }
+    }
+
+    cell ("sky130_fd_sc_hd__buf_8") {
+        area : 7.5072;
+        cell_leakage_power : 0.004600773;
+        leakage_power () {
+            value : 0.0043252;
+            when : "A";
+        }
+        leakage_power () {
+            value : 0.0048763;
+            when : "!A";
+        }
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.002106;
+        }
+        pin ("X") {
+            direction : "output";
+            function : "A";
+            internal_power () {
+                related_pin : "A";
+                rise_power ("power_3_3") {
+                    index_1("0.0100000, 0.1000000, 1.5000000");
+                    index_2("0.0005000, 0.0100000, 0.1800000");
+                    values("0.0428100, 0.0587000, 0.3334000", \
+                        "0.0430100, 0.0590000, 0.3331000", \
+                        "0.0508100, 0.0667000, 0.3406000");
+                }
+                fall_power ("power_3_3") {
+                    index_1("0.0100000, 0.1000000, 1.5000000");
+                    index_2("0.0005000, 0.0100000, 0.1800000");
+                    values("-0.0007100, -0.0160000, -0.2916000", \
+                        "-0.0006100, -0.0159000, -0.2915000", \
+                        "0.0021900, -0.0130000, -0.2888000");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_rise ("del_1_3_3") {
+                    index_1("0.0100000, 0.1000000, 1.5000000");
+                    index_2("0.0005000, 0.0100000, 0.1800000");
+                    values("0.1337500, 0.1480000, 0.4030000", \
+                        "0.1607500, 0.1750000, 0.4300000", \
+                        "0.5807500, 0.5950000, 0.8500000");
+                }
+                cell_fall ("del_1_3_3") {
+                    index_1("0.0100000, 0.1000000, 1.5000000");
+                    index_2("0.0005000, 0.0100000, 0.1800000");
+                    values("0.1072000, 0.1224000, 0.3944000", \
+                        "0.1288000, 0.1440000, 0.4160000", \
+                        "0.4648000, 0.4800000, 0.7520000");
+                }
+                rise_transition ("del_1_3_3") {
+                    index_1("0.0100000, 0.1000000, 1.5000000");
+                    index_2("0.0005000, 0.0100000, 0.1800000");
+                    values("0.1478000, 0.1763000, 0.6863000", \
+                        "0.1775000, 0.2060000, 0.7160000", \
+                        "0.6395000, 0.6680000, 1.1780000");
+                }
+                fall_transition ("del_1_3_3") {
+                    index_1("0.0100000, 0.1000000, 1.5000000");
+                    index_2("0.0005000, 0.0100000, 0.1800000");
+                    values("0.1013500, 0.1317500, 0.6757500", \
+                        "0.1216000, 0.1520000, 0.6960000", \
+                        "0.4366000, 0.4670000, 1.0110000");
+                }
+            }
+        }
+    }
+
     cell ("sky130_fd_sc_hd__clkbuf_4") {
+        area : 7.5072;
+        cell_leakage_power : 0.004600773;
+        leakage_power () {
+            value : 0.0043252;
+            when : "A";
+        }
+        leakage_power () {
+            value : 0.0048763;
+            when : "!A";
+        }
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.002106;
+        }
+        pin ("X") {
+            direction : "output";
+            function : "A";
+            internal_power () {
+                related_pin : "A";
+                rise_power ("power_3_3") {
+                    index_1("0.0100000, 0.1000000, 1.5000000");
+                    index_2("0.0005000, 0.0100000, 0.1800000");
+                    values("0.0428100, 0.0587000, 0.3334000", \
+                        "0.0430100, 0.0590000, 0.3331000", \
+                        "0.0508100, 0.0667000, 0.3406000");
+                }
+                fall_power ("power_3_3") {
+                    index_1("0.0100000, 0.1000000, 1.5000000");
+                    index_2("0.0005000, 0.0100000, 0.1800000");
+                    values("-0.0007100, -0.0160000, -0.2916000", \
+                        "-0.0006100, -0.0159000, -0.2915000", \
+                        "0.0021900, -0.0130000, -0.2888000");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_rise ("del_1_3_3") {
+                    index_1("0.0100000, 0.1000000, 1.5000000");
+                    index_2("0.0005000, 0.0100000, 0.1800000");
+                    values("0.1337500, 0.1480000, 0.4030000", \
+                        "0.1607500, 0.1750000, 0.4300000", \
+                        "0.5807500, 0.5950000, 0.8500000");
+                }
+                cell_fall ("del_1_3_3") {
+                    index_1("0.0100000, 0.1000000, 1.5000000");
+                    index_2("0.0005000, 0.0100000, 0.1800000");
+                    values("0.1072000, 0.1224000, 0.3944000", \
+                        "0.1288000, 0.1440000, 0.4160000", \
+                        "0.4648000, 0.4800000, 0.7520000");
+                }
+                rise_transition ("del_1_3_3") {
+                    index_1("0.0100000, 0.1000000, 1.5000000");
+                    index_2("0.0005000, 0.0100000, 0.1800000");
+                    values("0.1478000, 0.1763000, 0.6863000", \
+                        "0.1775000, 0.2060000, 0.7160000", \
+                        "0.6395000, 0.6680000, 1.1780000");
+                }
+                fall_transition ("del_1_3_3") {
+                    index_1("0.0100000, 0.1000000, 1.5000000");
+                    index_2("0.0005000, 0.0100000, 0.1800000");
+                    values("0.1013500, 0.1317500, 0.6757500", \
+                        "0.1216000, 0.1520000, 0.6960000", \
+                        "0.4366000, 0.4670000, 1.0110000");
+                }
+            }
+        }
+    }
+
+    cell ("sky130_fd_sc_hd__clkbuf_16") {
         area : 7.5072;
         cell_leakage_power : 0.004600773;
         leakage_power () {

@@ -8,7 +8,10 @@
 | INVX2 | `sky130_fd_sc_hd__inv_2` | all |
 | INVX4 | `sky130_fd_sc_hd__inv_4` | all |
 | INVX8 | `sky130_fd_sc_hd__inv_8` | all |
+| BUFX2 | `sky130_fd_sc_hd__buf_2` (output X) | all |
+| BUFX8 | `sky130_fd_sc_hd__buf_8` (output X) | all |
 | CLKBUFX4 | `sky130_fd_sc_hd__clkbuf_4` (output X) | all |
+| CLKBUFX16 | `sky130_fd_sc_hd__clkbuf_16` (output X) | all |
 | TIEHI | `sky130_fd_sc_hd__conb_1` | area and leakage |
 | TIELO | `sky130_fd_sc_hd__conb_1` | area and leakage |
 

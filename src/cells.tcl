@@ -32,7 +32,7 @@ proc ::weft::cells::describe {kind args} {
         buf {
             set opts [::weft::cells::options $kind $args {-drive} {}]
             set drive [::weft::cells::positive -drive [dict get $opts -drive]]
-            return [::weft::cells::buffer buf $drive 2 [::weft::cells::entry buf 2]]
+            return [::weft::cells::buffer buf $drive 2 [::weft::cells::entry buf $drive]]
         }
         clkbuf {
             set opts [::weft::cells::options $kind $args {-drive} {-stages}]
@@ -141,13 +141,14 @@ proc ::weft::cells::buffer {kind drive stages sizing} {
         stages $chain loads $loads function "A"]
 }
 
-# Sizing entry of a buffer kind for a stage count
-proc ::weft::cells::entry {kind stages} {
+# Sizing entry of a buffer kind: a buffer's by drive, a clock buffer's by stage count
+proc ::weft::cells::entry {kind key} {
     set table [set ::weft::sizing::$kind]
-    if {![dict exists $table $stages]} {
-        error "gen $kind: tech/sizing.tcl has no $kind entry for $stages stages (entries: [join [dict keys $table] {, }])"
+    if {![dict exists $table $key]} {
+        set what [expr {$kind eq "buf" ? "drive $key" : "$key stages"}]
+        error "gen $kind: tech/sizing.tcl has no $kind entry for $what (entries: [join [dict keys $table] {, }])"
     }
-    return [dict get $table $stages]
+    return [dict get $table $key]
 }
 
 # Accept an even stage count of at least 2

@@ -7,9 +7,10 @@ namespace eval ::weft::sizing {
     variable unit [dict create wn 605 wp 1660 l 150]
 }
 
-# Buffers by stage count. Each stage's per-unit N and P widths in nm, first stage first; stage k
-# of S has drive / taper^(S-k) units. load adds gate capacitance on n1 in plain units for each
-# unit of the first stage. bench/sizing/clkbuf.tcl rewrites the clkbuf entry.
+# Buffers by drive and clock buffers by stage count. Each stage's per-unit N and P widths in nm,
+# first stage first; stage k of S has drive / taper^(S-k) units. load adds gate capacitance on n1
+# in plain units for each unit of the first stage. bench/sizing/buf.tcl rewrites the buf entry and
+# bench/sizing/clkbuf.tcl the clkbuf entry.
 namespace eval ::weft::sizing {
     # Clock buffers, by stage count: each stage's N and P width for one unit, first stage first, in nm,
     # the taper from stage to stage, and the MOS-capacitor load on the first stage's output in units
@@ -21,7 +22,13 @@ namespace eval ::weft::sizing {
         2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1430}} taper 4 load 5] \
         4 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1450} {wn 605 wp 1490} {wn 605 wp 1450}} taper 1.5874 load 9]]
 
-    # Buffers: plain units and a taper of 2, until they are sized for delay and area
+    # Buffers, by drive: each stage's N and P width for one unit, first stage first, in nm, and the
+    # taper from stage to stage. Each entry is the least mean of rise and fall delay, with rise and
+    # fall within 5% of their mean, at TT, 0.1225 ns and a load of 4 output-stage units per unit of
+    # drive, found by bench/sizing/buf.tcl on 2026-12-20 over 151 candidates on RC-extracted
+    # BUFX2 and BUFX8 (record in reports/buf_sizing.md):
+    # BUFX2 c126, 142.97 ps; BUFX8 c138, 147.63 ps.
     variable buf [dict create \
-        2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1660}} taper 2 load 0]]
+        2 [dict create stages {{wn 605 wp 1400} {wn 605 wp 1080}} taper 2 load 0] \
+        8 [dict create stages {{wn 605 wp 1180} {wn 605 wp 940}} taper 2 load 0]]
 }

@@ -91,6 +91,7 @@ foreach {name words} {
     stages-missing   {gen clkbuf -drive 4 -stages}
     stages-on-buf    {gen buf -drive 4 -stages 2}
     stages-no-entry  {gen clkbuf -drive 16 -stages 6}
+    buf-no-entry     {gen buf -drive 4}
     first-too-narrow {gen buf -drive 2}
     four-too-narrow  {gen clkbuf -drive 4 -stages 4}
     buf-drive-zero   {gen buf -drive 0}
@@ -108,6 +109,10 @@ test stages-message {an odd stage count names the rule} -body {
 test no-entry-message {a stage count without a sizing entry names the entries there are} -body {
     message gen clkbuf -drive 16 -stages 6
 } -result {weft: gen clkbuf: tech/sizing.tcl has no clkbuf entry for 6 stages (entries: 2, 4)}
+
+test buf-no-entry-message {a buffer drive without a sizing entry names the entries there are} -body {
+    message gen buf -drive 4
+} -result {weft: gen buf: tech/sizing.tcl has no buf entry for drive 4 (entries: 2, 8)}
 
 test narrow-first-message {a first stage below 0.42 um names the stage and the models' smallest width} -body {
     message gen buf -drive 2
@@ -133,8 +138,20 @@ test describe-table {describe reads the table's entry, and buffer with that entr
     set table [dict get $::weft::sizing::clkbuf 2]
     list [expr {[::weft::cells::describe clkbuf -drive 4] eq [::weft::cells::buffer clkbuf 4 2 $table]}] \
         [expr {[::weft::cells::describe buf -drive 8] eq \
-            [::weft::cells::buffer buf 8 2 [dict get $::weft::sizing::buf 2]]}]
+            [::weft::cells::buffer buf 8 2 [dict get $::weft::sizing::buf 8]]}]
 } -result {1 1}
+
+test describe-buf-drive {each buffer drive takes its own entry} -setup {
+    set saved $::weft::sizing::buf
+    set ::weft::sizing::buf [dict create \
+        2 [sizing taper 2 stages {{wn 605 wp 1100} {wn 605 wp 1400}}] \
+        8 [sizing taper 3 stages {{wn 605 wp 1700} {wn 605 wp 2000}}]]
+} -body {
+    list [units [::weft::cells::describe buf -drive 2]] [fingers [::weft::cells::describe buf -drive 2]] \
+        [units [::weft::cells::describe buf -drive 8]] [fingers [::weft::cells::describe buf -drive 8]]
+} -cleanup {
+    set ::weft::sizing::buf $saved
+} -result {{1 2} {{1 605 1 1100} {2 605 2 1400}} {2.66667 8} {{3 535 3 1510} {8 605 10 1600}}}
 
 test describe-ports {a buffer has the inverter's ports, function A and its own kind} -body {
     set cell [::weft::cells::describe buf -drive 8]

@@ -206,7 +206,7 @@ proc ::weft::bench::delay::parse {output names levels deck log} {
         }
 
         # Take the whole line, so that an empty or cut value is caught
-        if {![regexp "^\\s*($number)(?:\\s+targ=\\s*$number\\s+trig=\\s*$number)?\\s*\$" $rest -> value]} {
+        if {![regexp "^\\s*($number)(?:\\s+targ=\\s*$number\\s+trig=\\s*$number|\\s+from=\\s*$number\\s+to=\\s*$number)?\\s*\$" $rest -> value]} {
             error "garbled result line '[string trim $line]' $where"
         }
         if {[dict exists $found $name]} {

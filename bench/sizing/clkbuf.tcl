@@ -45,13 +45,6 @@ proc fail {message} {
     exit 1
 }
 
-# Model header of one corner, as signoff hands it to a bench
-proc header {corner} {
-    set lines [list "* Models of [dict get $corner name], written by bench/sizing/clkbuf.tcl"]
-    lappend lines {*}[::weft::models::cards [dict get $corner process] [dict get $corner temp]]
-    return [join $lines \n]\n
-}
-
 # Build, extract and simulate one candidate in its own folder
 proc candidate {folder} {
     global root drive name
@@ -60,35 +53,15 @@ proc candidate {folder} {
     set cells [file join $folder cells]
     file mkdir $cells
     ::weft::views::generate $cell $cells
-
-    # Extract as signoff does, into the candidate's folder
-    cd $root
-    exec signoff extract signoff/weft.toml -D cells=$cells --to [file join $folder extracted] \
-        --out [file join $folder signoff] $name >& [file join $folder extract.log]
-    set netlist [file join $folder extracted $name.spice]
-    if {![file readable $netlist]} {
-        error "signoff extract wrote no $netlist"
-    }
+    set netlist [::weft::bench::sizing::extract $root $folder $cells $name]
 
     # Balance bench at each CI corner
     set result [dict create corners {}]
-    foreach corner [::weft::corners::select ci] {
-        set run [file join $folder [dict get $corner name]]
-        file delete -force $run
-        file mkdir $run
-        ::weft::char::write_file [file join $run header.spice] [header $corner]
-        set env [list SIGNOFF_HEADER=[file join $run header.spice] SIGNOFF_NETLIST=$netlist \
-            SIGNOFF_DIR=$run SIGNOFF_CORNER=[dict get $corner name] \
-            SIGNOFF_PROCESS=[dict get $corner process] SIGNOFF_VDD=[dict get $corner vdd] \
-            SIGNOFF_TEMP=[dict get $corner temp] SIGNOFF_SEED=1]
-        if {[catch {exec env {*}$env tclsh [file join $root bin weft] balance $name -results $run 2>@1} output]} {
-            error "balance bench failed at [dict get $corner name] in $run:\n$output"
-        }
-        ::weft::char::write_file [file join $run balance.out] $output
-        dict set result corners [dict get $corner name] [::weft::bench::clkbuf::figures $output]
-        if {[dict get $corner name] eq "tt_025C_1v80"} {
+    dict for {corner run} [::weft::bench::sizing::balance $root $folder $name $netlist bench/sizing/clkbuf.tcl] {
+        dict set result corners $corner [::weft::bench::clkbuf::figures [dict get $run output]]
+        if {$corner eq "tt_025C_1v80"} {
             dict set result delay [::weft::bench::clkbuf::small_delay \
-                [::weft::balance::read_table [file join $run balance_table.tsv]]]
+                [::weft::balance::read_table [dict get $run table]]]
         }
     }
     dict set result area [::weft::char::area $name [file join $cells $name $name.lef]]
@@ -98,35 +71,9 @@ proc candidate {folder} {
 # Run candidates, jobs at a time, each in its own folder, and read their results
 proc run_all {points first jobs} {
     global work bench
-    set folders {}
-    set index $first
-    foreach point $points {
-        set folder [file join $work [format c%03d $index]]
-        file delete -force $folder
-        file mkdir $folder
-        ::weft::char::write_file [file join $folder point.txt] $point
-        lappend folders $folder
-        incr index
-    }
-    set list [file join $work queue.txt]
-    ::weft::char::write_file $list [join $folders \n]\n
-    set script [file join $bench clkbuf.tcl]
-    set status [catch {exec xargs -P $jobs -I@ tclsh $script -candidate @ < $list >@ stdout 2>@ stderr} message]
-    set results {}
-    set index $first
-    foreach folder $folders point $points {
-        set path [file join $folder result.txt]
-        if {![file readable $path]} {
-            fail "candidate [format c%03d $index] ([::weft::bench::clkbuf::key $point]) has no result; see $folder"
-        }
-        set result [::weft::views::read_file $path]
-        dict set result index $index
-        dict set result point $point
-        lappend results $result
-        incr index
-    }
-    if {$status} {
-        fail "a candidate failed: $message"
+    if {[catch {::weft::bench::sizing::run $work [file join $bench clkbuf.tcl] $points $first $jobs \
+            ::weft::bench::clkbuf::key} results]} {
+        fail $results
     }
     return $results
 }

@@ -1,5 +1,7 @@
 # Clock buffer study arithmetic
 
+source [file join [file dirname [file normalize [info script]]] runner.tcl]
+
 namespace eval ::weft::bench::clkbuf {
     # Figures that the balance bench must print, in this order
     variable figures {worst_pct misses clock_worst_pct}
@@ -133,22 +135,7 @@ proc ::weft::bench::clkbuf::best {results {stages ""}} {
 
 # Replace the clkbuf entry of the sizing table, with the comment lines just above it
 proc ::weft::bench::clkbuf::rewrite {text block} {
-    set lines [split $text \n]
-    set start [lsearch -regexp $lines {^\s*variable\s+clkbuf\s}]
-    if {$start < 0} {
-        error "sizing table has no 'variable clkbuf' entry"
-    }
-    set end $start
-    while {![info complete [join [lrange $lines $start $end] \n]\n]} {
-        incr end
-        if {$end >= [llength $lines]} {
-            error "sizing table's clkbuf entry does not end"
-        }
-    }
-    while {$start > 0 && [regexp {^\s*#} [lindex $lines $start-1]]} {
-        incr start -1
-    }
-    return [join [concat [lrange $lines 0 $start-1] [split $block \n] [lrange $lines $end+1 end]] \n]
+    ::weft::bench::sizing::rewrite $text clkbuf $block
 }
 
 # Text of the clkbuf entry for chosen points keyed by stage count, with the run's record

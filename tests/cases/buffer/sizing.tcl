@@ -7,7 +7,7 @@ namespace eval ::weft::sizing {
     variable unit [dict create wn 605 wp 1660 l 150]
 }
 
-# Buffers by stage count.
+# Buffers by drive and clock buffers by stage count.
 # Each stage's per-unit N and P widths in nm, first stage first; stage k of S has
 # drive / taper^(S-k) units. load adds gate capacitance on n1 in plain units for each
 # unit of the first stage.
@@ -16,5 +16,6 @@ variable clkbuf [dict create \
     2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1660}} taper 4 load 0] \
     4 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1660} {wn 605 wp 1660} {wn 605 wp 1660}} taper 2 load 0]]
 variable buf [dict create \
-    2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1660}} taper 4 load 0]]
+    2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1660}} taper 4 load 0] \
+    8 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1660}} taper 4 load 0]]
 }

@@ -45,7 +45,7 @@ The generator itself is `bin/weft`:
 |---|---|
 | `bin/weft gen inv -drive D` | INVXD, an inverter of D units |
 | `bin/weft gen inv -drive D -wn 0.5 -wp 2.0` | the same with other unit widths of the N and P device, in um; each device is split into the fewest equal fingers that fit its band |
-| `bin/weft gen buf -drive D` | BUFXD, a two-stage buffer whose output stage has D units |
+| `bin/weft gen buf -drive D` | BUFXD, a two-stage buffer whose output stage has D units; D must have an entry in the sizing table (2 and 8 have) |
 | `bin/weft gen clkbuf -drive D` | CLKBUFXD, a clock buffer of two stages whose output stage has D units |
 | `bin/weft gen clkbuf -drive D -stages S` | the same with S stages; S must be even and have an entry in the sizing table |
 | `bin/weft gen tiehi` | TIEHI, whose output HI is tied to VPWR through a pfet |
@@ -61,7 +61,7 @@ The generator itself is `bin/weft`:
 | `bin/weft tie CELL` | the tie bench that signoff runs at each corner: loads the output of TIEHI or TIELO and prints `level_mv` |
 | `bin/weft block CELL ...` | writes the fan-out tree of the drawn CELLs on weft's, the hd and the hs cells, places, routes and times each, simulates the weft tree again in ngspice, and writes `build/block/skew.md` (`-out DIR` for another folder, `-jobs N` for OpenROAD's threads, default 2) |
 
-Every view lands in `build/cells/CELL/`. A run that fails leaves the old views in place and writes its logs to `build/log/CELL/`. Bad input (an unknown kind or option, a drive that is not a positive integer, a stage count that is odd, below 2, not an integer or without a sizing entry, a device or finger narrower than the models' 0.42 um or wider than its band, a missing `PDK_ROOT` or tool, a kit other than sky130A) is refused with a message and exit status 1, and nothing is written.
+Every view lands in `build/cells/CELL/`. A run that fails leaves the old views in place and writes its logs to `build/log/CELL/`. Bad input (an unknown kind or option, a drive that is not a positive integer, a stage count that is odd, below 2, not an integer or without a sizing entry, a buffer drive without a sizing entry, a device or finger narrower than the models' 0.42 um or wider than its band, a missing `PDK_ROOT` or tool, a kit other than sky130A) is refused with a message and exit status 1, and nothing is written.
 
 `bin/weft check` judges cells that are already built in `build/cells/`. The template check reads each cell's GDS and LEF and reports every nwell, diffusion, tap, nsdm and psdm shape that reaches past the cell boundary, and every signal pin that covers no crossing of an li1 track and a met1 track inside the cell. It ends with `template: CELL pass` or `template: CELL fail (N findings)` for each cell. You need `PYTHON_EXE` to name a Python that has the klayout module. The command exits with status 1 when any named cell fails, and refuses a cell that is not in `signoff/weft.toml` or has no GDS or LEF. `make template` runs the template check on every drawn cell, and `make test` runs it between the build and the sign-off.
 
@@ -132,7 +132,7 @@ INVX8 keeps the unit's widths, and its output strap runs across eight fingers. O
 
 A buffer is a chain of an even number of inverting stages, from A through the inner nets n1, n2 and so on to Y. Stage k of S has drive / taper^(S-k) units, so the last stage has D units and each stage before it is taper times smaller. A fraction of a unit is allowed. Each stage takes its own per-unit N and P widths from the sizing table, and each device's total width is rounded to the 5 nm grid and split into the fewest equal fingers that fit its band. Unequal finger counts on N and P, and P/N ratios below 1, are therefore normal. A total or finger width below 0.42 um is refused, as is a buffer whose first stage would fall below it.
 
-`tech/sizing.tcl` holds one entry for each kind (`buf`, `clkbuf`) and stage count. `buf` has two stages only, and `clkbuf` without `-stages` takes its two-stage entry.
+`tech/sizing.tcl` holds the buffers' entries by drive and the clock buffers' entries by stage count. A buffer has two stages only, and each drive has an entry of its own, because the sizing study may choose another taper for each. `weft gen buf -drive 4` is therefore refused with a message that lists the drives in the table, and nothing is written. `clkbuf` without `-stages` takes its two-stage entry.
 
 | key | meaning |
 |---|---|
@@ -142,7 +142,7 @@ A buffer is a chain of an even number of inverting stages, from A through the in
 
 The load is an nfet with its drain, source and body on VGND and a pfet with all three on VPWR, both gated by n1. They follow the stages in the netlist as one more device pair, so a two-stage buffer's load is MN3 and MP3. A load of 0 adds no devices.
 
-The `clkbuf` entries come from the clock buffer study below. The `buf` entry is still a placeholder with plain units and a taper of 2, so BUFX2 has stages of 1 and 2 units and BUFX8 of 4 and 8, until the buffers are sized for delay and area.
+The `clkbuf` entries come from the clock buffer study and the `buf` entries from the buffer study, both below.
 
 A study can build a candidate from its own entry without editing the table. In Tcl, after sourcing `src/weft.tcl`, the following writes CLKBUFX4 into `build/sizing/c03/CLKBUFX4/`, and the logs of a failed run into `build/sizing/c03/log/CLKBUFX4/`:
 
@@ -192,6 +192,54 @@ The run above, on 2026-12-19, tried 98 candidates in 73 min on 8 cores. Its tabl
 | c093 | 4 | 1.66, 1.45, 1.49, 1.45 | 9 | 6.39 / 6.45 | 6.08 / 4.73 | 314.0 ps | 35.16 um2 |
 
 Every N device has 0.605 um per unit. Without a load, the best two-stage candidate reached 15.7% (c000). The four-stage buffer balances better but is 1.7 times slower and 1.7 times larger, so CLKBUFX4 keeps two stages.
+
+## Buffer sizing
+
+BUFX2 and BUFX8 are sized for speed. Their entries come from `bench/sizing/buf.tcl`, which shares the clock buffer study's runner (`bench/sizing/runner.tcl`). Each candidate is built with `::weft::cells::buffer` into its own folder under `build/sizing/buf/`, extracted with RC by `signoff extract` and simulated once at TT 1.80 V 25 C on one ngspice thread.
+
+The deck drives A with an ideal ramp of 0.1225 ns from 20% to 80%, the stimulus of the delay bench's point deck, and loads Y with the buffer's own fanout of 4. That load is four unit inverters of the output stage's per-unit widths for each unit of drive, so 8 for BUFX2 and 32 for BUFX8. Each is a sky130_fd_pr__nfet_01v8 and pfet_01v8 pair with L 0.15 um and an open output, written out one by one because ngspice ignores m on a subcircuit instance. The load hangs from Y through a 0 V source, and the charge through it over each edge, divided by VDD, is the load in fF that the report gives (the mean of both edges). tr and tf are the delays from A to Y rising and falling, 50% to 50%.
+
+| figure | rule |
+|---|---|
+| kept | tr and tf within 5% of their mean |
+| score | the mean of tr and tf, least first |
+| tie | the smaller area from the LEF, then the earlier candidate |
+
+The mean and the difference are rounded to 0.01 ps and 0.01% before they are compared, so the printed figure is the one that is judged. A candidate whose run fails or that leaves no result ends the study with an error, and is never scored.
+
+The coarse grid crosses each drive with the taper (2, 2.5, 3, 4, 5 and 6) and each stage's P width per unit (1.10, 1.40, 1.70 and 2.00 um), 192 candidates, with N 0.605 um per unit in every stage. The generator refuses 80 of them, because their first stage would need an N finger below 0.42 um: BUFX2 with a taper of 3 or more, and BUFX8 with a taper of 6. The report lists them as not buildable, with the generator's message. From the best candidate of each drive a pattern search then moves each stage's P width one step each way, and halves the step from 160 nm down to 20 nm when no neighbour is better. `-rounds` (default 6) limits the rounds of each drive. You run the study with:
+
+```
+tclsh bench/sizing/buf.tcl -jobs 6 -write
+```
+
+The run prints each candidate as it ends and writes the table to `build/sizing/buf/record.md`. With `-write` it also puts the chosen entry of each drive into `tech/sizing.tcl` and the table into `reports/buf_sizing.md`.
+
+The run above tried 151 candidates in 181 s, 6 at a time on an 8-core machine that other work shared, and both pattern searches stopped at the smallest step. A second run without `-write` took 175 s and gave the same table. The chosen entries are:
+
+| cell | candidate | taper | P per unit, stage 1 / 2 | tr | tf | mean | difference | load | area |
+|---|---|---|---|---|---|---|---|---|---|
+| BUFX2 | c126 | 2 | 1.40 / 1.08 um | 146.38 ps | 139.56 ps | 142.97 ps | 4.77% | 17.28 fF | 9.59 um2 |
+| BUFX8 | c138 | 2 | 1.18 / 0.94 um | 151.20 ps | 144.07 ps | 147.63 ps | 4.83% | 64.07 fF | 22.38 um2 |
+
+Both drives take a taper of 2, the smallest on the grid. The input is an ideal ramp, so the first stage's own input capacitance costs nothing in the score, while a larger first stage drives the output stage faster. Near the choice the mean delay changes by only a few ps across the P widths, and the least mean lies where the rise and fall difference reaches the 5% limit, because a narrower P lowers the gate load of each stage but slows the rising edges.
+
+The load is 2.16 fF per unit of drive for BUFX2 and 2.00 fF for BUFX8. A unit test runs the deck with 4 loads of the unit's widths (0.605 and 1.66 um) and measures 11.23 fF, 12.5% below four times INVX1's input capacitance in the TT Liberty (3.21 fF), which is measured on the extracted cell with its wiring. On the chosen candidates' extracted netlists, a plain deck with a capacitor of the measured load and a fixed 1 ps step gives delays 2.1% to 3.5% longer than the study's (BUFX2 149.41 and 144.45 ps, BUFX8 154.99 and 148.67 ps), with the rise the slower edge as in the study.
+
+A buffer has no balance limit at each table point. The report still gives each chosen candidate's figures from `weft balance` on its extracted netlist at both CI corners, beside those of the kit's buffers from `bench/char/balance_kit.tcl`:
+
+| cell | corner | worst_pct | points above 10% | clock_worst_pct |
+|---|---|---|---|---|
+| BUFX2 | tt_025C_1v80 | 33.52 | 23 | 33.52 |
+| BUFX2 | ss_100C_1v60 | 23.57 | 26 | 18.99 |
+| sky130_fd_sc_hd__buf_2 | tt_025C_1v80 | 64.60 | 44 | 56.20 |
+| sky130_fd_sc_hd__buf_2 | ss_100C_1v60 | 42.70 | 42 | 42.70 |
+| BUFX8 | tt_025C_1v80 | 47.58 | 37 | 47.58 |
+| BUFX8 | ss_100C_1v60 | 34.17 | 22 | 34.17 |
+| sky130_fd_sc_hd__buf_8 | tt_025C_1v80 | 101.30 | 46 | 76.60 |
+| sky130_fd_sc_hd__buf_8 | ss_100C_1v60 | 68.70 | 46 | 68.70 |
+
+The chosen output stages have a P/N of 1.79 (BUFX2) and 1.55 (BUFX8), so at the heaviest loads Y rises much later than it falls. BUFX8's worst point at TT is at 0.01 ns and 1.44 pF, where the rise is 47.6% slower, and at 1.5 ns and 0.5 fF the fall is 32.8% slower. The kit's tables end at other loads (0.316 pF for buf_2 and 5.0 pF for buf_8, against 0.36 and 1.44 pF for BUFX2 and BUFX8), so the two grids share the slews but not the loads.
 
 ## Tie cells
 

@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 WEFT := bin/weft
 SOURCES := $(wildcard src/*.tcl) tech/template.tcl tech/sizing.tcl
-DRAWN := INVX1 INVX2 INVX4 INVX8 CLKBUFX4 TIEHI TIELO TAP FILLX1
+DRAWN := INVX1 INVX2 INVX4 INVX8 BUFX2 BUFX8 CLKBUFX4 TIEHI TIELO TAP FILLX1
 
 CORNERS := ci
 JOBS ?= $(shell nproc)
@@ -25,6 +25,12 @@ build/cells/INVX4/INVX4.mag: $(SOURCES)
 
 build/cells/INVX8/INVX8.mag: $(SOURCES)
 	$(WEFT) gen inv -drive 8
+
+build/cells/BUFX2/BUFX2.mag: $(SOURCES)
+	$(WEFT) gen buf -drive 2
+
+build/cells/BUFX8/BUFX8.mag: $(SOURCES)
+	$(WEFT) gen buf -drive 8
 
 build/cells/CLKBUFX4/CLKBUFX4.mag: $(SOURCES)
 	$(WEFT) gen clkbuf -drive 4 -stages 2

@@ -362,7 +362,7 @@ The CLKBUFX4 rows come from `signoff run signoff/weft.toml` on the commit that d
 
 ## Fan-out block
 
-The fan-out block shows that the cells work in a real placed and routed block. It is a clock tree of the drawn cells. CLK passes an input chain of INVX2 and INVX8 to a CLKBUFX4 root, which drives four CLKBUFX4 branches, sixteen INVX4 twigs and sixty-four INVX1 leaves, and leaf NN drives the output port YNN. TIEHI drives the output port HI and TIELO the port LO. Every leaf path passes the same cells, so the leaf skew measures placement and wiring. BUFX2 and BUFX8 join the front of the input chain, and CLKBUFX16 becomes the root, as they are drawn. The same tree is also built on the kit's hd cells (sky130_fd_sc_hd__inv_2, inv_8, clkbuf_4, inv_4 and inv_1) and on its hs cells (the sky130_fd_sc_hs__ cells of the same names), because hd is the kit's common library and hs its library at weft's row height. On the kit's trees one conb_1 drives both HI and LO, because a conb_1 with an open output leaves a driver that the SPEF does not annotate, which the timing run refuses.
+The fan-out block shows that the cells work in a real placed and routed block. It is a clock tree of the drawn cells. CLK passes an input chain of BUFX2, BUFX8, INVX2 and INVX8 to a CLKBUFX4 root, which drives four CLKBUFX4 branches, sixteen INVX4 twigs and sixty-four INVX1 leaves, and leaf NN drives the output port YNN. TIEHI drives the output port HI and TIELO the port LO. Every leaf path passes the same cells, so the leaf skew measures placement and wiring. CLKBUFX16 becomes the root once it is drawn. The same tree is also built on the kit's hd cells (sky130_fd_sc_hd__buf_2, buf_8, inv_2, inv_8, clkbuf_4, inv_4 and inv_1) and on its hs cells (the sky130_fd_sc_hs__ cells of the same names), because hd is the kit's common library and hs its library at weft's row height. On the kit's trees one conb_1 drives both HI and LO, because a conb_1 with an open output leaves a driver that the SPEF does not annotate, which the timing run refuses.
 
 Build, route and time the three trees with:
 
@@ -397,7 +397,7 @@ BLOCK_LIBRARY=hs BLOCK_NETLIST=build/block/tree_hs.v BLOCK_OUT=build/block/hs \
 
 The weft run reads the sky130hs platform's technology LEF, RC rules and layer map, because its rows and tracks equal weft's, with `build/lib/weft.lef` and the TT Liberty. Its li1, met1 and met2 tracks come from the rule table in `tech/template.tcl`, and its met1 rails are the rule table's 0.59 um wide. TAP is the tap and end cell, and FILLX1 fills the gaps. The hd and hs runs take every setting from their own platforms, sky130hd and sky130hs. All three runs name the supply nets VPWR and VGND, floorplan at 40% utilisation, and draw the platform's met4 and met5 straps. The steps are floorplan, make_tracks, place_pins, tapcell, pdngen, global and detailed placement, clock_tree_synthesis, filler_placement, global and detailed routing, and extract_parasitics with OpenRCX. The flow never buffers or resizes: it fails if the routed block holds any instance other than those of the tree, the taps and the fillers, or if any connection has changed. `block/fanout.sdc` holds the block's constraints: a 10 ns clock on CLK with a 0.1224745 ns input transition, 2 fF on every output, and propagated clocks.
 
-The tree has no register sinks, so the structural fan-out tree is the clock tree. Clock tree synthesis runs in a process of its own on the placed block, and `cts.txt` keeps what it printed. It must change nothing. On weft's cells it stops with RSZ-0022 (no buffers found), because OpenROAD's resizer leaves out every buffer whose name marks it as a clock buffer, and weft has no other buffer drawn yet. On the hd and hs cells OpenROAD 26Q2 crashes inside `TritonCTS::separateMacroRegSinks` when it follows the tree to the nets that end at output ports. In every case the flow goes on with the placed block as it was. Because the step does not complete, `signoff/pending` lists it under `release1:block:cts_run` until it does. Clock tree synthesis with register sinks waits for the sequential cells, as the roadmap (`doc/roadmap.rst`) says.
+The tree has no register sinks, so the structural fan-out tree is the clock tree. Clock tree synthesis runs in a process of its own on the placed block, and `cts.txt` keeps what it printed. It must change nothing. OpenROAD 26Q2 crashes inside `TritonCTS::separateMacroRegSinks` on all three trees when it follows the tree to the nets that end at output ports. Before BUFX2 and BUFX8 were drawn, it stopped on weft's cells with RSZ-0022 (no buffers found) instead, because its resizer leaves out every buffer whose name marks it as a clock buffer. In every case the flow goes on with the placed block as it was. Because the step does not complete, `signoff/pending` lists it under `release1:block:cts_run` until it does. Clock tree synthesis with register sinks waits for the sequential cells, as the roadmap (`doc/roadmap.rst`) says.
 
 The run folder holds these files, and appears only when the run has finished with no routing violation. A failed run leaves `BLOCK_OUT.partial` behind.
 
@@ -445,24 +445,26 @@ A positive duty-cycle distortion means that the falling leaf input comes later t
 
 ### Results
 
-`reports/skew.md` holds the figures of the last committed run. On the run of `bin/weft block INVX1 INVX2 INVX4 INVX8 CLKBUFX4 TIEHI TIELO TAP FILLX1 -jobs 4` that wrote it, on an 8-core machine, the figures were:
+`reports/skew.md` holds the figures of the last committed run. On the run of `bin/weft block INVX1 INVX2 INVX4 INVX8 BUFX2 BUFX8 CLKBUFX4 TIEHI TIELO TAP FILLX1 -jobs 6` that wrote it, on an 8-core machine, the figures were:
 
 | figure | weft | hd | hs |
 |---|---|---|---|
-| leaf skew at TT, CLK rise / fall | 9.37 / 8.77 ps | 13.74 / 14.81 ps | 6.29 / 7.30 ps |
-| leaf skew at SS, CLK rise / fall | 12.19 / 11.44 ps | 20.45 / 22.83 ps | no SS Liberty |
-| insertion delay at TT, CLK rise / fall | 642.3 / 641.9 ps | 493.6 / 539.1 ps | 410.2 / 447.7 ps |
-| insertion delay at SS, CLK rise / fall | 911.5 / 858.1 ps | 883.2 / 923.9 ps | no SS Liberty |
-| duty-cycle distortion at TT / SS | 0.4 / 53.3 ps | -45.4 / -40.7 ps | -37.5 ps / none |
-| die area | 2105.4 um2 | 1259.5 um2 | 1567.4 um2 |
-| core area | 1649.5 um2 | 922.1 um2 | 1166.8 um2 |
-| cell area of the tree | 701.7 um2 | 396.6 um2 | 506.7 um2 |
-| instances, taps and fillers included | 644 | 190 | 189 |
-| routed wire length | 1085.1 um | 762.4 um | 759.6 um |
+| leaf skew at TT, CLK rise / fall | 8.64 / 7.95 ps | 11.87 / 12.35 ps | 11.47 / 13.57 ps |
+| leaf skew at SS, CLK rise / fall | 11.59 / 10.85 ps | 20.40 / 19.77 ps | no SS Liberty |
+| insertion delay at TT, CLK rise / fall | 811.3 / 807.6 ps | 679.0 / 763.2 ps | 545.0 / 610.0 ps |
+| insertion delay at SS, CLK rise / fall | 1150.9 / 1088.0 ps | 1225.5 / 1355.7 ps | no SS Liberty |
+| duty-cycle distortion at TT / SS | 3.7 / 62.9 ps | -84.2 / -130.3 ps | -65.0 ps / none |
+| die area | 2192.6 um2 | 1315.9 um2 | 1643.1 um2 |
+| core area | 1687.9 um2 | 949.7 um2 | 1198.8 um2 |
+| cell area of the tree | 733.7 um2 | 416.6 um2 | 533.9 um2 |
+| instances, taps and fillers included | 648 | 199 | 202 |
+| routed wire length | 1120.3 um | 704.5 um | 834.3 um |
 
-The weft tree's leaf skew is 0.59 to 0.68 of the hd tree's at TT and 0.50 to 0.60 of it at SS. The hs tree has the least skew at TT, 6.29 and 7.30 ps. Before INVX2, INVX8 and the ties joined the tree, the weft tree's skew at TT was 6.77 and 6.38 ps, and hd's and hs's were 9.95 to 10.88 ps, and all three rose with the new chain and placement. At TT the weft tree's duty-cycle distortion is 0.4 ps against -45 ps for hd and -37 ps for hs, because weft's inverters rise and fall alike at TT, while the kit's hd inverters rise 1.4 to 2.1 times slower than they fall (`bench/char/compare.tcl`, Liberty comparison). At SS the falling leaf input comes 53 ps later than the rising one. In the SS Liberty CLKBUFX4 rises slower than it falls and the inverters fall slower than they rise, and on the path of the rising CLK edge these differences add. At TT the weft tree's insertion delay is 103 to 149 ps longer than hd's, because each CLKBUFX4 is slower than the kit's clkbuf_4, as the Balance section shows.
+The weft tree has the least leaf skew of the three at both corners: 0.64 to 0.73 of the hd tree's at TT and 0.55 to 0.57 of it at SS, and 0.59 to 0.75 of the hs tree's at TT. Its duty-cycle distortion at TT is 3.7 ps against -84 ps for hd and -65 ps for hs, because weft's inverters and buffers rise and fall alike at TT, while the kit's hd inverters rise 1.4 to 2.1 times slower than they fall and its buffers fall slower than they rise (`bench/char/compare.tcl`, Liberty comparison). At SS the falling leaf input comes 63 ps later than the rising one. In the SS Liberty CLKBUFX4 rises slower than it falls and the inverters fall slower than they rise, and on the path of the rising CLK edge these differences add. At TT the weft tree's insertion delay is 44 to 132 ps longer than hd's, and at SS it is 75 to 268 ps shorter. Two of the cells on each path are CLKBUFX4, which is slower than the kit's clkbuf_4 at TT, as the Balance section shows.
 
-In the second simulation every arrival lay within 2.8% of OpenSTA's at both corners, with the order kept, and the simulated leaf skews lay within 1.1 ps of OpenSTA's. The duty-cycle distortion agrees less well: ngspice gives 5.2 ps at TT and 59.0 ps at SS, against OpenSTA's 0.4 and 53.3 ps, because the arrivals after the falling CLK edge come 16.7 and 17.9 ps earlier in ngspice (TT, SS) while those after the rising edge come 12.0 and 12.3 ps earlier. The whole `bin/weft block` took 31 s, of which ngspice took 7 s for the TT corner and 6 s for the SS corner. Two runs gave the same figures apart from the flow's run times.
+The leaf skew changed as cells joined the tree. With the central cells only, the weft tree's skew at TT was 6.77 and 6.38 ps. With INVX2, INVX8 and the ties it was 9.37 and 8.77 ps. The hd tree's was 9.95 and 10.88 ps, then 13.74 and 14.81 ps. The placement changes with every cell that joins, and no run has separated that from the cells' own part.
+
+In the second simulation every arrival lay within 2.0% of OpenSTA's at both corners, with the order kept, and the simulated leaf skews lay within 1.0 ps of OpenSTA's. The duty-cycle distortion agrees less well: ngspice gives 14.9 ps at TT and 78.6 ps at SS, against OpenSTA's 3.7 and 62.9 ps, because the arrivals after the falling CLK edge come 16.0 and 14.3 ps earlier in ngspice (TT, SS) while those after the rising edge differ by 4.8 ps or less. The whole `bin/weft block` took 51 s. Two runs of the previous tree gave the same figures apart from the flow's run times.
 
 ## Continuous integration
 

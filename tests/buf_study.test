@@ -257,4 +257,32 @@ test buf-rewrite-2 {a table without a buf entry fails} -body {
 } -returnCodes error -result {sizing table has no 'variable buf' entry}
 
 file delete -force $base
+# The studies' shared options
+
+test buf-options-1 {no option gives four jobs, the study's rounds and no write} -body {
+    ::weft::bench::sizing::options {} 6
+} -result {jobs 4 rounds 6 write 0}
+
+test buf-options-2 {given options replace the defaults} -body {
+    ::weft::bench::sizing::options {-write -rounds 2 -jobs 3} 8
+} -result {jobs 3 rounds 2 write 1}
+
+test buf-options-3 {a -jobs of 0 is refused} -body {
+    list [catch {::weft::bench::sizing::options {-jobs 0} 6} message] $message
+} -result {1 {-jobs needs a positive integer, got '0'}}
+
+test buf-options-4 {a -rounds with no value is refused} -body {
+    list [catch {::weft::bench::sizing::options {-rounds} 6} message] $message
+} -result {1 {-rounds needs a positive integer, got ''}}
+
+test buf-options-5 {an unknown option is refused} -body {
+    list [catch {::weft::bench::sizing::options {-frob} 6} message] $message
+} -result {1 {unknown option '-frob'}}
+
+test buf-options-6 {the study scripts stop with exit status 1 on a bad option} -body {
+    set buf [catch {exec [info nameofexecutable] [file join $::test_root bench sizing buf.tcl] -jobs 0} one]
+    set clock [catch {exec [info nameofexecutable] [file join $::test_root bench sizing clkbuf.tcl] -frob} two]
+    list $buf [lindex [split $one \n] 0] $clock [lindex [split $two \n] 0]
+} -result {1 {buf study: -jobs needs a positive integer, got '0'} 1 {clkbuf study: unknown option '-frob'}}
+
 cleanupTests

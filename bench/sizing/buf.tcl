@@ -92,33 +92,10 @@ if {[lindex $argv 0] in {-candidate -balance}} {
 }
 
 # Read the options
-set jobs 4
-set rounds 6
-set write 0
-for {set i 0} {$i < [llength $argv]} {incr i} {
-    set word [lindex $argv $i]
-    switch -- $word {
-        -jobs - -rounds {
-            incr i
-            set value [lindex $argv $i]
-            if {![string is integer -strict $value] || $value < 1} {
-                fail "$word needs a positive integer, got '$value'\n$usage"
-            }
-            set [string range $word 1 end] $value
-        }
-        -write {
-            set write 1
-        }
-        default {
-            fail "unknown option '$word'\n$usage"
-        }
-    }
+if {[catch {::weft::bench::sizing::options $argv 6} given]} {
+    fail "$given\n$usage"
 }
-foreach tool {ngspice signoff magic xschem xargs} {
-    if {[auto_execok $tool] eq ""} {
-        fail "$tool is not on PATH"
-    }
-}
+dict with given {}
 
 # Split points into those that the generator builds and a report row for each one it refuses
 proc buildable {points} {

@@ -2,6 +2,36 @@
 
 namespace eval ::weft::bench::sizing {}
 
+# Read a study's options into jobs, rounds and write, and check that its tools are on PATH
+proc ::weft::bench::sizing::options {words rounds} {
+    set given [dict create jobs 4 rounds $rounds write 0]
+    for {set i 0} {$i < [llength $words]} {incr i} {
+        set word [lindex $words $i]
+        switch -- $word {
+            -jobs - -rounds {
+                incr i
+                set value [lindex $words $i]
+                if {![string is integer -strict $value] || $value < 1} {
+                    error "$word needs a positive integer, got '$value'"
+                }
+                dict set given [string range $word 1 end] $value
+            }
+            -write {
+                dict set given write 1
+            }
+            default {
+                error "unknown option '$word'"
+            }
+        }
+    }
+    foreach tool {ngspice signoff magic xschem xargs} {
+        if {[auto_execok $tool] eq ""} {
+            error "$tool is not on PATH"
+        }
+    }
+    return $given
+}
+
 # Model header of one corner, as signoff hands it to a bench
 proc ::weft::bench::sizing::header {corner origin} {
     set lines [list "* Models of [dict get $corner name], written by $origin"]

@@ -223,17 +223,5 @@ proc ::weft::bench::buf::kit_figures {output corners} {
 
 # Text of the buf entry for chosen points keyed by drive, with the run's record
 proc ::weft::bench::buf::block {chosen record} {
-    set lines [lmap line $record {string trimright "    # $line"}]
-    set entries {}
-    foreach drive [lsort -integer [dict keys $chosen]] {
-        set point [dict get $chosen $drive]
-        set widths [lmap stage [dict get $point widths] {
-            format "{wn %d wp %d}" [dict get $stage wn] [dict get $stage wp]
-        }]
-        lappend entries [format "        %d \[dict create stages {%s} taper %s load 0\]" \
-            $drive [join $widths " "] [dict get $point taper]]
-    }
-    lappend lines "    variable buf \[dict create \\"
-    lappend lines [join $entries " \\\n"]\]
-    return [join $lines \n]
+    ::weft::bench::sizing::entries buf $chosen $record
 }

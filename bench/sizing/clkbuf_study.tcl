@@ -140,17 +140,5 @@ proc ::weft::bench::clkbuf::rewrite {text block} {
 
 # Text of the clkbuf entry for chosen points keyed by stage count, with the run's record
 proc ::weft::bench::clkbuf::block {chosen record} {
-    set lines [lmap line $record {string trimright "    # $line"}]
-    set entries {}
-    foreach stages [lsort -integer [dict keys $chosen]] {
-        set point [dict get $chosen $stages]
-        set widths [lmap stage [dict get $point widths] {
-            format "{wn %d wp %d}" [dict get $stage wn] [dict get $stage wp]
-        }]
-        lappend entries [format "        %d \[dict create stages {%s} taper %s load %s\]" \
-            $stages [join $widths " "] [dict get $point taper] [dict get $point load]]
-    }
-    lappend lines "    variable clkbuf \[dict create \\"
-    lappend lines [join $entries " \\\n"]\]
-    return [join $lines \n]
+    ::weft::bench::sizing::entries clkbuf $chosen $record
 }

@@ -148,6 +148,24 @@ proc ::weft::bench::sizing::run {work script points first jobs describe} {
     return $results
 }
 
+# Text of a sizing table variable for chosen points by key (drive or stage count), with the run's record
+proc ::weft::bench::sizing::entries {variable chosen record} {
+    set lines [lmap line $record {string trimright "    # $line"}]
+    set entries {}
+    foreach key [lsort -integer [dict keys $chosen]] {
+        set point [dict get $chosen $key]
+        set widths [lmap stage [dict get $point widths] {
+            format "{wn %d wp %d}" [dict get $stage wn] [dict get $stage wp]
+        }]
+        set load [expr {[dict exists $point load] ? [dict get $point load] : 0}]
+        lappend entries [format "        %d \[dict create stages {%s} taper %s load %s\]" \
+            $key [join $widths " "] [dict get $point taper] $load]
+    }
+    lappend lines "    variable $variable \[dict create \\"
+    lappend lines [join $entries " \\\n"]\]
+    return [join $lines \n]
+}
+
 # Replace one entry of the sizing table, with the comment lines just above it
 proc ::weft::bench::sizing::rewrite {text name block} {
     set lines [split $text \n]

@@ -25,6 +25,13 @@ namespace eval ::weft::char {
     # The output must come this close to its rail, as a share of the supply, before the next edge
     variable settle_share 0.02
 
+    # The time from the end of a point's first input ramp to the start of its second must be at
+    # least this many times the time from the end of that ramp to the output's midpoint. A clock
+    # buffer's inner node settles long after its output: at ss_100C_1v60, 0.01 ns and 0.5 fF,
+    # CLKBUFX4's output crossed 0.18 ns after the ramp, the second ramp came 0.4 ns after it, and
+    # the fall delay came out 6.6% short of a run with three times the window.
+    variable settle_delays 4
+
     # The pin capacitance of the table comes from this point
     variable capacitance_point {3 3}
 
@@ -72,6 +79,14 @@ proc ::weft::char::settle {share} {
     variable settle_base
     variable settle_load
     return [expr {$settle_base + $settle_load * $share}]
+}
+
+# Whether the second edge of a point waited long enough after the first input ramp ended, given
+# the time from that end to the output's midpoint, in s; an output that crossed before the ramp
+# ended asks for no wait
+proc ::weft::char::waited {wait own} {
+    variable settle_delays
+    expr {$wait >= $settle_delays * max(0.0, $own)}
 }
 
 # Largest time step of a run in ps, tied to a twentieth of the input ramp
@@ -369,6 +384,15 @@ proc ::weft::char::measure {folder cells point vdd leak_low leak_high {stretch 1
         set rising [dict get $edges rise]
         set falling [dict get $edges fall]
 
+        # The inner nodes need some times the output's own delay before the second edge starts
+        set ramp [expr {1e-9 * [dict get $time ramp]}]
+        set wait [expr {$fall - $rise - $ramp}]
+        set own [expr {[dict get $edges $first_direction delay] - 0.5 * $ramp}]
+        if {![waited $wait $own]} {
+            error [format "%s: the falling input starts %.4g ns after the rising input ends, less than %d times the %.4g ns that the output took to cross" \
+                $where [expr {$wait * 1e9}] $::weft::char::settle_delays [expr {$own * 1e9}]] {} {WEFT SETTLE}
+        }
+
         # An output that ends at the wrong rail has crossed back
         if {($first_direction eq "rise") ? ($first_level < $vdd - $margin || $second_level > $margin)
                 : ($first_level > $margin || $second_level < $vdd - $margin)} {
@@ -432,8 +456,56 @@ proc ::weft::char::ended {index channel} {
     dict append outputs $index [read $channel]
     if {[eof $channel]} {
         fileevent $channel readable {}
-        dict set finished $index 1
+        dict set finished $index simulated
     }
+}
+
+# Note the end of a measuring process; its outcome is in the result file
+proc ::weft::char::measured {index channel} {
+    variable finished
+    variable outputs
+    dict append outputs $index [read $channel]
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        dict set finished $index measured
+    }
+}
+
+# Measure a finished session in a process of its own, so that corners are measured side by side
+proc ::weft::char::measure_apart {index session folder} {
+    variable outputs
+    set session_file [file join $folder measure_session.txt]
+    set result_file [file join $folder measure_result.txt]
+    file delete -force $result_file
+    write_file $session_file $session
+    set script [file join $::weft_root src collect.tcl]
+    set channel [open [list | [info nameofexecutable] $script $session_file $result_file 2>@1] r]
+    dict set outputs $index ""
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list ::weft::char::measured $index $channel]
+    return $channel
+}
+
+# Read what a measuring process wrote: the session's result, or its error raised again
+proc ::weft::char::measure_result {folder channel output} {
+    append output [read $channel]
+    set status [catch {close $channel} message]
+    set result_file [file join $folder measure_result.txt]
+    if {![file readable $result_file]} {
+        error "measuring $folder wrote no result ([string trim "$output $message"])"
+    }
+    set outcome [::weft::views::read_file $result_file]
+    if {[catch {lindex $outcome 0} kind] || $kind ni {ok error}
+            || ($kind eq "ok" && [llength $outcome] != 2) || ($kind eq "error" && [llength $outcome] != 3)} {
+        error "measuring $folder wrote a garbled result to $result_file"
+    }
+    if {$status} {
+        error "measuring $folder failed ([string trim "$output $message"])"
+    }
+    if {$kind eq "error"} {
+        return -code error -errorcode [lindex $outcome 1] [lindex $outcome 2]
+    }
+    return [lindex $outcome 1]
 }
 
 # Empty a session's folder; a folder that the session shares loses only the session's own files
@@ -446,7 +518,7 @@ proc ::weft::char::clear {folder shared} {
     if {![file isdirectory $folder]} {
         error "session folder $folder is missing"
     }
-    foreach path [glob -nocomplain -directory $folder session.sp session.log .spiceinit point_* leakage_*] {
+    foreach path [glob -nocomplain -directory $folder session.sp session.log .spiceinit point_* leakage_* measure_*] {
         file delete -force $path
     }
 }
@@ -467,10 +539,23 @@ proc ::weft::char::launch {index session} {
     return $channel
 }
 
+# Indices of sessions in the order they start: the lowest supplies first, because they run longest
+# and are the ones that may run again, and sessions of equal supply in the order given (lsort is stable)
+proc ::weft::char::order {sessions} {
+    set pairs {}
+    set index 0
+    foreach session $sessions {
+        lappend pairs [list $index [dict get $session corner vdd]]
+        incr index
+    }
+    lmap pair [lsort -real -index 1 $pairs] {lindex $pair 0}
+}
+
 # Run the sessions of several corners, at most jobs at a time, and measure each as it ends
 #   sessions: list of dicts {folder corner cells points fixed}, and optionally models, title, origin and
 #   shared (the folder holds other files, which stay); returns one result a session
-#   A session whose outputs do not settle runs again, a limited number of times, with twice the time
+#   Points whose outputs do not settle run again, a limited number of times, with twice the time
+#   Each measurement runs in a process of its own and takes a job's place while it runs
 proc ::weft::char::run {sessions jobs} {
     variable finished
     variable outputs
@@ -480,10 +565,9 @@ proc ::weft::char::run {sessions jobs} {
     set finished [dict create]
     set outputs [dict create]
     set running [dict create]
-    set queue {}
-    for {set index 0} {$index < [llength $sessions]} {incr index} {
-        lappend queue $index
-    }
+    set started [dict create]
+    set earlier [dict create]
+    set queue [order $sessions]
     set results [dict create]
     set errors {}
     while {[llength $queue] || [dict size $running]} {
@@ -494,6 +578,7 @@ proc ::weft::char::run {sessions jobs} {
         }
         vwait ::weft::char::finished
         foreach index [dict keys $finished] {
+            set kind [dict get $finished $index]
             set channel [dict get $running $index]
             dict unset running $index
             dict unset finished $index
@@ -501,31 +586,56 @@ proc ::weft::char::run {sessions jobs} {
             set folder [file normalize [dict get $session folder]]
             set name [dict get $session corner name]
             fconfigure $channel -blocking 1
-            if {[catch {finish $folder $channel [dict get $outputs $index]} seconds]} {
-                lappend errors $seconds
+
+            # A finished simulation is measured next, in its own process, while the others go on
+            if {$kind eq "simulated"} {
+                if {[catch {finish $folder $channel [dict get $outputs $index]} seconds]} {
+                    lappend errors $seconds
+                    continue
+                }
+                puts $progress [format "weft: corner %s simulated, %d transients in %.1f s" \
+                    $name [llength [dict get $session points]] $seconds]
+                flush $progress
+                dict set started $index [list $seconds [clock milliseconds]]
+                dict set running $index [measure_apart $index $session $folder]
                 continue
             }
-            puts $progress [format "weft: corner %s simulated, %d transients in %.1f s" \
-                $name [llength [dict get $session points]] $seconds]
-            flush $progress
 
-            # Measure now, while the other sessions go on
-            set started [clock milliseconds]
-            if {[catch {collect $session $folder} result options]} {
-                set stretch [dict get $session stretch]
-                if {[dict get $options -errorcode] eq {WEFT SETTLE} && $stretch < (1 << $settle_retries)} {
-                    puts $progress "weft: corner $name did not settle; running it again with [expr {2 * $stretch}] times the settling time"
-                    lset sessions $index [dict set session stretch [expr {2 * $stretch}]]
-                    lappend queue $index
-                } else {
-                    lappend errors $result
-                }
+            lassign [dict get $started $index] seconds began
+            if {[catch {measure_result $folder $channel [dict get $outputs $index]} result]} {
+                lappend errors $result
                 continue
+            }
+
+            # Keep what settled, and run the points that did not again with twice the window
+            if {[dict exists $earlier $index]} {
+                set before [dict get $earlier $index]
+                dict set result points [dict merge [dict get $before points] [dict get $result points]]
+                dict set result leakage_low [dict get $before leakage_low]
+                dict set result leakage_high [dict get $before leakage_high]
+                set seconds [expr {$seconds + [dict get $before seconds]}]
             }
             dict set result seconds $seconds
             dict set result stretch [dict get $session stretch]
+            set unsettled [dict get $result unsettled]
+            if {[llength $unsettled]} {
+                set stretch [dict get $session stretch]
+                if {$stretch >= (1 << $settle_retries)} {
+                    lappend errors [dict get $result settle_message]
+                    continue
+                }
+                puts $progress "weft: corner $name: [llength $unsettled] points did not settle; running them again with [expr {2 * $stretch}] times the settling time"
+                dict set earlier $index $result
+                dict set session stretch [expr {2 * $stretch}]
+                dict set session points $unsettled
+                lset sessions $index $session
+                set queue [linsert $queue 0 $index]
+                continue
+            }
+            dict unset result unsettled
+            dict unset result settle_message
             dict set results $index $result
-            puts $progress [format "weft: corner %s measured in %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
+            puts $progress [format "weft: corner %s measured in %.1f s" $name [expr {([clock milliseconds] - $began) / 1000.0}]]
             flush $progress
         }
     }
@@ -536,6 +646,8 @@ proc ::weft::char::run {sessions jobs} {
 }
 
 # Read every measurement of one finished session
+#   Points whose outputs did not settle are listed under unsettled, with the first such message, and
+#   left out of points, so that only they need to run again with a longer window
 proc ::weft::char::collect {session folder} {
     set cells [dict get $session cells]
     set vdd [dict get $session corner vdd]
@@ -543,17 +655,33 @@ proc ::weft::char::collect {session folder} {
     set log [file join $folder session.log]
     set stretch [expr {[dict exists $session stretch] ? [dict get $session stretch] : 1}]
     set supplied [concat $cells [session_ties $session]]
+    set unsettled {}
+    set first ""
     if {[catch {
         set low [leakage $folder $supplied low $vdd]
         set high [leakage $folder $supplied high $vdd]
         set points [dict create]
         foreach point [dict get $session points] {
-            dict set points $point [measure $folder $cells $point $vdd $low $high $stretch]
+            if {[catch {measure $folder $cells $point $vdd $low $high $stretch} value options]} {
+                if {[dict get $options -errorcode] ne {WEFT SETTLE}} {
+                    return -options $options $value
+                }
+                if {![llength $unsettled]} {
+                    set first $value
+                }
+                lappend unsettled $point
+                continue
+            }
+            dict set points $point $value
         }
     } message options]} {
         error "$message (deck $deck, log $log)" {} [dict get $options -errorcode]
     }
-    dict create corner [dict get $session corner] leakage_low $low leakage_high $high points $points
+    if {[llength $unsettled]} {
+        set first "$first (deck $deck, log $log)"
+    }
+    dict create corner [dict get $session corner] leakage_low $low leakage_high $high points $points \
+        unsettled $unsettled settle_message $first
 }
 
 # Read a cell's area from its LEF, in um2

@@ -179,6 +179,30 @@ test char-settle-1 {an output with a 200 ps time constant settles once the windo
     list [expr {[dict get $result stretch] > 1}] [expr {[dict get $result stretch] <= 8}]
 } -result {1 1}
 
+test char-settle-4 {only the points that did not settle run again, and the result holds every point} -body {
+    set saved $::weft::char::progress
+    set log [file join $::project settle4.txt]
+    set ::weft::char::progress [open $log w]
+    try {
+        set result [session partial [list [inverter INVX1 $netlist] [inverter INVX1SLOW [file join $cases slow_200p.spice]]] {{0 0} {0 6}}]
+    } finally {
+        close $::weft::char::progress
+        set ::weft::char::progress $saved
+    }
+    list [lsort [dict keys [dict get $result points]]] [expr {[dict get $result stretch] > 1}] \
+        [regexp {corner tt_025C_1v80: 1 points did not settle} [::weft::views::read_file $log]] \
+        [dict exists $result unsettled]
+} -result {{{0 0} {0 6}} 1 1 0}
+
+test char-settle-5 {the second edge waits four times the output's own delay: exactly four passes, just short does not} -body {
+    list [::weft::char::waited 0.8e-9 0.2e-9] [::weft::char::waited 0.7999e-9 0.2e-9] \
+        [::weft::char::waited 0.2e-9 0.8e-9] [::weft::char::waited 4e-9 0.2e-9]
+} -result {1 0 0 1}
+
+test char-settle-6 {an output that crossed before the input ramp ended asks for no wait} -body {
+    list [::weft::char::waited 0.4e-9 -0.1e-9] [::weft::char::waited 0.0 -1e-9]
+} -result {1 1}
+
 test char-settle-2 {an output with a 10 ns time constant fails after the last retry, at 8 times the window} -body {
     session never [list [inverter INVX1 $netlist] [inverter INVX1STUCK [file join $cases slow_10n.spice]]] {{0 0}}
 } -returnCodes error -match glob -result "INVX1STUCK at slew 0.01* not within * of its rails*"
@@ -258,6 +282,60 @@ test char-cli-7 {a failed measurement stops the run, names the deck and log, and
 file delete -force $project
 
 set failed $::tcltest::numTests(Failed)
+# Measuring in a process of its own
+
+proc measuring {name outcome {script {exit 0}}} {
+    set folder [file join $::project measuring $name]
+    file delete -force $folder
+    file mkdir $folder
+    if {$outcome ne ""} {
+        ::weft::char::write_file [file join $folder measure_result.txt] $outcome
+    }
+    set channel [open [list | [info nameofexecutable] << $script 2>@1] r]
+    set status [catch {::weft::char::measure_result $folder $channel ""} result options]
+    list $status $result [expr {$status ? [dict get $options -errorcode] : "NONE"}]
+}
+
+test char-apart-1 {a measuring process's result is read back} -body {
+    measuring ok {ok {corner tt leakage_low 1}}
+} -result {0 {corner tt leakage_low 1} NONE}
+
+test char-apart-2 {an error keeps its code, so that a session that does not settle runs again} -body {
+    measuring settle {error {WEFT SETTLE} {output at 0.9 V}}
+} -result {1 {output at 0.9 V} {WEFT SETTLE}}
+
+test char-apart-3 {a process that wrote no result fails and passes on what it printed} -body {
+    lrange [measuring none "" {puts "no session"; exit 1}] 0 0
+} -result {1}
+
+test char-apart-4 {a garbled result file fails} -body {
+    lrange [measuring garbled {maybe {x}}] 0 1
+} -match glob -result {1 {measuring * wrote a garbled result to *measure_result.txt}}
+
+test char-apart-5 {a process that fails after writing a result still fails} -body {
+    lrange [measuring crashed {ok {x 1}} {exit 3}] 0 1
+} -match glob -result {1 {measuring * failed (*}}
+
+test char-apart-6 {the measuring script refuses a wrong argument count} -body {
+    list [catch {exec [info nameofexecutable] [file join $::test_root src collect.tcl] one} message] \
+        [lindex [split $message \n] 0]
+} -result {1 {usage: tclsh src/collect.tcl SESSION RESULT}}
+
+# The order in which corners start
+
+test char-order-1 {the lowest supply starts first, whichever way the corners are listed} -body {
+    set low [dict create corner [dict create vdd 1.28]]
+    set high [dict create corner [dict create vdd 1.8]]
+    set middle [dict create corner [dict create vdd 1.6]]
+    list [::weft::char::order [list $high $low $middle]] [::weft::char::order [list $low $middle $high]]
+} -result {{1 2 0} {0 1 2}}
+
+test char-order-2 {corners of equal supply keep their order} -body {
+    set one [dict create corner [dict create vdd 1.8 name a]]
+    set two [dict create corner [dict create vdd 1.8 name b]]
+    ::weft::char::order [list $one $two [dict create corner [dict create vdd 1.6]]]
+} -result {2 0 1}
+
 cleanupTests
 if {[info script] eq $::argv0 && $failed} {
     exit 1

@@ -191,7 +191,7 @@ The run above, on 2026-12-19, tried 98 candidates in 73 min on 8 cores. Its tabl
 | c050 | 2 | 1.66, 1.43 | 5 | 8.58 / 8.44 | 6.94 / 6.94 | 182.3 ps | 20.78 um2 |
 | c093 | 4 | 1.66, 1.45, 1.49, 1.45 | 9 | 6.39 / 6.45 | 6.08 / 4.73 | 314.0 ps | 35.16 um2 |
 
-Every N device has 0.605 um per unit. Without a load, the best two-stage candidate reached 15.7% (c000). The four-stage buffer balances better but is 1.7 times slower and 1.7 times larger, so CLKBUFX4 keeps two stages.
+Every N device has 0.605 um per unit. The study ran before that wait was set, so its clock_worst_pct at SS includes the short fall delay at 0.01 ns and 0.5 fF that the Balance section describes. Without a load, the best two-stage candidate reached 15.7% (c000). The four-stage buffer balances better but is 1.7 times slower and 1.7 times larger, so CLKBUFX4 keeps two stages.
 
 ## Buffer sizing
 
@@ -292,7 +292,7 @@ signoff sim signoff/weft.toml tie_tiehi tie_tielo
 
 ## Characterisation
 
-`weft char` characterises each cell on the netlist that `signoff extract` writes from its layout, with wire resistance, because signoff's `arcs` check simulates that same netlist again. Each corner runs as one ngspice session in its own folder, `build/char/CORNER/`. The session loads the corner's models once, by writing out the corner's section of the kit's combined model library as `.include` lines, and runs on one thread. It holds every cell being characterised, each with its own supply, input source and load, so one transient serves all cells at a table point. A `.control` block walks the 49 points with `alterparam` and `reset` and writes each point's waveforms with `wrdata`. weft then measures the waveforms in Tcl (`src/wave.tcl`).
+`weft char` characterises each cell on the netlist that `signoff extract` writes from its layout, with wire resistance, because signoff's `arcs` check simulates that same netlist again. Each corner runs as one ngspice session in its own folder, `build/char/CORNER/`. The session loads the corner's models once, by writing out the corner's section of the kit's combined model library as `.include` lines, and runs on one thread. It holds every cell being characterised, each with its own supply, input source and load, so one transient serves all cells at a table point. A `.control` block walks the 49 points with `alterparam` and `reset` and writes each point's waveforms with `wrdata`. When a session ends, a Tcl process of its own (`src/collect.tcl`) measures its waveforms (`src/wave.tcl`) and takes one of the `-jobs` places until it is done, so that the 21 corners are measured side by side instead of one after another. The corners with the lowest supply start first, because they run longest.
 
 | quantity | definition |
 |---|---|
@@ -308,11 +308,11 @@ signoff sim signoff/weft.toml tie_tiehi tie_tielo
 
 A cell's timing sense follows its kind. An inverter's output falls on the rising input, and the output of a buffer or clock buffer rises on it, so `cell_rise`, `rise_transition` and `rise_power` always come from the edge on which the output rises. The Liberty group of a buffer has the function `A` and `timing_sense` `positive_unate`.
 
-Each point runs the input up, then down. After each input ramp the output gets 0.4 ns plus up to 6 ns, in proportion to the load's place in the table, to settle within 2% of VDD of its rail. A session whose outputs are still between the rails at the end of an edge runs again with twice that time, at most three times, because slow corners such as `ss_n40C_1v28` need longer. The measured input slew must be the table's within 1%, or the run stops. The time step is a twentieth of the input ramp, between 1 ps and 10 ps, with the integration settings of signoff's own decks (`klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`). A unit test compares one INVX1 point with a run at a fixed 1 ps step.
+Each point runs the input up, then down. After each input ramp the output gets 0.4 ns plus up to 6 ns, in proportion to the load's place in the table, to settle within 2% of VDD of its rail. The wait from the end of the first input ramp to the start of the second must also be at least four times the time from the end of the first ramp to the output's midpoint, because a clock buffer's inner node settles long after its output. At ss_100C_1v60, 0.01 ns and 0.5 fF, CLKBUFX4's output once crossed 0.18 ns after the ramp and the second ramp came 0.4 ns after it, and its fall delay came out 6.6% short of a run with three times the window. With this rule, CLKBUFX4's and INVX1's delays at both CI corners lie within 0.2%, and their transitions within 0.3%, of that longer run. Points whose outputs are still between the rails at the end of an edge, or whose second edge came too soon, run again, in a session of their own, with twice that time, at most three times, because at slow corners such as `ss_n40C_1v28` some outputs need longer. The points that settled keep their first measurement. The measured input slew must be the table's within 1%, or the run stops. The time step is a twentieth of the input ramp, between 1 ps and 10 ps, with the integration settings of signoff's own decks (`klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`). A unit test compares one INVX1 point with a run at a fixed 1 ps step.
 
 A run that cannot finish writes no Liberty file and removes the one of each corner that it was asked for. That happens for an unknown corner or cell, a cell with no generated views or no extracted netlist, an ngspice error and a failed measurement. The message names the session's deck and log.
 
-`bench/char/session.tcl` runs `weft char` on the drawn cells and prints each corner session's transients and times. `bench/char/compare.tcl` sets each inverter, CLKBUFX4 and the tie cells beside the nearest cells of the kit's hd library, at TT or SS, on area, pin capacitance, delays, transitions, energy per cycle and leakage, at one table point (0.1223 ns and 10 fF unless `-slew` and `-load` say otherwise). At 0.1223 ns and 16 fF at TT, CLKBUFX4 has a rise delay of 216.9 ps and a fall delay of 224.6 ps, against 176.0 ps and 189.7 ps for sky130_fd_sc_hd__clkbuf_4 (`tclsh bench/char/compare.tcl lib/weft__tt_025C_1v80.lib -load 16`).
+`bench/char/session.tcl` runs `weft char` on the drawn cells and prints each corner session's transients and times. `bench/char/compare.tcl` sets each inverter, buffer, clock buffer and tie cell beside the nearest cells of the kit's hd library, at TT or SS, on area, pin capacitance, delays, transitions, energy per cycle and leakage, at one table point (0.1223 ns and 10 fF unless `-slew` and `-load` say otherwise). At 0.1223 ns and 16 fF at TT, CLKBUFX4 has a rise delay of 216.9 ps and a fall delay of 224.6 ps, against 176.0 ps and 189.7 ps for sky130_fd_sc_hd__clkbuf_4 (`tclsh bench/char/compare.tcl lib/weft__tt_025C_1v80.lib -load 16`).
 
 ## Liberty and Verilog
 
@@ -354,11 +354,11 @@ While you work on a clock buffer, `signoff sim` runs the bench alone at one corn
 | cell | corner | worst_pct | misses | clock_worst_pct |
 |---|---|---|---|---|
 | CLKBUFX4 | tt_025C_1v80 | 8.58 | 0 | 6.94 |
-| CLKBUFX4 | ss_100C_1v60 | 8.44 | 0 | 6.94 |
+| CLKBUFX4 | ss_100C_1v60 | 8.44 | 0 | 3.86 |
 | sky130_fd_sc_hd__clkbuf_4 | tt_025C_1v80 | 44.5 | 35 | 32.4 |
 | sky130_fd_sc_hd__clkbuf_4 | ss_100C_1v60 | 22.8 | 13 | 22.8 |
 
-The CLKBUFX4 rows come from `signoff run signoff/weft.toml` on the commit that drew CLKBUFX4, and the kit's rows from `tclsh bench/char/balance_kit.tcl`. CLKBUFX4's loads run to 0.72 pF, against 0.517 pF in the kit's table, so the two grids share the slews but not the largest loads.
+The CLKBUFX4 rows come from `signoff run signoff/weft.toml` on the commit that set a least wait between the two edges of a point (see Characterisation), and the kit's rows from `tclsh bench/char/balance_kit.tcl`. Before that commit, the SS clock_worst_pct read 6.94 at 0.01 ns and 0.5 fF, where CLKBUFX4's inner node had not settled before the second edge and its fall delay came out 6.6% short. The other figures did not change. CLKBUFX4's loads run to 0.72 pF, against 0.517 pF in the kit's table, so the two grids share the slews but not the largest loads.
 
 ## Fan-out block
 
@@ -445,7 +445,7 @@ A positive duty-cycle distortion means that the falling leaf input comes later t
 
 ### Results
 
-`reports/skew.md` holds the figures of the last committed run. On the run of `bin/weft block INVX1 INVX2 INVX4 INVX8 BUFX2 BUFX8 CLKBUFX4 TIEHI TIELO TAP FILLX1 -jobs 6` that wrote it, on an 8-core machine, the figures were:
+`reports/skew.md` holds the figures of the last committed run. On the run of `bin/weft block INVX1 INVX2 INVX4 INVX8 BUFX2 BUFX8 CLKBUFX4 TIEHI TIELO TAP FILLX1 -jobs 8` that wrote it, on an 8-core machine, the figures were:
 
 | figure | weft | hd | hs |
 |---|---|---|---|
@@ -464,7 +464,7 @@ The weft tree has the least leaf skew of the three at both corners: 0.64 to 0.73
 
 The leaf skew changed as cells joined the tree. With the central cells only, the weft tree's skew at TT was 6.77 and 6.38 ps. With INVX2, INVX8 and the ties it was 9.37 and 8.77 ps. The hd tree's was 9.95 and 10.88 ps, then 13.74 and 14.81 ps. The placement changes with every cell that joins, and no run has separated that from the cells' own part.
 
-In the second simulation every arrival lay within 2.0% of OpenSTA's at both corners, with the order kept, and the simulated leaf skews lay within 1.0 ps of OpenSTA's. The duty-cycle distortion agrees less well: ngspice gives 14.9 ps at TT and 78.6 ps at SS, against OpenSTA's 3.7 and 62.9 ps, because the arrivals after the falling CLK edge come 16.0 and 14.3 ps earlier in ngspice (TT, SS) while those after the rising edge differ by 4.8 ps or less. The whole `bin/weft block` took 51 s. Two runs of the previous tree gave the same figures apart from the flow's run times.
+In the second simulation every arrival lay within 2.0% of OpenSTA's at both corners, with the order kept, and the simulated leaf skews lay within 1.0 ps of OpenSTA's. The duty-cycle distortion agrees less well: ngspice gives 14.9 ps at TT and 78.6 ps at SS, against OpenSTA's 3.7 and 62.9 ps, because the arrivals after the falling CLK edge come 16.0 and 14.3 ps earlier in ngspice (TT, SS) while those after the rising edge differ by 4.8 ps or less. The whole `bin/weft block` took 58 s. The run before the least wait between a point's two edges was set (see Characterisation) gave the same figures apart from the flow's run times, as did two runs of the previous tree.
 
 ## Continuous integration
 

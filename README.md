@@ -468,20 +468,22 @@ In the second simulation every arrival lay within 2.0% of OpenSTA's at both corn
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages that it uses, checks that every EDA tool is on PATH and that `FLOW_HOME` holds the sky130hs and sky130hd platforms, and runs `make test` with an empty HOME. Each stage of `make test` prints its time. On a clean clone of the commit that put INVX2, INVX8 and the tie cells into the library and the fan-out block (07e6fb5), on an 8-core machine, the whole run took 11 min:
+`.ci/run` installs the Debian packages that it uses, checks that every EDA tool is on PATH and that `FLOW_HOME` holds the sky130hs and sky130hd platforms, and runs `make test` with an empty HOME. Each stage of `make test` prints its time. On a clean clone of the commit that measures each corner in a process of its own (710f437), with every cell drawn so far, on an 8-core machine, the whole run took 15 min:
 
 | stage | time |
 |---|---|
-| unit tests | 69 s |
-| generate the drawn cells | 3 s |
-| characterise at the CI corners and merge the library | 69 s |
-| template check | 1 s |
-| `weft block`: place, route and time the weft, hd and hs trees, and the second simulation | 30 s |
-| `signoff run signoff/weft.toml`, with the balance and tie benches, the two faults and the routed block | 79 s |
-| characterise at the 21 corners | 336 s |
-| `signoff run signoff/corners.toml`, with the routed block | 30 s |
+| unit tests | 110 s |
+| generate the drawn cells | 8 s |
+| characterise at the CI corners and merge the library | 182 s |
+| template check | 3 s |
+| `weft block`: place, route and time the weft, hd and hs trees, and the second simulation | 61 s |
+| `signoff run signoff/weft.toml`, with the balance and tie benches, the two faults and the routed block | 82 s |
+| characterise at the 21 corners | 403 s |
+| `signoff run signoff/corners.toml`, with the routed block | 38 s |
 
-The 21-corner characterisation runs as many sessions at once as the machine has cores, and weft measures each session's waveforms in turn as it ends, so it takes longer on fewer cores. It has not been run on a 2-core machine.
+Before the corners were measured side by side, and while a corner whose outputs did not settle ran its whole session again, the 21-corner stage took 1024 s on the commit that drew BUFX2 and BUFX8.
+
+The 21-corner characterisation runs as many sessions and measurements at once as the machine has cores, so it takes longer on fewer cores. It has not been run on a 2-core machine.
 
 ## Layout of the repository
 

@@ -172,7 +172,7 @@ test char-fail-3 {a missing waveform file stops the measurement} -body {
     ::weft::char::collect [dict create corner $::tt cells $cells points {{3 3}}] $folder
 } -returnCodes error -match glob -result "waveform file */point_3_3 is missing (deck *, log *)"
 
-# Outputs that settle late: the session runs again with the window doubled, three times at most
+# Outputs that settle late: their points run again with the window doubled, three times at most
 
 test char-settle-1 {an output with a 200 ps time constant settles once the window is stretched} -body {
     set result [session slow [list [inverter INVX1 $netlist] [inverter INVX1SLOW [file join $cases slow_200p.spice]]] {{0 0}}]
@@ -300,9 +300,9 @@ test char-apart-1 {a measuring process's result is read back} -body {
     measuring ok {ok {corner tt leakage_low 1}}
 } -result {0 {corner tt leakage_low 1} NONE}
 
-test char-apart-2 {an error keeps its code, so that a session that does not settle runs again} -body {
-    measuring settle {error {WEFT SETTLE} {output at 0.9 V}}
-} -result {1 {output at 0.9 V} {WEFT SETTLE}}
+test char-apart-2 {an error from the measuring process comes back with its message and code} -body {
+    measuring coded {error {WEFT GARBLED} {point_3_3 line 9 is garbled}}
+} -result {1 {point_3_3 line 9 is garbled} {WEFT GARBLED}}
 
 test char-apart-3 {a process that wrote no result fails and passes on what it printed} -body {
     lrange [measuring none "" {puts "no session"; exit 1}] 0 0

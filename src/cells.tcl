@@ -8,7 +8,7 @@ namespace eval ::weft::cells {
 proc ::weft::cells::describe {kind args} {
     switch -- $kind {
         inv {
-            set opts [::weft::cells::options $kind $args {-drive} {-wn -wp}]
+            set opts [::weft::cells::options $kind $args {-drive} {-wn -wp -l}]
             set drive [::weft::cells::positive -drive [dict get $opts -drive]]
             set unit $::weft::sizing::unit
             set wn [dict get $unit wn]
@@ -19,10 +19,13 @@ proc ::weft::cells::describe {kind args} {
             if {[dict exists $opts -wp]} {
                 set wp [::weft::cells::microns -wp [dict get $opts -wp]]
             }
+            set length [dict get $unit l]
+            if {[dict exists $opts -l]} {
+                set length [::weft::cells::microns -l [dict get $opts -l] length]
+            }
             ::weft::cells::check_width N $wn
             ::weft::cells::check_width P $wp
-            set stage [dict create in A out Y l [dict get $unit l]]
-            set stage [dict merge $stage \
+            set stage [dict merge [dict create in A out Y] [::weft::cells::gate $length] \
                 [::weft::cells::fingers n [expr {$drive * $wn}] [::weft::cells::band n]] \
                 [::weft::cells::fingers p [expr {$drive * $wp}] [::weft::cells::band p]]]
             return [dict create name INVX$drive kind inv \
@@ -41,7 +44,7 @@ proc ::weft::cells::describe {kind args} {
             if {[dict exists $opts -stages]} {
                 set stages [::weft::cells::stage_count -stages [dict get $opts -stages]]
             }
-            return [::weft::cells::buffer clkbuf $drive $stages [::weft::cells::entry clkbuf $stages]]
+            return [::weft::cells::buffer clkbuf $drive $stages [::weft::cells::entry clkbuf $drive $stages]]
         }
         tiehi - tielo {
             ::weft::cells::options $kind $args {} {}
@@ -72,8 +75,7 @@ proc ::weft::cells::tie {kind} {
         default { error "unknown tie kind '$kind' (known: tiehi, tielo)" }
     }
     set unit $::weft::sizing::unit
-    set stage [dict create in n1 out $out diode $diode l [dict get $unit l]]
-    set stage [dict merge $stage \
+    set stage [dict merge [dict create in n1 out $out diode $diode] [::weft::cells::gate [dict get $unit l]] \
         [::weft::cells::fingers n [dict get $unit wn] [::weft::cells::band n]] \
         [::weft::cells::fingers p [dict get $unit wp] [::weft::cells::band p]]]
     return [dict create name $name kind $kind \
@@ -96,6 +98,7 @@ proc ::weft::cells::buffer {kind drive stages sizing} {
             error "$name: sizing entry has no $key"
         }
     }
+    ::weft::cells::known_keys "$name: sizing entry" $sizing {stages taper load load_l}
     set widths [dict get $sizing stages]
     if {[llength $widths] != $stages} {
         error "$name: sizing entry gives [llength $widths] stage widths for $stages stages"
@@ -109,7 +112,13 @@ proc ::weft::cells::buffer {kind drive stages sizing} {
         error "$name: load must be zero or a positive number, got '$load'"
     }
     set unit $::weft::sizing::unit
-    set length [dict get $unit l]
+    set load_length [dict get $unit l]
+    if {[dict exists $sizing load_l]} {
+        set load_length [dict get $sizing load_l]
+    }
+    if {[catch {::weft::cells::gate $load_length} load_gate]} {
+        error "$name load on n1: $load_gate"
+    }
 
     # chain the stages from A through n1, n2 and on to Y, the last of drive units
     set chain {}
@@ -120,35 +129,72 @@ proc ::weft::cells::buffer {kind drive stages sizing} {
                 error "$name: stage $k of the sizing entry needs a positive $key in nm, got '$per'"
             }
         }
+        ::weft::cells::known_keys "$name: stage $k of the sizing entry" $per {wn wp l stack pitch}
+        set given [dict merge [dict create l [dict get $unit l] pitch "" stack 1] $per]
+        if {[catch {::weft::cells::gate [dict get $given l] [dict get $given pitch] [dict get $given stack]} gate]} {
+            error "$name stage $k: $gate"
+        }
         set units [expr {double($drive) / $taper ** ($stages - $k)}]
         set in [expr {$k == 1 ? "A" : "n[expr {$k - 1}]"}]
         set out [expr {$k == $stages ? "Y" : "n$k"}]
-        set stage [dict create in $in out $out l $length units $units]
-        lappend chain [dict merge $stage [::weft::cells::devices "$name stage $k" $units \
-            [dict get $per wn] [dict get $per wp]]]
+        set stage [dict merge [dict create in $in out $out units $units] $gate \
+            [::weft::cells::devices "$name stage $k" $units [dict get $per wn] [dict get $per wp]]]
+
+        # a stack is drawn as one finger of series gates between two contacts
+        set stack [dict get $stage stack]
+        if {$stack > 1 && ([dict get $stage nf_n] > 1 || [dict get $stage nf_p] > 1)} {
+            error "$name stage $k: a stack of $stack is drawn with one N and one P finger,\
+                but the stage takes [dict get $stage nf_n] N and [dict get $stage nf_p] P fingers"
+        }
+        lappend chain $stage
     }
 
     # gate load on n1, in plain units
     set loads {}
     if {$load > 0} {
         set units [expr {$load * [dict get [lindex $chain 0] units]}]
-        set device [dict create net n1 l $length units $units]
-        lappend loads [dict merge $device [::weft::cells::devices "$name load on n1" $units \
-            [dict get $unit wn] [dict get $unit wp]]]
+        lappend loads [dict merge [dict create net n1 units $units] $load_gate \
+            [::weft::cells::devices "$name load on n1" $units [dict get $unit wn] [dict get $unit wp]]]
     }
     return [dict create name $name kind $kind drive $drive \
         ports {A Y VPWR VGND} inputs {A} outputs {Y} \
         stages $chain loads $loads function "A"]
 }
 
-# Sizing entry of a buffer kind: a buffer's by drive, a clock buffer's by stage count
-proc ::weft::cells::entry {kind key} {
+# Sizing entry of a buffer kind: a buffer's by drive, a clock buffer's by drive and then stage count
+proc ::weft::cells::entry {kind drive {stages ""}} {
     set table [set ::weft::sizing::$kind]
-    if {![dict exists $table $key]} {
-        set what [expr {$kind eq "buf" ? "drive $key" : "$key stages"}]
-        error "gen $kind: tech/sizing.tcl has no $kind entry for $what (entries: [join [dict keys $table] {, }])"
+    if {$kind eq "buf"} {
+        if {![dict exists $table $drive]} {
+            error "gen buf: tech/sizing.tcl has no buf entry for drive $drive (entries: [join [dict keys $table] {, }])"
+        }
+        return [dict get $table $drive]
     }
-    return [dict get $table $key]
+    if {![dict exists $table $drive $stages]} {
+        set entries [lmap key [dict keys $table] {
+            format "drive %s with %s stages" $key [::weft::cells::either [dict keys [dict get $table $key]]]
+        }]
+        set what [expr {[dict exists $table $drive] ? "drive $drive with $stages stages" : "drive $drive"}]
+        error "gen $kind: tech/sizing.tcl has no $kind entry for $what (entries: [join $entries {, }])"
+    }
+    return [dict get $table $drive $stages]
+}
+
+# Join words as a list of choices: 2, 4 or 6
+proc ::weft::cells::either {words} {
+    if {[llength $words] < 2} {
+        return [join $words]
+    }
+    return "[join [lrange $words 0 end-1] {, }] or [lindex $words end]"
+}
+
+# Refuse a key that a sizing entry or stage does not know
+proc ::weft::cells::known_keys {what entry known} {
+    foreach key [dict keys $entry] {
+        if {$key ni $known} {
+            error "$what has an unknown key '$key' (known: [join $known {, }])"
+        }
+    }
 }
 
 # Accept an even stage count of at least 2
@@ -227,10 +273,10 @@ proc ::weft::cells::fingers {type total band} {
     return [dict create nf_$type $count w$type $finger]
 }
 
-# Convert a width in microns to nanometres on the grid
-proc ::weft::cells::microns {name value} {
+# Convert a width or length in microns to nanometres on the grid
+proc ::weft::cells::microns {name value {noun width}} {
     if {![string is double -strict $value] || $value <= 0} {
-        error "$name must be a width in um, got '$value'"
+        error "$name must be a $noun in um, got '$value'"
     }
     set nm [expr {round($value * 1000.0)}]
     if {abs($nm - $value * 1000.0) > 1e-6 || $nm % 5 != 0} {
@@ -246,6 +292,64 @@ proc ::weft::cells::check_width {what width} {
         error [format "%s width %.3f um is below the models' smallest, %.2f um" \
             $what [expr {$width / 1000.0}] [expr {$least / 1000.0}]]
     }
+}
+
+# Gate length, contact pitch and stack of one stage or load, by default with the least pitch that holds the gates
+proc ::weft::cells::gate {length {pitch ""} {stack 1}} {
+    set length [::weft::cells::check_length $length]
+    set stack [::weft::cells::positive stack $stack]
+    if {$pitch eq ""} {
+        set pitch [::weft::cells::pitch_for $length $stack]
+    } else {
+        set pitch [::weft::cells::check_pitch $pitch $length $stack]
+    }
+    return [dict create l $length pitch $pitch stack $stack]
+}
+
+# Check a gate length in nm against the grid and the models' shortest
+proc ::weft::cells::check_length {length} {
+    set rules $::weft::template::rules
+    set grid [dict get $rules grid]
+    if {![string is double -strict $length] || $length <= 0} {
+        error "gate length must be a positive number of nm, got '$length'"
+    }
+    if {$length != round($length) || round($length) % $grid != 0} {
+        error "gate length $length nm is off the $grid nm grid"
+    }
+    set least [dict get $rules gate_length]
+    if {$length < $least} {
+        error [format "gate length %.3f um is below the models' shortest, %.2f um" \
+            [expr {$length / 1000.0}] [expr {$least / 1000.0}]]
+    }
+    return [expr {round($length)}]
+}
+
+# Check a contact pitch in nm: whole 10 nm steps, and room for its gates
+proc ::weft::cells::check_pitch {pitch length stack} {
+    set step [expr {2 * [dict get $::weft::template::rules grid]}]
+    if {![string is double -strict $pitch] || $pitch <= 0} {
+        error "contact pitch must be a positive number of nm, got '$pitch'"
+    }
+    if {$pitch != round($pitch) || round($pitch) % $step != 0} {
+        error "contact pitch $pitch nm is not a multiple of $step nm"
+    }
+    set need [::weft::cells::pitch_for $length $stack]
+    if {$pitch < $need} {
+        set gates [expr {$stack == 1 ? "a gate" : "a stack of $stack gates"}]
+        error [format "contact pitch %d nm cannot hold %s of %s um, which needs %d nm" \
+            [expr {round($pitch)}] $gates [expr {$length / 1000.0}] $need]
+    }
+    return [expr {round($pitch)}]
+}
+
+# Least contact pitch for a stack of gates: contact, gate spaces, gates and the poly spaces between them.
+# It is rounded up to 10 nm so that half a pitch stays on the grid.
+proc ::weft::cells::pitch_for {length stack} {
+    set rules $::weft::template::rules
+    set span [expr {[::weft::layout::kit cut] + 2 * [dict get $rules gate_space]
+        + $stack * $length + ($stack - 1) * [::weft::layout::kit poly_space]}]
+    set step [expr {2 * [dict get $rules grid]}]
+    return [expr {max([dict get $rules contact_pitch], ($span + $step - 1) / $step * $step)}]
 }
 
 # Find the description of a library cell from its name

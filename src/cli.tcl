@@ -2,7 +2,8 @@
 
 namespace eval ::weft::cli {
     variable usage {usage: weft COMMAND ...
-  weft gen inv -drive D [-wn UM] [-wp UM]   inverter INVXD
+  weft gen inv -drive D [-wn UM] [-wp UM] [-l UM]
+                                            inverter INVXD, gate length -l in um (default 0.15)
   weft gen buf -drive D                     two-stage buffer BUFXD
   weft gen clkbuf -drive D [-stages S]      clock buffer CLKBUFXD of S stages, S even (default 2)
   weft gen tiehi                            TIEHI, HI tied to VPWR through a pfet

@@ -88,6 +88,24 @@ proc ::weft::layout::columns {element} {
     return [expr {max([dict get $element nf_n], [dict get $element nf_p])}]
 }
 
+# Series gates in each column, one unless the stage is a stack
+proc ::weft::layout::stack {element} {
+    return [expr {[dict exists $element stack] ? [dict get $element stack] : 1}]
+}
+
+# Left edges of a column's gates, from the column's contact centre. The first gate keeps the
+# gate space from the contact, and any pitch the gates do not need is left after the last one.
+proc ::weft::layout::gate_edges {element xc} {
+    set length [dict get $element l]
+    set x [expr {$xc + [kit cut] / 2 + [rule gate_space]}]
+    set edges {}
+    for {set i 0} {$i < [stack $element]} {incr i} {
+        lappend edges $x
+        incr x [expr {$length + [kit poly_space]}]
+    }
+    return $edges
+}
+
 # A stage's odd contact columns are drains; every column of a load ties to its rail
 proc ::weft::layout::drain {element column} {
     return [expr {[dict get $element role] eq "stage" && $column % 2}]
@@ -95,13 +113,14 @@ proc ::weft::layout::drain {element column} {
 
 # Gap after an element, and the device types whose last contact column it shares with the next
 proc ::weft::layout::joint {element} {
-    set pitch [rule contact_pitch]
+    set pitch [dict get $element pitch]
     set count [columns $element]
     set c [expr {[kit cut] / 2}]
     set diff_half [expr {$c + [kit diff_enclosure]}]
 
     # the next gate pad keeps the poly space from this element's last gate
-    set reach [expr {$pitch / 2 - [dict get $element l] / 2 + [kit pad_shift] - $c - [kit poly_side]}]
+    set last_gate [expr {[lindex [gate_edges $element 0] end] + [dict get $element l]}]
+    set reach [expr {$pitch - $last_gate + [kit pad_shift] - $c - [kit poly_side]}]
     set gap [expr {max(0, [kit poly_space] - $reach)}]
 
     # a drain or a finger that stops short breaks the diffusion, clear of the next source
@@ -132,7 +151,7 @@ proc ::weft::layout::placement {cell} {
     foreach element [elements $cell] {
         incr x $gap
         lappend places [dict create x $x gap $gap shared $shared columns [columns $element]]
-        incr x [expr {[rule contact_pitch] * [columns $element]}]
+        incr x [expr {[dict get $element pitch] * [columns $element]}]
         lassign [joint $element] gap shared
     }
     return [list $places $x]
@@ -311,8 +330,8 @@ proc ::weft::layout::stage {stage x0 {left {}} {right {}}} {
     }
     set load [expr {[dict get $stage role] eq "load"}]
     set diode [expr {[dict exists $stage diode] ? [dict get $stage diode] : ""}]
-    set pitch [rule contact_pitch]
-    set half_gate [expr {[dict get $stage l] / 2}]
+    set pitch [dict get $stage pitch]
+    set length [dict get $stage l]
     set nf_n [dict get $stage nf_n]
     set nf_p [dict get $stage nf_p]
     set columns [expr {max($nf_n, $nf_p)}]
@@ -341,16 +360,17 @@ proc ::weft::layout::stage {stage x0 {left {}} {right {}}} {
     set bar_y1 [expr {$gate_y - [kit bar_half]}]
     set bar_y2 [expr {$gate_y + [kit bar_half]}]
     for {set j 0} {$j < $columns} {incr j} {
-        set xg [expr {$x0 + $pitch * $j + $pitch / 2}]
         set y1 [expr {$j < $nf_n ? $nbottom - [kit endcap] : $bar_y1}]
         set y2 [expr {$j < $nf_p ? $ptop + [kit endcap] : $bar_y2}]
-        rect poly [expr {$xg - $half_gate}] $y1 [expr {$xg + $half_gate}] $y2
+        foreach xg [gate_edges $stage [expr {$x0 + $pitch * $j}]] {
+            rect poly $xg $y1 [expr {$xg + $length}] $y2
+        }
     }
     set pc_x [expr {$x0 + [kit pad_shift]}]
     set poly_x [expr {$c + [kit poly_side]}]
     set poly_y [expr {$c + [kit poly_end]}]
-    set last_gate [expr {$x0 + $pitch * ($columns - 1) + $pitch / 2}]
-    rect poly [expr {$pc_x - $poly_x}] $bar_y1 [expr {$last_gate + $half_gate}] $bar_y2
+    set last_gate [lindex [gate_edges $stage [expr {$x0 + $pitch * ($columns - 1)}]] end]
+    rect poly [expr {$pc_x - $poly_x}] $bar_y1 [expr {$last_gate + $length}] $bar_y2
 
     # gate contact and input pad
     rect poly [expr {$pc_x - $poly_x}] [expr {$gate_y - $poly_y}] [expr {$pc_x + $poly_x}] [expr {$gate_y + $poly_y}]
@@ -559,7 +579,7 @@ proc ::weft::layout::plan {cell} {
             set right {}
             if {$i < $last && [llength [dict get [lindex $places $i+1] shared]]} {
                 set next [lindex $elements $i+1]
-                set boundary [expr {$x0 + [rule contact_pitch] * [columns $element]}]
+                set boundary [expr {$x0 + [dict get $element pitch] * [columns $element]}]
                 set right [dict create x [expr {$boundary + [dict get [lindex $places $i+1] gap] / 2}] \
                     ntop [expr {[rule nband_bottom] + [dict get $next wn]}] \
                     pbottom [expr {[rule pband_top] - [dict get $next wp]}]]

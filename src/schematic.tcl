@@ -73,7 +73,11 @@ proc ::weft::schematic::sch_text {cell} {
     set index 0
     foreach stage [dict get $cell stages] {
         incr index
-        pair $index [dict get $stage in] [dict get $stage out] $stage wires instances label
+        if {[stack $stage] > 1} {
+            chain $index $stage wires instances label
+        } else {
+            pair $index [dict get $stage in] [dict get $stage out] $stage wires instances label
+        }
     }
 
     # draw each gate load as one more pair, drains and sources on their rails
@@ -122,6 +126,69 @@ proc ::weft::schematic::pair {index in out device wires_name instances_name labe
         incr label
         lappend instances [instance devices/lab_pin.sym $px $py $flip "name=l$label lab=$net"]
     }
+}
+
+# Draw a stacked stage as a chain of pfets from VPWR down to the output and a chain of nfets
+# from the output down to VGND, all gates on the input. Device i of a chain counts from the
+# output, and the node below pfet i is s<stage>p<i>, the one below nfet i s<stage>n<i>.
+proc ::weft::schematic::chain {index device wires_name instances_name label_name} {
+    variable stage_pitch
+    upvar 1 $wires_name wires $instances_name instances $label_name label
+    set x [expr {($index - 1) * $stage_pitch}]
+    set gate [expr {$x - 20}]
+    set drain [expr {$x + 20}]
+    set bulk [expr {$x + 120}]
+    set length [dict get $device l]
+    set count [stack $device]
+    set in [dict get $device in]
+    set out [dict get $device out]
+
+    # place the pfets upwards and the nfets downwards from the output, 120 apart
+    set py {}
+    set ny {}
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend py [expr {-80 - 120 * ($i - 1)}]
+        lappend ny [expr {80 + 120 * ($i - 1)}]
+    }
+
+    # one gate line from the top pfet to the bottom nfet
+    set points [concat [lreverse $py] 0 $ny]
+    foreach from [lrange $points 0 end-1] to [lrange $points 1 end] {
+        lappend wires "N $gate $from $gate $to {lab=$in}"
+    }
+    lappend wires "N $drain -50 $drain 0 {lab=$out}" "N $drain 0 $drain 50 {lab=$out}"
+
+    # series nodes, bulk ties and the devices
+    set pins [list $gate 0 0 $in  $drain 0 1 $out]
+    for {set i 1} {$i <= $count} {incr i} {
+        set yp [lindex $py $i-1]
+        set yn [lindex $ny $i-1]
+        if {$i < $count} {
+            set pnode s${index}p$i
+            set nnode s${index}n$i
+            lappend wires "N $drain [expr {$yp - 90}] $drain [expr {$yp - 30}] {lab=$pnode}" \
+                "N $drain [expr {$yn + 30}] $drain [expr {$yn + 90}] {lab=$nnode}"
+            lappend pins $drain [expr {$yp - 30}] 1 $pnode  $drain [expr {$yn + 30}] 1 $nnode
+        } else {
+            lappend pins $drain [expr {$yp - 30}] 1 VPWR  $drain [expr {$yn + 30}] 1 VGND
+        }
+        lappend wires "N $drain $yp $bulk $yp {lab=VPWR}" "N $drain $yn $bulk $yn {lab=VGND}"
+        lappend pins $bulk $yp 1 VPWR  $bulk $yn 1 VGND
+        lappend instances \
+            [instance sky130_fd_pr/pfet_01v8.sym $x $yp 0 [fet_props MP${index}_$i pfet_01v8 \
+                [dict get $device wp] $length [dict get $device nf_p]]] \
+            [instance sky130_fd_pr/nfet_01v8.sym $x $yn 0 [fet_props MN${index}_$i nfet_01v8 \
+                [dict get $device wn] $length [dict get $device nf_n]]]
+    }
+    foreach {px py_pin flip net} $pins {
+        incr label
+        lappend instances [instance devices/lab_pin.sym $px $py_pin $flip "name=l$label lab=$net"]
+    }
+}
+
+# Series gates of a stage, one unless it is a stack
+proc ::weft::schematic::stack {device} {
+    return [expr {[dict exists $device stack] ? [dict get $device stack] : 1}]
 }
 
 # Drain nets of the pfet and the nfet: a gate load's go to the rails, and a tie's diode-connected
@@ -363,7 +430,14 @@ proc ::weft::schematic::check_netlist {what cell text} {
     set index 0
     foreach stage [concat [dict get $cell stages] [loads $cell]] {
         incr index
-        lappend expected XMN$index XMP$index
+        set count [stack $stage]
+        if {$count == 1} {
+            lappend expected XMN$index XMP$index
+            continue
+        }
+        for {set i 1} {$i <= $count} {incr i} {
+            lappend expected XMN${index}_$i XMP${index}_$i
+        }
     }
     if {[lsort $found] ne [lsort $expected]} {
         error "$what: devices are '[lsort $found]', expected '[lsort $expected]'"

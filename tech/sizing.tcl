@@ -7,20 +7,22 @@ namespace eval ::weft::sizing {
     variable unit [dict create wn 605 wp 1660 l 150]
 }
 
-# Buffers by drive and clock buffers by stage count. Each stage's per-unit N and P widths in nm,
-# first stage first; stage k of S has drive / taper^(S-k) units. load adds gate capacitance on n1
-# in plain units for each unit of the first stage. bench/sizing/buf.tcl rewrites the buf entry and
-# bench/sizing/clkbuf.tcl the clkbuf entry.
+# Buffers by drive, and clock buffers by drive and then stage count. Each stage gives its per-unit
+# N and P widths in nm, first stage first, and may give its gate length l and contact pitch in nm
+# and a stack of series gates; stage k of S has drive / taper^(S-k) units. load adds gate
+# capacitance on n1 in plain units for each unit of the first stage, and load_l is its gate length
+# in nm. bench/sizing/buf.tcl rewrites the buf entry and bench/sizing/clkbuf.tcl the clkbuf entry.
 namespace eval ::weft::sizing {
-    # Clock buffers, by stage count: each stage's N and P width for one unit, first stage first, in nm,
-    # the taper from stage to stage, and the MOS-capacitor load on the first stage's output in units
-    # per unit of the first stage. Each entry is the least worst_pct of its stage count found by
-    # bench/sizing/clkbuf.tcl on 2026-12-19, over 98 candidates on RC-extracted CLKBUFX4 at the
-    # CI corners (record in reports/clkbuf_sizing.md):
+    # Clock buffers, by drive and then stage count: each stage's N and P width for one unit, first
+    # stage first, in nm, the taper from stage to stage, and the MOS-capacitor load on the first
+    # stage's output in units per unit of the first stage. Each CLKBUFX4 entry is the least worst_pct
+    # of its stage count found by bench/sizing/clkbuf.tcl on 2026-12-19, over 98 candidates on
+    # RC-extracted CLKBUFX4 at the CI corners (record in reports/clkbuf_sizing.md):
     # two stages c050, 8.58%; four stages c093, 6.45%.
     variable clkbuf [dict create \
-        2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1430}} taper 4 load 5] \
-        4 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1450} {wn 605 wp 1490} {wn 605 wp 1450}} taper 1.5874 load 9]]
+        4 [dict create \
+            2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1430}} taper 4 load 5] \
+            4 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1450} {wn 605 wp 1490} {wn 605 wp 1450}} taper 1.5874 load 9]]]
 
     # Buffers, by drive: each stage's N and P width for one unit, first stage first, in nm, and the
     # taper from stage to stage. Each entry is the least mean of rise and fall delay, with rise and

@@ -2,6 +2,7 @@
 
 namespace eval ::weft::template {
     # Lengths are whole nanometres, so that every edge stays on the 5 nm grid.
+    # gate_space is kit rule licon.11, the least spacing of a diffusion contact to a gate.
     # The rules from pband_bottom on follow from the ones above; derive sets them.
     variable base [dict create \
         height            3330 \
@@ -17,6 +18,7 @@ namespace eval ::weft::template {
         rail_width        590 \
         contact_pitch     430 \
         gate_length       150 \
+        gate_space        55 \
         min_width         420 \
         grid              5 \
         taps              column \

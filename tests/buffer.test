@@ -91,6 +91,7 @@ foreach {name words} {
     stages-missing   {gen clkbuf -drive 4 -stages}
     stages-on-buf    {gen buf -drive 4 -stages 2}
     stages-no-entry  {gen clkbuf -drive 16 -stages 6}
+    drive-no-entry   {gen clkbuf -drive 8}
     buf-no-entry     {gen buf -drive 4}
     first-too-narrow {gen buf -drive 2}
     four-too-narrow  {gen clkbuf -drive 4 -stages 4}
@@ -106,9 +107,13 @@ test stages-message {an odd stage count names the rule} -body {
     message gen clkbuf -drive 4 -stages 3
 } -result {weft: -stages must be an even integer of at least 2, got '3'}
 
-test no-entry-message {a stage count without a sizing entry names the entries there are} -body {
+test no-entry-message {a stage count without a sizing entry names the drives and stage counts there are} -body {
     message gen clkbuf -drive 16 -stages 6
-} -result {weft: gen clkbuf: tech/sizing.tcl has no clkbuf entry for 6 stages (entries: 2, 4)}
+} -result {weft: gen clkbuf: tech/sizing.tcl has no clkbuf entry for drive 16 with 6 stages (entries: drive 4 with 2 or 4 stages, drive 16 with 2 or 4 stages)}
+
+test no-drive-message {a clock buffer drive without a sizing entry names the drives and stage counts there are} -body {
+    message gen clkbuf -drive 8
+} -result {weft: gen clkbuf: tech/sizing.tcl has no clkbuf entry for drive 8 (entries: drive 4 with 2 or 4 stages, drive 16 with 2 or 4 stages)}
 
 test buf-no-entry-message {a buffer drive without a sizing entry names the entries there are} -body {
     message gen buf -drive 4
@@ -135,7 +140,7 @@ test units-fraction {a fraction of a unit rounds each total width to the 5 nm gr
 } -result {{1.33333 4} {1 560 1 1335}}
 
 test describe-table {describe reads the table's entry, and buffer with that entry gives the same description} -body {
-    set table [dict get $::weft::sizing::clkbuf 2]
+    set table [dict get $::weft::sizing::clkbuf 4 2]
     list [expr {[::weft::cells::describe clkbuf -drive 4] eq [::weft::cells::buffer clkbuf 4 2 $table]}] \
         [expr {[::weft::cells::describe buf -drive 8] eq \
             [::weft::cells::buffer buf 8 2 [dict get $::weft::sizing::buf 8]]}]
@@ -152,6 +157,18 @@ test describe-buf-drive {each buffer drive takes its own entry} -setup {
 } -cleanup {
     set ::weft::sizing::buf $saved
 } -result {{1 2} {{1 605 1 1100} {2 605 2 1400}} {2.66667 8} {{3 535 3 1510} {8 605 10 1600}}}
+
+test describe-clkbuf-drive {a clock buffer takes the entry of its drive and then of its stage count} -setup {
+    set saved $::weft::sizing::clkbuf
+    set ::weft::sizing::clkbuf [dict create \
+        4 [dict create 2 [sizing taper 4 stages {{wn 605 wp 1100} {wn 605 wp 1400}}]] \
+        16 [dict create 2 [sizing taper 2 stages {{wn 605 wp 1700} {wn 605 wp 1200}}]]]
+} -body {
+    list [units [::weft::cells::describe clkbuf -drive 4]] [fingers [::weft::cells::describe clkbuf -drive 4]] \
+        [units [::weft::cells::describe clkbuf -drive 16]] [lindex [fingers [::weft::cells::describe clkbuf -drive 16]] 0]
+} -cleanup {
+    set ::weft::sizing::clkbuf $saved
+} -result {{1 4} {{1 605 1 1100} {4 605 4 1400}} {8 16} {8 605 9 1510}}
 
 test describe-ports {a buffer has the inverter's ports, function A and its own kind} -body {
     set cell [::weft::cells::describe buf -drive 8]
@@ -400,13 +417,13 @@ test plan-pins {A and Y of each buffer hold a whole mcon on a crossing of an li1
 } -result {}
 
 test joint-rules {the gap after an element follows its last column} -body {
-    set stage {role stage l 150}
+    set stage {role stage l 150 pitch 430}
     list [::weft::layout::joint [dict merge $stage {nf_n 1 nf_p 1}]] \
         [::weft::layout::joint [dict merge $stage {nf_n 2 nf_p 2}]] \
         [::weft::layout::joint [dict merge $stage {nf_n 3 nf_p 2}]] \
         [::weft::layout::joint [dict merge $stage {nf_n 4 nf_p 3}]] \
         [::weft::layout::joint [dict merge $stage {nf_n 2 nf_p 4}]] \
-        [::weft::layout::joint {role load l 150 nf_n 3 nf_p 3}]
+        [::weft::layout::joint {role load l 150 pitch 430 nf_n 3 nf_p 3}]
 } -result {{520 {}} {130 {n p}} {520 {}} {130 n} {130 p} {130 {n p}}}
 
 # Views

@@ -28,6 +28,10 @@ foreach {name words} {
     width-off-grid {gen inv -drive 1 -wn 0.5012}
     width-past-band {gen inv -drive 1 -wn 0.8}
     fill-width-zero {gen fill -width 0}
+    clkbuf-sixteen {gen clkbuf -drive 16}
+    clkbuf-stages  {gen clkbuf -drive 4 -stages 6}
+    length-short   {gen inv -drive 1 -l 0.145}
+    length-off-grid {gen inv -drive 1 -l 0.1525}
     tap-option     {gen tap -drive 2}
     kit-unknown    {gen inv -drive 1 -kit nokit}
     no-command     {}
@@ -42,6 +46,11 @@ test narrow-width-message {a narrow finger names the models' smallest width} -bo
     lassign [run_weft $::project gen inv -drive 1 -wn 0.415] status output
     string match "*below the models' smallest, 0.42 um*" $output
 } -result 1
+
+test clkbuf-sixteen-message {the sizing table has no clock buffer of drive 16 yet, and the refusal names its entries} -body {
+    lassign [run_weft $::project gen clkbuf -drive 16] status output
+    list $status [lindex [split $output \n] 0]
+} -result {1 {weft: gen clkbuf: tech/sizing.tcl has no clkbuf entry for drive 16 (entries: drive 4 with 2 or 4 stages)}}
 
 test bad-pdk-root-missing {without PDK_ROOT gen exits 1 and writes nothing} -body {
     set saved $::env(PDK_ROOT)

@@ -10,7 +10,7 @@ namespace eval ::weft::balance {
     variable slew_tolerance 0.0001
 
     # Columns of the measured table
-    variable columns {slew_ns load_pF rise_ns fall_ns}
+    variable columns {slew_ns load_pF rise_ns fall_ns rise_energy_fJ fall_energy_fJ}
 
     # Environment that signoff gives a command bench
     variable environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP}
@@ -76,7 +76,7 @@ proc ::weft::balance::cell {name} {
 }
 
 # Simulate a cell at some points of its table in one ngspice session in the bench's folder
-#   Returns one row {slew_ns load_pF rise_ns fall_ns} a point, in the order given
+#   Returns one row of the table's columns a point, in the order given
 proc ::weft::balance::simulate {cell environment points} {
     set corner [dict create name [dict get $environment corner] vdd [dict get $environment vdd] \
         temp [dict get $environment temp]]
@@ -101,11 +101,16 @@ proc ::weft::balance::simulate {cell environment points} {
     set rows {}
     foreach point $points {
         lassign $point s l
-        set measured [dict get $result points $point $name]
-        lappend rows [list [format %.7g [lindex $::weft::char::slews $s]] [lindex $loads $l] \
-            [format %.6f [dict get $measured cell_rise]] [format %.6f [dict get $measured cell_fall]]]
+        lappend rows [row [lindex $::weft::char::slews $s] [lindex $loads $l] [dict get $result points $point $name]]
     }
     return $rows
+}
+
+# One row of the table from a point's measurement, whose energies are in pJ
+proc ::weft::balance::row {slew load measured} {
+    list [format %.7g $slew] $load [format %.6f [dict get $measured cell_rise]] [format %.6f [dict get $measured cell_fall]] \
+        [format %.4f [expr {[dict get $measured rise_power] * 1000.0}]] \
+        [format %.4f [expr {[dict get $measured fall_power] * 1000.0}]]
 }
 
 # Write the measured table with its header line
@@ -148,8 +153,9 @@ proc ::weft::balance::read_table {path} {
                 error "balance table $path line $number: '$field' is not a number"
             }
         }
-        lassign $fields slew load rise fall
-        foreach value [list $slew $load $rise $fall] column $columns {
+        # Internal energy may be negative, so only the slew, load and delays must be positive
+        lassign $fields slew load rise fall rise_energy fall_energy
+        foreach value [list $slew $load $rise $fall] column [lrange $columns 0 3] {
             if {$value <= 0} {
                 error "balance table $path line $number: $column $value is not positive"
             }
@@ -173,7 +179,7 @@ proc ::weft::balance::read_table {path} {
         if {[expr {double($load)}] ni $loads} {
             lappend loads [expr {double($load)}]
         }
-        lappend rows [list [expr {double($slew)}] [expr {double($load)}] [expr {double($rise)}] [expr {double($fall)}]]
+        lappend rows [lmap field $fields {expr {double($field)}}]
     }
     if {[llength $rows] != 49 || [llength $loads] != 7} {
         error "balance table $path holds [llength $rows] points at [llength $loads] loads, expected 49 at 7"

@@ -19,6 +19,7 @@ foreach file {
     src/liberty.tcl
     src/char.tcl
     src/balance.tcl
+    src/energy.tcl
     src/tie.tcl
     src/lib.tcl
     src/sta.tcl

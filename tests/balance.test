@@ -63,6 +63,22 @@ test balance-clock-1 {clock_worst_pct ignores a worse point at 0.6507428 ns and 
     summary clock.tsv
 } -result {15.0 1 6.0}
 
+# Energy columns
+
+test balance-energy-1 {a negative and a zero internal energy are read as they stand} -body {
+    set rows [::weft::balance::read_table [file join $cases energy_signs.tsv]]
+    list [lindex $rows 0] [lindex $rows 1]
+} -result {{0.01 0.0005 0.05025 0.04975 60.0 -2.4988} {0.01 0.001680211 0.1509 0.1491 0.0 50.25}}
+
+test balance-energy-2 {the energies leave the figures as they are} -body {
+    list [summary energy_signs.tsv] [summary just_under.tsv]
+} -result {{4.0 0 3.4} {9.99 0 9.99}}
+
+test balance-energy-3 {a row turns the measurement's energies in pJ into fJ} -body {
+    ::weft::balance::row 0.1224745000 0.01897367 [dict create cell_rise 0.1234567 cell_fall 0.1 \
+        rise_power 0.0595505 fall_power -0.0024988 rise_transition 0.05 fall_transition 0.04]
+} -result {0.1224745 0.01897367 0.123457 0.100000 59.5505 -2.4988}
+
 # Printed lines
 
 test balance-lines-1 {three figure lines, then one line a missing point} -body {
@@ -85,7 +101,7 @@ test balance-bad-2 {a field that is not a number fails} -body {
 
 test balance-bad-3 {a short row fails} -body {
     figures short_row.tsv
-} -returnCodes error -match glob -result "balance table */short_row.tsv line 12 has 3 fields, expected 4"
+} -returnCodes error -match glob -result "balance table */short_row.tsv line 12 has 3 fields, expected 6"
 
 test balance-bad-4 {a table without its header line fails} -body {
     figures no_header.tsv
@@ -98,6 +114,18 @@ test balance-bad-5 {a table that lacks one of the 49 points fails} -body {
 test balance-bad-6 {a table that holds a point twice fails} -body {
     figures repeated_point.tsv
 } -returnCodes error -match glob -result "balance table */repeated_point.tsv line 26 repeats the point at slew 0.1224745 ns, load 0.005646216 pF"
+
+test balance-bad-8 {an energy that is not a number fails} -body {
+    figures energy_non_number.tsv
+} -returnCodes error -match glob -result "balance table */energy_non_number.tsv line 32: 'nan' is not a number"
+
+test balance-bad-9 {a row without its fall energy fails} -body {
+    figures short_energy.tsv
+} -returnCodes error -match glob -result "balance table */short_energy.tsv line 42 has 5 fields, expected 6"
+
+test balance-bad-10 {a table of delays alone, without the energy columns, fails} -body {
+    figures four_columns.tsv
+} -returnCodes error -match glob -result "balance table */four_columns.tsv begins with 'slew_ns\tload_pF\trise_ns\tfall_ns', not the header 'slew_ns\tload_pF\trise_ns\tfall_ns\trise_energy_fJ\tfall_energy_fJ'"
 
 test balance-bad-7 {a garbled table writes no markdown and gives no lines} -body {
     set environment [dict create corner tt_025C_1v80 vdd 1.8 temp 25 dir $scratch]
@@ -133,7 +161,7 @@ test balance-meas-1 {rise, fall and percentage at 0.0230506 ns and 0.2142588 pF 
     }
     set cell [dict create name BUFTEST drive 4 sense positive]
     puts "balance: BUFTEST at one point, bench and reference deck"
-    lassign [lindex [::weft::balance::simulate $cell $environment {{1 5}}] 0] slew load rise fall
+    lassign [lindex [::weft::balance::simulate $cell $environment {{1 5}}] 0] slew load rise fall rise_energy fall_energy
     lassign [reference_delays [file join $scratch reference] $header $buffer BUFTEST positive $slew $load] \
         meas_rise meas_fall
     set pct [::weft::balance::percent $rise $fall]
@@ -143,6 +171,13 @@ test balance-meas-1 {rise, fall and percentage at 0.0230506 ns and 0.2142588 pF 
     list $slew $load [expr {abs($rise - $meas_rise) <= 0.01 * $meas_rise}] \
         [expr {abs($fall - $meas_fall) <= 0.01 * $meas_fall}] [expr {abs($pct - $meas_pct) <= 0.01 * $meas_pct}]
 } -result {0.0230506 0.2142588 1 1 1}
+
+# A slip of a factor 1000 in either direction puts the internal energy outside these bounds
+test balance-meas-3 {the point's internal energy lies between 1 fJ and the load's C VDD^2 of 694 fJ} -body {
+    puts [format "balance: internal energy rise %.3f fJ, fall %.3f fJ" $rise_energy $fall_energy]
+    set internal [expr {$rise_energy + $fall_energy}]
+    list [expr {$internal > 1.0}] [expr {$internal < 0.2142588 * 1.8 * 1.8 * 1000.0}]
+} -result {1 1}
 
 test balance-meas-2 {the session leaves signoff's own files in the bench's folder} -body {
     list [file exists [file join $bench header.spice]] [file exists [file join $bench session.sp]] \

@@ -28,8 +28,21 @@ if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
     fail "PDK_ROOT is not set; it must name the folder that holds sky130A"
 }
 
+# Move a load onto a table's last index when it lies within a relative 1e-6 past it. The kit
+# states the largest load of clkbuf_4 as 0.517283 pF in its timing tables and as 0.5172828 pF in
+# its power tables.
+proc within {table load} {
+    set last [lindex [dict get $table index_2] end]
+    if {$load > $last && $load <= $last * (1 + 1e-6)} {
+        return $last
+    }
+    return $load
+}
+
 # Interpolate each corner's tables at the characteriser's slews and the TT table's loads, the kit's
-# own grid at TT, then work out the figures as the balance bench does
+# own grid at TT, then work out the figures as the balance bench does. The energy columns hold the
+# kit's rise_power and fall_power in fJ as the kit states them, which splits the load's energy
+# between the edges otherwise than weft does.
 set work [file join $root build bench balance_kit]
 file mkdir $work
 set loads {}
@@ -40,6 +53,8 @@ foreach corner $corners {
     if {[catch {
         set rise [::weft::libtable::read $path $cell X cell_rise A]
         set fall [::weft::libtable::read $path $cell X cell_fall A]
+        set rise_power [::weft::libtable::read $path $cell X rise_power A]
+        set fall_power [::weft::libtable::read $path $cell X fall_power A]
     } message]} {
         fail $message
     }
@@ -51,7 +66,9 @@ foreach corner $corners {
         foreach load $loads {
             if {[catch {
                 lappend rows [list $slew $load [::weft::libtable::interpolate $rise $slew $load] \
-                    [::weft::libtable::interpolate $fall $slew $load]]
+                    [::weft::libtable::interpolate $fall $slew $load] \
+                    [format %.4f [expr {1000.0 * [::weft::libtable::interpolate $rise_power $slew [within $rise_power $load]]}]] \
+                    [format %.4f [expr {1000.0 * [::weft::libtable::interpolate $fall_power $slew [within $fall_power $load]]}]]]
             } message]} {
                 fail "$cell at $corner, slew $slew ns, load $load pF: $message"
             }

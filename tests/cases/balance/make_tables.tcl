@@ -5,7 +5,8 @@ set here [file dirname [file normalize [info script]]]
 set slews {0.01 0.0230506 0.0531329 0.1224745 0.2823108 0.6507428 1.5}
 set loads {0.0005 0.001680211 0.005646216 0.01897367 0.06375951 0.2142588 0.72}
 
-# Build a table whose points differ by 1% to 4%, each by a different amount
+# Build a table whose points differ by 1% to 4%, each by a different amount, with energies that
+# grow with slew and load
 proc base {} {
     set rows {}
     foreach slew $::slews s {0 1 2 3 4 5 6} {
@@ -13,7 +14,8 @@ proc base {} {
             set mean [expr {0.05 + 0.02 * $s + 0.1 * $l}]
             set pct [expr {1.0 + 0.3 * $s + 0.2 * $l}]
             lappend rows [list $slew $load [format %.6f [expr {$mean * (1 + $pct / 200.0)}]] \
-                [format %.6f [expr {$mean * (1 - $pct / 200.0)}]]]
+                [format %.6f [expr {$mean * (1 - $pct / 200.0)}]] \
+                [format %.4f [expr {60.0 + 2.0 * $s + 0.5 * $l}]] [format %.4f [expr {50.0 + 1.5 * $s + 0.25 * $l}]]]
         }
     }
     return $rows
@@ -26,8 +28,14 @@ proc point {rows s l rise fall} {
     return $rows
 }
 
+# Set one field of one row
+proc field {rows row column value} {
+    lset rows $row $column $value
+    return $rows
+}
+
 # Write a table with its header line, then each row
-proc write {name rows {header "slew_ns\tload_pF\trise_ns\tfall_ns"}} {
+proc write {name rows {header "slew_ns\tload_pF\trise_ns\tfall_ns\trise_energy_fJ\tfall_energy_fJ"}} {
     set handle [open [file join $::here $name] w]
     if {$header ne ""} {
         puts $handle $header
@@ -55,8 +63,14 @@ write worst_last.tsv [point [point [base] 0 0 0.212 0.188] 6 6 0.214 0.186]
 # A worse point at 0.6507428 ns, and the clock range's worst at 0.2823108 ns
 write clock.tsv [point [point [base] 5 2 0.215 0.185] 4 1 0.206 0.194]
 
+# Energies of either sign and zero, which the figures ignore
+write energy_signs.tsv [field [field [base] 0 5 -2.4988] 1 4 0.0000]
+
 # Garbled tables
 write non_number.tsv [point [base] 3 3 0.2x4 0.186]
+write energy_non_number.tsv [field [base] 30 4 nan]
+write four_columns.tsv [lmap row [base] {lrange $row 0 3}] "slew_ns\tload_pF\trise_ns\tfall_ns"
+write short_energy.tsv [lreplace [base] 40 40 [lrange [lindex [base] 40] 0 4]]
 write short_row.tsv [lreplace [base] 10 10 [lrange [lindex [base] 10] 0 2]]
 write no_header.tsv [base] ""
 write missing_point.tsv [lreplace [base] 24 24]

@@ -1,0 +1,13 @@
+/* Unit inverter whose input capacitance is garbled */
+library ("energy") {
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    capacitive_load_unit(1.0000000000, "pf");
+
+    cell ("INVX1") {
+        pin ("A") {
+            direction : "input";
+            capacitance : 3.2f;
+        }
+    }
+}

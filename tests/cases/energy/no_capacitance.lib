@@ -1,0 +1,12 @@
+/* Unit inverter whose input has no capacitance */
+library ("energy") {
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    capacitive_load_unit(1.0000000000, "pf");
+
+    cell ("INVX1") {
+        pin ("A") {
+            direction : "input";
+        }
+    }
+}

@@ -1,0 +1,13 @@
+/* No unit inverter */
+library ("energy") {
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    capacitive_load_unit(1.0000000000, "pf");
+
+    cell ("INVX2") {
+        pin ("A") {
+            direction : "input";
+            capacitance : 0.0064;
+        }
+    }
+}

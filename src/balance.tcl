@@ -64,7 +64,11 @@ proc ::weft::balance::environment {{command balance}} {
 
 # Describe a library cell for the bench: name, drive and sense
 proc ::weft::balance::cell {name} {
-    set description [::weft::cells::lookup $name]
+    bench_cell $name [::weft::cells::lookup $name]
+}
+
+# Describe a cell for the bench from its full description
+proc ::weft::balance::bench_cell {name description} {
     set sense [::weft::char::sense $description]
     if {$sense eq "none"} {
         error "$name has no arc from A to Y to balance"
@@ -261,9 +265,10 @@ proc ::weft::balance::summarise {name environment table} {
     return [lines $figures]
 }
 
-# Run the bench on one cell at the corner that signoff gives
-proc ::weft::balance::main {name} {
-    set cell [cell $name]
+# Run the bench on one cell at the corner that signoff gives; a sizing study passes the
+# description of a candidate that the sizing table does not hold
+proc ::weft::balance::main {name {description ""}} {
+    set cell [expr {$description eq "" ? [cell $name] : [bench_cell $name $description]}]
     set environment [environment]
     ::weft::char::check_netlist [dict get $environment netlist] $name
 

@@ -79,6 +79,17 @@ test balance-energy-3 {a row turns the measurement's energies in pJ into fJ} -bo
         rise_power 0.0595505 fall_power -0.0024988 rise_transition 0.05 fall_transition 0.04]
 } -result {0.1224745 0.01897367 0.123457 0.100000 59.5505 -2.4988}
 
+# Cell description
+
+test balance-cell-1 {a candidate's own description gives the bench its drive and sense, with no table entry} -body {
+    set description [::weft::cells::buffer clkbuf 12 2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1430}} taper 4 load 0]]
+    ::weft::balance::bench_cell CLKBUFX12 $description
+} -result {name CLKBUFX12 drive 12 sense positive}
+
+test balance-cell-2 {a library cell is described from its name} -body {
+    ::weft::balance::cell INVX2
+} -result {name INVX2 drive 2 sense negative}
+
 # Printed lines
 
 test balance-lines-1 {three figure lines, then one line a missing point} -body {

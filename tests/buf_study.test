@@ -273,7 +273,16 @@ test buf-options-3 {a -jobs of 0 is refused} -body {
 
 test buf-options-4 {a -rounds with no value is refused} -body {
     list [catch {::weft::bench::sizing::options {-rounds} 6} message] $message
-} -result {1 {-rounds needs a positive integer, got ''}}
+} -result {1 {-rounds needs a whole number, got ''}}
+
+test buf-options-7 {a -rounds of 0 runs the coarse grid alone, and -1 is refused} -body {
+    list [dict get [::weft::bench::sizing::options {-rounds 0} 6] rounds] \
+        [catch {::weft::bench::sizing::options {-rounds -1} 6} message] $message
+} -result {0 1 {-rounds needs a whole number, got '-1'}}
+
+test buf-options-8 {an option of another study is refused} -body {
+    list [catch {::weft::bench::sizing::options {-drive 4} 6} message] $message
+} -result {1 {unknown option '-drive'}}
 
 test buf-options-5 {an unknown option is refused} -body {
     list [catch {::weft::bench::sizing::options {-frob} 6} message] $message

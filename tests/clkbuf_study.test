@@ -3,23 +3,30 @@
 package require tcltest
 namespace import ::tcltest::*
 ::tcltest::configure -verbose {pass error} {*}$argv
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $::test_root src weft.tcl]
+source [file join $::test_root bench sizing clkbuf_study.tcl]
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root bench sizing clkbuf_study.tcl]
-
-# Make a result with the worst_pct of each corner
-proc result {index tt ss {delay 170.0} {area 19.0}} {
-    dict create index $index delay $delay area $area point [dict create stages 2] corners [dict create \
-        tt [dict create worst_pct $tt misses 0 clock_worst_pct 1] \
-        ss [dict create worst_pct $ss misses 0 clock_worst_pct 1]]
+# Make a result with the worst_pct of each corner, its energy, delay and area
+proc result {index tt ss {energy 120.0} {delay 170.0} {area 19.0}} {
+    dict create index $index energy $energy delay $delay area $area point [dict create stages 2] corners [dict create \
+        tt_025C_1v80 [dict create worst_pct $tt misses 0 clock_worst_pct 1] \
+        ss_100C_1v60 [dict create worst_pct $ss misses 0 clock_worst_pct 1]]
 }
 
-proc point {wp1 wp2 load} {
-    dict create stages 2 taper 4 load $load \
-        widths [list [dict create wn 605 wp $wp1] [dict create wn 605 wp $wp2]]
+proc chosen {args} {
+    dict get [::weft::bench::clkbuf::best $args] index
 }
 
-# Score and choice
+proc point {wp1 wp2 load {l1 150} {stack1 1} {load_l 150}} {
+    ::weft::bench::clkbuf::grid_point 4 4 $load $wp1 $wp2 $l1 $stack1 $load_l
+}
+
+proc keys {points} {
+    lmap point $points {::weft::bench::clkbuf::key $point}
+}
+
+# Score
 
 test clkbuf-score-1 {the score is the larger corner, TT worse} -body {
     ::weft::bench::clkbuf::score [result 0 9.5 7.25]
@@ -29,40 +36,196 @@ test clkbuf-score-2 {the score is the larger corner, SS worse} -body {
     ::weft::bench::clkbuf::score [result 0 7.25 9.5]
 } -result 9.5
 
-test clkbuf-best-1 {the least score wins, best first} -body {
-    dict get [::weft::bench::clkbuf::best [list [result 0 8.0 9.0] [result 1 12.0 3.0] [result 2 9.5 9.4]]] index
-} -result 0
+# Choice
 
-test clkbuf-best-2 {the least score wins, best last} -body {
-    dict get [::weft::bench::clkbuf::best [list [result 0 12.0 3.0] [result 1 9.5 9.4] [result 2 8.0 9.0]]] index
-} -result 2
+test clkbuf-best-1 {within 9%, the lower energy wins, in both orders} -body {
+    list [chosen [result 0 8.0 8.5 110.0] [result 1 3.0 2.0 130.0]] [chosen [result 0 3.0 2.0 130.0] [result 1 8.0 8.5 110.0]]
+} -result {0 1}
 
-test clkbuf-best-3 {equal scores fall to the shorter delay, in both orders} -body {
-    list [dict get [::weft::bench::clkbuf::best [list [result 0 9.0 8.0 180.0] [result 1 8.0 9.0 170.0]]] index] \
-        [dict get [::weft::bench::clkbuf::best [list [result 0 8.0 9.0 170.0] [result 1 9.0 8.0 180.0]]] index]
+test clkbuf-best-2 {9.0001% with less energy loses to 8.9999% with more, in both orders} -body {
+    list [chosen [result 0 9.0001 5.0 100.0] [result 1 5.0 8.9999 150.0]] \
+        [chosen [result 0 5.0 8.9999 150.0] [result 1 9.0001 5.0 100.0]]
 } -result {1 0}
 
-test clkbuf-best-4 {equal score and delay fall to the smaller area} -body {
-    dict get [::weft::bench::clkbuf::best [list [result 0 9.0 8.0 170.0 21.0] [result 1 9.0 8.0 170.0 19.0]]] index
+test clkbuf-best-3 {exactly 9% ranks by energy} -body {
+    chosen [result 0 8.0 8.0 150.0] [result 1 9.0 9.0 100.0]
 } -result 1
 
-test clkbuf-best-5 {a stage count with no candidate fails} -body {
-    ::weft::bench::clkbuf::best [list [result 0 9.0 8.0]] 4
-} -returnCodes error -match glob -result {no candidate with 4 stages*}
+test clkbuf-best-4 {10.0001% is never chosen, however little energy it draws, in both orders} -body {
+    list [chosen [result 0 10.0001 5.0 50.0] [result 1 9.9 9.9 200.0]] [chosen [result 0 9.9 9.9 200.0] [result 1 5.0 10.0001 50.0]]
+} -result {1 0}
+
+test clkbuf-best-5 {exactly 10% may be chosen} -body {
+    chosen [result 0 10.0 10.0 150.0] [result 1 10.0001 5.0 100.0]
+} -result 0
+
+test clkbuf-best-6 {none within 10% is an error that names the least} -body {
+    ::weft::bench::clkbuf::best [list [result 0 10.0001 5.0 50.0] [result 1 12.0 3.0 40.0]]
+} -returnCodes error -result {no candidate has a worst_pct within 10% at both CI corners; the least is c000, 10.0001%}
+
+test clkbuf-best-7 {none within 9%: the least worst wins over less energy, in both orders} -body {
+    list [chosen [result 0 9.8 9.0 100.0] [result 1 9.5 9.5 150.0]] [chosen [result 0 9.5 9.5 150.0] [result 1 9.8 9.0 100.0]]
+} -result {1 0}
+
+test clkbuf-best-8 {none within 9% and equal worst: the lower energy wins, in both orders} -body {
+    list [chosen [result 0 9.5 9.0 150.0] [result 1 9.5 9.0 100.0]] [chosen [result 0 9.5 9.0 100.0] [result 1 9.5 9.0 150.0]]
+} -result {1 0}
+
+test clkbuf-best-9 {equal energy falls to the smaller area, in both orders} -body {
+    list [chosen [result 0 8.0 8.0 120.0 170.0 21.0] [result 1 7.0 7.0 120.0 190.0 19.0]] \
+        [chosen [result 0 7.0 7.0 120.0 190.0 19.0] [result 1 8.0 8.0 120.0 170.0 21.0]]
+} -result {1 0}
+
+test clkbuf-best-10 {equal energy and area fall to the shorter delay, in both orders} -body {
+    list [chosen [result 0 8.0 8.0 120.0 180.0] [result 1 7.0 7.0 120.0 170.0]] \
+        [chosen [result 0 7.0 7.0 120.0 170.0] [result 1 8.0 8.0 120.0 180.0]]
+} -result {1 0}
+
+test clkbuf-best-11 {equal in every figure, the earlier candidate wins} -body {
+    list [chosen [result 3 8.0 8.0] [result 5 8.0 8.0]] [chosen [result 5 8.0 8.0] [result 3 8.0 8.0]]
+} -result {3 3}
+
+test clkbuf-best-12 {a candidate without energy is an error, never a score of 0} -body {
+    chosen [result 0 8.0 8.0 120.0] [dict remove [result 1 3.0 3.0] energy]
+} -returnCodes error -result {candidate c001 has no energy}
+
+test clkbuf-best-13 {a candidate without energy is an error even where it could not win} -body {
+    chosen [result 0 8.0 8.0 120.0] [dict remove [result 1 12.0 12.0] energy]
+} -returnCodes error -result {candidate c001 has no energy}
+
+test clkbuf-best-14 {an energy of 0 is an error} -body {
+    chosen [result 0 8.0 8.0 0] [result 1 3.0 3.0]
+} -returnCodes error -result {candidate c000 has energy '0', not a positive number}
+
+test clkbuf-best-15 {no candidate at all is an error} -body {
+    ::weft::bench::clkbuf::best {}
+} -returnCodes error -result {no candidate to choose from}
+
+test clkbuf-leader-1 {the search starts from the least worst when none is within 10%} -body {
+    dict get [::weft::bench::clkbuf::leader [list [result 0 14.0 5.0 50.0] [result 1 11.0 12.0 90.0]]] index
+} -result 1
+
+test clkbuf-reason-1 {the reason counts the candidates within 9%} -body {
+    set results [list [result 0 8.0 8.0 120.0] [result 1 7.0 7.0 110.0] [result 2 9.5 9.5 90.0]]
+    ::weft::bench::clkbuf::reason $results [::weft::bench::clkbuf::best $results]
+} -result {It draws the least energy of the candidates whose worst_pct is at most 9% at both CI corners (2 of 3).}
+
+test clkbuf-reason-2 {the reason says when none is within 9%} -body {
+    set results [list [result 0 9.8 8.0 120.0] [result 1 9.5 7.0 110.0] [result 2 10.5 9.5 90.0]]
+    ::weft::bench::clkbuf::reason $results [::weft::bench::clkbuf::best $results]
+} -result {No candidate is within 9%, and it has the least worst_pct of those within 10% (2 of 3).}
+
+# Whether drive 4's entry is replaced
+
+test clkbuf-replace-1 {less energy but more area is not written} -body {
+    ::weft::bench::clkbuf::replaces [result 0 8.0 8.0 141.0 180.0 20.78] [result 5 8.0 8.0 120.0 180.0 20.79]
+} -result {0 {c005 draws 120.00 fJ at 20.79 um2, the current entry (c000) 141.00 fJ at 20.78 um2, so the choice draws less energy but takes more area}}
+
+test clkbuf-replace-2 {less energy at an equal area is written} -body {
+    ::weft::bench::clkbuf::replaces [result 0 8.0 8.0 141.0 180.0 20.78] [result 5 8.0 8.0 120.0 180.0 20.78]
+} -result {1 {c005 draws 120.00 fJ at 20.78 um2, the current entry (c000) 141.00 fJ at 20.78 um2, so the choice draws less energy at an equal or smaller area}}
+
+test clkbuf-replace-3 {less energy at a smaller area is written} -body {
+    lindex [::weft::bench::clkbuf::replaces [result 0 8.0 8.0 141.0 180.0 20.78] [result 5 8.0 8.0 120.0 180.0 17.58]] 0
+} -result 1
+
+test clkbuf-replace-4 {equal energy at a smaller area is not written} -body {
+    ::weft::bench::clkbuf::replaces [result 0 8.0 8.0 141.0 180.0 20.78] [result 5 8.0 8.0 141.0 180.0 17.58]
+} -result {0 {c005 draws 141.00 fJ at 17.58 um2, the current entry (c000) 141.00 fJ at 20.78 um2, so the choice draws no less energy}}
+
+test clkbuf-replace-5 {the current entry chosen again is not written} -body {
+    ::weft::bench::clkbuf::replaces [result 0 8.0 8.0 141.0] [result 0 8.0 8.0 141.0]
+} -result {0 {the current entry (c000) is itself the choice}}
+
+# Points, keys and entries
+
+test clkbuf-key-1 {defaults stay out of the key, other values go in} -body {
+    keys [list [point 1660 1430 5] [point 1660 1430 1 300 2 500] [point 1660 1430 0 150 1 500]]
+} -result {{X4 S2 T4 L5 605/1660 605/1430} {X4 S2 T4 L1 LL500 605/1660:l300:s2 605/1430} {X4 S2 T4 L0 605/1660 605/1430}}
+
+test clkbuf-sizing-1 {the entry leaves out the keys at their defaults} -body {
+    list [::weft::bench::clkbuf::sizing [point 1660 1430 5]] [::weft::bench::clkbuf::sizing [point 1660 1430 1 300 2 500]]
+} -result {{stages {{wn 605 wp 1660} {wn 605 wp 1430}} taper 4 load 5} {stages {{wn 605 wp 1660 l 300 stack 2} {wn 605 wp 1430}} taper 4 load 1 load_l 500}}
+
+test clkbuf-sizing-2 {an entry turned into a point and back is the same, with its other keys kept} -body {
+    set entry {stages {{wn 605 wp 1660 l 300 pitch 460} {wn 605 wp 1430}} taper 4 load 1 load_l 500}
+    set point [::weft::bench::clkbuf::point 4 2 $entry]
+    list [::weft::bench::clkbuf::key $point] [::weft::bench::clkbuf::sizing $point]
+} -result {{X4 S2 T4 L1 LL500 605/1660:l300:pitch460 605/1430} {stages {{wn 605 wp 1660 l 300 pitch 460} {wn 605 wp 1430}} taper 4 load 1 load_l 500}}
+
+# Coarse grids
+
+set current {stages {{wn 605 wp 1660} {wn 605 wp 1430}} taper 4 load 5}
+
+test clkbuf-coarse-1 {drive 4 has at most 30 candidates, the current entry first, each once} -body {
+    set points [::weft::bench::clkbuf::coarse 4 $current]
+    list [expr {[llength $points] <= 30}] [lindex [keys $points] 0] [llength [lsort -unique [keys $points]]] [llength $points]
+} -result {1 {X4 S2 T4 L5 605/1660 605/1430} 25 25}
+
+test clkbuf-coarse-2 {drive 16 has at most 36 candidates, each once} -body {
+    set points [::weft::bench::clkbuf::coarse 16]
+    list [expr {[llength $points] <= 36}] [llength [lsort -unique [keys $points]]] [llength $points]
+} -result {1 32 32}
+
+test clkbuf-coarse-3 {every candidate has two stages of N 605 nm, and stacks only a first stage of one unit} -body {
+    set bad {}
+    foreach drive {4 16} {
+        foreach point [::weft::bench::clkbuf::coarse $drive $current] {
+            set widths [dict get $point widths]
+            if {[dict get $point stages] != 2 || [llength $widths] != 2
+                    || [lsort -unique [lmap stage $widths {dict get $stage wn}]] ne "605"
+                    || [dict get [lindex $widths 1] stack] != 1
+                    || ([dict get [lindex $widths 0] stack] != 1 && [::weft::bench::clkbuf::first_units $point] != 1)} {
+                lappend bad [::weft::bench::clkbuf::key $point]
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test clkbuf-coarse-4 {drive 16 tries first stages of 4, 2 and 1 units} -body {
+    lsort -real -unique [lmap point [::weft::bench::clkbuf::coarse 16] {::weft::bench::clkbuf::first_units $point}]
+} -result {1.0 2.0 4.0}
+
+test clkbuf-coarse-5 {a drive without a grid is refused} -body {
+    ::weft::bench::clkbuf::coarse 8
+} -returnCodes error -result {no coarse grid for drive 8 (drives: 4, 16)}
+
+test clkbuf-coarse-6 {drive 4 without the current entry is refused} -body {
+    ::weft::bench::clkbuf::coarse 4
+} -returnCodes error -result {drive 4 starts from the current two-stage entry, and none was given}
 
 # Neighbours
 
-test clkbuf-neighbours-1 {one step each way on each P width, then the load} -body {
-    lmap point [::weft::bench::clkbuf::neighbours [point 1660 1450 5] {wp 40 load 1}] {
-        ::weft::bench::clkbuf::key $point
-    }
-} -result {{S2 T4 L5 605/1620 605/1450} {S2 T4 L5 605/1700 605/1450} {S2 T4 L5 605/1660 605/1410} {S2 T4 L5 605/1660 605/1490} {S2 T4 L4 605/1660 605/1450} {S2 T4 L6 605/1660 605/1450}}
+test clkbuf-neighbours-1 {one step each way on each P width, the load, the first gate and the load's gate} -body {
+    keys [::weft::bench::clkbuf::neighbours [point 1660 1450 5 200 1 500] {wp 40 load 1 l 50 load_l 200}]
+} -result {{X4 S2 T4 L5 LL500 605/1620:l200 605/1450} {X4 S2 T4 L5 LL500 605/1700:l200 605/1450} {X4 S2 T4 L5 LL500 605/1660:l200 605/1410} {X4 S2 T4 L5 LL500 605/1660:l200 605/1490} {X4 S2 T4 L4 LL500 605/1660:l200 605/1450} {X4 S2 T4 L6 LL500 605/1660:l200 605/1450} {X4 S2 T4 L5 LL500 605/1660 605/1450} {X4 S2 T4 L5 LL500 605/1660:l250 605/1450} {X4 S2 T4 L5 LL300 605/1660:l200 605/1450} {X4 S2 T4 L5 LL700 605/1660:l200 605/1450}}
 
-test clkbuf-neighbours-2 {a load never goes below zero, and widths stay on the grid} -body {
-    lmap point [::weft::bench::clkbuf::neighbours [point 1660 1450 0.5] {wp 22 load 1}] {
-        ::weft::bench::clkbuf::key $point
-    }
-} -result {{S2 T4 L0.5 605/1640 605/1450} {S2 T4 L0.5 605/1680 605/1450} {S2 T4 L0.5 605/1660 605/1430} {S2 T4 L0.5 605/1660 605/1470} {S2 T4 L1.5 605/1660 605/1450}}
+test clkbuf-neighbours-2 {no load below zero, no gate below 150 nm, no load gate without a load, widths on the grid} -body {
+    keys [::weft::bench::clkbuf::neighbours [point 1660 1450 0] {wp 22 load 1 l 50 load_l 200}]
+} -result {{X4 S2 T4 L0 605/1640 605/1450} {X4 S2 T4 L0 605/1680 605/1450} {X4 S2 T4 L0 605/1660 605/1430} {X4 S2 T4 L0 605/1660 605/1470} {X4 S2 T4 L1 605/1660 605/1450} {X4 S2 T4 L0 605/1660:l200 605/1450}}
+
+# What the generator drew
+
+test clkbuf-drawn-1 {a cell drawn as asked gives no difference} -body {
+    set point [point 1660 1430 5]
+    ::weft::bench::clkbuf::drawn $point [::weft::cells::buffer clkbuf 4 2 [::weft::bench::clkbuf::sizing $point]]
+} -result {}
+
+test clkbuf-drawn-2 {a gate length that the cell does not have is told} -body {
+    set description [dict create stages [list [dict create l 150] [dict create l 150]] loads {}]
+    ::weft::bench::clkbuf::drawn [point 1660 1430 0 300] $description
+} -result {stage 1 is drawn with l 150 nm, not 300 nm}
+
+test clkbuf-drawn-3 {a stack that the cell does not have is told} -body {
+    set description [dict create stages [list [dict create l 150] [dict create l 150]] loads {}]
+    ::weft::bench::clkbuf::drawn [point 1660 1430 0 150 2] $description
+} -result {stage 1 is drawn with stack 1, not 2}
+
+test clkbuf-drawn-4 {a load gate length that the cell does not have is told} -body {
+    set description [dict create stages [list [dict create l 150] [dict create l 150]] loads [list [dict create l 150]]]
+    ::weft::bench::clkbuf::drawn [point 1660 1430 2 150 1 500] $description
+} -result {the load on n1 is drawn with l 150 nm, not 500 nm}
 
 # Balance bench output
 
@@ -82,9 +245,14 @@ test clkbuf-figures-4 {a figure printed twice fails} -body {
     ::weft::bench::clkbuf::figures "worst_pct = 9\nworst_pct = 8\nmisses = 0\nclock_worst_pct = 6.5\n"
 } -returnCodes error -result {balance bench printed worst_pct twice}
 
-# Small-load delay
+# Small-load delay and energy
 
-set rows {{0.01 0.0005 0.150 0.160} {0.1224745 0.0005 0.170 0.180} {0.1224745 0.0016 0.175 0.185}}
+set rows {
+    {0.01 0.0005 0.150 0.160 50.0 40.0}
+    {0.1224745 0.0005 0.170 0.180 60.0 50.0}
+    {0.1224745 0.0016 0.175 0.185 62.0 51.0}
+    {0.1224745 0.0160 0.215 0.225 70.0 55.0}
+}
 
 test clkbuf-delay-1 {the small-load delay is the mean at 0.1225 ns and 0.5 fF, in ps} -body {
     format %.3f [::weft::bench::clkbuf::small_delay $rows]
@@ -94,36 +262,162 @@ test clkbuf-delay-2 {rows without the point fail} -body {
     ::weft::bench::clkbuf::small_delay [lrange $rows 0 0]
 } -returnCodes error -match glob -result {balance table has no point*}
 
-# Sizing table rewrite
+test clkbuf-energy-1 {the energy at 0.1225 ns and 8.8 fF is halfway in load, plus C VDD^2 at 1.8 V} -body {
+    # (66 + 53) fJ + 0.0088 pF x 3.24 V^2 = 119 + 28.512 fJ
+    format %.3f [::weft::bench::clkbuf::energy $rows 0.0088]
+} -result 147.512
+
+test clkbuf-energy-2 {rows without energies fail} -body {
+    ::weft::bench::clkbuf::energy [lmap row $rows {lrange $row 0 3}] 0.0088
+} -returnCodes error -result {row 1 has 4 fields, expected 6 (slew_ns load_pF rise_ns fall_ns rise_energy_fJ fall_energy_fJ)}
+
+# Sizing table writer
 
 set sizing {# weft sizing table
 
 namespace eval ::weft::sizing {
     variable unit [dict create wn 605 wp 1660 l 150]
 
-    # Clock buffers, old record
+    # Clock buffers, old record of drive 4:
+    # two stages c050, 8.58%; four stages c093, 6.45%.
     variable clkbuf [dict create \
-        2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1660}} taper 4 load 0]]
+        4 [dict create \
+            2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1430}} taper 4 load 5] \
+            4 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1450} {wn 605 wp 1490} {wn 605 wp 1450}} taper 1.5874 load 9]]]
 
+    # Buffers, their record
     variable buf [dict create \
-        2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1660}} taper 4 load 0]]
+        2 [dict create stages {{wn 605 wp 1400} {wn 605 wp 1080}} taper 2 load 0]]
 }}
 
-test clkbuf-rewrite-1 {the entry and its comments are replaced, the rest kept} -body {
-    set block [::weft::bench::clkbuf::block [dict create 2 [point 1700 1450 5]] {{new record}}]
-    set text [::weft::bench::clkbuf::rewrite $sizing $block]
+# Evaluate a sizing text and return its clkbuf and buf tables
+proc tables {text} {
     namespace eval ::weft::sizing {}
-    eval $text
-    list [dict get $::weft::sizing::clkbuf 2] [string match "*old record*" $text] [string match "*# new record*" $text] \
-        [dict exists $::weft::sizing::buf 2]
-} -result {{stages {{wn 605 wp 1700} {wn 605 wp 1450}} taper 4 load 5} 0 1 1}
+    set saved [list $::weft::sizing::clkbuf $::weft::sizing::buf]
+    try {
+        eval $text
+        list $::weft::sizing::clkbuf $::weft::sizing::buf
+    } finally {
+        lassign $saved ::weft::sizing::clkbuf ::weft::sizing::buf
+    }
+}
 
-test clkbuf-rewrite-2 {a table without the entry fails} -body {
-    ::weft::bench::clkbuf::rewrite "namespace eval ::weft::sizing {\n    variable unit {}\n}" "x"
+set wide [::weft::bench::clkbuf::sizing [::weft::bench::clkbuf::grid_point 16 8 1 1660 1430 250 1 500]]
+
+test clkbuf-write-1 {writing drive 16 keeps both entries of drive 4, its record and the buffers} -body {
+    set text [::weft::bench::clkbuf::write_sizing $sizing 16 $wide {drive 16 record}]
+    lassign [tables $text] clkbuf buf
+    list [dict get $clkbuf 4] [dict get $clkbuf 16] [dict get $buf 2 taper] \
+        [regexp -line {^    # CLKBUFX4: Clock buffers, old record of drive 4:$} $text] \
+        [regexp -line {^    # two stages c050, 8.58%; four stages c093, 6.45%.$} $text] \
+        [regexp -line {^    # CLKBUFX16: drive 16 record$} $text] [string match "*# Buffers, their record*" $text]
+} -result {{2 {stages {{wn 605 wp 1660} {wn 605 wp 1430}} taper 4 load 5} 4 {stages {{wn 605 wp 1660} {wn 605 wp 1450} {wn 605 wp 1490} {wn 605 wp 1450}} taper 1.5874 load 9}} {2 {stages {{wn 605 wp 1660 l 250} {wn 605 wp 1430}} taper 8 load 1 load_l 500}} 2 1 1 1 1}
+
+test clkbuf-write-2 {writing drive 4 then replaces its two-stage entry and record, and keeps its four-stage entry and drive 16} -body {
+    set text [::weft::bench::clkbuf::write_sizing $sizing 16 $wide {drive 16 record}]
+    set entry [::weft::bench::clkbuf::sizing [point 1660 1300 1 300 2 500]]
+    set text [::weft::bench::clkbuf::write_sizing $text 4 $entry [string repeat "new drive 4 record " 12]]
+    lassign [tables $text] clkbuf
+    set longest [tcl::mathfunc::max {*}[lmap line [split $text \n] {
+        expr {[string match "    #*" $line] ? [string length $line] : 0}
+    }]]
+    list [dict get $clkbuf 4 2] [dict get $clkbuf 4 4 load] [dict get $clkbuf 16 2 taper] \
+        [string match "*old record*" $text] [regexp -all -line {^    # CLKBUFX4: new drive 4 record new} $text] \
+        [regexp -all {new drive 4 record} [string map [list "\n    # " " "] $text]] \
+        [regexp -line {^    # CLKBUFX16: drive 16 record$} $text] [expr {$longest <= 100}]
+} -result {{stages {{wn 605 wp 1660 l 300 stack 2} {wn 605 wp 1300}} taper 4 load 1 load_l 500} 9 8 0 1 12 1 1}
+
+test clkbuf-write-3 {a written table reads back the same, records included} -body {
+    set text [::weft::bench::clkbuf::write_sizing $sizing 16 $wide {drive 16 record}]
+    set again [::weft::bench::clkbuf::write_sizing $text 16 $wide {drive 16 record}]
+    expr {$again eq $text}
+} -result 1
+
+test clkbuf-write-4 {a table keyed by stage count alone is refused} -body {
+    ::weft::bench::clkbuf::write_sizing "    variable clkbuf \[dict create \\\n        2 \[dict create stages {{wn 605 wp 1660} {wn 605 wp 1430}} taper 4 load 5\]\]" 16 $wide {x}
+} -returnCodes error -result {sizing table's clkbuf entry under 2 is not keyed by stage count; the study reads a table keyed by drive and then stage count}
+
+test clkbuf-write-5 {a table without the entry fails} -body {
+    ::weft::bench::clkbuf::write_sizing "namespace eval ::weft::sizing {\n    variable unit {}\n}" 16 $wide {x}
 } -returnCodes error -result {sizing table has no 'variable clkbuf' entry}
 
-test clkbuf-rewrite-3 {an entry that never closes fails} -body {
-    ::weft::bench::clkbuf::rewrite "    variable clkbuf \[dict create \\\n        2 \[dict create" "x"
+test clkbuf-write-6 {an entry that never closes fails} -body {
+    ::weft::bench::clkbuf::write_sizing "    variable clkbuf \[dict create \\\n        4 \[dict create" 16 $wide {x}
 } -returnCodes error -result {sizing table's clkbuf entry does not end}
 
+test clkbuf-write-7 {an unmarked comment over two drives is refused} -body {
+    ::weft::bench::clkbuf::write_sizing "    # some words\n    variable clkbuf \[dict create 4 {2 {stages {}}} 16 {2 {stages {}}}\]" 16 $wide {x}
+} -returnCodes error -result {sizing table's clkbuf comment names no drive, and the table holds drives 4, 16}
+
+# Report sections
+
+set old_report "# Clock buffer sizing study\n\nWritten by an earlier run on CLKBUFX4's netlists.\n\n| run |\n|---|\n| c000 |\n"
+
+test clkbuf-report-1 {a report from before the sections becomes the section of the drive it names} -body {
+    ::weft::bench::clkbuf::merge_report $old_report 16 "drive 16 body" "How it works."
+} -result {# Clock buffer sizing study
+
+How it works.
+
+## CLKBUFX4
+
+Written by an earlier run on CLKBUFX4's netlists.
+
+| run |
+|---|
+| c000 |
+
+## CLKBUFX16
+
+drive 16 body
+}
+
+test clkbuf-report-2 {writing drive 4 keeps drive 16's section, and drive 16 keeps drive 4's} -body {
+    set text [::weft::bench::clkbuf::merge_report $old_report 16 "drive 16 body" "How it works."]
+    set text [::weft::bench::clkbuf::merge_report $text 4 "drive 4 body" "How it works now."]
+    set text [::weft::bench::clkbuf::merge_report $text 16 "drive 16 again" "How it works now."]
+} -result {# Clock buffer sizing study
+
+How it works now.
+
+## CLKBUFX4
+
+drive 4 body
+
+## CLKBUFX16
+
+drive 16 again
+}
+
+test clkbuf-report-3 {no report yet gives the one section} -body {
+    ::weft::bench::clkbuf::merge_report "" 4 "body" "How."
+} -result "# Clock buffer sizing study\n\nHow.\n\n## CLKBUFX4\n\nbody\n"
+
+test clkbuf-report-4 {a report without sections that names two drives is refused} -body {
+    ::weft::bench::clkbuf::merge_report "# Clock buffer sizing study\n\nCLKBUFX4 and CLKBUFX16\n" 4 "body" "How."
+} -returnCodes error -result {report has no drive sections and names CLKBUFX16, CLKBUFX4, not one}
+
+test clkbuf-report-5 {a report with one drive's section twice is refused} -body {
+    ::weft::bench::clkbuf::merge_report "# Clock buffer sizing study\n\n## CLKBUFX4\n\na\n\n## CLKBUFX4\n\nb\n" 16 "body" "How."
+} -returnCodes error -result {report holds two sections of CLKBUFX4}
+
+# Options
+
+test clkbuf-options-1 {the drive and the first candidates are read, and -rounds may be 0} -body {
+    ::weft::bench::sizing::options {-drive 16 -rounds 0 -first 2} 8 {drive 4 first 0}
+} -result {jobs 4 rounds 0 write 0 drive 16 first 2}
+
+test clkbuf-options-2 {a drive of 0 is refused} -body {
+    ::weft::bench::sizing::options {-drive 0} 8 {drive 4 first 0}
+} -returnCodes error -result {-drive needs a positive integer, got '0'}
+
+test clkbuf-options-3 {the study stops with exit status 1 on a drive without a grid} -body {
+    list [catch {exec [info nameofexecutable] [file join $::test_root bench sizing clkbuf.tcl] -drive 8} message] \
+        [lindex [split $message \n] 0]
+} -result {1 {clkbuf study: -drive must be one of 4, 16, got '8'}}
+
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+if {[info script] eq $::argv0 && $failed} {
+    exit 1
+}

@@ -6,39 +6,9 @@ set root [file dirname [file dirname $bench]]
 source [file join $root src weft.tcl]
 source [file join $bench clkbuf_study.tcl]
 
-set usage "usage: tclsh bench/sizing/clkbuf.tcl \[-jobs N\] \[-rounds N\] \[-write\]"
-set drive 4
-set name CLKBUFX$drive
-set work [file join $root build sizing clkbuf]
-
-# Coarse candidates, in the order they run: P/N of each stage, load, first-stage strength, taper, four stages
-proc coarse {} {
-    set points {}
-    foreach wp1 {1500 1660 1820} {
-        foreach wp2 {1450 1660} {
-            foreach load {0 3 6} {
-                lappend points [dict create stages 2 taper 4 load $load \
-                    widths [list [dict create wn 605 wp $wp1] [dict create wn 605 wp $wp2]]]
-            }
-        }
-    }
-    foreach wp1 {1100 1250} {
-        foreach load {0 2} {
-            lappend points [dict create stages 2 taper 4 load $load \
-                widths [list [dict create wn 420 wp $wp1] [dict create wn 605 wp 1450]]]
-        }
-    }
-    foreach load {0 3} {
-        lappend points [dict create stages 2 taper 2.5 load $load \
-            widths [list [dict create wn 605 wp 1660] [dict create wn 605 wp 1450]]]
-    }
-    foreach load {0 6} {
-        lappend points [dict create stages 4 taper 1.5874 load $load \
-            widths [list [dict create wn 605 wp 1660] [dict create wn 605 wp 1450] \
-                [dict create wn 605 wp 1450] [dict create wn 605 wp 1450]]]
-    }
-    return $points
-}
+set usage "usage: tclsh bench/sizing/clkbuf.tcl \[-drive 4|16\] \[-jobs N\] \[-rounds N\] \[-first N\] \[-write\]"
+set origin bench/sizing/clkbuf.tcl
+set base [file join $root build sizing clkbuf]
 
 proc fail {message} {
     puts stderr "clkbuf study: $message"
@@ -47,55 +17,59 @@ proc fail {message} {
 
 # Build, extract and simulate one candidate in its own folder
 proc candidate {folder} {
-    global root drive name
+    global root origin
     set point [::weft::views::read_file [file join $folder point.txt]]
+    set drive [dict get $point drive]
+    set name CLKBUFX$drive
     set cell [::weft::cells::buffer clkbuf $drive [dict get $point stages] [::weft::bench::clkbuf::sizing $point]]
     set cells [file join $folder cells]
     file mkdir $cells
     ::weft::views::generate $cell $cells
     set netlist [::weft::bench::sizing::extract $root $folder $cells $name]
 
-    # Balance bench at each CI corner
+    # Balance bench at each CI corner; delay and energy from the TT table
     set result [dict create corners {}]
-    dict for {corner run} [::weft::bench::sizing::balance $root $folder $name $netlist bench/sizing/clkbuf.tcl] {
+    set load [::weft::energy::load $cell]
+    set command [list tclsh [file join $::bench clkbuf.tcl] -balance $folder]
+    dict for {corner run} [::weft::bench::sizing::balance $root $folder $name $netlist $origin $command] {
         dict set result corners $corner [::weft::bench::clkbuf::figures [dict get $run output]]
         if {$corner eq "tt_025C_1v80"} {
-            dict set result delay [::weft::bench::clkbuf::small_delay \
-                [::weft::balance::read_table [dict get $run table]]]
+            set rows [::weft::balance::read_table [dict get $run table]]
+            dict set result delay [::weft::bench::clkbuf::small_delay $rows]
+            dict set result energy [::weft::bench::clkbuf::energy $rows $load]
+            dict set result energy_load $load
         }
+    }
+    if {![dict exists $result energy]} {
+        error "the balance bench ran at no tt_025C_1v80 corner, so the candidate has no energy"
     }
     dict set result area [::weft::char::area $name [file join $cells $name $name.lef]]
     ::weft::char::write_file [file join $folder result.txt] $result
 }
 
-# Run candidates, jobs at a time, each in its own folder, and read their results
-proc run_all {points first jobs} {
-    global work bench
-    if {[catch {::weft::bench::sizing::run $work [file join $bench clkbuf.tcl] $points $first $jobs \
-            ::weft::bench::clkbuf::key} results]} {
-        fail $results
-    }
-    return $results
+# Balance bench on a candidate at the corner in the environment, as weft balance runs it on a
+# library cell. The candidate's own description goes in, because the sizing table need not hold
+# an entry of its drive.
+proc balance {folder results} {
+    set point [::weft::views::read_file [file join $folder point.txt]]
+    set cell [::weft::cells::buffer clkbuf [dict get $point drive] [dict get $point stages] \
+        [::weft::bench::clkbuf::sizing $point]]
+    set ::weft::balance::results $results
+    ::weft::balance::main [dict get $cell name] $cell
 }
 
-# One row of the candidate table
-proc row {result} {
-    set point [dict get $result point]
-    set cells {}
-    foreach corner {tt_025C_1v80 ss_100C_1v60} {
-        lappend cells [format %.2f [dict get $result corners $corner worst_pct]]
+# Balance bench of one candidate, when called by balance in the runner
+if {[lindex $argv 0] eq "-balance"} {
+    lassign $argv -> folder flag results
+    if {[llength $argv] != 4 || $flag ne "-results"} {
+        fail "-balance needs a candidate folder, then -results and a folder"
     }
-    foreach corner {tt_025C_1v80 ss_100C_1v60} {
-        lappend cells [format %.2f [dict get $result corners $corner clock_worst_pct]]
+    if {[catch {balance [file normalize $folder] [file normalize $results]} message]} {
+        puts stderr "weft: $message"
+        exit 1
     }
-    set widths [join [lmap stage [dict get $point widths] {format %d/%d [dict get $stage wn] [dict get $stage wp]}] " "]
-    format "| c%03d | %d | %s | %s | %s | %s | %.1f | %.2f |" [dict get $result index] \
-        [dict get $point stages] [dict get $point taper] [dict get $point load] $widths \
-        [join $cells " | "] [dict get $result delay] [dict get $result area]
+    exit 0
 }
-
-set table_head {| run | stages | taper | load | N/P per unit, nm | worst TT % | worst SS % | clock TT % | clock SS % | delay ps | area um2 |
-|---|---|---|---|---|---|---|---|---|---|---|}
 
 # One candidate, when called by the pool
 if {[lindex $argv 0] eq "-candidate"} {
@@ -105,23 +79,61 @@ if {[lindex $argv 0] eq "-candidate"} {
         exit 1
     }
     set result [::weft::views::read_file [file join $folder result.txt]]
-    puts [format "clkbuf study: %s done, worst %.2f%%" [file tail $folder] [::weft::bench::clkbuf::score [dict set result index 0]]]
+    puts [format "clkbuf study: %s done, worst %.2f%%, %.2f fJ" [file tail $folder] \
+        [::weft::bench::clkbuf::score [dict set result index 0]] [dict get $result energy]]
     exit 0
 }
 
 # Read the options
-if {[catch {::weft::bench::sizing::options $argv 8} given]} {
+if {[catch {::weft::bench::sizing::options $argv 8 {drive 4 first 0}} given]} {
     fail "$given\n$usage"
 }
 dict with given {}
+if {$drive ni $::weft::bench::clkbuf::drives} {
+    fail "-drive must be one of [join $::weft::bench::clkbuf::drives {, }], got '$drive'\n$usage"
+}
+set name CLKBUFX$drive
+set work [file join $base X$drive]
+set sizing_path [file join $root tech sizing.tcl]
+if {[catch {::weft::bench::clkbuf::read_sizing [::weft::views::read_file $sizing_path]} found]} {
+    fail "tech/sizing.tcl: $found"
+}
+lassign $found table records
+set current ""
+if {$drive == 4} {
+    if {![dict exists $table 4 2]} {
+        fail "tech/sizing.tcl has no two-stage clkbuf entry of drive 4 to start from"
+    }
+    set current [dict get $table 4 2]
+}
 
-# Keep the candidates that the generator accepts
+# Run candidates, jobs at a time, each in its own folder, and read their results
+proc run_all {points first} {
+    global work bench jobs
+    if {[catch {::weft::bench::sizing::run $work [file join $bench clkbuf.tcl] $points $first $jobs \
+            ::weft::bench::clkbuf::key} results]} {
+        fail $results
+    }
+    return $results
+}
+
+# Keep the candidates that the generator builds as asked, and list the others with its message
 proc feasible {points} {
-    global drive
+    global refused
     set kept {}
     foreach point $points {
-        if {[catch {::weft::cells::buffer clkbuf $drive [dict get $point stages] [::weft::bench::clkbuf::sizing $point]} message]} {
-            puts "clkbuf study: skipped [::weft::bench::clkbuf::key $point]: $message"
+        set key [::weft::bench::clkbuf::key $point]
+        if {[catch {
+            set cell [::weft::cells::buffer clkbuf [dict get $point drive] [dict get $point stages] \
+                [::weft::bench::clkbuf::sizing $point]]
+            ::weft::layout::plan $cell
+            set difference [::weft::bench::clkbuf::drawn $point $cell]
+            if {$difference ne ""} {
+                error "the generator ignored part of the entry: $difference"
+            }
+        } message]} {
+            puts "clkbuf study: skipped $key: $message"
+            lappend refused [list $key $message]
             continue
         }
         lappend kept $point
@@ -129,100 +141,196 @@ proc feasible {points} {
     return $kept
 }
 
+# One row of the candidate table
+proc row {result} {
+    set point [dict get $result point]
+    set cells {}
+    foreach figure {worst_pct clock_worst_pct} {
+        foreach corner {tt_025C_1v80 ss_100C_1v60} {
+            lappend cells [format %.2f [dict get $result corners $corner $figure]]
+        }
+    }
+    set widths [join [lmap stage [dict get $point widths] {format %d/%d [dict get $stage wn] [dict get $stage wp]}] " "]
+    set gates [join [lmap stage [dict get $point widths] {format %s/%s [dict get $stage l] [dict get $stage stack]}] " "]
+    format "| c%03d | %d | %s | %s | %s | %s | %s | %s | %.2f | %.2f | %.1f | %.2f |" [dict get $result index] \
+        [dict get $point stages] [dict get $point taper] [dict get $point load] \
+        [expr {[dict get $point load] > 0 ? [dict get $point load_l] : "-"}] $widths $gates \
+        [join $cells " | "] [dict get $result energy] [expr {1000.0 * [dict get $result energy_load]}] \
+        [dict get $result delay] [dict get $result area]
+}
+
+set table_head {| run | stages | taper | load | load l nm | N/P per unit nm | l nm/stack | worst TT % | worst SS % | clock TT % | clock SS % | energy fJ | energy load fF | delay ps | area um2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|}
+
 file mkdir $work
 set started [clock seconds]
 set seen [dict create]
+set refused {}
 
 # Coarse grid
-set points [feasible [coarse]]
+set points [::weft::bench::clkbuf::coarse $drive $current]
+if {$first > 0} {
+    set points [lrange $points 0 $first-1]
+}
+foreach point $points {
+    dict set seen [::weft::bench::clkbuf::key $point] 1
+}
+set points [feasible $points]
+if {![llength $points]} {
+    fail "the generator builds none of the coarse candidates"
+}
 puts "clkbuf study: $name, [llength $points] coarse candidates, $jobs at a time, one ngspice thread each"
-set results [run_all $points 0 $jobs]
+set results [run_all $points 0]
+set coarse_count [llength $results]
 foreach result $results {
-    dict set seen [::weft::bench::clkbuf::key [dict get $result point]] 1
     puts [row $result]
 }
 
-# Pattern search from the best of each stage count: try one step each way on every axis, and
-# halve the steps when none is better
-foreach stages {2 4} {
-    set steps [dict create wp 80 load 1]
-    set least [dict create wp 20 load 0.5]
-    set best [::weft::bench::clkbuf::best $results $stages]
-    for {set round 1} {$round <= $rounds} {incr round} {
-        set fresh {}
-        foreach point [feasible [::weft::bench::clkbuf::neighbours [dict get $best point] $steps]] {
-            set key [::weft::bench::clkbuf::key $point]
-            if {![dict exists $seen $key]} {
-                dict set seen $key 1
-                lappend fresh $point
-            }
+# Pattern search from the leader: try one step each way on every axis, and halve the steps when
+# none is better
+set steps [dict create wp 80 load 1 l 50 load_l 200]
+set least [dict create wp 20 load 0.5 l 25 load_l 100]
+if {[catch {::weft::bench::clkbuf::leader $results} best]} {
+    fail $best
+}
+for {set round 1} {$round <= $rounds} {incr round} {
+    set fresh {}
+    foreach point [::weft::bench::clkbuf::neighbours [dict get $best point] $steps] {
+        set key [::weft::bench::clkbuf::key $point]
+        if {![dict exists $seen $key]} {
+            dict set seen $key 1
+            lappend fresh $point
         }
-        puts "clkbuf study: $stages stages, round $round from c[format %03d [dict get $best index]], steps wp [dict get $steps wp] nm, load [dict get $steps load], [llength $fresh] new candidates"
-        set new [expr {[llength $fresh] ? [run_all $fresh [llength $results] $jobs] : {}}]
-        foreach result $new {
-            puts [row $result]
-        }
-        lappend results {*}$new
-        set next [::weft::bench::clkbuf::best $results $stages]
-        if {[dict get $next index] == [dict get $best index]} {
-            if {[dict get $steps wp] <= [dict get $least wp] && [dict get $steps load] <= [dict get $least load]} {
-                puts "clkbuf study: no step improves c[format %03d [dict get $best index]] at the smallest steps"
-                break
-            }
-            dict set steps wp [expr {max([dict get $least wp], [dict get $steps wp] / 2)}]
-            dict set steps load [expr {max([dict get $least load], [dict get $steps load] / 2.0)}]
-        }
-        set best $next
     }
+    set fresh [feasible $fresh]
+    puts "clkbuf study: round $round from c[format %03d [dict get $best index]], steps [join [lmap {axis step} $steps {string cat "$axis " [::weft::bench::clkbuf::number $step]}] {, }], [llength $fresh] new candidates"
+    set new [expr {[llength $fresh] ? [run_all $fresh [llength $results]] : {}}]
+    foreach result $new {
+        puts [row $result]
+    }
+    lappend results {*}$new
+    if {[catch {::weft::bench::clkbuf::leader $results} next]} {
+        fail $next
+    }
+    if {[dict get $next index] == [dict get $best index]} {
+        set smallest 1
+        dict for {axis step} $steps {
+            if {$step > [dict get $least $axis]} {
+                set smallest 0
+            }
+        }
+        if {$smallest} {
+            puts "clkbuf study: no step improves c[format %03d [dict get $best index]] at the smallest steps"
+            break
+        }
+        dict for {axis step} $steps {
+            set half [expr {$axis eq "load" ? $step / 2.0 : $step / 2}]
+            dict set steps $axis [expr {max([dict get $least $axis], $half)}]
+        }
+    }
+    set best $next
 }
 
-# Report the table and the choice
-set table [concat [list $table_head] [lmap result $results {row $result}]]
-set chosen [dict create]
-foreach stages {2 4} {
-    dict set chosen $stages [::weft::bench::clkbuf::best $results $stages]
-}
-set winner [::weft::bench::clkbuf::best $results]
+# Print the table, then choose
+set rows [concat [list $table_head] [lmap result $results {row $result}]]
 set seconds [expr {[clock seconds] - $started}]
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
-
-# One line on a chosen candidate
-proc summary {result} {
-    format "c%03d (%s): worst %.2f%%, clock worst %.2f%%, small-load delay %.1f ps, area %.2f um2" \
-        [dict get $result index] [::weft::bench::clkbuf::key [dict get $result point]] \
-        [::weft::bench::clkbuf::score $result] \
-        [tcl::mathfunc::max {*}[lmap {corner figures} [dict get $result corners] {dict get $figures clock_worst_pct}]] \
-        [dict get $result delay] [dict get $result area]
+puts ""
+puts [join $rows \n]
+puts ""
+puts "clkbuf study: [llength $results] candidates run, [llength $refused] skipped, in $seconds s"
+if {[catch {::weft::bench::clkbuf::best $results} chosen]} {
+    fail $chosen
 }
-set lines [list "Best with two stages, the default: [summary [dict get $chosen 2]]." \
-    "Best with four stages: [summary [dict get $chosen 4]]." \
-    "Best of all: c[format %03d [dict get $winner index]]."]
-puts ""
-puts [join $table \n]
-puts ""
-puts "clkbuf study: [llength $results] candidates in $seconds s"
+set chosen_point [dict get $chosen point]
+set chosen_name c[format %03d [dict get $chosen index]]
+
+# Weigh the choice against the current entry of drive 4
+set replace 1
+set decision ""
+if {$drive == 4} {
+    set current_key [::weft::bench::clkbuf::key [::weft::bench::clkbuf::point 4 2 $current]]
+    set current_result ""
+    foreach result $results {
+        if {[::weft::bench::clkbuf::key [dict get $result point]] eq $current_key} {
+            set current_result $result
+        }
+    }
+    if {$current_result eq ""} {
+        fail "the current entry ($current_key) has no result to weigh the choice against"
+    }
+    lassign [::weft::bench::clkbuf::replaces $current_result $chosen] replace why
+    set decision [expr {$replace ? "The two-stage entry of drive 4 is replaced by $chosen_name: $why." \
+        : "The two-stage entry of drive 4 is kept: $why."}]
+}
+
+set figures [format "worst %.2f%% (TT %.2f%%, SS %.2f%%), clock worst %.2f%%, %.2f fJ a cycle, small-load delay %.1f ps, area %.2f um2" \
+    [::weft::bench::clkbuf::score $chosen] \
+    [dict get $chosen corners tt_025C_1v80 worst_pct] [dict get $chosen corners ss_100C_1v60 worst_pct] \
+    [tcl::mathfunc::max {*}[lmap {corner values} [dict get $chosen corners] {dict get $values clock_worst_pct}]] \
+    [dict get $chosen energy] [dict get $chosen delay] [dict get $chosen area]]
+set lines [list "Chosen: $chosen_name ([::weft::bench::clkbuf::key $chosen_point]), $figures. [::weft::bench::clkbuf::reason $results $chosen]"]
+if {$decision ne ""} {
+    lappend lines "" $decision
+}
+if {!$write} {
+    lappend lines "" "This run was made without -write, so it left tech/sizing.tcl as it was."
+} elseif {$drive == 4 && !$replace} {
+    lappend lines "" "Nothing was written into tech/sizing.tcl."
+} else {
+    lappend lines "" "The choice was written into tech/sizing.tcl as $name's two-stage entry."
+}
 puts [join $lines \n]
 
-set report [list "# Clock buffer sizing study" "" \
-    "Written by `tclsh bench/sizing/clkbuf.tcl -jobs $jobs -rounds $rounds -write` on $date in $seconds s, on $name's RC-extracted netlists (signoff extract), with the balance bench at tt_025C_1v80 and ss_100C_1v60. worst is worst_pct over all 49 table points, clock is clock_worst_pct (input slew up to 0.2823 ns), delay is the mean of rise and fall at TT, 0.1225 ns and 0.5 fF, and area is from the LEF. Load is in units of MOS-capacitor gate per unit of the first stage. The first [llength $points] candidates are the coarse grid, and the rest are the pattern search from the best of each stage count." \
-    "" {*}$table "" {*}$lines ""]
-::weft::char::write_file [file join $work record.md] [join $report \n]
-puts "clkbuf study: record in [::weft::views::relative [file join $work record.md]]"
-
-if {$write} {
-    set record [list \
-        "Clock buffers, by stage count: each stage's N and P width for one unit, first stage first, in nm," \
-        "the taper from stage to stage, and the MOS-capacitor load on the first stage's output in units" \
-        "per unit of the first stage. Each entry is the least worst_pct of its stage count found by" \
-        "bench/sizing/clkbuf.tcl on $date, over [llength $results] candidates on RC-extracted $name at the" \
-        "CI corners (record in reports/clkbuf_sizing.md):" \
-        [format "two stages c%03d, %.2f%%; four stages c%03d, %.2f%%." \
-            [dict get $chosen 2 index] [::weft::bench::clkbuf::score [dict get $chosen 2]] \
-            [dict get $chosen 4 index] [::weft::bench::clkbuf::score [dict get $chosen 4]]]]
-    set path [file join $root tech sizing.tcl]
-    ::weft::char::write_file $path [::weft::bench::clkbuf::rewrite [::weft::views::read_file $path] \
-        [::weft::bench::clkbuf::block [dict map {stages result} $chosen {dict get $result point}] $record]]
-    file mkdir [file join $root reports]
-    ::weft::char::write_file [file join $root reports clkbuf_sizing.md] [join $report \n]
-    puts "clkbuf study: wrote tech/sizing.tcl and reports/clkbuf_sizing.md"
+# Report section of this drive
+set command "tclsh bench/sizing/clkbuf.tcl -drive $drive -jobs $jobs -rounds $rounds[expr {$first > 0 ? " -first $first" : ""}][expr {$write ? " -write" : ""}]"
+set section [list "Written by `$command` on $date in $seconds s. Runs c000 to c[format %03d [expr {$coarse_count - 1}]] are the coarse grid, and the rest are the pattern search, which starts from the best run so far in the order of the choice." \
+    "" {*}$rows ""]
+if {[llength $refused]} {
+    lappend section "The generator refused these candidates, which did not run:" "" "| candidate | message |" "|---|---|"
+    foreach item $refused {
+        lassign $item key message
+        lappend section "| $key | [string map [list | \\| \n " "] $message] |"
+    }
+    lappend section ""
 }
+lappend section {*}$lines
+set head "Each candidate is built with `::weft::cells::buffer`, extracted with RC by `signoff extract` and run through the balance bench at tt_025C_1v80 and ss_100C_1v60. worst is worst_pct over all 49 table points and clock is clock_worst_pct (input slew up to 0.2823 ns). The energy is that of one cycle at TT with a 0.1224745 ns input slew and a load of 4 units of the candidate's own output stage (the energy load, from INVX1's input capacitance in the TT Liberty), taken from the candidate's TT balance table, linear in load between the two table loads around it, as rise plus fall internal energy plus C VDD^2 at 1.80 V. delay is the mean of rise and fall at TT, 0.1225 ns and 0.5 fF, and area is from the LEF. load is the MOS-capacitor gate on n1 in units per unit of the first stage, and l/stack gives each stage's gate length and series devices. N is 605 nm per unit in every stage. A candidate whose worst is above 10% is never chosen. Among those at most 9%, the least energy wins, then the smaller area, the shorter delay and the earlier run. When none is within 9%, the least worst wins, then the same order. For drive 4 the first candidate is the entry in tech/sizing.tcl when the run began, and -write writes the choice over it only when the choice draws less energy at an equal or smaller area."
+
+set record_path [file join $base record.md]
+set old [expr {[file exists $record_path] ? [::weft::views::read_file $record_path] : ""}]
+if {[catch {::weft::bench::clkbuf::merge_report $old $drive [join $section \n] $head} text]} {
+    fail "[::weft::views::relative $record_path]: $text"
+}
+::weft::char::write_file $record_path $text
+puts "clkbuf study: record in [::weft::views::relative $record_path]"
+
+if {!$write} {
+    exit 0
+}
+
+# Write the sizing table first when the choice goes in, then the report
+set report_path [file join $root reports clkbuf_sizing.md]
+set old [expr {[file exists $report_path] ? [::weft::views::read_file $report_path] : ""}]
+if {[catch {::weft::bench::clkbuf::merge_report $old $drive [join $section \n] $head} report]} {
+    fail "reports/clkbuf_sizing.md: $report"
+}
+if {$replace} {
+    set record [list "The two-stage entry is $chosen_name of `$command` on $date, over [llength $results] candidates on RC-extracted $name at the CI corners (record in reports/clkbuf_sizing.md): $figures. [::weft::bench::clkbuf::reason $results $chosen]"]
+    if {$drive == 4} {
+        lappend record "Against the entry before it, $why."
+    }
+    if {[dict exists $table $drive 4]} {
+        lappend record "The four-stage entry stays as an earlier run chose it."
+    }
+    set record [join $record " "]
+    if {[catch {::weft::bench::clkbuf::write_sizing [::weft::views::read_file $sizing_path] $drive \
+            [::weft::bench::clkbuf::sizing $chosen_point] $record} text]} {
+        fail "tech/sizing.tcl: $text"
+    }
+    ::weft::char::write_file $sizing_path $text
+    puts "clkbuf study: wrote $name's two-stage entry into tech/sizing.tcl"
+}
+file mkdir [file dirname $report_path]
+::weft::char::write_file $report_path $report
+puts "clkbuf study: wrote reports/clkbuf_sizing.md"

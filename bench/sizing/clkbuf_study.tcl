@@ -9,24 +9,236 @@ namespace eval ::weft::bench::clkbuf {
     # Point of the delay table that gives the small-load delay: slew in ns, load in pF
     variable small_slew 0.1224745
     variable small_load 0.0005
+
+    # Energy point: TT table slew in ns and supply in V; the load comes from ::weft::energy::load
+    variable energy_slew 0.1224745
+    variable energy_vdd 1.80
+
+    # A candidate whose score is above limit is never chosen. Among those at most preferred,
+    # the least energy wins.
+    variable limit 10
+    variable preferred 9
+
+    # Defaults of the optional keys of a sizing entry, in nm and devices
+    variable default_l 150
+    variable default_stack 1
+    variable default_load_l 150
+
+    # Drives that have a coarse grid
+    variable drives {4 16}
+}
+
+# Value of an optional key of a dict, or its default
+proc ::weft::bench::clkbuf::optional {values key default} {
+    expr {[dict exists $values $key] ? [dict get $values $key] : $default}
+}
+
+# A point from a sizing entry, with every optional key filled in
+proc ::weft::bench::clkbuf::point {drive stages entry} {
+    variable default_l
+    variable default_stack
+    variable default_load_l
+    set widths [lmap stage [dict get $entry stages] {
+        foreach {key default} [list l $default_l stack $default_stack] {
+            if {![dict exists $stage $key]} {
+                dict set stage $key $default
+            }
+        }
+        set stage
+    }]
+    set point [dict merge [dict remove $entry stages] [dict create drive $drive stages $stages widths $widths]]
+    if {![dict exists $point load_l]} {
+        dict set point load_l $default_load_l
+    }
+    return $point
+}
+
+# Short text of a number: no trailing zeros
+proc ::weft::bench::clkbuf::number {value} {
+    format %g $value
+}
+
+# Text of one stage: N/P per unit, then l and stack where they are not the defaults
+proc ::weft::bench::clkbuf::stage_text {stage} {
+    variable default_l
+    variable default_stack
+    set text [format %d/%d [dict get $stage wn] [dict get $stage wp]]
+    if {[optional $stage l $default_l] != $default_l} {
+        append text :l[number [dict get $stage l]]
+    }
+    if {[optional $stage stack $default_stack] != $default_stack} {
+        append text :s[dict get $stage stack]
+    }
+    foreach key [lsort [dict keys [dict remove $stage wn wp l stack]]] {
+        append text :$key[dict get $stage $key]
+    }
+    return $text
 }
 
 # Canonical text of a candidate, used to run each one once
 proc ::weft::bench::clkbuf::key {point} {
-    set widths [lmap stage [dict get $point widths] {
-        format %d/%d [dict get $stage wn] [dict get $stage wp]
-    }]
-    format "S%d T%s L%s %s" [dict get $point stages] [dict get $point taper] \
-        [dict get $point load] [join $widths " "]
+    variable default_load_l
+    set text [format "X%d S%d T%s L%s" [dict get $point drive] [dict get $point stages] \
+        [number [dict get $point taper]] [number [dict get $point load]]]
+    set load_l [optional $point load_l $default_load_l]
+    if {[dict get $point load] > 0 && $load_l != $default_load_l} {
+        append text " LL[number $load_l]"
+    }
+    foreach key [lsort [dict keys [dict remove $point drive stages taper load load_l widths]]] {
+        append text " $key[dict get $point $key]"
+    }
+    append text " " [join [lmap stage [dict get $point widths] {stage_text $stage}] " "]
 }
 
-# The sizing-table entry of a candidate
+# The sizing-table entry of a candidate, without the optional keys at their defaults
 proc ::weft::bench::clkbuf::sizing {point} {
-    dict create stages [dict get $point widths] taper [dict get $point taper] load [dict get $point load]
+    variable default_l
+    variable default_stack
+    variable default_load_l
+    set stages [lmap stage [dict get $point widths] {
+        if {[optional $stage l $default_l] == $default_l} {
+            set stage [dict remove $stage l]
+        }
+        if {[optional $stage stack $default_stack] == $default_stack} {
+            set stage [dict remove $stage stack]
+        }
+        set stage
+    }]
+    set entry [dict create stages $stages taper [dict get $point taper] load [dict get $point load]]
+    set load_l [optional $point load_l $default_load_l]
+    if {[dict get $point load] > 0 && $load_l != $default_load_l} {
+        dict set entry load_l $load_l
+    }
+    dict merge $entry [dict remove $point drive stages taper load load_l widths]
 }
 
-# Candidates one step away on each axis: each stage's P width, then the load
+# Units of the first stage of a point
+proc ::weft::bench::clkbuf::first_units {point} {
+    expr {double([dict get $point drive]) / [dict get $point taper] ** ([dict get $point stages] - 1)}
+}
+
+# A two-stage point of N 605 nm a unit, with the first stage's gate length and stack and the load's
+# gate length
+proc ::weft::bench::clkbuf::grid_point {drive taper load wp1 wp2 {l1 150} {stack1 1} {load_l 150}} {
+    dict create drive $drive stages 2 taper $taper load $load load_l $load_l \
+        widths [list [dict create wn 605 wp $wp1 l $l1 stack $stack1] [dict create wn 605 wp $wp2 l 150 stack 1]]
+}
+
+# Coarse candidates of a drive, in the order they run; drive 4 starts with the current entry
+#   A weak first stage (long gate, two devices in series, or for drive 16 a small first stage) or a
+#   load on n1 slows n1 so that the output stage follows the input ramp. A long-channel load gives
+#   the same capacitance in fewer columns.
+proc ::weft::bench::clkbuf::coarse {drive {current ""}} {
+    set points {}
+    switch -- $drive {
+        4 {
+            if {$current eq ""} {
+                error "drive 4 starts from the current two-stage entry, and none was given"
+            }
+            lappend points [point 4 2 $current]
+
+            # Long-channel loads of about the current capacitance
+            foreach {load load_l} {2 350 1.5 500 1 750} {
+                lappend points [grid_point 4 4 $load 1660 1430 150 1 $load_l]
+            }
+
+            # Longer first-stage gate, with less load
+            foreach l1 {200 300 400} {
+                foreach load {0 1 2.5} {
+                    lappend points [grid_point 4 4 $load 1660 1430 $l1]
+                }
+            }
+
+            # Two first-stage devices in series
+            foreach l1 {150 250} {
+                foreach load {0 1 2.5} {
+                    lappend points [grid_point 4 4 $load 1660 1430 $l1 2]
+                }
+            }
+
+            # Weak first stage with a long-channel load
+            lappend points [grid_point 4 4 1 1660 1430 300 1 500]
+            lappend points [grid_point 4 4 1 1660 1430 150 2 500]
+
+            # P widths around the long first-stage gate
+            foreach {wp1 wp2} {1500 1430 1820 1430 1660 1300 1660 1580} {
+                lappend points [grid_point 4 4 1 $wp1 $wp2 300]
+            }
+        }
+        16 {
+            # First stage of 4 units
+            foreach l1 {150 300} {
+                foreach load {0 2 4} {
+                    lappend points [grid_point 16 4 $load 1660 1430 $l1]
+                }
+            }
+            lappend points [grid_point 16 4 5 1660 1430]
+
+            # First stage of 2 units
+            foreach l1 {150 250 400} {
+                foreach load {0 1 2.5} {
+                    lappend points [grid_point 16 8 $load 1660 1430 $l1]
+                }
+            }
+
+            # First stage of 1 unit, which alone can take two devices in series
+            foreach {l1 stack1} {150 1 250 1 150 2} {
+                foreach load {0 1 2.5} {
+                    lappend points [grid_point 16 16 $load 1660 1430 $l1 $stack1]
+                }
+            }
+
+            # Long-channel loads
+            foreach taper {4 8 16} load {2 1 1} {
+                lappend points [grid_point 16 $taper $load 1660 1430 150 1 500]
+            }
+
+            # P widths around the 2-unit first stage with a longer gate
+            foreach {wp1 wp2} {1500 1430 1820 1430 1660 1300 1660 1580} {
+                lappend points [grid_point 16 8 1 $wp1 $wp2 250]
+            }
+        }
+        default {
+            variable drives
+            error "no coarse grid for drive $drive (drives: [join $drives {, }])"
+        }
+    }
+    return $points
+}
+
+# Whether a described cell holds the gate lengths and stacks that a point asks for; empty when it
+# does, else the first difference
+proc ::weft::bench::clkbuf::drawn {point description} {
+    variable default_stack
+    set index 0
+    foreach stage [dict get $point widths] cell [dict get $description stages] {
+        incr index
+        if {$cell eq ""} {
+            return "the cell has no stage $index"
+        }
+        if {[dict get $cell l] != [dict get $stage l]} {
+            return "stage $index is drawn with l [dict get $cell l] nm, not [dict get $stage l] nm"
+        }
+        set stack [optional $cell stack $default_stack]
+        if {$stack != [dict get $stage stack]} {
+            return "stage $index is drawn with stack $stack, not [dict get $stage stack]"
+        }
+    }
+    if {[dict get $point load] > 0} {
+        foreach device [optional $description loads {}] {
+            if {[dict get $device l] != [dict get $point load_l]} {
+                return "the load on n1 is drawn with l [dict get $device l] nm, not [dict get $point load_l] nm"
+            }
+        }
+    }
+    return ""
+}
+
+# Candidates one step away on each axis: each stage's P width, the load, the first stage's gate
+# length and the load's gate length, where the point has a load
 proc ::weft::bench::clkbuf::neighbours {point steps} {
+    variable default_l
+    variable default_load_l
     set grid 5
     set result {}
     set count [llength [dict get $point widths]]
@@ -45,7 +257,26 @@ proc ::weft::bench::clkbuf::neighbours {point steps} {
         if {$load < 0} {
             continue
         }
-        lappend result [dict replace $point load [format %g $load]]
+        lappend result [dict replace $point load [number $load]]
+    }
+    foreach sign {-1 1} {
+        set widths [dict get $point widths]
+        set stage [lindex $widths 0]
+        set l [expr {int(round(([dict get $stage l] + $sign * [dict get $steps l]) / double($grid))) * $grid}]
+        if {$l < $default_l} {
+            continue
+        }
+        lset widths 0 [dict set stage l $l]
+        lappend result [dict replace $point widths $widths]
+    }
+    if {[dict get $point load] > 0} {
+        foreach sign {-1 1} {
+            set load_l [expr {int(round(([dict get $point load_l] + $sign * [dict get $steps load_l]) / double($grid))) * $grid}]
+            if {$load_l < $default_load_l} {
+                continue
+            }
+            lappend result [dict replace $point load_l $load_l]
+        }
     }
     return $result
 }
@@ -90,6 +321,14 @@ proc ::weft::bench::clkbuf::small_delay {rows} {
     error "balance table has no point at $small_slew ns and $small_load pF"
 }
 
+# Energy per cycle at the energy point, in fJ, from the rows of a TT balance table
+proc ::weft::bench::clkbuf::energy {rows load} {
+    variable energy_slew
+    variable energy_vdd
+    set figures [::weft::energy::at $rows $energy_slew $load]
+    ::weft::energy::per_cycle [dict get $figures rise_energy_fJ] [dict get $figures fall_energy_fJ] $load $energy_vdd
+}
+
 # A candidate's score: its largest worst_pct over the corners
 proc ::weft::bench::clkbuf::score {result} {
     set worst {}
@@ -97,15 +336,45 @@ proc ::weft::bench::clkbuf::score {result} {
         lappend worst [dict get $figures worst_pct]
     }
     if {![llength $worst]} {
-        error "candidate [dict get $result index] has no corner"
+        error "candidate [name $result] has no corner"
     }
     return [tcl::mathfunc::max {*}$worst]
 }
 
-# Order two results: lower score, then shorter small-load delay, then smaller area, then earlier
+proc ::weft::bench::clkbuf::name {result} {
+    format c%03d [dict get $result index]
+}
+
+# A positive figure of a result, or an error that names the candidate
+proc ::weft::bench::clkbuf::figure {result key} {
+    if {![dict exists $result $key]} {
+        error "candidate [name $result] has no $key"
+    }
+    set value [dict get $result $key]
+    if {![regexp "^$::weft::wave::number\$" $value] || $value <= 0} {
+        error "candidate [name $result] has $key '$value', not a positive number"
+    }
+    return $value
+}
+
+# Keys that order results: the tier, then within the preferred tier energy first and outside it
+# the score first
+proc ::weft::bench::clkbuf::order {result} {
+    variable limit
+    variable preferred
+    set score [score $result]
+    set energy [figure $result energy]
+    set area [figure $result area]
+    set delay [figure $result delay]
+    if {$score <= $preferred} {
+        return [list 0 $energy $area $delay [dict get $result index]]
+    }
+    list [expr {$score <= $limit ? 1 : 2}] $score $energy $area $delay [dict get $result index]
+}
+
+# Order two results by their keys
 proc ::weft::bench::clkbuf::compare {a b} {
-    foreach value [list [score $a] [dict get $a delay] [dict get $a area]] \
-            other [list [score $b] [dict get $b delay] [dict get $b area]] {
+    foreach value [order $a] other [order $b] {
         if {$value < $other} {
             return -1
         }
@@ -113,32 +382,282 @@ proc ::weft::bench::clkbuf::compare {a b} {
             return 1
         }
     }
-    return [expr {[dict get $a index] < [dict get $b index] ? -1 : [dict get $a index] > [dict get $b index]}]
+    return 0
 }
 
-# The best of a list of results, optionally among one stage count
-proc ::weft::bench::clkbuf::best {results {stages ""}} {
+# The first result in the order, whether or not it may be chosen; every result must have its figures
+proc ::weft::bench::clkbuf::leader {results} {
+    if {![llength $results]} {
+        error "no candidate to choose from"
+    }
     set best {}
     foreach result $results {
-        if {$stages ne "" && [dict get $result point stages] != $stages} {
-            continue
-        }
+        order $result
         if {![llength $best] || [compare $result $best] < 0} {
             set best $result
         }
     }
-    if {![llength $best]} {
-        error "no candidate[expr {$stages eq "" ? "" : " with $stages stages"}] to choose from"
+    return $best
+}
+
+# The chosen result: the first in the order, which must be within the limit
+proc ::weft::bench::clkbuf::best {results} {
+    variable limit
+    set best [leader $results]
+    if {[score $best] > $limit} {
+        error [format "no candidate has a worst_pct within %s%% at both CI corners; the least is %s, %.4f%%" \
+            $limit [name $best] [score $best]]
     }
     return $best
 }
 
-# Replace the clkbuf entry of the sizing table, with the comment lines just above it
-proc ::weft::bench::clkbuf::rewrite {text block} {
-    ::weft::bench::sizing::rewrite $text clkbuf $block
+# Why the chosen result won, in one sentence
+proc ::weft::bench::clkbuf::reason {results chosen} {
+    variable limit
+    variable preferred
+    set within 0
+    set allowed 0
+    foreach result $results {
+        incr within [expr {[score $result] <= $preferred}]
+        incr allowed [expr {[score $result] <= $limit}]
+    }
+    if {[score $chosen] <= $preferred} {
+        return [format "It draws the least energy of the candidates whose worst_pct is at most %s%% at both CI corners (%d of %d)." \
+            $preferred $within [llength $results]]
+    }
+    format "No candidate is within %s%%, and it has the least worst_pct of those within %s%% (%d of %d)." \
+        $preferred $limit $allowed [llength $results]
 }
 
-# Text of the clkbuf entry for chosen points keyed by stage count, with the run's record
-proc ::weft::bench::clkbuf::block {chosen record} {
-    ::weft::bench::sizing::entries clkbuf $chosen $record
+# Whether the chosen result replaces the current entry: it must draw less energy at an equal or
+# smaller area. Returns {replace reason}.
+proc ::weft::bench::clkbuf::replaces {current chosen} {
+    set energy [figure $chosen energy]
+    set area [figure $chosen area]
+    set old_energy [figure $current energy]
+    set old_area [figure $current area]
+    set figures [format "%s draws %.2f fJ at %.2f um2, the current entry (%s) %.2f fJ at %.2f um2" \
+        [name $chosen] $energy $area [name $current] $old_energy $old_area]
+    if {[dict get $chosen index] == [dict get $current index]} {
+        return [list 0 "the current entry ([name $current]) is itself the choice"]
+    }
+    if {$energy >= $old_energy} {
+        return [list 0 "$figures, so the choice draws no less energy"]
+    }
+    if {$area > $old_area} {
+        return [list 0 "$figures, so the choice draws less energy but takes more area"]
+    }
+    list 1 "$figures, so the choice draws less energy at an equal or smaller area"
+}
+
+# Words of a text in lines of at most width characters
+proc ::weft::bench::clkbuf::wrap {text width} {
+    set lines {}
+    set line ""
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne "" && [string length "$line $word"] > $width} {
+            lappend lines $line
+            set line $word
+        } else {
+            set line [expr {$line eq "" ? $word : "$line $word"}]
+        }
+    }
+    if {$line ne ""} {
+        lappend lines $line
+    }
+    return $lines
+}
+
+# Text of a stage dict in the table: wn and wp first
+proc ::weft::bench::clkbuf::stage_entry {stage} {
+    set words [list wn [dict get $stage wn] wp [dict get $stage wp]]
+    dict for {key value} [dict remove $stage wn wp] {
+        lappend words $key $value
+    }
+    return "{[join $words { }]}"
+}
+
+# Text of an entry in the table: stages, taper and load first
+proc ::weft::bench::clkbuf::entry_text {entry} {
+    set words [list stages "{[join [lmap stage [dict get $entry stages] {stage_entry $stage}] { }]}" \
+        taper [dict get $entry taper] load [dict get $entry load]]
+    dict for {key value} [dict remove $entry stages taper load] {
+        lappend words $key $value
+    }
+    return "\[dict create [join $words { }]\]"
+}
+
+# Lines of the clkbuf entry: each drive, then each stage count
+proc ::weft::bench::clkbuf::table_lines {table} {
+    set drives [lsort -integer [dict keys $table]]
+    set lines [list "    variable clkbuf \[dict create \\"]
+    foreach drive $drives {
+        set counts [lsort -integer [dict keys [dict get $table $drive]]]
+        lappend lines "        $drive \[dict create \\"
+        foreach count $counts {
+            set text "            $count [entry_text [dict get $table $drive $count]]"
+            if {$count != [lindex $counts end]} {
+                append text " \\"
+            } elseif {$drive != [lindex $drives end]} {
+                append text "\] \\"
+            } else {
+                append text "\]\]"
+            }
+            lappend lines $text
+        }
+    }
+    return $lines
+}
+
+# Clock buffer table and each drive's record from the sizing table's text
+#   Returns {table records}; records by drive, each a list of lines
+proc ::weft::bench::clkbuf::read_sizing {text} {
+    set lines [split $text \n]
+    set start [lsearch -regexp $lines {^\s*variable\s+clkbuf\s}]
+    if {$start < 0} {
+        error "sizing table has no 'variable clkbuf' entry"
+    }
+    set end $start
+    while {![info complete [join [lrange $lines $start $end] \n]\n]} {
+        incr end
+        if {$end >= [llength $lines]} {
+            error "sizing table's clkbuf entry does not end"
+        }
+    }
+
+    # Evaluate the entry alone, away from the running tool
+    set safe [interp create -safe]
+    try {
+        if {[catch {$safe eval [list namespace eval ::sizing [join [lrange $lines $start $end] \n]]} message]} {
+            error "sizing table's clkbuf entry does not evaluate: $message"
+        }
+        set table [$safe eval {set ::sizing::clkbuf}]
+    } finally {
+        interp delete $safe
+    }
+
+    # Check the shape: drive, then stage count, then an entry with stages
+    if {[catch {dict size $table}]} {
+        error "sizing table's clkbuf entry is not a dict"
+    }
+    dict for {drive counts} $table {
+        if {![string is integer -strict $drive] || $drive < 1} {
+            error "sizing table's clkbuf entry is keyed by '$drive', not by drive"
+        }
+        if {[catch {dict size $counts}] || [dict exists $counts stages]} {
+            error "sizing table's clkbuf entry under $drive is not keyed by stage count; the study reads a table keyed by drive and then stage count"
+        }
+        dict for {count entry} $counts {
+            if {![string is integer -strict $count] || [catch {dict exists $entry stages} found] || !$found} {
+                error "sizing table's clkbuf entry $drive $count is not a sizing entry"
+            }
+        }
+    }
+
+    # Split the comment above into the general part and one record a drive
+    set comment {}
+    set top $start
+    while {$top > 0 && [regexp {^\s*#} [lindex $lines $top-1]]} {
+        incr top -1
+        set comment [linsert $comment 0 [regsub {^\s*# ?} [lindex $lines $top] ""]]
+    }
+    set records [dict create]
+    set drive ""
+    set marked 0
+    foreach line $comment {
+        if {[regexp {^CLKBUFX([1-9][0-9]*): ?(.*)$} $line -> drive rest]} {
+            set marked 1
+            dict set records $drive [list $rest]
+            continue
+        }
+        if {$line eq ""} {
+            set drive ""
+            continue
+        }
+        if {$drive ne ""} {
+            dict lappend records $drive $line
+        }
+    }
+
+    # A comment without records is the record of the one drive in the table
+    if {!$marked && [llength $comment]} {
+        if {[dict size $table] != 1} {
+            error "sizing table's clkbuf comment names no drive, and the table holds drives [join [dict keys $table] {, }]"
+        }
+        dict set records [lindex [dict keys $table] 0] [lsearch -all -inline -not -exact $comment ""]
+    }
+    list $table $records
+}
+
+# Sizing table text with a drive's two-stage entry and record replaced, the rest kept
+#   The record is one paragraph of text, wrapped here
+proc ::weft::bench::clkbuf::write_sizing {text drive entry record} {
+    lassign [read_sizing $text] table records
+    dict set table $drive 2 $entry
+    set lines [wrap "CLKBUFX$drive: $record" 94]
+    lset lines 0 [regsub {^CLKBUFX[0-9]+: } [lindex $lines 0] ""]
+    dict set records $drive $lines
+    set lines {
+        "Clock buffers, by drive and then stage count. Each stage gives its N and P width for one unit"
+        "in nm, first stage first, and may give its gate length l in nm (150 unless given) and, for a"
+        "stage of one finger a device, its series stack (1 unless given). taper is the ratio from stage"
+        "to stage, load the MOS-capacitor gate on n1 in units per unit of the first stage, and load_l"
+        "the gate length of those devices in nm (150 unless given). Each drive's record follows."
+    }
+    foreach key [lsort -integer [dict keys $records]] {
+        if {![dict exists $table $key]} {
+            continue
+        }
+        set body [dict get $records $key]
+        lappend lines "" "CLKBUFX$key: [lindex $body 0]" {*}[lrange $body 1 end]
+    }
+    set block [lmap line $lines {string trimright "    # $line"}]
+    lappend block {*}[table_lines $table]
+    ::weft::bench::sizing::rewrite $text clkbuf [join $block \n]
+}
+
+# Report text with one drive's section replaced and the others kept, in order of drive
+proc ::weft::bench::clkbuf::merge_report {text drive section head} {
+    set sections [dict create]
+    set lines [split [string trimright $text \n] \n]
+    set current ""
+    set body {}
+    set loose {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^## CLKBUFX([1-9][0-9]*)\s*$} $line -> found]} {
+            if {$current ne ""} {
+                dict set sections $current [string trim [join $body \n] \n]
+            }
+            if {[dict exists $sections $found]} {
+                error "report holds two sections of CLKBUFX$found"
+            }
+            set current $found
+            set body {}
+            continue
+        }
+        if {$current eq ""} {
+            lappend loose $line
+        } else {
+            lappend body $line
+        }
+    }
+    if {$current ne ""} {
+        dict set sections $current [string trim [join $body \n] \n]
+    }
+
+    # A report from before the sections is the record of the one drive that it names
+    if {![dict size $sections] && [string trim [join $loose \n]] ne ""} {
+        set named [lsort -unique [regexp -all -inline {CLKBUFX[1-9][0-9]*} [join $loose \n]]]
+        if {[llength $named] != 1} {
+            error "report has no drive sections and names [expr {[llength $named] ? [join $named {, }] : "no clock buffer"}], not one"
+        }
+        dict set sections [string range [lindex $named 0] 7 end] [string trim [join $loose \n] \n]
+    }
+
+    dict set sections $drive [string trim $section \n]
+    set out [list "# Clock buffer sizing study" "" $head]
+    foreach key [lsort -integer [dict keys $sections]] {
+        lappend out "" "## CLKBUFX$key" "" [dict get $sections $key]
+    }
+    return [join $out \n]\n
 }

@@ -2,26 +2,28 @@
 
 namespace eval ::weft::bench::sizing {}
 
-# Read a study's options into jobs, rounds and write, and check that its tools are on PATH
-proc ::weft::bench::sizing::options {words rounds} {
-    set given [dict create jobs 4 rounds $rounds write 0]
+# Read a study's options into jobs, rounds and write, and any extra positive whole-number options
+# given by name and default, and check that its tools are on PATH
+proc ::weft::bench::sizing::options {words rounds {extra {}}} {
+    set given [dict merge [dict create jobs 4 rounds $rounds write 0] $extra]
+    set counted [concat -jobs -rounds [lmap name [dict keys $extra] {string cat - $name}]]
     for {set i 0} {$i < [llength $words]} {incr i} {
         set word [lindex $words $i]
-        switch -- $word {
-            -jobs - -rounds {
-                incr i
-                set value [lindex $words $i]
-                if {![string is integer -strict $value] || $value < 1} {
-                    error "$word needs a positive integer, got '$value'"
+        if {$word in $counted} {
+            incr i
+            set value [lindex $words $i]
+            if {$word eq "-rounds"} {
+                if {![string is integer -strict $value] || $value < 0} {
+                    error "-rounds needs a whole number, got '$value'"
                 }
-                dict set given [string range $word 1 end] $value
+            } elseif {![string is integer -strict $value] || $value < 1} {
+                error "$word needs a positive integer, got '$value'"
             }
-            -write {
-                dict set given write 1
-            }
-            default {
-                error "unknown option '$word'"
-            }
+            dict set given [string range $word 1 end] [expr {$value}]
+        } elseif {$word eq "-write"} {
+            dict set given write 1
+        } else {
+            error "unknown option '$word'"
         }
     }
     foreach tool {ngspice signoff magic xschem xargs} {
@@ -85,8 +87,11 @@ proc ::weft::bench::sizing::extract {root folder cells name} {
 }
 
 # Run the balance bench on a netlist at each CI corner, each in a folder of its own, and
-# return each corner's figures and table file
-proc ::weft::bench::sizing::balance {root folder name netlist origin} {
+# return each corner's figures and table file; command runs the bench, weft balance unless given
+proc ::weft::bench::sizing::balance {root folder name netlist origin {command ""}} {
+    if {![llength $command]} {
+        set command [list tclsh [file join $root bin weft] balance $name]
+    }
     set result [dict create]
     foreach corner [::weft::corners::select ci] {
         set run [file join $folder [dict get $corner name]]
@@ -97,7 +102,7 @@ proc ::weft::bench::sizing::balance {root folder name netlist origin} {
             SIGNOFF_DIR=$run SIGNOFF_CORNER=[dict get $corner name] \
             SIGNOFF_PROCESS=[dict get $corner process] SIGNOFF_VDD=[dict get $corner vdd] \
             SIGNOFF_TEMP=[dict get $corner temp] SIGNOFF_SEED=1]
-        if {[catch {exec env {*}$env tclsh [file join $root bin weft] balance $name -results $run 2>@1} output]} {
+        if {[catch {exec env {*}$env {*}$command -results $run 2>@1} output]} {
             error "balance bench failed at [dict get $corner name] in $run:\n$output"
         }
         ::weft::char::write_file [file join $run balance.out] $output

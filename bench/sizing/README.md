@@ -38,4 +38,4 @@ The table below is the output of `tclsh bench/sizing/run.tcl` on the current dec
 | 3.1 | 58.98 | 53.52 | -5.46 |
 | 3.2 | 59.90 | 53.43 | -6.47 |
 
-On schematic devices, rise and fall delay are equal at P/N 2.668 (N 0.620 um, P 1.645 um). The unit in `tech/sizing.tcl` comes instead from the same fanout-of-4 circuit on RC-extracted layouts, in the layout study (`bench/layout/study.tcl`), which finds P/N 2.73 and N 0.605 um, P 1.660 um. This bench stays as the quick pre-layout estimate, and it no longer writes the sizing table. Clock buffers are sized by a separate study on extracted layouts, `clkbuf.tcl`, which the main README describes under Clock buffer sizing. Its arithmetic (the score, the choice, the neighbours of a point and the rewrite of the sizing table) is in `clkbuf_study.tcl`, and `tests/clkbuf_study.test` covers it. Buffers are sized by `buf.tcl`, which the main README describes under Buffer sizing, with its arithmetic and deck in `buf_study.tcl` and its tests in `tests/buf_study.test`. Both studies share `runner.tcl`, which writes the corner header, sets up a folder for each candidate, extracts it with `signoff extract`, runs the candidates through `xargs`, reads their results, runs the balance bench at the CI corners and rewrites one entry of the sizing table.
+On schematic devices, rise and fall delay are equal at P/N 2.668 (N 0.620 um, P 1.645 um). The unit in `tech/sizing.tcl` comes instead from the same fanout-of-4 circuit on RC-extracted layouts, in the layout study (`bench/layout/study.tcl`), which finds P/N 2.73 and N 0.605 um, P 1.660 um. This bench stays as the quick pre-layout estimate, and it no longer writes the sizing table. Clock buffers are sized by a separate study on extracted layouts, `clkbuf.tcl`, which the main README describes under Clock buffer sizing. It runs one drive at a time (`-drive 4` or `-drive 16`) and ranks the candidates by their energy per cycle among those balanced within 9%. Its arithmetic (the coarse grids, the score, the energy, the choice, the neighbours of a point and the rewrite of the sizing table and of the report) is in `clkbuf_study.tcl`, and `tests/clkbuf_study.test` covers it. Buffers are sized by `buf.tcl`, which the main README describes under Buffer sizing, with its arithmetic and deck in `buf_study.tcl` and its tests in `tests/buf_study.test`. Both studies share `runner.tcl`, which writes the corner header, sets up a folder for each candidate, extracts it with `signoff extract`, runs the candidates through `xargs`, reads their results, runs the balance bench at the CI corners and rewrites one entry of the sizing table. The energy figures themselves are in `src/energy.tcl`, with their tests in `tests/energy.test`.

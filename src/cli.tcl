@@ -23,6 +23,9 @@ namespace eval ::weft::cli {
   weft balance -report                      gather build/balance/*.md into reports/balance.md
   weft tie CELL                             level of TIEHI or TIELO under 64 INVX1 inputs and
                                             10 uA, as a signoff command bench (SIGNOFF_* environment)
+  weft kit CELL                             energy per cycle, area and slower edge of CLKBUFX4 or
+                                            CLKBUFX16 beside the kit's clkbuf_4 or clkbuf_16, as a
+                                            signoff command bench (SIGNOFF_* environment)
   weft block CELL ... [-out DIR] [-jobs N]   fan-out tree of the drawn cells on weft, hd and hs,
                                             placed, routed and timed, with the skew report, into DIR
                                             (default build/block)
@@ -70,6 +73,9 @@ proc ::weft::cli::dispatch {argv} {
         }
         tie {
             tie {*}$rest
+        }
+        kit {
+            kit {*}$rest
         }
         block {
             block {*}$rest
@@ -283,6 +289,23 @@ proc ::weft::cli::tie {args} {
         fail $message
     }
     ::weft::tie::main [lindex $args 0]
+}
+
+# Run the kit comparison bench on one clock buffer
+proc ::weft::cli::kit {args} {
+    variable usage
+    foreach word $args {
+        if {[string index $word 0] eq "-"} {
+            fail "unknown option '$word' of kit\n$usage"
+        }
+    }
+    if {[llength $args] != 1} {
+        fail "kit needs exactly one cell name, CLKBUFX4 or CLKBUFX16\n$usage"
+    }
+    if {[catch {::weft::kit::pair [lindex $args 0]} message]} {
+        fail $message
+    }
+    ::weft::kit::main [lindex $args 0]
 }
 
 # Build and time the fan-out block after reading the options

@@ -26,6 +26,7 @@ foreach file {
     src/block.tcl
     src/path.tcl
     src/skew.tcl
+    src/kit.tcl
     src/cli.tcl
 } {
     source [file join $::weft_root $file]

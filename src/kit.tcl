@@ -196,8 +196,10 @@ proc ::weft::kit::figures {weft kit load} {
     dict set result kit_area_um2 [rounded [dict get $kit area_um2] 4]
     dict set result rise_ps [rounded [expr {[dict get $weft rise_ns] * 1000.0}] 4]
     dict set result fall_ps [rounded [expr {[dict get $weft fall_ns] * 1000.0}] 4]
+    dict set result kit_rise_ps [rounded [expr {[dict get $kit rise_ns] * 1000.0}] 4]
+    dict set result kit_fall_ps [rounded [expr {[dict get $kit fall_ns] * 1000.0}] 4]
     dict set result slower_ps [slower [dict get $result rise_ps] [dict get $result fall_ps]]
-    dict set result kit_slower_ps [rounded [expr {[slower [dict get $kit rise_ns] [dict get $kit fall_ns]] * 1000.0}] 4]
+    dict set result kit_slower_ps [slower [dict get $result kit_rise_ps] [dict get $result kit_fall_ps]]
     foreach {ratio figure} {energy_ratio energy area_ratio area edge_ratio slower} {
         set unit [dict get {energy fj area um2 slower ps} $figure]
         set own [dict get $result ${figure}_$unit]
@@ -238,8 +240,8 @@ proc ::weft::kit::markdown {name kit_cell environment path figures} {
         [dict get $figures kit_area_um2] [dict get $figures area_ratio]]
     lappend lines [format "| slower edge (ps) | %.4f | %.4f | %.6f |" [dict get $figures slower_ps] \
         [dict get $figures kit_slower_ps] [dict get $figures edge_ratio]]
-    lappend lines [format "| rise delay (ps) | %.4f | | |" [dict get $figures rise_ps]]
-    lappend lines [format "| fall delay (ps) | %.4f | | |" [dict get $figures fall_ps]]
+    lappend lines [format "| rise delay (ps) | %.4f | %.4f | |" [dict get $figures rise_ps] [dict get $figures kit_rise_ps]]
+    lappend lines [format "| fall delay (ps) | %.4f | %.4f | |" [dict get $figures fall_ps] [dict get $figures kit_fall_ps]]
     return [join $lines \n]\n
 }
 

@@ -327,6 +327,20 @@ test kit-cli-12 {the bench's delays lie within 1% of a plain deck with .meas at 
         [expr {$figure(slower_ps) == max($figure(rise_ps), $figure(fall_ps))}]
 } -result {1 1 1}
 
+test kit-cli-13 {the run's markdown holds the printed figures} -body {
+    set text [slurp [file join $project build kit CLKBUFX4__tt_025C_1v80.md]]
+    list [lindex [split $text \n] 0] \
+        [string match "*| energy per cycle (fJ) | $figure(energy_fj) | $figure(kit_energy_fj) | $figure(energy_ratio) |*" $text] \
+        [string match "*| area (um2) | $figure(area_um2) | $figure(kit_area_um2) | $figure(area_ratio) |*" $text] \
+        [string match "*| slower edge (ps) | $figure(slower_ps) | $figure(kit_slower_ps) | $figure(edge_ratio) |*" $text]
+} -result {{## CLKBUFX4 beside sky130_fd_sc_hd__clkbuf_4 at tt_025C_1v80} 1 1 1}
+
+test kit-cli-14 {a failed run leaves no markdown of an earlier good run} -body {
+    lassign [run_kit [dict replace $bench_env SIGNOFF_NETLIST [file join $cases no_model.spice]] $case_root CLKBUFX4] \
+        status output errors
+    list $status {*}[left $output]
+} -result {1 0 {}}
+
 file delete -force $project $scratch
 
 set failed $::tcltest::numTests(Failed)

@@ -160,20 +160,22 @@ set current {stages {{wn 605 wp 1660} {wn 605 wp 1430}} taper 4 load 5}
 test clkbuf-coarse-1 {drive 4 has at most 30 candidates, the current entry first, each once} -body {
     set points [::weft::bench::clkbuf::coarse 4 $current]
     list [expr {[llength $points] <= 30}] [lindex [keys $points] 0] [llength [lsort -unique [keys $points]]] [llength $points]
-} -result {1 {X4 S2 T4 L5 605/1660 605/1430} 25 25}
+} -result {1 {X4 S2 T4 L5 605/1660 605/1430} 20 20}
 
 test clkbuf-coarse-2 {drive 16 has at most 36 candidates, each once} -body {
     set points [::weft::bench::clkbuf::coarse 16]
     list [expr {[llength $points] <= 36}] [llength [lsort -unique [keys $points]]] [llength $points]
-} -result {1 32 32}
+} -result {1 29 29}
 
-test clkbuf-coarse-3 {every candidate has two stages of N 605 nm, and stacks only a first stage of one unit} -body {
+test clkbuf-coarse-3 {every candidate has two stages, N 605 nm a unit but 550 nm in a series first stage, and stacks only a first stage of one unit} -body {
     set bad {}
     foreach drive {4 16} {
         foreach point [::weft::bench::clkbuf::coarse $drive $current] {
             set widths [dict get $point widths]
             if {[dict get $point stages] != 2 || [llength $widths] != 2
-                    || [lsort -unique [lmap stage $widths {dict get $stage wn}]] ne "605"
+                    || [dict get [lindex $widths 1] wn] != 605
+                    || [dict get [lindex $widths 0] wn] ni {550 605}
+                    || ([dict get [lindex $widths 0] wn] == 550 && [dict get [lindex $widths 0] stack] != 2)
                     || [dict get [lindex $widths 1] stack] != 1
                     || ([dict get [lindex $widths 0] stack] != 1 && [::weft::bench::clkbuf::first_units $point] != 1)} {
                 lappend bad [::weft::bench::clkbuf::key $point]

@@ -117,11 +117,10 @@ proc ::weft::bench::clkbuf::first_units {point} {
     expr {double([dict get $point drive]) / [dict get $point taper] ** ([dict get $point stages] - 1)}
 }
 
-# A two-stage point of N 605 nm a unit, with the first stage's gate length and stack and the load's
-# gate length
-proc ::weft::bench::clkbuf::grid_point {drive taper load wp1 wp2 {l1 150} {stack1 1} {load_l 150}} {
+# A two-stage point, with the first stage's gate length, stack and N width and the load's gate length
+proc ::weft::bench::clkbuf::grid_point {drive taper load wp1 wp2 {l1 150} {stack1 1} {load_l 150} {wn1 605}} {
     dict create drive $drive stages 2 taper $taper load $load load_l $load_l \
-        widths [list [dict create wn 605 wp $wp1 l $l1 stack $stack1] [dict create wn 605 wp $wp2 l 150 stack 1]]
+        widths [list [dict create wn $wn1 wp $wp1 l $l1 stack $stack1] [dict create wn 605 wp $wp2 l 150 stack 1]]
 }
 
 # Coarse candidates of a drive, in the order they run; drive 4 starts with the current entry
@@ -138,64 +137,70 @@ proc ::weft::bench::clkbuf::coarse {drive {current ""}} {
             lappend points [point 4 2 $current]
 
             # Long-channel loads of about the current capacitance
-            foreach {load load_l} {2 350 1.5 500 1 750} {
+            foreach {load load_l} {2 400 1.5 550 1 800} {
                 lappend points [grid_point 4 4 $load 1660 1430 150 1 $load_l]
             }
 
-            # Longer first-stage gate, with less load
-            foreach l1 {200 300 400} {
-                foreach load {0 1 2.5} {
+            # Longer first-stage gate, with the P width that the band allows
+            foreach l1 {200 300} {
+                foreach load {0 2.5} {
                     lappend points [grid_point 4 4 $load 1660 1430 $l1]
                 }
             }
 
-            # Two first-stage devices in series
-            foreach l1 {150 250} {
-                foreach load {0 1 2.5} {
-                    lappend points [grid_point 4 4 $load 1660 1430 $l1 2]
+            # Two first-stage devices in series; N 550 nm keeps the switching point of the single pair
+            foreach wn1 {550 605} {
+                foreach load {0 1 2 3} {
+                    lappend points [grid_point 4 4 $load 1660 1430 150 2 150 $wn1]
                 }
             }
 
-            # Weak first stage with a long-channel load
-            lappend points [grid_point 4 4 1 1660 1430 300 1 500]
-            lappend points [grid_point 4 4 1 1660 1430 150 2 500]
+            # Series first stage with a long-channel load
+            foreach load_l {500 800} {
+                lappend points [grid_point 4 4 1 1660 1430 150 2 $load_l 550]
+            }
 
-            # P widths around the long first-stage gate
-            foreach {wp1 wp2} {1500 1430 1820 1430 1660 1300 1660 1580} {
-                lappend points [grid_point 4 4 1 $wp1 $wp2 300]
+            # Output P width around the series first stage
+            foreach wp2 {1300 1580} {
+                lappend points [grid_point 4 4 2 1660 $wp2 150 2 150 550]
             }
         }
         16 {
             # First stage of 4 units
-            foreach l1 {150 300} {
-                foreach load {0 2 4} {
-                    lappend points [grid_point 16 4 $load 1660 1430 $l1]
+            foreach load {0 2 4} {
+                foreach wp2 {1430 1660} {
+                    lappend points [grid_point 16 4 $load 1660 $wp2]
                 }
             }
-            lappend points [grid_point 16 4 5 1660 1430]
 
             # First stage of 2 units
-            foreach l1 {150 250 400} {
-                foreach load {0 1 2.5} {
-                    lappend points [grid_point 16 8 $load 1660 1430 $l1]
+            foreach load {0 1 2} {
+                foreach wp2 {1430 1660} {
+                    lappend points [grid_point 16 8 $load 1660 $wp2]
                 }
             }
+            lappend points [grid_point 16 8 1 1820 1660]
 
-            # First stage of 1 unit, which alone can take two devices in series
-            foreach {l1 stack1} {150 1 250 1 150 2} {
-                foreach load {0 1 2.5} {
-                    lappend points [grid_point 16 16 $load 1660 1430 $l1 $stack1]
+            # First stage of 1 unit, alone or as two devices in series
+            foreach load {0 1 2} {
+                foreach wp2 {1430 1660} {
+                    lappend points [grid_point 16 16 $load 1660 $wp2]
+                }
+            }
+            foreach load {0 1} {
+                foreach wp2 {1430 1660} {
+                    lappend points [grid_point 16 16 $load 1660 $wp2 150 2 150 550]
                 }
             }
 
             # Long-channel loads
             foreach taper {4 8 16} load {2 1 1} {
-                lappend points [grid_point 16 $taper $load 1660 1430 150 1 500]
+                lappend points [grid_point 16 $taper $load 1660 1660 150 1 500]
             }
 
-            # P widths around the 2-unit first stage with a longer gate
-            foreach {wp1 wp2} {1500 1430 1820 1430 1660 1300 1660 1580} {
-                lappend points [grid_point 16 8 1 $wp1 $wp2 250]
+            # Longer first-stage gate
+            foreach taper {8 8 16} l1 {200 300 250} {
+                lappend points [grid_point 16 $taper 0 1660 1660 $l1]
             }
         }
         default {

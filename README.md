@@ -45,9 +45,10 @@ The generator itself is `bin/weft`:
 |---|---|
 | `bin/weft gen inv -drive D` | INVXD, an inverter of D units |
 | `bin/weft gen inv -drive D -wn 0.5 -wp 2.0` | the same with other unit widths of the N and P device, in um; each device is split into the fewest equal fingers that fit its band |
+| `bin/weft gen inv -drive D -l 0.3` | the same with another gate length, in um; the contact pitch grows to hold it |
 | `bin/weft gen buf -drive D` | BUFXD, a two-stage buffer whose output stage has D units; D must have an entry in the sizing table (2 and 8 have) |
-| `bin/weft gen clkbuf -drive D` | CLKBUFXD, a clock buffer of two stages whose output stage has D units |
-| `bin/weft gen clkbuf -drive D -stages S` | the same with S stages; S must be even and have an entry in the sizing table |
+| `bin/weft gen clkbuf -drive D` | CLKBUFXD, a clock buffer of two stages whose output stage has D units; D must have an entry in the sizing table (4 and 16 have) |
+| `bin/weft gen clkbuf -drive D -stages S` | the same with S stages; S must be even and have an entry under D in the sizing table |
 | `bin/weft gen tiehi` | TIEHI, whose output HI is tied to VPWR through a pfet |
 | `bin/weft gen tielo` | TIELO, whose output LO is tied to VGND through an nfet |
 | `bin/weft gen tap` | TAP, two sites of well and substrate taps |
@@ -59,9 +60,10 @@ The generator itself is `bin/weft`:
 | `bin/weft balance CELL` | the balance bench that signoff runs at each corner: simulates the 7 x 7 table of CELL, prints `worst_pct`, `misses` and `clock_worst_pct`, and writes `build/balance/CELL__CORNER.md` (`-results DIR` for another folder, as the sizing study uses) |
 | `bin/weft balance -report` | gathers every `build/balance/*.md` into `reports/balance.md` |
 | `bin/weft tie CELL` | the tie bench that signoff runs at each corner: loads the output of TIEHI or TIELO and prints `level_mv` |
+| `bin/weft kit CELL` | the kit comparison bench that signoff runs: simulates CLKBUFX4 or CLKBUFX16 at one point, sets it beside `sky130_fd_sc_hd__clkbuf_4` or `clkbuf_16` from the kit's Liberty of the same corner, prints `load_ff`, `energy_fj`, `kit_energy_fj`, `energy_ratio`, `area_um2`, `kit_area_um2`, `area_ratio`, `rise_ps`, `fall_ps`, `slower_ps`, `kit_slower_ps` and `edge_ratio`, and writes `build/kit/CELL__CORNER.md` |
 | `bin/weft block CELL ...` | writes the fan-out tree of the drawn CELLs on weft's, the hd and the hs cells, places, routes and times each, simulates the weft tree again in ngspice, and writes `build/block/skew.md` (`-out DIR` for another folder, `-jobs N` for OpenROAD's threads, default 2) |
 
-Every view lands in `build/cells/CELL/`. A run that fails leaves the old views in place and writes its logs to `build/log/CELL/`. Bad input (an unknown kind or option, a drive that is not a positive integer, a stage count that is odd, below 2, not an integer or without a sizing entry, a buffer drive without a sizing entry, a device or finger narrower than the models' 0.42 um or wider than its band, a missing `PDK_ROOT` or tool, a kit other than sky130A) is refused with a message and exit status 1, and nothing is written.
+Every view lands in `build/cells/CELL/`. A run that fails leaves the old views in place and writes its logs to `build/log/CELL/`. Bad input (an unknown kind or option, a drive that is not a positive integer, a stage count that is odd, below 2, not an integer or without a sizing entry, a buffer drive without a sizing entry, a device or finger narrower than the models' 0.42 um or wider than its band, a gate length below the models' 0.15 um or off the 5 nm grid, a contact pitch off the 10 nm grid or too narrow for its gates, a stacked stage of more than one finger a device, a missing `PDK_ROOT` or tool, a kit other than sky130A) is refused with a message and exit status 1, and nothing is written.
 
 `bin/weft check` judges cells that are already built in `build/cells/`. The template check reads each cell's GDS and LEF and reports every nwell, diffusion, tap, nsdm and psdm shape that reaches past the cell boundary, and every signal pin that covers no crossing of an li1 track and a met1 track inside the cell. It ends with `template: CELL pass` or `template: CELL fail (N findings)` for each cell. You need `PYTHON_EXE` to name a Python that has the klayout module. The command exits with status 1 when any named cell fails, and refuses a cell that is not in `signoff/weft.toml` or has no GDS or LEF. `make template` runs the template check on every drawn cell, and `make test` runs it between the build and the sign-off.
 
@@ -82,8 +84,9 @@ Every generator reads the rule table in `tech/template.tcl`. The table below is 
 | `met2_pitch` | 0.480 um | vertical met2 track pitch |
 | `met2_offset` | 0.240 um | first met2 track |
 | `rail_width` | 0.590 um | met1 rails, VGND centred on the bottom edge and VPWR on the top edge |
-| `contact_pitch` | 0.430 um | source and drain contact pitch along a row of fingers |
-| `gate_length` | 0.150 um | L of every device |
+| `contact_pitch` | 0.430 um | least source and drain contact pitch along a row of fingers |
+| `gate_length` | 0.150 um | shortest L, which every device takes unless its sizing entry gives another |
+| `gate_space` | 0.055 um | least spacing of a diffusion contact to a gate (kit rule licon.11) |
 | `min_width` | 0.420 um | narrowest finger, the models' smallest width |
 | `grid` | 0.005 um | manufacturing grid |
 | `taps` | column | placement of the well and substrate taps |

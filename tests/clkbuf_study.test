@@ -26,6 +26,32 @@ proc keys {points} {
     lmap point $points {::weft::bench::clkbuf::key $point}
 }
 
+# Families of the pattern search
+
+proc family_result {index tt energy taper stack} {
+    set result [result $index $tt $tt $energy]
+    dict set result point [::weft::bench::clkbuf::grid_point 16 $taper 0 1660 1430 150 $stack]
+}
+
+test clkbuf-family-1 {a family is the first stage's units and stack} -body {
+    list [::weft::bench::clkbuf::family [point 1660 1430 5]] \
+        [::weft::bench::clkbuf::family [::weft::bench::clkbuf::grid_point 16 16 0 1660 1430 150 2 150 550]]
+} -result {{1 units, stack 1} {1 units, stack 2}}
+
+test clkbuf-family-2 {the leader of each family, in the order of the choice, whichever comes first} -body {
+    set a [family_result 0 8.0 300.0 4 1]
+    set b [family_result 1 8.5 200.0 8 1]
+    set c [family_result 2 7.0 350.0 4 1]
+    list [lmap r [::weft::bench::clkbuf::leaders [list $a $b $c] 15] {dict get $r index}] \
+        [lmap r [::weft::bench::clkbuf::leaders [list $c $b $a] 15] {dict get $r index}]
+} -result {{1 0} {1 0}}
+
+test clkbuf-family-3 {a family whose leader is just past reach is not searched} -body {
+    set a [family_result 0 15.0 300.0 4 1]
+    set b [family_result 1 15.0001 200.0 8 1]
+    lmap r [::weft::bench::clkbuf::leaders [list $a $b] 15] {dict get $r index}
+} -result {0}
+
 # Score
 
 test clkbuf-score-1 {the score is the larger corner, TT worse} -body {
@@ -199,13 +225,13 @@ test clkbuf-coarse-6 {drive 4 without the current entry is refused} -body {
 
 # Neighbours
 
-test clkbuf-neighbours-1 {one step each way on each P width, the load, the first gate and the load's gate} -body {
-    keys [::weft::bench::clkbuf::neighbours [point 1660 1450 5 200 1 500] {wp 40 load 1 l 50 load_l 200}]
-} -result {{X4 S2 T4 L5 LL500 605/1620:l200 605/1450} {X4 S2 T4 L5 LL500 605/1700:l200 605/1450} {X4 S2 T4 L5 LL500 605/1660:l200 605/1410} {X4 S2 T4 L5 LL500 605/1660:l200 605/1490} {X4 S2 T4 L4 LL500 605/1660:l200 605/1450} {X4 S2 T4 L6 LL500 605/1660:l200 605/1450} {X4 S2 T4 L5 LL500 605/1660 605/1450} {X4 S2 T4 L5 LL500 605/1660:l250 605/1450} {X4 S2 T4 L5 LL300 605/1660:l200 605/1450} {X4 S2 T4 L5 LL700 605/1660:l200 605/1450}}
+test clkbuf-neighbours-1 {one step each way on each P width, the first N width, the load, the first gate and the load's gate} -body {
+    keys [::weft::bench::clkbuf::neighbours [point 1660 1450 5 200 1 500] {wp 40 wn 20 load 1 l 50 load_l 200}]
+} -result {{X4 S2 T4 L5 LL500 605/1620:l200 605/1450} {X4 S2 T4 L5 LL500 605/1700:l200 605/1450} {X4 S2 T4 L5 LL500 605/1660:l200 605/1410} {X4 S2 T4 L5 LL500 605/1660:l200 605/1490} {X4 S2 T4 L5 LL500 585/1660:l200 605/1450} {X4 S2 T4 L5 LL500 625/1660:l200 605/1450} {X4 S2 T4 L4 LL500 605/1660:l200 605/1450} {X4 S2 T4 L6 LL500 605/1660:l200 605/1450} {X4 S2 T4 L5 LL500 605/1660 605/1450} {X4 S2 T4 L5 LL500 605/1660:l250 605/1450} {X4 S2 T4 L5 LL300 605/1660:l200 605/1450} {X4 S2 T4 L5 LL700 605/1660:l200 605/1450}}
 
 test clkbuf-neighbours-2 {no load below zero, no gate below 150 nm, no load gate without a load, widths on the grid} -body {
-    keys [::weft::bench::clkbuf::neighbours [point 1660 1450 0] {wp 22 load 1 l 50 load_l 200}]
-} -result {{X4 S2 T4 L0 605/1640 605/1450} {X4 S2 T4 L0 605/1680 605/1450} {X4 S2 T4 L0 605/1660 605/1430} {X4 S2 T4 L0 605/1660 605/1470} {X4 S2 T4 L1 605/1660 605/1450} {X4 S2 T4 L0 605/1660:l200 605/1450}}
+    keys [::weft::bench::clkbuf::neighbours [point 1660 1450 0] {wp 22 wn 20 load 1 l 50 load_l 200}]
+} -result {{X4 S2 T4 L0 605/1640 605/1450} {X4 S2 T4 L0 605/1680 605/1450} {X4 S2 T4 L0 605/1660 605/1430} {X4 S2 T4 L0 605/1660 605/1470} {X4 S2 T4 L0 585/1660 605/1450} {X4 S2 T4 L0 625/1660 605/1450} {X4 S2 T4 L1 605/1660 605/1450} {X4 S2 T4 L0 605/1660:l200 605/1450}}
 
 # What the generator drew
 

@@ -186,49 +186,60 @@ foreach result $results {
     puts [row $result]
 }
 
-# Pattern search from the leader: try one step each way on every axis, and halve the steps when
-# none is better
-set steps [dict create wp 80 load 1 l 50 load_l 200]
-set least [dict create wp 20 load 0.5 l 25 load_l 100]
-if {[catch {::weft::bench::clkbuf::leader $results} best]} {
-    fail $best
+# Pattern search from the leader of each first-stage family within reach: try one step each way
+# on every axis, and halve the steps when none is better
+set reach 15
+if {[catch {::weft::bench::clkbuf::leaders $results $reach} starts]} {
+    fail $starts
 }
-for {set round 1} {$round <= $rounds} {incr round} {
-    set fresh {}
-    foreach point [::weft::bench::clkbuf::neighbours [dict get $best point] $steps] {
-        set key [::weft::bench::clkbuf::key $point]
-        if {![dict exists $seen $key]} {
-            dict set seen $key 1
-            lappend fresh $point
-        }
-    }
-    set fresh [feasible $fresh]
-    puts "clkbuf study: round $round from c[format %03d [dict get $best index]], steps [join [lmap {axis step} $steps {string cat "$axis " [::weft::bench::clkbuf::number $step]}] {, }], [llength $fresh] new candidates"
-    set new [expr {[llength $fresh] ? [run_all $fresh [llength $results]] : {}}]
-    foreach result $new {
-        puts [row $result]
-    }
-    lappend results {*}$new
-    if {[catch {::weft::bench::clkbuf::leader $results} next]} {
-        fail $next
-    }
-    if {[dict get $next index] == [dict get $best index]} {
-        set smallest 1
-        dict for {axis step} $steps {
-            if {$step > [dict get $least $axis]} {
-                set smallest 0
+puts "clkbuf study: [llength $starts] families within $reach%: [join [lmap start $starts {::weft::bench::clkbuf::family [dict get $start point]}] {; }]"
+foreach best $starts {
+    set family [::weft::bench::clkbuf::family [dict get $best point]]
+    set steps [dict create wp 80 wn 40 load 1 l 50 load_l 200]
+    set least [dict create wp 20 wn 10 load 0.5 l 25 load_l 100]
+    for {set round 1} {$round <= $rounds} {incr round} {
+        set fresh {}
+        foreach point [::weft::bench::clkbuf::neighbours [dict get $best point] $steps] {
+            set key [::weft::bench::clkbuf::key $point]
+            if {![dict exists $seen $key]} {
+                dict set seen $key 1
+                lappend fresh $point
             }
         }
-        if {$smallest} {
-            puts "clkbuf study: no step improves c[format %03d [dict get $best index]] at the smallest steps"
-            break
+        set fresh [feasible $fresh]
+        puts "clkbuf study: $family, round $round from c[format %03d [dict get $best index]], steps [join [lmap {axis step} $steps {string cat "$axis " [::weft::bench::clkbuf::number $step]}] {, }], [llength $fresh] new candidates"
+        set new [expr {[llength $fresh] ? [run_all $fresh [llength $results]] : {}}]
+        foreach result $new {
+            puts [row $result]
         }
-        dict for {axis step} $steps {
-            set half [expr {$axis eq "load" ? $step / 2.0 : $step / 2}]
-            dict set steps $axis [expr {max([dict get $least $axis], $half)}]
+        lappend results {*}$new
+        set members {}
+        foreach result $results {
+            if {[::weft::bench::clkbuf::family [dict get $result point]] eq $family} {
+                lappend members $result
+            }
         }
+        if {[catch {::weft::bench::clkbuf::leader $members} next]} {
+            fail $next
+        }
+        if {[dict get $next index] == [dict get $best index]} {
+            set smallest 1
+            dict for {axis step} $steps {
+                if {$step > [dict get $least $axis]} {
+                    set smallest 0
+                }
+            }
+            if {$smallest} {
+                puts "clkbuf study: no step improves c[format %03d [dict get $best index]] at the smallest steps"
+                break
+            }
+            dict for {axis step} $steps {
+                set half [expr {$axis eq "load" ? $step / 2.0 : $step / 2}]
+                dict set steps $axis [expr {max([dict get $least $axis], $half)}]
+            }
+        }
+        set best $next
     }
-    set best $next
 }
 
 # Print the table, then choose
@@ -295,7 +306,7 @@ if {[llength $refused]} {
     lappend section ""
 }
 lappend section {*}$lines
-set head "Each candidate is built with `::weft::cells::buffer`, extracted with RC by `signoff extract` and run through the balance bench at tt_025C_1v80 and ss_100C_1v60. worst is worst_pct over all 49 table points and clock is clock_worst_pct (input slew up to 0.2823 ns). The energy is that of one cycle at TT with a 0.1224745 ns input slew and a load of 4 units of the candidate's own output stage (the energy load, from INVX1's input capacitance in the TT Liberty), taken from the candidate's TT balance table, linear in load between the two table loads around it, as rise plus fall internal energy plus C VDD^2 at 1.80 V. delay is the mean of rise and fall at TT, 0.1225 ns and 0.5 fF, and area is from the LEF. load is the MOS-capacitor gate on n1 in units per unit of the first stage, and l/stack gives each stage's gate length and series devices. N is 605 nm per unit in every stage. A candidate whose worst is above 10% is never chosen. Among those at most 9%, the least energy wins, then the smaller area, the shorter delay and the earlier run. When none is within 9%, the least worst wins, then the same order. For drive 4 the first candidate is the entry in tech/sizing.tcl when the run began, and -write writes the choice over it only when the choice draws less energy at an equal or smaller area."
+set head "Each candidate is built with `::weft::cells::buffer`, extracted with RC by `signoff extract` and run through the balance bench at tt_025C_1v80 and ss_100C_1v60. worst is worst_pct over all 49 table points and clock is clock_worst_pct (input slew up to 0.2823 ns). The energy is that of one cycle at TT with a 0.1224745 ns input slew and a load of 4 units of the candidate's own output stage (the energy load, from INVX1's input capacitance in the TT Liberty), taken from the candidate's TT balance table, linear in load between the two table loads around it, as rise plus fall internal energy plus C VDD^2 at 1.80 V. delay is the mean of rise and fall at TT, 0.1225 ns and 0.5 fF, and area is from the LEF. load is the MOS-capacitor gate on n1 in units per unit of the first stage, and l/stack gives each stage's gate length and series devices. The output stage has N 605 nm per unit, and the first stage's N is one of the search's axes. After the coarse grid, the pattern search starts from the leader of each first-stage family (its units and stack) whose worst is within 15%, and steps each P width, the first stage's N width, the load, the first gate's length and the load's gate length. A candidate whose worst is above 10% is never chosen. Among those at most 9%, the least energy wins, then the smaller area, the shorter delay and the earlier run. When none is within 9%, the least worst wins, then the same order. For drive 4 the first candidate is the entry in tech/sizing.tcl when the run began, and -write writes the choice over it only when the choice draws less energy at an equal or smaller area."
 
 set record_path [file join $base record.md]
 set old [expr {[file exists $record_path] ? [::weft::views::read_file $record_path] : ""}]

@@ -258,6 +258,13 @@ proc ::weft::bench::clkbuf::neighbours {point steps} {
         }
     }
     foreach sign {-1 1} {
+        set widths [dict get $point widths]
+        set stage [lindex $widths 0]
+        set wn [expr {int(round(([dict get $stage wn] + $sign * [dict get $steps wn]) / double($grid))) * $grid}]
+        lset widths 0 [dict set stage wn $wn]
+        lappend result [dict replace $point widths $widths]
+    }
+    foreach sign {-1 1} {
         set load [expr {[dict get $point load] + $sign * [dict get $steps load]}]
         if {$load < 0} {
             continue
@@ -403,6 +410,28 @@ proc ::weft::bench::clkbuf::leader {results} {
         }
     }
     return $best
+}
+
+# Family of a point: the first stage's units and stack, which the pattern search does not change
+proc ::weft::bench::clkbuf::family {point} {
+    set stage [lindex [dict get $point widths] 0]
+    format "%s units, stack %s" [number [first_units $point]] [optional $stage stack 1]
+}
+
+# Leader of each family whose leader's score is at most reach, in the order of the choice
+proc ::weft::bench::clkbuf::leaders {results reach} {
+    set groups [dict create]
+    foreach result $results {
+        dict lappend groups [family [dict get $result point]] $result
+    }
+    set kept {}
+    dict for {name members} $groups {
+        set best [leader $members]
+        if {[score $best] <= $reach} {
+            lappend kept $best
+        }
+    }
+    lsort -command ::weft::bench::clkbuf::compare $kept
 }
 
 # The chosen result: the first in the order, which must be within the limit

@@ -135,13 +135,24 @@ INVX8 keeps the unit's widths, and its output strap runs across eight fingers. O
 
 A buffer is a chain of an even number of inverting stages, from A through the inner nets n1, n2 and so on to Y. Stage k of S has drive / taper^(S-k) units, so the last stage has D units and each stage before it is taper times smaller. A fraction of a unit is allowed. Each stage takes its own per-unit N and P widths from the sizing table, and each device's total width is rounded to the 5 nm grid and split into the fewest equal fingers that fit its band. Unequal finger counts on N and P, and P/N ratios below 1, are therefore normal. A total or finger width below 0.42 um is refused, as is a buffer whose first stage would fall below it.
 
-`tech/sizing.tcl` holds the buffers' entries by drive and the clock buffers' entries by stage count. A buffer has two stages only, and each drive has an entry of its own, because the sizing study may choose another taper for each. `weft gen buf -drive 4` is therefore refused with a message that lists the drives in the table, and nothing is written. `clkbuf` without `-stages` takes its two-stage entry.
+`tech/sizing.tcl` holds the buffers' entries by drive and the clock buffers' entries by drive and then stage count. Each drive has an entry of its own, because the sizing studies may choose another taper, and for a clock buffer another first stage, for each. `weft gen buf -drive 4` is therefore refused with a message that lists the drives in the table, and nothing is written. `clkbuf` without `-stages` takes the drive's two-stage entry.
 
 | key | meaning |
 |---|---|
 | `stages` | per-unit `wn` and `wp` of each stage in nm, first stage first |
 | `taper` | units of each stage over the units of the stage before it |
 | `load` | added gate load on n1, in plain units (N 0.605 um, P 1.660 um) for each unit of the first stage |
+| `load_l` | gate length of the load devices in nm, 150 unless given |
+
+A stage may also carry these keys:
+
+| key | meaning |
+|---|---|
+| `l` | gate length of the stage's devices in nm, 150 unless given |
+| `stack` | devices in series in each of the stage's N and P branches, 1 unless given |
+| `pitch` | contact pitch of the stage in nm, by default the least that holds its gates |
+
+The least contact pitch is the contact, a gate space on each side, the gates and a poly space (0.21 um, kit rule poly.2) between stacked gates, rounded up to 10 nm so that half a pitch stays on the grid, and never below `contact_pitch`. A 0.30 um gate takes 0.58 um, and two 0.15 um gates in series take 0.79 um. A stacked stage is drawn with one N and one P finger, each holding its gates in series between two contacts, and the schematic draws the same chain (MN1_1, MN1_2 and so on, with inner nets s1n1 and s1p1). A stack that needs more than one finger is refused.
 
 The load is an nfet with its drain, source and body on VGND and a pfet with all three on VPWR, both gated by n1. They follow the stages in the netlist as one more device pair, so a two-stage buffer's load is MN3 and MP3. A load of 0 adds no devices.
 
@@ -338,7 +349,7 @@ The bench reads the corner from the environment that signoff sets:
 | `SIGNOFF_VDD` | the supply in V |
 | `SIGNOFF_TEMP` | the temperature in C |
 
-The measured delays go to `balance_table.tsv` in the run's folder, one line per point with the columns `slew_ns`, `load_pF`, `rise_ns` and `fall_ns`. The figures are then computed from that file alone, and a file that lacks one of the 49 points, holds one twice or holds a field that is not a positive number fails the bench:
+The measured delays go to `balance_table.tsv` in the run's folder, one line per point with the columns `slew_ns`, `load_pF`, `rise_ns`, `fall_ns`, `rise_energy_fJ` and `fall_energy_fJ`. The two energies are the internal energy of each output edge, as in the Liberty's power tables, and can be negative at small loads. The figures are then computed from that file alone, and a file that lacks one of the 49 points, holds one twice, holds a slew, load or delay that is not a positive number or an energy that is not a number fails the bench:
 
 | figure | meaning |
 |---|---|

@@ -295,7 +295,7 @@ puts [join $lines \n]
 
 # Report section of this drive
 set command "tclsh bench/sizing/clkbuf.tcl -drive $drive -jobs $jobs -rounds $rounds[expr {$first > 0 ? " -first $first" : ""}][expr {$write ? " -write" : ""}]"
-set section [list "Written by `$command` on $date in $seconds s. Runs c000 to c[format %03d [expr {$coarse_count - 1}]] are the coarse grid, and the rest are the pattern search, which starts from the best run so far in the order of the choice." \
+set section [list "Written by `$command` on $date in $seconds s. Runs c000 to c[format %03d [expr {$coarse_count - 1}]] are the coarse grid, and the rest are the pattern search from the leader of each first-stage family within 15%." \
     "" {*}$rows ""]
 if {[llength $refused]} {
     lappend section "The generator refused these candidates, which did not run:" "" "| candidate | message |" "|---|---|"

@@ -39,3 +39,21 @@ The table below is the output of `tclsh bench/sizing/run.tcl` on the current dec
 | 3.2 | 59.90 | 53.43 | -6.47 |
 
 On schematic devices, rise and fall delay are equal at P/N 2.668 (N 0.620 um, P 1.645 um). The unit in `tech/sizing.tcl` comes instead from the same fanout-of-4 circuit on RC-extracted layouts, in the layout study (`bench/layout/study.tcl`), which finds P/N 2.73 and N 0.605 um, P 1.660 um. This bench stays as the quick pre-layout estimate, and it no longer writes the sizing table. Clock buffers are sized by a separate study on extracted layouts, `clkbuf.tcl`, which the main README describes under Clock buffer sizing. It runs one drive at a time (`-drive 4` or `-drive 16`) and ranks the candidates by their energy per cycle among those balanced within 9%. Its arithmetic (the coarse grids, the score, the energy, the choice, the neighbours of a point and the rewrite of the sizing table and of the report) is in `clkbuf_study.tcl`, and `tests/clkbuf_study.test` covers it. Buffers are sized by `buf.tcl`, which the main README describes under Buffer sizing, with its arithmetic and deck in `buf_study.tcl` and its tests in `tests/buf_study.test`. Both studies share `runner.tcl`, which writes the corner header, sets up a folder for each candidate, extracts it with `signoff extract`, runs the candidates through `xargs`, reads their results, runs the balance bench at the CI corners and rewrites one entry of the sizing table. The energy figures themselves are in `src/energy.tcl`, with their tests in `tests/energy.test`.
+
+## First-stage switching point
+
+A clock buffer's balance at slow input slews rests on the switching point of its first stage, so the clock buffer study's first stages are chosen to keep the switching point of the plain unit pair (N 0.605 um, P 1.660 um, L 0.15 um). `tclsh bench/sizing/switching.tcl` sweeps the input of one first-stage pair on schematic devices at both CI corners and prints the input voltage where the output equals it. Its decks and logs stay in build/bench/switching/, and tests/switching.test checks the reading and holds one point against an operating point at the found voltage.
+
+| L (nm) | stack | N (nm) | P (nm) | TT (V) | TT share of VDD | SS (V) | SS share of VDD |
+|---|---|---|---|---|---|---|---|
+| 150 | 1 | 605 | 1660 | 0.8940 | 0.4967 | 0.8387 | 0.5242 |
+| 150 | 1 | 550 | 1660 | 0.9023 | 0.5013 | 0.8467 | 0.5292 |
+| 200 | 1 | 605 | 1660 | 0.8093 | 0.4496 | 0.7593 | 0.4745 |
+| 200 | 1 | 605 | 3320 | 0.8355 | 0.4642 | 0.7841 | 0.4900 |
+| 300 | 1 | 605 | 1660 | 0.7609 | 0.4227 | 0.7139 | 0.4462 |
+| 300 | 1 | 605 | 3320 | 0.7817 | 0.4343 | 0.7359 | 0.4599 |
+| 150 | 2 | 605 | 1660 | 0.8817 | 0.4899 | 0.8346 | 0.5216 |
+| 150 | 2 | 550 | 1660 | 0.8896 | 0.4942 | 0.8421 | 0.5263 |
+| 150 | 2 | 500 | 1660 | 0.8930 | 0.4961 | 0.8505 | 0.5316 |
+
+The table is the output of that command on the commit that added it. A longer gate lowers the switching point by 4.7% of VDD at 0.20 um and 7.4% at 0.30 um, because the pfet loses more of its current than the nfet, and twice the P width wins back little more than 1%. Since 1% of VDD costs about 18% of balance at a 1.5 ns slew, a longer first-stage gate of both devices cannot keep the balance. Two devices in series keep the switching point within 0.7% of VDD, and N 0.550 um in series brings it within 0.3% at TT and SS alike, so the study's series first stages take N 0.550 um.

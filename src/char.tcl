@@ -373,6 +373,16 @@ proc ::weft::char::measure {folder cells point vdd leak_low leak_high {stretch 1
             }
         }
 
+        # An output at its starting rail when an edge's window ends has not switched yet, or has
+        # switched back, and only a longer window tells the two apart
+        set starts [expr {$first_direction eq "rise" ? [list 0 $vdd] : [list $vdd 0]}]
+        foreach level [list $first_level $second_level] start $starts edge {rising falling} {
+            if {abs($level - $start) <= $margin} {
+                error [format "%s: output at %.4g V, its starting rail, when the %s input's window ends" \
+                    $where $level $edge] {} {WEFT SETTLE}
+            }
+        }
+
         # Measure the edge of the rising input, then that of the falling input
         if {[catch {
             set edges [dict create]
@@ -391,13 +401,6 @@ proc ::weft::char::measure {folder cells point vdd leak_low leak_high {stretch 1
         if {![waited $wait $own]} {
             error [format "%s: the falling input starts %.4g ns after the rising input ends, less than %d times the %.4g ns that the output took to cross" \
                 $where [expr {$wait * 1e9}] $::weft::char::settle_delays [expr {$own * 1e9}]] {} {WEFT SETTLE}
-        }
-
-        # An output that ends at the wrong rail has crossed back
-        if {($first_direction eq "rise") ? ($first_level < $vdd - $margin || $second_level > $margin)
-                : ($first_level > $margin || $second_level < $vdd - $margin)} {
-            error [format "%s: output at %.4g V before the falling input and %.4g V at the end, not at its rails" \
-                $where $first_level $second_level]
         }
 
         # Each input ramp must be the table's slew

@@ -259,7 +259,7 @@ test balance-cli-6 {an ngspice error fails the bench with no figure lines} -body
 test balance-cli-7 {a failed measurement fails the bench with no figure lines} -body {
     set environment [dict replace $bench_env SIGNOFF_NETLIST [file join $::test_root tests cases char stuck.spice]]
     lassign [run_balance $environment {} INVX1] status output
-    list $status [string match "*no falling crossing*" $output] [regexp {_pct =|misses =} $output] \
+    list $status [string match "*its starting rail*" $output] [regexp {_pct =|misses =} $output] \
         [glob -nocomplain -directory [file join $project build balance] *.md]
 } -result {1 1 0 {}}
 

@@ -140,9 +140,9 @@ test char-buffer-2 {20 fF inside a buffer's output adds CV2 to the rising output
     list [expr {abs($rise - $expected) < 0.05 * $expected}] [expr {abs($fall) < 0.05 * $expected}]
 } -result {1 1}
 
-test char-buffer-3 {a buffer measured as an inverter finds no falling output on the rising input} -body {
+test char-buffer-3 {a buffer measured as an inverter finds its output at the starting rail after the last retry} -body {
     session buffer-negative [list [dict replace [buffer BUFTEST $buffer_netlist] sense negative]] {{0 0}}
-} -returnCodes error -match glob -result "BUFTEST at slew 0.01* no falling crossing*"
+} -returnCodes error -match glob -result "BUFTEST at slew 0.01* its starting rail, when the rising input's window ends*"
 
 test char-buffer-4 {the buffer's Liberty group is positive_unate with function A} -body {
     set point [dict get $buffers points {1 5} BUFTEST]
@@ -161,9 +161,9 @@ test char-fail-1 {an ngspice error stops the session} -body {
     session no-model [list [inverter INVX1 [file join $cases no_model.spice]]] {{0 0}}
 } -returnCodes error -match glob -result "*(deck */session.sp, log */session.log)"
 
-test char-fail-2 {an output that never falls is a failed measurement} -body {
+test char-fail-2 {an output that never falls fails after the last retry} -body {
     session stuck [list [inverter INVX1 [file join $cases stuck.spice]]] {{0 0}}
-} -returnCodes error -match glob -result "INVX1 at slew 0.01* no falling crossing*(deck */session.sp, log */session.log)"
+} -returnCodes error -match glob -result "INVX1 at slew 0.01* output at * its starting rail, when the rising input's window ends*(deck */session.sp, log */session.log)"
 
 test char-fail-3 {a missing waveform file stops the measurement} -body {
     set cells [list [inverter INVX1 $netlist]]
@@ -177,6 +177,12 @@ test char-fail-3 {a missing waveform file stops the measurement} -body {
 test char-settle-1 {an output with a 200 ps time constant settles once the window is stretched} -body {
     set result [session slow [list [inverter INVX1 $netlist] [inverter INVX1SLOW [file join $cases slow_200p.spice]]] {{0 0}}]
     list [expr {[dict get $result stretch] > 1}] [expr {[dict get $result stretch] <= 8}]
+} -result {1 1}
+
+test char-settle-7 {an output that has not left its starting rail when the first window ends runs again and is measured} -body {
+    set result [session late [list [inverter INVX1 $netlist] [inverter INVX1LATE [file join $cases late_800p.spice]]] {{0 0}}]
+    set delay [dict get $result points {0 0} INVX1LATE cell_fall]
+    list [expr {[dict get $result stretch] > 1}] [expr {$delay > 0.5 && $delay < 1.5}]
 } -result {1 1}
 
 test char-settle-4 {only the points that did not settle run again, and the result holds every point} -body {
@@ -276,7 +282,7 @@ test char-cli-6 {an ngspice error stops the run, names the deck and log, and lea
 test char-cli-7 {a failed measurement stops the run, names the deck and log, and leaves no Liberty} -body {
     set old [old_liberty]
     lassign [run_char [file join $cases stuck.spice] INVX1 -corners tt_025C_1v80] status output
-    list $status [string match "*no falling crossing*deck *session.sp, log *session.log*" $output] [file exists $old]
+    list $status [string match "*its starting rail, when the rising input*deck *session.sp, log *session.log*" $output] [file exists $old]
 } -result {1 1 0}
 
 file delete -force $project

@@ -26,6 +26,32 @@ proc keys {points} {
     lmap point $points {::weft::bench::clkbuf::key $point}
 }
 
+# Targets against the kit
+
+proc side {energy area rise fall} {
+    dict create energy_fJ $energy area_um2 $area rise_ns $rise fall_ns $fall
+}
+
+test clkbuf-targets-1 {each ratio at its target is met and just past it is missed} -body {
+    set kit [side 100.0 10.0 0.200 0.180]
+    list [lmap row [::weft::bench::clkbuf::targets [side 125.0 15.0 0.190 0.200] $kit] {lindex $row 5}] \
+        [lmap row [::weft::bench::clkbuf::targets [side 125.001 15.001 0.190 0.200001] $kit] {lindex $row 5}]
+} -result {{1 1 1} {0 0 0}}
+
+test clkbuf-targets-2 {the edge is the slower of unequal rise and fall, in both orders on both sides} -body {
+    set a [::weft::bench::clkbuf::targets [side 1 1 0.150 0.120] [side 1 1 0.100 0.300]]
+    set b [::weft::bench::clkbuf::targets [side 1 1 0.120 0.150] [side 1 1 0.300 0.100]]
+    list [lrange [lindex $a 2] 1 3] [lrange [lindex $b 2] 1 3]
+} -result {{150.0 300.0 0.5} {150.0 300.0 0.5}}
+
+test clkbuf-targets-3 {a side without a figure is an error} -body {
+    ::weft::bench::clkbuf::targets [dict remove [side 1 1 0.1 0.1] area_um2] [side 1 1 0.1 0.1]
+} -returnCodes error -result {a side of the targets has no number area_um2}
+
+test clkbuf-targets-4 {a kit figure of zero is an error, never an endless ratio} -body {
+    ::weft::bench::clkbuf::targets [side 1 1 0.1 0.1] [side 0.0 1 0.1 0.1]
+} -returnCodes error -result {the kit's energy is 0.0, not a positive figure}
+
 # Families of the pattern search
 
 proc family_result {index tt energy taper stack} {

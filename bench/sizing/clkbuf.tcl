@@ -284,6 +284,30 @@ set lines [list "Chosen: $chosen_name ([::weft::bench::clkbuf::key $chosen_point
 if {$decision ne ""} {
     lappend lines "" $decision
 }
+
+# The chosen candidate beside the kit's clock buffer at the energy point, from the kit's TT Liberty
+set pair [::weft::kit::pair $name]
+set energy_load [dict get $chosen energy_load]
+set slew $::weft::bench::clkbuf::energy_slew
+set chosen_table [file join $work $chosen_name tt_025C_1v80 balance_table.tsv]
+if {[catch {
+    set ours [::weft::energy::at [::weft::balance::read_table $chosen_table] $slew $energy_load]
+    dict set ours energy_fJ [dict get $chosen energy]
+    dict set ours area_um2 [dict get $chosen area]
+    set theirs [::weft::kit::kit_side [::weft::kit::liberty tt_025C_1v80] [dict get $pair cell] \
+        [dict get $pair output] $slew $energy_load $::weft::bench::clkbuf::energy_vdd]
+    set targets [::weft::bench::clkbuf::targets $ours $theirs]
+} message]} {
+    fail "targets of $chosen_name: $message"
+}
+lappend lines "" [format "Targets against %s at TT, %.4g ns and %.2f fF, from the kit's TT Liberty. The edge is the slower of the rise and fall delay at that point." \
+    [dict get $pair cell] $slew [expr {$energy_load * 1000.0}]] "" \
+    "| figure | $name | [dict get $pair cell] | ratio | target | met |" "|---|---|---|---|---|---|"
+foreach row $targets {
+    lassign $row figure value kit ratio limit met
+    set unit [dict get {energy fJ area um2 edge ps} $figure]
+    lappend lines [format "| %s (%s) | %.2f | %.2f | %.3f | %s | %s |" $figure $unit $value $kit $ratio $limit [expr {$met ? "yes" : "no, missed"}]]
+}
 if {!$write} {
     lappend lines "" "This run was made without -write, so it left tech/sizing.tcl as it was."
 } elseif {$drive == 4 && !$replace} {

@@ -26,6 +26,38 @@ namespace eval ::weft::bench::clkbuf {
 
     # Drives that have a coarse grid
     variable drives {4 16}
+
+    # The project's targets against the kit's clock buffer, as multiples of its figure
+    variable targets {energy 1.25 area 1.5 edge 1.0}
+}
+
+# Rows of the targets table: figure, weft's value, the kit's, their ratio, the target and whether it
+# is met. weft and kit give energy_fJ, area_um2, rise_ns and fall_ns; an edge is the slower of the two.
+proc ::weft::bench::clkbuf::targets {weft kit} {
+    variable targets
+    set rows {}
+    foreach {name limit} $targets {
+        set values {}
+        foreach side [list $weft $kit] {
+            foreach key {energy_fJ area_um2 rise_ns fall_ns} {
+                if {![dict exists $side $key] || ![string is double -strict [dict get $side $key]]} {
+                    error "a side of the targets has no number $key"
+                }
+            }
+            switch -- $name {
+                energy { lappend values [dict get $side energy_fJ] }
+                area { lappend values [dict get $side area_um2] }
+                edge { lappend values [expr {1000.0 * max([dict get $side rise_ns], [dict get $side fall_ns])}] }
+            }
+        }
+        lassign $values ours theirs
+        if {$theirs <= 0} {
+            error "the kit's $name is $theirs, not a positive figure"
+        }
+        set ratio [expr {$ours / $theirs}]
+        lappend rows [list $name $ours $theirs $ratio $limit [expr {$ratio <= $limit}]]
+    }
+    return $rows
 }
 
 # Value of an optional key of a dict, or its default

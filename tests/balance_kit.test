@@ -23,6 +23,12 @@ test balance-kit-ss {the SS row is interpolated at the same grid} -body {
     list $status [regexp -all -line {^\| ss_100C_1v60 \| [0-9.]+ \| [0-9]+ \| [0-9.]+ \|$} $output]
 } -result {0 1}
 
+test balance-kit-sixteen {clkbuf_16, whose largest load the kit rounds apart in its timing and power tables, runs at both corners} -body {
+    lassign [balance_kit sky130_fd_sc_hd__clkbuf_16] status output
+    list $status [regexp -inline -line {^\| tt_025C_1v80 .*$} $output] \
+        [regexp -all -line {^\| ss_100C_1v60 \| [0-9.]+ \| [0-9]+ \| [0-9.]+ \|$} $output]
+} -result {0 {{| tt_025C_1v80 | 61.9 | 42 | 38.8 |}} 1}
+
 test balance-kit-unknown {a cell that is not in the kit's library fails} -body {
     lindex [balance_kit sky130_fd_sc_hd__nocell_4] 0
 } -result 1

@@ -28,12 +28,12 @@ if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
     fail "PDK_ROOT is not set; it must name the folder that holds sky130A"
 }
 
-# Move a load onto a table's last index when it lies within a relative 1e-6 past it. The kit
-# states the largest load of clkbuf_4 as 0.517283 pF in its timing tables and as 0.5172828 pF in
-# its power tables.
+# Move a load onto a table's last index when it lies within a relative 1e-5 past it. The kit
+# rounds its largest load differently in its timing and power tables: 0.517283 and 0.5172828 pF
+# for clkbuf_4, and 1.53169 and 1.531687 pF for clkbuf_16.
 proc within {table load} {
     set last [lindex [dict get $table index_2] end]
-    if {$load > $last && $load <= $last * (1 + 1e-6)} {
+    if {$load > $last && $load <= $last * (1 + 1e-5)} {
         return $last
     }
     return $load

@@ -13,16 +13,32 @@ namespace eval ::weft::sizing {
 # capacitance on n1 in plain units for each unit of the first stage, and load_l is its gate length
 # in nm. bench/sizing/buf.tcl rewrites the buf entry and bench/sizing/clkbuf.tcl the clkbuf entry.
 namespace eval ::weft::sizing {
-    # Clock buffers, by drive and then stage count: each stage's N and P width for one unit, first
-    # stage first, in nm, the taper from stage to stage, and the MOS-capacitor load on the first
-    # stage's output in units per unit of the first stage. Each CLKBUFX4 entry is the least worst_pct
-    # of its stage count found by bench/sizing/clkbuf.tcl on 2026-12-19, over 98 candidates on
-    # RC-extracted CLKBUFX4 at the CI corners (record in reports/clkbuf_sizing.md):
-    # two stages c050, 8.58%; four stages c093, 6.45%.
+    # Clock buffers, by drive and then stage count. Each stage gives its N and P width for one unit
+    # in nm, first stage first, and may give its gate length l in nm (150 unless given) and, for a
+    # stage of one finger a device, its series stack (1 unless given). taper is the ratio from stage
+    # to stage, load the MOS-capacitor gate on n1 in units per unit of the first stage, and load_l
+    # the gate length of those devices in nm (150 unless given). Each drive's record follows.
+    #
+    # CLKBUFX4: The two-stage entry is c034 of `tclsh bench/sizing/clkbuf.tcl -drive 4 -jobs 3
+    # -rounds 3 -write` on 2026-12-20, over 61 candidates on RC-extracted CLKBUFX4 at the CI corners
+    # (record in reports/clkbuf_sizing.md): worst 8.94% (TT 8.38%, SS 8.94%), clock worst 7.05%,
+    # 142.15 fJ a cycle, small-load delay 177.4 ps, area 20.78 um2. It draws the least energy of the
+    # candidates whose worst_pct is at most 9% at both CI corners (6 of 61). Against the entry
+    # before it, c034 draws 142.15 fJ at 20.78 um2, the current entry (c000) 146.28 fJ at 20.78 um2,
+    # so the choice draws less energy at an equal or smaller area. The four-stage entry stays as an
+    # earlier run chose it.
+    #
+    # CLKBUFX16: The two-stage entry is c042 of `tclsh bench/sizing/clkbuf.tcl -drive 16 -jobs 8
+    # -rounds 3 -write` on 2026-12-20, over 115 candidates on RC-extracted CLKBUFX16 at the CI
+    # corners (record in reports/clkbuf_sizing.md): worst 8.90% (TT 8.24%, SS 8.90%), clock worst
+    # 8.24%, 299.55 fJ a cycle, small-load delay 180.5 ps, area 31.97 um2. It draws the least energy
+    # of the candidates whose worst_pct is at most 9% at both CI corners (23 of 115).
     variable clkbuf [dict create \
         4 [dict create \
-            2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1430}} taper 4 load 5] \
-            4 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1450} {wn 605 wp 1490} {wn 605 wp 1450}} taper 1.5874 load 9]]]
+            2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1430}} taper 4 load 4.5] \
+            4 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1450} {wn 605 wp 1490} {wn 605 wp 1450}} taper 1.5874 load 9]] \
+        16 [dict create \
+            2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1430}} taper 8 load 0.5]]]
 
     # Buffers, by drive: each stage's N and P width for one unit, first stage first, in nm, and the
     # taper from stage to stage. Each entry is the least mean of rise and fall delay, with rise and

@@ -27,10 +27,18 @@ namespace eval ::weft::sizing {
     # before it, c034 draws 142.15 fJ at 20.78 um2, the current entry (c000) 146.28 fJ at 20.78 um2,
     # so the choice draws less energy at an equal or smaller area. The four-stage entry stays as an
     # earlier run chose it.
+    #
+    # CLKBUFX16: The two-stage entry is c042 of `tclsh bench/sizing/clkbuf.tcl -drive 16 -jobs 8
+    # -rounds 3 -write` on 2026-12-20, over 115 candidates on RC-extracted CLKBUFX16 at the CI
+    # corners (record in reports/clkbuf_sizing.md): worst 8.90% (TT 8.24%, SS 8.90%), clock worst
+    # 8.24%, 299.55 fJ a cycle, small-load delay 180.5 ps, area 31.97 um2. It draws the least energy
+    # of the candidates whose worst_pct is at most 9% at both CI corners (23 of 115).
     variable clkbuf [dict create \
         4 [dict create \
             2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1430}} taper 4 load 4.5] \
-            4 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1450} {wn 605 wp 1490} {wn 605 wp 1450}} taper 1.5874 load 9]]]
+            4 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1450} {wn 605 wp 1490} {wn 605 wp 1450}} taper 1.5874 load 9]] \
+        16 [dict create \
+            2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1430}} taper 8 load 0.5]]]
 
     # Buffers, by drive: each stage's N and P width for one unit, first stage first, in nm, and the
     # taper from stage to stage. Each entry is the least mean of rise and fall delay, with rise and

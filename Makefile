@@ -3,8 +3,9 @@
 SHELL := /bin/bash
 WEFT := bin/weft
 SOURCES := $(wildcard src/*.tcl) tech/template.tcl tech/sizing.tcl
-DRAWN := INVX1 INVX2 INVX4 INVX8 BUFX2 BUFX8 CLKBUFX4 TIEHI TIELO TAP FILLX1
+DRAWN := INVX1 INVX2 INVX4 INVX8 BUFX2 BUFX8 CLKBUFX4 CLKBUFX16 TIEHI TIELO TAP FILLX1
 CORNERS := ci
+CI_CORNERS := tt_025C_1v80 ss_100C_1v60
 JOBS ?= $(shell nproc)
 VIEWS := sch sym spice cdl mag lef
 
@@ -33,6 +34,9 @@ build/cells/BUFX8/BUFX8.mag: $(SOURCES)
 
 build/cells/CLKBUFX4/CLKBUFX4.mag: $(SOURCES)
 	$(WEFT) gen clkbuf -drive 4 -stages 2
+
+build/cells/CLKBUFX16/CLKBUFX16.mag: $(SOURCES)
+	$(WEFT) gen clkbuf -drive 16 -stages 2
 
 build/cells/TIEHI/TIEHI.mag: $(SOURCES)
 	$(WEFT) gen tiehi
@@ -84,22 +88,27 @@ corners: lib
 	$(WEFT) char $(DRAWN) -corners all -jobs $(JOBS) -out build/lib/corners
 	signoff run signoff/corners.toml
 
-# time each stage so that CI's log shows where the minutes go
+# time each stage so that CI's log shows where the minutes go. The unit tests take one core beside
+# the 21-corner characterisation, and the CI corners are two of the 21, so their Liberty comes from
+# that run instead of a run of its own.
 test:
-	@set -e; start=$$(date +%s); $(MAKE) --no-print-directory unit; \
-	echo "time: unit tests $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); $(MAKE) --no-print-directory all; \
 	echo "time: generate $$(( $$(date +%s) - start )) s"
-	@set -e; start=$$(date +%s); $(MAKE) --no-print-directory lib; \
-	echo "time: characterisation and library $$(( $$(date +%s) - start )) s"
+	@set -e; start=$$(date +%s); mkdir -p build; rm -f build/unit.log build/unit.status; \
+	{ $(MAKE) --no-print-directory unit > build/unit.log 2>&1; echo $$? > build/unit.status; } & \
+	$(WEFT) char $(DRAWN) -corners all -jobs $(JOBS) -out build/lib/corners; \
+	echo "time: characterisation at 21 corners $$(( $$(date +%s) - start )) s"; \
+	wait; cat build/unit.log; test "$$(cat build/unit.status)" = 0; \
+	echo "time: unit tests, beside the characterisation, $$(( $$(date +%s) - start )) s"
+	@set -e; start=$$(date +%s); for corner in $(CI_CORNERS); do cp build/lib/corners/weft__$$corner.lib build/lib/; done; \
+	$(WEFT) lib $(DRAWN) -corners $(CORNERS) -out build/lib; \
+	echo "time: library $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); $(WEFT) check -template $(DRAWN); \
 	echo "time: template check $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); $(WEFT) block $(DRAWN) -jobs $(JOBS); \
 	echo "time: block $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); signoff run signoff/weft.toml; $(WEFT) balance -report; \
 	echo "time: signoff run $$(( $$(date +%s) - start )) s"
-	@set -e; start=$$(date +%s); $(WEFT) char $(DRAWN) -corners all -jobs $(JOBS) -out build/lib/corners; \
-	echo "time: characterisation at 21 corners $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); signoff run signoff/corners.toml; \
 	echo "time: signoff run at 21 corners $$(( $$(date +%s) - start )) s"
 

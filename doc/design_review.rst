@@ -39,8 +39,8 @@ Findings
      - Built: the clock buffer study, ``bench/sizing/clkbuf.tcl``, whose
        record is in ``tech/sizing.tcl`` and ``reports/clkbuf_sizing.md``; the
        spec rows ``clkbufx4_balance`` and ``clkbufx4_balance_clock`` of
-       ``signoff run`` at both CI corners, through ``weft balance``. The rows
-       of CLKBUFX16 stay in ``signoff/pending`` until it is drawn.
+       ``signoff run`` at both CI corners, through ``weft balance``, and the
+       same two rows of CLKBUFX16, which its own run of the study sized.
    * - 2
      - The fault that inverts the clock buffer's ratio cannot be caught. The
        balance row it was meant to break already fails on the clean design,

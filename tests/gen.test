@@ -28,7 +28,8 @@ foreach {name words} {
     width-off-grid {gen inv -drive 1 -wn 0.5012}
     width-past-band {gen inv -drive 1 -wn 0.8}
     fill-width-zero {gen fill -width 0}
-    clkbuf-sixteen {gen clkbuf -drive 16}
+    clkbuf-eight   {gen clkbuf -drive 8}
+    clkbuf-sixteen-four {gen clkbuf -drive 16 -stages 4}
     clkbuf-stages  {gen clkbuf -drive 4 -stages 6}
     length-short   {gen inv -drive 1 -l 0.145}
     length-off-grid {gen inv -drive 1 -l 0.1525}
@@ -47,10 +48,10 @@ test narrow-width-message {a narrow finger names the models' smallest width} -bo
     string match "*below the models' smallest, 0.42 um*" $output
 } -result 1
 
-test clkbuf-sixteen-message {the sizing table has no clock buffer of drive 16 yet, and the refusal names its entries} -body {
-    lassign [run_weft $::project gen clkbuf -drive 16] status output
+test clkbuf-eight-message {the sizing table has no clock buffer of drive 8, and the refusal names its entries} -body {
+    lassign [run_weft $::project gen clkbuf -drive 8] status output
     list $status [lindex [split $output \n] 0]
-} -result {1 {weft: gen clkbuf: tech/sizing.tcl has no clkbuf entry for drive 16 (entries: drive 4 with 2 or 4 stages)}}
+} -result {1 {weft: gen clkbuf: tech/sizing.tcl has no clkbuf entry for drive 8 (entries: drive 4 with 2 or 4 stages, drive 16 with 2 stages)}}
 
 test bad-pdk-root-missing {without PDK_ROOT gen exits 1 and writes nothing} -body {
     set saved $::env(PDK_ROOT)

@@ -271,12 +271,14 @@ test skew-real-3 {a garbled SPEF fails on OpenSTA's error} -body {
     refusal ::weft::skew::measure $tree [file join $work block tree.v] $libraries [file join $work garbled] $spef
 } -match glob -result {OpenSTA: Error*garbled.spef line 3, syntax error*}
 
-test skew-real-4 {a SPEF of every net gives equal leaves a later insertion delay} -body {
-    puts "running OpenSTA with a SPEF of every net"
+test skew-real-4 {a SPEF of every net gives equal leaves a later insertion delay than the same tree without one} -body {
+    puts "running OpenSTA with a SPEF of every net, and without one"
     set spef [lumped_spef $tree [file join $work lumped.spef]]
     set result [::weft::skew::measure $tree [file join $work block tree.v] $libraries [file join $work lumped] $spef]
+    set plain [::weft::skew::measure $tree [file join $work block tree.v] $libraries [file join $work plain]]
     set figures [dict get $result figures]
-    list [picks $figures tt rise] [expr {[dict get $figures tt rise insertion] > 0.51516}]
+    list [picks $figures tt rise] \
+        [expr {[dict get $figures tt rise insertion] > [dict get $plain figures tt rise insertion]}]
 } -result {{leaf00 leaf00 0.00000} 1}
 
 test skew-real-5 {a SPEF without one net fails, naming its driver} -body {

@@ -6,22 +6,22 @@ timestamp 1700000000
 rect 0 244 1248 666
 << nmos >>
 rect 201 47 231 168
-rect 391 47 421 168
-rect 477 47 507 168
-rect 563 47 593 168
-rect 649 47 679 168
-rect 735 47 765 168
+rect 391 47 421 156
+rect 477 47 507 156
+rect 563 47 593 156
+rect 649 47 679 156
+rect 735 47 765 156
 rect 847 47 877 168
 rect 933 47 963 168
 rect 1019 47 1049 168
 rect 1105 47 1135 168
 << pmos >>
 rect 201 287 231 619
-rect 391 287 421 619
-rect 477 287 507 619
-rect 563 287 593 619
-rect 649 287 679 619
-rect 735 287 765 619
+rect 391 321 421 619
+rect 477 321 507 619
+rect 563 321 593 619
+rect 649 321 679 619
+rect 735 321 765 619
 rect 847 333 877 619
 rect 933 333 963 619
 rect 1019 333 1049 619
@@ -32,30 +32,31 @@ rect 148 82 156 116
 rect 190 82 201 116
 rect 148 47 201 82
 rect 231 124 284 168
+rect 794 156 847 168
 rect 231 90 242 124
 rect 276 90 284 124
 rect 231 47 284 90
-rect 338 116 391 168
+rect 338 116 391 156
 rect 338 82 346 116
 rect 380 82 391 116
 rect 338 47 391 82
-rect 421 116 477 168
+rect 421 116 477 156
 rect 421 82 432 116
 rect 466 82 477 116
 rect 421 47 477 82
-rect 507 116 563 168
+rect 507 116 563 156
 rect 507 82 518 116
 rect 552 82 563 116
 rect 507 47 563 82
-rect 593 116 649 168
+rect 593 116 649 156
 rect 593 82 604 116
 rect 638 82 649 116
 rect 593 47 649 82
-rect 679 116 735 168
+rect 679 116 735 156
 rect 679 82 690 116
 rect 724 82 735 116
 rect 679 47 735 82
-rect 765 116 847 168
+rect 765 116 847 156
 rect 765 82 789 116
 rect 823 82 847 116
 rect 765 47 847 82
@@ -104,72 +105,71 @@ rect 276 368 284 402
 rect 231 334 284 368
 rect 231 300 242 334
 rect 276 300 284 334
-rect 231 287 284 300
-rect 338 585 391 619
-rect 338 551 346 585
-rect 380 551 391 585
-rect 338 517 391 551
-rect 338 483 346 517
-rect 380 483 391 517
-rect 338 449 391 483
-rect 338 415 346 449
-rect 380 415 391 449
-rect 338 381 391 415
-rect 338 347 346 381
-rect 380 347 391 381
-rect 338 287 391 347
-rect 421 585 477 619
-rect 421 551 432 585
-rect 466 551 477 585
-rect 421 517 477 551
-rect 421 483 432 517
-rect 466 483 477 517
-rect 421 449 477 483
-rect 421 415 432 449
-rect 466 415 477 449
-rect 421 381 477 415
-rect 421 347 432 381
-rect 466 347 477 381
-rect 421 287 477 347
-rect 507 585 563 619
-rect 507 551 518 585
-rect 552 551 563 585
-rect 507 517 563 551
-rect 507 483 518 517
-rect 552 483 563 517
-rect 507 449 563 483
-rect 507 415 518 449
-rect 552 415 563 449
-rect 507 381 563 415
-rect 507 347 518 381
-rect 552 347 563 381
-rect 507 287 563 347
-rect 593 585 649 619
-rect 593 551 604 585
-rect 638 551 649 585
-rect 593 517 649 551
-rect 593 483 604 517
-rect 638 483 649 517
-rect 593 449 649 483
-rect 593 415 604 449
-rect 638 415 649 449
-rect 593 381 649 415
-rect 593 347 604 381
-rect 638 347 649 381
-rect 593 287 649 347
-rect 679 585 735 619
-rect 679 551 690 585
-rect 724 551 735 585
-rect 679 517 735 551
-rect 679 483 690 517
-rect 724 483 735 517
-rect 679 449 735 483
-rect 679 415 690 449
-rect 724 415 735 449
-rect 679 381 735 415
-rect 679 347 690 381
-rect 724 347 735 381
-rect 679 287 735 347
+rect 338 589 391 619
+rect 338 555 346 589
+rect 380 555 391 589
+rect 338 521 391 555
+rect 338 487 346 521
+rect 380 487 391 521
+rect 338 453 391 487
+rect 338 419 346 453
+rect 380 419 391 453
+rect 338 385 391 419
+rect 338 351 346 385
+rect 380 351 391 385
+rect 338 321 391 351
+rect 421 589 477 619
+rect 421 555 432 589
+rect 466 555 477 589
+rect 421 521 477 555
+rect 421 487 432 521
+rect 466 487 477 521
+rect 421 453 477 487
+rect 421 419 432 453
+rect 466 419 477 453
+rect 421 385 477 419
+rect 421 351 432 385
+rect 466 351 477 385
+rect 421 321 477 351
+rect 507 589 563 619
+rect 507 555 518 589
+rect 552 555 563 589
+rect 507 521 563 555
+rect 507 487 518 521
+rect 552 487 563 521
+rect 507 453 563 487
+rect 507 419 518 453
+rect 552 419 563 453
+rect 507 385 563 419
+rect 507 351 518 385
+rect 552 351 563 385
+rect 507 321 563 351
+rect 593 589 649 619
+rect 593 555 604 589
+rect 638 555 649 589
+rect 593 521 649 555
+rect 593 487 604 521
+rect 638 487 649 521
+rect 593 453 649 487
+rect 593 419 604 453
+rect 638 419 649 453
+rect 593 385 649 419
+rect 593 351 604 385
+rect 638 351 649 385
+rect 593 321 649 351
+rect 679 589 735 619
+rect 679 555 690 589
+rect 724 555 735 589
+rect 679 521 735 555
+rect 679 487 690 521
+rect 724 487 735 521
+rect 679 453 735 487
+rect 679 419 690 453
+rect 724 419 735 453
+rect 679 385 735 419
+rect 679 351 690 385
+rect 724 351 735 385
+rect 679 321 735 351
 rect 765 595 847 619
 rect 765 561 789 595
 rect 823 561 847 595
@@ -235,7 +235,8 @@ rect 1135 391 1188 425
 rect 1135 357 1146 391
 rect 1180 357 1188 391
 rect 1135 333 1188 357
-rect 765 287 818 333
+rect 765 321 818 333
+rect 231 287 284 300
 << ndiffc >>
 rect 156 82 190 116
 rect 242 90 276 124
@@ -259,26 +260,26 @@ rect 242 504 276 538
 rect 242 436 276 470
 rect 242 368 276 402
 rect 242 300 276 334
-rect 346 551 380 585
-rect 346 483 380 517
-rect 346 415 380 449
-rect 346 347 380 381
-rect 432 551 466 585
-rect 432 483 466 517
-rect 432 415 466 449
-rect 432 347 466 381
-rect 518 551 552 585
-rect 518 483 552 517
-rect 518 415 552 449
-rect 518 347 552 381
-rect 604 551 638 585
-rect 604 483 638 517
-rect 604 415 638 449
-rect 604 347 638 381
-rect 690 551 724 585
-rect 690 483 724 517
-rect 690 415 724 449
-rect 690 347 724 381
+rect 346 555 380 589
+rect 346 487 380 521
+rect 346 419 380 453
+rect 346 351 380 385
+rect 432 555 466 589
+rect 432 487 466 521
+rect 432 419 466 453
+rect 432 351 466 385
+rect 518 555 552 589
+rect 518 487 552 521
+rect 518 419 552 453
+rect 518 351 552 385
+rect 604 555 638 589
+rect 604 487 638 521
+rect 604 419 638 453
+rect 604 351 638 385
+rect 690 555 724 589
+rect 690 487 724 521
+rect 690 419 724 453
+rect 690 351 724 385
 rect 789 561 823 595
 rect 789 493 823 527
 rect 789 425 823 459
@@ -323,7 +324,7 @@ rect 933 619 963 645
 rect 1019 619 1049 645
 rect 1105 619 1135 645
 rect 201 256 231 287
-rect 391 256 421 287
+rect 391 256 421 321
 rect 161 240 231 256
 rect 161 206 171 240
 rect 205 206 231 240
@@ -331,20 +332,20 @@ rect 161 190 231 206
 rect 351 240 421 256
 rect 351 206 361 240
 rect 395 238 421 240
-rect 477 238 507 287
-rect 563 238 593 287
-rect 649 238 679 287
-rect 735 238 765 287
+rect 477 238 507 321
+rect 563 238 593 321
+rect 649 238 679 321
+rect 735 238 765 321
 rect 847 256 877 333
 rect 395 208 765 238
 rect 395 206 421 208
 rect 351 190 421 206
 rect 201 168 231 190
-rect 391 168 421 190
-rect 477 168 507 208
-rect 563 168 593 208
-rect 649 168 679 208
-rect 735 168 765 208
+rect 391 156 421 190
+rect 477 156 507 208
+rect 563 156 593 208
+rect 649 156 679 208
+rect 735 156 765 208
 rect 807 240 877 256
 rect 807 206 817 240
 rect 851 238 877 240
@@ -389,35 +390,35 @@ rect 242 538 276 572
 rect 242 470 276 504
 rect 242 402 276 436
 rect 242 334 276 368
-rect 346 585 380 613
-rect 346 517 380 551
-rect 346 449 380 483
-rect 346 381 380 415
-rect 346 331 380 347
+rect 346 589 380 613
+rect 346 521 380 555
+rect 346 453 380 487
+rect 346 385 380 419
+rect 346 335 380 351
 rect 432 647 466 649
-rect 432 585 466 613
-rect 432 517 466 551
-rect 432 449 466 483
-rect 432 381 466 415
-rect 432 331 466 347
+rect 432 589 466 613
+rect 432 521 466 555
+rect 432 453 466 487
+rect 432 385 466 419
+rect 432 335 466 351
 rect 518 647 552 649
-rect 518 585 552 613
-rect 518 517 552 551
-rect 518 449 552 483
-rect 518 381 552 415
-rect 518 331 552 347
+rect 518 589 552 613
+rect 518 521 552 555
+rect 518 453 552 487
+rect 518 385 552 419
+rect 518 335 552 351
 rect 604 647 638 649
-rect 604 585 638 613
-rect 604 517 638 551
-rect 604 449 638 483
-rect 604 381 638 415
-rect 604 331 638 347
+rect 604 589 638 613
+rect 604 521 638 555
+rect 604 453 638 487
+rect 604 385 638 419
+rect 604 335 638 351
 rect 690 647 724 649
-rect 690 585 724 613
-rect 690 517 724 551
-rect 690 449 724 483
-rect 690 381 724 415
-rect 690 331 724 347
+rect 690 589 724 613
+rect 690 521 724 555
+rect 690 453 724 487
+rect 690 385 724 419
+rect 690 335 724 351
 rect 789 647 823 649
 rect 789 595 823 613
 rect 974 647 1008 649

@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 440 80 0 1 {name=l11 lab=VGND}
 C {devices/lab_pin.sym} 340 110 0 1 {name=l12 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -80 0 0 {name=MP3
 L=0.15
-W=1.66
+W=1.49
 nf=1
 mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -103,7 +103,7 @@ model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 640 80 0 0 {name=MN3
 L=0.15
-W=0.605
+W=0.545
 nf=1
 mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"

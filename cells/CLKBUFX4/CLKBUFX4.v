@@ -15,7 +15,7 @@ module CLKBUFX4 (
     buf (Y, A);
 
     specify
-        (A => Y) = (0.2036, 0.2123);
+        (A => Y) = (0.1986, 0.2065);
     endspecify
 
 endmodule

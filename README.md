@@ -1,6 +1,6 @@
 # weft
 
-weft generates SKY130 standard cells on 3.33 um rows. From one parameter set it writes every view of an inverter, a buffer, a clock buffer or a tie cell, and of the tap and filler cells that a row needs: the xschem schematic and symbol, the xschem netlist, the CDL netlist, the Magic layout, the GDS that Magic streams from it, and the LEF abstract. It then characterises the cells on their extracted netlists and writes a Liberty file for each corner and a Verilog model for each cell. `make` builds and `cells/` holds INVX1, INVX2, INVX4, INVX8, CLKBUFX4, TIEHI, TIELO, TAP and FILLX1. BUFX2, BUFX8 and CLKBUFX16 can be generated but are not drawn into the library yet.
+weft generates SKY130 standard cells on 3.33 um rows. From one parameter set it writes every view of an inverter, a buffer, a clock buffer or a tie cell, and of the tap and filler cells that a row needs: the xschem schematic and symbol, the xschem netlist, the CDL netlist, the Magic layout, the GDS that Magic streams from it, and the LEF abstract. It then characterises the cells on their extracted netlists and writes a Liberty file for each corner and a Verilog model for each cell. `make` builds and `cells/` holds all twelve cells of release one: INVX1, INVX2, INVX4, INVX8, BUFX2, BUFX8, CLKBUFX4, CLKBUFX16, TIEHI, TIELO, TAP and FILLX1.
 
 The cells follow the style of the kit's high-speed library: nine met1 tracks, equal rise and fall, and well and substrate taps inside every cell, as chosen for the OSU library in *Design and Characterization of a Standard Cell Library for the SkyWater 130nm Process* (Ene, 2020), section 2.4.
 
@@ -176,36 +176,48 @@ The 0.13 um gap keeps the next input pad's poly 0.21 um from the last gate on th
 
 | cell | units per stage | load | sites |
 |---|---|---|---|
-| CLKBUFX4 | 1, 4 | 5 | 13 |
+| CLKBUFX4 | 1, 4 | 4.5 | 13 |
 | CLKBUFX4, `-stages 4` | 1, 1.59, 2.52, 4 | 9 | 22 |
+| CLKBUFX16 | 2, 16 | 1 | 20 |
 | BUFX2 | 1, 2 | 0 | 6 |
 | BUFX8 | 4, 8 | 0 | 14 |
-| CLKBUFX16 | 4, 16 | 20 | 39 |
 
-These are the widths with the current sizing table. CLKBUFX16 takes the two-stage clock buffer entry that the study chose for CLKBUFX4, so its load grows with its first stage, and it is not sized on its own yet.
+These are the widths with the current sizing table. The load column gives the whole load on n1 in plain units.
 
 ## Clock buffer sizing
 
-A clock buffer cannot be sized stage by stage for equal rise and fall. At a 1.5 ns input slew the input ramp lasts 2.5 ns, so a first-stage switching point 1% of VDD away from VDD/2 moves the two edges about 25 ps apart. The switching point of a plain inverter moves by 2 to 3% of VDD between TT 1.80 V 25 C and SS 1.60 V 100 C, so a buffer balanced at TT misses the 10% limit at slow slews at one corner or the other. CLKBUFX4 therefore loads its first stage's output with MOS capacitors, so that this output ramps slowly enough to follow a slow input, and the second stage's drift then cancels most of the first's. The first stage's P/N ratio sets where the slow-slew points sit, and the output stage's P/N sets the balance at the heaviest loads.
+A clock buffer cannot be sized stage by stage for equal rise and fall. At a 1.5 ns input slew the input ramp lasts 2.5 ns, so a first-stage switching point 1% of VDD away from VDD/2 moves the two edges about 25 ps apart. The switching point of a plain inverter moves by 2 to 3% of VDD between TT 1.80 V 25 C and SS 1.60 V 100 C, so a buffer balanced at TT misses the 10% limit at slow slews at one corner or the other. A clock buffer therefore slows its first stage's output n1, so that n1 ramps slowly enough to follow a slow input, and the second stage's drift then cancels most of the first's. n1 is slowed by MOS-capacitor load devices, by a first stage that is small against the output stage (a large taper), or by two first-stage devices in series. The first stage's P/N ratio sets where the slow-slew points sit, and the output stage's P/N sets the balance at the heaviest loads.
 
-The sizing comes from a minimax search, `bench/sizing/clkbuf.tcl`. Each candidate is built with `::weft::cells::buffer` into its own folder under `build/sizing/clkbuf/`, extracted with `signoff extract` (with `-D cells=` pointing `signoff/weft.toml` at the folder), and run through `weft balance` at both CI corners with the corner's model header, as signoff runs it. A candidate's score is the larger worst_pct of the two corners. Ties go to the shorter small-load delay (the mean of rise and fall at TT, 0.1225 ns and 0.5 fF), then to the smaller area from the LEF, then to the earlier candidate.
+A clock buffer switches every cycle, so among the sizings that balance, the study takes the one that draws the least energy. The study is `bench/sizing/clkbuf.tcl`. Each candidate is built with `::weft::cells::buffer` into its own folder under `build/sizing/clkbuf/XD/`, extracted with `signoff extract` (with `-D cells=` pointing `signoff/weft.toml` at the folder), and run through the balance bench at both CI corners with the corner's model header, as signoff runs it. A candidate's score is the larger worst_pct of the two corners, and a candidate above 10% is never chosen. Among the candidates within 9%, the least energy per cycle wins, then the smaller area, the shorter small-load delay (the mean of rise and fall at TT, 0.1225 ns and 0.5 fF) and the earlier candidate. When none is within 9%, the least score wins.
 
-The search runs a fixed coarse grid of 26 candidates first: the first stage's P width per unit (1.50, 1.66 and 1.82 um), the output stage's (1.45 and 1.66 um) and the load (0, 3 and 6 units), a weaker first stage (N 0.42 um), a taper of 2.5, and four stages with a taper of 4^(1/3). From the best candidate of each stage count it then runs a pattern search. Each round tries one step up and one step down on every stage's P width and on the load, and halves the steps (from 80 nm and 1 unit, down to 20 nm and 0.5) when no neighbour is better. `-rounds` (default 8) limits the rounds of each stage count. Candidates run `-jobs` at a time (default 4), each in its own folder with one ngspice thread. The order of the candidates is fixed, and two runs of the coarse grid gave the same figures.
+The energy per cycle is read from the candidate's own TT balance table at 0.1224745 ns, at the energy load: the input capacitance of 4 units of the candidate's output stage. That is four times INVX1's A capacitance in the committed TT Liberty, scaled by the output stage's N plus P width against the unit's, 11.54 fF for an output stage of 0.605 um and 1.430 um a unit. The energy is linear in load between the two table loads around it, and it is the rise plus the fall energy plus C VDD^2 at 1.80 V, the sum that bench/char's README explains. `tests/study_energy.test` holds each chosen cell's figure, from the study's own table, within 2% of the same sum from the committed Liberty.
+
+Each drive has its own coarse grid (`coarse` in `bench/sizing/clkbuf_study.tcl`). Both cover long-channel loads, longer first-stage gates and two first-stage devices in series. Drive 4's grid starts with the current two-stage entry, and drive 16's also tries first stages of 4, 2 and 1 units. A series first stage takes N 0.550 um a unit, which keeps the switching point of the single pair, as the table of bench/sizing/README.md shows. From the leader of each first-stage family (its units and its stack) whose worst is within 15%, a pattern search then tries one step up and one step down on every stage's P width, the first stage's N width, the load, the first gate's length and the load's gate length. It halves the steps (from 80 nm, 40 nm, 1 unit, 50 nm and 200 nm, down to 20 nm, 10 nm, 0.5 units, 25 nm and 100 nm) when no neighbour leads, and `-rounds` limits the rounds of each family. Candidates run `-jobs` at a time (default 4), each in its own folder with one ngspice thread, in a fixed order.
 
 ```
-tclsh bench/sizing/clkbuf.tcl -jobs 8 -rounds 5 -write
+tclsh bench/sizing/clkbuf.tcl -drive 16 -jobs 8 -rounds 3 -write
+tclsh bench/sizing/clkbuf.tcl -drive 4 -jobs 8 -rounds 3 -write
 ```
 
-The run prints every candidate as it ends and writes the table to `build/sizing/clkbuf/record.md`. With `-write` it also puts the best point of each stage count into `tech/sizing.tcl` and the table into `reports/clkbuf_sizing.md`. CLKBUFX4 is built with two stages, the default, from the two-stage entry.
+The run prints every candidate as it ends and writes its section of `build/sizing/clkbuf/record.md`. With `-write` it also writes the drive's section of `reports/clkbuf_sizing.md`, and puts the choice into `tech/sizing.tcl` as the drive's two-stage entry. For drive 4 the choice goes in only when it draws less energy than the current entry at an equal or smaller area, and otherwise the report says why not. Each section ends with the chosen candidate beside the kit's clock buffer of the same drive, at the energy point, from the kit's TT Liberty.
 
-The run above, on 2026-12-19, tried 98 candidates in 73 min on 8 cores. Its table is in `reports/clkbuf_sizing.md`, and the best of each stage count is:
+The runs above, on 2026-12-20, chose these two-stage entries. Their tables are in `reports/clkbuf_sizing.md`.
 
-| candidate | stages | P per unit, first to last (um) | load | worst_pct TT / SS | clock_worst_pct TT / SS | small-load delay | area |
-|---|---|---|---|---|---|---|---|
-| c050 | 2 | 1.66, 1.43 | 5 | 8.58 / 8.44 | 6.94 / 6.94 | 182.3 ps | 20.78 um2 |
-| c093 | 4 | 1.66, 1.45, 1.49, 1.45 | 9 | 6.39 / 6.45 | 6.08 / 4.73 | 314.0 ps | 35.16 um2 |
+| cell | candidate | taper | P per unit, first and output stage (um) | load per first-stage unit | worst_pct TT / SS | clock_worst_pct TT / SS | energy | small-load delay | area | candidates | run time |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| CLKBUFX16 | c042 | 8 | 1.66, 1.43 | 0.5 | 8.24 / 8.90 | 8.24 / 3.28 | 299.55 fJ | 180.5 ps | 31.97 um2 | 115 | 4300 s |
+| CLKBUFX4 | c034 | 4 | 1.66, 1.43 | 4.5 | 8.38 / 8.94 | 7.05 / 3.99 | 142.15 fJ | 177.4 ps | 20.78 um2 | 61 | 2065 s |
 
-Every N device has 0.605 um per unit. The study ran before that wait was set, so its clock_worst_pct at SS includes the short fall delay at 0.01 ns and 0.5 fF that the Balance section describes. Without a load, the best two-stage candidate reached 15.7% (c000). The four-stage buffer balances better but is 1.7 times slower and 1.7 times larger, so CLKBUFX4 keeps two stages.
+Every N device has 0.605 um per unit, and every gate is 0.15 um long. Both runs shared the machine's 8 cores: drive 16 ran 8 candidates at a time, and drive 4 ran 3 at a time beside it for most of its run. CLKBUFX4's earlier entry (load 5, c000 of its run) drew 146.28 fJ at the same 20.78 um2, so c034 took its place. CLKBUFX16's first stage has 2 units against 16 in the output stage, and half a unit of load for each first-stage unit, so n1 carries one unit of MOS capacitor beside the output stage's gates.
+
+The other ways of slowing n1 did not win:
+
+- A longer first-stage gate lowers the switching point of the first stage by 4.7% of VDD at 0.20 um (bench/sizing/README.md), and every such candidate missed the limit by far: 51% to 79% on CLKBUFX4.
+- Two first-stage devices in series keep the switching point, and need no load. CLKBUFX4's best series candidate (c052, N 0.550 um a unit, output P 1.39 um) reached 10.32% at TT and 9.44% at SS, just past the limit, at 101.5 fJ, 14.39 um2 and 188.5 ps. It would draw 29% less energy in 31% less area than c034.
+- Long-channel loads give the same capacitance in fewer columns, so they save area, not energy. None was within 9% on CLKBUFX4 (the best, c001, reached 13.11%).
+- On CLKBUFX16, a 1-unit first stage (taper 16) balances best, 7.10% / 4.94% without any load (c013), but draws 316.5 fJ and is 264 ps slow, because n1's slow ramp keeps the output stage conducting longer.
+
+The four-stage entry of drive 4 comes from the run of 2026-12-19 (`tclsh bench/sizing/clkbuf.tcl -jobs 8 -rounds 5 -write`, 98 candidates in 73 min), whose table the history of `reports/clkbuf_sizing.md` keeps: c093, 6.39% / 6.45%, 314.0 ps and 35.16 um2. The four-stage buffer balances better but is 1.7 times slower and 1.7 times larger, so CLKBUFX4 keeps two stages.
 
 ## Buffer sizing
 
@@ -322,7 +334,7 @@ signoff sim signoff/weft.toml tie_tiehi tie_tielo
 
 A cell's timing sense follows its kind. An inverter's output falls on the rising input, and the output of a buffer or clock buffer rises on it, so `cell_rise`, `rise_transition` and `rise_power` always come from the edge on which the output rises. The Liberty group of a buffer has the function `A` and `timing_sense` `positive_unate`.
 
-Each point runs the input up, then down. After each input ramp the output gets 0.4 ns plus up to 6 ns, in proportion to the load's place in the table, to settle within 2% of VDD of its rail. The wait from the end of the first input ramp to the start of the second must also be at least four times the time from the end of the first ramp to the output's midpoint, because a clock buffer's inner node settles long after its output. At ss_100C_1v60, 0.01 ns and 0.5 fF, CLKBUFX4's output once crossed 0.18 ns after the ramp and the second ramp came 0.4 ns after it, and its fall delay came out 6.6% short of a run with three times the window. With this rule, CLKBUFX4's and INVX1's delays at both CI corners lie within 0.2%, and their transitions within 0.3%, of that longer run. Points whose outputs are still between the rails at the end of an edge, or whose second edge came too soon, run again, in a session of their own, with twice that time, at most three times, because at slow corners such as `ss_n40C_1v28` some outputs need longer. The points that settled keep their first measurement. The measured input slew must be the table's within 1%, or the run stops. The time step is a twentieth of the input ramp, between 1 ps and 10 ps, with the integration settings of signoff's own decks (`klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`). A unit test compares one INVX1 point with a run at a fixed 1 ps step.
+Each point runs the input up, then down. After each input ramp the output gets 0.4 ns plus up to 6 ns, in proportion to the load's place in the table, to settle within 2% of VDD of its rail. The wait from the end of the first input ramp to the start of the second must also be at least four times the time from the end of the first ramp to the output's midpoint, because a clock buffer's inner node settles long after its output. At ss_100C_1v60, 0.01 ns and 0.5 fF, CLKBUFX4's output once crossed 0.18 ns after the ramp and the second ramp came 0.4 ns after it, and its fall delay came out 6.6% short of a run with three times the window. With this rule, CLKBUFX4's and INVX1's delays at both CI corners lie within 0.2%, and their transitions within 0.3%, of that longer run. Points whose outputs are still between the rails at the end of an edge, still at the rail they started from (a cell slower than the window, as some of the clock buffer study's candidates were), or whose second edge came too soon, run again, in a session of their own, with twice that time, at most three times, because at slow corners such as `ss_n40C_1v28` some outputs need longer. The points that settled keep their first measurement. The measured input slew must be the table's within 1%, or the run stops. The time step is a twentieth of the input ramp, between 1 ps and 10 ps, with the integration settings of signoff's own decks (`klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`). A unit test compares one INVX1 point with a run at a fixed 1 ps step.
 
 A run that cannot finish writes no Liberty file and removes the one of each corner that it was asked for. That happens for an unknown corner or cell, a cell with no generated views or no extracted netlist, an ngspice error and a failed measurement. The message names the session's deck and log.
 
@@ -361,22 +373,52 @@ Each point's percentage is rounded to 0.0001 % before it is compared, so the pri
 
 While you work on a clock buffer, `signoff sim` runs the bench alone at one corner and prints its figures (read `signoff help spec`). A missing variable, an unknown cell, a cell without an arc from A to Y and a netlist without the cell's subcircuit are refused with exit status 1 before anything is written. An ngspice error or a failed measurement ends the bench with exit status 1, names the deck and log, and prints no figures.
 
-### CLKBUFX4 beside the kit's clock buffer
+### The clock buffers beside the kit's
 
-`signoff run signoff/weft.toml` runs the bench on CLKBUFX4 through the locked row `clkbufx4_balance` (worst_pct at most 10) and the project's row `clkbufx4_balance_clock` (clock_worst_pct at most 10), at both CI corners. The kit's sky130_fd_sc_hd__clkbuf_4 is set beside it by `tclsh bench/char/balance_kit.tcl`, which works out the same figures with the same arithmetic from the kit's own delay tables, at the characteriser's slews and the kit's TT loads (0.5 fF to 0.517 pF). At TT those are the kit's own table points, and at SS the kit's tables are interpolated to them.
+`signoff run signoff/weft.toml` runs the bench on CLKBUFX4 and CLKBUFX16 through the locked rows `clkbufx4_balance` and `clkbufx16_balance` (worst_pct at most 10) and the project's rows `clkbufx4_balance_clock` and `clkbufx16_balance_clock` (clock_worst_pct at most 10), at both CI corners. The kit's sky130_fd_sc_hd__clkbuf_4 and clkbuf_16 are set beside them by `tclsh bench/char/balance_kit.tcl CELL`, which works out the same figures with the same arithmetic from the kit's own delay tables, at the characteriser's slews and the kit's TT loads (0.5 fF to 0.517 pF for clkbuf_4, and to 1.532 pF for clkbuf_16). At TT those are the kit's own table points, and at SS the kit's tables are interpolated to them.
 
 | cell | corner | worst_pct | misses | clock_worst_pct |
 |---|---|---|---|---|
-| CLKBUFX4 | tt_025C_1v80 | 8.58 | 0 | 6.94 |
-| CLKBUFX4 | ss_100C_1v60 | 8.44 | 0 | 3.86 |
+| CLKBUFX4 | tt_025C_1v80 | 8.38 | 0 | 7.05 |
+| CLKBUFX4 | ss_100C_1v60 | 8.94 | 0 | 3.99 |
 | sky130_fd_sc_hd__clkbuf_4 | tt_025C_1v80 | 44.5 | 35 | 32.4 |
 | sky130_fd_sc_hd__clkbuf_4 | ss_100C_1v60 | 22.8 | 13 | 22.8 |
+| CLKBUFX16 | tt_025C_1v80 | 8.24 | 0 | 8.24 |
+| CLKBUFX16 | ss_100C_1v60 | 8.90 | 0 | 3.28 |
+| sky130_fd_sc_hd__clkbuf_16 | tt_025C_1v80 | 61.9 | 42 | 38.8 |
+| sky130_fd_sc_hd__clkbuf_16 | ss_100C_1v60 | 31.1 | 41 | 31.1 |
 
-The CLKBUFX4 rows come from `signoff run signoff/weft.toml` on the commit that set a least wait between the two edges of a point (see Characterisation), and the kit's rows from `tclsh bench/char/balance_kit.tcl`. Before that commit, the SS clock_worst_pct read 6.94 at 0.01 ns and 0.5 fF, where CLKBUFX4's inner node had not settled before the second edge and its fall delay came out 6.6% short. The other figures did not change. CLKBUFX4's loads run to 0.72 pF, against 0.517 pF in the kit's table, so the two grids share the slews but not the largest loads.
+The weft rows come from `signoff run signoff/weft.toml` on the commit that drew CLKBUFX16, and the kit's rows from `tclsh bench/char/balance_kit.tcl` and `tclsh bench/char/balance_kit.tcl sky130_fd_sc_hd__clkbuf_16`. The loads of weft's grid run to 0.18 pF a unit of drive (0.72 pF for CLKBUFX4 and 2.88 pF for CLKBUFX16), past the kit's largest, so the two grids share the slews but not the largest loads.
+
+### Targets against the kit's clock buffers
+
+The clock buffers carry three targets of the project's own against the kit's hd clock buffers (sky130_fd_sc_hd__clkbuf_4 for CLKBUFX4 and clkbuf_16 for CLKBUFX16), at TT, 0.1224745 ns and the energy load of the Clock buffer sizing section:
+
+| target | at most |
+|---|---|
+| energy per cycle | 1.25 times the kit cell's |
+| area | 1.5 times the kit cell's |
+| slower of the rise and fall delay | the kit cell's slower edge |
+
+`bin/weft kit CELL` is the command bench that measures them. It simulates the cell's netlist at the table's slew index 3 and the two table loads around the energy load, in one ngspice session with the characteriser's deck, and interpolates linearly in load. The kit cell's figures come from the kit's Liberty of the same corner, interpolated in slew and load, and its area from the Liberty. The area of the weft cell is its width in sites times the site and the row height. The bench prints `load_ff`, `energy_fj`, `kit_energy_fj`, `energy_ratio`, `area_um2`, `kit_area_um2`, `area_ratio`, `rise_ps`, `fall_ps`, `slower_ps`, `kit_slower_ps` and `edge_ratio`, and writes `build/kit/CELL__CORNER.md`. A cell without a kit pair, a missing kit Liberty, cell, pin or table, and a point outside the kit's table are refused with exit status 1 and no figures.
+
+`signoff/weft.toml` runs it as the benches `kit_clkbufx4` and `kit_clkbufx16`, under six `[[spec]]` rows with `stretch = true` and `corners = ["tt_025C_1v80"]` (clkbufx4_energy_kit, clkbufx4_area_kit, clkbufx4_edge_kit and the same for clkbufx16). Every sign-off measures and prints them, and none gates it. `tests/kit.test` holds the bench's delays within 1% of a plain `.meas` deck at the same point, and its energy sums against hand calculations that a doubled edge or a missing C VDD^2 would fail.
+
+On the run of `signoff run signoff/weft.toml` on the commit that drew CLKBUFX16, with the energy loads 11.54 fF (CLKBUFX4) and 11.52 fF (CLKBUFX16), the bench printed:
+
+| figure | CLKBUFX4 | clkbuf_4 | ratio | CLKBUFX16 | clkbuf_16 | ratio |
+|---|---|---|---|---|---|---|
+| energy per cycle | 142.15 fJ | 82.14 fJ | 1.73, missed | 299.55 fJ | 204.97 fJ | 1.46, missed |
+| area | 20.78 um2 | 7.51 um2 | 2.77, missed | 31.97 um2 | 25.02 um2 | 1.28, met |
+| rise delay | 202.00 ps | 164.96 ps | | 183.22 ps | 145.90 ps | |
+| fall delay | 209.53 ps | 180.48 ps | | 196.05 ps | 176.09 ps | |
+| slower edge | 209.53 ps | 180.48 ps | 1.16, missed | 196.05 ps | 176.09 ps | 1.11, missed |
+
+Five of the six targets are missed. The balance costs both buffers a slow n1, which keeps the output stage conducting longer and adds delay, and CLKBUFX4 still carries 4.5 units of MOS capacitor on n1. The Clock buffer sizing section names the variants that came closer.
 
 ## Fan-out block
 
-The fan-out block shows that the cells work in a real placed and routed block. It is a clock tree of the drawn cells. CLK passes an input chain of BUFX2, BUFX8, INVX2 and INVX8 to a CLKBUFX4 root, which drives four CLKBUFX4 branches, sixteen INVX4 twigs and sixty-four INVX1 leaves, and leaf NN drives the output port YNN. TIEHI drives the output port HI and TIELO the port LO. Every leaf path passes the same cells, so the leaf skew measures placement and wiring. CLKBUFX16 becomes the root once it is drawn. The same tree is also built on the kit's hd cells (sky130_fd_sc_hd__buf_2, buf_8, inv_2, inv_8, clkbuf_4, inv_4 and inv_1) and on its hs cells (the sky130_fd_sc_hs__ cells of the same names), because hd is the kit's common library and hs its library at weft's row height. On the kit's trees one conb_1 drives both HI and LO, because a conb_1 with an open output leaves a driver that the SPEF does not annotate, which the timing run refuses.
+The fan-out block shows that the cells work in a real placed and routed block. It is a clock tree of the drawn cells. CLK passes an input chain of BUFX2, BUFX8, INVX2 and INVX8 to a CLKBUFX16 root, which drives four CLKBUFX4 branches, sixteen INVX4 twigs and sixty-four INVX1 leaves, and leaf NN drives the output port YNN. TIEHI drives the output port HI and TIELO the port LO. Every leaf path passes the same cells, so the leaf skew measures placement and wiring. The same tree is also built on the kit's hd cells (sky130_fd_sc_hd__buf_2, buf_8, inv_2, inv_8, clkbuf_16, clkbuf_4, inv_4 and inv_1) and on its hs cells (the sky130_fd_sc_hs__ cells of the same names), because hd is the kit's common library and hs its library at weft's row height. On the kit's trees one conb_1 drives both HI and LO, because a conb_1 with an open output leaves a driver that the SPEF does not annotate, which the timing run refuses.
 
 Build, route and time the three trees with:
 
@@ -459,43 +501,32 @@ A positive duty-cycle distortion means that the falling leaf input comes later t
 
 ### Results
 
-`reports/skew.md` holds the figures of the last committed run. On the run of `bin/weft block INVX1 INVX2 INVX4 INVX8 BUFX2 BUFX8 CLKBUFX4 TIEHI TIELO TAP FILLX1 -jobs 8` that wrote it, on an 8-core machine, the figures were:
+`reports/skew.md` holds the figures of the last committed run. On the run of `bin/weft block INVX1 INVX2 INVX4 INVX8 BUFX2 BUFX8 CLKBUFX4 CLKBUFX16 TIEHI TIELO TAP FILLX1 -jobs 8` that wrote it, on an 8-core machine, the figures were:
 
 | figure | weft | hd | hs |
 |---|---|---|---|
-| leaf skew at TT, CLK rise / fall | 8.64 / 7.95 ps | 11.87 / 12.35 ps | 11.47 / 13.57 ps |
-| leaf skew at SS, CLK rise / fall | 11.59 / 10.85 ps | 20.40 / 19.77 ps | no SS Liberty |
-| insertion delay at TT, CLK rise / fall | 811.3 / 807.6 ps | 679.0 / 763.2 ps | 545.0 / 610.0 ps |
-| insertion delay at SS, CLK rise / fall | 1150.9 / 1088.0 ps | 1225.5 / 1355.7 ps | no SS Liberty |
-| duty-cycle distortion at TT / SS | 3.7 / 62.9 ps | -84.2 / -130.3 ps | -65.0 ps / none |
-| die area | 2192.6 um2 | 1315.9 um2 | 1643.1 um2 |
-| core area | 1687.9 um2 | 949.7 um2 | 1198.8 um2 |
-| cell area of the tree | 733.7 um2 | 416.6 um2 | 533.9 um2 |
-| instances, taps and fillers included | 648 | 199 | 202 |
-| routed wire length | 1120.3 um | 704.5 um | 834.3 um |
+| leaf skew at TT, CLK rise / fall | 7.19 / 6.64 ps | 14.74 / 15.61 ps | 8.42 / 9.91 ps |
+| leaf skew at SS, CLK rise / fall | 9.65 / 9.09 ps | 24.34 / 24.66 ps | no SS Liberty |
+| insertion delay at TT, CLK rise / fall | 771.3 / 774.4 ps | 664.0 / 765.1 ps | 524.0 / 598.5 ps |
+| insertion delay at SS, CLK rise / fall | 1084.8 / 1036.8 ps | 1190.3 / 1354.0 ps | no SS Liberty |
+| duty-cycle distortion at TT / SS | -3.2 / 48.0 ps | -101.2 / -163.7 ps | -74.5 ps / none |
+| die area | 2223.1 um2 | 1364.9 um2 | 1704.9 um2 |
+| core area | 1707.1 um2 | 963.4 um2 | 1214.8 um2 |
+| cell area of the tree | 744.9 um2 | 434.2 um2 | 556.2 um2 |
+| instances, taps and fillers included | 653 | 205 | 201 |
+| routed wire length | 1139.2 um | 792.4 um | 900.6 um |
 
-The weft tree has the least leaf skew of the three at both corners: 0.64 to 0.73 of the hd tree's at TT and 0.55 to 0.57 of it at SS, and 0.59 to 0.75 of the hs tree's at TT. Its duty-cycle distortion at TT is 3.7 ps against -84 ps for hd and -65 ps for hs, because weft's inverters and buffers rise and fall alike at TT, while the kit's hd inverters rise 1.4 to 2.1 times slower than they fall and its buffers fall slower than they rise (`bench/char/compare.tcl`, Liberty comparison). At SS the falling leaf input comes 63 ps later than the rising one. In the SS Liberty CLKBUFX4 rises slower than it falls and the inverters fall slower than they rise, and on the path of the rising CLK edge these differences add. At TT the weft tree's insertion delay is 44 to 132 ps longer than hd's, and at SS it is 75 to 268 ps shorter. Two of the cells on each path are CLKBUFX4, which is slower than the kit's clkbuf_4 at TT, as the Balance section shows.
+The weft tree has the least leaf skew of the three at both corners: 0.43 to 0.49 of the hd tree's at TT and 0.37 to 0.40 of it at SS, and 0.67 to 0.85 of the hs tree's at TT. Its duty-cycle distortion at TT is -3.2 ps against -101 ps for hd and -75 ps for hs, because weft's inverters and buffers rise and fall alike at TT, while the kit's hd inverters rise 1.4 to 2.1 times slower than they fall and its clock buffers fall slower than they rise. At SS weft's distortion is 48.0 ps against hd's -163.7 ps.
 
-The leaf skew changed as cells joined the tree. With the central cells only, the weft tree's skew at TT was 6.77 and 6.38 ps. With INVX2, INVX8 and the ties it was 9.37 and 8.77 ps. The hd tree's was 9.95 and 10.88 ps, then 13.74 and 14.81 ps. The placement changes with every cell that joins, and no run has separated that from the cells' own part.
+The leaf skew changed as cells joined the tree. With the central cells only, the weft tree's skew at TT was 6.77 and 6.38 ps. With INVX2, INVX8 and the ties it was 9.37 and 8.77 ps. The hd tree's was 9.95 and 10.88 ps, then 13.74 and 14.81 ps. With BUFX2 and BUFX8 and a CLKBUFX4 root, weft's was 8.64 and 7.95 ps and hd's 11.87 and 12.35 ps. The placement changes with every cell that joins, and no run has separated that from the cells' own part.
 
-In the second simulation every arrival lay within 2.0% of OpenSTA's at both corners, with the order kept, and the simulated leaf skews lay within 1.0 ps of OpenSTA's. The duty-cycle distortion agrees less well: ngspice gives 14.9 ps at TT and 78.6 ps at SS, against OpenSTA's 3.7 and 62.9 ps, because the arrivals after the falling CLK edge come 16.0 and 14.3 ps earlier in ngspice (TT, SS) while those after the rising edge differ by 4.8 ps or less. The whole `bin/weft block` took 58 s. The run before the least wait between a point's two edges was set (see Characterisation) gave the same figures apart from the flow's run times, as did two runs of the previous tree.
+In the second simulation every arrival lay within 1.8% of OpenSTA's at both corners, with the order kept, and the simulated leaf skews lay within 0.9 ps of OpenSTA's. The duty-cycle distortion agrees less well: ngspice gives 6.1 ps at TT and 61.7 ps at SS, against OpenSTA's -3.2 and 48.0 ps, because the arrivals after the falling CLK edge come 13.8 and 11.4 ps earlier in ngspice (TT, SS) while those after the rising edge differ by 4.5 ps or less. The whole `bin/weft block` took 108 s.
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages that it uses, checks that every EDA tool is on PATH and that `FLOW_HOME` holds the sky130hs and sky130hd platforms, and runs `make test` with an empty HOME. Each stage of `make test` prints its time. On a clean clone of the commit that measures each corner in a process of its own (710f437), with every cell drawn so far, on an 8-core machine, the whole run took 15 min:
+`.ci/run` installs the Debian packages that it uses, checks that every EDA tool is on PATH and that `FLOW_HOME` holds the sky130hs and sky130hd platforms, and runs `make test` with an empty HOME. Each stage of `make test` prints its time. The unit tests run on one core beside the 21-corner characterisation, and the Liberty of the two CI corners comes from that run, since they are two of the 21: on the commit that drew CLKBUFX16, the 21-corner run wrote both files byte for byte as `make lib` did. @@CI@@
 
-| stage | time |
-|---|---|
-| unit tests | 110 s |
-| generate the drawn cells | 8 s |
-| characterise at the CI corners and merge the library | 182 s |
-| template check | 3 s |
-| `weft block`: place, route and time the weft, hd and hs trees, and the second simulation | 61 s |
-| `signoff run signoff/weft.toml`, with the balance and tie benches, the two faults and the routed block | 82 s |
-| characterise at the 21 corners | 403 s |
-| `signoff run signoff/corners.toml`, with the routed block | 38 s |
-
-Before the corners were measured side by side, and while a corner whose outputs did not settle ran its whole session again, the 21-corner stage took 1024 s on the commit that drew BUFX2 and BUFX8.
+Before the corners were measured side by side, and while a corner whose outputs did not settle ran its whole session again, the 21-corner stage took 1024 s on the commit that drew BUFX2 and BUFX8. With every cell but CLKBUFX16 drawn (710f437), it took 403 s. CLKBUFX16's RC-extracted netlist makes every session of the shared deck more than twice as long: the 21-corner run of all twelve cells took 25 min with 6 corners at a time on a machine shared with other work, 134 min of processor time.
 
 The 21-corner characterisation runs as many sessions and measurements at once as the machine has cores, so it takes longer on fewer cores. It has not been run on a 2-core machine.
 

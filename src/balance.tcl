@@ -81,14 +81,15 @@ proc ::weft::balance::bench_cell {name description} {
 
 # Simulate a cell at some points of its table in one ngspice session in the bench's folder
 #   Returns one row of the table's columns a point, in the order given
-proc ::weft::balance::simulate {cell environment points} {
+#   bench names the command bench in the deck's title and origin
+proc ::weft::balance::simulate {cell environment points {bench balance}} {
     set corner [dict create name [dict get $environment corner] vdd [dict get $environment vdd] \
         temp [dict get $environment temp]]
     set header [dict get $environment header]
     set session [dict create folder [dict get $environment dir] corner $corner \
         cells [list [dict merge $cell [dict create netlist [dict get $environment netlist]]]] \
-        points $points fixed 0 shared 1 title "weft balance [dict get $cell name]" \
-        origin "weft balance (src/balance.tcl)" \
+        points $points fixed 0 shared 1 title "weft $bench [dict get $cell name]" \
+        origin "weft $bench (src/$bench.tcl)" \
         models [list "* Models, temperature and supply of the corner, from signoff's header" ".include \"$header\""]]
 
     # Progress goes to stderr, because signoff reads the figures from stdout

@@ -143,35 +143,6 @@ proc ::weft::kit::bracket {loads load} {
     list $below [expr {$below + 1}]
 }
 
-# Simulate a cell at some points of its table in one ngspice session in the bench's folder
-#   Returns one row of the balance table's columns a point
-proc ::weft::kit::simulate {cell environment points} {
-    set corner [dict create name [dict get $environment corner] vdd [dict get $environment vdd] \
-        temp [dict get $environment temp]]
-    set session [dict create folder [dict get $environment dir] corner $corner \
-        cells [list [dict merge $cell [dict create netlist [dict get $environment netlist]]]] \
-        points $points fixed 0 shared 1 title "weft kit [dict get $cell name]" \
-        origin "weft kit (src/kit.tcl)" \
-        models [list "* Models, temperature and supply of the corner, from signoff's header" \
-            ".include \"[dict get $environment header]\""]]
-
-    # Progress goes to stderr, because signoff reads the figures from stdout
-    set saved $::weft::char::progress
-    set ::weft::char::progress stderr
-    try {
-        set result [lindex [::weft::char::run [list $session] 1] 0]
-    } finally {
-        set ::weft::char::progress $saved
-    }
-
-    set name [dict get $cell name]
-    set loads [::weft::char::loads [dict get $cell drive]]
-    lmap point $points {
-        lassign $point s l
-        ::weft::balance::row [lindex $::weft::char::slews $s] [lindex $loads $l] [dict get $result points $point $name]
-    }
-}
-
 # Figures of the weft cell from its measured rows at the slew and load
 #   Returns rise_ns, fall_ns, rise_energy_fJ, fall_energy_fJ and energy_fJ
 proc ::weft::kit::weft_side {rows slew load vdd} {
@@ -271,7 +242,7 @@ proc ::weft::kit::main {name} {
     variable slew_index
     set loads [::weft::char::loads [dict get $cell drive]]
     set points [lmap index [bracket $loads $load] {list $slew_index $index}]
-    set rows [simulate $cell $environment $points]
+    set rows [::weft::balance::simulate $cell $environment $points kit]
     set weft [weft_side $rows $slew $load $vdd]
     dict set weft area_um2 [area $description]
 

@@ -31,7 +31,7 @@ Build every drawn cell into `build/cells/`:
 make
 ```
 
-Run the unit tests, build from source, characterise, check the template, place, route and time the fan-out block, run the whole sign-off, and characterise and sign off all 21 corners:
+Build from source, characterise all 21 corners while the unit tests run beside them, merge the library of the two CI corners, check the template, place, route and time the fan-out block, and run the sign-off at the CI corners and at all 21:
 
 ```
 make test
@@ -524,7 +524,19 @@ In the second simulation every arrival lay within 1.8% of OpenSTA's at both corn
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages that it uses, checks that every EDA tool is on PATH and that `FLOW_HOME` holds the sky130hs and sky130hd platforms, and runs `make test` with an empty HOME. Each stage of `make test` prints its time. The unit tests run on one core beside the 21-corner characterisation, and the Liberty of the two CI corners comes from that run, since they are two of the 21: on the commit that drew CLKBUFX16, the 21-corner run wrote both files byte for byte as `make lib` did. @@CI@@
+`.ci/run` installs the Debian packages that it uses, checks that every EDA tool is on PATH and that `FLOW_HOME` holds the sky130hs and sky130hd platforms, and runs `make test` with an empty HOME. Each stage of `make test` prints its time. The unit tests run on one core beside the 21-corner characterisation, and the Liberty of the two CI corners comes from that run, since they are two of the 21: on the commit that drew CLKBUFX16, the 21-corner run wrote both files byte for byte as `make lib` did. On a clean clone of the commit that drew CLKBUFX16 (bc1622e), on an 8-core machine, the whole run took 28 min 19 s:
+
+| stage | time |
+|---|---|
+| generate the drawn cells | 11 s |
+| characterise at the 21 corners, with the unit tests (1140 cases) on one core beside it | 1334 s |
+| merge the library of the CI corners | 1 s |
+| template check | 3 s |
+| `weft block`: place, route and time the weft, hd and hs trees, and the second simulation | 96 s |
+| `signoff run signoff/weft.toml`, with the balance, tie and kit benches, the two faults and the routed block | 177 s |
+| `signoff run signoff/corners.toml`, with the routed block | 72 s |
+
+The 21-corner stage is four fifths of the run, and the run ends within 2 minutes of the 30 that CI allows.
 
 Before the corners were measured side by side, and while a corner whose outputs did not settle ran its whole session again, the 21-corner stage took 1024 s on the commit that drew BUFX2 and BUFX8. With every cell but CLKBUFX16 drawn (710f437), it took 403 s. CLKBUFX16's RC-extracted netlist makes every session of the shared deck more than twice as long: the 21-corner run of all twelve cells took 25 min with 6 corners at a time on a machine shared with other work, 134 min of processor time.
 

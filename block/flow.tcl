@@ -45,7 +45,18 @@ if {[catch {
 # Read the views
 read_lef [dict get $settings tech_lef]
 foreach path [dict get $settings cell_lefs] {
-    read_lef $path
+    if {$library ne "weft"} {
+        read_lef $path
+        continue
+    }
+
+    # Stop on any ODB message about weft's own LEF. OpenROAD reads on past a layer
+    # that the technology lacks and drops the whole pin that names it.
+    tee -variable lef_log [list read_lef $path]
+    set problems [::weft::flow::odb_problems $lef_log]
+    if {[llength $problems]} {
+        fail "$path does not read cleanly:\n[join [lsort -unique $problems] \n]"
+    }
 }
 foreach path [dict get $settings liberty] {
     read_liberty $path

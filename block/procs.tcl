@@ -187,6 +187,11 @@ proc ::weft::flow::read_tap_distance {path} {
     return $distance
 }
 
+# Lines of OpenROAD output that carry an ODB warning or error
+proc ::weft::flow::odb_problems {text} {
+    regexp -all -inline -line {^.*\[(?:WARNING|ERROR) ODB-[0-9]+\].*$} $text
+}
+
 # Violations in a detailed router's DRC report
 proc ::weft::flow::count_drc {path} {
     set count 0

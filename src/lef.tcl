@@ -133,3 +133,131 @@ proc ::weft::lef::blocks {path kind} {
     }
     return $blocks
 }
+
+# Read a cell LEF on a technology LEF in OpenROAD, after the site LEF if one is given.
+# Fails on any ODB warning or error, and on any pin whose li1 or met1 rectangles in the
+# text differ from the database's.
+proc ::weft::lef::read_check {tech_lef cell_lef {site_lef ""}} {
+    set reads [list $tech_lef]
+    if {$site_lef ne ""} {
+        lappend reads $site_lef
+    }
+    lappend reads $cell_lef
+    foreach path $reads {
+        if {![file isfile $path]} {
+            error "lef: $path: no such file"
+        }
+    }
+    if {[auto_execok openroad] eq ""} {
+        error "lef: openroad is not on PATH"
+    }
+    set expected [pin_shapes $cell_lef]
+
+    # Write the script that lists each pin's boxes by layer
+    set script [file tempfile script_path weft-lef-read.tcl]
+    puts $script [format {
+        foreach path %s {
+            read_lef $path
+        }
+        foreach library [[ord::get_db] getLibs] {
+            foreach master [$library getMasters] {
+                foreach term [$master getMTerms] {
+                    set counts [dict create]
+                    foreach pin [$term getMPins] {
+                        foreach box [$pin getGeometry] {
+                            set layer [$box getTechLayer]
+                            if {$layer ne "NULL"} {
+                                dict incr counts [$layer getName]
+                            }
+                        }
+                    }
+                    dict for {layer count} $counts {
+                        puts "pin-shapes [$master getName] [$term getName] $layer $count"
+                    }
+                }
+            }
+        }
+        puts "pin-shapes end"
+    } [list [lmap path $reads {file normalize $path}]]]
+    close $script
+
+    # Run it, keeping the output whatever the exit status
+    set status [catch {exec timeout 300 openroad -exit -no_init -threads 1 $script_path 2>@1} output]
+    file delete $script_path
+    set problems [judge_read $output $expected]
+    if {[llength $problems]} {
+        error "lef: $cell_lef does not read cleanly on $tech_lef:\n  [join $problems "\n  "]"
+    }
+    if {$status} {
+        error "lef: openroad failed on $cell_lef: $output"
+    }
+    set macros [lsort -unique [lmap key [dict keys $expected] {lindex $key 0}]]
+    return "lef: $cell_lef reads cleanly on $tech_lef ([llength $macros] macros)"
+}
+
+# Problems of one read: ODB messages, a missing end line, and li1 and met1 counts
+# that differ between the text and the database
+proc ::weft::lef::judge_read {output expected} {
+    set problems [lsort -unique [::weft::flow::odb_problems $output]]
+    set found [dict create]
+    set ended 0
+    foreach line [split $output \n] {
+        if {[regexp {^pin-shapes (\S+) (\S+) (\S+) ([0-9]+)$} $line -> macro pin layer count]} {
+            if {$layer in {li1 met1}} {
+                dict set found [list $macro $pin $layer] $count
+            }
+        } elseif {$line eq "pin-shapes end"} {
+            set ended 1
+        }
+    }
+    if {!$ended} {
+        set last [lindex [split [string trim $output] \n] end]
+        lappend problems "openroad did not finish the pin list, its last line is '$last'"
+        return $problems
+    }
+    foreach key [lsort -unique [concat [dict keys $expected] [dict keys $found]]] {
+        set text [expr {[dict exists $expected $key] ? [dict get $expected $key] : 0}]
+        set base [expr {[dict exists $found $key] ? [dict get $found $key] : 0}]
+        if {$text != $base} {
+            lassign $key macro pin layer
+            lappend problems "$macro $pin has $text $layer rectangles in the LEF and $base in the database"
+        }
+    }
+    return $problems
+}
+
+# Count of li1 and met1 RECTs in each pin's ports, as {MACRO PIN LAYER} -> count
+proc ::weft::lef::pin_shapes {path} {
+    if {[catch {open $path r} handle]} {
+        error "lef: $path: cannot read: $handle"
+    }
+    set text [read $handle]
+    close $handle
+
+    set counts [dict create]
+    set macro ""
+    set pin ""
+    set layer ""
+    foreach line [split $text \n] {
+        set bare [string trim [regsub {#.*$} $line ""]]
+        if {[regexp {^MACRO\s+(\S+)$} $bare -> macro]} {
+            set pin ""
+        } elseif {$macro eq ""} {
+            continue
+        } elseif {[regexp {^PIN\s+(\S+)$} $bare -> pin]} {
+            set layer ""
+        } elseif {$pin eq ""} {
+            continue
+        } elseif {$bare eq "END $pin"} {
+            set pin ""
+        } elseif {[regexp {^LAYER\s+(\S+)} $bare -> layer]} {
+            continue
+        } elseif {$layer in {li1 met1} && [regexp {^RECT\M} $bare]} {
+            dict incr counts [list $macro $pin $layer]
+        }
+    }
+    if {$macro eq ""} {
+        error "lef: $path holds no MACRO"
+    }
+    return $counts
+}

@@ -45,6 +45,7 @@ proc ::weft::views::generate {cell {folder ""}} {
             file rename $path [file join $temp $name.$view]
         }
         pin_timestamp [file join $temp $name.mag]
+        tidy_lef [file join $temp $name.lef]
     } message]} {
         file delete -force $logs
         file mkdir [file dirname $logs]
@@ -70,6 +71,53 @@ proc ::weft::views::pin_timestamp {path} {
         error "$path has no timestamp line"
     }
     write_file $path $text
+}
+
+# Remove the nwell and pwell geometry from Magic's LEF. The sky130hs technology LEF
+# has no well layers, and OpenROAD drops a whole pin that names one (ODB-0176).
+# Magic's NOWIREEXTENSIONATPIN goes too, because OpenROAD warns that LEF 5.6 made it
+# obsolete (ODB-0220).
+proc ::weft::views::tidy_lef {path} {
+    set kept {}
+    set skipping 0
+    set obstruction ""
+    foreach line [split [read_file $path] \n] {
+        set bare [string trim $line]
+        if {[regexp {^NOWIREEXTENSIONATPIN\M} $bare]} {
+            continue
+        }
+
+        # skip a well layer's shapes up to the next layer or END
+        if {[regexp {^LAYER\s+(\S+)\s*;$} $bare -> layer]} {
+            set skipping [expr {$layer in {nwell pwell}}]
+        } elseif {[regexp {^END\M} $bare]} {
+            set skipping 0
+        }
+        if {$skipping} {
+            continue
+        }
+
+        # hold an OBS block back, and leave it out if no layer is left in it
+        if {$bare eq "OBS"} {
+            set obstruction [list $line]
+            continue
+        }
+        if {$obstruction ne ""} {
+            lappend obstruction $line
+            if {$bare eq "END"} {
+                if {[lsearch -regexp $obstruction {^\s*LAYER\s}] >= 0} {
+                    lappend kept {*}$obstruction
+                }
+                set obstruction ""
+            }
+            continue
+        }
+        lappend kept $line
+    }
+    if {$obstruction ne ""} {
+        error "$path has an OBS block without END"
+    }
+    write_file $path [join $kept \n]
 }
 
 # Path relative to the project root where it lies inside

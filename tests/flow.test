@@ -95,6 +95,23 @@ test tap-distance-zero {a distance of 0 is refused} -body {
     ::weft::flow::read_tap_distance [case tapcell_zero.tcl]
 } -returnCodes error -match glob -result {*tapcell_zero.tcl gives no positive -distance}
 
+# messages of weft's LEF read
+test odb-warning-error {ODB warnings and errors are picked, in order} -body {
+    ::weft::flow::odb_problems [join {
+        {[WARNING ODB-0176] error: undefined layer (nwell) referenced}
+        {[INFO ODB-0227] LEF file: build/lib/weft.lef, created 12 library cells}
+        {[ERROR ODB-0292] LEF data from build/lib/weft.lef is discarded due to errors}
+    } \n]
+} -result {{[WARNING ODB-0176] error: undefined layer (nwell) referenced} {[ERROR ODB-0292] LEF data from build/lib/weft.lef is discarded due to errors}}
+
+test odb-info-other {an ODB INFO line and another tool's warning are left alone} -body {
+    ::weft::flow::odb_problems "\[INFO ODB-0227\] LEF file: weft.lef\n\[WARNING GRT-0097\] No global routing found for nets."
+} -result {}
+
+test odb-empty {an empty log has no problems} -body {
+    ::weft::flow::odb_problems ""
+} -result {}
+
 # detailed router reports
 test drc-router {the router's own report of one violation counts one} -body {
     ::weft::flow::count_drc [case drc_iter0.rpt]

@@ -39,9 +39,24 @@ proc ::weft::models::section {path name {depth 0}} {
     set lines {}
     set closed 0
     set open_card 0
+    set after_link 1
     foreach line [lrange [split $text \n] $start+1 end] {
         set words [lmap word [regexp -all -inline {\S+} $line] {string trim $word "\"'"}]
-        switch -regexp -- [string tolower [lindex $words 0]] {
+        set first [string tolower [lindex $words 0]]
+
+        # Skip comments and blank lines, which ngspice drops before it joins + lines to the card above
+        if {$first eq "" || [string index $first 0] eq "*"} {
+            continue
+        }
+
+        # Refuse a + line after .lib or .include, because ngspice joins it to that line or to the last
+        # card of the file read there, which the lines written here cannot reproduce
+        if {[string index $first 0] eq "+" && $after_link} {
+            error "model library $path: cannot read '[string trim $line]' after a .lib or .include line"
+        }
+        set after_link 0
+
+        switch -regexp -- $first {
             {^\.endl$} {
                 set closed 1
                 break
@@ -54,12 +69,14 @@ proc ::weft::models::section {path name {depth 0}} {
                     error "model library $path: cannot read '$line'"
                 }
                 lappend lines {*}[section [file join $folder [lindex $words 1]] [lindex $words 2] [expr {$depth + 1}]]
+                set after_link 1
             }
             {^\.inc(lude)?$} {
                 if {[llength $words] != 2} {
                     error "model library $path: cannot read '$line'"
                 }
                 lappend lines ".include [file normalize [file join $folder [lindex $words 1]]]"
+                set after_link 1
             }
             {^\.} {
                 lappend lines [string trim $line]
@@ -71,6 +88,9 @@ proc ::weft::models::section {path name {depth 0}} {
                     lappend lines [string trim $line]
                     continue
                 }
+
+                # ngspice joins a + line to any line above it, so one that continues a line left
+                # out here (a device line, say) is left out with it
             }
         }
         set open_card 0

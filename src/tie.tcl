@@ -1,9 +1,6 @@
 # weft tie bench
 
 namespace eval ::weft::tie {
-    # Largest distance of a tie output from its own rail, in mV
-    variable limit 100
-
     # Load on the output: inputs of INVX1 and a DC current away from the rail, in A
     variable fanout 64
     variable current 10e-6
@@ -121,15 +118,6 @@ proc ::weft::tie::level {cell path} {
     expr {round($level * 1e4) / 1e4}
 }
 
-# Judge a level in mV: pass within the limit, fail past it
-proc ::weft::tie::judge {level} {
-    variable limit
-    if {![string is double -strict $level] || $level < 0} {
-        error "tie level '$level' is not a distance in mV"
-    }
-    expr {$level <= $limit ? "pass" : "fail"}
-}
-
 # Run ngspice on the deck in the bench's folder
 proc ::weft::tie::simulate {folder deck} {
     if {[auto_execok ngspice] eq ""} {
@@ -168,7 +156,6 @@ proc ::weft::tie::simulate {folder deck} {
 
 # Run the bench on one tie cell at the corner that signoff gives
 proc ::weft::tie::main {name} {
-    variable limit
     set cell [cell $name]
     set environment [::weft::balance::environment tie]
     check_netlist [dict get $environment netlist] $cell
@@ -180,9 +167,9 @@ proc ::weft::tie::main {name} {
         error "$level (deck [file join $folder tie.sp])"
     }
 
-    # Progress goes to stderr, because signoff reads the figure from stdout
-    puts stderr [format "weft tie: %s %s is %.4f mV %s %s at %s, limit %g mV, %s" $name [dict get $cell output] \
+    # Progress goes to stderr, because signoff reads the figure from stdout and judges it
+    puts stderr [format "weft tie: %s %s is %.4f mV %s %s at %s" $name [dict get $cell output] \
         $level [expr {[dict get $cell rail] eq "VPWR" ? "below" : "above"}] [dict get $cell rail] \
-        [dict get $environment corner] $limit [judge $level]]
+        [dict get $environment corner]]
     puts [format "level_mv = %.4f" $level]
 }

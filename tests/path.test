@@ -172,6 +172,12 @@ test path-conn-9 {a coupling capacitor is grounded on the side of the net that l
     lsearch -all -inline -glob [dict get $circuit elements] c_w_y00*
 } -result {{c_w_y00_1 p_leaf00_y 0 0.0003p} {c_w_y00_2 t_y00 0 0.0003p}}
 
+test path-conn-10 {an instance named P keeps its own pins in the network model, apart from the ports} -body {
+    set spef [::weft::path::read_spef [file join $cases leaf_named_p.spef]]
+    set circuit [::weft::path::circuit $spef {{root CLKBUFX4 CLK n_root} {P INVX1 n_root Y00}} network 0.002]
+    lsearch -all -inline -glob [dict get $circuit elements] r_*
+} -result {{r_w_clk_1 t_clk p_root_a 12.5} {r_w_n_root_1 p_root_y w_n_root_1 2000} {r_w_n_root_2 w_n_root_1 p_p_a 2000} {r_w_y00_1 p_p_y t_y00 10}}
+
 # Arrivals from waveforms
 
 test path-wave-1 {arrivals run from CLK's half swing to the leaf input's, on both edges} -body {

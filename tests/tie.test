@@ -13,46 +13,15 @@ proc level {name log} {
     ::weft::tie::level [::weft::tie::cell $name] [file join $::cases $log]
 }
 
-proc judged {name log} {
-    set level [level $name $log]
-    list $level [::weft::tie::judge $level]
-}
+# Level
 
-# Limit
+test tie-level-1 {HI's level is VPWR less V(HI) on either side of 100 mV, which the bench does not judge} -body {
+    lmap log {hi_inside.log hi_exact.log hi_past.log} {level TIEHI $log}
+} -result {99.9 100.0 100.1}
 
-test tie-limit-1 {HI 99.9 mV below VPWR passes} -body {
-    judged TIEHI hi_inside.log
-} -result {99.9 pass}
-
-test tie-limit-2 {HI 100.1 mV below VPWR fails} -body {
-    judged TIEHI hi_past.log
-} -result {100.1 fail}
-
-test tie-limit-3 {LO 99.9 mV above VGND passes} -body {
-    judged TIELO lo_inside.log
-} -result {99.9 pass}
-
-test tie-limit-4 {LO 100.1 mV above VGND fails} -body {
-    judged TIELO lo_past.log
-} -result {100.1 fail}
-
-test tie-limit-5 {a level of exactly 100 mV passes} -body {
-    judged TIEHI hi_exact.log
-} -result {100.0 pass}
-
-test tie-limit-6 {the limit is one variable} -body {
-    set saved $::weft::tie::limit
-    set ::weft::tie::limit 100.2
-    try {
-        ::weft::tie::judge 100.1
-    } finally {
-        set ::weft::tie::limit $saved
-    }
-} -result pass
-
-test tie-limit-7 {a level that is not a number or is negative cannot be judged} -body {
-    list [catch {::weft::tie::judge 99.9x} first] [catch {::weft::tie::judge -0.1} second] $first
-} -result {1 1 {tie level '99.9x' is not a distance in mV}}
+test tie-level-2 {LO's level is V(LO) on either side of 100 mV, which the bench does not judge} -body {
+    lmap log {lo_inside.log lo_past.log} {level TIELO $log}
+} -result {99.9 100.1}
 
 # Sense
 
@@ -253,25 +222,26 @@ proc hand_level {cell netlist device} {
     dict create gate $gate resistance $resistance level [expr {10e-6 * $resistance * 1e3}]
 }
 
-# Run the bench on a tie netlist and return its level in mV
+# Run the bench on a tie netlist and return its level in mV and its output
 proc bench_level {name netlist} {
     lassign [run_tie [dict replace $::bench_env SIGNOFF_NETLIST $netlist] {} $name] status output
     if {$status || ![regexp -line {^level_mv = (\S+)$} $output -> level]} {
         error "weft tie $name failed:\n$output"
     }
-    return $level
+    list $level $output
 }
 
 foreach {name netlist device} {TIEHI tiehi.spice pfet TIELO tielo.spice nfet} {
     test tie-hand-[string tolower $name] "$name's level is within 25% of 10 uA times the $device's on-resistance" -body {
         set netlist [file join $cases $netlist]
         puts "tie: $name on [file tail $netlist], bench and hand calculation"
-        set level [bench_level $name $netlist]
+        lassign [bench_level $name $netlist] level output
         set hand [hand_level [::weft::tie::cell $name] $netlist $device]
         puts [format "tie: %s bench %.4f mV; %s gate at %.6f V, on-resistance %.1f ohm, hand %.4f mV" $name $level \
             $device [dict get $hand gate] [dict get $hand resistance] [dict get $hand level]]
-        list [::weft::tie::judge $level] [expr {abs($level - [dict get $hand level]) <= 0.25 * [dict get $hand level]}]
-    } -result {pass 1}
+        list [regexp -all -line {^level_mv = } $output] [regexp -nocase {limit|pass|fail} $output] \
+            [expr {abs($level - [dict get $hand level]) <= 0.25 * [dict get $hand level]}]
+    } -result {1 0 1}
 }
 
 file delete -force $project $scratch

@@ -1,0 +1,2 @@
+* Parameters for the include section of the continuation library
+.param p=1

@@ -9,7 +9,7 @@ CI_CORNERS := tt_025C_1v80 ss_100C_1v60
 JOBS ?= $(shell nproc)
 VIEWS := sch sym spice cdl mag lef
 
-.PHONY: all lib views block block-views unit template signoff corners test clean corners-table
+.PHONY: all lib views block block-views unit template signoff corners signoff-corners test clean corners-table
 
 all: $(foreach cell,$(DRAWN),build/cells/$(cell)/$(cell).mag)
 
@@ -83,25 +83,31 @@ signoff: block
 	signoff run signoff/weft.toml
 	$(WEFT) balance -report
 
-# characterise at all 21 corners of the thesis's table and sign them off
-corners: lib
+# characterise at all 21 corners of the thesis's table into the committed lib/corners
+corners: all
 	$(WEFT) char $(DRAWN) -corners all -jobs $(JOBS) -out build/lib/corners
+	mkdir -p lib/corners
+	cp build/lib/corners/weft__*.lib lib/corners/
+
+# sign off the committed 21-corner Liberty against the cells as now built
+signoff-corners: block
+	mkdir -p build/lib/corners
+	cp lib/corners/weft__*.lib build/lib/corners/
 	signoff run signoff/corners.toml
 
-# time each stage so that CI's log shows where the minutes go. The unit tests take one core beside
-# the 21-corner characterisation, and the CI corners are two of the 21, so their Liberty comes from
-# that run instead of a run of its own.
+# Time each stage so that CI's log shows where the minutes go. The unit tests take one core beside
+# the two CI corners' sessions. The 21 corners are not characterised here: their committed Liberty
+# is re-simulated against the rebuilt cells by the last stage.
 test:
 	@set -e; start=$$(date +%s); $(MAKE) --no-print-directory all; \
 	echo "time: generate $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); mkdir -p build; rm -f build/unit.log build/unit.status; \
 	{ $(MAKE) --no-print-directory unit > build/unit.log 2>&1; echo $$? > build/unit.status; } & \
-	$(WEFT) char $(DRAWN) -corners all -jobs $(JOBS) -out build/lib/corners; \
-	echo "time: characterisation at 21 corners $$(( $$(date +%s) - start )) s"; \
+	$(WEFT) char $(DRAWN) -corners $(CORNERS) -jobs 2; \
+	echo "time: characterisation at the CI corners $$(( $$(date +%s) - start )) s"; \
 	wait; cat build/unit.log; test "$$(cat build/unit.status)" = 0; \
 	echo "time: unit tests, beside the characterisation, $$(( $$(date +%s) - start )) s"
-	@set -e; start=$$(date +%s); for corner in $(CI_CORNERS); do cp build/lib/corners/weft__$$corner.lib build/lib/; done; \
-	$(WEFT) lib $(DRAWN) -corners $(CORNERS) -out build/lib; \
+	@set -e; start=$$(date +%s); $(WEFT) lib $(DRAWN) -corners $(CORNERS) -out build/lib; \
 	echo "time: library $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); $(WEFT) check -template $(DRAWN); \
 	echo "time: template check $$(( $$(date +%s) - start )) s"
@@ -109,8 +115,9 @@ test:
 	echo "time: block $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); signoff run signoff/weft.toml; $(WEFT) balance -report; \
 	echo "time: signoff run $$(( $$(date +%s) - start )) s"
-	@set -e; start=$$(date +%s); signoff run signoff/corners.toml; \
-	echo "time: signoff run at 21 corners $$(( $$(date +%s) - start )) s"
+	@set -e; start=$$(date +%s); mkdir -p build/lib/corners; cp lib/corners/weft__*.lib build/lib/corners/; \
+	signoff run signoff/corners.toml; \
+	echo "time: signoff run at 21 corners, on the committed Liberty, $$(( $$(date +%s) - start )) s"
 
 # cut the corner table from the thesis text, named by THESIS
 corners-table:

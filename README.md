@@ -31,7 +31,7 @@ Build every drawn cell into `build/cells/`:
 make
 ```
 
-Build from source, characterise all 21 corners while the unit tests run beside them, merge the library of the two CI corners, check the template, place, route and time the fan-out block, and run the sign-off at the CI corners and at all 21:
+Build from source, characterise the two CI corners while the unit tests run beside them, merge their library, check the template, place, route and time the fan-out block, run the sign-off at the CI corners, and run the sign-off of the committed 21-corner Liberty against the cells just built:
 
 ```
 make test
@@ -295,11 +295,11 @@ A tie output may sag from its rail only a little under load, because a net that 
 
 `bin/weft tie CELL` is the tie bench that signoff runs as a command bench, once for each corner, on the netlist that `signoff extract` writes from the tie cell's layout. It reads the same `SIGNOFF_*` variables as the balance bench and writes the deck `tie.sp`, its `.spiceinit` and the log `tie.log` in the run's folder. The deck includes the corner's header, the tie cell's netlist and INVX1 from `cells/INVX1/INVX1.spice`. The tie output drives the inputs of 64 INVX1, whose outputs are left open, and a DC current of 10 uA is drawn out of HI or driven into LO. ngspice finds the operating point on one thread, and the bench prints the output's distance from its own rail:
 
-| figure | meaning | limit |
-|---|---|---|
-| `level_mv` | VPWR less V(HI) for TIEHI, V(LO) for TIELO, in mV to 0.0001 mV | at most 100 mV |
+| figure | meaning |
+|---|---|
+| `level_mv` | VPWR less V(HI) for TIEHI, V(LO) for TIELO, in mV to 0.0001 mV |
 
-At the operating point the inverter inputs draw only leakage, so the level is close to 10 uA times the on-resistance of the tie transistor. 100 mV at 10 uA is an output resistance of at most 10 kohm, so an edge that couples onto a tie net of 20 fF dies out within about 0.2 ns (10 kohm x 20 fF). `signoff/weft.toml` holds the rows `tiehi_level` and `tielo_level` on the benches `tie_tiehi` and `tie_tielo`, at both CI corners.
+At the operating point the inverter inputs draw only leakage, so the level is close to 10 uA times the on-resistance of the tie transistor. The bench does not judge the level. Signoff's rows `tiehi_level` and `tielo_level` in `signoff/weft.toml`, on the benches `tie_tiehi` and `tie_tielo`, hold it to at most 100 mV at both CI corners. 100 mV at 10 uA is an output resistance of at most 10 kohm, so an edge that couples onto a tie net of 20 fF dies out within about 0.2 ns (10 kohm x 20 fF). The bench's progress line on stderr gives the level, the rail and the corner.
 
 The bench refuses a cell other than TIEHI and TIELO, a missing or bad variable, a netlist without `.subckt TIEHI HI VPWR VGND` (`.subckt TIELO LO VPWR VGND` for TIELO) and a missing INVX1 netlist with exit status 1 before it writes anything. An ngspice error, a log without exactly one number for the output and for VPWR, and an output beyond its rail end the bench with exit status 1. The message names the deck and log, and no figure is printed.
 
@@ -344,7 +344,7 @@ A run that cannot finish writes no Liberty file and removes the one of each corn
 
 There is one Liberty file for each corner, `weft__CORNER.lib`, and each names its library after its file (`weft__tt_025C_1v80` and so on) and holds the corner's operating conditions. The kit names its libraries the same way, so a timing session of several corners can hold them side by side. `tests/sta.test` reads the two CI corners' files into one OpenSTA session with two corners and fails on any warning or error. It follows the kit's hd library in units (ns, V, pF, mA, kohm, nW) and thresholds (50% for delays, 20% and 80% for transitions). Every cell has the power pins VPWR and VGND. TIEHI and TIELO have an output pin with the function "1" or "0" and no timing. TAP and FILLX1 carry area and power pins only, and are marked `dont_use`. Areas come from the LEF.
 
-Each cell's Verilog model is `CELL.v` beside its other views, with the power pins under `USE_POWER_PINS`. An inverter is a `not` primitive with the path `(A -=> Y)`, and a buffer or clock buffer a `buf` primitive with the path `(A => Y)`. Their `specify` delays are `cell_rise` and `cell_fall` of the TT Liberty at 0.1224745 ns and 10 fF. `weft lib` writes the models and merges `weft.lef` (the site and every cell), `weft.v` and the Liberty files into one folder.
+Each cell's Verilog model is `CELL.v` beside its other views, with the power pins under `USE_POWER_PINS`. An inverter is a `not` primitive with the path `(A -=> Y)`, and a buffer or clock buffer a `buf` primitive with the path `(A => Y)`. Their `specify` delays are `cell_rise` and `cell_fall` of the TT Liberty at 0.1224745 ns and 10 fF. `weft lib` writes the models and merges `weft.lef` (the site and every cell), `weft.v` and the Liberty files into one folder. The LEF views carry no nwell, because the sky130hs technology LEF has no such layer and OpenROAD drops every pin that names one, so the view writer removes the well shapes that Magic writes. It also removes Magic's `NOWIREEXTENSIONATPIN`, which OpenROAD reports as obsolete since LEF 5.6. `tests/lef_read.test` reads `weft.lef`, and each cell's LEF after `tech/weft9t.lef`, in OpenROAD on the sky130hs and the sky130hd technology LEF, and fails on any ODB warning or error and on any pin whose li1 or met1 rectangles in the LEF differ in number from those in OpenROAD's database.
 
 ## Balance
 
@@ -451,7 +451,7 @@ BLOCK_LIBRARY=hs BLOCK_NETLIST=build/block/tree_hs.v BLOCK_OUT=build/block/hs \
     openroad -exit -no_init -threads 3 block/flow.tcl
 ```
 
-The weft run reads the sky130hs platform's technology LEF, RC rules and layer map, because its rows and tracks equal weft's, with `build/lib/weft.lef` and the TT Liberty. Its li1, met1 and met2 tracks come from the rule table in `tech/template.tcl`, and its met1 rails are the rule table's 0.59 um wide. TAP is the tap and end cell, and FILLX1 fills the gaps. The hd and hs runs take every setting from their own platforms, sky130hd and sky130hs. All three runs name the supply nets VPWR and VGND, floorplan at 40% utilisation, and draw the platform's met4 and met5 straps. The steps are floorplan, make_tracks, place_pins, tapcell, pdngen, global and detailed placement, clock_tree_synthesis, filler_placement, global and detailed routing, and extract_parasitics with OpenRCX. The flow never buffers or resizes: it fails if the routed block holds any instance other than those of the tree, the taps and the fillers, or if any connection has changed. `block/fanout.sdc` holds the block's constraints: a 10 ns clock on CLK with a 0.1224745 ns input transition, 2 fF on every output, and propagated clocks.
+The weft run reads the sky130hs platform's technology LEF, RC rules and layer map, because its rows and tracks equal weft's, with `build/lib/weft.lef` and the TT Liberty. It stops if reading `weft.lef` gives any ODB warning or error. Its li1, met1 and met2 tracks come from the rule table in `tech/template.tcl`, and its met1 rails are the rule table's 0.59 um wide. TAP is the tap and end cell, and FILLX1 fills the gaps. The hd and hs runs take every setting from their own platforms, sky130hd and sky130hs. All three runs name the supply nets VPWR and VGND, floorplan at 40% utilisation, and draw the platform's met4 and met5 straps. The steps are floorplan, make_tracks, place_pins, tapcell, pdngen, global and detailed placement, clock_tree_synthesis, filler_placement, global and detailed routing, and extract_parasitics with OpenRCX. The flow never buffers or resizes: it fails if the routed block holds any instance other than those of the tree, the taps and the fillers, or if any connection has changed. `block/fanout.sdc` holds the block's constraints: a 10 ns clock on CLK with a 0.1224745 ns input transition, 2 fF on every output, and propagated clocks.
 
 The tree has no register sinks, so the structural fan-out tree is the clock tree. Clock tree synthesis runs in a process of its own on the placed block, and `cts.txt` keeps what it printed. It must change nothing. OpenROAD 26Q2 crashes inside `TritonCTS::separateMacroRegSinks` on all three trees when it follows the tree to the nets that end at output ports. Before BUFX2 and BUFX8 were drawn, it stopped on weft's cells with RSZ-0022 (no buffers found) instead, because its resizer leaves out every buffer whose name marks it as a clock buffer. In every case the flow goes on with the placed block as it was. Because the step does not complete, `signoff/pending` lists it under `release1:block:cts_run` until it does. Clock tree synthesis with register sinks waits for the sequential cells, as the roadmap (`doc/roadmap.rst`) says.
 
@@ -550,7 +550,7 @@ The 21-corner characterisation runs as many sessions and measurements at once as
 | `src/` | the Tcl package: command line, cell descriptions, schematic, layout, view writer, characteriser, balance and tie benches, Liberty writer and reader, Verilog models, LEF merge |
 | `tech/` | the rule table, the sizing table, the site LEF, the corner table and the script that cuts it |
 | `cells/CELL/` | committed views, the Verilog model among them |
-| `lib/` | the committed library: `weft.lef`, `weft.v` and `weft__CORNER.lib` at the CI corners |
+| `lib/` | the committed library: `weft.lef`, `weft.v` and `weft__CORNER.lib` at the CI corners, and in `lib/corners/` the Liberty of all 21 corners from `make corners` |
 | `block/` | the fan-out block's flow, its stream script, its constraints and its OpenSTA script |
 | `bench/` | the sizing bench, the delay benches on extracted netlists, the layout study, the characterisation benchmark, the Liberty comparison with the kit and the fan-out tree in SPICE |
 | `reports/` | short generated reports, such as the layout study and the balance list |
@@ -568,7 +568,9 @@ The table is generated and must not be edited by hand. `tech/cut_corners.tcl` cu
 make corners-table THESIS=thesis.txt
 ```
 
-`make corners` characterises the drawn cells at all 21 corners into `build/lib/corners/` and runs `signoff run signoff/corners.toml`, whose locked limits name the same 21 corners. `make test` runs it last. The main sign-off, `signoff/weft.toml`, and the committed library in `lib/` use two of the corners, as set in `signoff/weft.limits.toml`:
+`make corners` characterises the drawn cells at all 21 corners into `build/lib/corners/`, one ngspice session a corner and `JOBS` of them at once (all cores by default), and copies the Liberty files into `lib/corners/`, where they are committed. Run it after any change to a cell or to the characterisation, and commit the files it writes. On 8 cores it takes about 25 minutes.
+
+`make test` does not characterise the 21 corners. It copies the committed files into `build/lib/corners/`, the folder that the locked limits of `signoff/corners.toml` name, and runs `signoff run signoff/corners.toml` on them last, after the cells have been rebuilt. The `arcs` check simulates each cell again at every corner and compares the committed tables with it, so a cell that changed without `make corners` fails there. `make signoff-corners` runs the same stage alone. The fault `invx4_narrow_p` (`tests/faults/invx4_narrow_p.patch`) shows it: it draws INVX4's P devices at 0.7 of the unit width in a copy of the project and leaves the committed files alone, and the sign-off must then fail `arcs:INVX4`. Two `[[rebuilt]]` rows of `signoff/corners.toml` also hold the committed TT and SS files equal to the ones that `make test` has just characterised. The main sign-off, `signoff/weft.toml`, and the committed library in `lib/` use two of the corners, as set in `signoff/weft.limits.toml`:
 
 | corner | process | supply | temperature |
 |---|---|---|---|

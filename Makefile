@@ -99,7 +99,7 @@ signoff-corners: block
 # the two CI corners' sessions. The 21 corners are not characterised here: their committed Liberty
 # is re-simulated against the rebuilt cells by the last stage.
 test:
-	@set -e; start=$$(date +%s); $(MAKE) --no-print-directory all; \
+	@set -e; start=$$(date +%s); $(MAKE) --no-print-directory -j $(JOBS) all; \
 	echo "time: generate $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); mkdir -p build; rm -f build/unit.log build/unit.status; \
 	{ $(MAKE) --no-print-directory unit > build/unit.log 2>&1; echo $$? > build/unit.status; } & \

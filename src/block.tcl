@@ -365,8 +365,8 @@ proc ::weft::block::read_def {path} {
     return [dict create area_um2 $area masters $masters wire_um $lengths]
 }
 
-# Place and route one tree with block/flow.tcl; returns the run's figures
-proc ::weft::block::flow {library netlist out threads} {
+# Start placing and routing one tree with block/flow.tcl in the background; flow_finish waits for it
+proc ::weft::block::flow_start {library netlist out threads} {
     foreach tool {openroad klayout} {
         if {[auto_execok $tool] eq ""} {
             error "$tool is not on PATH"
@@ -379,14 +379,35 @@ proc ::weft::block::flow {library netlist out threads} {
     puts "weft: placing and routing the $library tree into [::weft::views::relative $out]"
     set here [pwd]
     cd [::weft::env::path]
+    try {
+        # a shell holds the pipe and prints the flow's exit status, because the flow's own output
+        # goes to its log
+        set command [list env BLOCK_LIBRARY=$library BLOCK_NETLIST=$netlist BLOCK_OUT=$out \
+            openroad -exit -no_init -threads $threads [::weft::env::path block flow.tcl]]
+        set channel [open [list | sh -c "$command < /dev/null > [list $log] 2>&1; echo \"flow exit \$?\""] r]
+    } finally {
+        cd $here
+    }
+    dict create library $library out $out log $log channel $channel
+}
+
+# Wait for a started flow and read its figures
+proc ::weft::block::flow_finish {started} {
+    set channel [dict get $started channel]
     set status [catch {
-        exec env BLOCK_LIBRARY=$library BLOCK_NETLIST=$netlist BLOCK_OUT=$out \
-            openroad -exit -no_init -threads $threads [::weft::env::path block flow.tcl] \
-            < /dev/null > $log 2>@1
+        set output [read $channel]
+        close $channel
+        if {![regexp {flow exit ([0-9]+)\s*$} $output -> code]} {
+            error "no exit status from the flow's shell: [string trim $output]"
+        }
+        if {$code != 0} {
+            error "exit status $code"
+        }
     } message]
-    cd $here
+    set out [dict get $started out]
     if {$status || ![file isfile [file join $out figures.tcl]]} {
-        error "the $library flow failed ([lindex [split $message \n] 0]), see [::weft::views::relative $log]"
+        error "the [dict get $started library] flow failed ([lindex [split $message \n] 0]),\
+            see [::weft::views::relative [dict get $started log]]"
     }
     return [::weft::flow::read_figures [file join $out figures.tcl]]
 }
@@ -434,25 +455,47 @@ proc ::weft::block::main {cells out jobs} {
     if {[catch {
         set instances [write_trees $cells $out]
 
-        # place and route each tree, then time it at the CI corners
-        set runs [dict create]
-        set timing [dict create]
+        # place and route the three trees side by side, then time each at the CI corners
+        # OpenROAD's threads spin while they wait, so the three flows share the jobs between them
+        set threads [expr {max(1, $jobs / 3)}]
+        set started_flows [dict create]
         foreach {library netlist} {weft tree.v hd tree_hd.v hs tree_hs.v} {
+            dict set started_flows $library [flow_start $library [file join $out $netlist] \
+                [file join $out $library] $threads]
+        }
+        set runs [dict create]
+        set failures {}
+        dict for {library flow} $started_flows {
+            if {[catch {flow_finish $flow} result]} {
+                lappend failures $result
+            } else {
+                dict set runs $library $result
+            }
+        }
+        if {[llength $failures]} {
+            error [join $failures "; "]
+        }
+        set timing [dict create]
+        foreach library {weft hd hs} {
             set folder [file join $out $library]
-            dict set runs $library [flow $library [file join $out $netlist] $folder $jobs]
             puts "weft: timing the $library tree with OpenSTA"
             dict set timing $library [::weft::skew::measure $instances [file join $folder fanout.v] \
                 [libraries $library] [file join $out sta_$library] [file join $folder fanout.spef]]
         }
 
-        # rebuild the weft tree in ngspice and hold OpenSTA's extremes to it
+        # rebuild the weft tree in ngspice at both corners at once, and hold OpenSTA's extremes to it
         set checks [dict create]
         set simulations [dict create]
+        set launched {}
         foreach pair [libraries weft] {
             set corner [lindex $pair 0]
             puts "weft: simulating the weft tree at $corner"
-            set result [::weft::path::simulate $instances [file join $out weft fanout.spef] $corner \
+            lappend launched [::weft::path::launch $instances [file join $out weft fanout.spef] $corner \
                 [file join $out path $corner]]
+        }
+        foreach session $launched {
+            set corner [dict get $session corner]
+            set result [::weft::path::complete $session]
             dict set checks $corner [list $result \
                 [::weft::path::compare [extremes [dict get $timing weft] $corner] [dict get $result arrivals]]]
 

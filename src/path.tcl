@@ -637,6 +637,11 @@ proc ::weft::path::options {words} {
 #   options: -netlists DIR (of CELL.spice), -model lumped|network, -load PF, -slew NS, -settle NS
 #   returns a dict of corner, model, arrivals {leaf {rise NS fall NS}}, seconds, deck and log
 proc ::weft::path::simulate {instances spef corner work args} {
+    complete [launch $instances $spef $corner $work {*}$args]
+}
+
+# Write the deck of one corner and start its ngspice session; complete waits for it
+proc ::weft::path::launch {instances spef corner work args} {
     variable origin
     set options [options $args]
     set rows [::weft::corners::select $corner]
@@ -677,14 +682,24 @@ proc ::weft::path::simulate {instances spef corner work args} {
     flush stdout
     set channel [::weft::char::start $folder $origin]
     fconfigure $channel -blocking 1
-    set seconds [::weft::char::finish $folder $channel ""]
-    puts [format "weft path: corner %s simulated in %.1f s" [dict get $corner name] $seconds]
-    flush stdout
 
     set run [dict create folder $folder vdd [dict get $corner vdd] timing $timing \
         source [dict get $circuit sources] probes [dict get $circuit probes] senses $senses]
     dict create corner [dict get $corner name] model [dict get $options -model] \
-        arrivals [collect $run] seconds $seconds deck $deck log [file join $folder session.log]
+        channel $channel run $run deck $deck
+}
+
+# Wait for a launched session and measure its arrivals
+proc ::weft::path::complete {launched} {
+    set run [dict get $launched run]
+    set folder [dict get $run folder]
+    set corner [dict get $launched corner]
+    set seconds [::weft::char::finish $folder [dict get $launched channel] ""]
+    puts [format "weft path: corner %s simulated in %.1f s" $corner $seconds]
+    flush stdout
+    dict create corner $corner model [dict get $launched model] \
+        arrivals [collect $run] seconds $seconds deck [dict get $launched deck] \
+        log [file join $folder session.log]
 }
 
 # Measure a finished run, naming its deck and log on any failure

@@ -61,7 +61,7 @@ The generator itself is `bin/weft`:
 | `bin/weft balance -report` | gathers every `build/balance/*.md` into `reports/balance.md` |
 | `bin/weft tie CELL` | the tie bench that signoff runs at each corner: loads the output of TIEHI or TIELO and prints `level_mv` |
 | `bin/weft kit CELL` | the kit comparison bench that signoff runs: simulates CLKBUFX4 or CLKBUFX16 at one point, sets it beside `sky130_fd_sc_hd__clkbuf_4` or `clkbuf_16` from the kit's Liberty of the same corner, prints `load_ff`, `energy_fj`, `kit_energy_fj`, `energy_ratio`, `area_um2`, `kit_area_um2`, `area_ratio`, `rise_ps`, `fall_ps`, `slower_ps`, `kit_slower_ps` and `edge_ratio`, and writes `build/kit/CELL__CORNER.md` |
-| `bin/weft block CELL ...` | writes the fan-out tree of the drawn CELLs on weft's, the hd and the hs cells, places, routes and times each, simulates the weft tree again in ngspice, and writes `build/block/skew.md` (`-out DIR` for another folder, `-jobs N` for OpenROAD's threads, default 2) |
+| `bin/weft block CELL ...` | writes the fan-out tree of the drawn CELLs on weft's, the hd and the hs cells, places, routes and times each, simulates the weft tree again in ngspice, and writes `build/block/skew.md` (`-out DIR` for another folder, `-jobs N` for the OpenROAD threads that the three flows share, default 2) |
 
 Every view lands in `build/cells/CELL/`. A run that fails leaves the old views in place and writes its logs to `build/log/CELL/`. Bad input (an unknown kind or option, a drive that is not a positive integer, a stage count that is odd, below 2, not an integer or without a sizing entry, a buffer drive without a sizing entry, a device or finger narrower than the models' 0.42 um or wider than its band, a gate length below the models' 0.15 um or off the 5 nm grid, a contact pitch off the 10 nm grid or too narrow for its gates, a stacked stage of more than one finger a device, a missing `PDK_ROOT` or tool, a kit other than sky130A) is refused with a message and exit status 1, and nothing is written.
 
@@ -426,7 +426,7 @@ Build, route and time the three trees with:
 make block
 ```
 
-This runs `bin/weft block` on the drawn cells, which writes `build/block/`:
+This runs `bin/weft block` on the drawn cells, which writes `build/block/`. The three trees are placed and routed side by side, each flow with a third of the `-jobs` threads (at least one), because OpenROAD's idle threads spin and three flows of eight threads each on eight cores took four times as long as one. The second simulation runs its two corners at once.
 
 | file | contents |
 |---|---|

@@ -135,7 +135,8 @@ Findings
        wide, holds no tap and, like the kit's one-site filler, is legal only
        between other cells, so it breaks nwell.1 and nwell.4 alone. The
        layout study lists those lone-cell errors. TAP is two sites, so it can
-       end a row.
+       end a row (three on template 2, whose tap islands stand clear of both
+       sides).
      - Built: ``bin/weft check -template`` on every drawn cell in
        ``make test``, with its cases in ``tests/template_check.test``;
        signoff's drc, abutment and lvs checks on TAP, FILLX1, INVX1 and
@@ -179,3 +180,76 @@ A later reading of the plan found one more case, in the pending list itself.
        clock tree is the structural tree.
      - The content of ``signoff/pending`` now, and ``signoff run --release``
        once release one is cut.
+
+Template 2 review
+-----------------
+
+weft cells go into designs whose logic comes from the kit's 3.33 um hs
+cells, so every weft cell must abut every hs cell at its sides and across a
+shared rail, in every flip. A trial of the first template beside hs cells,
+and a reading of the template 2 plan against all 390 hs cells of that height,
+found these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - No weft cell of the first template can stand beside an hs cell.
+       signoff's abutment check with inv_1 and dfxtp_1 named fails with
+       mcon.2, li.3, li.c2, diff/tap.9, li.1 and li.c1 errors, and an hs
+       design whose clock tree uses weft's clock buffers fails the kit's
+       KLayout deck at every weft cell: ct.2 and li.3 where an hs cell in the
+       next row shares the rail, nsdm.1, psdm.1 and psdm.2 at the tap side.
+     - High
+     - Template 2 moves the nwell and the implant split to the hs height,
+       1.66 um, and puts rail li1 and rail mcons on the cell edge, one mcon
+       on each site's centre line, as the hs cells have them.
+     - Built: ``library.abuts`` in ``signoff/weft.toml`` and
+       ``signoff/corners.toml`` names twelve hs cells, so signoff's
+       abutment check judges the hs edge at every run; the template check's
+       cases for a rail mcon off its site centre line or off the edge, in
+       ``tests/template_check.test``.
+   * - 11
+     - A tap column filled with psdm from 1.66 um meets the hs cells' uneven
+       sides (dfxtp_1 has psdm from 1.71 um, dfrtp_1 from 2.04 um, sdfbbp_1
+       from 2.16 um) in slivers, corners and notches: 118 of the 390 hs
+       cells fail beside it. Islands at the hs tap's own 0.19 um distances
+       leave 0.19 um strips against weft's boundary.
+     - High
+     - Each tap stands in an implant island 0.38 um clear of every cell edge
+       and of the split, so every weft side shows the plain split. The tap
+       column grows to 0.80 um, and TAP to three sites.
+     - Built: the ``tap_inset`` rule of ``tech/template.tcl`` and its cases
+       in ``tests/template.test``; the template check's cases for an island
+       too close to the split or to a cell edge; signoff's abutment check
+       with the twelve hs cells named.
+   * - 12
+     - In a block's outermost rows the hs cells' 0.19 um implant overhang is
+       not filled by a next row, so a weft cell beside an hs tap leaves an
+       nsdm neck (nsdm.2), and TAP or FILLX1 between two hs cells an nwell
+       notch. No template whose implants end on the cell boundary can fill
+       it.
+     - High
+     - weft cells stay out of an hs design's outermost rows: the weft9t rows
+       there are removed after ``initialize_floorplan``, and the README says
+       so.
+     - The README's Template section. The clock tree synthesis study with
+       hs register blocks must apply the rule in its own flow.
+   * - 13
+     - With rail li1 on the edge and the first template's bands (N from
+       0.235 um, P to 3.095 um), a drain's li1, which ends 0.08 um past its
+       cut, comes within 0.13 to 0.165 um of the rail li1 for some finger
+       widths, short of li.3's 0.17 um.
+     - High
+     - The bands follow from the rail li1: N from 0.275 um and P to
+       3.055 um, so the P band is 1.215 um and the unit is N 0.460 um with
+       P 1.215 um.
+     - Built: ``tests/edge.test``, which sweeps finger widths in 5 nm steps
+       across both bands and runs signoff's drc on the cell with the worst
+       finger of each band.

@@ -52,7 +52,7 @@ proc ::weft::cells::describe {kind args} {
         }
         tap {
             ::weft::cells::options $kind $args {} {}
-            return [dict create name TAP kind tap sites 2 \
+            return [dict create name TAP kind tap sites [::weft::cells::tap_sites] \
                 ports {VPWR VGND} inputs {} outputs {} stages {}]
         }
         fill {
@@ -248,6 +248,14 @@ proc ::weft::cells::positive {name value} {
         error "$name must be a positive integer, got '$value'"
     }
     return [expr {$value}]
+}
+
+# Sites of the TAP cell, whose implant islands stand clear of both sides
+proc ::weft::cells::tap_sites {} {
+    set rules $::weft::template::rules
+    set site [dict get $rules site_width]
+    set need [expr {[dict get $rules tap_column] + [dict get $rules tap_inset]}]
+    return [expr {($need + $site - 1) / $site}]
 }
 
 # Widest finger that the template's band holds

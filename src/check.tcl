@@ -69,7 +69,8 @@ proc ::weft::check::template_command {python gds lef} {
         --height [dict get $rules height] \
         --li1 [dict get $rules li1_offset],[dict get $rules li1_pitch] \
         --met1 [dict get $rules met1_offset],[dict get $rules met1_pitch] \
-        --tracks [dict get $rules tracks]]
+        --tracks [dict get $rules tracks] --site [dict get $rules site_width] \
+        --split [dict get $rules implant_split] --inset [dict get $rules tap_inset]]
 }
 
 # Run the template check on one built cell; true when it passed

@@ -17,11 +17,8 @@ namespace eval ::weft::layout {
         pad_shift       75 \
         tap_end         120 \
         li_space        170 \
-        mcon_space      190 \
         diff_space      270 \
-        poly_space      210 \
-        implant_enclosure 125 \
-        implant_width   380]
+        poly_space      210]
 }
 
 # Read one kit rule value
@@ -161,6 +158,8 @@ proc ::weft::layout::placement {cell} {
 proc ::weft::layout::frame {width} {
     set height [rule height]
     set half [expr {[rule rail_width] / 2}]
+    set li [expr {[rule rail_li1] / 2}]
+    set c [expr {[kit cut] / 2}]
 
     # metal1 rails on the cell edges
     rect metal1 0 [expr {-$half}] $width $half
@@ -168,30 +167,24 @@ proc ::weft::layout::frame {width} {
     port VGND metal1 0 [expr {-$half}] $width $half inout ground
     port VPWR metal1 0 [expr {$height - $half}] $width [expr {$height + $half}] inout power
 
+    # rail li1 and mcons centred on the edges, the mcons on the site centre lines as the hs cells have them
+    foreach y [list 0 $height] {
+        rect locali 0 [expr {$y - $li}] $width [expr {$y + $li}]
+        for {set x [rule li1_offset]} {$x < $width} {incr x [rule li1_pitch]} {
+            rect viali [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
+        }
+    }
+
     # nwell from its lower edge to the top of the cell, side to side
     rect nwell 0 [rule nwell_bottom] $width $height
 }
 
-# Run a li1 column from a contact stack to its rail and drop an mcon there
+# Run a li1 column from a contact stack into the rail li1 on its edge
 proc ::weft::layout::tie {x1 x2 y1 y2 rail} {
-    set cut [kit cut]
-    set edge [expr {[kit li_space] / 2}]
-    set via [expr {[kit mcon_space] / 2}]
-    set xm [expr {($x1 + $x2) / 2}]
-    set height [rule height]
-
-    # li1 and mcons stay half a spacing inside the edge, clear of the mirrored row
     if {$rail eq "VGND"} {
-        rect locali $x1 $edge $x2 $y2
-        set y $via
+        rect locali $x1 0 $x2 $y2
     } else {
-        rect locali $x1 $y1 $x2 [expr {$height - $edge}]
-        set y [expr {$height - $via - $cut}]
-    }
-
-    # tap strips carry their own mcons along the rail
-    if {[rule taps] ne "strips"} {
-        rect viali [expr {$xm - $cut / 2}] $y [expr {$xm + $cut / 2}] [expr {$y + $cut}]
+        rect locali $x1 $y1 $x2 [rule height]
     }
 }
 
@@ -231,93 +224,47 @@ proc ::weft::layout::tap_block {type x1 y1 x2 y2 columns} {
     }
 }
 
-# Tap strip along a rail: contacts in a row, li1 over them down to the rail
-proc ::weft::layout::tap_strip {type width x1 y1 x2 y2} {
-    set c [expr {[kit cut] / 2}]
-    set end [kit tap_end]
-    set diff [expr {$type eq "p" ? "psubdiff" : "nsubdiff"}]
-    set cont [expr {$type eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
-    rect $diff $x1 $y1 $x2 $y2
-    foreach x [contact_rows [expr {$x1 + $end}] [expr {$x2 - $end}]] {
-        rect $cont $x $y1 [expr {$x + [kit cut]}] $y2
-    }
-    set height [rule height]
-    set edge [expr {[kit li_space] / 2}]
-    set via [expr {[kit mcon_space] / 2}]
-    if {$type eq "p"} {
-        rect locali 0 $edge $width $y2
-        set y $via
-    } else {
-        rect locali 0 $y1 $width [expr {$height - $edge}]
-        set y [expr {$height - $via - [kit cut]}]
-    }
-    for {set x [rule li1_offset]} {$x < $width} {incr x [rule li1_pitch]} {
-        rect viali [expr {$x - $c}] $y [expr {$x + $c}] [expr {$y + [kit cut]}]
-    }
-}
-
 # Well and substrate taps of a cell
 proc ::weft::layout::taps {width kind} {
     if {$kind eq "fill"} {
         return
     }
-    set c [expr {[kit cut] / 2}]
-    if {[rule taps] eq "strips"} {
-        tap_strip p $width [rule ptap_left] [rule ptap_bottom] [expr {$width - [rule ptap_left]}] [rule ptap_top]
-        tap_strip n $width [rule ntap_left] [rule ntap_bottom] [expr {$width - [rule ntap_left]}] [rule ntap_top]
-        return
-    }
 
-    # column at the left side, or the whole cell for TAP
+    # column at the left side, or one column in the middle of TAP's islands
     set pl [rule ptap_left]
     set nl [rule ntap_left]
     if {$kind eq "tap"} {
         set pr [expr {$width - $pl}]
         set nr [expr {$width - $nl}]
-        set pcols [list [expr {$pl + $c}] [expr {$pr - $c}]]
-        set ncols [list [expr {$nl + $c}] [expr {$nr - $c}]]
     } else {
         set pr [rule ptap_right]
         set nr [rule ntap_right]
-        set pcols [list [expr {$pl + $c}]]
-        set ncols [list [expr {$nl + $c}]]
     }
-    tap_block p $pl [rule ptap_bottom] $pr [rule ptap_top] $pcols
-    tap_block n $nl [rule ntap_bottom] $nr [rule ntap_top] $ncols
+    tap_block p $pl [rule ptap_bottom] $pr [rule ptap_top] [list [expr {($pl + $pr) / 2}]]
+    tap_block n $nl [rule ntap_bottom] $nr [rule ntap_top] [list [expr {($nl + $nr) / 2}]]
 }
 
 # Implant mask hints, with edges on the cell boundary
 proc ::weft::layout::implants {width kind} {
     set height [rule height]
     set split [rule implant_split]
-    set enclose [kit implant_enclosure]
-    if {[rule taps] eq "strips"} {
-        set low [expr {[rule ptap_top] + $enclose}]
-        set high [expr {[rule ntap_bottom] - $enclose}]
-        return [dict create \
-            psdm [list 0 0 $width $low  0 $split $width $high] \
-            nsdm [list 0 $low $width $split  0 $high $width $height]]
+    set inset [rule tap_inset]
+    set psdm [list 0 $split $width $height]
+    set nsdm [list 0 0 $width $split]
+    if {$kind eq "fill"} {
+        return [dict create psdm $psdm nsdm $nsdm]
     }
 
-    # column pattern: p tap island, then the n tap island, closed by a psdm arm at the top
-    set arm [kit implant_width]
-    set island [expr {$split + $arm}]
-    set top [expr {[rule ntap_top] + $enclose}]
-    set column [rule tap_column]
-    switch -- $kind {
-        fill {
-            return [dict create psdm [list 0 $split $width $height] nsdm [list 0 0 $width $split]]
-        }
-        tap {
-            set column $width
-        }
-    }
-    set psdm [list 0 $arm $column $island  0 $top $column $height]
-    set nsdm [list 0 0 $column $arm  0 $island $column $top]
-    if {$column < $width} {
-        lappend psdm $column $split $width $height
-        lappend nsdm $column 0 $width $split
-    }
+    # each tap's island stands clear of the split and of the cell edges, so every side shows the plain split
+    set left $inset
+    set right [expr {$kind eq "tap" ? $width - $inset : [rule tap_column]}]
+    set low [expr {$split - $inset}]
+    set high [expr {$split + $inset}]
+    set top [expr {$height - $inset}]
+    set psdm [list 0 $split $left $height  $right $split $width $height \
+        $left $split $right $high  $left $top $right $height  $left $inset $right $low]
+    set nsdm [list 0 0 $left $split  $right 0 $width $split \
+        $left 0 $right $inset  $left $low $right $split  $left $high $right $top]
     return [dict create psdm $psdm nsdm $nsdm]
 }
 

@@ -18,6 +18,9 @@ JUDGED = [
     ("nsdm", 93, 44),
     ("psdm", 94, 20),
 ]
+NSDM = (93, 44)
+PSDM = (94, 20)
+MCON = (67, 44)
 LI1_PIN = (67, 16)
 LI1_LABEL = (67, 5)
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -57,6 +60,10 @@ def arguments():
     parser.add_argument("--li1", required=True, type=parse_pair, help="vertical li1 tracks, OFFSET,PITCH in nm")
     parser.add_argument("--met1", required=True, type=parse_pair, help="horizontal met1 tracks, OFFSET,PITCH in nm")
     parser.add_argument("--tracks", required=True, type=positive, help="number of met1 tracks")
+    parser.add_argument("--site", required=True, type=positive, help="site width, nm")
+    parser.add_argument("--split", required=True, type=positive, help="height of the nsdm/psdm split, nm")
+    parser.add_argument("--inset", required=True, type=positive,
+                        help="least distance of an implant island from the split and the cell edges, nm")
     return parser.parse_args()
 
 
@@ -262,6 +269,11 @@ def main():
             raise InputError(f"LEF width of {name} is {macro['size'][0]} um")
         li1_offset, li1_pitch = (nm_to_dbu(layout, value, "li1 track") for value in options.li1)
         met1_offset, met1_pitch = (nm_to_dbu(layout, value, "met1 track") for value in options.met1)
+        site = nm_to_dbu(layout, options.site, "site width")
+        split = nm_to_dbu(layout, options.split, "implant split")
+        inset = nm_to_dbu(layout, options.inset, "island inset")
+        if split >= height:
+            raise InputError(f"implant split {options.split} nm lies at or above the cell height {options.height} nm")
     except InputError as error:
         print(f"template: {error}", file=sys.stderr)
         return 1
@@ -290,6 +302,51 @@ def main():
                 if distance > 0:
                     findings.append(f"{layer_name} {layer}/{datatype} shape {box_text(box)} "
                                     f"reaches {um(distance)} um past the {edge} edge")
+
+    # Judge the implant on the wrong side of the split: nsdm above it, psdm below it
+    sides = (
+        ("nsdm", NSDM, db.Box(0, split, width, height), "above"),
+        ("psdm", PSDM, db.Box(0, 0, width, split), "below"),
+    )
+    for layer_name, (layer, datatype), side, where in sides:
+        region = db.Region()
+        for shape, trans in shapes(layout, top, layer, datatype):
+            if not shape.is_text():
+                region.insert(shape.polygon.transformed(trans))
+        for polygon in (region.merged() & db.Region(side)).each():
+            box = polygon.bbox()
+            gaps = [
+                ("the split", box.bottom - split if where == "above" else split - box.top),
+                ("the left edge", box.left),
+                ("the right edge", width - box.right),
+                ("the bottom edge", box.bottom),
+                ("the top edge", height - box.top),
+            ]
+            close = [f"{edge} ({um(max(gap, 0))} um)" for edge, gap in gaps if gap < inset]
+            if close:
+                findings.append(f"{layer_name} island {box_text(box)} {where} the split lies less than "
+                                f"{um(inset)} um from {', '.join(close)}")
+
+    # Judge the rail mcons: centred on the edge, one on each site's centre line
+    lines = list(range(site // 2, width, site))
+    for edge, y in (("bottom", 0), ("top", height)):
+        found = set()
+        for shape, trans in shapes(layout, top, *MCON):
+            if shape.is_text():
+                continue
+            box = shape.polygon.transformed(trans).bbox()
+            if box.bottom > y or box.top < y:
+                continue
+            centre_x2 = box.left + box.right
+            if box.bottom + box.top != 2 * y:
+                findings.append(f"rail mcon {box_text(box)} is not centred on the {edge} edge")
+            if centre_x2 % 2 or centre_x2 // 2 not in lines:
+                findings.append(f"rail mcon {box_text(box)} on the {edge} edge is off the site centre lines")
+            else:
+                found.add(centre_x2 // 2)
+        for x in lines:
+            if x not in found:
+                findings.append(f"no rail mcon on the {edge} edge at the site centre line x = {um(x)} um")
 
     # Collect the track crossings inside the cell
     crossings = []

@@ -1,10 +1,10 @@
 # weft sizing table
 
 namespace eval ::weft::sizing {
-    # One unit is one N finger and one P finger, in nanometres, filling the template's bands.
+    # One unit is one N finger and one P finger, in nanometres, with the P finger filling its band.
     # Equal rise and fall at TT 1.80 V 25 C with a fanout-of-4 load on the RC-extracted
-    # unit inverter, from bench/layout/study.tcl, where tr = tf at P/N 2.730.
-    variable unit [dict create wn 605 wp 1660 l 150]
+    # unit inverter, from `tclsh bench/layout/study.tcl -write`, where tr = tf at P/N 2.646.
+    variable unit [dict create wn 460 wp 1215 l 150]
 }
 
 # Buffers by drive, and clock buffers by drive and then stage count. Each stage gives its per-unit

@@ -8,19 +8,25 @@ if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
     set env(PDK_ROOT) /opt/pdk
 }
 
-# Use the tests' own sizing table, here and in every copy of the project
-set sizing_table [file join $::test_root tests cases buffer sizing.tcl]
-source $sizing_table
+# Use the tests' own sizing table, here and in every copy of the project. Its P widths of 1.66 um
+# filled the first template's P band, so they become the current band's, one finger a unit.
+set rules $::weft::template::rules
+set pband [expr {[dict get $rules pband_top] - [dict get $rules pband_bottom]}]
+set sizing_text [string map [list "wp 1660" "wp $pband"] \
+    [slurp [file join $::test_root tests cases buffer sizing.tcl]]]
+eval $sizing_text
 proc copy_buffer_project {dir} {
     copy_project $dir
-    file copy -force $::sizing_table [file join $dir tech sizing.tcl]
+    set handle [open [file join $dir tech sizing.tcl] w]
+    puts -nonewline $handle $::sizing_text
+    close $handle
     return $dir
 }
 
 set base [scratch buffer]
 set project [copy_buffer_project [file join $base project]]
 
-set unit {wn 605 wp 1660}
+set unit [list wn 605 wp $pband]
 set plain [dict create stages [list $unit $unit] taper 4 load 0]
 
 # Run gen in the scratch project and report status, whether it wrote anything, and the message form
@@ -135,9 +141,9 @@ test units-four-stages {drive 16 of four stages with taper 2 has 2, 4, 8 and 16 
 } -result {{2 4 8 16} {{A n1} {n1 n2} {n2 n3} {n3 Y}}}
 
 test units-fraction {a fraction of a unit rounds each total width to the 5 nm grid} -body {
-    set cell [::weft::cells::buffer clkbuf 4 2 [sizing stages {{wn 420 wp 1000} {wn 420 wp 1000}} taper 3]]
+    set cell [::weft::cells::buffer clkbuf 4 2 [sizing stages {{wn 420 wp 850} {wn 420 wp 850}} taper 3]]
     list [units $cell] [lindex [fingers $cell] 0]
-} -result {{1.33333 4} {1 560 1 1335}}
+} -result {{1.33333 4} {1 560 1 1135}}
 
 test describe-table {describe reads the table's entry, and buffer with that entry gives the same description} -body {
     set table [dict get $::weft::sizing::clkbuf 4 2]
@@ -156,7 +162,7 @@ test describe-buf-drive {each buffer drive takes its own entry} -setup {
         [units [::weft::cells::describe buf -drive 8]] [fingers [::weft::cells::describe buf -drive 8]]
 } -cleanup {
     set ::weft::sizing::buf $saved
-} -result {{1 2} {{1 605 1 1100} {2 605 2 1400}} {2.66667 8} {{3 535 3 1510} {8 605 10 1600}}}
+} -result {{1 2} {{1 605 1 1100} {2 605 3 930}} {2.66667 8} {{3 535 4 1130} {8 605 14 1140}}}
 
 test describe-clkbuf-drive {a clock buffer takes the entry of its drive and then of its stage count} -setup {
     set saved $::weft::sizing::clkbuf
@@ -168,7 +174,7 @@ test describe-clkbuf-drive {a clock buffer takes the entry of its drive and then
         [units [::weft::cells::describe clkbuf -drive 16]] [lindex [fingers [::weft::cells::describe clkbuf -drive 16]] 0]
 } -cleanup {
     set ::weft::sizing::clkbuf $saved
-} -result {{1 4} {{1 605 1 1100} {4 605 4 1400}} {8 16} {8 605 9 1510}}
+} -result {{1 4} {{1 605 1 1100} {4 605 5 1120}} {8 16} {8 605 12 1130}}
 
 test describe-ports {a buffer has the inverter's ports, function A and its own kind} -body {
     set cell [::weft::cells::describe buf -drive 8]
@@ -184,7 +190,7 @@ test lookup-buffers {lookup knows BUFXn and CLKBUFXn, the latter at the table's 
 
 test ratio-below-one {P/N below 1 puts more fingers on N than on P} -body {
     fingers [::weft::cells::buffer clkbuf 4 2 [sizing stages {{wn 1700 wp 650} {wn 1700 wp 650}}]]
-} -result {{3 565 1 650} {12 565 2 1300}}
+} -result {{3 565 1 650} {12 565 3 865}}
 
 test first-stage-least {a first stage of exactly 0.42 um is accepted} -body {
     lindex [fingers [::weft::cells::buffer clkbuf 4 2 [sizing stages [list {wn 420 wp 1000} $::unit]]]] 0
@@ -204,12 +210,12 @@ test load-two {load 2 on a one-unit first stage adds two plain units of gate on 
     list [llength [dict get $cell loads]] [dict get $device net] [format %g [dict get $device units]] \
         [fingers $cell loads] \
         [expr {[dict get $device nf_n] * [dict get $device wn]}] [expr {[dict get $device nf_p] * [dict get $device wp]}]
-} -result {1 n1 2 {{2 605 2 1660}} 1210 3320}
+} -result {1 n1 2 {{2 605 2 1215}} 1210 2430}
 
 test load-scales-first-stage {load 2 on a four-unit first stage adds eight plain units} -body {
     set device [lindex [dict get [::weft::cells::buffer clkbuf 16 2 [sizing load 2]] loads] 0]
     list [expr {[dict get $device nf_n] * [dict get $device wn]}] [expr {[dict get $device nf_p] * [dict get $device wp]}]
-} -result {4840 13280}
+} -result {4840 9720}
 
 test load-too-small {a load whose devices fall below 0.42 um is refused} -body {
     ::weft::cells::buffer clkbuf 4 2 [sizing load 0.5]
@@ -253,11 +259,11 @@ test netlist-load {a two-stage buffer with load netlists with n1 between the sta
     join $result \n
 } -result [join {
     {CLKBUFX4 A Y VPWR VGND}
-    {XMP1 n1 A VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.66 mult=1}
+    {XMP1 n1 A VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.215 mult=1}
     {XMN1 n1 A VGND VGND sky130_fd_pr__nfet_01v8 W=0.605 mult=1}
-    {XMP2 Y n1 VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.66 mult=4}
+    {XMP2 Y n1 VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.215 mult=4}
     {XMN2 Y n1 VGND VGND sky130_fd_pr__nfet_01v8 W=0.605 mult=4}
-    {XMP3 VPWR n1 VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.66 mult=2}
+    {XMP3 VPWR n1 VPWR VPWR sky130_fd_pr__pfet_01v8 W=1.215 mult=2}
     {XMN3 VGND n1 VGND VGND sky130_fd_pr__nfet_01v8 W=0.605 mult=2}} \n]
 
 test cdl-load {the CDL view keeps the load devices with their rails} -body {
@@ -265,7 +271,7 @@ test cdl-load {the CDL view keeps the load devices with their rails} -body {
     set text [::weft::schematic::cdl_text $cell \
         [::weft::views::read_file [file join $::base schematic CLKBUFX4 CLKBUFX4.spice]]]
     lsearch -all -inline -glob [split $text \n] {MM?3 *}
-} -result {{MMP3 VPWR n1 VPWR VPWR pfet_01v8 m=2 w=1.66 l=0.15} {MMN3 VGND n1 VGND VGND nfet_01v8 m=2 w=0.605 l=0.15}}
+} -result {{MMP3 VPWR n1 VPWR VPWR pfet_01v8 m=2 w=1.215 l=0.15} {MMN3 VGND n1 VGND VGND nfet_01v8 m=2 w=0.605 l=0.15}}
 
 test netlist-missing-load {a netlist without the load devices fails the netlist check} -body {
     set cell [::weft::cells::buffer clkbuf 4 2 [sizing load 2]]
@@ -315,13 +321,13 @@ test plan-even-shared {a two-column first stage shares one source column with th
 } -result {130 {n p} 1 1 1}
 
 test plan-short-finger {a device that stops one column short keeps the diffusion space to the next stage} -body {
-    set cell [::weft::cells::buffer clkbuf 4 2 [sizing stages [list {wn 2200 wp 4500} $::unit]]]
+    set cell [::weft::cells::buffer clkbuf 4 2 [sizing stages [list {wn 2200 wp 3600} $::unit]]]
     set plan [::weft::layout::plan $cell]
     set second [lindex [dict get $plan elements] 1]
     set pieces [runs [layer $plan pdiff]]
     list [lindex [fingers $cell] 0] [dict get $second shared] [llength [runs [layer $plan ndiff]]] \
         [llength $pieces] [expr {[lindex $pieces 1 0] - [lindex $pieces 0 1] >= 270}]
-} -result {{4 550 3 1500} n 1 2 1}
+} -result {{4 550 3 1200} n 1 2 1}
 
 test plan-load {the load sits after the first stage, every contact column tied to its rail, and the n1 link runs over it} -body {
     set plan [::weft::layout::plan [::weft::cells::buffer clkbuf 4 2 [sizing load 2]]]
@@ -329,7 +335,7 @@ test plan-load {the load sits after the first stage, every contact column tied t
     set left [expr {[dict get $load x] - 215}]
     set right [expr {[dict get $second x] - 65}]
     set columns {}
-    foreach {contact rail_edge} {ndiffc 85 pdiffc 3245} {
+    foreach {contact rail_edge} {ndiffc 0 pdiffc 3330} {
         foreach box [layer $plan $contact] {
             lassign $box x1
             if {$x1 < $left || $x1 > $right} { continue }
@@ -346,7 +352,7 @@ test plan-load {the load sits after the first stage, every contact column tied t
     list [lmap item [dict get $plan elements] { dict get $item role }] [dict get $load columns] \
         [lsort -unique [lmap column $columns { lindex $column 2 }]] [llength $columns] \
         [expr {$x1 < [dict get $load x] && $x2 > [lindex [dict get $load pad] 2]}] [dict get $plan width]
-} -result {{stage load stage} 2 1 6 1 4800}
+} -result {{stage load stage} 2 1 6 1 5280}
 
 test plan-four-links {a four-stage clock buffer links n1, n2 and n3, each from one output to the next input} -body {
     set plan [::weft::layout::plan [::weft::cells::describe clkbuf -drive 16 -stages 4]]
@@ -367,9 +373,9 @@ test plan-widths {buffer widths in sites} -body {
         [::weft::cells::describe clkbuf -drive 16 -stages 4]] {
         ::weft::layout::sites $cell
     }
-} -result {8 10 12 21 30}
+} -result {9 11 13 22 31}
 
-test plan-inside {every buffer's li1 stays half an li1 space inside the cell and every edge is on the grid} -body {
+test plan-inside {every buffer's li1 but the rail li1 stays half an li1 space inside the sides and within the edges, and every edge is on the grid} -body {
     set bad {}
     foreach cell [list [::weft::cells::describe clkbuf -drive 4] \
             [::weft::cells::buffer clkbuf 4 2 [sizing load 2]] \
@@ -378,9 +384,13 @@ test plan-inside {every buffer's li1 stays half an li1 space inside the cell and
             [::weft::cells::describe clkbuf -drive 16 -stages 4]] {
         set plan [::weft::layout::plan $cell]
         set width [dict get $plan width]
+        set height [dict get $::weft::template::rules height]
         foreach box [layer $plan locali] {
             lassign $box x1 y1 x2 y2
-            if {$x1 < 85 || $x2 > $width - 85} { lappend bad [dict get $cell name]:$box }
+            if {$box in [list [list 0 -85 $width 85] [list 0 [expr {$height - 85}] $width [expr {$height + 85}]]]} {
+                continue
+            }
+            if {$x1 < 85 || $x2 > $width - 85 || $y1 < 0 || $y2 > $height} { lappend bad [dict get $cell name]:$box }
         }
         foreach shape [dict get $plan shapes] {
             foreach value [lrange $shape 1 end] {

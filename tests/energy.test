@@ -127,21 +127,29 @@ test energy-unit-7 {a capacitance that is not a number is refused} -body {
     refusal ::weft::energy::unit_capacitance [file join $cases garbled_capacitance.lib]
 } -result {garbled_capacitance.lib: pin A of cell INVX1 has capacitance '3.2f', not a positive number}
 
-# Load of the energy point
+# Load of the energy point; the first two cases take the unit of the Liberty case (605/1660 nm, 3.2 fF)
+# rather than the sizing table's
+proc case_unit {} {
+    set ::saved_unit $::weft::sizing::unit
+    set ::weft::sizing::unit [dict create wn 605 wp 1660 l 150]
+}
+proc table_unit {} {
+    set ::weft::sizing::unit $::saved_unit
+}
 
 set described [dict create name CLKBUFX4 stages [list \
     [dict create in A out n1 l 150 units 1.0 nf_n 1 wn 605 nf_p 1 wp 1660] \
-    [dict create in n1 out Y l 150 units 4.0 nf_n 4 wn 605 nf_p 4 wp 1430]]]
+    [dict create in n1 out Y l 150 units 4.0 nf_n 4 wn 605 nf_p 4 wp 1100]]]
 
-test energy-load-1 {4 units of a 605/1430 nm output stage on a 3.2 fF unit of 605/1660 nm} -body {
-    # 4 x 0.0032 pF x (605 + 1430) / (605 + 1660)
+test energy-load-1 {4 units of a 605/1100 nm output stage on a 3.2 fF unit of 605/1660 nm} -setup case_unit -cleanup table_unit -body {
+    # 4 x 0.0032 pF x (605 + 1100) / (605 + 1660)
     format %.9f [::weft::energy::load $described $unit]
-} -result 0.011500221
+} -result 0.009635320
 
-test energy-load-2 {the generator's CLKBUFX4 of that entry gives the same load} -body {
-    set cell [::weft::cells::buffer clkbuf 4 2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1430}} taper 4 load 5]]
+test energy-load-2 {the generator's CLKBUFX4 of that entry gives the same load} -setup case_unit -cleanup table_unit -body {
+    set cell [::weft::cells::buffer clkbuf 4 2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1100}} taper 4 load 5]]
     format %.9f [::weft::energy::load $cell $unit]
-} -result 0.011500221
+} -result 0.009635320
 
 test energy-load-3 {an inverter's one stage takes its unit count from the drive} -body {
     format %.9f [::weft::energy::load [::weft::cells::lookup INVX2] $unit]

@@ -9,7 +9,9 @@ if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
 }
 
 set base [scratch gate]
-set unit {wn 605 wp 1660}
+set rules $::weft::template::rules
+set pband [expr {[dict get $rules pband_top] - [dict get $rules pband_bottom]}]
+set unit [list wn 605 wp $pband]
 
 # A two-stage clock buffer entry whose first stage carries more keys, with more entry keys
 proc entry {first args} {
@@ -54,6 +56,9 @@ proc project_with {name first {extra {}}} {
     set dir [copy_project [file join $::base $name]]
     set text [string map [list @FIRST@ $first @EXTRA@ $extra] \
         [slurp [file join $::test_root tests cases gate sizing.tcl]]]
+
+    # the table's P widths of 1.66 um filled the first template's P band; take the current band's
+    set text [string map [list "wp 1660" "wp $::pband"] $text]
     set handle [open [file join $dir tech sizing.tcl] w]
     puts -nonewline $handle $text
     close $handle
@@ -104,7 +109,7 @@ foreach {name drive sizing message} [list \
 }
 
 test stack-finger-either {a stack is refused when only the P side needs a second finger} -body {
-    ::weft::cells::buffer clkbuf 4 2 [entry {wn 605 wp 3320 stack 2}]
+    ::weft::cells::buffer clkbuf 4 2 [entry {wn 605 wp 2430 stack 2}]
 } -returnCodes error -result {CLKBUFX4 stage 1: a stack of 2 is drawn with one N and one P finger, but the stage takes 1 N and 2 P fingers}
 
 # Accepted limits and the description
@@ -156,7 +161,7 @@ test plan-odd-length {a 155 nm gate starts the gate space after its contact and 
     set first [lindex [dict get $plan elements] 0]
     set x0 [dict get $first x]
     set gates [lmap box [layer $plan poly] {
-        if {[lindex $box 1] == 105} { list [expr {[lindex $box 0] - $x0}] [expr {[lindex $box 2] - $x0}] } else { continue }
+        if {[lindex $box 1] == [dict get $::weft::template::rules nband_bottom] - 130} { list [expr {[lindex $box 0] - $x0}] [expr {[lindex $box 2] - $x0}] } else { continue }
     }]
     lindex $gates 0
 } -result {140 295}
@@ -166,7 +171,7 @@ test plan-stack {a stack of two puts two gates 0.21 um apart between the column'
     set first [lindex [dict get $plan elements] 0]
     set x0 [dict get $first x]
     set gates [lmap box [layer $plan poly] {
-        if {[lindex $box 1] == 105} { list [expr {[lindex $box 0] - $x0}] [expr {[lindex $box 2] - $x0}] } else { continue }
+        if {[lindex $box 1] == [dict get $::weft::template::rules nband_bottom] - 130} { list [expr {[lindex $box 0] - $x0}] [expr {[lindex $box 2] - $x0}] } else { continue }
     }]
     set between [lmap box [concat [layer $plan ndiffc] [layer $plan pdiffc]] {
         set middle [expr {([lindex $box 0] + [lindex $box 2]) / 2 - $x0}]
@@ -180,7 +185,7 @@ test plan-widths {sites of a plain clock buffer and of its longer, stacked and l
             [entry {} load 2 load_l 500] [entry {l 300 stack 2} load 1 load_l 800]] {
         ::weft::layout::sites [::weft::cells::buffer clkbuf 4 2 $sizing]
     }
-} -result {8 9 9 10 12 12}
+} -result {9 9 10 11 12 13}
 
 # Schematic of a stacked stage
 
@@ -200,11 +205,11 @@ test netlist-stack {a stack of two netlists as two pfets in series from VPWR and
     }
     join $result \n
 } -result [join {
-    {XMP1_1 n1 A s1p1 VPWR sky130_fd_pr__pfet_01v8 L=0.3 W=1.66 mult=1}
+    {XMP1_1 n1 A s1p1 VPWR sky130_fd_pr__pfet_01v8 L=0.3 W=1.215 mult=1}
     {XMN1_1 n1 A s1n1 VGND sky130_fd_pr__nfet_01v8 L=0.3 W=0.605 mult=1}
-    {XMP1_2 s1p1 A VPWR VPWR sky130_fd_pr__pfet_01v8 L=0.3 W=1.66 mult=1}
+    {XMP1_2 s1p1 A VPWR VPWR sky130_fd_pr__pfet_01v8 L=0.3 W=1.215 mult=1}
     {XMN1_2 s1n1 A VGND VGND sky130_fd_pr__nfet_01v8 L=0.3 W=0.605 mult=1}
-    {XMP2 Y n1 VPWR VPWR sky130_fd_pr__pfet_01v8 L=0.15 W=1.66 mult=4}
+    {XMP2 Y n1 VPWR VPWR sky130_fd_pr__pfet_01v8 L=0.15 W=1.215 mult=4}
     {XMN2 Y n1 VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.605 mult=4}} \n]
 
 test cdl-stack {the CDL view keeps the series devices and their inner nodes} -body {
@@ -212,7 +217,7 @@ test cdl-stack {the CDL view keeps the series devices and their inner nodes} -bo
     set text [::weft::schematic::cdl_text $cell \
         [::weft::views::read_file [file join $::base schematic CLKBUFX4 CLKBUFX4.spice]]]
     lsearch -all -inline -glob [split $text \n] {MM?1_*}
-} -result {{MMP1_1 n1 A s1p1 VPWR pfet_01v8 m=1 w=1.66 l=0.3} {MMN1_1 n1 A s1n1 VGND nfet_01v8 m=1 w=0.605 l=0.3} {MMP1_2 s1p1 A VPWR VPWR pfet_01v8 m=1 w=1.66 l=0.3} {MMN1_2 s1n1 A VGND VGND nfet_01v8 m=1 w=0.605 l=0.3}}
+} -result {{MMP1_1 n1 A s1p1 VPWR pfet_01v8 m=1 w=1.215 l=0.3} {MMN1_1 n1 A s1n1 VGND nfet_01v8 m=1 w=0.605 l=0.3} {MMP1_2 s1p1 A VPWR VPWR pfet_01v8 m=1 w=1.215 l=0.3} {MMN1_2 s1n1 A VGND VGND nfet_01v8 m=1 w=0.605 l=0.3}}
 
 test netlist-stack-missing {a netlist with one device of a stack missing fails the netlist check} -body {
     set cell [::weft::cells::buffer clkbuf 4 2 [entry {stack 2 l 300}]]
@@ -224,12 +229,12 @@ test netlist-stack-missing {a netlist with one device of a stack missing fails t
 # Refusals through weft gen
 
 foreach {name first extra message} {
-    length-short  {wn 605 wp 1660 l 145}   {} {CLKBUFX4 stage 1: gate length 0.145 um is below the models' shortest, 0.15 um}
-    length-half   {wn 605 wp 1660 l 152.5} {} {CLKBUFX4 stage 1: gate length 152.5 nm is off the 5 nm grid}
-    pitch-short   {wn 605 wp 1660 l 300 pitch 570} {} {CLKBUFX4 stage 1: contact pitch 570 nm cannot hold a gate of 0.3 um, which needs 580 nm}
-    pitch-five    {wn 605 wp 1660 pitch 435} {} {CLKBUFX4 stage 1: contact pitch 435 nm is not a multiple of 10 nm}
-    stack-fingers {wn 1210 wp 3320 stack 2} {} {CLKBUFX4 stage 1: a stack of 2 is drawn with one N and one P finger, but the stage takes 2 N and 2 P fingers}
-    load-short    {wn 605 wp 1660} {load_l 145} {CLKBUFX4 load on n1: gate length 0.145 um is below the models' shortest, 0.15 um}
+    length-short  {wn 605 wp 1215 l 145}   {} {CLKBUFX4 stage 1: gate length 0.145 um is below the models' shortest, 0.15 um}
+    length-half   {wn 605 wp 1215 l 152.5} {} {CLKBUFX4 stage 1: gate length 152.5 nm is off the 5 nm grid}
+    pitch-short   {wn 605 wp 1215 l 300 pitch 570} {} {CLKBUFX4 stage 1: contact pitch 570 nm cannot hold a gate of 0.3 um, which needs 580 nm}
+    pitch-five    {wn 605 wp 1215 pitch 435} {} {CLKBUFX4 stage 1: contact pitch 435 nm is not a multiple of 10 nm}
+    stack-fingers {wn 1210 wp 2430 stack 2} {} {CLKBUFX4 stage 1: a stack of 2 is drawn with one N and one P finger, but the stage takes 2 N and 2 P fingers}
+    load-short    {wn 605 wp 1215} {load_l 145} {CLKBUFX4 load on n1: gate length 0.145 um is below the models' shortest, 0.15 um}
 } {
     test gen-$name "weft gen clkbuf refuses an entry with $name, exits 1 and writes nothing" -body {
         outcome [project_with $name $first $extra] gen clkbuf -drive 4
@@ -262,12 +267,12 @@ test gen-inv-least {weft gen inv -l 0.15 writes the same views as the unit's own
 } -result {12 1}
 
 test gen-entry-least {weft gen clkbuf accepts a first stage of exactly 0.15 um and a long-channel load} -body {
-    set dir [project_with least {wn 605 wp 1660 l 150} {load_l 500}]
+    set dir [project_with least {wn 605 wp 1215 l 150} {load_l 500}]
     lassign [run_weft $dir gen clkbuf -drive 4] status output
     if {$status} { error $output }
     set text [slurp [file join $dir build cells CLKBUFX4 CLKBUFX4.cdl]]
     lsearch -all -inline -regexp [split $text \n] {^MM[NP][13] }
-} -result {{MMP1 n1 A VPWR VPWR pfet_01v8 m=1 w=1.66 l=0.15} {MMN1 n1 A VGND VGND nfet_01v8 m=1 w=0.605 l=0.15} {MMP3 VPWR n1 VPWR VPWR pfet_01v8 m=1 w=1.66 l=0.5} {MMN3 VGND n1 VGND VGND nfet_01v8 m=1 w=0.605 l=0.5}}
+} -result {{MMP1 n1 A VPWR VPWR pfet_01v8 m=1 w=1.215 l=0.15} {MMN1 n1 A VGND VGND nfet_01v8 m=1 w=0.605 l=0.15} {MMP3 VPWR n1 VPWR VPWR pfet_01v8 m=1 w=1.215 l=0.5} {MMN3 VGND n1 VGND VGND nfet_01v8 m=1 w=0.605 l=0.5}}
 
 file delete -force $base
 cleanupTests

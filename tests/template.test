@@ -34,9 +34,11 @@ test widths-whole-sites {every inverter drive is a whole number of sites, no wid
     set bad {}
     foreach drive {1 2 3 4 5 6 7 8 12 16} {
         set cell [::weft::cells::describe inv -drive $drive]
+        set stage [lindex [dict get $cell stages] 0]
+        set columns [expr {max([dict get $stage nf_n], [dict get $stage nf_p])}]
         set plan [::weft::layout::plan $cell]
         set width [dict get $plan width]
-        set need [expr {[r tap_margin] + [r contact_pitch] * $drive + [r side_margin]}]
+        set need [expr {[r tap_margin] + [r contact_pitch] * $columns + [r side_margin]}]
         if {$width % [r site_width] != 0 || $width < $need || $width - $need >= [r site_width]} {
             lappend bad $drive:$width
         }
@@ -44,11 +46,11 @@ test widths-whole-sites {every inverter drive is a whole number of sites, no wid
     set bad
 } -result {}
 
-test widths-known {INVX1 is four sites, INVX4 six, INVX16 seventeen, TAP two and FILLX1 one} -body {
+test widths-known {INVX1 is four sites, INVX4 seven, INVX16 eighteen, TAP three and FILLX1 one} -body {
     lmap args {{inv -drive 1} {inv -drive 4} {inv -drive 16} {tap} {fill -width 1}} {
         ::weft::layout::sites [::weft::cells::describe {*}$args]
     }
-} -result {4 6 17 2 1}
+} -result {4 7 18 3 1}
 
 test shapes-on-grid {every planned edge lies on the 5 nm grid} -body {
     set plan [::weft::layout::plan [::weft::cells::describe inv -drive 3]]
@@ -92,30 +94,126 @@ test bands-clear-edges {poly end caps stay half a poly space inside the cell, P 
         [expr {[r height] - [r pband_top] >= 180}]
 } -result {1 1 1}
 
+test hs-edge {the nwell and the implant split lie at the hs cells' 1.66 um} -body {
+    list [r nwell_bottom] [r implant_split]
+} -result {1660 1660}
+
+test bands-clear-rail-li1 {a drain cut 60 nm inside its band, with li1 80 nm past it, keeps 170 nm from rail li1} -body {
+    set rail [expr {[r rail_li1] / 2}]
+    list [expr {[r nband_bottom] + 60 - 80 - $rail}] [expr {[r height] - $rail - ([r pband_top] - 60 + 80)}]
+} -result {170 170}
+
 test taps-inside {both taps lie inside the cell, the n tap 0.18 um inside the well, the p tap 0.13 um clear of it} -body {
     list [expr {[r ptap_left] >= 135 && [r ptap_bottom] >= 135}] \
         [expr {[r ntap_bottom] - [r nwell_bottom] >= 180 && [r height] - [r ntap_top] >= 180 && [r ntap_left] >= 180}] \
         [expr {[r nwell_bottom] - [r ptap_top] >= 130}]
 } -result {1 1 1}
 
-test derive-strips {the strip placement derives taps along both rails and a symmetric margin} -body {
+test tap-islands {each tap's implant island, 125 nm around it, stands tap_inset clear of the split and every edge} -body {
+    set inset [r tap_inset]
+    list [expr {[r ptap_left] - 125}] [expr {[r ptap_bottom] - 125}] [expr {[r implant_split] - [r ptap_top] - 125}] \
+        [expr {[r ntap_bottom] - 125 - [r implant_split]}] [expr {[r height] - [r ntap_top] - 125}] \
+        [expr {[r tap_column] - [r ptap_right] - 125}] $inset
+} -result {380 380 380 380 380 0 380}
+
+test tap-margin {the first finger keeps its implant enclosure past the column and 270 nm from the taps} -body {
+    set diff [expr {[r tap_margin] - 125}]
+    list [expr {$diff - [r tap_column] >= 125}] [expr {$diff - [r ptap_right] >= 270}] [expr {$diff - [r ntap_right] >= 270}]
+} -result {1 1 1}
+
+test plan-islands {a planned inverter's implant hints put each tap's island tap_inset clear of the split and the edges} -body {
+    set plan [::weft::layout::plan [::weft::cells::describe inv -drive 1]]
+    set implants [dict get $plan implants]
+    list [lrange [dict get $implants psdm] end-3 end] [lrange [dict get $implants nsdm] end-3 end]
+} -result {{380 380 800 1280} {380 2040 800 2950}}
+
+test plan-rail-mcons {rail li1 and rail mcons lie on both edges, one mcon on each site's centre line, and no mcon elsewhere} -body {
+    set plan [::weft::layout::plan [::weft::cells::describe inv -drive 2]]
+    set width [dict get $plan width]
+    set mcons {}
+    set rails {}
+    foreach shape [dict get $plan shapes] {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer eq "viali"} {
+            lappend mcons [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+        }
+        if {$layer eq "locali" && $x1 == 0 && $x2 == $width} {
+            lappend rails [list $y1 $y2]
+        }
+    }
+    set expected {}
+    foreach y {0 3330} {
+        for {set x 240} {$x < $width} {incr x 480} {
+            lappend expected [list $x $y 170 170]
+        }
+    }
+    list [expr {[lsort $mcons] eq [lsort $expected]}] $rails
+} -result {1 {{-85 85} {3245 3415}}}
+
+test plan-pad-clears-taps {every input pad keeps li.3's 170 nm from the tap column's li1} -body {
+    set close {}
+    set describes {{inv -drive 1} {inv -drive 2} {inv -drive 4} {inv -drive 8} {buf -drive 2} {buf -drive 8}
+        {clkbuf -drive 4} {clkbuf -drive 16} {tiehi} {tielo}}
+    foreach words $describes {
+        set plan [::weft::layout::plan [::weft::cells::describe {*}$words]]
+        set taps {}
+        foreach shape [dict get $plan shapes] {
+            lassign $shape layer x1 y1 x2 y2
+            if {$layer eq "locali" && $x1 == [r ptap_left] && $x2 == [r ptap_right]} {
+                lappend taps [lrange $shape 1 end]
+            }
+        }
+        foreach item [dict get $plan elements] {
+            lassign [dict get $item pad] px1 py1 px2 py2
+            foreach tap $taps {
+                lassign $tap tx1 ty1 tx2 ty2
+                set dx [expr {max($px1 - $tx2, $tx1 - $px2)}]
+                set dy [expr {max($py1 - $ty2, $ty1 - $py2)}]
+                if {max($dx, $dy) < 170} {
+                    lappend close "$words: pad $px1 $py1 $px2 $py2, tap li1 $tap"
+                }
+            }
+        }
+    }
+    list [llength $describes] $close
+} -result {10 {}}
+
+test derive-strips {tap strips cannot meet the hs edge and are refused} -body {
     set base $::weft::template::base
     dict set base taps strips
-    set rules [::weft::template::derive $base]
-    list [dict get $rules ptap_bottom] [dict get $rules ntap_top] [dict get $rules tap_margin] [dict get $rules side_margin]
-} -result {135 3150 305 305}
+    ::weft::template::derive $base
+} -returnCodes error -result {template: taps must be column, got 'strips'}
 
-test derive-unknown {a tap placement that is neither column nor strips is refused} -body {
+test derive-unknown {a tap placement other than column is refused} -body {
     set base $::weft::template::base
     dict set base taps middle
     ::weft::template::derive $base
-} -returnCodes error -result {template: taps must be column or strips, got 'middle'}
+} -returnCodes error -result {template: taps must be column, got 'middle'}
 
-test unit-fills-bands {the sizing table's unit fills the template's bands exactly} -body {
+test derive-gate-room {an N band whose top comes within licon.14's 190 nm of the gate contact is refused} -body {
+    set base $::weft::template::base
+    set limit [expr {[r gate_contact_y] - 85 - 190}]
+    dict set base nband_top $limit
+    set ok [dict get [::weft::template::derive $base] nband_top]
+    dict set base nband_top [expr {$limit + 5}]
+    list $ok [catch {::weft::template::derive $base} message] $message
+} -result {1245 1 {template: nband_top 1250 nm leaves the gate contact at 1520 nm less than licon.14's 190 nm}}
+
+test derive-from-edge {the split moves the nwell, the P band and the gate contact with it, and leaves the N band} -body {
+    set base $::weft::template::base
+    dict set base implant_split 1700
+    set rules [::weft::template::derive $base]
+    lmap key {nwell_bottom pband_bottom gate_contact_y ntap_bottom ptap_top nband_bottom nband_top pband_top} {
+        dict get $rules $key
+    }
+} -result {1700 1880 1560 2205 1195 275 880 3055}
+
+test unit-fills-bands {the unit's P finger fills the P band and its N finger fits the N band} -body {
     set unit $::weft::sizing::unit
-    list [expr {[r nband_bottom] + [dict get $unit wn] == [r nband_top]}] \
-        [expr {[r pband_top] - [dict get $unit wp] == [r pband_bottom]}]
-} -result {1 1}
+    list [expr {[r pband_top] - [dict get $unit wp] == [r pband_bottom]}] \
+        [expr {[r nband_bottom] + [dict get $unit wn] <= [r nband_top]}] \
+        [expr {[dict get $unit wn] >= [r min_width]}]
+} -result {1 1 1}
 
 test readme-table {the README's template table equals the rule table} -body {
     set handle [open [file join $::test_root README.md] r]

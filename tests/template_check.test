@@ -16,7 +16,8 @@ proc make_cases {dir args} {
         --height [dict get $rules height] --site-width [dict get $rules site_width] \
         --li1 [dict get $rules li1_offset],[dict get $rules li1_pitch] \
         --met1 [dict get $rules met1_offset],[dict get $rules met1_pitch] \
-        --tracks [dict get $rules tracks] --rail-width [dict get $rules rail_width] {*}$args
+        --tracks [dict get $rules tracks] --rail-width [dict get $rules rail_width] \
+        --split [dict get $rules implant_split] --inset [dict get $rules tap_inset] {*}$args
 }
 set cases [file join $base cases]
 set named [file join $base named]
@@ -53,7 +54,10 @@ test cases-written {the case script writes every case that these tests read} -bo
     close $handle
     set expected {base pin_missing pin_unlabelled pin_outside pin_no_use power_input met1_past_bottom
         gds_missing lef_missing gds_truncated gds_is_lef gds_two_tops gds_top_name
-        lef_no_size lef_origin lef_height lef_two_macros lef_truncated}
+        lef_no_size lef_origin lef_height lef_two_macros lef_truncated
+        psdm_island psdm_island_split psdm_island_left psdm_island_right psdm_island_bottom
+        nsdm_island nsdm_island_split nsdm_island_left nsdm_island_right nsdm_island_top
+        mcon_off_line mcon_off_edge mcon_missing}
     foreach {layer -} $layers {
         foreach edge $edges {
             lappend expected ${layer}_on_$edge ${layer}_past_$edge
@@ -72,17 +76,64 @@ test base-passes {the clean cell passes} -body {
 # Shapes on and 5 nm past every edge
 foreach {layer number} $layers {
     foreach edge $edges {
-        test on-$layer-$edge "a $layer shape with its $edge edge on the cell's $edge edge passes" -body {
-            verdict ${layer}_on_$edge
-        } -result [list 0 "template: ${layer}_on_$edge pass"]
+        # nsdm that reaches the top edge, or psdm the bottom edge, crosses the split as well
+        set crosses [expr {"$layer $edge" in {{nsdm top} {psdm bottom}}}]
+        if {$crosses} {
+            test on-$layer-$edge "a $layer shape on the cell's $edge edge fails as an island on the split" -body {
+                lassign [judge ${layer}_on_$edge] status output
+                list $status [regexp -all -line "^${layer}_on_$edge: $layer island .* the split \\(0.000 um\\)" $output] \
+                    [last_line $output]
+            } -result [list 1 1 "template: ${layer}_on_$edge fail (1 findings)"]
+        } else {
+            test on-$layer-$edge "a $layer shape with its $edge edge on the cell's $edge edge passes" -body {
+                verdict ${layer}_on_$edge
+            } -result [list 0 "template: ${layer}_on_$edge pass"]
+        }
 
         test past-$layer-$edge "a $layer shape 5 nm past the cell's $edge edge fails and says where" -body {
             lassign [judge ${layer}_past_$edge] status output
             list $status [regexp -all -line "^${layer}_past_$edge: $layer $number shape .* reaches 0.005 um past the $edge edge$" $output] \
                 [last_line $output]
-        } -result [list 1 1 "template: ${layer}_past_$edge fail (1 findings)"]
+        } -result [list 1 1 "template: ${layer}_past_$edge fail ([expr {1 + $crosses}] findings)"]
     }
 }
+
+# Implant islands at the inset from the split and the cell edges, then 5 nm closer to one
+foreach {layer where sides} {psdm below {split left right bottom} nsdm above {split left right top}} {
+    test island-$layer "a $layer island exactly the inset from the split and every edge passes" -body {
+        verdict ${layer}_island
+    } -result [list 0 "template: ${layer}_island pass"]
+
+    foreach side $sides {
+        set name ${layer}_island_$side
+        set edge [expr {$side eq "split" ? "the split" : "the $side edge"}]
+        test island-$layer-$side "a $layer island 5 nm too close to $edge fails and says how close" -body {
+            lassign [judge $name] status output
+            list $status [regexp -all -line "^$name: $layer island .* $where the split lies less than 0.380 um from $edge \\(0.375 um\\)$" $output] \
+                [last_line $output]
+        } -result [list 1 1 "template: $name fail (1 findings)"]
+    }
+}
+
+# Rail mcons off their site centre line, off the edge, or missing
+test mcon-off-line {a rail mcon 5 nm off its site centre line fails, and its line has no mcon} -body {
+    lassign [judge mcon_off_line] status output
+    list $status [regexp -line {^mcon_off_line: rail mcon \(0.160 -0.085 0.330 0.085\) on the bottom edge is off the site centre lines$} $output] \
+        [regexp -line {^mcon_off_line: no rail mcon on the bottom edge at the site centre line x = 0.240 um$} $output] \
+        [last_line $output]
+} -result {1 1 1 {template: mcon_off_line fail (2 findings)}}
+
+test mcon-off-edge {a rail mcon centred 5 nm below the top edge fails} -body {
+    lassign [judge mcon_off_edge] status output
+    list $status [regexp -line {^mcon_off_edge: rail mcon \(\S+ \S+ \S+ \S+\) is not centred on the top edge$} $output] \
+        [last_line $output]
+} -result {1 1 {template: mcon_off_edge fail (1 findings)}}
+
+test mcon-missing {a site centre line without its rail mcon fails} -body {
+    lassign [judge mcon_missing] status output
+    list $status [regexp -line {^mcon_missing: no rail mcon on the bottom edge at the site centre line x = 0.720 um$} $output] \
+        [last_line $output]
+} -result {1 1 {template: mcon_missing fail (1 findings)}}
 
 test met1-past-bottom {met1 across the bottom edge, as the VGND rail is drawn, is not judged} -body {
     verdict met1_past_bottom
@@ -143,10 +194,26 @@ foreach {name pattern} {
 
 test input-bad-arguments {a track pair without its pitch fails with a message} -body {
     set command [::weft::check::template_command $::python [file join $cases base.gds] [file join $cases base.lef]]
-    set command [lreplace $command end-2 end-2 240]
+    set at [expr {[lsearch -exact $command --met1] + 1}]
+    set command [lreplace $command $at $at 240]
     set status [catch {exec {*}$command 2>@1} output]
-    list $status [lindex $command end-3] [regexp -line {^template: argument --met1: '240' is not OFFSET,PITCH} $output]
+    list $status [lindex $command $at-1] [regexp -line {^template: argument --met1: '240' is not OFFSET,PITCH} $output]
 } -result {1 --met1 1}
+
+test input-split-at-height {a split at the cell height fails with a message and no verdict line} -body {
+    set command [::weft::check::template_command $::python [file join $cases base.gds] [file join $cases base.lef]]
+    set at [expr {[lsearch -exact $command --split] + 1}]
+    set status [catch {exec {*}[lreplace $command $at $at 3330] 2>@1} output]
+    list $status [regexp -line {^template: implant split 3330 nm lies at or above the cell height 3330 nm$} $output] \
+        [regexp -line {^template: \S+ (pass|fail)} $output]
+} -result {1 1 0}
+
+test input-inset-zero {an island inset of zero fails with a message} -body {
+    set command [::weft::check::template_command $::python [file join $cases base.gds] [file join $cases base.lef]]
+    set at [expr {[lsearch -exact $command --inset] + 1}]
+    set status [catch {exec {*}[lreplace $command $at $at 0] 2>@1} output]
+    list $status [regexp -line {^template: argument --inset: '0' is not a positive whole number} $output]
+} -result {1 1}
 
 # End to end through weft, in a scratch copy of the project
 set project [copy_project [file join $base project]]

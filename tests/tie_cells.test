@@ -97,7 +97,7 @@ test netlist-widths {both ties use the unit's widths and length} -body {
     lmap name {TIEHI TIELO} {
         regexp -all -inline {w=\S+ l=\S+} [slurp [file join $project build cells $name $name.cdl]]
     }
-} -result {{{w=1.66 l=0.15} {w=0.605 l=0.15}} {{w=1.66 l=0.15} {w=0.605 l=0.15}}}
+} -result {{{w=1.215 l=0.15} {w=0.46 l=0.15}} {{w=1.215 l=0.15} {w=0.46 l=0.15}}}
 
 test lef-class {the LEF classes are CORE TIEHIGH and CORE TIELOW, on the weft9t site} -body {
     lmap name {TIEHI TIELO} {

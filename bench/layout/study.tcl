@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Tap placement study
+# Template layout study
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root src weft.tcl]
@@ -19,41 +19,41 @@ foreach word $argv {
     }
 }
 
-# Placements under comparison, as changes to the template's base rules
-set placements {
-    strips {taps strips nband_bottom 575 pband_top 2710}
-    column {taps column nband_bottom 235 pband_top 3095}
-}
-
-# P/N ratios of each sweep; the strips' N finger reaches 0.42 um near P/N 2.66
-set sweep_ratios {
-    strips {1.7 2.0 2.3 2.66}
-    column {2.0 2.3 2.6 2.9 3.2}
-}
+# P/N ratios of the unit sweep, with the P finger filling its band
+set sweep_ratios {2.2 2.4 2.6 2.8}
 set slew 0.1223
 set load 10
+set rules $::weft::template::rules
+set site [dict get $rules site_width]
+
+# hs cells that every variant must abut, those with the most irregular sides among them
+set hs_cells {inv_1 clkbuf_16 dfxtp_1 dfrtp_1 sdfbbp_1 einvp_1 nand3_2 a21oi_2 buf_1 conb_1 tapvpwrvgnd_1 fill_1}
 
 proc fail {message} {
     puts stderr "study: $message"
     exit 1
 }
 
-# Template rules of one placement with an N band of the given height
-proc rules_for {placement wn} {
-    global placements
-    set base $::weft::template::base
-    dict for {key value} [dict get $placements $placement] {
-        dict set base $key $value
+# Height of a band in nm
+proc band {type} {
+    global rules
+    if {$type eq "n"} {
+        return [expr {[dict get $rules nband_top] - [dict get $rules nband_bottom]}]
     }
-    dict set base nband_top [expr {[dict get $base nband_bottom] + $wn}]
-    return [::weft::template::derive $base]
+    return [expr {[dict get $rules pband_top] - [dict get $rules pband_bottom]}]
 }
 
-# Band total of a placement, N and P together
-proc band_total {placement} {
-    set rules [rules_for $placement 500]
-    return [expr {[dict get $rules pband_top] - [dict get $rules pband_bottom]
-                  + [dict get $rules nband_top] - [dict get $rules nband_bottom]}]
+# Unit widths at a P/N ratio: one finger a band, the P finger filling its band unless N would overflow
+proc unit_at {ratio} {
+    global rules
+    set grid [dict get $rules grid]
+    set wp [band p]
+    set wn [expr {round($wp / $ratio / $grid) * $grid}]
+    if {$wn > [band n]} {
+        set wn [band n]
+        set wp [expr {round($wn * $ratio / $grid) * $grid}]
+    }
+    return [list $wn $wp]
 }
 
 # Draw one variant with its schematic netlist, under the given rules and unit
@@ -82,7 +82,7 @@ proc draw {name rules wn wp args} {
 }
 
 # Write a signoff configuration over some variants
-proc config {file names {parasitics {}} {tap {}}} {
+proc config {file names {parasitics {}} {tap {}} {abuts {}}} {
     global study
     set path [file join $study $file.toml]
     set lines [list "include = \"signoff/weft.limits.toml\"" "name = \"$file\"" {[library]}]
@@ -91,6 +91,9 @@ proc config {file names {parasitics {}} {tap {}}} {
     lappend lines "lef = \[\"build/study/layout/{cell}/{cell}.lef\", \"tech/weft9t.lef\"\]"
     lappend lines "schematic = \"build/study/layout/{cell}/{cell}.spice\""
     lappend lines "tap = \"$tap\""
+    if {[llength $abuts]} {
+        lappend lines "abuts = \[[join [lmap name $abuts {format {"sky130_fd_sc_hs__%s"} $name}] {, }]\]"
+    }
     if {$parasitics ne ""} {
         foreach name $names {
             lappend lines "" {[[cell]]} "name = \"$name\"" "parasitics = \"$parasitics\""
@@ -137,8 +140,8 @@ proc delay {mode name parasitics args} {
 
 # Judge variants with some of signoff's drawn checks and return the parsed report
 proc judge {file names checks tap} {
-    global root
-    set toml [config $file $names {} $tap]
+    global root hs_cells
+    set toml [config $file $names {} $tap $hs_cells]
     ::weft::check::run $toml $checks
     return [::weft::check::read_report [file join $root build signoff $file report.json]]
 }
@@ -231,101 +234,69 @@ proc um {nm} {
     return [format %.3f [expr {$nm / 1000.0}]]
 }
 
-# Size the unit of each placement on extracted netlists
-set units [dict create]
-set sweeps [dict create]
-set unbalanced [dict create]
-foreach placement [dict keys $placements] {
-    set total [band_total $placement]
-    set ratios [dict get $sweep_ratios $placement]
-    set names {}
-    foreach ratio $ratios {
-        lassign [::weft::bench::sizing::split_unit $ratio $total 5] wn wp
-        set name ${placement}_r[string map {. {}} $ratio]
-        puts "study: drawing $name (N $wn nm, P $wp nm)"
-        draw $name [rules_for $placement $wn] $wn $wp inv -drive 1
-        lappend names $name
-    }
-    puts "study: extracting the $placement sweep"
-    extract $names rc
-    set rows {}
-    foreach ratio $ratios name $names {
-        lassign [delay fo4 $name rc] fall rise
-        puts [format "study: %-14s P/N %s tf %7.2f ps tr %7.2f ps" $name $ratio $fall $rise]
-        lappend rows [list $ratio $fall $rise]
-    }
-    dict set sweeps $placement $rows
-
-    # Where the sweep never balances, keep its nearest point and say so
-    if {[catch {::weft::bench::sizing::crossing $rows} ratio]} {
-        puts "study: $placement: $ratio"
-        set ratio [::weft::bench::placement::nearest $rows]
-        dict set unbalanced $placement $ratio
-    }
-    lassign [::weft::bench::sizing::split_unit $ratio $total 5] wn wp
-    dict set units $placement [list $ratio $wn $wp]
-    puts [format "study: %s unit at P/N %.3f, N %d nm, P %d nm" $placement $ratio $wn $wp]
+# Size the unit on extracted netlists
+set names {}
+foreach ratio $sweep_ratios {
+    lassign [unit_at $ratio] wn wp
+    set name weft_r[string map {. {}} $ratio]
+    puts "study: drawing $name (N $wn nm, P $wp nm)"
+    draw $name $rules $wn $wp inv -drive 1
+    lappend names $name
+}
+puts "study: extracting the unit sweep"
+extract $names rc
+set sweep {}
+foreach ratio $sweep_ratios name $names {
+    lassign [delay fo4 $name rc] fall rise
+    puts [format "study: %-10s P/N %s tf %7.2f ps tr %7.2f ps" $name $ratio $fall $rise]
+    lappend sweep [list $ratio $fall $rise]
 }
 
-# Draw the unit, INVX4 and a 16-unit inverter of each placement, with its TAP and FILLX1
+# Where the sweep never balances, keep its nearest point and say so
+set unbalanced ""
+if {[catch {::weft::bench::sizing::crossing $sweep} ratio]} {
+    puts "study: $ratio"
+    set ratio [::weft::bench::placement::nearest $sweep]
+    set unbalanced $ratio
+}
+lassign [unit_at $ratio] wn wp
+puts [format "study: unit at P/N %.3f, N %d nm, P %d nm" $ratio $wn $wp]
+
+# Draw the unit, INVX4 and a 16-unit inverter, with TAP and FILLX1
 set drives {1 4 16}
 set widths [dict create]
-set fo4 [dict create]
-foreach placement [dict keys $placements] {
-    lassign [dict get $units $placement] ratio wn wp
-    set rules [rules_for $placement $wn]
-    set names {}
-    foreach drive $drives {
-        set name ${placement}_x$drive
-        set cell [draw $name $rules $wn $wp inv -drive $drive]
-        dict set widths $placement $drive [dict get $cell width]
-        lappend names $name
-    }
-    draw ${placement}_tap $rules $wn $wp tap
-    draw ${placement}_fill $rules $wn $wp fill -width 1
-    extract [list ${placement}_x1] rc
-    dict set fo4 $placement [delay fo4 ${placement}_x1 rc]
-}
-
-# Judge each placement's cells alone and in rows, with its own TAP
-set judged [dict create]
-set alone [dict create]
-foreach placement [dict keys $placements] {
-    set names {}
-    foreach drive $drives {
-        lappend names ${placement}_x$drive
-    }
-    lappend names ${placement}_tap ${placement}_fill
-    puts "study: signoff drc, lvs and abutment on the $placement cells"
-    dict set judged $placement [judge study_$placement $names drc,lvs,abutment ${placement}_tap]
-    set magic [lone $names]
-    set kit [lone_klayout $names]
-    dict set alone $placement [dict map {name rules} $magic {
-        lsort -unique [concat $rules [dict get $kit $name]]
-    }]
-}
-
-# Choose by area for each um of N width at the balanced unit
-set height [dict get $::weft::template::rules height]
-set per_drive [dict create]
-set winners {}
+set cells {}
 foreach drive $drives {
-    set pairs {}
-    foreach placement [dict keys $placements] {
-        lassign [dict get $units $placement] ratio wn wp
-        set per [::weft::bench::placement::per_drive [dict get $widths $placement $drive] $height $drive $wn]
-        dict set per_drive $placement $drive $per
-        lappend pairs [list $placement $per]
-    }
-    lappend winners [::weft::bench::placement::least $pairs]
+    set cell [draw weft_x$drive $rules $wn $wp inv -drive $drive]
+    dict set widths $drive [dict get $cell width]
+    lappend cells weft_x$drive
 }
-set choice [::weft::bench::placement::majority $winners]
-puts "study: least area per um of N drive at X[join $drives {, X}]: [join $winners {, }]; choice $choice"
+draw weft_tap $rules $wn $wp tap
+draw weft_fill $rules $wn $wp fill -width 1
+lappend cells weft_tap weft_fill
+extract [list weft_x1] rc
+set fo4 [delay fo4 weft_x1 rc]
 
-# Delay of the chosen placement's INVX1 and INVX4 with C and RC extraction
+# Judge the cells beside each other, beside the hs cells and alone
+puts "study: signoff drc, lvs and abutment on the cells"
+set judged [judge study $cells drc,lvs,abutment weft_tap]
+set magic [lone $cells]
+set kit [lone_klayout $cells]
+set alone [dict map {name broken} $magic {
+    lsort -unique [concat $broken [dict get $kit $name]]
+}]
+
+# Area for each um of N width
+set height [dict get $rules height]
+set per_drive [dict create]
+foreach drive $drives {
+    dict set per_drive $drive [::weft::bench::placement::per_drive [dict get $widths $drive] $height $drive $wn]
+}
+
+# Delay of INVX1 and INVX4 with C and RC extraction
 set timing [dict create]
 foreach drive {1 4} {
-    set name ${choice}_x$drive
+    set name weft_x$drive
     extract [list $name] c
     extract [list $name] rc
     foreach parasitics {c rc} {
@@ -348,115 +319,114 @@ proc wires {name} {
     }
     return $found
 }
-set resistance [wires ${choice}_x4]
+set resistance [wires weft_x4]
 
-# A second contact on each N drain needs a 0.63 um finger: draw INVX4 so, at the same band total
-lassign [dict get $units $choice] ratio wn wp
-set total [expr {$wn + $wp}]
-set strap_wn 630
-set strap_wp [expr {$total - $strap_wn}]
-draw ${choice}_x4_twocut [rules_for $choice $strap_wn] $strap_wn $strap_wp inv -drive 4
-draw ${choice}_x1_twocut [rules_for $choice $strap_wn] $strap_wn $strap_wp inv -drive 1
-extract [list ${choice}_x4_twocut ${choice}_x1_twocut] rc
-set strap_delay [delay point ${choice}_x4_twocut rc -slew $slew -load $load]
-set strap_fo4 [delay fo4 ${choice}_x1_twocut rc]
-set strap_resistance [wires ${choice}_x4_twocut]
-puts "study: INVX4 with two cuts on each N drain: $strap_delay ps, unit FO4 $strap_fo4 ps"
-
-# Finger splits of the chosen template, unequal P and N counts among them
+# Finger splits, unequal P and N counts among them
 set splits {
-    p_two         {-drive 1 -wp 3.0}
-    n_three_p_two {-drive 3 -wn 0.5 -wp 0.9}
-    n_two_p_three {-drive 1 -wn 1.0 -wp 4.0}
+    p_two         {-drive 1 -wp 2.4}
+    n_three_p_two {-drive 3 -wn 0.5 -wp 0.7}
+    n_two_p_three {-drive 1 -wn 1.0 -wp 3.6}
     narrow        {-drive 2 -wn 0.42 -wp 0.42}
     wide          {-drive 8}
 }
-set rules [rules_for $choice $wn]
 set split_names {}
 set split_shapes [dict create]
 foreach {name words} $splits {
-    set cell [draw ${choice}_$name $rules $wn $wp inv {*}$words]
+    set cell [draw weft_$name $rules $wn $wp inv {*}$words]
     set stage [lindex [dict get $cell stages] 0]
     dict set split_shapes $name [format "N %d x %.3f um, P %d x %.3f um, %d sites" \
         [dict get $stage nf_n] [expr {[dict get $stage wn] / 1000.0}] \
         [dict get $stage nf_p] [expr {[dict get $stage wp] / 1000.0}] \
-        [expr {[dict get $cell width] / [dict get $rules site_width]}]]
-    lappend split_names ${choice}_$name
+        [expr {[dict get $cell width] / $site}]]
+    lappend split_names weft_$name
 }
 puts "study: signoff drc and lvs on the finger splits"
-set split_result [judge splits_$choice [concat $split_names [list ${choice}_tap]] drc,lvs ${choice}_tap]
+set split_result [judge splits [concat $split_names weft_tap] drc,lvs weft_tap]
 
 # Report
+proc rule_um {key} {
+    return [um [dict get $::rules $key]]
+}
+lassign $fo4 fo4_fall fo4_rise
 set lines [list "# Layout study of the weft9t template" "" \
     "Generated by bench/layout/study.tcl, which draws every variant below with the project's generator, extracts it with `signoff extract`, simulates it with the delay benches in bench/delay/ and judges it with `signoff run`. Rerun it after a change to the template or the layout generator. All delays are at TT 1.80 V 25 C." "" \
-    "## Tap placements" "" \
-    "Every cell carries a p tap and an n tap inside its boundary, with its well and implant edges on the boundary. Two placements were drawn." "" \
-    "- **strips**: a p tap strip inside the bottom edge and an n tap strip inside the top edge, across the cell. The implants run in four horizontal bands, the same in every cell." \
-    "- **column**: both taps in a column at one side of the cell, each in an implant island, with nsdm along the whole bottom edge and psdm along the whole top edge." "" \
-    "Each placement's unit (one N and one P finger that fill the bands) is sized for equal rise and fall of the fanout-of-4 bench on RC-extracted netlists, over the sweep in the next section. Drive is counted in micrometres of N width, because the P width follows the N width at equal rise and fall." "" \
-    "| placement | N band | P band | N + P | unit N / P | FO4 tf / tr | INVX1 | INVX4 | INVX16 | um2 per um of N at X1 / X4 / X16 |" \
-    "|---|---|---|---|---|---|---|---|---|---|"]
-foreach placement [dict keys $placements] {
-    lassign [dict get $units $placement] ratio wn wp
-    set rules [rules_for $placement $wn]
-    set site [dict get $rules site_width]
-    lassign [dict get $fo4 $placement] fall rise
-    lappend lines [format "| %s | %s to %s um | %s to %s um | %s um | %s / %s um (P/N %.2f) | %.1f / %.1f ps | %d sites | %d sites | %d sites | %.2f / %.2f / %.2f |" \
-        $placement [um [dict get $rules nband_bottom]] [um [dict get $rules nband_top]] \
-        [um [dict get $rules pband_bottom]] [um [dict get $rules pband_top]] [um [expr {$wn + $wp}]] \
-        [um $wn] [um $wp] [expr {double($wp) / $wn}] $fall $rise \
-        {*}[lmap drive $drives {expr {[dict get $widths $placement $drive] / $site}}] \
-        {*}[lmap drive $drives {dict get $per_drive $placement $drive}]]
+    "## Template" "" \
+    "The template meets the edge of the kit's sky130_fd_sc_hs cells. The nwell and the nsdm/psdm split lie at [rule_um implant_split] um, and rail li1 and rail mcons sit on both edges, the mcons on the site centre lines. The bands follow from that edge. A drain's li1 must keep 0.17 um from the rail li1, so the N band starts at [rule_um nband_bottom] um and the P band ends at [rule_um pband_top] um, and the P band starts 0.18 um inside the nwell, at [rule_um pband_bottom] um. The N band ends at [rule_um nband_top] um. Both taps sit in a column at one side of the cell, each in an implant island [rule_um tap_inset] um clear of the split and of every cell edge, so the column is [rule_um tap_column] um wide." "" \
+    "Tap strips along the rails, which the first template's study compared with the column, cannot meet this edge. A p tap strip in a psdm island [rule_um tap_inset] um clear of the bottom edge and of the split covers the whole N band." "" \
+    "The unit is one N finger and one P finger, with the P finger filling its band, sized for equal rise and fall of the fanout-of-4 bench on the RC-extracted unit inverter over the sweep below." "" \
+    "| N band | P band | unit N / P | FO4 tf / tr | INVX1 | INVX4 | INVX16 | TAP | um2 per um of N at X1 / X4 / X16 |" \
+    "|---|---|---|---|---|---|---|---|---|"]
+lappend lines [format "| %s to %s um | %s to %s um | %s / %s um (tr = tf at P/N %.3f) | %.1f / %.1f ps | %d sites | %d sites | %d sites | %d sites | %.2f / %.2f / %.2f |" \
+    [rule_um nband_bottom] [rule_um nband_top] [rule_um pband_bottom] [rule_um pband_top] \
+    [um $wn] [um $wp] $ratio $fo4_fall $fo4_rise \
+    {*}[lmap drive $drives {expr {[dict get $widths $drive] / $site}}] [::weft::cells::tap_sites] \
+    {*}[lmap drive $drives {dict get $per_drive $drive}]]
+if {$unbalanced ne ""} {
+    lappend lines "" "The sweep does not balance inside its range, so the unit is the sweep point nearest balance, P/N $unbalanced."
 }
-lappend lines "" "The column costs [um [expr {[dict get [rules_for column 600] tap_margin] - [dict get [rules_for strips 600] tap_margin]}]] um of width in every cell, and the strips leave [um [expr {[band_total column] - [band_total strips]}]] um less height for the fingers than the column. The column needs the least area for each micrometre of N drive at X[join $drives {, X}] ([join $winners {, }]), so the template uses the **$choice** placement." ""
-dict for {placement ratio} $unbalanced {
-    lappend lines "The $placement sweep does not balance inside its range: its N finger reaches the models' 0.42 um near P/N 2.66, so its unit is the sweep point nearest balance, P/N $ratio." ""
+lappend lines "" "Signoff on INVX1, INVX4, INVX16, TAP and FILLX1, with TAP between cells, in rows, and beside the hs cells [join $hs_cells {, }], and Magic's full DRC and the kit's KLayout deck on each cell alone, with nothing beside it:" "" \
+    "| drc | lvs | abutment | alone |" "|---|---|---|---|"
+set verdicts {}
+foreach check {drc lvs} {
+    set failing [lmap name $cells {
+        set v [verdict $judged $check $name]
+        expr {$v eq "pass" ? [continue] : "$name $v"}
+    }]
+    lappend verdicts [expr {[llength $failing] ? [join $failing {; }] : "pass"}]
 }
-lappend lines "Signoff on each placement's INVX1, INVX4, INVX16, TAP and FILLX1, with its own TAP between cells and in rows, and Magic's full DRC and the kit's KLayout deck on each cell alone, with nothing beside it:" "" \
-    "| placement | drc | lvs | abutment | alone |" "|---|---|---|---|---|"
-foreach placement [dict keys $placements] {
-    set result [dict get $judged $placement]
-    set names [list ${placement}_x1 ${placement}_x4 ${placement}_x16 ${placement}_tap ${placement}_fill]
-    set verdicts {}
-    foreach check {drc lvs} {
-        set failing [lmap name $names {
-            set v [verdict $result $check $name]
-            expr {$v eq "pass" ? [continue] : "$name $v"}
-        }]
-        lappend verdicts [expr {[llength $failing] ? [join $failing {; }] : "pass"}]
+lappend verdicts [verdict $judged abutment rows]
+set broken {}
+dict for {name rules_broken} $alone {
+    if {![llength $rules_broken]} {
+        continue
     }
-    lappend verdicts [verdict $result abutment rows]
-    set broken {}
-    dict for {name rules} [dict get $alone $placement] {
-        if {![llength $rules]} {
-            continue
-        }
-        # a one-site filler is legal only between cells, so its lone errors are listed as such
-        if {$name eq "${placement}_fill"} {
-            lappend broken "$name breaks [join $rules {, }], as a one-site filler that is legal only between cells"
-        } else {
-            lappend broken "$name breaks [join $rules {, }]"
+
+    # a one-site filler is legal only between cells, so its lone errors are listed as such
+    if {$name eq "weft_fill"} {
+        lappend broken "$name breaks [join $rules_broken {, }], as a one-site filler that is legal only between cells"
+    } else {
+        lappend broken "$name breaks [join $rules_broken {, }]"
+    }
+}
+lappend verdicts [expr {[llength $broken] ? "[join $broken {; }], the others pass" : "pass"}]
+lappend lines "| [join $verdicts { | }] |"
+
+# say where the rows fail, because an hs cell's implant overhang at the array's outer edge can cause it
+set abutting {}
+foreach item [dict get $judged checks abutment items] {
+    if {[dict get $item status] ne "pass"} {
+        lappend abutting "- `[dict get $item name]`: [dict get $item text]"
+    }
+}
+if {[llength $abutting]} {
+    lappend lines "" "The abutment items that did not pass, with the markers of the kit's KLayout deck in the array's own um:" "" {*}$abutting
+    set markers [regexp -all -inline {<value>edge-pair: ([^<]+)</value>} \
+        [::weft::views::read_file [file join $root build signoff study abutment main.lyrdb]]]
+    set pairs [lmap {-> pair} $markers {format "`%s`" $pair}]
+    if {[llength $pairs]} {
+        lappend lines "" "Markers: [join $pairs {, }]."
+
+        # name the bottom row when every marker lies within the hs cells' implant overhang of it
+        set heights [regexp -all -inline {[-0-9.]+(?=[;)])} [join $pairs]]
+        set low [::tcl::mathfunc::min {*}$heights]
+        set high [::tcl::mathfunc::max {*}$heights]
+        if {$low >= 0 && $high <= 0.19} {
+            lappend lines "" "Every marker lies between y = 0 and 0.19 um, in the array's bottom row, where no row below covers the 0.19 um implant overhang of the hs cells past their VGND edge."
         }
     }
-    lappend verdicts [expr {[llength $broken] ? "[join $broken {; }], the others pass" : "pass"}]
-    lappend lines "| $placement | [join $verdicts { | }] |"
 }
 
-lappend lines "" "## Unit sweeps" "" "The fanout-of-4 bench on the RC-extracted unit inverter of each placement, at each P/N ratio of its band total. The unit is taken where tr - tf changes sign, by linear interpolation. An N finger of 0.63 um or more holds two contacts on each drain, a shorter one holds one, so a sweep that crosses 0.63 um steps there, and the interpolation spans the step. The unit's own run, in the first table, gives the balance that the chosen unit reaches." "" \
-    "| placement | P/N | N | P | N drain contacts | tf | tr | tr - tf |" "|---|---|---|---|---|---|---|---|"
-foreach placement [dict keys $placements] {
-    set total [band_total $placement]
-    foreach row [dict get $sweeps $placement] {
-        lassign $row ratio fall rise
-        lassign [::weft::bench::sizing::split_unit $ratio $total 5] wn wp
-        set cuts [llength [::weft::layout::contact_rows [::weft::layout::kit end_enclosure] [expr {$wn - [::weft::layout::kit end_enclosure]}]]]
-        lappend lines [format "| %s | %s | %s um | %s um | %d | %.2f ps | %.2f ps | %+.2f ps |" $placement $ratio [um $wn] [um $wp] $cuts $fall $rise [expr {$rise - $fall}]]
-    }
+lappend lines "" "## Unit sweep" "" "The fanout-of-4 bench on the RC-extracted unit inverter at each P/N ratio, with the P finger at the whole P band. The unit is taken where tr - tf changes sign, by linear interpolation." "" \
+    "| P/N | N | P | tf | tr | tr - tf |" "|---|---|---|---|---|---|"
+foreach row $sweep {
+    lassign $row row_ratio row_fall row_rise
+    lassign [unit_at $row_ratio] sweep_n sweep_p
+    lappend lines [format "| %s | %s um | %s um | %.2f ps | %.2f ps | %+.2f ps |" $row_ratio [um $sweep_n] [um $sweep_p] \
+        $row_fall $row_rise [expr {$row_rise - $row_fall}]]
 }
 
-lassign [dict get $units $choice] ratio wn wp
-lappend lines "" "## Resistance and delay of the $choice cells" "" \
-    "INVX1 and INVX4 of the $choice placement at an input slew of $slew ns (20% to 80%) and a $load fF load, on the netlists that `signoff extract` writes with C only and with RC:" "" \
+lappend lines "" "## Resistance and delay" "" \
+    "INVX1 and INVX4 at an input slew of $slew ns (20% to 80%) and a $load fF load, on the netlists that `signoff extract` writes with C only and with RC:" "" \
     "| cell | C tf / tr | RC tf / tr | RC slower by |" "|---|---|---|---|"
 foreach drive {1 4} {
     lassign [dict get $timing $drive c] cf cr
@@ -474,21 +444,18 @@ proc ohms {table port group} {
 lappend lines "" "Wire resistance of INVX4 from each pin to its transistors' terminals in the RC netlist (bench/layout/resistance.tcl):" "" \
     "| INVX4 | Y to N drains | Y to P drains | A to gates | tf / tr at $slew ns, $load fF | unit FO4 tf / tr |" "|---|---|---|---|---|---|"
 lassign [dict get $timing 4 rc] rf rr
-lassign [dict get $fo4 $choice] ff fr
-lappend lines [format "| unit N %s um, one cut on each N drain | %s | %s | %s | %.1f / %.1f ps | %.1f / %.1f ps |" [um $wn] \
-    [ohms $resistance Y sky130_fd_pr__nfet_01v8] [ohms $resistance Y sky130_fd_pr__pfet_01v8] [ohms $resistance A gate] $rf $rr $ff $fr]
-lappend lines [format "| N %s um, two cuts on each N drain | %s | %s | %s | %.1f / %.1f ps | %.1f / %.1f ps |" [um $strap_wn] \
-    [ohms $strap_resistance Y sky130_fd_pr__nfet_01v8] [ohms $strap_resistance Y sky130_fd_pr__pfet_01v8] [ohms $strap_resistance A gate] \
-    {*}$strap_delay {*}$strap_fo4]
-set n_cuts [llength [::weft::layout::contact_rows [::weft::layout::kit end_enclosure] [expr {$wn - [::weft::layout::kit end_enclosure]}]]]
-set p_cuts [llength [::weft::layout::contact_rows [::weft::layout::kit end_enclosure] [expr {$wp - [::weft::layout::kit end_enclosure]}]]]
-lappend lines "" "Most of the resistance from Y to an N drain is the diffusion contact (185 ohm each in Magic's extraction rules, $n_cuts on each drain of the unit) and the diffusion behind it. A second contact needs a finger of at least 0.63 um, because each contact keeps 0.06 um of diffusion at the finger's ends. It costs no area, since the bands keep their total, but it moves the unit off equal rise and fall, as the last column shows. The template keeps the balanced unit. From Y to a P drain, the path runs up the li1 of the drain column and through $p_cuts contacts of 585 ohm each in parallel. A met1 strap over the drains would shorten only the li1 part of these paths, and it would take met1 tracks over the cell from the router, so none is drawn. The gate resistance comes from the one poly contact at the left of the poly bar. A second contact would need a li1 path that crosses the output bar, so none is drawn."
+lappend lines [format "| unit N %s um, P %s um | %s | %s | %s | %.1f / %.1f ps | %.1f / %.1f ps |" [um $wn] [um $wp] \
+    [ohms $resistance Y sky130_fd_pr__nfet_01v8] [ohms $resistance Y sky130_fd_pr__pfet_01v8] [ohms $resistance A gate] $rf $rr $fo4_fall $fo4_rise]
+set end [::weft::layout::kit end_enclosure]
+set n_cuts [llength [::weft::layout::contact_rows $end [expr {$wn - $end}]]]
+set p_cuts [llength [::weft::layout::contact_rows $end [expr {$wp - $end}]]]
+lappend lines "" "Most of the resistance from Y to an N drain is the diffusion contact (185 ohm each in Magic's extraction rules, $n_cuts on each drain of the unit) and the diffusion behind it. A second contact needs a finger of at least 0.63 um, because each contact keeps 0.06 um of diffusion at the finger's ends, and the N band is [um [band n]] um high, so no N finger holds two. From Y to a P drain, the path runs up the li1 of the drain column and through $p_cuts contacts of 585 ohm each in parallel. A met1 strap over the drains would shorten only the li1 part of these paths, and it would take met1 tracks over the cell from the router, so none is drawn. The gate resistance comes from the one poly contact at the left of the poly bar. A second contact would need a li1 path that crosses the output bar, so none is drawn."
 
 lappend lines "" "## Finger splits" "" \
-    "Inverters of the $choice template whose N and P devices split into different finger counts, and the narrowest and a wide case." "" \
+    "Inverters whose N and P devices split into different finger counts, and the narrowest and a wide case." "" \
     "| variant | weft gen inv | fingers | drc | lvs |" "|---|---|---|---|---|"
 foreach {name words} $splits {
-    lappend lines "| $name | `$words` | [dict get $split_shapes $name] | [verdict $split_result drc ${choice}_$name] | [verdict $split_result lvs ${choice}_$name] |"
+    lappend lines "| $name | `$words` | [dict get $split_shapes $name] | [verdict $split_result drc weft_$name] | [verdict $split_result lvs weft_$name] |"
 }
 
 ::weft::views::write_file $report [join $lines \n]\n
@@ -498,21 +465,11 @@ if {!$write} {
     exit 0
 }
 
-# Put the chosen placement's bands and unit into the rule and sizing tables
-lassign [dict get $units $choice] ratio wn wp
-set rules [rules_for $choice $wn]
-set path [file join $root tech template.tcl]
-set text [::weft::views::read_file $path]
-foreach key {taps nband_bottom nband_top pband_top} {
-    if {[regsub -line "^(\\s*$key\\s+)\\w+" $text "\\1[dict get $rules $key]" text] != 1} {
-        fail "tech/template.tcl has no single '$key' line"
-    }
-}
-::weft::views::write_file $path $text
+# Put the unit into the sizing table; the template's rules follow from the hs edge alone
 set path [file join $root tech sizing.tcl]
 set note [list \
-    "One unit is one N finger and one P finger, in nanometres, filling the template's bands." \
+    "One unit is one N finger and one P finger, in nanometres, with the P finger filling its band." \
     "Equal rise and fall at TT 1.80 V 25 C with a fanout-of-4 load on the RC-extracted" \
-    [format "unit inverter, from bench/layout/study.tcl, where tr = tf at P/N %.3f." $ratio]]
+    [format "unit inverter, from `tclsh bench/layout/study.tcl -write`, where tr = tf at P/N %.3f." $ratio]]
 ::weft::views::write_file $path [::weft::bench::sizing::rewrite [::weft::views::read_file $path] $wn $wp $note]
-puts "study: wrote the $choice bands and the unit N $wn nm, P $wp nm into tech/template.tcl and tech/sizing.tcl"
+puts "study: wrote the unit N $wn nm, P $wp nm into tech/sizing.tcl"

@@ -55,7 +55,7 @@ set num_threads=1
 * Sweep P/N at a fixed N plus P width
 * The total must equal the template's two diffusion bands together, in um,
 * and run.tcl stops when it does not.
-let total = 2.265
+let total = 1.82
 foreach ratio 2.0 2.1 2.2 2.3 2.4 2.5 2.6 2.7 2.8 2.9 3.0 3.1 3.2
   let wn_new = total / (1 + $ratio)
   let wp_new = total - wn_new

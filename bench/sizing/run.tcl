@@ -83,6 +83,22 @@ try {
     set rows [::weft::bench::sizing::parse $output $ratios]
     set ratio [::weft::bench::sizing::crossing $rows]
     lassign [::weft::bench::sizing::split_unit $ratio $total [dict get $rules grid]] wn wp
+    lassign [list $wn $wp] split_n split_p
+
+    # a unit is one finger in each band, so a side that overflows its band takes the band whole
+    set grid [dict get $rules grid]
+    set nband [expr {[dict get $rules nband_top] - [dict get $rules nband_bottom]}]
+    set pband [expr {[dict get $rules pband_top] - [dict get $rules pband_bottom]}]
+    set capped ""
+    if {$wp > $pband} {
+        set wp $pband
+        set wn [expr {round($pband / $ratio / $grid) * $grid}]
+        set capped "P fills its band"
+    } elseif {$wn > $nband} {
+        set wn $nband
+        set wp [expr {round($nband * $ratio / $grid) * $grid}]
+        set capped "N fills its band"
+    }
     set least [dict get $rules min_width]
     if {$wn < $least || $wp < $least} {
         error "unit N $wn nm / P $wp nm falls below the models' smallest width, $least nm"
@@ -95,6 +111,11 @@ puts ""
 puts [::weft::bench::sizing::table $rows]
 puts ""
 puts [format "tr = tf at P/N %.3f" $ratio]
+puts [format "split of the band total: N %.3f um, P %.3f um" \
+    [expr {$split_n / 1000.0}] [expr {$split_p / 1000.0}]]
+if {$capped ne ""} {
+    puts "the split overflows a band, so $capped and the other side keeps the ratio"
+}
 puts [format "unit: N %.3f um, P %.3f um (wn %d wp %d nm)" \
     [expr {$wn / 1000.0}] [expr {$wp / 1000.0}] $wn $wp]
 

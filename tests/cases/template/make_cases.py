@@ -14,6 +14,7 @@ LAYERS = {
     "psdm": (94, 20),
 }
 LI1 = (67, 20)
+MCON = (67, 44)
 LI1_PIN = (67, 16)
 LI1_LABEL = (67, 5)
 MET1 = (68, 20)
@@ -41,6 +42,8 @@ def arguments():
     parser.add_argument("--met1", required=True, type=pair)
     parser.add_argument("--tracks", required=True, type=int)
     parser.add_argument("--rail-width", required=True, type=int)
+    parser.add_argument("--split", required=True, type=int)
+    parser.add_argument("--inset", required=True, type=int)
     parser.add_argument("--cell", help="name every cell this, instead of after its case")
     return parser.parse_args()
 
@@ -56,14 +59,27 @@ class Base:
         self.height = options.height
         self.rail = options.rail_width
         width, height = self.width, self.height
-        middle = grid(height * 0.45)
+        split = options.split
+        self.split = split
+        self.inset = options.inset
         self.layers = {
-            "nwell": [MARGIN, middle, width - MARGIN, height - MARGIN],
+            "nwell": [MARGIN, split, width - MARGIN, height - MARGIN],
             "diff": [2 * MARGIN, grid(height * 0.15), width - 2 * MARGIN, grid(height * 0.3)],
             "tap": [2 * MARGIN, grid(height * 0.8), width - 2 * MARGIN, height - 2 * MARGIN],
-            "nsdm": [MARGIN, MARGIN, width - MARGIN, middle],
-            "psdm": [MARGIN, middle, width - MARGIN, height - MARGIN],
+            "nsdm": [MARGIN, MARGIN, width - MARGIN, split],
+            "psdm": [MARGIN, split, width - MARGIN, height - MARGIN],
         }
+
+        # islands of the other implant, each added by its own cases
+        self.islands = []
+
+        # rail mcons centred on both edges, one on each site centre line
+        self.mcons = []
+        for y in (0, height):
+            x = options.site_width // 2
+            while x < width:
+                self.mcons.append(square((x, y)))
+                x += options.site_width
         li1_offset, li1_pitch = options.li1
         met1_offset, met1_pitch = options.met1
         self.crossing_a = (li1_offset, met1_offset + 3 * met1_pitch)
@@ -131,6 +147,10 @@ def write_gds(path, name, cell, extra_top=None):
     box(BOUNDARY, [0, 0, cell.width, cell.height])
     for layer, coordinates in cell.layers.items():
         box(LAYERS[layer], coordinates)
+    for layer, coordinates in cell.islands:
+        box(LAYERS[layer], coordinates)
+    for coordinates in cell.mcons:
+        box(MCON, coordinates)
 
     # Draw the li1 signal pins and the met1 rails
     for pin, coordinates in cell.pins.items():
@@ -222,6 +242,42 @@ def main():
                 def change(cell, layer=layer, edge=edge, distance=distance):
                     cell.layers[layer] = moved(cell.layers[layer], edge, cell.width, cell.height, distance)
                 case(f"{layer}_{label}_{edge}", change)
+
+    # Put an implant island exactly the inset from the split and the cell edges, then 5 nm closer to one
+    for layer, sides in (("psdm", ("split", "left", "right", "bottom")), ("nsdm", ("split", "left", "right", "top"))):
+        def change(cell, layer=layer, closer=None):
+            left, right = cell.inset, cell.width - cell.inset
+            if layer == "psdm":
+                bottom, top = cell.inset, cell.split - cell.inset
+            else:
+                bottom, top = cell.split + cell.inset, cell.height - cell.inset
+            if closer == "left":
+                left -= STEP
+            elif closer == "right":
+                right += STEP
+            elif closer == "bottom" or (closer == "split" and layer == "nsdm"):
+                bottom -= STEP
+            elif closer == "top" or (closer == "split" and layer == "psdm"):
+                top += STEP
+            cell.islands.append((layer, [left, bottom, right, top]))
+        case(f"{layer}_island", change)
+        for side in sides:
+            case(f"{layer}_island_{side}", lambda cell, change=change, side=side: change(cell, closer=side))
+
+    # Move a rail mcon 5 nm off its site centre line, 5 nm off the edge, or leave it out
+    def mcon_off_line(cell):
+        left, bottom, right, top = cell.mcons[0]
+        cell.mcons[0] = [left + STEP, bottom, right + STEP, top]
+    case("mcon_off_line", mcon_off_line)
+
+    def mcon_off_edge(cell):
+        left, bottom, right, top = cell.mcons[-1]
+        cell.mcons[-1] = [left, bottom - STEP, right, top - STEP]
+    case("mcon_off_edge", mcon_off_edge)
+
+    def mcon_missing(cell):
+        del cell.mcons[1]
+    case("mcon_missing", mcon_missing)
 
     # Touch a crossing with each pin edge, then move the pin 5 nm off it
     for edge in EDGES:

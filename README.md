@@ -65,7 +65,7 @@ The generator itself is `bin/weft`:
 
 Every view lands in `build/cells/CELL/`. A run that fails leaves the old views in place and writes its logs to `build/log/CELL/`. Bad input (an unknown kind or option, a drive that is not a positive integer, a stage count that is odd, below 2, not an integer or without a sizing entry, a buffer drive without a sizing entry, a device or finger narrower than the models' 0.42 um or wider than its band, a gate length below the models' 0.15 um or off the 5 nm grid, a contact pitch off the 10 nm grid or too narrow for its gates, a stacked stage of more than one finger a device, a missing `PDK_ROOT` or tool, a kit other than sky130A) is refused with a message and exit status 1, and nothing is written.
 
-`bin/weft check` judges cells that are already built in `build/cells/`. The template check reads each cell's GDS and LEF and reports every nwell, diffusion, tap, nsdm and psdm shape that reaches past the cell boundary, and every signal pin that covers no crossing of an li1 track and a met1 track inside the cell. It ends with `template: CELL pass` or `template: CELL fail (N findings)` for each cell. You need `PYTHON_EXE` to name a Python that has the klayout module. The command exits with status 1 when any named cell fails, and refuses a cell that is not in `signoff/weft.toml` or has no GDS or LEF. `make template` runs the template check on every drawn cell, and `make test` runs it between the build and the sign-off.
+`bin/weft check` judges cells that are already built in `build/cells/`. The template check reads each cell's GDS and LEF and reports every nwell, diffusion, tap, nsdm and psdm shape that reaches past the cell boundary, every tap implant island that stands less than 0.38 um from the split or from a cell edge, every rail mcon off the edge or off a site centre line and every site centre line without one, and every signal pin that covers no crossing of an li1 track and a met1 track inside the cell. It ends with `template: CELL pass` or `template: CELL fail (N findings)` for each cell. You need `PYTHON_EXE` to name a Python that has the klayout module. The command exits with status 1 when any named cell fails, and refuses a cell that is not in `signoff/weft.toml` or has no GDS or LEF. `make template` runs the template check on every drawn cell, and `make test` runs it between the build and the sign-off.
 
 ## Template
 
@@ -80,44 +80,52 @@ Every generator reads the rule table in `tech/template.tcl`. The table below is 
 | `met1_pitch` | 0.370 um | horizontal met1 track pitch |
 | `met1_offset` | 0.185 um | first met1 track |
 | `li1_pitch` | 0.480 um | vertical li1 track pitch |
-| `li1_offset` | 0.240 um | first li1 track |
+| `li1_offset` | 0.240 um | first li1 track, and the first site centre line |
 | `met2_pitch` | 0.480 um | vertical met2 track pitch |
 | `met2_offset` | 0.240 um | first met2 track |
 | `rail_width` | 0.590 um | met1 rails, VGND centred on the bottom edge and VPWR on the top edge |
+| `rail_li1` | 0.170 um | li1 rail across the cell, centred on each edge, with an mcon of 0.17 um on each site centre line |
 | `contact_pitch` | 0.430 um | least source and drain contact pitch along a row of fingers |
 | `gate_length` | 0.150 um | shortest L, which every device takes unless its sizing entry gives another |
 | `gate_space` | 0.055 um | least spacing of a diffusion contact to a gate (kit rule licon.11) |
 | `min_width` | 0.420 um | narrowest finger, the models' smallest width |
 | `grid` | 0.005 um | manufacturing grid |
 | `taps` | column | placement of the well and substrate taps |
-| `nband_bottom` | 0.235 um | lowest edge of an N finger |
-| `nband_top` | 0.840 um | highest edge of an N finger |
-| `pband_top` | 3.095 um | highest edge of a P finger |
-| `pband_bottom` | 1.435 um | lowest edge of a P finger |
-| `gate_contact_y` | 1.115 um | centre of the gate contacts between the bands |
-| `nwell_bottom` | 1.220 um | lower edge of the nwell; it runs to the top edge |
-| `implant_split` | 1.310 um | boundary of nsdm below and psdm above, beside the tap column |
-| `ptap_left` | 0.135 um | left edge of the p tap |
-| `ptap_right` | 0.305 um | right edge of the p tap |
+| `implant_split` | 1.660 um | boundary of nsdm below and psdm above, at the height of the hs cells' split |
+| `tap_inset` | 0.380 um | least distance of a tap's implant island from the split and from every cell edge |
+| `nband_top` | 0.880 um | highest edge of an N finger |
+| `nband_bottom` | 0.275 um | lowest edge of an N finger |
+| `pband_top` | 3.055 um | highest edge of a P finger |
+| `pband_bottom` | 1.840 um | lowest edge of a P finger |
+| `gate_contact_y` | 1.520 um | centre of the gate contacts between the bands |
+| `nwell_bottom` | 1.660 um | lower edge of the nwell; it runs to the top edge |
+| `ptap_left` | 0.505 um | left edge of the p tap |
+| `ptap_right` | 0.675 um | right edge of the p tap |
 | `ptap_bottom` | 0.505 um | lower edge of the p tap |
-| `ptap_top` | 0.925 um | upper edge of the p tap |
-| `ntap_left` | 0.180 um | left edge of the n tap |
-| `ntap_right` | 0.350 um | right edge of the n tap |
-| `ntap_bottom` | 1.815 um | lower edge of the n tap |
+| `ptap_top` | 1.155 um | upper edge of the p tap |
+| `ntap_left` | 0.505 um | left edge of the n tap |
+| `ntap_right` | 0.675 um | right edge of the n tap |
+| `ntap_bottom` | 2.165 um | lower edge of the n tap |
 | `ntap_top` | 2.825 um | upper edge of the n tap |
-| `tap_column` | 0.475 um | width of the implant column around the taps |
-| `tap_margin` | 0.745 um | least distance from the tap side to the first contact centre |
+| `tap_column` | 0.800 um | width of the column that holds the tap islands |
+| `tap_margin` | 1.070 um | least distance from the tap side to the first contact centre |
 | `side_margin` | 0.305 um | least distance from the other side to the last contact centre |
 
-Every nwell, nsdm, psdm, diffusion and tap shape lies inside the cell boundary, and the well and implant edges lie on it. A cell with transistors, and TAP, therefore meets the well and implant rules alone, and abutted cells form continuous wells and implants in every flip. The nwell spans the cell from `nwell_bottom` to the top edge. nsdm runs along the whole bottom edge and psdm along the whole top edge of every cell, so rows that share a rail meet the same implant on both sides of it wherever their cells lie. Magic would otherwise derive the implants from the diffusion, so weft writes them as mask hints in the `.mag` file. li1 and mcons also stay inside the cell, because the mirrored row's cells lie at other x positions. Each mcon that ties a source or a tap to its rail sits 0.095 um inside the edge, half the mcon spacing, and the rails are 0.59 um wide so that met1 still covers it. Signal pins are on li1, and each covers at least one crossing of an li1 track and a met1 track, with room for a whole mcon around it. `bin/weft check -template` checks every built cell for shapes past the boundary and for signal pins that cover no track crossing. The layout study runs Magic's full DRC and the kit's KLayout deck on each cell alone, with nothing beside it.
+weft's cells are placed in rows beside the kit's 3.33 um high-speed cells (sky130_fd_sc_hs), at their sides and across a shared rail, in every flip, so the template's edge is the one that the hs cells have. The nwell spans the cell from `nwell_bottom`, 1.66 um, to the top edge. nsdm fills the cell below `implant_split` and psdm above it, so every side of a weft cell shows the plain split at 1.66 um, and rows that share a rail meet the same implant on both sides of it wherever their cells lie. Every nwell, nsdm, psdm, diffusion and tap shape lies inside the cell boundary, and the well and implant edges lie on it. A cell with transistors, and TAP, therefore meets the well and implant rules alone, and abutted cells form continuous wells and implants in every flip. Magic would otherwise derive the implants from the diffusion, so weft writes them as mask hints in the `.mag` file.
 
-Each cell with transistors carries a p tap and an n tap in a column at its left side (the right side when the cell is flipped), each tap in an implant island of its own. The taps stand apart from the fingers instead of butting the outer source. A butted tap must end flush with the diffusion that it butts, so its implant would reach the rail and meet the mirrored row's other implant at a corner. TAP carries the same two taps across its whole width. FILLX1 is one site wide and has no room for a tap, so it holds none. Its nwell is 0.48 um wide, below the 0.84 um minimum of nwell.1, and has no tap of its own (nwell.4).
+Each rail has li1 0.17 um wide across the whole cell, centred on the edge, and an mcon 0.17 um square centred on the edge on each site centre line (x = 0.24 + 0.48k um), as in the hs cells. Every cell puts these mcons at the same x, so they coincide across flips, mirrored rows and hs neighbours. A source or tap li1 column runs into the rail li1 and has no mcon of its own. The met1 rails are 0.59 um wide, which covers the hs cells' 0.49 um rails. The bands follow from this edge. A drain's contact sits 0.06 um inside its finger, its li1 ends 0.08 um past the contact, and that li1 must keep 0.17 um (li.3) from the rail li1, so the N band starts at 0.275 um and the P band ends at 3.055 um. The P band starts 0.18 um inside the nwell, and the gate contacts lie 0.235 um below it (licon.9 with psdm.5a). `nband_top` is the one band edge that is chosen, and the template refuses one that comes within 0.19 um of the gate contacts (licon.14). Signal pins are on li1, and each covers at least one crossing of an li1 track and a met1 track, with room for a whole mcon around it.
+
+`bin/weft check -template` checks every built cell for shapes past the boundary, for nsdm above the split or psdm below it that stands less than `tap_inset` from the split or from a cell edge, for rail mcons off the edge or off the site centre lines and for site centre lines without one, and for signal pins that cover no track crossing. The layout study runs Magic's full DRC and the kit's KLayout deck on each cell alone, with nothing beside it.
+
+Each cell with transistors carries a p tap and an n tap in a column at its left side (the right side when the cell is flipped). Each tap sits in an implant island of its own, psdm around the p tap below the split and nsdm around the n tap above it, and each island stands 0.38 um clear of the split and of every cell edge. The column is therefore 0.80 um wide, and the first contact column stands 1.07 um from the tap side, so the first finger keeps its implant enclosure past the column and 0.27 um (difftap.3) from the taps. The islands stand clear of the sides because the hs cells' sides are not a clean split (sky130_fd_sc_hs__dfxtp_1 has psdm from 1.71 um, dfrtp_1 from 2.04 um, sdfbbp_1 from 2.16 um), and islands at the hs tap cell's own 0.19 um distances would leave 0.19 um implant strips against weft's boundary. The taps stand apart from the fingers instead of butting the outer source. A butted tap must end flush with the diffusion that it butts, so its implant would reach the rail and meet the mirrored row's other implant at a corner. TAP carries the same two taps, each with one contact column in its middle, in islands that stand clear of both sides, so it is three sites wide. FILLX1 is one site wide and has no room for a tap, so it holds none. Its nwell is 0.48 um wide, below the 0.84 um minimum of nwell.1, and has no tap of its own (nwell.4).
 
 A one-site filler is legal only between other cells, as the kit's one-site filler is. signoff's `drc` check judges FILLX1 in a row between TAP cells and its `abutment` check judges it beside every cell in every flip, and both pass. Alone, FILLX1 breaks the well rules, and `reports/layout.md` lists those errors as the lone-cell errors of such a filler.
 
-`reports/layout.md` compares this tap column with tap strips along both rails, and gives the figures behind the choice. The strips leave 1.540 um of height for the N and P fingers together and the column 2.265 um, while the column costs 0.44 um of width in every cell. In the run of `tclsh bench/layout/study.tcl -write` that wrote that report, INVX1, INVX4 and INVX16 take 3, 5 and 16 sites with strips and 4, 6 and 17 sites with the column. The column needs the least area for each micrometre of N width at all three drives (10.57, 3.96 and 2.81 um2 against 11.28, 4.70 and 3.76 um2).
+An hs cell's implants reach 0.19 um past its rails. In an inner row the next row's cells cover that overhang, but at a block's outer edge nothing does, and no template whose implants end on the cell boundary can fill it. Beside sky130_fd_sc_hs__tapvpwrvgnd_1 at a bare VGND edge, a weft cell leaves a 0.19 um nsdm neck (nsdm.2), and the layout study met exactly that neck in the bottom row of signoff's abutment array. Weft cells must therefore stay out of the outermost rows of an hs block: remove the weft9t rows there after initialize_floorplan.
 
-The unit inverter is one N finger and one P finger that fill the two bands, N 0.605 um and P 1.660 um (P/N 2.74). This ratio gives equal rise and fall of the fanout-of-4 bench on the RC-extracted unit at TT 1.80 V 25 C (tf 70.1 ps and tr 69.8 ps in the same run). The layout study in `bench/layout/study.tcl` makes the sweep and, with `-write`, puts the bands and the unit into `tech/template.tcl` and `tech/sizing.tcl`.
+`reports/layout.md` holds the layout study of this template. `tclsh bench/layout/study.tcl -write` sweeps the unit, draws INVX1, INVX4 and INVX16 with TAP and FILLX1, judges them with signoff beside each other and beside twelve hs cells, and alone, and measures their delay and wire resistance. INVX1, INVX4 and INVX16 take 4, 7 and 18 sites. The first template's study compared the tap column with tap strips along both rails. Strips cannot meet the hs edge, because a p tap strip in a psdm island 0.38 um clear of the bottom edge and of the split would cover the whole N band.
+
+The unit inverter is one N finger and one P finger, with the P finger filling its band: N 0.460 um and P 1.215 um. On the RC-extracted unit, the fanout-of-4 bench at TT 1.80 V 25 C gives equal rise and fall at P/N 2.646 (tf 72.9 ps and tr 73.1 ps on the unit in the same run). That ratio needs more P than the band holds when both bands are split between N and P, so the P finger takes the whole band and the N finger the width that balances it. The schematic sizing bench (`tclsh bench/sizing/run.tcl`, over both bands' 1.82 um) puts equal delay at P/N 2.591, N 0.505 um and P 1.315 um, and caps it the same way at N 0.470 um and P 1.215 um. `tclsh bench/layout/study.tcl -write` made the sweep on extracted netlists and put the unit into `tech/sizing.tcl`.
 
 ## Adding a drive
 
@@ -127,9 +135,9 @@ An inverter's drive is its number of units, and one unit is one N finger and one
 2. Add a rule for `build/cells/INVX2/INVX2.mag` to the `Makefile` and add INVX2 to `DRAWN`.
 3. Run `make views` and `make test`, and remove the INVX2 rows from `signoff/pending` once its items pass.
 
-The cell width follows from the finger count: `ceil((0.745 + 0.43 D + 0.305) / 0.48)` sites, so INVX1 is four sites, INVX2 four, INVX4 six and INVX8 ten.
+The cell width follows from the finger count: `ceil((1.07 + 0.43 D + 0.305) / 0.48)` sites, so INVX1 is four sites, INVX2 five, INVX4 seven and INVX8 eleven. The P finger fills its band, so a drive of D has D P fingers, and its N width of D x 0.46 um splits into D fingers or fewer (INVX8 has seven of 0.525 um).
 
-INVX8 keeps the unit's widths, and its output strap runs across eight fingers. On its RC-extracted netlist, the fanout-of-4 deck of `bench/delay/` (`tclsh bench/delay/run.tcl fo4 -cell INVX8`) gives tf 75.05 ps and tr 76.07 ps at TT, 1.3% apart, against 70.06 ps and 69.83 ps for INVX1 on the same deck. A fixed 1 ps step gives 75.04 ps and 76.04 ps. The wire resistance from Y to the farthest drain or source (`tclsh bench/layout/resistance.tcl NETLIST Y`) is 282 ohm on the N fingers and 216 ohm on the P fingers, against 250 ohm and 183 ohm in INVX1, so the strap adds little to the contact resistance that every drain has. Rise and fall stay within 5% of each other, so the layout needs no extra straps or contacts.
+INVX8 has eight P fingers of the unit's 1.215 um and seven N fingers of 0.525 um, and its output strap runs across all of them. On its RC-extracted netlist, the fanout-of-4 deck of `bench/delay/` (`tclsh bench/delay/run.tcl fo4 -cell INVX8`) gives tf 76.10 ps and tr 76.92 ps at TT, 1.1% apart, against 72.92 ps and 73.12 ps for INVX1 on the same deck. A fixed 1 ps step gives 76.10 ps and 76.90 ps. The wire resistance from Y to the farthest drain or source (`tclsh bench/layout/resistance.tcl NETLIST Y`) is 321 ohm on the N fingers and 300 ohm on the P fingers, against 294 ohm and 267 ohm in INVX1, so the strap adds little to the contact resistance that every drain has. Rise and fall stay within 5% of each other, so the layout needs no extra straps or contacts.
 
 ## Buffers
 
@@ -141,7 +149,7 @@ A buffer is a chain of an even number of inverting stages, from A through the in
 |---|---|
 | `stages` | per-unit `wn` and `wp` of each stage in nm, first stage first |
 | `taper` | units of each stage over the units of the stage before it |
-| `load` | added gate load on n1, in plain units (N 0.605 um, P 1.660 um) for each unit of the first stage |
+| `load` | added gate load on n1, in plain units (N 0.460 um, P 1.215 um) for each unit of the first stage |
 | `load_l` | gate length of the load devices in nm, 150 unless given |
 
 A stage may also carry these keys:
@@ -176,15 +184,17 @@ The 0.13 um gap keeps the next input pad's poly 0.21 um from the last gate on th
 
 | cell | units per stage | load | sites |
 |---|---|---|---|
-| CLKBUFX4 | 1, 4 | 4.5 | 13 |
-| CLKBUFX4, `-stages 4` | 1, 1.59, 2.52, 4 | 9 | 22 |
-| CLKBUFX16 | 2, 16 | 1 | 20 |
-| BUFX2 | 1, 2 | 0 | 6 |
+| CLKBUFX4 | 1, 4 | 4.5 | 15 |
+| CLKBUFX4, `-stages 4` | 1, 1.59, 2.52, 4 | 9 | 24 |
+| CLKBUFX16 | 2, 16 | 1 | 25 |
+| BUFX2 | 1, 2 | 0 | 7 |
 | BUFX8 | 4, 8 | 0 | 14 |
 
-These are the widths with the current sizing table. The load column gives the whole load on n1 in plain units.
+These are the widths with the current sizing table on template 2. The buffers' entries were chosen on the first template's 1.66 um P band, and a stage whose P width exceeds the 1.215 um band is split into fingers (CLKBUFX16's output stage takes 19 P fingers of 1.2 um). The load column gives the whole load on n1 in plain units.
 
 ## Clock buffer sizing
+
+The study runs below were made on the first template, whose unit was N 0.605 um and P 1.66 um in one finger each. CLKBUFX4 and CLKBUFX16 are now drawn on template 2 from the same entries, whose per-unit widths and loads no longer mean the same cells, so the figures of this section describe the cells as they were then drawn. The clock buffers' balance on template 2 is in the Balance section.
 
 A clock buffer cannot be sized stage by stage for equal rise and fall. At a 1.5 ns input slew the input ramp lasts 2.5 ns, so a first-stage switching point 1% of VDD away from VDD/2 moves the two edges about 25 ps apart. The switching point of a plain inverter moves by 2 to 3% of VDD between TT 1.80 V 25 C and SS 1.60 V 100 C, so a buffer balanced at TT misses the 10% limit at slow slews at one corner or the other. A clock buffer therefore slows its first stage's output n1, so that n1 ramps slowly enough to follow a slow input, and the second stage's drift then cancels most of the first's. n1 is slowed by MOS-capacitor load devices, by a first stage that is small against the output stage (a large taper), or by two first-stage devices in series. The first stage's P/N ratio sets where the slow-slew points sit, and the output stage's P/N sets the balance at the heaviest loads.
 
@@ -220,6 +230,8 @@ The other ways of slowing n1 did not win:
 The four-stage entry of drive 4 comes from the run of 2026-12-19 (`tclsh bench/sizing/clkbuf.tcl -jobs 8 -rounds 5 -write`, 98 candidates in 73 min), whose table the history of `reports/clkbuf_sizing.md` keeps: c093, 6.39% / 6.45%, 314.0 ps and 35.16 um2. The four-stage buffer balances better but is 1.7 times slower and 1.7 times larger, so CLKBUFX4 keeps two stages.
 
 ## Buffer sizing
+
+Like the clock buffer study, the buffer study below ran on the first template. BUFX2 and BUFX8 are now drawn on template 2 from the same entries.
 
 BUFX2 and BUFX8 are sized for speed. Their entries come from `bench/sizing/buf.tcl`, which shares the clock buffer study's runner (`bench/sizing/runner.tcl`). Each candidate is built with `::weft::cells::buffer` into its own folder under `build/sizing/buf/`, extracted with RC by `signoff extract` and simulated once at TT 1.80 V 25 C on one ngspice thread.
 
@@ -273,8 +285,8 @@ A tie cell gives a constant to an input that a design ties off, so that no gate 
 
 | cell | ports | output device | diode-connected device | LEF class | Liberty function |
 |---|---|---|---|---|---|
-| TIEHI | HI, VPWR, VGND | pfet, W 1.66 um | nfet, W 0.605 um | CORE TIEHIGH | "1" |
-| TIELO | LO, VPWR, VGND | nfet, W 0.605 um | pfet, W 1.66 um | CORE TIELOW | "0" |
+| TIEHI | HI, VPWR, VGND | pfet, W 1.215 um | nfet, W 0.46 um | CORE TIEHIGH | "1" |
+| TIELO | LO, VPWR, VGND | nfet, W 0.46 um | pfet, W 1.215 um | CORE TIELOW | "0" |
 
 Both devices are one unit, L 0.15 um, and the cell is four sites wide, as INVX1. The layout is the inverter's: one poly gate crosses both devices and is contacted between the bands. The diode-connected device's drain runs into the gate pad, which is no pin, while the output device's drain stands alone, clear of the pad, and carries the output pin on li1. The pin is an li1 bar on the met1 track nearest the middle of the drain's contacts, and it reaches to the next li1 track.
 

@@ -1,8 +1,8 @@
 # Layout benches
 
-## Tap placement study
+## Template layout study
 
-`bench/layout/study.tcl` compares two placements of the in-cell well and substrate taps: strips along both rails, and a column at one side of the cell. For each placement it sweeps the unit inverter's P/N ratio, extracts every variant with `signoff extract` and resistance, and runs the fanout-of-4 deck of `bench/delay/` on it. The unit of each placement is taken where rise and fall delay cross. The script then draws INVX1, INVX4, INVX16, TAP and FILLX1 of each placement, judges them with `signoff run` (drc, lvs and abutment, with the placement's own TAP) and with Magic's full DRC and the kit's KLayout deck on each cell alone, and counts the area for each micrometre of N width. The placement that needs the least area at most of the three drives is chosen. For the chosen placement it also measures INVX1 and INVX4 at one delay table point with C and RC extraction, the wire resistance of INVX4, a variant with two contacts on each N drain, and inverters whose N and P devices split into different finger counts.
+`bench/layout/study.tcl` studies the template as `tech/template.tcl` gives it, whose edge meets the kit's sky130_fd_sc_hs cells. It sweeps the unit inverter's P/N ratio with the P finger at its whole band, extracts every variant with `signoff extract` and resistance, and runs the fanout-of-4 deck of `bench/delay/` on it. The unit is taken where rise and fall delay cross. The script then draws INVX1, INVX4, INVX16, TAP and FILLX1, judges them with `signoff run` (drc, lvs and abutment, with their own TAP and with twelve hs cells named in `library.abuts`) and with Magic's full DRC and the kit's KLayout deck on each cell alone, and counts the area for each micrometre of N width. It also measures INVX1 and INVX4 at one delay table point with C and RC extraction, the wire resistance of INVX4, and inverters whose N and P devices split into different finger counts.
 
 From the top of the repository, run:
 
@@ -10,7 +10,7 @@ From the top of the repository, run:
 tclsh bench/layout/study.tcl
 ```
 
-It takes about three minutes and writes `reports/layout.md`. With `-write` it also puts the chosen placement's bands into `tech/template.tcl` and the unit into `tech/sizing.tcl`. After that, run `make views` and `make test`, because every committed view changes. The arithmetic of the choice is in `placement.tcl`, and `tests/placement.test` covers it.
+It takes about two minutes and writes `reports/layout.md`. With `-write` it also puts the unit into `tech/sizing.tcl`. The template's rules follow from the hs edge in `tech/template.tcl` and are not written by the study. After a new unit, run `make views` and `make test`, because every committed view changes. The arithmetic of the area figures is in `placement.tcl`, and `tests/placement.test` covers it.
 
 ## Wire resistance
 

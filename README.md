@@ -524,23 +524,28 @@ In the second simulation every arrival lay within 1.8% of OpenSTA's at both corn
 
 ## Continuous integration
 
-`.ci/run` installs the Debian packages that it uses, checks that every EDA tool is on PATH and that `FLOW_HOME` holds the sky130hs and sky130hd platforms, and runs `make test` with an empty HOME. Each stage of `make test` prints its time. The unit tests run on one core beside the 21-corner characterisation, and the Liberty of the two CI corners comes from that run, since they are two of the 21: on the commit that drew CLKBUFX16, the 21-corner run wrote both files byte for byte as `make lib` did. On a clean clone of the commit that drew CLKBUFX16 (bc1622e), on an 8-core machine, the whole run took 28 min 19 s:
+`.ci/run` installs the Debian packages that it uses, checks that every EDA tool is on PATH and that `FLOW_HOME` holds the sky130hs and sky130hd platforms, and runs `make test` with an empty HOME. Each stage of `make test` prints its time. CI characterises the two CI corners only, TT 1.80 V 25 C and SS 1.60 V 100 C, each in one ngspice session with the models loaded once, and the unit tests run on one core beside the two sessions. The 21 corners' Liberty is not characterised in CI. `signoff run signoff/corners.toml` judges the committed files in `lib/corners/` against the cells that CI has just rebuilt, so `make corners` must be run, and its files committed, after every change to a cell or to the characterisation.
 
-| stage | time |
-|---|---|
-| generate the drawn cells | 11 s |
-| characterise at the 21 corners, with the unit tests (1140 cases) on one core beside it | 1334 s |
-| merge the library of the CI corners | 1 s |
-| template check | 3 s |
-| `weft block`: place, route and time the weft, hd and hs trees, and the second simulation | 96 s |
-| `signoff run signoff/weft.toml`, with the balance, tie and kit benches, the two faults and the routed block | 177 s |
-| `signoff run signoff/corners.toml`, with the routed block | 72 s |
+Both runs below are `bash .ci/run` on clean clones of the commit that made the three block flows run side by side (3afe4bd), one on an 8-core machine and one under `taskset -c 0,1` on the same machine, while other work used the other six cores for most of that run:
 
-The 21-corner stage is four fifths of the run, and the run ends within 2 minutes of the 30 that CI allows.
+| stage | 8 cores | 2 cores |
+|---|---|---|
+| install the Debian packages | 5 s | 5 s |
+| generate the drawn cells, with `make -j` | 2 s | 7 s |
+| characterise TT and SS, one session each | 393 s | 735 s |
+| the unit tests (1200 cases) on one core, beside the characterisation | within the 393 s | 807 s |
+| merge the library of the CI corners | 1 s | 1 s |
+| template check | 4 s | 4 s |
+| `weft block`: place, route and time the weft, hd and hs trees, and the second simulation | 60 s | 55 s |
+| `signoff run signoff/weft.toml`, with the balance, tie and kit benches, the two faults and the routed block | 188 s | 380 s |
+| `signoff run signoff/corners.toml` on the committed Liberty, with the routed block and the INVX4 fault | 94 s | 348 s |
+| whole run | 12 min 28 s | 26 min 47 s |
 
-Before the corners were measured side by side, and while a corner whose outputs did not settle ran its whole session again, the 21-corner stage took 1024 s on the commit that drew BUFX2 and BUFX8. With every cell but CLKBUFX16 drawn (710f437), it took 403 s. CLKBUFX16's RC-extracted netlist makes every session of the shared deck more than twice as long: the 21-corner run of all twelve cells took 25 min with 6 corners at a time on a machine shared with other work, 134 min of processor time.
+The characterisation stage is the two sessions' 49 transients (247 s and 242 s on 8 cores, 515 s and 526 s on 2 cores), then a second session for the points whose outputs had not settled (3 at TT and 7 at SS), which took 99 s at SS on 8 cores and 121 s on 2 cores. On 2 cores the unit tests outlast the characterisation, because the three processes share the two cores.
 
-The 21-corner characterisation runs as many sessions and measurements at once as the machine has cores, so it takes longer on fewer cores. It has not been run on a 2-core machine.
+On the commit before the block flows ran side by side (6d6527c), on the same 8-core machine, the whole run took 15 min 16 s. Its characterisation took 502 s (sessions of 321 s and 328 s), and its block 114 s with the three flows one after another. The two characterisation sessions of the same deck thus took between 242 s and 328 s on 8 cores in two runs, so a stage's time can move by a third from run to run.
+
+The 21-corner characterisation of `make corners` runs as many sessions at once as `JOBS` allows. On 8 cores, with 7 corners at a time and other work beside it, it took 25 min for the files now in `lib/corners/`.
 
 ## Layout of the repository
 
@@ -568,7 +573,7 @@ The table is generated and must not be edited by hand. `tech/cut_corners.tcl` cu
 make corners-table THESIS=thesis.txt
 ```
 
-`make corners` characterises the drawn cells at all 21 corners into `build/lib/corners/`, one ngspice session a corner and `JOBS` of them at once (all cores by default), and copies the Liberty files into `lib/corners/`, where they are committed. Run it after any change to a cell or to the characterisation, and commit the files it writes. On 8 cores it takes about 25 minutes.
+`make corners` characterises the drawn cells at all 21 corners into `build/lib/corners/`, one ngspice session a corner and `JOBS` of them at once (all cores by default), and copies the Liberty files into `lib/corners/`, where they are committed. Run it after any change to a cell or to the characterisation, and commit the files it writes. The Continuous integration section gives its time.
 
 `make test` does not characterise the 21 corners. It copies the committed files into `build/lib/corners/`, the folder that the locked limits of `signoff/corners.toml` name, and runs `signoff run signoff/corners.toml` on them last, after the cells have been rebuilt. The `arcs` check simulates each cell again at every corner and compares the committed tables with it, so a cell that changed without `make corners` fails there. `make signoff-corners` runs the same stage alone. The fault `invx4_narrow_p` (`tests/faults/invx4_narrow_p.patch`) shows it: it draws INVX4's P devices at 0.7 of the unit width in a copy of the project and leaves the committed files alone, and the sign-off must then fail `arcs:INVX4`. Two `[[rebuilt]]` rows of `signoff/corners.toml` also hold the committed TT and SS files equal to the ones that `make test` has just characterised. The main sign-off, `signoff/weft.toml`, and the committed library in `lib/` use two of the corners, as set in `signoff/weft.limits.toml`:
 

@@ -16,7 +16,7 @@ module INVX1 (
     not (Y, A);
 
     specify
-        (A -=> Y) = (0.0962, 0.0975);
+        (A -=> Y) = (0.1101, 0.1102);
     endspecify
 
 endmodule
@@ -39,7 +39,7 @@ module INVX2 (
     not (Y, A);
 
     specify
-        (A -=> Y) = (0.0695, 0.0702);
+        (A -=> Y) = (0.0785, 0.0782);
     endspecify
 
 endmodule
@@ -62,7 +62,7 @@ module INVX4 (
     not (Y, A);
 
     specify
-        (A -=> Y) = (0.0557, 0.0567);
+        (A -=> Y) = (0.0612, 0.0614);
     endspecify
 
 endmodule
@@ -85,7 +85,7 @@ module INVX8 (
     not (Y, A);
 
     specify
-        (A -=> Y) = (0.0529, 0.0547);
+        (A -=> Y) = (0.0547, 0.0564);
     endspecify
 
 endmodule
@@ -108,7 +108,7 @@ module BUFX2 (
     buf (Y, A);
 
     specify
-        (A => Y) = (0.1277, 0.1277);
+        (A => Y) = (0.1271, 0.1251);
     endspecify
 
 endmodule
@@ -131,7 +131,7 @@ module BUFX8 (
     buf (Y, A);
 
     specify
-        (A => Y) = (0.1028, 0.1123);
+        (A => Y) = (0.1048, 0.1128);
     endspecify
 
 endmodule
@@ -154,7 +154,7 @@ module CLKBUFX4 (
     buf (Y, A);
 
     specify
-        (A => Y) = (0.1986, 0.2065);
+        (A => Y) = (0.1893, 0.1930);
     endspecify
 
 endmodule
@@ -177,7 +177,7 @@ module CLKBUFX16 (
     buf (Y, A);
 
     specify
-        (A => Y) = (0.1822, 0.1951);
+        (A => Y) = (0.1900, 0.2064);
     endspecify
 
 endmodule

@@ -8,7 +8,7 @@ namespace eval ::weft::cli {
   weft gen clkbuf -drive D [-stages S]      clock buffer CLKBUFXD of S stages, S even (default 2)
   weft gen tiehi                            TIEHI, HI tied to VPWR through a pfet
   weft gen tielo                            TIELO, LO tied to VGND through an nfet
-  weft gen tap                              TAP, two sites of taps
+  weft gen tap                              TAP, three sites of taps
   weft gen fill -width N                    FILLXN, N sites
   weft check CELL ...                       template check, then signoff's drawn items of these cells
   weft check -template CELL ...             template check only

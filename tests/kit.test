@@ -146,7 +146,7 @@ test kit-bracket-2 {a load past the last table load is refused} -body {
 test kit-area-1 {CLKBUFX4's area from its description is its committed LEF's} -body {
     list [format %.4f [::weft::kit::area [::weft::cells::lookup CLKBUFX4]]] \
         [format %.4f [::weft::char::area CLKBUFX4 [file join $::test_root cells CLKBUFX4 CLKBUFX4.lef]]]
-} -result {20.7792 20.7792}
+} -result {23.9760 23.9760}
 
 # Printed figures
 
@@ -259,7 +259,7 @@ test kit-cli-3 {a missing kit Liberty file fails before any simulation} -body {
 test kit-cli-4 {a point outside the kit's table fails} -body {
     set root [kit_root short_kit [variant short_loads {0.0005000, 0.0100000, 0.1000000} {0.0005000, 0.0050000, 0.0100000}]]
     lassign [run_kit $bench_env $root CLKBUFX4] status output errors
-    list $status [string match "*load 0.0115* is outside index_2 (0.0005 to 0.01)*" $errors] {*}[left $output]
+    list $status [string match "*load 0.0122* is outside index_2 (0.0005 to 0.01)*" $errors] {*}[left $output]
 } -result {1 1 0 {}}
 
 test kit-cli-5 {a kit cell without its output pin fails} -body {
@@ -314,7 +314,7 @@ test kit-cli-11 {the run's point is the energy load, and its kit figures are the
         [expr {$figure(kit_energy_fj) == round([dict get $kit energy_fJ] * 1e4) / 1e4}] \
         [expr {$figure(kit_slower_ps) == round(max([dict get $kit rise_ns], [dict get $kit fall_ns]) * 1e7) / 1e4}] \
         $figure(kit_area_um2) $figure(area_um2)
-} -result {1 1 1 7.5072 20.7792}
+} -result {1 1 1 7.5072 23.9760}
 
 test kit-cli-12 {the bench's delays lie within 1% of a plain deck with .meas at the same load} -body {
     set load [expr {$figure(load_ff) / 1000.0}]

@@ -7,7 +7,8 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $::test_root src weft.tcl]
 source [file join $::test_root bench sizing clkbuf_study.tcl]
 
-# The TT balance table of each chosen candidate, as the study wrote it, and the library's TT Liberty
+# The TT balance table of each clock buffer as now drawn, from the balance bench of signoff's
+# spec rows, and the library's TT Liberty
 set cases [file join $::test_root tests cases study_energy]
 set liberty [file join $::test_root lib weft__tt_025C_1v80.lib]
 

@@ -3,246 +3,244 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << nwell >>
-rect 0 244 576 666
+rect 0 332 672 666
 << nmos >>
-rect 179 47 209 168
-rect 369 47 399 168
-rect 455 47 485 168
+rect 255 55 285 176
+rect 453 55 483 176
+rect 539 55 569 176
 << pmos >>
-rect 179 339 209 619
-rect 369 403 399 619
-rect 455 403 485 619
+rect 255 471 285 611
+rect 341 471 371 611
+rect 453 395 483 611
+rect 539 395 569 611
 << ndiff >>
-rect 126 116 179 168
-rect 126 82 134 116
-rect 168 82 179 116
-rect 126 47 179 82
-rect 209 124 262 168
-rect 209 90 220 124
-rect 254 90 262 124
-rect 209 47 262 90
-rect 316 116 369 168
-rect 316 82 324 116
-rect 358 82 369 116
-rect 316 47 369 82
-rect 399 124 455 168
-rect 399 90 410 124
-rect 444 90 455 124
-rect 399 47 455 90
-rect 485 116 538 168
-rect 485 82 496 116
-rect 530 82 538 116
-rect 485 47 538 82
+rect 202 132 255 176
+rect 202 98 210 132
+rect 244 98 255 132
+rect 202 55 255 98
+rect 285 132 338 176
+rect 285 98 296 132
+rect 330 98 338 132
+rect 285 55 338 98
+rect 400 132 453 176
+rect 400 98 408 132
+rect 442 98 453 132
+rect 400 55 453 98
+rect 483 132 539 176
+rect 483 98 494 132
+rect 528 98 539 132
+rect 483 55 539 98
+rect 569 132 622 176
+rect 569 98 580 132
+rect 614 98 622 132
+rect 569 55 622 98
 << pdiff >>
-rect 126 598 179 619
-rect 126 564 134 598
-rect 168 564 179 598
-rect 126 530 179 564
-rect 126 496 134 530
-rect 168 496 179 530
-rect 126 462 179 496
-rect 126 428 134 462
-rect 168 428 179 462
-rect 126 394 179 428
-rect 126 360 134 394
-rect 168 360 179 394
-rect 126 339 179 360
-rect 209 598 262 619
-rect 209 564 220 598
-rect 254 564 262 598
-rect 209 530 262 564
-rect 209 496 220 530
-rect 254 496 262 530
-rect 209 462 262 496
-rect 209 428 220 462
-rect 254 428 262 462
-rect 209 394 262 428
-rect 316 596 369 619
-rect 316 562 324 596
-rect 358 562 369 596
-rect 316 528 369 562
-rect 316 494 324 528
-rect 358 494 369 528
-rect 316 460 369 494
-rect 316 426 324 460
-rect 358 426 369 460
-rect 316 403 369 426
-rect 399 596 455 619
-rect 399 562 410 596
-rect 444 562 455 596
-rect 399 528 455 562
-rect 399 494 410 528
-rect 444 494 455 528
-rect 399 460 455 494
-rect 399 426 410 460
-rect 444 426 455 460
-rect 399 403 455 426
-rect 485 596 538 619
-rect 485 562 496 596
-rect 530 562 538 596
-rect 485 528 538 562
-rect 485 494 496 528
-rect 530 494 538 528
-rect 485 460 538 494
-rect 485 426 496 460
-rect 530 426 538 460
-rect 485 403 538 426
-rect 209 360 220 394
-rect 254 360 262 394
-rect 209 339 262 360
+rect 202 592 255 611
+rect 202 558 210 592
+rect 244 558 255 592
+rect 202 524 255 558
+rect 202 490 210 524
+rect 244 490 255 524
+rect 202 471 255 490
+rect 285 592 341 611
+rect 285 558 296 592
+rect 330 558 341 592
+rect 285 524 341 558
+rect 285 490 296 524
+rect 330 490 341 524
+rect 285 471 341 490
+rect 371 592 453 611
+rect 371 558 395 592
+rect 429 558 453 592
+rect 371 524 453 558
+rect 371 490 395 524
+rect 429 490 453 524
+rect 371 471 453 490
+rect 400 395 453 471
+rect 483 588 539 611
+rect 483 554 494 588
+rect 528 554 539 588
+rect 483 520 539 554
+rect 483 486 494 520
+rect 528 486 539 520
+rect 483 452 539 486
+rect 483 418 494 452
+rect 528 418 539 452
+rect 483 395 539 418
+rect 569 588 622 611
+rect 569 554 580 588
+rect 614 554 622 588
+rect 569 520 622 554
+rect 569 486 580 520
+rect 614 486 622 520
+rect 569 452 622 486
+rect 569 418 580 452
+rect 614 418 622 452
+rect 569 395 622 418
 << ndiffc >>
-rect 134 82 168 116
-rect 220 90 254 124
-rect 324 82 358 116
-rect 410 90 444 124
-rect 496 82 530 116
+rect 210 98 244 132
+rect 296 98 330 132
+rect 408 98 442 132
+rect 494 98 528 132
+rect 580 98 614 132
 << pdiffc >>
-rect 134 564 168 598
-rect 134 496 168 530
-rect 134 428 168 462
-rect 134 360 168 394
-rect 220 564 254 598
-rect 220 496 254 530
-rect 220 428 254 462
-rect 324 562 358 596
-rect 324 494 358 528
-rect 324 426 358 460
-rect 410 562 444 596
-rect 410 494 444 528
-rect 410 426 444 460
-rect 496 562 530 596
-rect 496 494 530 528
-rect 496 426 530 460
-rect 220 360 254 394
+rect 210 558 244 592
+rect 210 490 244 524
+rect 296 558 330 592
+rect 296 490 330 524
+rect 395 558 429 592
+rect 395 490 429 524
+rect 494 554 528 588
+rect 494 486 528 520
+rect 494 418 528 452
+rect 580 554 614 588
+rect 580 486 614 520
+rect 580 418 614 452
 << psubdiff >>
-rect 27 160 61 185
-rect 27 101 61 126
+rect 101 183 135 231
+rect 101 101 135 149
 << nsubdiff >>
-rect 36 515 70 565
-rect 36 447 70 481
-rect 36 363 70 413
+rect 101 516 135 565
+rect 101 433 135 482
 << psubdiffcont >>
-rect 27 126 61 160
+rect 101 149 135 183
 << nsubdiffcont >>
-rect 36 481 70 515
-rect 36 413 70 447
+rect 101 482 135 516
 << poly >>
-rect 179 619 209 645
-rect 369 619 399 645
-rect 455 619 485 645
-rect 179 256 209 339
-rect 369 256 399 403
-rect 139 240 209 256
-rect 139 206 149 240
-rect 183 206 209 240
-rect 139 190 209 206
-rect 329 240 399 256
-rect 329 206 339 240
-rect 373 238 399 240
-rect 455 238 485 403
-rect 373 208 485 238
-rect 373 206 399 208
-rect 329 190 399 206
-rect 179 168 209 190
-rect 369 168 399 190
-rect 455 168 485 208
-rect 179 21 209 47
-rect 369 21 399 47
-rect 455 21 485 47
+rect 255 611 285 637
+rect 341 611 371 637
+rect 453 611 483 637
+rect 539 611 569 637
+rect 255 337 285 471
+rect 215 321 285 337
+rect 215 287 225 321
+rect 259 319 285 321
+rect 341 319 371 471
+rect 453 337 483 395
+rect 259 289 371 319
+rect 413 321 483 337
+rect 259 287 285 289
+rect 215 271 285 287
+rect 413 287 423 321
+rect 457 319 483 321
+rect 539 319 569 395
+rect 457 289 569 319
+rect 457 287 483 289
+rect 413 271 483 287
+rect 255 176 285 271
+rect 453 176 483 271
+rect 539 176 569 289
+rect 255 29 285 55
+rect 453 29 483 55
+rect 539 29 569 55
 << polycont >>
-rect 149 206 183 240
-rect 339 206 373 240
+rect 225 287 259 321
+rect 423 287 457 321
 << locali >>
-rect 36 647 70 649
-rect 36 515 70 613
-rect 36 447 70 481
-rect 36 397 70 413
-rect 134 647 168 649
-rect 324 647 358 649
-rect 134 598 168 613
-rect 134 530 168 564
-rect 134 462 168 496
-rect 134 394 168 428
-rect 134 344 168 360
-rect 220 598 254 614
-rect 220 530 254 564
-rect 220 462 254 496
-rect 220 394 254 428
-rect 324 596 358 613
-rect 496 647 530 649
-rect 324 528 358 562
-rect 324 460 358 494
-rect 324 410 358 426
-rect 410 596 444 612
-rect 410 528 444 562
-rect 410 460 444 494
-rect 220 276 254 360
-rect 410 276 444 426
-rect 496 596 530 613
-rect 496 528 530 562
-rect 496 460 530 494
-rect 496 410 530 426
-rect 127 240 183 276
-rect 127 206 149 240
-rect 127 190 183 206
-rect 220 240 373 276
-rect 220 206 339 240
-rect 220 190 373 206
-rect 410 190 545 276
-rect 27 160 61 176
-rect 27 53 61 126
-rect 27 17 61 19
-rect 134 116 168 132
-rect 134 53 168 82
-rect 220 124 254 190
-rect 220 74 254 90
-rect 324 116 358 132
-rect 134 17 168 19
-rect 324 53 358 82
-rect 410 124 444 190
-rect 410 74 444 90
-rect 496 116 530 132
-rect 324 17 358 19
-rect 496 53 530 82
-rect 496 17 530 19
+rect 0 649 31 683
+rect 65 649 127 683
+rect 161 649 223 683
+rect 257 649 319 683
+rect 353 649 415 683
+rect 449 649 511 683
+rect 545 649 607 683
+rect 641 649 672 683
+rect 101 516 135 649
+rect 101 466 135 482
+rect 210 592 244 649
+rect 210 524 244 558
+rect 210 474 244 490
+rect 296 592 330 608
+rect 296 524 330 558
+rect 296 350 330 490
+rect 395 592 429 649
+rect 395 524 429 558
+rect 395 474 429 490
+rect 494 588 528 604
+rect 494 520 528 554
+rect 494 452 528 486
+rect 494 350 528 418
+rect 580 588 614 649
+rect 580 520 614 554
+rect 580 452 614 486
+rect 580 402 614 418
+rect 223 321 259 350
+rect 223 287 225 321
+rect 223 271 259 287
+rect 296 321 457 350
+rect 296 287 423 321
+rect 296 271 457 287
+rect 494 271 545 350
+rect 101 183 135 199
+rect 101 17 135 149
+rect 210 132 244 148
+rect 210 17 244 98
+rect 296 132 330 271
+rect 296 82 330 98
+rect 408 132 442 148
+rect 408 17 442 98
+rect 494 132 528 271
+rect 494 82 528 98
+rect 580 132 614 148
+rect 580 17 614 98
+rect 0 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 319 17
+rect 353 -17 415 17
+rect 449 -17 511 17
+rect 545 -17 607 17
+rect 641 -17 672 17
 << viali >>
-rect 36 613 70 647
-rect 134 613 168 647
-rect 324 613 358 647
-rect 496 613 530 647
-rect 27 19 61 53
-rect 134 19 168 53
-rect 324 19 358 53
-rect 496 19 530 53
+rect 31 649 65 683
+rect 127 649 161 683
+rect 223 649 257 683
+rect 319 649 353 683
+rect 415 649 449 683
+rect 511 649 545 683
+rect 607 649 641 683
+rect 31 -17 65 17
+rect 127 -17 161 17
+rect 223 -17 257 17
+rect 319 -17 353 17
+rect 415 -17 449 17
+rect 511 -17 545 17
+rect 607 -17 641 17
 << metal1 >>
-rect 0 647 576 725
-rect 0 613 36 647
-rect 70 613 134 647
-rect 168 613 324 647
-rect 358 613 496 647
-rect 530 613 576 647
-rect 0 607 576 613
-rect 0 53 576 59
-rect 0 19 27 53
-rect 61 19 134 53
-rect 168 19 324 53
-rect 358 19 496 53
-rect 530 19 576 53
-rect 0 -59 576 19
+rect 0 683 672 725
+rect 0 649 31 683
+rect 65 649 127 683
+rect 161 649 223 683
+rect 257 649 319 683
+rect 353 649 415 683
+rect 449 649 511 683
+rect 545 649 607 683
+rect 641 649 672 683
+rect 0 607 672 649
+rect 0 17 672 59
+rect 0 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 319 17
+rect 353 -17 415 17
+rect 449 -17 511 17
+rect 545 -17 607 17
+rect 641 -17 672 17
+rect 0 -59 672 -17
 << labels >>
-rlabel locali 127 190 183 276 0 A
+rlabel locali 223 271 259 350 0 A
 port 1 nsew signal input
-rlabel locali 410 190 545 276 0 Y
+rlabel locali 494 271 545 350 0 Y
 port 2 nsew signal output
-rlabel metal1 0 607 576 725 0 VPWR
+rlabel metal1 0 607 672 725 0 VPWR
 port 3 nsew power bidirectional
-rlabel metal1 0 -59 576 59 0 VGND
+rlabel metal1 0 -59 672 59 0 VGND
 port 4 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 576 666
+string FIXED_BBOX 0 0 672 666
 string LEFclass CORE
 string LEFsite weft9t
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 338 95 590 95 76 576 262 0 0 576 76
-string MASKHINTS_PSDM 0 590 576 666 95 338 576 590 0 262 576 338 0 76 95 262
+string MASKHINTS_NSDM 76 408 160 590 0 256 672 332 0 76 76 256 160 76 672 256 0 0 672 76
+string MASKHINTS_PSDM 0 590 672 666 0 408 76 590 160 408 672 590 0 332 672 408 76 76 160 256
 << end >>

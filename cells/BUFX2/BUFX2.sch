@@ -22,9 +22,9 @@ C {devices/iopin.sym} -280 -80 0 0 {name=p3 lab=VPWR sim_pinnumber=3}
 C {devices/iopin.sym} -280 -40 0 0 {name=p4 lab=VGND sim_pinnumber=4}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -80 0 0 {name=MP1
 L=0.15
-W=1.4
+W=0.7
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

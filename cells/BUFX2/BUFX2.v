@@ -15,7 +15,7 @@ module BUFX2 (
     buf (Y, A);
 
     specify
-        (A => Y) = (0.1277, 0.1277);
+        (A => Y) = (0.1271, 0.1251);
     endspecify
 
 endmodule

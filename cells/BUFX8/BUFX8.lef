@@ -11,26 +11,27 @@ MACRO BUFX8
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.069500 ;
+    ANTENNAGATEAREA 1.071000 ;
     PORT
       LAYER li1 ;
-        RECT 0.635 0.950 1.095 1.380 ;
+        RECT 0.635 1.355 1.255 1.750 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.915100 ;
+    ANTENNADIFFAREA 1.859950 ;
     PORT
       LAYER li1 ;
-        RECT 3.130 1.380 3.300 3.020 ;
-        RECT 3.990 1.380 4.160 3.020 ;
-        RECT 4.850 1.380 5.020 3.020 ;
-        RECT 3.130 0.950 5.880 1.380 ;
-        RECT 3.130 0.370 3.300 0.950 ;
-        RECT 3.990 0.370 4.160 0.950 ;
-        RECT 4.850 0.370 5.020 0.950 ;
-        RECT 5.710 0.370 5.880 0.950 ;
+        RECT 3.290 1.750 3.460 3.025 ;
+        RECT 4.150 1.750 4.320 3.025 ;
+        RECT 5.010 1.750 5.180 3.025 ;
+        RECT 5.870 1.750 6.040 3.025 ;
+        RECT 3.290 1.355 6.040 1.750 ;
+        RECT 3.290 0.410 3.460 1.355 ;
+        RECT 4.150 0.410 4.320 1.355 ;
+        RECT 5.010 0.410 5.180 1.355 ;
+        RECT 5.870 0.410 6.040 1.355 ;
     END
   END Y
   PIN VPWR
@@ -38,12 +39,14 @@ MACRO BUFX8
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 0.180 1.985 0.350 3.245 ;
-        RECT 0.850 1.655 1.020 3.245 ;
-        RECT 1.710 1.655 1.880 3.245 ;
-        RECT 2.700 1.670 2.870 3.245 ;
-        RECT 3.560 1.670 3.730 3.245 ;
-        RECT 4.420 1.670 4.590 3.245 ;
+        RECT 0.000 3.245 6.720 3.415 ;
+        RECT 0.505 2.330 0.675 3.245 ;
+        RECT 1.010 1.990 1.180 3.245 ;
+        RECT 1.870 1.990 2.040 3.245 ;
+        RECT 2.795 2.015 2.965 3.245 ;
+        RECT 3.720 2.015 3.890 3.245 ;
+        RECT 4.580 2.015 4.750 3.245 ;
+        RECT 5.440 2.015 5.610 3.245 ;
       LAYER met1 ;
         RECT 0.000 3.035 6.720 3.625 ;
     END
@@ -53,25 +56,26 @@ MACRO BUFX8
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 0.135 0.085 0.305 0.880 ;
-        RECT 0.850 0.085 1.020 0.660 ;
-        RECT 1.710 0.085 1.880 0.660 ;
-        RECT 2.635 0.085 2.805 0.660 ;
-        RECT 3.560 0.085 3.730 0.660 ;
-        RECT 4.420 0.085 4.590 0.660 ;
-        RECT 5.280 0.085 5.450 0.660 ;
-        RECT 6.140 0.085 6.310 0.660 ;
+        RECT 0.505 0.085 0.675 0.995 ;
+        RECT 1.010 0.085 1.180 0.740 ;
+        RECT 1.870 0.085 2.040 0.740 ;
+        RECT 2.795 0.085 2.965 0.740 ;
+        RECT 3.720 0.085 3.890 0.740 ;
+        RECT 4.580 0.085 4.750 0.740 ;
+        RECT 5.440 0.085 5.610 0.740 ;
+        RECT 6.300 0.085 6.470 0.740 ;
+        RECT 0.000 -0.085 6.720 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.295 6.720 0.295 ;
     END
   END VGND
   OBS
       LAYER li1 ;
-        RECT 1.280 1.380 1.450 2.985 ;
-        RECT 2.140 1.380 2.310 2.985 ;
-        RECT 1.280 0.950 2.945 1.380 ;
-        RECT 1.280 0.370 1.450 0.950 ;
-        RECT 2.140 0.370 2.310 0.950 ;
+        RECT 1.440 1.750 1.610 2.970 ;
+        RECT 2.300 1.750 2.470 2.970 ;
+        RECT 1.440 1.355 3.105 1.750 ;
+        RECT 1.440 0.410 1.610 1.355 ;
+        RECT 2.300 0.410 2.470 1.355 ;
   END
 END BUFX8
 END LIBRARY

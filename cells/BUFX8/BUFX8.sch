@@ -22,9 +22,9 @@ C {devices/iopin.sym} -280 -80 0 0 {name=p3 lab=VPWR sim_pinnumber=3}
 C {devices/iopin.sym} -280 -40 0 0 {name=p4 lab=VGND sim_pinnumber=4}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -80 0 0 {name=MP1
 L=0.15
-W=1.57
+W=1.18
 nf=1
-mult=3
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -54,9 +54,9 @@ C {devices/lab_pin.sym} 120 80 0 1 {name=l5 lab=VGND}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l6 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 320 -80 0 0 {name=MP2
 L=0.15
-W=1.5
+W=1.07
 nf=1
-mult=5
+mult=7
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

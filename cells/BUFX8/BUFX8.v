@@ -15,7 +15,7 @@ module BUFX8 (
     buf (Y, A);
 
     specify
-        (A => Y) = (0.1028, 0.1123);
+        (A => Y) = (0.1048, 0.1128);
     endspecify
 
 endmodule

@@ -3,801 +3,931 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << nwell >>
-rect 0 244 1920 666
+rect 0 332 2400 666
 << nmos >>
-rect 189 47 219 168
-rect 275 47 305 168
-rect 387 47 417 168
-rect 499 47 529 168
-rect 585 47 615 168
-rect 671 47 701 168
-rect 757 47 787 168
-rect 843 47 873 168
-rect 929 47 959 168
-rect 1015 47 1045 168
-rect 1101 47 1131 168
-rect 1187 47 1217 168
-rect 1273 47 1303 168
-rect 1359 47 1389 168
-rect 1445 47 1475 168
-rect 1531 47 1561 168
-rect 1617 47 1647 168
-rect 1703 47 1733 168
-rect 1789 47 1819 168
+rect 250 55 280 176
+rect 336 55 366 176
+rect 612 55 642 147
+rect 724 55 754 176
+rect 810 55 840 176
+rect 896 55 926 176
+rect 982 55 1012 176
+rect 1068 55 1098 176
+rect 1154 55 1184 176
+rect 1240 55 1270 176
+rect 1326 55 1356 176
+rect 1412 55 1442 176
+rect 1498 55 1528 176
+rect 1584 55 1614 176
+rect 1670 55 1700 176
+rect 1756 55 1786 176
+rect 1842 55 1872 176
+rect 1928 55 1958 176
+rect 2014 55 2044 176
 << pmos >>
-rect 189 287 219 619
-rect 275 287 305 619
-rect 387 287 417 619
-rect 499 293 529 619
-rect 585 293 615 619
-rect 671 293 701 619
-rect 757 293 787 619
-rect 843 293 873 619
-rect 929 293 959 619
-rect 1015 293 1045 619
-rect 1101 293 1131 619
-rect 1187 293 1217 619
-rect 1273 293 1303 619
-rect 1359 293 1389 619
-rect 1445 293 1475 619
-rect 1531 293 1561 619
-rect 1617 293 1647 619
+rect 250 390 280 611
+rect 336 390 366 611
+rect 422 390 452 611
+rect 612 368 642 611
+rect 724 371 754 611
+rect 810 371 840 611
+rect 896 371 926 611
+rect 982 371 1012 611
+rect 1068 371 1098 611
+rect 1154 371 1184 611
+rect 1240 371 1270 611
+rect 1326 371 1356 611
+rect 1412 371 1442 611
+rect 1498 371 1528 611
+rect 1584 371 1614 611
+rect 1670 371 1700 611
+rect 1756 371 1786 611
+rect 1842 371 1872 611
+rect 1928 371 1958 611
+rect 2014 371 2044 611
+rect 2100 371 2130 611
+rect 2186 371 2216 611
+rect 2272 371 2302 611
 << ndiff >>
-rect 136 116 189 168
-rect 136 82 144 116
-rect 178 82 189 116
-rect 136 47 189 82
-rect 219 124 275 168
-rect 219 90 230 124
-rect 264 90 275 124
-rect 219 47 275 90
-rect 305 116 387 168
-rect 305 82 329 116
-rect 363 82 387 116
-rect 305 47 387 82
-rect 417 116 499 168
-rect 417 82 441 116
-rect 475 82 499 116
-rect 417 47 499 82
-rect 529 124 585 168
-rect 529 90 540 124
-rect 574 90 585 124
-rect 529 47 585 90
-rect 615 116 671 168
-rect 615 82 626 116
-rect 660 82 671 116
-rect 615 47 671 82
-rect 701 124 757 168
-rect 701 90 712 124
-rect 746 90 757 124
-rect 701 47 757 90
-rect 787 116 843 168
-rect 787 82 798 116
-rect 832 82 843 116
-rect 787 47 843 82
-rect 873 124 929 168
-rect 873 90 884 124
-rect 918 90 929 124
-rect 873 47 929 90
-rect 959 116 1015 168
-rect 959 82 970 116
-rect 1004 82 1015 116
-rect 959 47 1015 82
-rect 1045 124 1101 168
-rect 1045 90 1056 124
-rect 1090 90 1101 124
-rect 1045 47 1101 90
-rect 1131 116 1187 168
-rect 1131 82 1142 116
-rect 1176 82 1187 116
-rect 1131 47 1187 82
-rect 1217 124 1273 168
-rect 1217 90 1228 124
-rect 1262 90 1273 124
-rect 1217 47 1273 90
-rect 1303 116 1359 168
-rect 1303 82 1314 116
-rect 1348 82 1359 116
-rect 1303 47 1359 82
-rect 1389 124 1445 168
-rect 1389 90 1400 124
-rect 1434 90 1445 124
-rect 1389 47 1445 90
-rect 1475 116 1531 168
-rect 1475 82 1486 116
-rect 1520 82 1531 116
-rect 1475 47 1531 82
-rect 1561 124 1617 168
-rect 1561 90 1572 124
-rect 1606 90 1617 124
-rect 1561 47 1617 90
-rect 1647 116 1703 168
-rect 1647 82 1658 116
-rect 1692 82 1703 116
-rect 1647 47 1703 82
-rect 1733 124 1789 168
-rect 1733 90 1744 124
-rect 1778 90 1789 124
-rect 1733 47 1789 90
-rect 1819 116 1872 168
-rect 1819 82 1830 116
-rect 1864 82 1872 116
-rect 1819 47 1872 82
+rect 197 132 250 176
+rect 197 98 205 132
+rect 239 98 250 132
+rect 197 55 250 98
+rect 280 132 336 176
+rect 280 98 291 132
+rect 325 98 336 132
+rect 280 55 336 98
+rect 366 132 419 176
+rect 671 147 724 176
+rect 366 98 377 132
+rect 411 98 419 132
+rect 366 55 419 98
+rect 559 118 612 147
+rect 559 84 567 118
+rect 601 84 612 118
+rect 559 55 612 84
+rect 642 118 724 147
+rect 642 84 666 118
+rect 700 84 724 118
+rect 642 55 724 84
+rect 754 132 810 176
+rect 754 98 765 132
+rect 799 98 810 132
+rect 754 55 810 98
+rect 840 132 896 176
+rect 840 98 851 132
+rect 885 98 896 132
+rect 840 55 896 98
+rect 926 132 982 176
+rect 926 98 937 132
+rect 971 98 982 132
+rect 926 55 982 98
+rect 1012 132 1068 176
+rect 1012 98 1023 132
+rect 1057 98 1068 132
+rect 1012 55 1068 98
+rect 1098 132 1154 176
+rect 1098 98 1109 132
+rect 1143 98 1154 132
+rect 1098 55 1154 98
+rect 1184 132 1240 176
+rect 1184 98 1195 132
+rect 1229 98 1240 132
+rect 1184 55 1240 98
+rect 1270 132 1326 176
+rect 1270 98 1281 132
+rect 1315 98 1326 132
+rect 1270 55 1326 98
+rect 1356 132 1412 176
+rect 1356 98 1367 132
+rect 1401 98 1412 132
+rect 1356 55 1412 98
+rect 1442 132 1498 176
+rect 1442 98 1453 132
+rect 1487 98 1498 132
+rect 1442 55 1498 98
+rect 1528 132 1584 176
+rect 1528 98 1539 132
+rect 1573 98 1584 132
+rect 1528 55 1584 98
+rect 1614 132 1670 176
+rect 1614 98 1625 132
+rect 1659 98 1670 132
+rect 1614 55 1670 98
+rect 1700 132 1756 176
+rect 1700 98 1711 132
+rect 1745 98 1756 132
+rect 1700 55 1756 98
+rect 1786 132 1842 176
+rect 1786 98 1797 132
+rect 1831 98 1842 132
+rect 1786 55 1842 98
+rect 1872 132 1928 176
+rect 1872 98 1883 132
+rect 1917 98 1928 132
+rect 1872 55 1928 98
+rect 1958 132 2014 176
+rect 1958 98 1969 132
+rect 2003 98 2014 132
+rect 1958 55 2014 98
+rect 2044 132 2097 176
+rect 2044 98 2055 132
+rect 2089 98 2097 132
+rect 2044 55 2097 98
 << pdiff >>
-rect 136 585 189 619
-rect 136 551 144 585
-rect 178 551 189 585
-rect 136 517 189 551
-rect 136 483 144 517
-rect 178 483 189 517
-rect 136 449 189 483
-rect 136 415 144 449
-rect 178 415 189 449
-rect 136 381 189 415
-rect 136 347 144 381
-rect 178 347 189 381
-rect 136 287 189 347
-rect 219 606 275 619
-rect 219 572 230 606
-rect 264 572 275 606
-rect 219 538 275 572
-rect 219 504 230 538
-rect 264 504 275 538
-rect 219 470 275 504
-rect 219 436 230 470
-rect 264 436 275 470
-rect 219 402 275 436
-rect 219 368 230 402
-rect 264 368 275 402
-rect 219 334 275 368
-rect 219 300 230 334
-rect 264 300 275 334
-rect 219 287 275 300
-rect 305 585 387 619
-rect 305 551 329 585
-rect 363 551 387 585
-rect 305 517 387 551
-rect 305 483 329 517
-rect 363 483 387 517
-rect 305 449 387 483
-rect 305 415 329 449
-rect 363 415 387 449
-rect 305 381 387 415
-rect 305 347 329 381
-rect 363 347 387 381
-rect 305 287 387 347
-rect 417 585 499 619
-rect 417 551 441 585
-rect 475 551 499 585
-rect 417 517 499 551
-rect 417 483 441 517
-rect 475 483 499 517
-rect 417 449 499 483
-rect 417 415 441 449
-rect 475 415 499 449
-rect 417 381 499 415
-rect 417 347 441 381
-rect 475 347 499 381
-rect 417 293 499 347
-rect 529 575 585 619
-rect 529 541 540 575
-rect 574 541 585 575
-rect 529 507 585 541
-rect 529 473 540 507
-rect 574 473 585 507
-rect 529 439 585 473
-rect 529 405 540 439
-rect 574 405 585 439
-rect 529 371 585 405
-rect 529 337 540 371
-rect 574 337 585 371
-rect 529 293 585 337
-rect 615 585 671 619
-rect 615 551 626 585
-rect 660 551 671 585
-rect 615 517 671 551
-rect 615 483 626 517
-rect 660 483 671 517
-rect 615 449 671 483
-rect 615 415 626 449
-rect 660 415 671 449
-rect 615 381 671 415
-rect 615 347 626 381
-rect 660 347 671 381
-rect 615 293 671 347
-rect 701 575 757 619
-rect 701 541 712 575
-rect 746 541 757 575
-rect 701 507 757 541
-rect 701 473 712 507
-rect 746 473 757 507
-rect 701 439 757 473
-rect 701 405 712 439
-rect 746 405 757 439
-rect 701 371 757 405
-rect 701 337 712 371
-rect 746 337 757 371
-rect 701 293 757 337
-rect 787 585 843 619
-rect 787 551 798 585
-rect 832 551 843 585
-rect 787 517 843 551
-rect 787 483 798 517
-rect 832 483 843 517
-rect 787 449 843 483
-rect 787 415 798 449
-rect 832 415 843 449
-rect 787 381 843 415
-rect 787 347 798 381
-rect 832 347 843 381
-rect 787 293 843 347
-rect 873 575 929 619
-rect 873 541 884 575
-rect 918 541 929 575
-rect 873 507 929 541
-rect 873 473 884 507
-rect 918 473 929 507
-rect 873 439 929 473
-rect 873 405 884 439
-rect 918 405 929 439
-rect 873 371 929 405
-rect 873 337 884 371
-rect 918 337 929 371
-rect 873 293 929 337
-rect 959 585 1015 619
-rect 959 551 970 585
-rect 1004 551 1015 585
-rect 959 517 1015 551
-rect 959 483 970 517
-rect 1004 483 1015 517
-rect 959 449 1015 483
-rect 959 415 970 449
-rect 1004 415 1015 449
-rect 959 381 1015 415
-rect 959 347 970 381
-rect 1004 347 1015 381
-rect 959 293 1015 347
-rect 1045 575 1101 619
-rect 1045 541 1056 575
-rect 1090 541 1101 575
-rect 1045 507 1101 541
-rect 1045 473 1056 507
-rect 1090 473 1101 507
-rect 1045 439 1101 473
-rect 1045 405 1056 439
-rect 1090 405 1101 439
-rect 1045 371 1101 405
-rect 1045 337 1056 371
-rect 1090 337 1101 371
-rect 1045 293 1101 337
-rect 1131 585 1187 619
-rect 1131 551 1142 585
-rect 1176 551 1187 585
-rect 1131 517 1187 551
-rect 1131 483 1142 517
-rect 1176 483 1187 517
-rect 1131 449 1187 483
-rect 1131 415 1142 449
-rect 1176 415 1187 449
-rect 1131 381 1187 415
-rect 1131 347 1142 381
-rect 1176 347 1187 381
-rect 1131 293 1187 347
-rect 1217 575 1273 619
-rect 1217 541 1228 575
-rect 1262 541 1273 575
-rect 1217 507 1273 541
-rect 1217 473 1228 507
-rect 1262 473 1273 507
-rect 1217 439 1273 473
-rect 1217 405 1228 439
-rect 1262 405 1273 439
-rect 1217 371 1273 405
-rect 1217 337 1228 371
-rect 1262 337 1273 371
-rect 1217 293 1273 337
-rect 1303 585 1359 619
-rect 1303 551 1314 585
-rect 1348 551 1359 585
-rect 1303 517 1359 551
-rect 1303 483 1314 517
-rect 1348 483 1359 517
-rect 1303 449 1359 483
-rect 1303 415 1314 449
-rect 1348 415 1359 449
-rect 1303 381 1359 415
-rect 1303 347 1314 381
-rect 1348 347 1359 381
-rect 1303 293 1359 347
-rect 1389 575 1445 619
-rect 1389 541 1400 575
-rect 1434 541 1445 575
-rect 1389 507 1445 541
-rect 1389 473 1400 507
-rect 1434 473 1445 507
-rect 1389 439 1445 473
-rect 1389 405 1400 439
-rect 1434 405 1445 439
-rect 1389 371 1445 405
-rect 1389 337 1400 371
-rect 1434 337 1445 371
-rect 1389 293 1445 337
-rect 1475 585 1531 619
-rect 1475 551 1486 585
-rect 1520 551 1531 585
-rect 1475 517 1531 551
-rect 1475 483 1486 517
-rect 1520 483 1531 517
-rect 1475 449 1531 483
-rect 1475 415 1486 449
-rect 1520 415 1531 449
-rect 1475 381 1531 415
-rect 1475 347 1486 381
-rect 1520 347 1531 381
-rect 1475 293 1531 347
-rect 1561 575 1617 619
-rect 1561 541 1572 575
-rect 1606 541 1617 575
-rect 1561 507 1617 541
-rect 1561 473 1572 507
-rect 1606 473 1617 507
-rect 1561 439 1617 473
-rect 1561 405 1572 439
-rect 1606 405 1617 439
-rect 1561 371 1617 405
-rect 1561 337 1572 371
-rect 1606 337 1617 371
-rect 1561 293 1617 337
-rect 1647 585 1700 619
-rect 1647 551 1658 585
-rect 1692 551 1700 585
-rect 1647 517 1700 551
-rect 1647 483 1658 517
-rect 1692 483 1700 517
-rect 1647 449 1700 483
-rect 1647 415 1658 449
-rect 1692 415 1700 449
-rect 1647 381 1700 415
-rect 1647 347 1658 381
-rect 1692 347 1700 381
-rect 1647 293 1700 347
-rect 417 287 470 293
+rect 197 585 250 611
+rect 197 551 205 585
+rect 239 551 250 585
+rect 197 517 250 551
+rect 197 483 205 517
+rect 239 483 250 517
+rect 197 449 250 483
+rect 197 415 205 449
+rect 239 415 250 449
+rect 197 390 250 415
+rect 280 585 336 611
+rect 280 551 291 585
+rect 325 551 336 585
+rect 280 517 336 551
+rect 280 483 291 517
+rect 325 483 336 517
+rect 280 449 336 483
+rect 280 415 291 449
+rect 325 415 336 449
+rect 280 390 336 415
+rect 366 585 422 611
+rect 366 551 377 585
+rect 411 551 422 585
+rect 366 517 422 551
+rect 366 483 377 517
+rect 411 483 422 517
+rect 366 449 422 483
+rect 366 415 377 449
+rect 411 415 422 449
+rect 366 390 422 415
+rect 452 585 505 611
+rect 452 551 463 585
+rect 497 551 505 585
+rect 452 517 505 551
+rect 452 483 463 517
+rect 497 483 505 517
+rect 452 449 505 483
+rect 452 415 463 449
+rect 497 415 505 449
+rect 452 390 505 415
+rect 559 584 612 611
+rect 559 550 567 584
+rect 601 550 612 584
+rect 559 516 612 550
+rect 559 482 567 516
+rect 601 482 612 516
+rect 559 448 612 482
+rect 559 414 567 448
+rect 601 414 612 448
+rect 559 368 612 414
+rect 642 584 724 611
+rect 642 550 666 584
+rect 700 550 724 584
+rect 642 516 724 550
+rect 642 482 666 516
+rect 700 482 724 516
+rect 642 448 724 482
+rect 642 414 666 448
+rect 700 414 724 448
+rect 642 371 724 414
+rect 754 576 810 611
+rect 754 542 765 576
+rect 799 542 810 576
+rect 754 508 810 542
+rect 754 474 765 508
+rect 799 474 810 508
+rect 754 440 810 474
+rect 754 406 765 440
+rect 799 406 810 440
+rect 754 371 810 406
+rect 840 584 896 611
+rect 840 550 851 584
+rect 885 550 896 584
+rect 840 516 896 550
+rect 840 482 851 516
+rect 885 482 896 516
+rect 840 448 896 482
+rect 840 414 851 448
+rect 885 414 896 448
+rect 840 371 896 414
+rect 926 576 982 611
+rect 926 542 937 576
+rect 971 542 982 576
+rect 926 508 982 542
+rect 926 474 937 508
+rect 971 474 982 508
+rect 926 440 982 474
+rect 926 406 937 440
+rect 971 406 982 440
+rect 926 371 982 406
+rect 1012 584 1068 611
+rect 1012 550 1023 584
+rect 1057 550 1068 584
+rect 1012 516 1068 550
+rect 1012 482 1023 516
+rect 1057 482 1068 516
+rect 1012 448 1068 482
+rect 1012 414 1023 448
+rect 1057 414 1068 448
+rect 1012 371 1068 414
+rect 1098 576 1154 611
+rect 1098 542 1109 576
+rect 1143 542 1154 576
+rect 1098 508 1154 542
+rect 1098 474 1109 508
+rect 1143 474 1154 508
+rect 1098 440 1154 474
+rect 1098 406 1109 440
+rect 1143 406 1154 440
+rect 1098 371 1154 406
+rect 1184 584 1240 611
+rect 1184 550 1195 584
+rect 1229 550 1240 584
+rect 1184 516 1240 550
+rect 1184 482 1195 516
+rect 1229 482 1240 516
+rect 1184 448 1240 482
+rect 1184 414 1195 448
+rect 1229 414 1240 448
+rect 1184 371 1240 414
+rect 1270 576 1326 611
+rect 1270 542 1281 576
+rect 1315 542 1326 576
+rect 1270 508 1326 542
+rect 1270 474 1281 508
+rect 1315 474 1326 508
+rect 1270 440 1326 474
+rect 1270 406 1281 440
+rect 1315 406 1326 440
+rect 1270 371 1326 406
+rect 1356 584 1412 611
+rect 1356 550 1367 584
+rect 1401 550 1412 584
+rect 1356 516 1412 550
+rect 1356 482 1367 516
+rect 1401 482 1412 516
+rect 1356 448 1412 482
+rect 1356 414 1367 448
+rect 1401 414 1412 448
+rect 1356 371 1412 414
+rect 1442 576 1498 611
+rect 1442 542 1453 576
+rect 1487 542 1498 576
+rect 1442 508 1498 542
+rect 1442 474 1453 508
+rect 1487 474 1498 508
+rect 1442 440 1498 474
+rect 1442 406 1453 440
+rect 1487 406 1498 440
+rect 1442 371 1498 406
+rect 1528 584 1584 611
+rect 1528 550 1539 584
+rect 1573 550 1584 584
+rect 1528 516 1584 550
+rect 1528 482 1539 516
+rect 1573 482 1584 516
+rect 1528 448 1584 482
+rect 1528 414 1539 448
+rect 1573 414 1584 448
+rect 1528 371 1584 414
+rect 1614 576 1670 611
+rect 1614 542 1625 576
+rect 1659 542 1670 576
+rect 1614 508 1670 542
+rect 1614 474 1625 508
+rect 1659 474 1670 508
+rect 1614 440 1670 474
+rect 1614 406 1625 440
+rect 1659 406 1670 440
+rect 1614 371 1670 406
+rect 1700 584 1756 611
+rect 1700 550 1711 584
+rect 1745 550 1756 584
+rect 1700 516 1756 550
+rect 1700 482 1711 516
+rect 1745 482 1756 516
+rect 1700 448 1756 482
+rect 1700 414 1711 448
+rect 1745 414 1756 448
+rect 1700 371 1756 414
+rect 1786 576 1842 611
+rect 1786 542 1797 576
+rect 1831 542 1842 576
+rect 1786 508 1842 542
+rect 1786 474 1797 508
+rect 1831 474 1842 508
+rect 1786 440 1842 474
+rect 1786 406 1797 440
+rect 1831 406 1842 440
+rect 1786 371 1842 406
+rect 1872 584 1928 611
+rect 1872 550 1883 584
+rect 1917 550 1928 584
+rect 1872 516 1928 550
+rect 1872 482 1883 516
+rect 1917 482 1928 516
+rect 1872 448 1928 482
+rect 1872 414 1883 448
+rect 1917 414 1928 448
+rect 1872 371 1928 414
+rect 1958 576 2014 611
+rect 1958 542 1969 576
+rect 2003 542 2014 576
+rect 1958 508 2014 542
+rect 1958 474 1969 508
+rect 2003 474 2014 508
+rect 1958 440 2014 474
+rect 1958 406 1969 440
+rect 2003 406 2014 440
+rect 1958 371 2014 406
+rect 2044 584 2100 611
+rect 2044 550 2055 584
+rect 2089 550 2100 584
+rect 2044 516 2100 550
+rect 2044 482 2055 516
+rect 2089 482 2100 516
+rect 2044 448 2100 482
+rect 2044 414 2055 448
+rect 2089 414 2100 448
+rect 2044 371 2100 414
+rect 2130 576 2186 611
+rect 2130 542 2141 576
+rect 2175 542 2186 576
+rect 2130 508 2186 542
+rect 2130 474 2141 508
+rect 2175 474 2186 508
+rect 2130 440 2186 474
+rect 2130 406 2141 440
+rect 2175 406 2186 440
+rect 2130 371 2186 406
+rect 2216 584 2272 611
+rect 2216 550 2227 584
+rect 2261 550 2272 584
+rect 2216 516 2272 550
+rect 2216 482 2227 516
+rect 2261 482 2272 516
+rect 2216 448 2272 482
+rect 2216 414 2227 448
+rect 2261 414 2272 448
+rect 2216 371 2272 414
+rect 2302 576 2355 611
+rect 2302 542 2313 576
+rect 2347 542 2355 576
+rect 2302 508 2355 542
+rect 2302 474 2313 508
+rect 2347 474 2355 508
+rect 2302 440 2355 474
+rect 2302 406 2313 440
+rect 2347 406 2355 440
+rect 2302 371 2355 406
+rect 642 368 695 371
 << ndiffc >>
-rect 144 82 178 116
-rect 230 90 264 124
-rect 329 82 363 116
-rect 441 82 475 116
-rect 540 90 574 124
-rect 626 82 660 116
-rect 712 90 746 124
-rect 798 82 832 116
-rect 884 90 918 124
-rect 970 82 1004 116
-rect 1056 90 1090 124
-rect 1142 82 1176 116
-rect 1228 90 1262 124
-rect 1314 82 1348 116
-rect 1400 90 1434 124
-rect 1486 82 1520 116
-rect 1572 90 1606 124
-rect 1658 82 1692 116
-rect 1744 90 1778 124
-rect 1830 82 1864 116
+rect 205 98 239 132
+rect 291 98 325 132
+rect 377 98 411 132
+rect 567 84 601 118
+rect 666 84 700 118
+rect 765 98 799 132
+rect 851 98 885 132
+rect 937 98 971 132
+rect 1023 98 1057 132
+rect 1109 98 1143 132
+rect 1195 98 1229 132
+rect 1281 98 1315 132
+rect 1367 98 1401 132
+rect 1453 98 1487 132
+rect 1539 98 1573 132
+rect 1625 98 1659 132
+rect 1711 98 1745 132
+rect 1797 98 1831 132
+rect 1883 98 1917 132
+rect 1969 98 2003 132
+rect 2055 98 2089 132
 << pdiffc >>
-rect 144 551 178 585
-rect 144 483 178 517
-rect 144 415 178 449
-rect 144 347 178 381
-rect 230 572 264 606
-rect 230 504 264 538
-rect 230 436 264 470
-rect 230 368 264 402
-rect 230 300 264 334
-rect 329 551 363 585
-rect 329 483 363 517
-rect 329 415 363 449
-rect 329 347 363 381
-rect 441 551 475 585
-rect 441 483 475 517
-rect 441 415 475 449
-rect 441 347 475 381
-rect 540 541 574 575
-rect 540 473 574 507
-rect 540 405 574 439
-rect 540 337 574 371
-rect 626 551 660 585
-rect 626 483 660 517
-rect 626 415 660 449
-rect 626 347 660 381
-rect 712 541 746 575
-rect 712 473 746 507
-rect 712 405 746 439
-rect 712 337 746 371
-rect 798 551 832 585
-rect 798 483 832 517
-rect 798 415 832 449
-rect 798 347 832 381
-rect 884 541 918 575
-rect 884 473 918 507
-rect 884 405 918 439
-rect 884 337 918 371
-rect 970 551 1004 585
-rect 970 483 1004 517
-rect 970 415 1004 449
-rect 970 347 1004 381
-rect 1056 541 1090 575
-rect 1056 473 1090 507
-rect 1056 405 1090 439
-rect 1056 337 1090 371
-rect 1142 551 1176 585
-rect 1142 483 1176 517
-rect 1142 415 1176 449
-rect 1142 347 1176 381
-rect 1228 541 1262 575
-rect 1228 473 1262 507
-rect 1228 405 1262 439
-rect 1228 337 1262 371
-rect 1314 551 1348 585
-rect 1314 483 1348 517
-rect 1314 415 1348 449
-rect 1314 347 1348 381
-rect 1400 541 1434 575
-rect 1400 473 1434 507
-rect 1400 405 1434 439
-rect 1400 337 1434 371
-rect 1486 551 1520 585
-rect 1486 483 1520 517
-rect 1486 415 1520 449
-rect 1486 347 1520 381
-rect 1572 541 1606 575
-rect 1572 473 1606 507
-rect 1572 405 1606 439
-rect 1572 337 1606 371
-rect 1658 551 1692 585
-rect 1658 483 1692 517
-rect 1658 415 1692 449
-rect 1658 347 1692 381
+rect 205 551 239 585
+rect 205 483 239 517
+rect 205 415 239 449
+rect 291 551 325 585
+rect 291 483 325 517
+rect 291 415 325 449
+rect 377 551 411 585
+rect 377 483 411 517
+rect 377 415 411 449
+rect 463 551 497 585
+rect 463 483 497 517
+rect 463 415 497 449
+rect 567 550 601 584
+rect 567 482 601 516
+rect 567 414 601 448
+rect 666 550 700 584
+rect 666 482 700 516
+rect 666 414 700 448
+rect 765 542 799 576
+rect 765 474 799 508
+rect 765 406 799 440
+rect 851 550 885 584
+rect 851 482 885 516
+rect 851 414 885 448
+rect 937 542 971 576
+rect 937 474 971 508
+rect 937 406 971 440
+rect 1023 550 1057 584
+rect 1023 482 1057 516
+rect 1023 414 1057 448
+rect 1109 542 1143 576
+rect 1109 474 1143 508
+rect 1109 406 1143 440
+rect 1195 550 1229 584
+rect 1195 482 1229 516
+rect 1195 414 1229 448
+rect 1281 542 1315 576
+rect 1281 474 1315 508
+rect 1281 406 1315 440
+rect 1367 550 1401 584
+rect 1367 482 1401 516
+rect 1367 414 1401 448
+rect 1453 542 1487 576
+rect 1453 474 1487 508
+rect 1453 406 1487 440
+rect 1539 550 1573 584
+rect 1539 482 1573 516
+rect 1539 414 1573 448
+rect 1625 542 1659 576
+rect 1625 474 1659 508
+rect 1625 406 1659 440
+rect 1711 550 1745 584
+rect 1711 482 1745 516
+rect 1711 414 1745 448
+rect 1797 542 1831 576
+rect 1797 474 1831 508
+rect 1797 406 1831 440
+rect 1883 550 1917 584
+rect 1883 482 1917 516
+rect 1883 414 1917 448
+rect 1969 542 2003 576
+rect 1969 474 2003 508
+rect 1969 406 2003 440
+rect 2055 550 2089 584
+rect 2055 482 2089 516
+rect 2055 414 2089 448
+rect 2141 542 2175 576
+rect 2141 474 2175 508
+rect 2141 406 2175 440
+rect 2227 550 2261 584
+rect 2227 482 2261 516
+rect 2227 414 2261 448
+rect 2313 542 2347 576
+rect 2313 474 2347 508
+rect 2313 406 2347 440
 << psubdiff >>
-rect 27 160 61 185
-rect 27 101 61 126
+rect 101 183 135 231
+rect 101 101 135 149
 << nsubdiff >>
-rect 36 515 70 565
-rect 36 447 70 481
-rect 36 363 70 413
+rect 101 516 135 565
+rect 101 433 135 482
 << psubdiffcont >>
-rect 27 126 61 160
+rect 101 149 135 183
 << nsubdiffcont >>
-rect 36 481 70 515
-rect 36 413 70 447
+rect 101 482 135 516
 << poly >>
-rect 189 619 219 645
-rect 275 619 305 645
-rect 387 619 417 645
-rect 499 619 529 645
-rect 585 619 615 645
-rect 671 619 701 645
-rect 757 619 787 645
-rect 843 619 873 645
-rect 929 619 959 645
-rect 1015 619 1045 645
-rect 1101 619 1131 645
-rect 1187 619 1217 645
-rect 1273 619 1303 645
-rect 1359 619 1389 645
-rect 1445 619 1475 645
-rect 1531 619 1561 645
-rect 1617 619 1647 645
-rect 189 256 219 287
-rect 149 240 219 256
-rect 149 206 159 240
-rect 193 238 219 240
-rect 275 238 305 287
-rect 387 256 417 287
-rect 499 256 529 293
-rect 193 208 305 238
-rect 193 206 219 208
-rect 149 190 219 206
-rect 189 168 219 190
-rect 275 168 305 208
-rect 347 240 417 256
-rect 347 206 357 240
-rect 391 206 417 240
-rect 347 190 417 206
-rect 459 240 529 256
-rect 459 206 469 240
-rect 503 238 529 240
-rect 585 238 615 293
-rect 671 238 701 293
-rect 757 238 787 293
-rect 843 238 873 293
-rect 929 238 959 293
-rect 1015 238 1045 293
-rect 1101 238 1131 293
-rect 1187 238 1217 293
-rect 1273 238 1303 293
-rect 1359 238 1389 293
-rect 1445 238 1475 293
-rect 1531 238 1561 293
-rect 1617 238 1647 293
-rect 503 208 1819 238
-rect 503 206 529 208
-rect 459 190 529 206
-rect 387 168 417 190
-rect 499 168 529 190
-rect 585 168 615 208
-rect 671 168 701 208
-rect 757 168 787 208
-rect 843 168 873 208
-rect 929 168 959 208
-rect 1015 168 1045 208
-rect 1101 168 1131 208
-rect 1187 168 1217 208
-rect 1273 168 1303 208
-rect 1359 168 1389 208
-rect 1445 168 1475 208
-rect 1531 168 1561 208
-rect 1617 168 1647 208
-rect 1703 168 1733 208
-rect 1789 168 1819 208
-rect 189 21 219 47
-rect 275 21 305 47
-rect 387 21 417 47
-rect 499 21 529 47
-rect 585 21 615 47
-rect 671 21 701 47
-rect 757 21 787 47
-rect 843 21 873 47
-rect 929 21 959 47
-rect 1015 21 1045 47
-rect 1101 21 1131 47
-rect 1187 21 1217 47
-rect 1273 21 1303 47
-rect 1359 21 1389 47
-rect 1445 21 1475 47
-rect 1531 21 1561 47
-rect 1617 21 1647 47
-rect 1703 21 1733 47
-rect 1789 21 1819 47
+rect 250 611 280 637
+rect 336 611 366 637
+rect 422 611 452 637
+rect 612 611 642 637
+rect 724 611 754 637
+rect 810 611 840 637
+rect 896 611 926 637
+rect 982 611 1012 637
+rect 1068 611 1098 637
+rect 1154 611 1184 637
+rect 1240 611 1270 637
+rect 1326 611 1356 637
+rect 1412 611 1442 637
+rect 1498 611 1528 637
+rect 1584 611 1614 637
+rect 1670 611 1700 637
+rect 1756 611 1786 637
+rect 1842 611 1872 637
+rect 1928 611 1958 637
+rect 2014 611 2044 637
+rect 2100 611 2130 637
+rect 2186 611 2216 637
+rect 2272 611 2302 637
+rect 250 337 280 390
+rect 210 321 280 337
+rect 210 287 220 321
+rect 254 319 280 321
+rect 336 319 366 390
+rect 422 319 452 390
+rect 612 337 642 368
+rect 724 337 754 371
+rect 254 289 452 319
+rect 572 321 642 337
+rect 254 287 280 289
+rect 210 271 280 287
+rect 250 176 280 271
+rect 336 176 366 289
+rect 572 287 582 321
+rect 616 287 642 321
+rect 572 271 642 287
+rect 684 321 754 337
+rect 684 287 694 321
+rect 728 319 754 321
+rect 810 319 840 371
+rect 896 319 926 371
+rect 982 319 1012 371
+rect 1068 319 1098 371
+rect 1154 319 1184 371
+rect 1240 319 1270 371
+rect 1326 319 1356 371
+rect 1412 319 1442 371
+rect 1498 319 1528 371
+rect 1584 319 1614 371
+rect 1670 319 1700 371
+rect 1756 319 1786 371
+rect 1842 319 1872 371
+rect 1928 319 1958 371
+rect 2014 319 2044 371
+rect 2100 319 2130 371
+rect 2186 319 2216 371
+rect 2272 319 2302 371
+rect 728 289 2302 319
+rect 728 287 754 289
+rect 684 271 754 287
+rect 612 147 642 271
+rect 724 176 754 271
+rect 810 176 840 289
+rect 896 176 926 289
+rect 982 176 1012 289
+rect 1068 176 1098 289
+rect 1154 176 1184 289
+rect 1240 176 1270 289
+rect 1326 176 1356 289
+rect 1412 176 1442 289
+rect 1498 176 1528 289
+rect 1584 176 1614 289
+rect 1670 176 1700 289
+rect 1756 176 1786 289
+rect 1842 176 1872 289
+rect 1928 176 1958 289
+rect 2014 176 2044 289
+rect 250 29 280 55
+rect 336 29 366 55
+rect 612 29 642 55
+rect 724 29 754 55
+rect 810 29 840 55
+rect 896 29 926 55
+rect 982 29 1012 55
+rect 1068 29 1098 55
+rect 1154 29 1184 55
+rect 1240 29 1270 55
+rect 1326 29 1356 55
+rect 1412 29 1442 55
+rect 1498 29 1528 55
+rect 1584 29 1614 55
+rect 1670 29 1700 55
+rect 1756 29 1786 55
+rect 1842 29 1872 55
+rect 1928 29 1958 55
+rect 2014 29 2044 55
 << polycont >>
-rect 159 206 193 240
-rect 357 206 391 240
-rect 469 206 503 240
+rect 220 287 254 321
+rect 582 287 616 321
+rect 694 287 728 321
 << locali >>
-rect 36 647 70 649
-rect 36 515 70 613
-rect 36 447 70 481
-rect 36 397 70 413
-rect 144 647 178 649
-rect 329 647 363 649
-rect 144 585 178 613
-rect 144 517 178 551
-rect 144 449 178 483
-rect 144 381 178 415
-rect 144 331 178 347
-rect 230 606 264 622
-rect 230 538 264 572
-rect 230 470 264 504
-rect 230 402 264 436
-rect 230 334 264 368
-rect 329 585 363 613
-rect 329 517 363 551
-rect 329 449 363 483
-rect 329 381 363 415
-rect 329 331 363 347
-rect 441 647 475 649
-rect 441 585 475 613
-rect 626 647 660 649
-rect 441 517 475 551
-rect 441 449 475 483
-rect 441 381 475 415
-rect 441 331 475 347
-rect 540 575 574 591
-rect 540 507 574 541
-rect 540 439 574 473
-rect 540 371 574 405
-rect 230 276 264 300
-rect 540 276 574 337
-rect 626 585 660 613
-rect 798 647 832 649
-rect 626 517 660 551
-rect 626 449 660 483
-rect 626 381 660 415
-rect 626 331 660 347
-rect 712 575 746 591
-rect 712 507 746 541
-rect 712 439 746 473
-rect 712 371 746 405
-rect 712 276 746 337
-rect 798 585 832 613
-rect 970 647 1004 649
-rect 798 517 832 551
-rect 798 449 832 483
-rect 798 381 832 415
-rect 798 331 832 347
-rect 884 575 918 591
-rect 884 507 918 541
-rect 884 439 918 473
-rect 884 371 918 405
-rect 884 276 918 337
-rect 970 585 1004 613
-rect 1142 647 1176 649
-rect 970 517 1004 551
-rect 970 449 1004 483
-rect 970 381 1004 415
-rect 970 331 1004 347
-rect 1056 575 1090 591
-rect 1056 507 1090 541
-rect 1056 439 1090 473
-rect 1056 371 1090 405
-rect 1056 276 1090 337
-rect 1142 585 1176 613
-rect 1314 647 1348 649
-rect 1142 517 1176 551
-rect 1142 449 1176 483
-rect 1142 381 1176 415
-rect 1142 331 1176 347
-rect 1228 575 1262 591
-rect 1228 507 1262 541
-rect 1228 439 1262 473
-rect 1228 371 1262 405
-rect 1228 276 1262 337
-rect 1314 585 1348 613
-rect 1486 647 1520 649
-rect 1314 517 1348 551
-rect 1314 449 1348 483
-rect 1314 381 1348 415
-rect 1314 331 1348 347
-rect 1400 575 1434 591
-rect 1400 507 1434 541
-rect 1400 439 1434 473
-rect 1400 371 1434 405
-rect 1400 276 1434 337
-rect 1486 585 1520 613
-rect 1658 647 1692 649
-rect 1486 517 1520 551
-rect 1486 449 1520 483
-rect 1486 381 1520 415
-rect 1486 331 1520 347
-rect 1572 575 1606 591
-rect 1572 507 1606 541
-rect 1572 439 1606 473
-rect 1572 371 1606 405
-rect 1572 276 1606 337
-rect 1658 585 1692 613
-rect 1658 517 1692 551
-rect 1658 449 1692 483
-rect 1658 381 1692 415
-rect 1658 331 1692 347
-rect 127 240 193 276
-rect 127 206 159 240
-rect 127 190 193 206
-rect 230 240 503 276
-rect 230 206 357 240
-rect 391 206 469 240
-rect 230 190 503 206
-rect 540 190 1778 276
-rect 27 160 61 176
-rect 27 53 61 126
-rect 27 17 61 19
-rect 144 116 178 132
-rect 144 53 178 82
-rect 230 124 264 190
-rect 230 74 264 90
-rect 329 116 363 132
-rect 144 17 178 19
-rect 329 53 363 82
-rect 329 17 363 19
-rect 441 116 475 132
-rect 441 53 475 82
-rect 540 124 574 190
-rect 540 74 574 90
-rect 626 116 660 132
-rect 441 17 475 19
-rect 626 53 660 82
-rect 712 124 746 190
-rect 712 74 746 90
-rect 798 116 832 132
-rect 626 17 660 19
-rect 798 53 832 82
-rect 884 124 918 190
-rect 884 74 918 90
-rect 970 116 1004 132
-rect 798 17 832 19
-rect 970 53 1004 82
-rect 1056 124 1090 190
-rect 1056 74 1090 90
-rect 1142 116 1176 132
-rect 970 17 1004 19
-rect 1142 53 1176 82
-rect 1228 124 1262 190
-rect 1228 74 1262 90
-rect 1314 116 1348 132
-rect 1142 17 1176 19
-rect 1314 53 1348 82
-rect 1400 124 1434 190
-rect 1400 74 1434 90
-rect 1486 116 1520 132
-rect 1314 17 1348 19
-rect 1486 53 1520 82
-rect 1572 124 1606 190
-rect 1572 74 1606 90
-rect 1658 116 1692 132
-rect 1486 17 1520 19
-rect 1658 53 1692 82
-rect 1744 124 1778 190
-rect 1744 74 1778 90
-rect 1830 116 1864 132
-rect 1658 17 1692 19
-rect 1830 53 1864 82
-rect 1830 17 1864 19
+rect 0 649 31 683
+rect 65 649 127 683
+rect 161 649 223 683
+rect 257 649 319 683
+rect 353 649 415 683
+rect 449 649 511 683
+rect 545 649 607 683
+rect 641 649 703 683
+rect 737 649 799 683
+rect 833 649 895 683
+rect 929 649 991 683
+rect 1025 649 1087 683
+rect 1121 649 1183 683
+rect 1217 649 1279 683
+rect 1313 649 1375 683
+rect 1409 649 1471 683
+rect 1505 649 1567 683
+rect 1601 649 1663 683
+rect 1697 649 1759 683
+rect 1793 649 1855 683
+rect 1889 649 1951 683
+rect 1985 649 2047 683
+rect 2081 649 2143 683
+rect 2177 649 2239 683
+rect 2273 649 2335 683
+rect 2369 649 2400 683
+rect 101 516 135 649
+rect 101 466 135 482
+rect 205 585 239 649
+rect 205 517 239 551
+rect 205 449 239 483
+rect 205 399 239 415
+rect 291 585 325 601
+rect 291 517 325 551
+rect 291 449 325 483
+rect 291 350 325 415
+rect 377 585 411 649
+rect 377 517 411 551
+rect 377 449 411 483
+rect 377 399 411 415
+rect 463 585 497 601
+rect 463 517 497 551
+rect 463 449 497 483
+rect 463 350 497 415
+rect 567 584 601 649
+rect 567 516 601 550
+rect 567 448 601 482
+rect 567 398 601 414
+rect 666 584 700 649
+rect 666 516 700 550
+rect 666 448 700 482
+rect 666 398 700 414
+rect 765 576 799 592
+rect 765 508 799 542
+rect 765 440 799 474
+rect 765 350 799 406
+rect 851 584 885 649
+rect 851 516 885 550
+rect 851 448 885 482
+rect 851 398 885 414
+rect 937 576 971 592
+rect 937 508 971 542
+rect 937 440 971 474
+rect 937 350 971 406
+rect 1023 584 1057 649
+rect 1023 516 1057 550
+rect 1023 448 1057 482
+rect 1023 398 1057 414
+rect 1109 576 1143 592
+rect 1109 508 1143 542
+rect 1109 440 1143 474
+rect 1109 350 1143 406
+rect 1195 584 1229 649
+rect 1195 516 1229 550
+rect 1195 448 1229 482
+rect 1195 398 1229 414
+rect 1281 576 1315 592
+rect 1281 508 1315 542
+rect 1281 440 1315 474
+rect 1281 350 1315 406
+rect 1367 584 1401 649
+rect 1367 516 1401 550
+rect 1367 448 1401 482
+rect 1367 398 1401 414
+rect 1453 576 1487 592
+rect 1453 508 1487 542
+rect 1453 440 1487 474
+rect 1453 350 1487 406
+rect 1539 584 1573 649
+rect 1539 516 1573 550
+rect 1539 448 1573 482
+rect 1539 398 1573 414
+rect 1625 576 1659 592
+rect 1625 508 1659 542
+rect 1625 440 1659 474
+rect 1625 350 1659 406
+rect 1711 584 1745 649
+rect 1711 516 1745 550
+rect 1711 448 1745 482
+rect 1711 398 1745 414
+rect 1797 576 1831 592
+rect 1797 508 1831 542
+rect 1797 440 1831 474
+rect 1797 350 1831 406
+rect 1883 584 1917 649
+rect 1883 516 1917 550
+rect 1883 448 1917 482
+rect 1883 398 1917 414
+rect 1969 576 2003 592
+rect 1969 508 2003 542
+rect 1969 440 2003 474
+rect 1969 350 2003 406
+rect 2055 584 2089 649
+rect 2055 516 2089 550
+rect 2055 448 2089 482
+rect 2055 398 2089 414
+rect 2141 576 2175 592
+rect 2141 508 2175 542
+rect 2141 440 2175 474
+rect 2141 350 2175 406
+rect 2227 584 2261 649
+rect 2227 516 2261 550
+rect 2227 448 2261 482
+rect 2227 398 2261 414
+rect 2313 576 2347 592
+rect 2313 508 2347 542
+rect 2313 440 2347 474
+rect 2313 350 2347 406
+rect 127 321 254 350
+rect 127 287 220 321
+rect 127 271 254 287
+rect 291 321 728 350
+rect 291 287 582 321
+rect 616 287 694 321
+rect 291 271 728 287
+rect 765 271 2347 350
+rect 101 183 135 199
+rect 101 17 135 149
+rect 205 132 239 148
+rect 205 17 239 98
+rect 291 132 325 271
+rect 291 82 325 98
+rect 377 132 411 148
+rect 377 17 411 98
+rect 567 118 601 134
+rect 567 17 601 84
+rect 666 118 700 134
+rect 666 17 700 84
+rect 765 132 799 271
+rect 765 82 799 98
+rect 851 132 885 148
+rect 851 17 885 98
+rect 937 132 971 271
+rect 937 82 971 98
+rect 1023 132 1057 148
+rect 1023 17 1057 98
+rect 1109 132 1143 271
+rect 1109 82 1143 98
+rect 1195 132 1229 148
+rect 1195 17 1229 98
+rect 1281 132 1315 271
+rect 1281 82 1315 98
+rect 1367 132 1401 148
+rect 1367 17 1401 98
+rect 1453 132 1487 271
+rect 1453 82 1487 98
+rect 1539 132 1573 148
+rect 1539 17 1573 98
+rect 1625 132 1659 271
+rect 1625 82 1659 98
+rect 1711 132 1745 148
+rect 1711 17 1745 98
+rect 1797 132 1831 271
+rect 1797 82 1831 98
+rect 1883 132 1917 148
+rect 1883 17 1917 98
+rect 1969 132 2003 271
+rect 1969 82 2003 98
+rect 2055 132 2089 148
+rect 2055 17 2089 98
+rect 0 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 319 17
+rect 353 -17 415 17
+rect 449 -17 511 17
+rect 545 -17 607 17
+rect 641 -17 703 17
+rect 737 -17 799 17
+rect 833 -17 895 17
+rect 929 -17 991 17
+rect 1025 -17 1087 17
+rect 1121 -17 1183 17
+rect 1217 -17 1279 17
+rect 1313 -17 1375 17
+rect 1409 -17 1471 17
+rect 1505 -17 1567 17
+rect 1601 -17 1663 17
+rect 1697 -17 1759 17
+rect 1793 -17 1855 17
+rect 1889 -17 1951 17
+rect 1985 -17 2047 17
+rect 2081 -17 2143 17
+rect 2177 -17 2239 17
+rect 2273 -17 2335 17
+rect 2369 -17 2400 17
 << viali >>
-rect 36 613 70 647
-rect 144 613 178 647
-rect 329 613 363 647
-rect 441 613 475 647
-rect 626 613 660 647
-rect 798 613 832 647
-rect 970 613 1004 647
-rect 1142 613 1176 647
-rect 1314 613 1348 647
-rect 1486 613 1520 647
-rect 1658 613 1692 647
-rect 27 19 61 53
-rect 144 19 178 53
-rect 329 19 363 53
-rect 441 19 475 53
-rect 626 19 660 53
-rect 798 19 832 53
-rect 970 19 1004 53
-rect 1142 19 1176 53
-rect 1314 19 1348 53
-rect 1486 19 1520 53
-rect 1658 19 1692 53
-rect 1830 19 1864 53
+rect 31 649 65 683
+rect 127 649 161 683
+rect 223 649 257 683
+rect 319 649 353 683
+rect 415 649 449 683
+rect 511 649 545 683
+rect 607 649 641 683
+rect 703 649 737 683
+rect 799 649 833 683
+rect 895 649 929 683
+rect 991 649 1025 683
+rect 1087 649 1121 683
+rect 1183 649 1217 683
+rect 1279 649 1313 683
+rect 1375 649 1409 683
+rect 1471 649 1505 683
+rect 1567 649 1601 683
+rect 1663 649 1697 683
+rect 1759 649 1793 683
+rect 1855 649 1889 683
+rect 1951 649 1985 683
+rect 2047 649 2081 683
+rect 2143 649 2177 683
+rect 2239 649 2273 683
+rect 2335 649 2369 683
+rect 31 -17 65 17
+rect 127 -17 161 17
+rect 223 -17 257 17
+rect 319 -17 353 17
+rect 415 -17 449 17
+rect 511 -17 545 17
+rect 607 -17 641 17
+rect 703 -17 737 17
+rect 799 -17 833 17
+rect 895 -17 929 17
+rect 991 -17 1025 17
+rect 1087 -17 1121 17
+rect 1183 -17 1217 17
+rect 1279 -17 1313 17
+rect 1375 -17 1409 17
+rect 1471 -17 1505 17
+rect 1567 -17 1601 17
+rect 1663 -17 1697 17
+rect 1759 -17 1793 17
+rect 1855 -17 1889 17
+rect 1951 -17 1985 17
+rect 2047 -17 2081 17
+rect 2143 -17 2177 17
+rect 2239 -17 2273 17
+rect 2335 -17 2369 17
 << metal1 >>
-rect 0 647 1920 725
-rect 0 613 36 647
-rect 70 613 144 647
-rect 178 613 329 647
-rect 363 613 441 647
-rect 475 613 626 647
-rect 660 613 798 647
-rect 832 613 970 647
-rect 1004 613 1142 647
-rect 1176 613 1314 647
-rect 1348 613 1486 647
-rect 1520 613 1658 647
-rect 1692 613 1920 647
-rect 0 607 1920 613
-rect 0 53 1920 59
-rect 0 19 27 53
-rect 61 19 144 53
-rect 178 19 329 53
-rect 363 19 441 53
-rect 475 19 626 53
-rect 660 19 798 53
-rect 832 19 970 53
-rect 1004 19 1142 53
-rect 1176 19 1314 53
-rect 1348 19 1486 53
-rect 1520 19 1658 53
-rect 1692 19 1830 53
-rect 1864 19 1920 53
-rect 0 -59 1920 19
+rect 0 683 2400 725
+rect 0 649 31 683
+rect 65 649 127 683
+rect 161 649 223 683
+rect 257 649 319 683
+rect 353 649 415 683
+rect 449 649 511 683
+rect 545 649 607 683
+rect 641 649 703 683
+rect 737 649 799 683
+rect 833 649 895 683
+rect 929 649 991 683
+rect 1025 649 1087 683
+rect 1121 649 1183 683
+rect 1217 649 1279 683
+rect 1313 649 1375 683
+rect 1409 649 1471 683
+rect 1505 649 1567 683
+rect 1601 649 1663 683
+rect 1697 649 1759 683
+rect 1793 649 1855 683
+rect 1889 649 1951 683
+rect 1985 649 2047 683
+rect 2081 649 2143 683
+rect 2177 649 2239 683
+rect 2273 649 2335 683
+rect 2369 649 2400 683
+rect 0 607 2400 649
+rect 0 17 2400 59
+rect 0 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 319 17
+rect 353 -17 415 17
+rect 449 -17 511 17
+rect 545 -17 607 17
+rect 641 -17 703 17
+rect 737 -17 799 17
+rect 833 -17 895 17
+rect 929 -17 991 17
+rect 1025 -17 1087 17
+rect 1121 -17 1183 17
+rect 1217 -17 1279 17
+rect 1313 -17 1375 17
+rect 1409 -17 1471 17
+rect 1505 -17 1567 17
+rect 1601 -17 1663 17
+rect 1697 -17 1759 17
+rect 1793 -17 1855 17
+rect 1889 -17 1951 17
+rect 1985 -17 2047 17
+rect 2081 -17 2143 17
+rect 2177 -17 2239 17
+rect 2273 -17 2335 17
+rect 2369 -17 2400 17
+rect 0 -59 2400 -17
 << labels >>
-rlabel locali 127 190 193 276 0 A
+rlabel locali 127 271 254 350 0 A
 port 1 nsew signal input
-rlabel locali 540 190 1778 276 0 Y
+rlabel locali 765 271 2347 350 0 Y
 port 2 nsew signal output
-rlabel metal1 0 607 1920 725 0 VPWR
+rlabel metal1 0 607 2400 725 0 VPWR
 port 3 nsew power bidirectional
-rlabel metal1 0 -59 1920 59 0 VGND
+rlabel metal1 0 -59 2400 59 0 VGND
 port 4 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 1920 666
+string FIXED_BBOX 0 0 2400 666
 string LEFclass CORE
 string LEFsite weft9t
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 338 95 590 95 76 1920 262 0 0 1920 76
-string MASKHINTS_PSDM 0 590 1920 666 95 338 1920 590 0 262 1920 338 0 76 95 262
+string MASKHINTS_NSDM 76 408 160 590 0 256 2400 332 0 76 76 256 160 76 2400 256 0 0 2400 76
+string MASKHINTS_PSDM 0 590 2400 666 0 408 76 590 160 408 2400 590 0 332 2400 408 76 76 160 256
 << end >>

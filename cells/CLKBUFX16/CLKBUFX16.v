@@ -15,7 +15,7 @@ module CLKBUFX16 (
     buf (Y, A);
 
     specify
-        (A => Y) = (0.1822, 0.1951);
+        (A => Y) = (0.1900, 0.2064);
     endspecify
 
 endmodule

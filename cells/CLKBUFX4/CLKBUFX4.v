@@ -15,7 +15,7 @@ module CLKBUFX4 (
     buf (Y, A);
 
     specify
-        (A => Y) = (0.1986, 0.2065);
+        (A => Y) = (0.1893, 0.1930);
     endspecify
 
 endmodule

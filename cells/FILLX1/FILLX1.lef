@@ -12,6 +12,8 @@ MACRO FILLX1
     DIRECTION INOUT ;
     USE POWER ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 3.245 0.480 3.415 ;
       LAYER met1 ;
         RECT 0.000 3.035 0.480 3.625 ;
     END
@@ -20,6 +22,8 @@ MACRO FILLX1
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.480 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.295 0.480 0.295 ;
     END

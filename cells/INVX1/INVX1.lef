@@ -11,21 +11,21 @@ MACRO INVX1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.339750 ;
+    ANTENNAGATEAREA 0.251250 ;
     PORT
       LAYER li1 ;
-        RECT 0.635 0.950 1.125 1.380 ;
+        RECT 1.115 1.355 1.285 1.750 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.600225 ;
+    ANTENNADIFFAREA 0.443875 ;
     PORT
       LAYER li1 ;
-        RECT 1.310 1.380 1.480 3.110 ;
-        RECT 1.310 0.950 1.765 1.380 ;
-        RECT 1.310 0.370 1.480 0.950 ;
+        RECT 1.470 1.750 1.640 2.950 ;
+        RECT 1.470 1.355 1.765 1.750 ;
+        RECT 1.470 0.340 1.640 1.355 ;
     END
   END Y
   PIN VPWR
@@ -33,8 +33,9 @@ MACRO INVX1
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 0.180 1.985 0.350 3.245 ;
-        RECT 0.880 1.655 1.050 3.245 ;
+        RECT 0.000 3.245 1.920 3.415 ;
+        RECT 0.505 2.330 0.675 3.245 ;
+        RECT 1.040 1.990 1.210 3.245 ;
       LAYER met1 ;
         RECT 0.000 3.035 1.920 3.625 ;
     END
@@ -44,8 +45,9 @@ MACRO INVX1
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 0.135 0.085 0.305 0.880 ;
-        RECT 0.880 0.085 1.050 0.660 ;
+        RECT 0.505 0.085 0.675 0.995 ;
+        RECT 1.040 0.085 1.210 0.670 ;
+        RECT 0.000 -0.085 1.920 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.295 1.920 0.295 ;
     END

@@ -15,7 +15,7 @@ module INVX1 (
     not (Y, A);
 
     specify
-        (A -=> Y) = (0.0962, 0.0975);
+        (A -=> Y) = (0.1101, 0.1102);
     endspecify
 
 endmodule

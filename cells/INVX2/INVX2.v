@@ -15,7 +15,7 @@ module INVX2 (
     not (Y, A);
 
     specify
-        (A -=> Y) = (0.0695, 0.0702);
+        (A -=> Y) = (0.0785, 0.0782);
     endspecify
 
 endmodule

@@ -5,29 +5,29 @@ MACRO INVX4
   CLASS CORE ;
   FOREIGN INVX4 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 2.880 BY 3.330 ;
+  SIZE 3.360 BY 3.330 ;
   SYMMETRY X Y ;
   SITE weft9t ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.359000 ;
+    ANTENNAGATEAREA 1.005000 ;
     PORT
       LAYER li1 ;
-        RECT 0.635 0.950 0.960 1.380 ;
+        RECT 1.115 1.355 1.360 1.750 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.268400 ;
+    ANTENNADIFFAREA 0.938000 ;
     PORT
       LAYER li1 ;
-        RECT 1.145 1.380 1.315 3.110 ;
-        RECT 2.005 1.380 2.175 3.110 ;
-        RECT 1.145 0.950 2.175 1.380 ;
-        RECT 1.145 0.370 1.315 0.950 ;
-        RECT 2.005 0.370 2.175 0.950 ;
+        RECT 1.545 1.750 1.715 2.950 ;
+        RECT 2.405 1.750 2.575 2.950 ;
+        RECT 1.545 1.355 2.575 1.750 ;
+        RECT 1.545 0.340 1.715 1.355 ;
+        RECT 2.405 0.340 2.575 1.355 ;
     END
   END Y
   PIN VPWR
@@ -35,12 +35,13 @@ MACRO INVX4
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 0.180 1.985 0.350 3.245 ;
-        RECT 0.715 1.655 0.885 3.245 ;
-        RECT 1.575 1.655 1.745 3.245 ;
-        RECT 2.435 1.655 2.605 3.245 ;
+        RECT 0.000 3.245 3.360 3.415 ;
+        RECT 0.505 2.330 0.675 3.245 ;
+        RECT 1.115 1.990 1.285 3.245 ;
+        RECT 1.975 1.990 2.145 3.245 ;
+        RECT 2.835 1.990 3.005 3.245 ;
       LAYER met1 ;
-        RECT 0.000 3.035 2.880 3.625 ;
+        RECT 0.000 3.035 3.360 3.625 ;
     END
   END VPWR
   PIN VGND
@@ -48,12 +49,13 @@ MACRO INVX4
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 0.135 0.085 0.305 0.880 ;
-        RECT 0.715 0.085 0.885 0.660 ;
-        RECT 1.575 0.085 1.745 0.660 ;
-        RECT 2.435 0.085 2.605 0.660 ;
+        RECT 0.505 0.085 0.675 0.995 ;
+        RECT 1.115 0.085 1.285 0.670 ;
+        RECT 1.975 0.085 2.145 0.670 ;
+        RECT 2.835 0.085 3.005 0.670 ;
+        RECT 0.000 -0.085 3.360 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.295 2.880 0.295 ;
+        RECT 0.000 -0.295 3.360 0.295 ;
     END
   END VGND
 END INVX4

@@ -3,269 +3,251 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << nwell >>
-rect 0 244 576 666
+rect 0 332 672 666
 << nmos >>
-rect 188 47 218 168
-rect 274 47 304 168
-rect 360 47 390 168
-rect 446 47 476 168
+rect 268 55 298 147
+rect 354 55 384 147
+rect 440 55 470 147
+rect 526 55 556 147
 << pmos >>
-rect 188 287 218 619
-rect 274 287 304 619
-rect 360 287 390 619
-rect 446 287 476 619
+rect 268 368 298 611
+rect 354 368 384 611
+rect 440 368 470 611
+rect 526 368 556 611
 << ndiff >>
-rect 135 116 188 168
-rect 135 82 143 116
-rect 177 82 188 116
-rect 135 47 188 82
-rect 218 124 274 168
-rect 218 90 229 124
-rect 263 90 274 124
-rect 218 47 274 90
-rect 304 116 360 168
-rect 304 82 315 116
-rect 349 82 360 116
-rect 304 47 360 82
-rect 390 124 446 168
-rect 390 90 401 124
-rect 435 90 446 124
-rect 390 47 446 90
-rect 476 116 529 168
-rect 476 82 487 116
-rect 521 82 529 116
-rect 476 47 529 82
+rect 215 118 268 147
+rect 215 84 223 118
+rect 257 84 268 118
+rect 215 55 268 84
+rect 298 118 354 147
+rect 298 84 309 118
+rect 343 84 354 118
+rect 298 55 354 84
+rect 384 118 440 147
+rect 384 84 395 118
+rect 429 84 440 118
+rect 384 55 440 84
+rect 470 118 526 147
+rect 470 84 481 118
+rect 515 84 526 118
+rect 470 55 526 84
+rect 556 118 609 147
+rect 556 84 567 118
+rect 601 84 609 118
+rect 556 55 609 84
 << pdiff >>
-rect 135 585 188 619
-rect 135 551 143 585
-rect 177 551 188 585
-rect 135 517 188 551
-rect 135 483 143 517
-rect 177 483 188 517
-rect 135 449 188 483
-rect 135 415 143 449
-rect 177 415 188 449
-rect 135 381 188 415
-rect 135 347 143 381
-rect 177 347 188 381
-rect 135 287 188 347
-rect 218 606 274 619
-rect 218 572 229 606
-rect 263 572 274 606
-rect 218 538 274 572
-rect 218 504 229 538
-rect 263 504 274 538
-rect 218 470 274 504
-rect 218 436 229 470
-rect 263 436 274 470
-rect 218 402 274 436
-rect 218 368 229 402
-rect 263 368 274 402
-rect 218 334 274 368
-rect 218 300 229 334
-rect 263 300 274 334
-rect 218 287 274 300
-rect 304 585 360 619
-rect 304 551 315 585
-rect 349 551 360 585
-rect 304 517 360 551
-rect 304 483 315 517
-rect 349 483 360 517
-rect 304 449 360 483
-rect 304 415 315 449
-rect 349 415 360 449
-rect 304 381 360 415
-rect 304 347 315 381
-rect 349 347 360 381
-rect 304 287 360 347
-rect 390 606 446 619
-rect 390 572 401 606
-rect 435 572 446 606
-rect 390 538 446 572
-rect 390 504 401 538
-rect 435 504 446 538
-rect 390 470 446 504
-rect 390 436 401 470
-rect 435 436 446 470
-rect 390 402 446 436
-rect 390 368 401 402
-rect 435 368 446 402
-rect 390 334 446 368
-rect 390 300 401 334
-rect 435 300 446 334
-rect 390 287 446 300
-rect 476 585 529 619
-rect 476 551 487 585
-rect 521 551 529 585
-rect 476 517 529 551
-rect 476 483 487 517
-rect 521 483 529 517
-rect 476 449 529 483
-rect 476 415 487 449
-rect 521 415 529 449
-rect 476 381 529 415
-rect 476 347 487 381
-rect 521 347 529 381
-rect 476 287 529 347
+rect 215 584 268 611
+rect 215 550 223 584
+rect 257 550 268 584
+rect 215 516 268 550
+rect 215 482 223 516
+rect 257 482 268 516
+rect 215 448 268 482
+rect 215 414 223 448
+rect 257 414 268 448
+rect 215 368 268 414
+rect 298 574 354 611
+rect 298 540 309 574
+rect 343 540 354 574
+rect 298 506 354 540
+rect 298 472 309 506
+rect 343 472 354 506
+rect 298 438 354 472
+rect 298 404 309 438
+rect 343 404 354 438
+rect 298 368 354 404
+rect 384 584 440 611
+rect 384 550 395 584
+rect 429 550 440 584
+rect 384 516 440 550
+rect 384 482 395 516
+rect 429 482 440 516
+rect 384 448 440 482
+rect 384 414 395 448
+rect 429 414 440 448
+rect 384 368 440 414
+rect 470 574 526 611
+rect 470 540 481 574
+rect 515 540 526 574
+rect 470 506 526 540
+rect 470 472 481 506
+rect 515 472 526 506
+rect 470 438 526 472
+rect 470 404 481 438
+rect 515 404 526 438
+rect 470 368 526 404
+rect 556 584 609 611
+rect 556 550 567 584
+rect 601 550 609 584
+rect 556 516 609 550
+rect 556 482 567 516
+rect 601 482 609 516
+rect 556 448 609 482
+rect 556 414 567 448
+rect 601 414 609 448
+rect 556 368 609 414
 << ndiffc >>
-rect 143 82 177 116
-rect 229 90 263 124
-rect 315 82 349 116
-rect 401 90 435 124
-rect 487 82 521 116
+rect 223 84 257 118
+rect 309 84 343 118
+rect 395 84 429 118
+rect 481 84 515 118
+rect 567 84 601 118
 << pdiffc >>
-rect 143 551 177 585
-rect 143 483 177 517
-rect 143 415 177 449
-rect 143 347 177 381
-rect 229 572 263 606
-rect 229 504 263 538
-rect 229 436 263 470
-rect 229 368 263 402
-rect 229 300 263 334
-rect 315 551 349 585
-rect 315 483 349 517
-rect 315 415 349 449
-rect 315 347 349 381
-rect 401 572 435 606
-rect 401 504 435 538
-rect 401 436 435 470
-rect 401 368 435 402
-rect 401 300 435 334
-rect 487 551 521 585
-rect 487 483 521 517
-rect 487 415 521 449
-rect 487 347 521 381
+rect 223 550 257 584
+rect 223 482 257 516
+rect 223 414 257 448
+rect 309 540 343 574
+rect 309 472 343 506
+rect 309 404 343 438
+rect 395 550 429 584
+rect 395 482 429 516
+rect 395 414 429 448
+rect 481 540 515 574
+rect 481 472 515 506
+rect 481 404 515 438
+rect 567 550 601 584
+rect 567 482 601 516
+rect 567 414 601 448
 << psubdiff >>
-rect 27 160 61 185
-rect 27 101 61 126
+rect 101 183 135 231
+rect 101 101 135 149
 << nsubdiff >>
-rect 36 515 70 565
-rect 36 447 70 481
-rect 36 363 70 413
+rect 101 516 135 565
+rect 101 433 135 482
 << psubdiffcont >>
-rect 27 126 61 160
+rect 101 149 135 183
 << nsubdiffcont >>
-rect 36 481 70 515
-rect 36 413 70 447
+rect 101 482 135 516
 << poly >>
-rect 188 619 218 645
-rect 274 619 304 645
-rect 360 619 390 645
-rect 446 619 476 645
-rect 188 256 218 287
-rect 148 240 218 256
-rect 148 206 158 240
-rect 192 238 218 240
-rect 274 238 304 287
-rect 360 238 390 287
-rect 446 238 476 287
-rect 192 208 476 238
-rect 192 206 218 208
-rect 148 190 218 206
-rect 188 168 218 190
-rect 274 168 304 208
-rect 360 168 390 208
-rect 446 168 476 208
-rect 188 21 218 47
-rect 274 21 304 47
-rect 360 21 390 47
-rect 446 21 476 47
+rect 268 611 298 637
+rect 354 611 384 637
+rect 440 611 470 637
+rect 526 611 556 637
+rect 268 337 298 368
+rect 228 321 298 337
+rect 228 287 238 321
+rect 272 319 298 321
+rect 354 319 384 368
+rect 440 319 470 368
+rect 526 319 556 368
+rect 272 289 556 319
+rect 272 287 298 289
+rect 228 271 298 287
+rect 268 147 298 271
+rect 354 147 384 289
+rect 440 147 470 289
+rect 526 147 556 289
+rect 268 29 298 55
+rect 354 29 384 55
+rect 440 29 470 55
+rect 526 29 556 55
 << polycont >>
-rect 158 206 192 240
+rect 238 287 272 321
 << locali >>
-rect 36 647 70 649
-rect 36 515 70 613
-rect 36 447 70 481
-rect 36 397 70 413
-rect 143 647 177 649
-rect 315 647 349 649
-rect 143 585 177 613
-rect 143 517 177 551
-rect 143 449 177 483
-rect 143 381 177 415
-rect 143 331 177 347
-rect 229 606 263 622
-rect 229 538 263 572
-rect 229 470 263 504
-rect 229 402 263 436
-rect 229 334 263 368
-rect 487 647 521 649
-rect 315 585 349 613
-rect 315 517 349 551
-rect 315 449 349 483
-rect 315 381 349 415
-rect 315 331 349 347
-rect 401 606 435 622
-rect 401 538 435 572
-rect 401 470 435 504
-rect 401 402 435 436
-rect 401 334 435 368
-rect 229 276 263 300
-rect 487 585 521 613
-rect 487 517 521 551
-rect 487 449 521 483
-rect 487 381 521 415
-rect 487 331 521 347
-rect 401 276 435 300
-rect 127 240 192 276
-rect 127 206 158 240
-rect 127 190 192 206
-rect 229 190 435 276
-rect 27 160 61 176
-rect 27 53 61 126
-rect 27 17 61 19
-rect 143 116 177 132
-rect 143 53 177 82
-rect 229 124 263 190
-rect 229 74 263 90
-rect 315 116 349 132
-rect 143 17 177 19
-rect 315 53 349 82
-rect 401 124 435 190
-rect 401 74 435 90
-rect 487 116 521 132
-rect 315 17 349 19
-rect 487 53 521 82
-rect 487 17 521 19
+rect 0 649 31 683
+rect 65 649 127 683
+rect 161 649 223 683
+rect 257 649 319 683
+rect 353 649 415 683
+rect 449 649 511 683
+rect 545 649 607 683
+rect 641 649 672 683
+rect 101 516 135 649
+rect 101 466 135 482
+rect 223 584 257 649
+rect 223 516 257 550
+rect 223 448 257 482
+rect 223 398 257 414
+rect 309 574 343 590
+rect 309 506 343 540
+rect 309 438 343 472
+rect 309 350 343 404
+rect 395 584 429 649
+rect 395 516 429 550
+rect 395 448 429 482
+rect 395 398 429 414
+rect 481 574 515 590
+rect 481 506 515 540
+rect 481 438 515 472
+rect 481 350 515 404
+rect 567 584 601 649
+rect 567 516 601 550
+rect 567 448 601 482
+rect 567 398 601 414
+rect 223 321 272 350
+rect 223 287 238 321
+rect 223 271 272 287
+rect 309 271 515 350
+rect 101 183 135 199
+rect 101 17 135 149
+rect 223 118 257 134
+rect 223 17 257 84
+rect 309 118 343 271
+rect 309 68 343 84
+rect 395 118 429 134
+rect 395 17 429 84
+rect 481 118 515 271
+rect 481 68 515 84
+rect 567 118 601 134
+rect 567 17 601 84
+rect 0 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 319 17
+rect 353 -17 415 17
+rect 449 -17 511 17
+rect 545 -17 607 17
+rect 641 -17 672 17
 << viali >>
-rect 36 613 70 647
-rect 143 613 177 647
-rect 315 613 349 647
-rect 487 613 521 647
-rect 27 19 61 53
-rect 143 19 177 53
-rect 315 19 349 53
-rect 487 19 521 53
+rect 31 649 65 683
+rect 127 649 161 683
+rect 223 649 257 683
+rect 319 649 353 683
+rect 415 649 449 683
+rect 511 649 545 683
+rect 607 649 641 683
+rect 31 -17 65 17
+rect 127 -17 161 17
+rect 223 -17 257 17
+rect 319 -17 353 17
+rect 415 -17 449 17
+rect 511 -17 545 17
+rect 607 -17 641 17
 << metal1 >>
-rect 0 647 576 725
-rect 0 613 36 647
-rect 70 613 143 647
-rect 177 613 315 647
-rect 349 613 487 647
-rect 521 613 576 647
-rect 0 607 576 613
-rect 0 53 576 59
-rect 0 19 27 53
-rect 61 19 143 53
-rect 177 19 315 53
-rect 349 19 487 53
-rect 521 19 576 53
-rect 0 -59 576 19
+rect 0 683 672 725
+rect 0 649 31 683
+rect 65 649 127 683
+rect 161 649 223 683
+rect 257 649 319 683
+rect 353 649 415 683
+rect 449 649 511 683
+rect 545 649 607 683
+rect 641 649 672 683
+rect 0 607 672 649
+rect 0 17 672 59
+rect 0 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 319 17
+rect 353 -17 415 17
+rect 449 -17 511 17
+rect 545 -17 607 17
+rect 641 -17 672 17
+rect 0 -59 672 -17
 << labels >>
-rlabel locali 127 190 192 276 0 A
+rlabel locali 223 271 272 350 0 A
 port 1 nsew signal input
-rlabel locali 229 190 435 276 0 Y
+rlabel locali 309 271 515 350 0 Y
 port 2 nsew signal output
-rlabel metal1 0 607 576 725 0 VPWR
+rlabel metal1 0 607 672 725 0 VPWR
 port 3 nsew power bidirectional
-rlabel metal1 0 -59 576 59 0 VGND
+rlabel metal1 0 -59 672 59 0 VGND
 port 4 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 576 666
+string FIXED_BBOX 0 0 672 666
 string LEFclass CORE
 string LEFsite weft9t
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 338 95 590 95 76 576 262 0 0 576 76
-string MASKHINTS_PSDM 0 590 576 666 95 338 576 590 0 262 576 338 0 76 95 262
+string MASKHINTS_NSDM 76 408 160 590 0 256 672 332 0 76 76 256 160 76 672 256 0 0 672 76
+string MASKHINTS_PSDM 0 590 672 666 0 408 76 590 160 408 672 590 0 332 672 408 76 76 160 256
 << end >>

@@ -16,7 +16,7 @@ C {devices/iopin.sym} -280 -80 0 0 {name=p3 lab=VPWR sim_pinnumber=3}
 C {devices/iopin.sym} -280 -40 0 0 {name=p4 lab=VGND sim_pinnumber=4}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -80 0 0 {name=MP1
 L=0.15
-W=1.66
+W=1.215
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -29,7 +29,7 @@ model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=MN1
 L=0.15
-W=0.605
+W=0.46
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -15,7 +15,7 @@ module INVX4 (
     not (Y, A);
 
     specify
-        (A -=> Y) = (0.0557, 0.0567);
+        (A -=> Y) = (0.0612, 0.0614);
     endspecify
 
 endmodule

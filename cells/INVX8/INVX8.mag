@@ -3,431 +3,385 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << nwell >>
-rect 0 244 960 666
+rect 0 332 1056 666
 << nmos >>
-rect 208 47 238 168
-rect 294 47 324 168
-rect 380 47 410 168
-rect 466 47 496 168
-rect 552 47 582 168
-rect 638 47 668 168
-rect 724 47 754 168
-rect 810 47 840 168
+rect 288 55 318 160
+rect 374 55 404 160
+rect 460 55 490 160
+rect 546 55 576 160
+rect 632 55 662 160
+rect 718 55 748 160
+rect 804 55 834 160
 << pmos >>
-rect 208 287 238 619
-rect 294 287 324 619
-rect 380 287 410 619
-rect 466 287 496 619
-rect 552 287 582 619
-rect 638 287 668 619
-rect 724 287 754 619
-rect 810 287 840 619
+rect 288 368 318 611
+rect 374 368 404 611
+rect 460 368 490 611
+rect 546 368 576 611
+rect 632 368 662 611
+rect 718 368 748 611
+rect 804 368 834 611
+rect 890 368 920 611
 << ndiff >>
-rect 155 116 208 168
-rect 155 82 163 116
-rect 197 82 208 116
-rect 155 47 208 82
-rect 238 124 294 168
-rect 238 90 249 124
-rect 283 90 294 124
-rect 238 47 294 90
-rect 324 116 380 168
-rect 324 82 335 116
-rect 369 82 380 116
-rect 324 47 380 82
-rect 410 124 466 168
-rect 410 90 421 124
-rect 455 90 466 124
-rect 410 47 466 90
-rect 496 116 552 168
-rect 496 82 507 116
-rect 541 82 552 116
-rect 496 47 552 82
-rect 582 124 638 168
-rect 582 90 593 124
-rect 627 90 638 124
-rect 582 47 638 90
-rect 668 116 724 168
-rect 668 82 679 116
-rect 713 82 724 116
-rect 668 47 724 82
-rect 754 124 810 168
-rect 754 90 765 124
-rect 799 90 810 124
-rect 754 47 810 90
-rect 840 116 893 168
-rect 840 82 851 116
-rect 885 82 893 116
-rect 840 47 893 82
+rect 235 124 288 160
+rect 235 90 243 124
+rect 277 90 288 124
+rect 235 55 288 90
+rect 318 124 374 160
+rect 318 90 329 124
+rect 363 90 374 124
+rect 318 55 374 90
+rect 404 124 460 160
+rect 404 90 415 124
+rect 449 90 460 124
+rect 404 55 460 90
+rect 490 124 546 160
+rect 490 90 501 124
+rect 535 90 546 124
+rect 490 55 546 90
+rect 576 124 632 160
+rect 576 90 587 124
+rect 621 90 632 124
+rect 576 55 632 90
+rect 662 124 718 160
+rect 662 90 673 124
+rect 707 90 718 124
+rect 662 55 718 90
+rect 748 124 804 160
+rect 748 90 759 124
+rect 793 90 804 124
+rect 748 55 804 90
+rect 834 124 887 160
+rect 834 90 845 124
+rect 879 90 887 124
+rect 834 55 887 90
 << pdiff >>
-rect 155 585 208 619
-rect 155 551 163 585
-rect 197 551 208 585
-rect 155 517 208 551
-rect 155 483 163 517
-rect 197 483 208 517
-rect 155 449 208 483
-rect 155 415 163 449
-rect 197 415 208 449
-rect 155 381 208 415
-rect 155 347 163 381
-rect 197 347 208 381
-rect 155 287 208 347
-rect 238 606 294 619
-rect 238 572 249 606
-rect 283 572 294 606
-rect 238 538 294 572
-rect 238 504 249 538
-rect 283 504 294 538
-rect 238 470 294 504
-rect 238 436 249 470
-rect 283 436 294 470
-rect 238 402 294 436
-rect 238 368 249 402
-rect 283 368 294 402
-rect 238 334 294 368
-rect 238 300 249 334
-rect 283 300 294 334
-rect 238 287 294 300
-rect 324 585 380 619
-rect 324 551 335 585
-rect 369 551 380 585
-rect 324 517 380 551
-rect 324 483 335 517
-rect 369 483 380 517
-rect 324 449 380 483
-rect 324 415 335 449
-rect 369 415 380 449
-rect 324 381 380 415
-rect 324 347 335 381
-rect 369 347 380 381
-rect 324 287 380 347
-rect 410 606 466 619
-rect 410 572 421 606
-rect 455 572 466 606
-rect 410 538 466 572
-rect 410 504 421 538
-rect 455 504 466 538
-rect 410 470 466 504
-rect 410 436 421 470
-rect 455 436 466 470
-rect 410 402 466 436
-rect 410 368 421 402
-rect 455 368 466 402
-rect 410 334 466 368
-rect 410 300 421 334
-rect 455 300 466 334
-rect 410 287 466 300
-rect 496 585 552 619
-rect 496 551 507 585
-rect 541 551 552 585
-rect 496 517 552 551
-rect 496 483 507 517
-rect 541 483 552 517
-rect 496 449 552 483
-rect 496 415 507 449
-rect 541 415 552 449
-rect 496 381 552 415
-rect 496 347 507 381
-rect 541 347 552 381
-rect 496 287 552 347
-rect 582 606 638 619
-rect 582 572 593 606
-rect 627 572 638 606
-rect 582 538 638 572
-rect 582 504 593 538
-rect 627 504 638 538
-rect 582 470 638 504
-rect 582 436 593 470
-rect 627 436 638 470
-rect 582 402 638 436
-rect 582 368 593 402
-rect 627 368 638 402
-rect 582 334 638 368
-rect 582 300 593 334
-rect 627 300 638 334
-rect 582 287 638 300
-rect 668 585 724 619
-rect 668 551 679 585
-rect 713 551 724 585
-rect 668 517 724 551
-rect 668 483 679 517
-rect 713 483 724 517
-rect 668 449 724 483
-rect 668 415 679 449
-rect 713 415 724 449
-rect 668 381 724 415
-rect 668 347 679 381
-rect 713 347 724 381
-rect 668 287 724 347
-rect 754 606 810 619
-rect 754 572 765 606
-rect 799 572 810 606
-rect 754 538 810 572
-rect 754 504 765 538
-rect 799 504 810 538
-rect 754 470 810 504
-rect 754 436 765 470
-rect 799 436 810 470
-rect 754 402 810 436
-rect 754 368 765 402
-rect 799 368 810 402
-rect 754 334 810 368
-rect 754 300 765 334
-rect 799 300 810 334
-rect 754 287 810 300
-rect 840 585 893 619
-rect 840 551 851 585
-rect 885 551 893 585
-rect 840 517 893 551
-rect 840 483 851 517
-rect 885 483 893 517
-rect 840 449 893 483
-rect 840 415 851 449
-rect 885 415 893 449
-rect 840 381 893 415
-rect 840 347 851 381
-rect 885 347 893 381
-rect 840 287 893 347
+rect 235 584 288 611
+rect 235 550 243 584
+rect 277 550 288 584
+rect 235 516 288 550
+rect 235 482 243 516
+rect 277 482 288 516
+rect 235 448 288 482
+rect 235 414 243 448
+rect 277 414 288 448
+rect 235 368 288 414
+rect 318 574 374 611
+rect 318 540 329 574
+rect 363 540 374 574
+rect 318 506 374 540
+rect 318 472 329 506
+rect 363 472 374 506
+rect 318 438 374 472
+rect 318 404 329 438
+rect 363 404 374 438
+rect 318 368 374 404
+rect 404 584 460 611
+rect 404 550 415 584
+rect 449 550 460 584
+rect 404 516 460 550
+rect 404 482 415 516
+rect 449 482 460 516
+rect 404 448 460 482
+rect 404 414 415 448
+rect 449 414 460 448
+rect 404 368 460 414
+rect 490 574 546 611
+rect 490 540 501 574
+rect 535 540 546 574
+rect 490 506 546 540
+rect 490 472 501 506
+rect 535 472 546 506
+rect 490 438 546 472
+rect 490 404 501 438
+rect 535 404 546 438
+rect 490 368 546 404
+rect 576 584 632 611
+rect 576 550 587 584
+rect 621 550 632 584
+rect 576 516 632 550
+rect 576 482 587 516
+rect 621 482 632 516
+rect 576 448 632 482
+rect 576 414 587 448
+rect 621 414 632 448
+rect 576 368 632 414
+rect 662 574 718 611
+rect 662 540 673 574
+rect 707 540 718 574
+rect 662 506 718 540
+rect 662 472 673 506
+rect 707 472 718 506
+rect 662 438 718 472
+rect 662 404 673 438
+rect 707 404 718 438
+rect 662 368 718 404
+rect 748 584 804 611
+rect 748 550 759 584
+rect 793 550 804 584
+rect 748 516 804 550
+rect 748 482 759 516
+rect 793 482 804 516
+rect 748 448 804 482
+rect 748 414 759 448
+rect 793 414 804 448
+rect 748 368 804 414
+rect 834 574 890 611
+rect 834 540 845 574
+rect 879 540 890 574
+rect 834 506 890 540
+rect 834 472 845 506
+rect 879 472 890 506
+rect 834 438 890 472
+rect 834 404 845 438
+rect 879 404 890 438
+rect 834 368 890 404
+rect 920 584 973 611
+rect 920 550 931 584
+rect 965 550 973 584
+rect 920 516 973 550
+rect 920 482 931 516
+rect 965 482 973 516
+rect 920 448 973 482
+rect 920 414 931 448
+rect 965 414 973 448
+rect 920 368 973 414
 << ndiffc >>
-rect 163 82 197 116
-rect 249 90 283 124
-rect 335 82 369 116
-rect 421 90 455 124
-rect 507 82 541 116
-rect 593 90 627 124
-rect 679 82 713 116
-rect 765 90 799 124
-rect 851 82 885 116
+rect 243 90 277 124
+rect 329 90 363 124
+rect 415 90 449 124
+rect 501 90 535 124
+rect 587 90 621 124
+rect 673 90 707 124
+rect 759 90 793 124
+rect 845 90 879 124
 << pdiffc >>
-rect 163 551 197 585
-rect 163 483 197 517
-rect 163 415 197 449
-rect 163 347 197 381
-rect 249 572 283 606
-rect 249 504 283 538
-rect 249 436 283 470
-rect 249 368 283 402
-rect 249 300 283 334
-rect 335 551 369 585
-rect 335 483 369 517
-rect 335 415 369 449
-rect 335 347 369 381
-rect 421 572 455 606
-rect 421 504 455 538
-rect 421 436 455 470
-rect 421 368 455 402
-rect 421 300 455 334
-rect 507 551 541 585
-rect 507 483 541 517
-rect 507 415 541 449
-rect 507 347 541 381
-rect 593 572 627 606
-rect 593 504 627 538
-rect 593 436 627 470
-rect 593 368 627 402
-rect 593 300 627 334
-rect 679 551 713 585
-rect 679 483 713 517
-rect 679 415 713 449
-rect 679 347 713 381
-rect 765 572 799 606
-rect 765 504 799 538
-rect 765 436 799 470
-rect 765 368 799 402
-rect 765 300 799 334
-rect 851 551 885 585
-rect 851 483 885 517
-rect 851 415 885 449
-rect 851 347 885 381
+rect 243 550 277 584
+rect 243 482 277 516
+rect 243 414 277 448
+rect 329 540 363 574
+rect 329 472 363 506
+rect 329 404 363 438
+rect 415 550 449 584
+rect 415 482 449 516
+rect 415 414 449 448
+rect 501 540 535 574
+rect 501 472 535 506
+rect 501 404 535 438
+rect 587 550 621 584
+rect 587 482 621 516
+rect 587 414 621 448
+rect 673 540 707 574
+rect 673 472 707 506
+rect 673 404 707 438
+rect 759 550 793 584
+rect 759 482 793 516
+rect 759 414 793 448
+rect 845 540 879 574
+rect 845 472 879 506
+rect 845 404 879 438
+rect 931 550 965 584
+rect 931 482 965 516
+rect 931 414 965 448
 << psubdiff >>
-rect 27 160 61 185
-rect 27 101 61 126
+rect 101 183 135 231
+rect 101 101 135 149
 << nsubdiff >>
-rect 36 515 70 565
-rect 36 447 70 481
-rect 36 363 70 413
+rect 101 516 135 565
+rect 101 433 135 482
 << psubdiffcont >>
-rect 27 126 61 160
+rect 101 149 135 183
 << nsubdiffcont >>
-rect 36 481 70 515
-rect 36 413 70 447
+rect 101 482 135 516
 << poly >>
-rect 208 619 238 645
-rect 294 619 324 645
-rect 380 619 410 645
-rect 466 619 496 645
-rect 552 619 582 645
-rect 638 619 668 645
-rect 724 619 754 645
-rect 810 619 840 645
-rect 208 256 238 287
-rect 168 240 238 256
-rect 168 206 178 240
-rect 212 238 238 240
-rect 294 238 324 287
-rect 380 238 410 287
-rect 466 238 496 287
-rect 552 238 582 287
-rect 638 238 668 287
-rect 724 238 754 287
-rect 810 238 840 287
-rect 212 208 840 238
-rect 212 206 238 208
-rect 168 190 238 206
-rect 208 168 238 190
-rect 294 168 324 208
-rect 380 168 410 208
-rect 466 168 496 208
-rect 552 168 582 208
-rect 638 168 668 208
-rect 724 168 754 208
-rect 810 168 840 208
-rect 208 21 238 47
-rect 294 21 324 47
-rect 380 21 410 47
-rect 466 21 496 47
-rect 552 21 582 47
-rect 638 21 668 47
-rect 724 21 754 47
-rect 810 21 840 47
+rect 288 611 318 637
+rect 374 611 404 637
+rect 460 611 490 637
+rect 546 611 576 637
+rect 632 611 662 637
+rect 718 611 748 637
+rect 804 611 834 637
+rect 890 611 920 637
+rect 288 337 318 368
+rect 248 321 318 337
+rect 248 287 258 321
+rect 292 319 318 321
+rect 374 319 404 368
+rect 460 319 490 368
+rect 546 319 576 368
+rect 632 319 662 368
+rect 718 319 748 368
+rect 804 319 834 368
+rect 890 319 920 368
+rect 292 289 920 319
+rect 292 287 318 289
+rect 248 271 318 287
+rect 288 160 318 271
+rect 374 160 404 289
+rect 460 160 490 289
+rect 546 160 576 289
+rect 632 160 662 289
+rect 718 160 748 289
+rect 804 160 834 289
+rect 288 29 318 55
+rect 374 29 404 55
+rect 460 29 490 55
+rect 546 29 576 55
+rect 632 29 662 55
+rect 718 29 748 55
+rect 804 29 834 55
 << polycont >>
-rect 178 206 212 240
+rect 258 287 292 321
 << locali >>
-rect 36 647 70 649
-rect 36 515 70 613
-rect 36 447 70 481
-rect 36 397 70 413
-rect 163 647 197 649
-rect 335 647 369 649
-rect 163 585 197 613
-rect 163 517 197 551
-rect 163 449 197 483
-rect 163 381 197 415
-rect 163 331 197 347
-rect 249 606 283 622
-rect 249 538 283 572
-rect 249 470 283 504
-rect 249 402 283 436
-rect 249 334 283 368
-rect 507 647 541 649
-rect 335 585 369 613
-rect 335 517 369 551
-rect 335 449 369 483
-rect 335 381 369 415
-rect 335 331 369 347
-rect 421 606 455 622
-rect 421 538 455 572
-rect 421 470 455 504
-rect 421 402 455 436
-rect 421 334 455 368
-rect 249 276 283 300
-rect 679 647 713 649
-rect 507 585 541 613
-rect 507 517 541 551
-rect 507 449 541 483
-rect 507 381 541 415
-rect 507 331 541 347
-rect 593 606 627 622
-rect 593 538 627 572
-rect 593 470 627 504
-rect 593 402 627 436
-rect 593 334 627 368
-rect 421 276 455 300
-rect 851 647 885 649
-rect 679 585 713 613
-rect 679 517 713 551
-rect 679 449 713 483
-rect 679 381 713 415
-rect 679 331 713 347
-rect 765 606 799 622
-rect 765 538 799 572
-rect 765 470 799 504
-rect 765 402 799 436
-rect 765 334 799 368
-rect 593 276 627 300
-rect 851 585 885 613
-rect 851 517 885 551
-rect 851 449 885 483
-rect 851 381 885 415
-rect 851 331 885 347
-rect 765 276 799 300
-rect 127 240 212 276
-rect 127 206 178 240
-rect 127 190 212 206
-rect 249 190 799 276
-rect 27 160 61 176
-rect 27 53 61 126
-rect 27 17 61 19
-rect 163 116 197 132
-rect 163 53 197 82
-rect 249 124 283 190
-rect 249 74 283 90
-rect 335 116 369 132
-rect 163 17 197 19
-rect 335 53 369 82
-rect 421 124 455 190
-rect 421 74 455 90
-rect 507 116 541 132
-rect 335 17 369 19
-rect 507 53 541 82
-rect 593 124 627 190
-rect 593 74 627 90
-rect 679 116 713 132
-rect 507 17 541 19
-rect 679 53 713 82
-rect 765 124 799 190
-rect 765 74 799 90
-rect 851 116 885 132
-rect 679 17 713 19
-rect 851 53 885 82
-rect 851 17 885 19
+rect 0 649 31 683
+rect 65 649 127 683
+rect 161 649 223 683
+rect 257 649 319 683
+rect 353 649 415 683
+rect 449 649 511 683
+rect 545 649 607 683
+rect 641 649 703 683
+rect 737 649 799 683
+rect 833 649 895 683
+rect 929 649 991 683
+rect 1025 649 1056 683
+rect 101 516 135 649
+rect 101 466 135 482
+rect 243 584 277 649
+rect 243 516 277 550
+rect 243 448 277 482
+rect 243 398 277 414
+rect 329 574 363 590
+rect 329 506 363 540
+rect 329 438 363 472
+rect 329 350 363 404
+rect 415 584 449 649
+rect 415 516 449 550
+rect 415 448 449 482
+rect 415 398 449 414
+rect 501 574 535 590
+rect 501 506 535 540
+rect 501 438 535 472
+rect 501 350 535 404
+rect 587 584 621 649
+rect 587 516 621 550
+rect 587 448 621 482
+rect 587 398 621 414
+rect 673 574 707 590
+rect 673 506 707 540
+rect 673 438 707 472
+rect 673 350 707 404
+rect 759 584 793 649
+rect 759 516 793 550
+rect 759 448 793 482
+rect 759 398 793 414
+rect 845 574 879 590
+rect 845 506 879 540
+rect 845 438 879 472
+rect 845 350 879 404
+rect 931 584 965 649
+rect 931 516 965 550
+rect 931 448 965 482
+rect 931 398 965 414
+rect 223 321 292 350
+rect 223 287 258 321
+rect 223 271 292 287
+rect 329 271 879 350
+rect 101 183 135 199
+rect 101 17 135 149
+rect 243 124 277 140
+rect 243 17 277 90
+rect 329 124 363 271
+rect 329 74 363 90
+rect 415 124 449 140
+rect 415 17 449 90
+rect 501 124 535 271
+rect 501 74 535 90
+rect 587 124 621 140
+rect 587 17 621 90
+rect 673 124 707 271
+rect 673 74 707 90
+rect 759 124 793 140
+rect 759 17 793 90
+rect 845 124 879 271
+rect 845 74 879 90
+rect 0 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 319 17
+rect 353 -17 415 17
+rect 449 -17 511 17
+rect 545 -17 607 17
+rect 641 -17 703 17
+rect 737 -17 799 17
+rect 833 -17 895 17
+rect 929 -17 991 17
+rect 1025 -17 1056 17
 << viali >>
-rect 36 613 70 647
-rect 163 613 197 647
-rect 335 613 369 647
-rect 507 613 541 647
-rect 679 613 713 647
-rect 851 613 885 647
-rect 27 19 61 53
-rect 163 19 197 53
-rect 335 19 369 53
-rect 507 19 541 53
-rect 679 19 713 53
-rect 851 19 885 53
+rect 31 649 65 683
+rect 127 649 161 683
+rect 223 649 257 683
+rect 319 649 353 683
+rect 415 649 449 683
+rect 511 649 545 683
+rect 607 649 641 683
+rect 703 649 737 683
+rect 799 649 833 683
+rect 895 649 929 683
+rect 991 649 1025 683
+rect 31 -17 65 17
+rect 127 -17 161 17
+rect 223 -17 257 17
+rect 319 -17 353 17
+rect 415 -17 449 17
+rect 511 -17 545 17
+rect 607 -17 641 17
+rect 703 -17 737 17
+rect 799 -17 833 17
+rect 895 -17 929 17
+rect 991 -17 1025 17
 << metal1 >>
-rect 0 647 960 725
-rect 0 613 36 647
-rect 70 613 163 647
-rect 197 613 335 647
-rect 369 613 507 647
-rect 541 613 679 647
-rect 713 613 851 647
-rect 885 613 960 647
-rect 0 607 960 613
-rect 0 53 960 59
-rect 0 19 27 53
-rect 61 19 163 53
-rect 197 19 335 53
-rect 369 19 507 53
-rect 541 19 679 53
-rect 713 19 851 53
-rect 885 19 960 53
-rect 0 -59 960 19
+rect 0 683 1056 725
+rect 0 649 31 683
+rect 65 649 127 683
+rect 161 649 223 683
+rect 257 649 319 683
+rect 353 649 415 683
+rect 449 649 511 683
+rect 545 649 607 683
+rect 641 649 703 683
+rect 737 649 799 683
+rect 833 649 895 683
+rect 929 649 991 683
+rect 1025 649 1056 683
+rect 0 607 1056 649
+rect 0 17 1056 59
+rect 0 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 319 17
+rect 353 -17 415 17
+rect 449 -17 511 17
+rect 545 -17 607 17
+rect 641 -17 703 17
+rect 737 -17 799 17
+rect 833 -17 895 17
+rect 929 -17 991 17
+rect 1025 -17 1056 17
+rect 0 -59 1056 -17
 << labels >>
-rlabel locali 127 190 212 276 0 A
+rlabel locali 223 271 292 350 0 A
 port 1 nsew signal input
-rlabel locali 249 190 799 276 0 Y
+rlabel locali 329 271 879 350 0 Y
 port 2 nsew signal output
-rlabel metal1 0 607 960 725 0 VPWR
+rlabel metal1 0 607 1056 725 0 VPWR
 port 3 nsew power bidirectional
-rlabel metal1 0 -59 960 59 0 VGND
+rlabel metal1 0 -59 1056 59 0 VGND
 port 4 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 960 666
+string FIXED_BBOX 0 0 1056 666
 string LEFclass CORE
 string LEFsite weft9t
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 338 95 590 95 76 960 262 0 0 960 76
-string MASKHINTS_PSDM 0 590 960 666 95 338 960 590 0 262 960 338 0 76 95 262
+string MASKHINTS_NSDM 76 408 160 590 0 256 1056 332 0 76 76 256 160 76 1056 256 0 0 1056 76
+string MASKHINTS_PSDM 0 590 1056 666 0 408 76 590 160 408 1056 590 0 332 1056 408 76 76 160 256
 << end >>

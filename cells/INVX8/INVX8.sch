@@ -16,7 +16,7 @@ C {devices/iopin.sym} -280 -80 0 0 {name=p3 lab=VPWR sim_pinnumber=3}
 C {devices/iopin.sym} -280 -40 0 0 {name=p4 lab=VGND sim_pinnumber=4}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -80 0 0 {name=MP1
 L=0.15
-W=1.66
+W=1.215
 nf=1
 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -29,9 +29,9 @@ model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=MN1
 L=0.15
-W=0.605
+W=0.525
 nf=1
-mult=8
+mult=7
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -15,7 +15,7 @@ module INVX8 (
     not (Y, A);
 
     specify
-        (A -=> Y) = (0.0529, 0.0547);
+        (A -=> Y) = (0.0547, 0.0564);
     endspecify
 
 endmodule

@@ -5,7 +5,7 @@ MACRO TAP
   CLASS CORE WELLTAP ;
   FOREIGN TAP ;
   ORIGIN 0.000 0.000 ;
-  SIZE 0.960 BY 3.330 ;
+  SIZE 1.440 BY 3.330 ;
   SYMMETRY X Y ;
   SITE weft9t ;
   PIN VPWR
@@ -13,10 +13,10 @@ MACRO TAP
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 0.180 1.985 0.350 3.245 ;
-        RECT 0.610 1.985 0.780 3.245 ;
+        RECT 0.000 3.245 1.440 3.415 ;
+        RECT 0.635 2.330 0.805 3.245 ;
       LAYER met1 ;
-        RECT 0.000 3.035 0.960 3.625 ;
+        RECT 0.000 3.035 1.440 3.625 ;
     END
   END VPWR
   PIN VGND
@@ -24,10 +24,10 @@ MACRO TAP
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 0.135 0.085 0.305 0.880 ;
-        RECT 0.655 0.085 0.825 0.880 ;
+        RECT 0.635 0.085 0.805 0.995 ;
+        RECT 0.000 -0.085 1.440 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.295 0.960 0.295 ;
+        RECT 0.000 -0.295 1.440 0.295 ;
     END
   END VGND
 END TAP

@@ -3,66 +3,64 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << nwell >>
-rect 0 244 192 666
+rect 0 332 288 666
 << psubdiff >>
-rect 27 160 165 185
-rect 61 126 131 160
-rect 27 101 165 126
+rect 101 183 187 231
+rect 101 149 127 183
+rect 161 149 187 183
+rect 101 101 187 149
 << nsubdiff >>
-rect 36 515 156 565
-rect 70 481 122 515
-rect 36 447 156 481
-rect 70 413 122 447
-rect 36 363 156 413
+rect 101 516 187 565
+rect 101 482 127 516
+rect 161 482 187 516
+rect 101 433 187 482
 << psubdiffcont >>
-rect 27 126 61 160
-rect 131 126 165 160
+rect 127 149 161 183
 << nsubdiffcont >>
-rect 36 481 70 515
-rect 122 481 156 515
-rect 36 413 70 447
-rect 122 413 156 447
+rect 127 482 161 516
 << locali >>
-rect 36 647 70 649
-rect 36 515 70 613
-rect 36 447 70 481
-rect 36 397 70 413
-rect 122 647 156 649
-rect 122 515 156 613
-rect 122 447 156 481
-rect 122 397 156 413
-rect 27 160 61 176
-rect 27 53 61 126
-rect 27 17 61 19
-rect 131 160 165 176
-rect 131 53 165 126
-rect 131 17 165 19
+rect 0 649 31 683
+rect 65 649 127 683
+rect 161 649 223 683
+rect 257 649 288 683
+rect 127 516 161 649
+rect 127 466 161 482
+rect 127 183 161 199
+rect 127 17 161 149
+rect 0 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 288 17
 << viali >>
-rect 36 613 70 647
-rect 122 613 156 647
-rect 27 19 61 53
-rect 131 19 165 53
+rect 31 649 65 683
+rect 127 649 161 683
+rect 223 649 257 683
+rect 31 -17 65 17
+rect 127 -17 161 17
+rect 223 -17 257 17
 << metal1 >>
-rect 0 647 192 725
-rect 0 613 36 647
-rect 70 613 122 647
-rect 156 613 192 647
-rect 0 607 192 613
-rect 0 53 192 59
-rect 0 19 27 53
-rect 61 19 131 53
-rect 165 19 192 53
-rect 0 -59 192 19
+rect 0 683 288 725
+rect 0 649 31 683
+rect 65 649 127 683
+rect 161 649 223 683
+rect 257 649 288 683
+rect 0 607 288 649
+rect 0 17 288 59
+rect 0 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 288 17
+rect 0 -59 288 -17
 << labels >>
-rlabel metal1 0 607 192 725 0 VPWR
+rlabel metal1 0 607 288 725 0 VPWR
 port 1 nsew power bidirectional
-rlabel metal1 0 -59 192 59 0 VGND
+rlabel metal1 0 -59 288 59 0 VGND
 port 2 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 192 666
+string FIXED_BBOX 0 0 288 666
 string LEFclass CORE WELLTAP
 string LEFsite weft9t
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 338 192 590 0 0 192 76
-string MASKHINTS_PSDM 0 590 192 666 0 76 192 338
+string MASKHINTS_NSDM 76 408 212 590 0 256 288 332 0 76 76 256 212 76 288 256 0 0 288 76
+string MASKHINTS_PSDM 0 590 288 666 0 408 76 590 212 408 288 590 0 332 288 408 76 76 212 256
 << end >>

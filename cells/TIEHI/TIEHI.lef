@@ -11,12 +11,12 @@ MACRO TIEHI
   PIN HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.439900 ;
+    ANTENNADIFFAREA 0.321975 ;
     PORT
       LAYER li1 ;
-        RECT 1.310 2.490 1.480 2.955 ;
-        RECT 1.310 2.320 1.765 2.490 ;
-        RECT 1.310 1.605 1.480 2.320 ;
+        RECT 1.470 2.490 1.640 2.970 ;
+        RECT 1.470 2.320 1.765 2.490 ;
+        RECT 1.470 1.960 1.640 2.320 ;
     END
   END HI
   PIN VPWR
@@ -24,8 +24,9 @@ MACRO TIEHI
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 0.180 1.985 0.350 3.245 ;
-        RECT 0.880 1.605 1.050 3.245 ;
+        RECT 0.000 3.245 1.920 3.415 ;
+        RECT 0.505 2.330 0.675 3.245 ;
+        RECT 1.040 1.960 1.210 3.245 ;
       LAYER met1 ;
         RECT 0.000 3.035 1.920 3.625 ;
     END
@@ -35,16 +36,17 @@ MACRO TIEHI
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 0.135 0.085 0.305 0.880 ;
-        RECT 0.880 0.085 1.050 0.660 ;
+        RECT 0.505 0.085 0.675 0.995 ;
+        RECT 1.040 0.085 1.210 0.670 ;
+        RECT 0.000 -0.085 1.920 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.295 1.920 0.295 ;
     END
   END VGND
   OBS
       LAYER li1 ;
-        RECT 0.955 0.950 1.480 1.280 ;
-        RECT 1.310 0.370 1.480 0.950 ;
+        RECT 1.115 1.355 1.640 1.685 ;
+        RECT 1.470 0.340 1.640 1.355 ;
   END
 END TIEHI
 END LIBRARY

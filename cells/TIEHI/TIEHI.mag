@@ -3,129 +3,130 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << nwell >>
-rect 0 244 384 666
+rect 0 332 384 666
 << nmos >>
-rect 221 47 251 168
+rect 253 55 283 147
 << pmos >>
-rect 221 287 251 619
+rect 253 368 283 611
 << ndiff >>
-rect 168 116 221 168
-rect 168 82 176 116
-rect 210 82 221 116
-rect 168 47 221 82
-rect 251 124 304 168
-rect 251 90 262 124
-rect 296 90 304 124
-rect 251 47 304 90
+rect 200 118 253 147
+rect 200 84 208 118
+rect 242 84 253 118
+rect 200 55 253 84
+rect 283 118 336 147
+rect 283 84 294 118
+rect 328 84 336 118
+rect 283 55 336 84
 << pdiff >>
-rect 168 575 221 619
-rect 168 541 176 575
-rect 210 541 221 575
-rect 168 507 221 541
-rect 168 473 176 507
-rect 210 473 221 507
-rect 168 439 221 473
-rect 168 405 176 439
-rect 210 405 221 439
-rect 168 371 221 405
-rect 168 337 176 371
-rect 210 337 221 371
-rect 168 287 221 337
-rect 251 575 304 619
-rect 251 541 262 575
-rect 296 541 304 575
-rect 251 507 304 541
-rect 251 473 262 507
-rect 296 473 304 507
-rect 251 439 304 473
-rect 251 405 262 439
-rect 296 405 304 439
-rect 251 371 304 405
-rect 251 337 262 371
-rect 296 337 304 371
-rect 251 287 304 337
+rect 200 578 253 611
+rect 200 544 208 578
+rect 242 544 253 578
+rect 200 510 253 544
+rect 200 476 208 510
+rect 242 476 253 510
+rect 200 442 253 476
+rect 200 408 208 442
+rect 242 408 253 442
+rect 200 368 253 408
+rect 283 578 336 611
+rect 283 544 294 578
+rect 328 544 336 578
+rect 283 510 336 544
+rect 283 476 294 510
+rect 328 476 336 510
+rect 283 442 336 476
+rect 283 408 294 442
+rect 328 408 336 442
+rect 283 368 336 408
 << ndiffc >>
-rect 176 82 210 116
-rect 262 90 296 124
+rect 208 84 242 118
+rect 294 84 328 118
 << pdiffc >>
-rect 176 541 210 575
-rect 176 473 210 507
-rect 176 405 210 439
-rect 176 337 210 371
-rect 262 541 296 575
-rect 262 473 296 507
-rect 262 405 296 439
-rect 262 337 296 371
+rect 208 544 242 578
+rect 208 476 242 510
+rect 208 408 242 442
+rect 294 544 328 578
+rect 294 476 328 510
+rect 294 408 328 442
 << psubdiff >>
-rect 27 160 61 185
-rect 27 101 61 126
+rect 101 183 135 231
+rect 101 101 135 149
 << nsubdiff >>
-rect 36 515 70 565
-rect 36 447 70 481
-rect 36 363 70 413
+rect 101 516 135 565
+rect 101 433 135 482
 << psubdiffcont >>
-rect 27 126 61 160
+rect 101 149 135 183
 << nsubdiffcont >>
-rect 36 481 70 515
-rect 36 413 70 447
+rect 101 482 135 516
 << poly >>
-rect 221 619 251 645
-rect 221 256 251 287
-rect 181 240 251 256
-rect 181 206 191 240
-rect 225 206 251 240
-rect 181 190 251 206
-rect 221 168 251 190
-rect 221 21 251 47
+rect 253 611 283 637
+rect 253 337 283 368
+rect 213 321 283 337
+rect 213 287 223 321
+rect 257 287 283 321
+rect 213 271 283 287
+rect 253 147 283 271
+rect 253 29 283 55
 << polycont >>
-rect 191 206 225 240
+rect 223 287 257 321
 << locali >>
-rect 36 647 70 649
-rect 36 515 70 613
-rect 36 447 70 481
-rect 36 397 70 413
-rect 176 647 210 649
-rect 176 575 210 613
-rect 176 507 210 541
-rect 176 439 210 473
-rect 176 371 210 405
-rect 176 321 210 337
-rect 262 575 296 591
-rect 262 507 296 541
-rect 296 473 353 498
-rect 262 464 353 473
-rect 262 439 296 464
-rect 262 371 296 405
-rect 262 321 296 337
-rect 191 240 296 256
-rect 225 206 296 240
-rect 191 190 296 206
-rect 27 160 61 176
-rect 27 53 61 126
-rect 27 17 61 19
-rect 176 116 210 132
-rect 176 53 210 82
-rect 262 124 296 190
-rect 262 74 296 90
-rect 176 17 210 19
+rect 0 649 31 683
+rect 65 649 127 683
+rect 161 649 223 683
+rect 257 649 319 683
+rect 353 649 384 683
+rect 101 516 135 649
+rect 101 466 135 482
+rect 208 578 242 649
+rect 208 510 242 544
+rect 208 442 242 476
+rect 208 392 242 408
+rect 294 578 328 594
+rect 294 510 328 544
+rect 328 476 353 498
+rect 294 464 353 476
+rect 294 442 328 464
+rect 294 392 328 408
+rect 223 321 328 337
+rect 257 287 328 321
+rect 223 271 328 287
+rect 101 183 135 199
+rect 101 17 135 149
+rect 208 118 242 134
+rect 208 17 242 84
+rect 294 118 328 271
+rect 294 68 328 84
+rect 0 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 319 17
+rect 353 -17 384 17
 << viali >>
-rect 36 613 70 647
-rect 176 613 210 647
-rect 27 19 61 53
-rect 176 19 210 53
+rect 31 649 65 683
+rect 127 649 161 683
+rect 223 649 257 683
+rect 319 649 353 683
+rect 31 -17 65 17
+rect 127 -17 161 17
+rect 223 -17 257 17
+rect 319 -17 353 17
 << metal1 >>
-rect 0 647 384 725
-rect 0 613 36 647
-rect 70 613 176 647
-rect 210 613 384 647
-rect 0 607 384 613
-rect 0 53 384 59
-rect 0 19 27 53
-rect 61 19 176 53
-rect 210 19 384 53
-rect 0 -59 384 19
+rect 0 683 384 725
+rect 0 649 31 683
+rect 65 649 127 683
+rect 161 649 223 683
+rect 257 649 319 683
+rect 353 649 384 683
+rect 0 607 384 649
+rect 0 17 384 59
+rect 0 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 319 17
+rect 353 -17 384 17
+rect 0 -59 384 -17
 << labels >>
-rlabel locali 262 464 353 498 0 HI
+rlabel locali 294 464 353 498 0 HI
 port 1 nsew signal output
 rlabel metal1 0 607 384 725 0 VPWR
 port 2 nsew power bidirectional
@@ -136,6 +137,6 @@ string FIXED_BBOX 0 0 384 666
 string LEFclass CORE TIEHIGH
 string LEFsite weft9t
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 338 95 590 95 76 384 262 0 0 384 76
-string MASKHINTS_PSDM 0 590 384 666 95 338 384 590 0 262 384 338 0 76 95 262
+string MASKHINTS_NSDM 76 408 160 590 0 256 384 332 0 76 76 256 160 76 384 256 0 0 384 76
+string MASKHINTS_PSDM 0 590 384 666 0 408 76 590 160 408 384 590 0 332 384 408 76 76 160 256
 << end >>

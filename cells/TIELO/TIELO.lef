@@ -11,12 +11,12 @@ MACRO TIELO
   PIN LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.160325 ;
+    ANTENNADIFFAREA 0.121900 ;
     PORT
       LAYER li1 ;
-        RECT 1.310 0.640 1.480 0.660 ;
-        RECT 1.310 0.470 1.765 0.640 ;
-        RECT 1.310 0.330 1.480 0.470 ;
+        RECT 1.470 0.640 1.640 0.670 ;
+        RECT 1.470 0.470 1.765 0.640 ;
+        RECT 1.470 0.340 1.640 0.470 ;
     END
   END LO
   PIN VPWR
@@ -24,8 +24,9 @@ MACRO TIELO
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 0.180 1.985 0.350 3.245 ;
-        RECT 0.880 1.605 1.050 3.245 ;
+        RECT 0.000 3.245 1.920 3.415 ;
+        RECT 0.505 2.330 0.675 3.245 ;
+        RECT 1.040 1.960 1.210 3.245 ;
       LAYER met1 ;
         RECT 0.000 3.035 1.920 3.625 ;
     END
@@ -35,16 +36,17 @@ MACRO TIELO
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 0.135 0.085 0.305 0.880 ;
-        RECT 0.880 0.085 1.050 0.660 ;
+        RECT 0.505 0.085 0.675 0.995 ;
+        RECT 1.040 0.085 1.210 0.670 ;
+        RECT 0.000 -0.085 1.920 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.295 1.920 0.295 ;
     END
   END VGND
   OBS
       LAYER li1 ;
-        RECT 1.310 1.280 1.480 3.110 ;
-        RECT 0.955 0.950 1.480 1.280 ;
+        RECT 1.470 1.685 1.640 2.950 ;
+        RECT 1.115 1.355 1.640 1.685 ;
   END
 END TIELO
 END LIBRARY

@@ -51,7 +51,7 @@ The generator itself is `bin/weft`:
 | `bin/weft gen clkbuf -drive D -stages S` | the same with S stages; S must be even and have an entry under D in the sizing table |
 | `bin/weft gen tiehi` | TIEHI, whose output HI is tied to VPWR through a pfet |
 | `bin/weft gen tielo` | TIELO, whose output LO is tied to VGND through an nfet |
-| `bin/weft gen tap` | TAP, two sites of well and substrate taps |
+| `bin/weft gen tap` | TAP, three sites of well and substrate taps |
 | `bin/weft gen fill -width N` | FILLXN, N sites of rails, well and implants |
 | `bin/weft check CELL ...` | runs the template check on each CELL, then signoff's drawn checks, and prints the items of each CELL |
 | `bin/weft check -template CELL ...` | runs the template check alone |
@@ -200,7 +200,7 @@ A clock buffer cannot be sized stage by stage for equal rise and fall. At a 1.5 
 
 A clock buffer switches every cycle, so among the sizings that balance, the study takes the one that draws the least energy. The study is `bench/sizing/clkbuf.tcl`. Each candidate is built with `::weft::cells::buffer` into its own folder under `build/sizing/clkbuf/XD/`, extracted with `signoff extract` (with `-D cells=` pointing `signoff/weft.toml` at the folder), and run through the balance bench at both CI corners with the corner's model header, as signoff runs it. A candidate's score is the larger worst_pct of the two corners, and a candidate above 10% is never chosen. Among the candidates within 9%, the least energy per cycle wins, then the smaller area, the shorter small-load delay (the mean of rise and fall at TT, 0.1225 ns and 0.5 fF) and the earlier candidate. When none is within 9%, the least score wins.
 
-The energy per cycle is read from the candidate's own TT balance table at 0.1224745 ns, at the energy load: the input capacitance of 4 units of the candidate's output stage. That is four times INVX1's A capacitance in the committed TT Liberty, scaled by the output stage's N plus P width against the unit's, 11.54 fF for an output stage of 0.605 um and 1.430 um a unit. The energy is linear in load between the two table loads around it, and it is the rise plus the fall energy plus C VDD^2 at 1.80 V, the sum that bench/char's README explains. `tests/study_energy.test` holds each chosen cell's figure, from the study's own table, within 2% of the same sum from the committed Liberty.
+The energy per cycle is read from the candidate's own TT balance table at 0.1224745 ns, at the energy load: the input capacitance of 4 units of the candidate's output stage. That is four times INVX1's A capacitance in the committed TT Liberty, scaled by the output stage's N plus P width against the unit's, 11.54 fF for an output stage of 0.605 um and 1.430 um a unit. The energy is linear in load between the two table loads around it, and it is the rise plus the fall energy plus C VDD^2 at 1.80 V, the sum that bench/char's README explains. `tests/study_energy.test` holds the same figure, from the balance bench's TT table of each clock buffer as now drawn, within 2% of the same sum from the committed Liberty.
 
 Each drive has its own coarse grid (`coarse` in `bench/sizing/clkbuf_study.tcl`). Both cover long-channel loads, longer first-stage gates and two first-stage devices in series. Drive 4's grid starts with the current two-stage entry, and drive 16's also tries first stages of 4, 2 and 1 units. A series first stage takes N 0.550 um a unit, which keeps the switching point of the single pair, as the table of bench/sizing/README.md shows. From the leader of each first-stage family (its units and its stack) whose worst is within 15%, a pattern search then tries one step up and one step down on every stage's P width, the first stage's N width, the load, the first gate's length and the load's gate length. It halves the steps (from 80 nm, 40 nm, 1 unit, 50 nm and 200 nm, down to 20 nm, 10 nm, 0.5 units, 25 nm and 100 nm) when no neighbour leads, and `-rounds` limits the rounds of each family. Candidates run `-jobs` at a time (default 4), each in its own folder with one ngspice thread, in a fixed order.
 
@@ -290,14 +290,14 @@ A tie cell gives a constant to an input that a design ties off, so that no gate 
 
 Both devices are one unit, L 0.15 um, and the cell is four sites wide, as INVX1. The layout is the inverter's: one poly gate crosses both devices and is contacted between the bands. The diode-connected device's drain runs into the gate pad, which is no pin, while the output device's drain stands alone, clear of the pad, and carries the output pin on li1. The pin is an li1 bar on the met1 track nearest the middle of the drain's contacts, and it reaches to the next li1 track.
 
-The output must stay within 100 mV of its rail with 64 INVX1 inputs and 10 uA on it, which the tie bench below checks. One unit meets that with room to spare. In `signoff run signoff/weft.toml` on the commit that drew the tie cells, the rows `tiehi_level` and `tielo_level` read, on the RC-extracted cells:
+The output must stay within 100 mV of its rail with 64 INVX1 inputs and 10 uA on it, which the tie bench below checks. One unit meets that with room to spare. In `signoff run signoff/weft.toml` on the cells drawn on template 2 (unit N 0.46 um, P 1.215 um), the rows `tiehi_level` and `tielo_level` read, on the RC-extracted cells:
 
 | corner | VPWR - V(HI) | V(LO) |
 |---|---|---|
-| tt_025C_1v80 | 26.6 mV | 20.3 mV |
-| ss_100C_1v60 | 32.9 mV | 30.5 mV |
+| tt_025C_1v80 | 34.65 mV | 26.16 mV |
+| ss_100C_1v60 | 43.58 mV | 40.62 mV |
 
-At TT, a lone device as the extraction writes it (without the schematic's `nrd` and `nrs`), with its gate at the far rail and 10 mV across it, has 2.10 kohm for the pfet and 1.56 kohm for the nfet. That is 21.0 mV and 15.6 mV at 10 uA, and the extracted wiring adds the rest.
+On the first template's unit (N 0.605 um, P 1.66 um) the same rows read 26.6 mV and 20.3 mV at TT. There, a lone device as the extraction writes it (without the schematic's `nrd` and `nrs`), with its gate at the far rail and 10 mV across it, had 2.10 kohm for the pfet and 1.56 kohm for the nfet, that is 21.0 mV and 15.6 mV at 10 uA, and the extracted wiring added the rest. The narrower unit of template 2 raises both levels about in proportion to its widths.
 
 `weft char` extracts a tie and simulates its operating point alone. With the output open, no junction in the extracted tie is biased, and its supply current lies below what the operating point resolves (ngspice's default current tolerance of 1 pA, which is 0.0018 nW at 1.8 V). Its `cell_leakage_power` is therefore written as 0. A tie that returns more than that to its supply stops the run. A tie has no timing group, and its Verilog model is an `assign` of the constant (`assign HI = 1'b1;`) with no `specify` block.
 
@@ -391,16 +391,16 @@ While you work on a clock buffer, `signoff sim` runs the bench alone at one corn
 
 | cell | corner | worst_pct | misses | clock_worst_pct |
 |---|---|---|---|---|
-| CLKBUFX4 | tt_025C_1v80 | 8.38 | 0 | 7.05 |
-| CLKBUFX4 | ss_100C_1v60 | 8.94 | 0 | 3.99 |
+| CLKBUFX4 | tt_025C_1v80 | 7.70 | 0 | 7.70 |
+| CLKBUFX4 | ss_100C_1v60 | 12.59 | 5 | 4.01 |
 | sky130_fd_sc_hd__clkbuf_4 | tt_025C_1v80 | 44.5 | 35 | 32.4 |
 | sky130_fd_sc_hd__clkbuf_4 | ss_100C_1v60 | 22.8 | 13 | 22.8 |
-| CLKBUFX16 | tt_025C_1v80 | 8.24 | 0 | 8.24 |
-| CLKBUFX16 | ss_100C_1v60 | 8.90 | 0 | 3.28 |
+| CLKBUFX16 | tt_025C_1v80 | 10.58 | 4 | 10.58 |
+| CLKBUFX16 | ss_100C_1v60 | 9.39 | 0 | 5.97 |
 | sky130_fd_sc_hd__clkbuf_16 | tt_025C_1v80 | 61.9 | 42 | 38.8 |
 | sky130_fd_sc_hd__clkbuf_16 | ss_100C_1v60 | 31.1 | 41 | 31.1 |
 
-The weft rows come from `signoff run signoff/weft.toml` on the commit that drew CLKBUFX16, and the kit's rows from `tclsh bench/char/balance_kit.tcl` and `tclsh bench/char/balance_kit.tcl sky130_fd_sc_hd__clkbuf_16`. The loads of weft's grid run to 0.18 pF a unit of drive (0.72 pF for CLKBUFX4 and 2.88 pF for CLKBUFX16), past the kit's largest, so the two grids share the slews but not the largest loads.
+The weft rows come from `signoff run signoff/weft.toml` on the cells drawn on template 2 from the first template's sizing entries. Three of the rows miss the 10% limit (CLKBUFX4 at SS, CLKBUFX16 at TT over the table and over the clock range), and stand in `signoff/pending` until the clock buffer study sizes both cells again on the new unit. On the first template the same entries gave 8.38% and 8.94% for CLKBUFX4 and 8.24% and 8.90% for CLKBUFX16 at TT and SS. The kit's rows from `tclsh bench/char/balance_kit.tcl` and `tclsh bench/char/balance_kit.tcl sky130_fd_sc_hd__clkbuf_16`. The loads of weft's grid run to 0.18 pF a unit of drive (0.72 pF for CLKBUFX4 and 2.88 pF for CLKBUFX16), past the kit's largest, so the two grids share the slews but not the largest loads.
 
 ### Targets against the kit's clock buffers
 
@@ -416,17 +416,17 @@ The clock buffers carry three targets of the project's own against the kit's hd 
 
 `signoff/weft.toml` runs it as the benches `kit_clkbufx4` and `kit_clkbufx16`, under six `[[spec]]` rows with `stretch = true` and `corners = ["tt_025C_1v80"]` (clkbufx4_energy_kit, clkbufx4_area_kit, clkbufx4_edge_kit and the same for clkbufx16). Every sign-off measures and prints them, and none gates it. `tests/kit.test` holds the bench's delays within 1% of a plain `.meas` deck at the same point, and its energy sums against hand calculations that a doubled edge or a missing C VDD^2 would fail.
 
-On the run of `signoff run signoff/weft.toml` on the commit that drew CLKBUFX16, with the energy loads 11.54 fF (CLKBUFX4) and 11.52 fF (CLKBUFX16), the bench printed:
+On the run of `signoff run signoff/weft.toml` on the cells drawn on template 2, with the energy load 12.22 fF for both cells, the bench printed:
 
 | figure | CLKBUFX4 | clkbuf_4 | ratio | CLKBUFX16 | clkbuf_16 | ratio |
 |---|---|---|---|---|---|---|
-| energy per cycle | 142.15 fJ | 82.14 fJ | 1.73, missed | 299.55 fJ | 204.97 fJ | 1.46, missed |
-| area | 20.78 um2 | 7.51 um2 | 2.77, missed | 31.97 um2 | 25.02 um2 | 1.28, met |
-| rise delay | 202.00 ps | 164.96 ps | | 183.22 ps | 145.90 ps | |
-| fall delay | 209.53 ps | 180.48 ps | | 196.05 ps | 176.09 ps | |
-| slower edge | 209.53 ps | 180.48 ps | 1.16, missed | 196.05 ps | 176.09 ps | 1.11, missed |
+| energy per cycle | 136.49 fJ | 84.49 fJ | 1.62, missed | 319.63 fJ | 207.45 fJ | 1.54, missed |
+| area | 23.98 um2 | 7.51 um2 | 3.19, missed | 39.96 um2 | 25.02 um2 | 1.60, missed |
+| rise delay | 193.91 ps | 166.65 ps | | 191.59 ps | 146.57 ps | |
+| fall delay | 197.22 ps | 181.90 ps | | 207.86 ps | 176.66 ps | |
+| slower edge | 197.22 ps | 181.90 ps | 1.08, missed | 207.86 ps | 176.66 ps | 1.18, missed |
 
-Five of the six targets are missed. The balance costs both buffers a slow n1, which keeps the output stage conducting longer and adds delay, and CLKBUFX4 still carries 4.5 units of MOS capacitor on n1. The Clock buffer sizing section names the variants that came closer.
+All six targets are missed. On the first template the same entries gave energy ratios of 1.73 and 1.46, area ratios of 2.77 and 1.28 and edge ratios of 1.16 and 1.11. Template 2's tap column and narrower P band cost CLKBUFX16 five sites, which takes its area past the target. The balance costs both buffers a slow n1, which keeps the output stage conducting longer and adds delay, and CLKBUFX4 still carries 4.5 units of MOS capacitor on n1. The Clock buffer sizing section names the variants that came closer.
 
 ## Fan-out block
 
@@ -513,26 +513,26 @@ A positive duty-cycle distortion means that the falling leaf input comes later t
 
 ### Results
 
-`reports/skew.md` holds the figures of the last committed run. On the run of `bin/weft block INVX1 INVX2 INVX4 INVX8 BUFX2 BUFX8 CLKBUFX4 CLKBUFX16 TIEHI TIELO TAP FILLX1 -jobs 8` that wrote it, on an 8-core machine, the figures were:
+`reports/skew.md` holds the figures of the last committed run. On the run of `bin/weft block INVX1 INVX2 INVX4 INVX8 BUFX2 BUFX8 CLKBUFX4 CLKBUFX16 TIEHI TIELO TAP FILLX1 -jobs 8` that wrote it, on an 8-core machine, on the cells drawn on template 2, the figures were:
 
 | figure | weft | hd | hs |
 |---|---|---|---|
-| leaf skew at TT, CLK rise / fall | 7.19 / 6.64 ps | 14.74 / 15.61 ps | 8.42 / 9.91 ps |
-| leaf skew at SS, CLK rise / fall | 9.65 / 9.09 ps | 24.34 / 24.66 ps | no SS Liberty |
-| insertion delay at TT, CLK rise / fall | 771.3 / 774.4 ps | 664.0 / 765.1 ps | 524.0 / 598.5 ps |
-| insertion delay at SS, CLK rise / fall | 1084.8 / 1036.8 ps | 1190.3 / 1354.0 ps | no SS Liberty |
-| duty-cycle distortion at TT / SS | -3.2 / 48.0 ps | -101.2 / -163.7 ps | -74.5 ps / none |
-| die area | 2223.1 um2 | 1364.9 um2 | 1704.9 um2 |
-| core area | 1707.1 um2 | 963.4 um2 | 1214.8 um2 |
-| cell area of the tree | 744.9 um2 | 434.2 um2 | 556.2 um2 |
-| instances, taps and fillers included | 653 | 205 | 201 |
-| routed wire length | 1139.2 um | 792.4 um | 900.6 um |
+| leaf skew at TT, CLK rise / fall | 9.41 / 8.99 ps | 14.74 / 15.61 ps | 8.42 / 9.91 ps |
+| leaf skew at SS, CLK rise / fall | 12.66 / 12.07 ps | 24.34 / 24.66 ps | no SS Liberty |
+| insertion delay at TT, CLK rise / fall | 755.1 / 760.2 ps | 664.0 / 765.1 ps | 524.0 / 598.5 ps |
+| insertion delay at SS, CLK rise / fall | 1071.3 / 1024.2 ps | 1190.3 / 1354.0 ps | no SS Liberty |
+| duty-cycle distortion at TT / SS | -5.1 / 47.1 ps | -101.2 / -163.7 ps | -74.5 ps / none |
+| die area | 2362.9 um2 | 1364.9 um2 | 1704.9 um2 |
+| core area | 1764.6 um2 | 963.4 um2 | 1214.8 um2 |
+| cell area of the tree | 796.0 um2 | 434.2 um2 | 556.2 um2 |
+| instances, taps and fillers included | 607 | 205 | 201 |
+| routed wire length | 1164.7 um | 792.4 um | 900.6 um |
 
-The weft tree has the least leaf skew of the three at both corners: 0.43 to 0.49 of the hd tree's at TT and 0.37 to 0.40 of it at SS, and 0.67 to 0.85 of the hs tree's at TT. Its duty-cycle distortion at TT is -3.2 ps against -101 ps for hd and -75 ps for hs, because weft's inverters and buffers rise and fall alike at TT, while the kit's hd inverters rise 1.4 to 2.1 times slower than they fall and its clock buffers fall slower than they rise. At SS weft's distortion is 48.0 ps against hd's -163.7 ps.
+The weft tree's leaf skew is 0.58 to 0.64 of the hd tree's at TT and 0.49 to 0.52 of it at SS, and 0.91 to 1.12 of the hs tree's at TT. Its duty-cycle distortion at TT is -5.1 ps against -101 ps for hd and -75 ps for hs, because weft's inverters and buffers rise and fall alike at TT, while the kit's hd inverters rise 1.4 to 2.1 times slower than they fall and its clock buffers fall slower than they rise. At SS weft's distortion is 47.1 ps against hd's -163.7 ps. On the first template's cells the weft tree had 7.19 and 6.64 ps of skew at TT and 9.65 and 9.09 ps at SS, in a die of 2223.1 um2. Template 2's cells are wider, and its clock buffers stand in `signoff/pending` until they are sized again, so these figures will move with the next sizing.
 
 The leaf skew changed as cells joined the tree. With the central cells only, the weft tree's skew at TT was 6.77 and 6.38 ps. With INVX2, INVX8 and the ties it was 9.37 and 8.77 ps. The hd tree's was 9.95 and 10.88 ps, then 13.74 and 14.81 ps. With BUFX2 and BUFX8 and a CLKBUFX4 root, weft's was 8.64 and 7.95 ps and hd's 11.87 and 12.35 ps. The placement changes with every cell that joins, and no run has separated that from the cells' own part.
 
-In the second simulation every arrival lay within 1.8% of OpenSTA's at both corners, with the order kept, and the simulated leaf skews lay within 0.9 ps of OpenSTA's. The duty-cycle distortion agrees less well: ngspice gives 6.1 ps at TT and 61.7 ps at SS, against OpenSTA's -3.2 and 48.0 ps, because the arrivals after the falling CLK edge come 13.8 and 11.4 ps earlier in ngspice (TT, SS) while those after the rising edge differ by 4.5 ps or less. The whole `bin/weft block` took 108 s.
+In the second simulation every arrival lay within 1.1% of OpenSTA's at both corners, with the order kept, and the simulated leaf skews lay within 2.1 ps of OpenSTA's. The duty-cycle distortion agrees less well: ngspice gives 2.5 ps at TT and 58.1 ps at SS, against OpenSTA's -5.1 and 47.1 ps, because the mean arrival after the falling CLK edge comes 7.8 ps earlier in ngspice at TT and 4.6 ps earlier at SS while that after the rising edge comes 0.2 ps earlier at TT and 6.4 ps later at SS. The whole `bin/weft block` took 52 s.
 
 ## Continuous integration
 

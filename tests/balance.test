@@ -7,11 +7,13 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $::test_root src weft.tcl]
 
 set cases [file join $::test_root tests cases balance]
+set operating_cases [file join $::test_root tests cases balance_operating]
+set tt_liberty [file join $::test_root lib weft__tt_025C_1v80.lib]
 set scratch [scratch balance]
 set ::weft::balance::results [file join $scratch results]
 
-proc figures {name} {
-    ::weft::balance::figures [file join $::cases $name]
+proc figures {name {operating_load ""}} {
+    ::weft::balance::figures [file join $::cases $name] $operating_load
 }
 
 proc summary {name} {
@@ -90,15 +92,108 @@ test balance-cell-2 {a library cell is described from its name} -body {
     ::weft::balance::cell INVX2
 } -result {name INVX2 drive 2 sense negative}
 
+# Operating region, bounded in these tables at 0.04885 pF, between their loads 0.04884 and 0.04886 pF
+
+proc operating {name {load 0.04885}} {
+    set figures [::weft::balance::figures [file join $::operating_cases $name] $load]
+    list [dict get $figures operating_pct] [dict get $figures operating_point]
+}
+
+test balance-operating-1 {a point just inside the load bound is counted, one just past it and one at the next slew are not} -body {
+    set figures [::weft::balance::figures [file join $operating_cases edge.tsv] 0.04885]
+    list [dict get $figures worst_pct] [dict get $figures clock_worst_pct] [dict get $figures operating_pct] \
+        [dict get $figures operating_point] [dict get $figures operating_load]
+} -result {9.0 9.0 6.0 {0.2823108 0.04884 0.206 0.194} 0.04885}
+
+test balance-operating-2 {a bound just past 0.04886 pF takes in the 9% point} -body {
+    operating edge.tsv 0.04887
+} -result {9.0 {0.2823108 0.04886 0.209 0.191}}
+
+test balance-operating-3 {a bound just below 0.04884 pF leaves out the 6% point} -body {
+    set result [operating edge.tsv 0.04883]
+    list [expr {[lindex $result 0] < 3.0}] [lindex $result 1 1]
+} -result {1 0.01897367}
+
+test balance-operating-4 {a slew bound just below 0.2823108 ns leaves out the 6% point, one just above keeps it} -body {
+    set saved $::weft::balance::clock_slew
+    try {
+        set ::weft::balance::clock_slew 0.28221
+        set outside [operating edge.tsv]
+        set ::weft::balance::clock_slew 0.28222
+        set inside [operating edge.tsv]
+    } finally {
+        set ::weft::balance::clock_slew $saved
+    }
+    list [expr {[lindex $outside 0] < 3.0}] [lindex $outside 1 0] [lindex $inside 0]
+} -result {1 0.1224745 6.0}
+
+test balance-operating-5 {the larger of 7% and 5% wins, first or last, with either edge slower} -body {
+    list [operating larger_first.tsv] [operating larger_last.tsv]
+} -result {{7.0 {0.01 0.0005 0.193 0.207}} {7.0 {0.2823108 0.04884 0.207 0.193}}}
+
+test balance-operating-6 {without a bound the figures leave operating_pct out, as the kit's cells need} -body {
+    dict exists [::weft::balance::figures [file join $operating_cases edge.tsv]] operating_pct
+} -result 0
+
+test balance-operating-7 {a bound below every load of the table fails} -body {
+    ::weft::balance::figures [file join $operating_cases edge.tsv] 0.0004
+} -returnCodes error -match glob -result "balance table */edge.tsv has no point at an input slew up to 0.2823 ns and a load up to 0.0004 pF, so no operating_pct"
+
+test balance-operating-8 {a bound of 0 or not a number fails} -body {
+    list [catch {::weft::balance::figures [file join $operating_cases edge.tsv] 0} zero] $zero \
+        [catch {::weft::balance::figures [file join $operating_cases edge.tsv] 49fF} text] $text
+} -result {1 {operating load '0' is not a positive load in pF} 1 {operating load '49fF' is not a positive load in pF}}
+
+test balance-operating-9 {a missing or garbled table fails with a bound too} -body {
+    list [catch {figures none.tsv 0.04885} missing] [string match "*none.tsv is missing" $missing] \
+        [catch {figures short_row.tsv 0.04885} short] [string match "*line 12 has 3 fields, expected 6" $short]
+} -result {1 1 1 1}
+
+test balance-operating-10 {the bound is 4 energy loads of the cell, about 49 fF for CLKBUFX4} -body {
+    set description [::weft::cells::lookup CLKBUFX4]
+    set bound [::weft::balance::operating_load CLKBUFX4 $description]
+    set energy [::weft::energy::load $description]
+    puts [format "balance: CLKBUFX4 energy load %.3f fF, operating bound %.3f fF" [expr {$energy * 1000}] [expr {$bound * 1000}]]
+    list [expr {abs($bound - 4 * $energy) < 1e-12}] [expr {$bound > 0.040 && $bound < 0.060}]
+} -result {1 1}
+
+test balance-operating-11 {a cell without a stage description fails, never giving a bound} -body {
+    ::weft::balance::operating_load BUFTEST [dict create name BUFTEST kind buf drive 4]
+} -returnCodes error -result {BUFTEST has no stage description, so the balance bench has no energy load to bound operating_pct}
+
+test balance-operating-12 {a missing Liberty fails the bound} -body {
+    ::weft::balance::operating_load CLKBUFX4 [::weft::cells::lookup CLKBUFX4] [file join $scratch none.lib]
+} -returnCodes error -match glob -result {operating_pct of CLKBUFX4 needs its energy load: */none.lib: no such file}
+
+# A real CLKBUFX4 table at TT beside the committed TT Liberty at the point that gives operating_pct.
+# A swapped edge or a factor of 2 in either delay moves the percentage far past the tolerance.
+test balance-operating-13 {operating_pct of CLKBUFX4 at TT within 0.5 points or 10% of the TT Liberty at its point} -body {
+    set bound [::weft::balance::operating_load CLKBUFX4 [::weft::cells::lookup CLKBUFX4]]
+    set figures [::weft::balance::figures [file join $::test_root tests cases study_energy CLKBUFX4_tt.tsv] $bound]
+    lassign [dict get $figures operating_point] slew load rise fall
+    set liberty_rise [::weft::libtable::interpolate [::weft::libtable::read $tt_liberty CLKBUFX4 Y cell_rise A] $slew $load]
+    set liberty_fall [::weft::libtable::interpolate [::weft::libtable::read $tt_liberty CLKBUFX4 Y cell_fall A] $slew $load]
+    set liberty_pct [::weft::balance::percent $liberty_rise $liberty_fall]
+    set pct [dict get $figures operating_pct]
+    puts [format "balance: CLKBUFX4 operating_pct %.4f %% at %s ns, %s pF (rise %.6f, fall %.6f ns); Liberty rise %.6f, fall %.6f ns, %.4f %%" \
+        $pct $slew $load $rise $fall $liberty_rise $liberty_fall $liberty_pct]
+    list [expr {$slew <= 0.2824 && $load <= $bound}] [expr {($rise > $fall) == ($liberty_rise > $liberty_fall)}] \
+        [expr {abs($pct - $liberty_pct) <= 0.5 || abs($pct - $liberty_pct) <= 0.1 * $liberty_pct}]
+} -result {1 1 1}
+
 # Printed lines
 
-test balance-lines-1 {three figure lines, then one line a missing point} -body {
-    ::weft::balance::lines [figures worst_first.tsv]
-} -result {{worst_pct = 14.0000} {misses = 2} {clock_worst_pct = 14.0000} {miss at slew 0.01 ns, load 0.0005 pF: rise 0.214000 ns, fall 0.186000 ns, 14.0000 %} {miss at slew 1.5 ns, load 0.72 pF: rise 0.212000 ns, fall 0.188000 ns, 12.0000 %}}
+test balance-lines-1 {four figure lines, then one line a missing point} -body {
+    ::weft::balance::lines [figures worst_first.tsv 0.05]
+} -result {{worst_pct = 14.0000} {misses = 2} {clock_worst_pct = 14.0000} {operating_pct = 14.0000} {miss at slew 0.01 ns, load 0.0005 pF: rise 0.214000 ns, fall 0.186000 ns, 14.0000 %} {miss at slew 1.5 ns, load 0.72 pF: rise 0.212000 ns, fall 0.188000 ns, 12.0000 %}}
 
-test balance-lines-2 {a table with no miss prints the three figures alone} -body {
+test balance-lines-2 {a table with no miss prints the four figures alone} -body {
+    ::weft::balance::lines [figures just_under.tsv 0.05]
+} -result {{worst_pct = 9.9900} {misses = 0} {clock_worst_pct = 9.9900} {operating_pct = 9.9900}}
+
+test balance-lines-3 {figures without operating_pct print no lines} -body {
     ::weft::balance::lines [figures just_under.tsv]
-} -result {{worst_pct = 9.9900} {misses = 0} {clock_worst_pct = 9.9900}}
+} -returnCodes error -match glob -result {key "operating_pct" not known in dictionary}
 
 # Missing and garbled tables
 
@@ -140,17 +235,18 @@ test balance-bad-10 {a table of delays alone, without the energy columns, fails}
 
 test balance-bad-7 {a garbled table writes no markdown and gives no lines} -body {
     set environment [dict create corner tt_025C_1v80 vdd 1.8 temp 25 dir $scratch]
-    set status [catch {::weft::balance::summarise BUFTEST $environment [file join $cases short_row.tsv]} lines]
+    set status [catch {::weft::balance::summarise BUFTEST $environment [file join $cases short_row.tsv] 0.05} lines]
     list $status [string match "*fields*" $lines] [file exists [file join $::weft::balance::results BUFTEST__tt_025C_1v80.md]]
 } -result {1 1 0}
 
 test balance-markdown-1 {a good table writes the run's markdown with its figures and misses} -body {
     set environment [dict create corner tt_025C_1v80 vdd 1.8 temp 25 dir $scratch]
-    set lines [::weft::balance::summarise BUFTEST $environment [file join $cases worst_last.tsv]]
+    set lines [::weft::balance::summarise BUFTEST $environment [file join $cases worst_last.tsv] 0.05]
     set text [slurp [file join $::weft::balance::results BUFTEST__tt_025C_1v80.md]]
     list [llength $lines] [lindex [split $text \n] 0] [regexp -all -line {^\| [0-9.]+ \| [0-9.]+ \|} $text] \
-        [string match "*| worst_pct | 14.0000 |*| misses | 2 |*| clock_worst_pct | 12.0000 |*" $text]
-} -result {5 {## BUFTEST at tt_025C_1v80} 2 1}
+        [string match "*| worst_pct | 14.0000 |*| misses | 2 |*| clock_worst_pct | 12.0000 |*| operating_pct | 12.0000 |*" $text] \
+        [string match "*loads up to 50.00 fF, 4 times the energy load. Its largest difference is at 0.01 ns and 0.0005 pF*" $text]
+} -result {6 {## BUFTEST at tt_025C_1v80} 2 1 1}
 
 # One table point against a plain deck with .meas, on a hand-written buffer
 
@@ -198,6 +294,10 @@ test balance-meas-2 {the session leaves signoff's own files in the bench's folde
 # The command
 
 set project [copy_project [scratch balance-project]]
+
+# Give the copy the committed TT Liberty, which the bench reads for its operating load
+file mkdir [file join $project lib]
+file copy $tt_liberty [file join $project lib]
 set bench_env [dict create SIGNOFF_HEADER $header SIGNOFF_NETLIST [file join $::test_root tests cases char no_model.spice] \
     SIGNOFF_DIR [file join $scratch command] SIGNOFF_CORNER tt_025C_1v80 SIGNOFF_VDD 1.8 SIGNOFF_TEMP 25]
 
@@ -291,6 +391,33 @@ test balance-cli-11 {a failed run with -results leaves no list in that folder} -
 } -result {1 {} 0}
 
 # The report
+
+test balance-cli-12 {without the committed TT Liberty the bench fails before it simulates, with no figure lines} -body {
+    set copied [file join $project lib weft__tt_025C_1v80.lib]
+    file rename $copied $copied.away
+    try {
+        lassign [run_balance $bench_env {} INVX1] status output
+    } finally {
+        file rename $copied.away $copied
+    }
+    list $status [string match "*operating_pct of INVX1 needs its energy load: *weft__tt_025C_1v80.lib: no such file*" $output] \
+        [regexp {_pct =|misses =} $output] {*}[written]
+} -result {1 1 0 {} 0 0}
+
+test balance-cli-13 {a cell without a stage description fails before it simulates, with no figure lines} -body {
+    array set ::env [list SIGNOFF_HEADER [file join $bench header.spice] SIGNOFF_NETLIST $buffer \
+        SIGNOFF_DIR [file join $scratch nostages] SIGNOFF_CORNER tt_025C_1v80 SIGNOFF_VDD 1.8 SIGNOFF_TEMP 25]
+    file mkdir [file join $scratch nostages]
+    try {
+        set status [catch {::weft::balance::main BUFTEST [dict create name BUFTEST kind buf drive 4]} message]
+    } finally {
+        foreach name $::weft::balance::environment {
+            unset ::env($name)
+        }
+    }
+    list $status $message [tree [file join $scratch nostages]] \
+        [file exists [file join $::weft::balance::results BUFTEST__tt_025C_1v80.md]]
+} -result {1 {BUFTEST has no stage description, so the balance bench has no energy load to bound operating_pct} {} 0}
 
 test balance-report-1 {the report with no results fails} -body {
     file delete -force [file join $project build balance]

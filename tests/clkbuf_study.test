@@ -7,11 +7,23 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $::test_root src weft.tcl]
 source [file join $::test_root bench sizing clkbuf_study.tcl]
 
-# Make a result with the worst_pct of each corner, its energy, delay and area
-proc result {index tt ss {energy 120.0} {delay 170.0} {area 19.0}} {
+# Make a result with the worst_pct of each corner, its energy, delay and area, and the
+# operating_pct of each corner
+proc result {index tt ss {energy 120.0} {delay 170.0} {area 19.0} {operating_tt 1.0} {operating_ss 1.0}} {
     dict create index $index energy $energy delay $delay area $area point [dict create stages 2] corners [dict create \
-        tt_025C_1v80 [dict create worst_pct $tt misses 0 clock_worst_pct 1] \
-        ss_100C_1v60 [dict create worst_pct $ss misses 0 clock_worst_pct 1]]
+        tt_025C_1v80 [dict create worst_pct $tt misses 0 clock_worst_pct 1 operating_pct $operating_tt] \
+        ss_100C_1v60 [dict create worst_pct $ss misses 0 clock_worst_pct 1 operating_pct $operating_ss]]
+}
+
+# A result without one figure of one corner
+proc without {result corner figure} {
+    dict unset result corners $corner $figure
+    return $result
+}
+
+# Make a result with one worst_pct and one operating_pct at both corners, and its energy
+proc balanced {index worst operating energy} {
+    result $index $worst $worst $energy 170.0 19.0 $operating $operating
 }
 
 proc chosen {args} {
@@ -88,6 +100,24 @@ test clkbuf-score-2 {the score is the larger corner, SS worse} -body {
     ::weft::bench::clkbuf::score [result 0 7.25 9.5]
 } -result 9.5
 
+# Operating difference
+
+test clkbuf-operating-1 {the operating difference is the larger corner, TT worse} -body {
+    ::weft::bench::clkbuf::operating [result 0 8.0 8.0 120.0 170.0 19.0 1.75 0.5]
+} -result 1.75
+
+test clkbuf-operating-2 {the operating difference is the larger corner, SS worse} -body {
+    ::weft::bench::clkbuf::operating [result 0 8.0 8.0 120.0 170.0 19.0 0.5 1.75]
+} -result 1.75
+
+test clkbuf-operating-3 {a corner without operating_pct is an error, never a difference of 0} -body {
+    ::weft::bench::clkbuf::operating [without [result 4 8.0 8.0] ss_100C_1v60 operating_pct]
+} -returnCodes error -result {candidate c004 has no operating_pct at ss_100C_1v60}
+
+test clkbuf-operating-4 {an operating_pct that is not a number is an error} -body {
+    ::weft::bench::clkbuf::operating [result 4 8.0 8.0 120.0 170.0 19.0 nan 1.0]
+} -returnCodes error -result {candidate c004 has operating_pct 'nan' at tt_025C_1v80, not a number of at least 0}
+
 # Choice
 
 test clkbuf-best-1 {within 9%, the lower energy wins, in both orders} -body {
@@ -153,14 +183,70 @@ test clkbuf-best-15 {no candidate at all is an error} -body {
     ::weft::bench::clkbuf::best {}
 } -returnCodes error -result {no candidate to choose from}
 
+test clkbuf-rank-1 {within 9% and 2%, the lower energy wins over the lower operating difference, in both orders} -body {
+    list [chosen [balanced 0 8.0 1.5 100.0] [balanced 1 8.0 0.5 130.0]] \
+        [chosen [balanced 0 8.0 0.5 130.0] [balanced 1 8.0 1.5 100.0]]
+} -result {0 1}
+
+test clkbuf-rank-2 {within 9%, a dearer candidate within 2% wins over a cheaper one at 3%, in both orders} -body {
+    list [chosen [balanced 0 8.0 3.0 100.0] [balanced 1 8.0 1.0 130.0]] \
+        [chosen [balanced 0 8.0 1.0 130.0] [balanced 1 8.0 3.0 100.0]]
+} -result {1 0}
+
+test clkbuf-rank-3 {a cheaper candidate at 2.01% loses to a dearer one at 1.99%, in both orders} -body {
+    list [chosen [balanced 0 8.0 2.01 100.0] [balanced 1 8.0 1.99 150.0]] \
+        [chosen [balanced 0 8.0 1.99 150.0] [balanced 1 8.0 2.01 100.0]]
+} -result {1 0}
+
+test clkbuf-rank-4 {2.01% at SS alone takes a candidate out of the energy ranking} -body {
+    chosen [result 0 8.0 8.0 100.0 170.0 19.0 1.0 2.01] [result 1 8.0 8.0 150.0 170.0 19.0 1.99 1.99]
+} -result 1
+
+test clkbuf-rank-5 {exactly 2% ranks by energy} -body {
+    chosen [balanced 0 8.0 1.0 150.0] [balanced 1 8.0 2.0 100.0]
+} -result 1
+
+test clkbuf-rank-6 {none within 2%: the least operating difference wins over less energy, in both orders} -body {
+    list [chosen [balanced 0 8.0 3.0 100.0] [balanced 1 8.0 2.5 150.0]] \
+        [chosen [balanced 0 8.0 2.5 150.0] [balanced 1 8.0 3.0 100.0]]
+} -result {1 0}
+
+test clkbuf-rank-7 {none within 2%: only candidates within 9% count, so 9.5% at 0.5% loses to 8% at 3%, in both orders} -body {
+    list [chosen [balanced 0 9.5 0.5 100.0] [balanced 1 8.0 3.0 150.0]] \
+        [chosen [balanced 0 8.0 3.0 150.0] [balanced 1 9.5 0.5 100.0]]
+} -result {1 0}
+
+test clkbuf-rank-8 {none within 2% and equal operating difference: the lower energy wins, in both orders} -body {
+    list [chosen [balanced 0 8.0 3.0 150.0] [balanced 1 7.0 3.0 100.0]] \
+        [chosen [balanced 0 7.0 3.0 100.0] [balanced 1 8.0 3.0 150.0]]
+} -result {1 0}
+
+test clkbuf-rank-9 {none within 9%: the least worst wins whatever its operating difference} -body {
+    list [chosen [balanced 0 9.8 0.5 100.0] [balanced 1 9.5 4.0 150.0]] \
+        [chosen [balanced 0 9.5 4.0 150.0] [balanced 1 9.8 0.5 100.0]]
+} -result {1 0}
+
+test clkbuf-rank-10 {10.0001% is never chosen, however small its operating difference} -body {
+    chosen [balanced 0 10.0001 0.0 50.0] [balanced 1 9.9 5.0 200.0]
+} -result 1
+
+test clkbuf-rank-11 {a candidate without an operating figure is an error, even where it could not win} -body {
+    chosen [balanced 0 8.0 1.0 120.0] [without [balanced 1 12.0 1.0 90.0] tt_025C_1v80 operating_pct]
+} -returnCodes error -result {candidate c001 has no operating_pct at tt_025C_1v80}
+
 test clkbuf-leader-1 {the search starts from the least worst when none is within 10%} -body {
     dict get [::weft::bench::clkbuf::leader [list [result 0 14.0 5.0 50.0] [result 1 11.0 12.0 90.0]]] index
 } -result 1
 
-test clkbuf-reason-1 {the reason counts the candidates within 9%} -body {
-    set results [list [result 0 8.0 8.0 120.0] [result 1 7.0 7.0 110.0] [result 2 9.5 9.5 90.0]]
+test clkbuf-reason-1 {the reason counts the candidates within 9% and 2%} -body {
+    set results [list [result 0 8.0 8.0 120.0] [result 1 7.0 7.0 110.0] [result 2 9.5 9.5 90.0] [balanced 3 8.0 2.5 80.0]]
     ::weft::bench::clkbuf::reason $results [::weft::bench::clkbuf::best $results]
-} -result {It draws the least energy of the candidates whose worst_pct is at most 9% at both CI corners (2 of 3).}
+} -result {It draws the least energy of the candidates whose worst_pct is at most 9% and operating_pct at most 2% at both CI corners (2 of 4).}
+
+test clkbuf-reason-3 {the reason says when none within 9% is within 2%} -body {
+    set results [list [balanced 0 8.0 3.0 120.0] [balanced 1 7.0 2.5 130.0] [balanced 2 9.5 1.0 90.0]]
+    ::weft::bench::clkbuf::reason $results [::weft::bench::clkbuf::best $results]
+} -result {No candidate within 9% has an operating_pct within 2%, and it has the least operating_pct of those within 9% (2 of 3).}
 
 test clkbuf-reason-2 {the reason says when none is within 9%} -body {
     set results [list [result 0 9.8 8.0 120.0] [result 1 9.5 7.0 110.0] [result 2 10.5 9.5 90.0]]
@@ -283,21 +369,25 @@ test clkbuf-drawn-4 {a load gate length that the cell does not have is told} -bo
 
 # Balance bench output
 
-test clkbuf-figures-1 {the three figures are read} -body {
-    ::weft::bench::clkbuf::figures "weft: balance\nworst_pct = 9.75\nmisses = 0\nclock_worst_pct = 6.5\n"
-} -result {worst_pct 9.75 misses 0 clock_worst_pct 6.5}
+test clkbuf-figures-1 {the four figures are read} -body {
+    ::weft::bench::clkbuf::figures "weft: balance\nworst_pct = 9.75\nmisses = 0\nclock_worst_pct = 6.5\noperating_pct = 1.25\n"
+} -result {worst_pct 9.75 misses 0 clock_worst_pct 6.5 operating_pct 1.25}
 
 test clkbuf-figures-2 {a missing figure fails} -body {
-    ::weft::bench::clkbuf::figures "worst_pct = 9.75\nmisses = 0\n"
+    ::weft::bench::clkbuf::figures "worst_pct = 9.75\nmisses = 0\noperating_pct = 1.25\n"
 } -returnCodes error -result {balance bench printed no clock_worst_pct}
 
 test clkbuf-figures-3 {a garbled figure fails} -body {
-    ::weft::bench::clkbuf::figures "worst_pct = nan%\nmisses = 0\nclock_worst_pct = 6.5\n"
+    ::weft::bench::clkbuf::figures "worst_pct = nan%\nmisses = 0\nclock_worst_pct = 6.5\noperating_pct = 1.25\n"
 } -returnCodes error -result {balance bench printed 'worst_pct = nan%', not a number}
 
 test clkbuf-figures-4 {a figure printed twice fails} -body {
-    ::weft::bench::clkbuf::figures "worst_pct = 9\nworst_pct = 8\nmisses = 0\nclock_worst_pct = 6.5\n"
+    ::weft::bench::clkbuf::figures "worst_pct = 9\nworst_pct = 8\nmisses = 0\nclock_worst_pct = 6.5\noperating_pct = 1.25\n"
 } -returnCodes error -result {balance bench printed worst_pct twice}
+
+test clkbuf-figures-5 {output without operating_pct, as the bench printed it before, fails} -body {
+    ::weft::bench::clkbuf::figures "worst_pct = 9.75\nmisses = 0\nclock_worst_pct = 6.5\n"
+} -returnCodes error -result {balance bench printed no operating_pct}
 
 # Small-load delay and energy
 

@@ -78,9 +78,9 @@ if {[lindex $argv 0] eq "-candidate"} {
         puts stderr "candidate [file tail $folder]: $message"
         exit 1
     }
-    set result [::weft::views::read_file [file join $folder result.txt]]
-    puts [format "clkbuf study: %s done, worst %.2f%%, %.2f fJ" [file tail $folder] \
-        [::weft::bench::clkbuf::score [dict set result index 0]] [dict get $result energy]]
+    set result [dict replace [::weft::views::read_file [file join $folder result.txt]] index 0]
+    puts [format "clkbuf study: %s done, worst %.2f%%, operating %.2f%%, %.2f fJ" [file tail $folder] \
+        [::weft::bench::clkbuf::score $result] [::weft::bench::clkbuf::operating $result] [dict get $result energy]]
     exit 0
 }
 
@@ -141,12 +141,15 @@ proc feasible {points} {
     return $kept
 }
 
-# One row of the candidate table
+# One row of the candidate table; a result without one of its figures ends the study
 proc row {result} {
     set point [dict get $result point]
     set cells {}
-    foreach figure {worst_pct clock_worst_pct} {
+    foreach figure {worst_pct operating_pct clock_worst_pct} {
         foreach corner {tt_025C_1v80 ss_100C_1v60} {
+            if {![dict exists $result corners $corner $figure]} {
+                fail "candidate [::weft::bench::clkbuf::name $result] has no $figure at $corner"
+            }
             lappend cells [format %.2f [dict get $result corners $corner $figure]]
         }
     }
@@ -159,8 +162,8 @@ proc row {result} {
         [dict get $result delay] [dict get $result area]
 }
 
-set table_head {| run | stages | taper | load | load l nm | N/P per unit nm | l nm/stack | worst TT % | worst SS % | clock TT % | clock SS % | energy fJ | energy load fF | delay ps | area um2 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|}
+set table_head {| run | stages | taper | load | load l nm | N/P per unit nm | l nm/stack | worst TT % | worst SS % | operating TT % | operating SS % | clock TT % | clock SS % | energy fJ | energy load fF | delay ps | area um2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|}
 
 file mkdir $work
 set started [clock seconds]
@@ -275,9 +278,11 @@ if {$drive == 4} {
         : "The two-stage entry of drive 4 is kept: $why."}]
 }
 
-set figures [format "worst %.2f%% (TT %.2f%%, SS %.2f%%), clock worst %.2f%%, %.2f fJ a cycle, small-load delay %.1f ps, area %.2f um2" \
+set figures [format "worst %.2f%% (TT %.2f%%, SS %.2f%%), operating %.2f%% (TT %.2f%%, SS %.2f%%), clock worst %.2f%%, %.2f fJ a cycle, small-load delay %.1f ps, area %.2f um2" \
     [::weft::bench::clkbuf::score $chosen] \
     [dict get $chosen corners tt_025C_1v80 worst_pct] [dict get $chosen corners ss_100C_1v60 worst_pct] \
+    [::weft::bench::clkbuf::operating $chosen] \
+    [dict get $chosen corners tt_025C_1v80 operating_pct] [dict get $chosen corners ss_100C_1v60 operating_pct] \
     [tcl::mathfunc::max {*}[lmap {corner values} [dict get $chosen corners] {dict get $values clock_worst_pct}]] \
     [dict get $chosen energy] [dict get $chosen delay] [dict get $chosen area]]
 set lines [list "Chosen: $chosen_name ([::weft::bench::clkbuf::key $chosen_point]), $figures. [::weft::bench::clkbuf::reason $results $chosen]"]
@@ -330,7 +335,7 @@ if {[llength $refused]} {
     lappend section ""
 }
 lappend section {*}$lines
-set head "Each candidate is built with `::weft::cells::buffer`, extracted with RC by `signoff extract` and run through the balance bench at tt_025C_1v80 and ss_100C_1v60. worst is worst_pct over all 49 table points and clock is clock_worst_pct (input slew up to 0.2823 ns). The energy is that of one cycle at TT with a 0.1224745 ns input slew and a load of 4 units of the candidate's own output stage (the energy load, from INVX1's input capacitance in the TT Liberty), taken from the candidate's TT balance table, linear in load between the two table loads around it, as rise plus fall internal energy plus C VDD^2 at 1.80 V. delay is the mean of rise and fall at TT, 0.1225 ns and 0.5 fF, and area is from the LEF. load is the MOS-capacitor gate on n1 in units per unit of the first stage, and l/stack gives each stage's gate length and series devices. The output stage has N 605 nm per unit, and the first stage's N is one of the search's axes. After the coarse grid, the pattern search starts from the leader of each first-stage family (its units and stack) whose worst is within 15%, and steps each P width, the first stage's N width, the load, the first gate's length and the load's gate length. A candidate whose worst is above 10% is never chosen. Among those at most 9%, the least energy wins, then the smaller area, the shorter delay and the earlier run. When none is within 9%, the least worst wins, then the same order. For drive 4 the first candidate is the entry in tech/sizing.tcl when the run began, and -write writes the choice over it only when the choice draws less energy at an equal or smaller area."
+set head "Each candidate is built with `::weft::cells::buffer`, extracted with RC by `signoff extract` and run through the balance bench at tt_025C_1v80 and ss_100C_1v60. worst is worst_pct over all 49 table points, operating is operating_pct (input slew up to 0.2823 ns and load up to 4 times the energy load) and clock is clock_worst_pct (input slew up to 0.2823 ns). The energy is that of one cycle at TT with a 0.1224745 ns input slew and a load of 4 units of the candidate's own output stage (the energy load, from INVX1's input capacitance in the TT Liberty), taken from the candidate's TT balance table, linear in load between the two table loads around it, as rise plus fall internal energy plus C VDD^2 at 1.80 V. delay is the mean of rise and fall at TT, 0.1225 ns and 0.5 fF, and area is from the LEF. load is the MOS-capacitor gate on n1 in units per unit of the first stage, and l/stack gives each stage's gate length and series devices. The output stage has N 605 nm per unit, and the first stage's N is one of the search's axes. After the coarse grid, the pattern search starts from the leader of each first-stage family (its units and stack) whose worst is within 15%, and steps each P width, the first stage's N width, the load, the first gate's length and the load's gate length. A candidate's worst and operating are the larger of its two corners. A candidate whose worst is above 10% is never chosen. Among those whose worst is at most 9% and operating at most 2%, the least energy wins, then the smaller area, the shorter delay and the earlier run. When none of those within 9% is within 2% operating, the least operating among them wins, then the same order. When none is within 9%, the least worst wins, then the same order. For drive 4 the first candidate is the entry in tech/sizing.tcl when the run began, and -write writes the choice over it only when the choice draws less energy at an equal or smaller area."
 
 set record_path [file join $base record.md]
 set old [expr {[file exists $record_path] ? [::weft::views::read_file $record_path] : ""}]

@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] runner.tcl]
 
 namespace eval ::weft::bench::clkbuf {
     # Figures that the balance bench must print, in this order
-    variable figures {worst_pct misses clock_worst_pct}
+    variable figures {worst_pct misses clock_worst_pct operating_pct}
 
     # Point of the delay table that gives the small-load delay: slew in ns, load in pF
     variable small_slew 0.1224745
@@ -14,10 +14,11 @@ namespace eval ::weft::bench::clkbuf {
     variable energy_slew 0.1224745
     variable energy_vdd 1.80
 
-    # A candidate whose score is above limit is never chosen. Among those at most preferred,
-    # the least energy wins.
+    # A candidate whose score is above limit is never chosen. Among those at most preferred whose
+    # operating difference is at most operating_preferred, the least energy wins.
     variable limit 10
     variable preferred 9
+    variable operating_preferred 2
 
     # Defaults of the optional keys of a sizing entry, in nm and devices
     variable default_l 150
@@ -385,6 +386,25 @@ proc ::weft::bench::clkbuf::score {result} {
     return [tcl::mathfunc::max {*}$worst]
 }
 
+# A candidate's operating difference: its largest operating_pct over the corners
+proc ::weft::bench::clkbuf::operating {result} {
+    set values {}
+    dict for {corner figures} [dict get $result corners] {
+        if {![dict exists $figures operating_pct]} {
+            error "candidate [name $result] has no operating_pct at $corner"
+        }
+        set value [dict get $figures operating_pct]
+        if {![regexp "^$::weft::wave::number\$" $value] || $value < 0} {
+            error "candidate [name $result] has operating_pct '$value' at $corner, not a number of at least 0"
+        }
+        lappend values $value
+    }
+    if {![llength $values]} {
+        error "candidate [name $result] has no corner"
+    }
+    return [tcl::mathfunc::max {*}$values]
+}
+
 proc ::weft::bench::clkbuf::name {result} {
     format c%03d [dict get $result index]
 }
@@ -401,19 +421,25 @@ proc ::weft::bench::clkbuf::figure {result key} {
     return $value
 }
 
-# Keys that order results: the tier, then within the preferred tier energy first and outside it
-# the score first
+# Keys that order results: the tier, then energy first in the preferred tier, the operating
+# difference first among the rest within the preferred score, and the score first beyond it
 proc ::weft::bench::clkbuf::order {result} {
     variable limit
     variable preferred
+    variable operating_preferred
     set score [score $result]
+    set operating [operating $result]
     set energy [figure $result energy]
     set area [figure $result area]
     set delay [figure $result delay]
-    if {$score <= $preferred} {
-        return [list 0 $energy $area $delay [dict get $result index]]
+    set index [dict get $result index]
+    if {$score <= $preferred && $operating <= $operating_preferred} {
+        return [list 0 $energy $area $delay $index]
     }
-    list [expr {$score <= $limit ? 1 : 2}] $score $energy $area $delay [dict get $result index]
+    if {$score <= $preferred} {
+        return [list 1 $operating $energy $area $delay $index]
+    }
+    list [expr {$score <= $limit ? 2 : 3}] $score $energy $area $delay $index
 }
 
 # Order two results by their keys
@@ -481,18 +507,27 @@ proc ::weft::bench::clkbuf::best {results} {
 proc ::weft::bench::clkbuf::reason {results chosen} {
     variable limit
     variable preferred
+    variable operating_preferred
+    set balanced 0
     set within 0
     set allowed 0
     foreach result $results {
-        incr within [expr {[score $result] <= $preferred}]
-        incr allowed [expr {[score $result] <= $limit}]
+        set score [score $result]
+        incr balanced [expr {$score <= $preferred && [operating $result] <= $operating_preferred}]
+        incr within [expr {$score <= $preferred}]
+        incr allowed [expr {$score <= $limit}]
+    }
+    set count [llength $results]
+    if {[score $chosen] <= $preferred && [operating $chosen] <= $operating_preferred} {
+        return [format "It draws the least energy of the candidates whose worst_pct is at most %s%% and operating_pct at most %s%% at both CI corners (%d of %d)." \
+            $preferred $operating_preferred $balanced $count]
     }
     if {[score $chosen] <= $preferred} {
-        return [format "It draws the least energy of the candidates whose worst_pct is at most %s%% at both CI corners (%d of %d)." \
-            $preferred $within [llength $results]]
+        return [format "No candidate within %s%% has an operating_pct within %s%%, and it has the least operating_pct of those within %s%% (%d of %d)." \
+            $preferred $operating_preferred $preferred $within $count]
     }
     format "No candidate is within %s%%, and it has the least worst_pct of those within %s%% (%d of %d)." \
-        $preferred $limit $allowed [llength $results]
+        $preferred $limit $allowed $count
 }
 
 # Whether the chosen result replaces the current entry: it must draw less energy at an equal or

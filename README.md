@@ -57,7 +57,7 @@ The generator itself is `bin/weft`:
 | `bin/weft check -template CELL ...` | runs the template check alone |
 | `bin/weft char CELL ... -corners ci` | extracts each CELL with `signoff extract`, simulates its 7 x 7 tables and writes `build/lib/weft__CORNER.lib` for each corner; `-corners` takes `ci`, `all` or a comma-separated list of corner names, and `-jobs N` (default 2) sets how many corner sessions run at once |
 | `bin/weft lib CELL ... -corners ci` | writes `build/cells/CELL/CELL.v` for each CELL, and merges the LEF, the Liberty files of the corners and the Verilog into `lib/` (`-out DIR` for another folder) |
-| `bin/weft balance CELL` | the balance bench that signoff runs at each corner: simulates the 7 x 7 table of CELL, prints `worst_pct`, `misses` and `clock_worst_pct`, and writes `build/balance/CELL__CORNER.md` (`-results DIR` for another folder, as the sizing study uses) |
+| `bin/weft balance CELL` | the balance bench that signoff runs at each corner: simulates the 7 x 7 table of CELL, prints `worst_pct`, `misses`, `clock_worst_pct` and `operating_pct`, and writes `build/balance/CELL__CORNER.md` (`-results DIR` for another folder, as the sizing study uses) |
 | `bin/weft balance -report` | gathers every `build/balance/*.md` into `reports/balance.md` |
 | `bin/weft tie CELL` | the tie bench that signoff runs at each corner: loads the output of TIEHI or TIELO and prints `level_mv` |
 | `bin/weft kit CELL` | the kit comparison bench that signoff runs: simulates CLKBUFX4 or CLKBUFX16 at one point, sets it beside `sky130_fd_sc_hd__clkbuf_4` or `clkbuf_16` from the kit's Liberty of the same corner, prints `load_ff`, `energy_fj`, `kit_energy_fj`, `energy_ratio`, `area_um2`, `kit_area_um2`, `area_ratio`, `rise_ps`, `fall_ps`, `slower_ps`, `kit_slower_ps` and `edge_ratio`, and writes `build/kit/CELL__CORNER.md` |
@@ -198,7 +198,13 @@ The study runs below were made on the first template, whose unit was N 0.605 um 
 
 A clock buffer cannot be sized stage by stage for equal rise and fall. At a 1.5 ns input slew the input ramp lasts 2.5 ns, so a first-stage switching point 1% of VDD away from VDD/2 moves the two edges about 25 ps apart. The switching point of a plain inverter moves by 2 to 3% of VDD between TT 1.80 V 25 C and SS 1.60 V 100 C, so a buffer balanced at TT misses the 10% limit at slow slews at one corner or the other. A clock buffer therefore slows its first stage's output n1, so that n1 ramps slowly enough to follow a slow input, and the second stage's drift then cancels most of the first's. n1 is slowed by MOS-capacitor load devices, by a first stage that is small against the output stage (a large taper), or by two first-stage devices in series. The first stage's P/N ratio sets where the slow-slew points sit, and the output stage's P/N sets the balance at the heaviest loads.
 
-A clock buffer switches every cycle, so among the sizings that balance, the study takes the one that draws the least energy. The study is `bench/sizing/clkbuf.tcl`. Each candidate is built with `::weft::cells::buffer` into its own folder under `build/sizing/clkbuf/XD/`, extracted with `signoff extract` (with `-D cells=` pointing `signoff/weft.toml` at the folder), and run through the balance bench at both CI corners with the corner's model header, as signoff runs it. A candidate's score is the larger worst_pct of the two corners, and a candidate above 10% is never chosen. Among the candidates within 9%, the least energy per cycle wins, then the smaller area, the shorter small-load delay (the mean of rise and fall at TT, 0.1225 ns and 0.5 fF) and the earlier candidate. When none is within 9%, the least score wins.
+A clock buffer switches every cycle, so among the sizings that balance, the study takes the one that draws the least energy. A non-inverting clock buffer also adds its rise and fall difference at its operating point to the tree's duty-cycle distortion at every level, so the study ranks on energy only the candidates that balance there too. The study is `bench/sizing/clkbuf.tcl`. Each candidate is built with `::weft::cells::buffer` into its own folder under `build/sizing/clkbuf/XD/`, extracted with `signoff extract` (with `-D cells=` pointing `signoff/weft.toml` at the folder), and run through the balance bench at both CI corners with the corner's model header, as signoff runs it. A candidate's score is the larger worst_pct of the two corners, and its operating difference the larger operating_pct (see the Balance section). A candidate whose score is above 10% is never chosen. The choice is made in this order:
+
+1. Among the candidates whose score is at most 9% and whose operating difference is at most 2%, the least energy per cycle wins, then the smaller area, the shorter small-load delay (the mean of rise and fall at TT, 0.1225 ns and 0.5 fF) and the earlier candidate.
+2. When none of them is within 2%, the least operating difference among the candidates within 9% wins, then the same order.
+3. When none is within 9%, the least score wins, then the same order.
+
+A candidate whose balance bench printed no operating_pct ends the study with an error. The candidate tables of the record and the report give worst_pct and operating_pct at each corner side by side.
 
 The energy per cycle is read from the candidate's own TT balance table at 0.1224745 ns, at the energy load: the input capacitance of 4 units of the candidate's output stage. That is four times INVX1's A capacitance in the committed TT Liberty, scaled by the output stage's N plus P width against the unit's, 11.54 fF for an output stage of 0.605 um and 1.430 um a unit. The energy is linear in load between the two table loads around it, and it is the rise plus the fall energy plus C VDD^2 at 1.80 V, the sum that bench/char's README explains. `tests/study_energy.test` holds the same figure, from the balance bench's TT table of each clock buffer as now drawn, within 2% of the same sum from the committed Liberty.
 
@@ -373,21 +379,22 @@ The bench reads the corner from the environment that signoff sets:
 | `SIGNOFF_VDD` | the supply in V |
 | `SIGNOFF_TEMP` | the temperature in C |
 
-The measured delays go to `balance_table.tsv` in the run's folder, one line per point with the columns `slew_ns`, `load_pF`, `rise_ns`, `fall_ns`, `rise_energy_fJ` and `fall_energy_fJ`. The two energies are the internal energy of each output edge, as in the Liberty's power tables, and can be negative at small loads. The figures are then computed from that file alone, and a file that lacks one of the 49 points, holds one twice, holds a slew, load or delay that is not a positive number or an energy that is not a number fails the bench:
+The measured delays go to `balance_table.tsv` in the run's folder, one line per point with the columns `slew_ns`, `load_pF`, `rise_ns`, `fall_ns`, `rise_energy_fJ` and `fall_energy_fJ`. The two energies are the internal energy of each output edge, as in the Liberty's power tables, and can be negative at small loads. The figures are then computed from that file alone, with the load bound of operating_pct, and a file that lacks one of the 49 points, holds one twice, holds a slew, load or delay that is not a positive number or an energy that is not a number fails the bench:
 
 | figure | meaning |
 |---|---|
 | `worst_pct` | the largest `abs(rise - fall) / ((rise + fall) / 2) x 100` over the 49 points |
 | `misses` | the number of points above 10% |
 | `clock_worst_pct` | the largest of the same over the points whose input slew is at most 0.2823 ns, the range of a built clock tree |
+| `operating_pct` | the largest of the same over the points whose input slew is at most 0.2823 ns and whose load is at most four times the energy load (the input of 4 units of the cell's output stage, 48.87 fF for both clock buffers as now drawn), where a clock tree runs the cell |
 
-Each point's percentage is rounded to 0.0001 % before it is compared, so the printed figure is the one that is judged, and a point at exactly 10% is not a miss. The bench prints the three figures as `name = value` lines, then one line for each missing point with its slew, load, rise and fall delay and percentage. It writes the same list to `build/balance/CELL__CORNER.md`, and `bin/weft balance -report` gathers every such file into `reports/balance.md`.
+The energy load is that of the Clock buffer sizing section, computed from the cell's own description and INVX1's input capacitance in the committed TT Liberty, so a cell without a stage description or a missing TT Liberty stops the bench before it simulates. Each point's percentage is rounded to 0.0001 % before it is compared, so the printed figure is the one that is judged, and a point at exactly 10% is not a miss. The bench prints the four figures as `name = value` lines, then one line for each missing point with its slew, load, rise and fall delay and percentage. It writes the same figures, the operating region and the point that sets operating_pct to `build/balance/CELL__CORNER.md`, and `bin/weft balance -report` gathers every such file into `reports/balance.md`.
 
 While you work on a clock buffer, `signoff sim` runs the bench alone at one corner and prints its figures (read `signoff help spec`). A missing variable, an unknown cell, a cell without an arc from A to Y and a netlist without the cell's subcircuit are refused with exit status 1 before anything is written. An ngspice error or a failed measurement ends the bench with exit status 1, names the deck and log, and prints no figures.
 
 ### The clock buffers beside the kit's
 
-`signoff run signoff/weft.toml` runs the bench on CLKBUFX4 and CLKBUFX16 through the locked rows `clkbufx4_balance` and `clkbufx16_balance` (worst_pct at most 10) and the project's rows `clkbufx4_balance_clock` and `clkbufx16_balance_clock` (clock_worst_pct at most 10), at both CI corners. The kit's sky130_fd_sc_hd__clkbuf_4 and clkbuf_16 are set beside them by `tclsh bench/char/balance_kit.tcl CELL`, which works out the same figures with the same arithmetic from the kit's own delay tables, at the characteriser's slews and the kit's TT loads (0.5 fF to 0.517 pF for clkbuf_4, and to 1.532 pF for clkbuf_16). At TT those are the kit's own table points, and at SS the kit's tables are interpolated to them.
+`signoff run signoff/weft.toml` runs the bench on CLKBUFX4 and CLKBUFX16 through the locked rows `clkbufx4_balance` and `clkbufx16_balance` (worst_pct at most 10) and the project's rows `clkbufx4_balance_clock` and `clkbufx16_balance_clock` (clock_worst_pct at most 10), at both CI corners. The stretch rows `clkbufx4_operating` and `clkbufx16_operating` hold operating_pct to at most 1 at both CI corners. Every sign-off measures and prints them, and neither gates it. The kit's sky130_fd_sc_hd__clkbuf_4 and clkbuf_16 are set beside them by `tclsh bench/char/balance_kit.tcl CELL`, which works out the same figures with the same arithmetic from the kit's own delay tables, at the characteriser's slews and the kit's TT loads (0.5 fF to 0.517 pF for clkbuf_4, and to 1.532 pF for clkbuf_16). At TT those are the kit's own table points, and at SS the kit's tables are interpolated to them. It prints no operating_pct, because weft holds no stage description of a kit cell to take the energy load from.
 
 | cell | corner | worst_pct | misses | clock_worst_pct |
 |---|---|---|---|---|

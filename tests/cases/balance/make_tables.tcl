@@ -5,12 +5,18 @@ set here [file dirname [file normalize [info script]]]
 set slews {0.01 0.0230506 0.0531329 0.1224745 0.2823108 0.6507428 1.5}
 set loads {0.0005 0.001680211 0.005646216 0.01897367 0.06375951 0.2142588 0.72}
 
+# The operating region tests bound the load at 0.04885 pF, between the fifth and sixth load
+set operating_loads {0.0005 0.001680211 0.005646216 0.01897367 0.04884 0.04886 0.72}
+
 # Build a table whose points differ by 1% to 4%, each by a different amount, with energies that
 # grow with slew and load
-proc base {} {
+proc base {{loads ""}} {
+    if {$loads eq ""} {
+        set loads $::loads
+    }
     set rows {}
     foreach slew $::slews s {0 1 2 3 4 5 6} {
-        foreach load $::loads l {0 1 2 3 4 5 6} {
+        foreach load $loads l {0 1 2 3 4 5 6} {
             set mean [expr {0.05 + 0.02 * $s + 0.1 * $l}]
             set pct [expr {1.0 + 0.3 * $s + 0.2 * $l}]
             lappend rows [list $slew $load [format %.6f [expr {$mean * (1 + $pct / 200.0)}]] \
@@ -75,3 +81,14 @@ write short_row.tsv [lreplace [base] 10 10 [lrange [lindex [base] 10] 0 2]]
 write no_header.tsv [base] ""
 write missing_point.tsv [lreplace [base] 24 24]
 write repeated_point.tsv [lreplace [base] 24 24 [lindex [base] 23]]
+
+# Operating region tables, in the folder beside this one
+set operating [base $operating_loads]
+
+# 6% just inside the region at 0.2823108 ns and 0.04884 pF, 9% just past its load at 0.04886 pF
+# and 8% past its slew at 0.6507428 ns
+write ../balance_operating/edge.tsv [point [point [point $operating 4 4 0.206 0.194] 4 5 0.209 0.191] 5 4 0.208 0.192]
+
+# 7% with the fall slower and 5% with the rise slower, the larger first, then the same swapped
+write ../balance_operating/larger_first.tsv [point [point $operating 0 0 0.193 0.207] 4 4 0.205 0.195]
+write ../balance_operating/larger_last.tsv [point [point $operating 0 0 0.195 0.205] 4 4 0.207 0.193]

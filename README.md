@@ -545,24 +545,24 @@ In the second simulation every arrival lay within 1.1% of OpenSTA's at both corn
 
 `.ci/run` installs the Debian packages that it uses, checks that every EDA tool is on PATH and that `FLOW_HOME` holds the sky130hs and sky130hd platforms, and runs `make test` with an empty HOME. Each stage of `make test` prints its time. CI characterises the two CI corners only, TT 1.80 V 25 C and SS 1.60 V 100 C, each in one ngspice session with the models loaded once, and the unit tests run on one core beside the two sessions. The 21 corners' Liberty is not characterised in CI. `signoff run signoff/corners.toml` judges the committed files in `lib/corners/` against the cells that CI has just rebuilt, so `make corners` must be run, and its files committed, after every change to a cell or to the characterisation.
 
-Both runs below are `bash .ci/run` on clean clones of the commit that made the three block flows run side by side (3afe4bd), one on an 8-core machine and one under `taskset -c 0,1` on the same machine, while other work used the other six cores for most of that run:
+Both runs below are `bash .ci/run` on clean clones of the commit that drew every cell on template 2 (0f6bc6c), one on an 8-core machine and one under `taskset -c 0,1` on the same machine, while other work used the other six cores:
 
 | stage | 8 cores | 2 cores |
 |---|---|---|
-| install the Debian packages | 5 s | 5 s |
-| generate the drawn cells, with `make -j` | 2 s | 7 s |
-| characterise TT and SS, one session each | 393 s | 735 s |
-| the unit tests (1200 cases) on one core, beside the characterisation | within the 393 s | 807 s |
-| merge the library of the CI corners | 1 s | 1 s |
-| template check | 4 s | 4 s |
-| `weft block`: place, route and time the weft, hd and hs trees, and the second simulation | 60 s | 55 s |
-| `signoff run signoff/weft.toml`, with the balance, tie and kit benches, the two faults and the routed block | 188 s | 380 s |
-| `signoff run signoff/corners.toml` on the committed Liberty, with the routed block and the INVX4 fault | 94 s | 348 s |
-| whole run | 12 min 28 s | 26 min 47 s |
+| install the Debian packages | 5 s | 3 s |
+| generate the drawn cells, with `make -j` | 2 s | 5 s |
+| characterise TT and SS, one session each | 489 s | 566 s |
+| the unit tests (1228 cases) on one core, beside the characterisation | within the 489 s | 603 s |
+| merge the library of the CI corners | 1 s | 0 s |
+| template check | 3 s | 4 s |
+| `weft block`: place, route and time the weft, hd and hs trees, and the second simulation | 44 s | 53 s |
+| `signoff run signoff/weft.toml`, with the balance, tie and kit benches, the two faults and the routed block | 163 s | 316 s |
+| `signoff run signoff/corners.toml` on the committed Liberty, with the routed block and the INVX4 fault | 73 s | 271 s |
+| whole run | 13 min 0 s | 20 min 55 s |
 
-The characterisation stage is the two sessions' 49 transients (247 s and 242 s on 8 cores, 515 s and 526 s on 2 cores), then a second session for the points whose outputs had not settled (3 at TT and 7 at SS), which took 99 s at SS on 8 cores and 121 s on 2 cores. On 2 cores the unit tests outlast the characterisation, because the three processes share the two cores.
+The characterisation stage is the two sessions' 49 transients (331 s and 336 s on 8 cores), then a second session for the points whose outputs had not settled (3 at TT and 7 at SS), which took 97 s at SS. On 2 cores the unit tests outlast the characterisation, because the three processes share the two cores.
 
-On the commit before the block flows ran side by side (6d6527c), on the same 8-core machine, the whole run took 15 min 16 s. Its characterisation took 502 s (sessions of 321 s and 328 s), and its block 114 s with the three flows one after another. The two characterisation sessions of the same deck thus took between 242 s and 328 s on 8 cores in two runs, so a stage's time can move by a third from run to run.
+On the commit before template 2 (3afe4bd), the same pair of runs took 12 min 28 s on 8 cores and 26 min 47 s on 2 cores, and on the commit before the block flows ran side by side (6d6527c) the 8-core run took 15 min 16 s, with a block stage of 114 s. The characterisation sessions of one deck took between 242 s and 328 s on 8 cores in two runs of the first template's cells, so a stage's time can move by a third from run to run.
 
 The 21-corner characterisation of `make corners` runs as many sessions at once as `JOBS` allows. On 8 cores, with 7 corners at a time and other work beside it, it took 25 min for the files now in `lib/corners/`.
 

@@ -562,6 +562,8 @@ Both runs below are `bash .ci/run` on clean clones of the commit that drew every
 
 The characterisation stage is the two sessions' 49 transients (331 s and 336 s on 8 cores), then a second session for the points whose outputs had not settled (3 at TT and 7 at SS), which took 97 s at SS. On 2 cores the unit tests outlast the characterisation, because the three processes share the two cores.
 
+A later 2-core run, of the commit that added the balance report's operating_pct (fad5e12), with nothing else on the machine, took 27 min 23 s: characterisation 765 s, the unit tests 816 s, block 68 s, and the two sign-off runs 409 s and 336 s. The 2-core figures above are therefore not an upper bound.
+
 On the commit before template 2 (3afe4bd), the same pair of runs took 12 min 28 s on 8 cores and 26 min 47 s on 2 cores, and on the commit before the block flows ran side by side (6d6527c) the 8-core run took 15 min 16 s, with a block stage of 114 s. The characterisation sessions of one deck took between 242 s and 328 s on 8 cores in two runs of the first template's cells, so a stage's time can move by a third from run to run.
 
 The 21-corner characterisation of `make corners` runs as many sessions at once as `JOBS` allows. On 8 cores, with 7 corners at a time and other work beside it, it took 25 min for the files now in `lib/corners/`.

@@ -18,8 +18,8 @@ JUDGED = [
     ("nsdm", 93, 44),
     ("psdm", 94, 20),
 ]
-NSDM = (93, 44)
-PSDM = (94, 20)
+NSDM = next(pair for name, *pair in JUDGED if name == "nsdm")
+PSDM = next(pair for name, *pair in JUDGED if name == "psdm")
 MCON = (67, 44)
 LI1_PIN = (67, 16)
 LI1_LABEL = (67, 5)

@@ -143,6 +143,29 @@ test sizing-rewrite-2 {a table without a unit line fails} -body {
 
 # Report and exit non-zero on a failure when run alone
 set failed $::tcltest::numTests(Failed)
+# Fitting the unit to the bands
+
+test fit-p-over {a P side 5 nm past its band takes the band, and N keeps the ratio} -body {
+    ::weft::bench::sizing::fit_bands 505 1220 2.6 605 1215 5
+} -result {465 1215 p}
+
+test fit-p-at {a P side exactly at its band stays as it is} -body {
+    ::weft::bench::sizing::fit_bands 470 1215 2.6 605 1215 5
+} -result {470 1215 {}}
+
+test fit-n-over {an N side 5 nm past its band takes the band, and P keeps the ratio} -body {
+    ::weft::bench::sizing::fit_bands 610 1000 1.5 605 1215 5
+} -result {605 910 n}
+
+test fit-both-over {when capping P would leave N past its band, N takes its band and P follows the ratio} -body {
+    ::weft::bench::sizing::fit_bands 700 1400 2.0 605 1215 5
+} -result {605 1210 n}
+
+test fit-bad {a ratio or band that is not positive is refused} -body {
+    list [catch {::weft::bench::sizing::fit_bands 500 1000 0 605 1215 5} a] $a \
+        [catch {::weft::bench::sizing::fit_bands 500 1000 2 0 1215 5} b] $b
+} -result {1 {ratio must be positive, got 0} 1 {bands must be positive, got N 0 nm and P 1215 nm}}
+
 cleanupTests
 if {[info script] eq $::argv0 && $failed} {
     exit 1

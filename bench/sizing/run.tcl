@@ -86,19 +86,10 @@ try {
     lassign [list $wn $wp] split_n split_p
 
     # a unit is one finger in each band, so a side that overflows its band takes the band whole
-    set grid [dict get $rules grid]
-    set nband [expr {[dict get $rules nband_top] - [dict get $rules nband_bottom]}]
-    set pband [expr {[dict get $rules pband_top] - [dict get $rules pband_bottom]}]
-    set capped ""
-    if {$wp > $pband} {
-        set wp $pband
-        set wn [expr {round($pband / $ratio / $grid) * $grid}]
-        set capped "P fills its band"
-    } elseif {$wn > $nband} {
-        set wn $nband
-        set wp [expr {round($nband * $ratio / $grid) * $grid}]
-        set capped "N fills its band"
-    }
+    lassign [::weft::bench::sizing::fit_bands $wn $wp $ratio \
+        [expr {[dict get $rules nband_top] - [dict get $rules nband_bottom]}] \
+        [expr {[dict get $rules pband_top] - [dict get $rules pband_bottom]}] [dict get $rules grid]] wn wp side
+    set capped [dict get {"" "" n "N fills its band" p "P fills its band"} $side]
     set least [dict get $rules min_width]
     if {$wn < $least || $wp < $least} {
         error "unit N $wn nm / P $wp nm falls below the models' smallest width, $least nm"

@@ -125,6 +125,31 @@ proc ::weft::bench::sizing::split_unit {ratio total grid} {
     return [list $wn [expr {$total - $wn}]]
 }
 
+# Keep a unit of one finger a band: a side wider than its band takes the band whole, and the other
+# side keeps the ratio. Returns N and P in nm and which side was capped (n, p or empty).
+proc ::weft::bench::sizing::fit_bands {wn wp ratio nband pband grid} {
+    if {$ratio <= 0} {
+        error "ratio must be positive, got $ratio"
+    }
+    if {$nband <= 0 || $pband <= 0} {
+        error "bands must be positive, got N $nband nm and P $pband nm"
+    }
+    set side ""
+    if {$wp > $pband} {
+        set wp $pband
+        set wn [expr {round($pband / $ratio / $grid) * $grid}]
+        set side p
+    }
+
+    # a ratio that overflows both bands leaves N at its band and P below its own
+    if {$wn > $nband} {
+        set wn $nband
+        set wp [expr {min($pband, round($nband * $ratio / $grid) * $grid)}]
+        set side n
+    }
+    return [list $wn $wp $side]
+}
+
 # Lay out the sweep as a table
 proc ::weft::bench::sizing::table {rows} {
     set lines [list [format "%-6s %8s %8s %8s" ratio tf_ps tr_ps tr-tf]]

@@ -129,9 +129,19 @@ proc ::weft::cells::buffer {kind drive stages sizing} {
                 error "$name: stage $k of the sizing entry needs a positive $key in nm, got '$per'"
             }
         }
-        ::weft::cells::known_keys "$name: stage $k of the sizing entry" $per {wn wp l stack pitch}
+        ::weft::cells::known_keys "$name: stage $k of the sizing entry" $per {wn wp l ln lp stack pitch}
+        if {[dict exists $per l] && [dict exists $per ln] && [dict exists $per lp]} {
+            error "$name stage $k: l cannot be given with both ln and lp"
+        }
         set given [dict merge [dict create l [dict get $unit l] pitch "" stack 1] $per]
-        if {[catch {::weft::cells::gate [dict get $given l] [dict get $given pitch] [dict get $given stack]} gate]} {
+        set pitch [dict get $given pitch]
+        set stack [dict get $given stack]
+        if {[dict exists $per ln] || [dict exists $per lp]} {
+            set command [list ::weft::cells::gate_pair {*}[::weft::cells::lengths $given] $pitch $stack]
+        } else {
+            set command [list ::weft::cells::gate [dict get $given l] $pitch $stack]
+        }
+        if {[catch $command gate]} {
             error "$name stage $k: $gate"
         }
         set units [expr {double($drive) / $taper ** ($stages - $k)}]
@@ -305,35 +315,54 @@ proc ::weft::cells::check_width {what width} {
 # Gate length, contact pitch and stack of one stage or load, by default with the least pitch that holds the gates
 proc ::weft::cells::gate {length {pitch ""} {stack 1}} {
     set length [::weft::cells::check_length $length]
+    return [::weft::cells::gate_pair $length $length $pitch $stack]
+}
+
+# The same with an N and a P gate length, where l is the longer of the two and sets the pitch
+proc ::weft::cells::gate_pair {ln lp {pitch ""} {stack 1}} {
+    set ln [::weft::cells::check_length $ln N]
+    set lp [::weft::cells::check_length $lp P]
     set stack [::weft::cells::positive stack $stack]
+    if {$ln != $lp} {
+        ::weft::layout::check_step $::weft::template::rules
+    }
+    set length [expr {max($ln, $lp)}]
     if {$pitch eq ""} {
         set pitch [::weft::cells::pitch_for $length $stack]
     } else {
-        set pitch [::weft::cells::check_pitch $pitch $length $stack]
+        set pitch [::weft::cells::check_pitch $pitch $ln $lp $stack]
     }
-    return [dict create l $length pitch $pitch stack $stack]
+    return [dict create l $length ln $ln lp $lp pitch $pitch stack $stack]
 }
 
-# Check a gate length in nm against the grid and the models' shortest
-proc ::weft::cells::check_length {length} {
+# N and P gate lengths of a stage or load, each its length l unless it gives its own
+proc ::weft::cells::lengths {element} {
+    lmap key {ln lp} {
+        expr {[dict exists $element $key] ? [dict get $element $key] : [dict get $element l]}
+    }
+}
+
+# Check a gate length in nm against the grid and the models' shortest, naming its device type if given
+proc ::weft::cells::check_length {length {device ""}} {
     set rules $::weft::template::rules
     set grid [dict get $rules grid]
+    set what [string trimleft "$device gate length"]
     if {![string is double -strict $length] || $length <= 0} {
-        error "gate length must be a positive number of nm, got '$length'"
+        error "$what must be a positive number of nm, got '$length'"
     }
     if {$length != round($length) || round($length) % $grid != 0} {
-        error "gate length $length nm is off the $grid nm grid"
+        error "$what $length nm is off the $grid nm grid"
     }
     set least [dict get $rules gate_length]
     if {$length < $least} {
-        error [format "gate length %.3f um is below the models' shortest, %.2f um" \
-            [expr {$length / 1000.0}] [expr {$least / 1000.0}]]
+        error [format "%s %.3f um is below the models' shortest, %.2f um" \
+            $what [expr {$length / 1000.0}] [expr {$least / 1000.0}]]
     }
     return [expr {round($length)}]
 }
 
-# Check a contact pitch in nm: whole 10 nm steps, and room for its gates
-proc ::weft::cells::check_pitch {pitch length stack} {
+# Check a contact pitch in nm: whole 10 nm steps, and room for its gates of the longer length
+proc ::weft::cells::check_pitch {pitch ln lp stack} {
     set step [expr {2 * [dict get $::weft::template::rules grid]}]
     if {![string is double -strict $pitch] || $pitch <= 0} {
         error "contact pitch must be a positive number of nm, got '$pitch'"
@@ -341,13 +370,18 @@ proc ::weft::cells::check_pitch {pitch length stack} {
     if {$pitch != round($pitch) || round($pitch) % $step != 0} {
         error "contact pitch $pitch nm is not a multiple of $step nm"
     }
-    set need [::weft::cells::pitch_for $length $stack]
-    if {$pitch < $need} {
+    set need [::weft::cells::pitch_for [expr {max($ln, $lp)}] $stack]
+    if {$pitch >= $need} {
+        return [expr {round($pitch)}]
+    }
+    if {$ln == $lp} {
         set gates [expr {$stack == 1 ? "a gate" : "a stack of $stack gates"}]
         error [format "contact pitch %d nm cannot hold %s of %s um, which needs %d nm" \
-            [expr {round($pitch)}] $gates [expr {$length / 1000.0}] $need]
+            [expr {round($pitch)}] $gates [expr {$ln / 1000.0}] $need]
     }
-    return [expr {round($pitch)}]
+    set gates [expr {$stack == 1 ? "gates" : "stacks of $stack gates"}]
+    error [format "contact pitch %d nm cannot hold %s of %s um (N) and %s um (P), which need %d nm" \
+        [expr {round($pitch)}] $gates [expr {$ln / 1000.0}] [expr {$lp / 1000.0}] $need]
 }
 
 # Least contact pitch for a stack of gates: contact, gate spaces, gates and the poly spaces between them.

@@ -70,8 +70,14 @@ proc ::weft::energy::load {description {liberty ""}} {
 
     # Gate capacitance scales with the gate length too, which the width ratio leaves out
     set unit $::weft::sizing::unit
-    if {[dict exists $stage l] && [dict get $stage l] != [dict get $unit l]} {
-        error "output stage of $name has a gate length of [dict get $stage l] nm, not the unit's [dict get $unit l] nm"
+    set named [dict create ln "an N gate length" lp "a P gate length"]
+    if {![dict exists $stage ln] && ![dict exists $stage lp]} {
+        set named [dict create l "a gate length"]
+    }
+    dict for {key what} $named {
+        if {[dict exists $stage $key] && [dict get $stage $key] != [dict get $unit l]} {
+            error "output stage of $name has $what of [dict get $stage $key] nm, not the unit's [dict get $unit l] nm"
+        }
     }
 
     set width [expr {([dict get $stage nf_n] * [dict get $stage wn] + [dict get $stage nf_p] * [dict get $stage wp]) / double($units)}]

@@ -19,6 +19,10 @@ namespace eval ::weft::layout {
         li_space        170 \
         diff_space      270 \
         poly_space      210]
+
+    # poly.8: a gate whose N and P lengths differ steps in width on the gate contact's bar, and
+    # the wider gate keeps its full width at least this far past its diffusion
+    dict set kit step_end 130
 }
 
 # Read one kit rule value
@@ -30,6 +34,19 @@ proc ::weft::layout::kit {name} {
 # Read one template rule
 proc ::weft::layout::rule {name} {
     return [dict get $::weft::template::rules $name]
+}
+
+# Refuse a template whose gate contact bar lies too near a band to hold the width step of a gate
+proc ::weft::layout::check_step {rules} {
+    set gate_y [dict get $rules gate_contact_y]
+    set rooms [list N [expr {$gate_y + [kit bar_half] - [dict get $rules nband_top]}] \
+        P [expr {[dict get $rules pband_bottom] - $gate_y + [kit bar_half]}]]
+    foreach {type room} $rooms {
+        if {$room < [kit step_end]} {
+            error "template: the poly bar at the gate contact ($gate_y nm) leaves $room nm past the $type band\
+                for the width step of a longer $type gate, less than poly.8's [kit step_end] nm"
+        }
+    }
 }
 
 # Add a rectangle in nanometres
@@ -279,6 +296,7 @@ proc ::weft::layout::stage {stage x0 {left {}} {right {}}} {
     set diode [expr {[dict exists $stage diode] ? [dict get $stage diode] : ""}]
     set pitch [dict get $stage pitch]
     set length [dict get $stage l]
+    lassign [::weft::cells::lengths $stage] ln lp
     set nf_n [dict get $stage nf_n]
     set nf_p [dict get $stage nf_p]
     set columns [expr {max($nf_n, $nf_p)}]
@@ -306,11 +324,29 @@ proc ::weft::layout::stage {stage x0 {left {}} {right {}}} {
     # gate columns and the poly bar that joins them
     set bar_y1 [expr {$gate_y - [kit bar_half]}]
     set bar_y2 [expr {$gate_y + [kit bar_half]}]
+    if {$ln != $lp} {
+        check_step $::weft::template::rules
+    }
+
+    # unequal gates share a left edge, and the wider one runs on through the bar, so the width
+    # steps at the bar's edge on the narrower side
+    set step [expr {$ln > $lp ? $bar_y2 : $bar_y1}]
     for {set j 0} {$j < $columns} {incr j} {
-        set y1 [expr {$j < $nf_n ? $nbottom - [kit endcap] : $bar_y1}]
-        set y2 [expr {$j < $nf_p ? $ptop + [kit endcap] : $bar_y2}]
+        set n_gate [expr {$j < $nf_n}]
+        set p_gate [expr {$j < $nf_p}]
+        set y1 [expr {$n_gate ? $nbottom - [kit endcap] : $bar_y1}]
+        set y2 [expr {$p_gate ? $ptop + [kit endcap] : $bar_y2}]
         foreach xg [gate_edges $stage [expr {$x0 + $pitch * $j}]] {
-            rect poly $xg $y1 [expr {$xg + $length}] $y2
+            if {$ln == $lp} {
+                rect poly $xg $y1 [expr {$xg + $length}] $y2
+                continue
+            }
+            if {$n_gate} {
+                rect poly $xg $y1 [expr {$xg + $ln}] [expr {$p_gate ? $step : $bar_y2}]
+            }
+            if {$p_gate} {
+                rect poly $xg [expr {$n_gate ? $step : $bar_y1}] [expr {$xg + $lp}] $y2
+            }
         }
     }
     set pc_x [expr {$x0 + [kit pad_shift]}]

@@ -99,7 +99,7 @@ proc ::weft::schematic::pair {index in out device wires_name instances_name labe
     set gate [expr {$x - 20}]
     set drain [expr {$x + 20}]
     set bulk [expr {$x + 120}]
-    set length [dict get $device l]
+    lassign [::weft::cells::lengths $device] ln lp
     set inverter [expr {$out ne "" && ![dict exists $device diode]}]
 
     lappend wires "N $gate -80 $gate 0 {lab=$in}" "N $gate 0 $gate 80 {lab=$in}"
@@ -110,9 +110,9 @@ proc ::weft::schematic::pair {index in out device wires_name instances_name labe
 
     lappend instances \
         [instance sky130_fd_pr/pfet_01v8.sym $x -80 0 [fet_props MP$index pfet_01v8 \
-            [dict get $device wp] $length [dict get $device nf_p]]] \
+            [dict get $device wp] $lp [dict get $device nf_p]]] \
         [instance sky130_fd_pr/nfet_01v8.sym $x 80 0 [fet_props MN$index nfet_01v8 \
-            [dict get $device wn] $length [dict get $device nf_n]]]
+            [dict get $device wn] $ln [dict get $device nf_n]]]
 
     if {$inverter} {
         set pins [list $gate 0 0 $in  $drain 0 1 $out  $drain -110 1 VPWR \
@@ -138,7 +138,7 @@ proc ::weft::schematic::chain {index device wires_name instances_name label_name
     set gate [expr {$x - 20}]
     set drain [expr {$x + 20}]
     set bulk [expr {$x + 120}]
-    set length [dict get $device l]
+    lassign [::weft::cells::lengths $device] ln lp
     set count [stack $device]
     set in [dict get $device in]
     set out [dict get $device out]
@@ -176,9 +176,9 @@ proc ::weft::schematic::chain {index device wires_name instances_name label_name
         lappend pins $bulk $yp 1 VPWR  $bulk $yn 1 VGND
         lappend instances \
             [instance sky130_fd_pr/pfet_01v8.sym $x $yp 0 [fet_props MP${index}_$i pfet_01v8 \
-                [dict get $device wp] $length [dict get $device nf_p]]] \
+                [dict get $device wp] $lp [dict get $device nf_p]]] \
             [instance sky130_fd_pr/nfet_01v8.sym $x $yn 0 [fet_props MN${index}_$i nfet_01v8 \
-                [dict get $device wn] $length [dict get $device nf_n]]]
+                [dict get $device wn] $ln [dict get $device nf_n]]]
     }
     foreach {px py_pin flip net} $pins {
         incr label

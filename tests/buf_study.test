@@ -13,9 +13,9 @@ if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
 set base [scratch buf_study]
 set cases [file join $::test_root tests cases buf_study]
 
-# Make a result of one drive with its delays in ps and area
-proc result {index tr tf {area 20.0} {drive 8}} {
-    dict create index $index tr_ps $tr tf_ps $tf load_ff 80.0 area $area \
+# Make a result of one drive with its delays in ps, area and its driver's delay in ps
+proc result {index tr tf {area 20.0} {drive 8} {driver 30.0}} {
+    dict create index $index tr_ps $tr tf_ps $tf load_ff 80.0 input_ff 10.0 driver_ps $driver area $area \
         point [::weft::bench::buf::point $drive 2 1400 1400]
 }
 
@@ -41,7 +41,7 @@ test buf-limit-3 {rise and fall exactly 5% apart are kept} -body {
 
 test buf-figures-1 {the mean and the difference, as printed} -body {
     ::weft::bench::buf::figures [result 0 150.0 140.0]
-} -result {mean 145.00 pct 6.90}
+} -result {mean 145.00 pct 6.90 driven 175.00}
 
 # Choice
 
@@ -53,6 +53,15 @@ test buf-best-2 {equal mean delays fall to the smaller area, in both orders} -bo
     list [chosen [result 0 141.0 139.0 22.0] [result 1 139.0 141.0 19.5]] \
         [chosen [result 0 139.0 141.0 19.5] [result 1 141.0 139.0 22.0]]
 } -result {1 0}
+
+test buf-best-driven-1 {a faster candidate loses to a slower one whose input costs its driver less, in both orders} -body {
+    list [chosen [result 0 141.0 139.0 20.0 8 40.0] [result 1 146.0 144.0 20.0 8 30.0]] \
+        [chosen [result 0 146.0 144.0 20.0 8 30.0] [result 1 141.0 139.0 20.0 8 40.0]]
+} -result {1 0}
+
+test buf-best-driven-2 {a candidate without its driver's delay is an error} -body {
+    chosen [result 0 151.0 149.0] [dict remove [result 1 141.0 139.0] driver_ps]
+} -returnCodes error -result {candidate c001 has no driver_ps}
 
 test buf-best-3 {a faster candidate outside the limit is passed over} -body {
     chosen [result 0 110.0 90.0] [result 1 151.0 149.0]
@@ -84,7 +93,7 @@ test buf-neighbours-1 {one step each way on each stage's P width, on the 5 nm gr
     lmap point [::weft::bench::buf::neighbours [::weft::bench::buf::point 8 2.5 1400 1100] 42] {
         ::weft::bench::buf::key $point
     }
-} -result {{X8 T2.5 605/1360 605/1100} {X8 T2.5 605/1440 605/1100} {X8 T2.5 605/1400 605/1060} {X8 T2.5 605/1400 605/1140}}
+} -result {{X8 T2.5 460/1360 460/1100} {X8 T2.5 460/1440 460/1100} {X8 T2.5 460/1400 460/1060} {X8 T2.5 460/1400 460/1140}}
 
 # Deck and its measurements
 
@@ -92,7 +101,7 @@ test buf-load-1 {the load is 4 unit inverters of the output stage's widths for e
     set lines [::weft::bench::buf::load [::weft::bench::buf::point 8 2 1100 1700]]
     list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines end] \
         [llength [lsort -unique [lmap line $lines {lindex $line 1}]]]
-} -result {64 {xln1 q1 yl 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.605 ad=0.17545 as=0.17545 pd=1.79 ps=1.79} {xlp1 q1 yl vpwr vpwr sky130_fd_pr__pfet_01v8 l=0.15 w=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98} {xlp32 q32 yl vpwr vpwr sky130_fd_pr__pfet_01v8 l=0.15 w=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98} 32}
+} -result {64 {xln1 q1 yl 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.46 ad=0.1334 as=0.1334 pd=1.5 ps=1.5} {xlp1 q1 yl vpwr vpwr sky130_fd_pr__pfet_01v8 l=0.15 w=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98} {xlp32 q32 yl vpwr vpwr sky130_fd_pr__pfet_01v8 l=0.15 w=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98} 32}
 
 test buf-deck-1 {Y follows A: each delay runs from an edge of A to the same edge of Y, on one thread} -body {
     set text [::weft::bench::buf::deck BUFX2 [file join $cases BUFWEAK.spice] [::weft::bench::buf::point 2 2 1400 1400] "* models" 1.8]
@@ -101,17 +110,70 @@ test buf-deck-1 {Y follows A: each delay runs from an edge of A to the same edge
         [regexp -all -line {^set num_threads=1$} $text] [regexp -all -line {^xdut a y vpwr 0 BUFX2$} $text]
 } -result {1 1 1 1}
 
-test buf-delays-1 {delays in ps and the load in fF, from the charge of each edge} -body {
-    ::weft::bench::buf::delays {tr 1.5e-10 tf 1.4e-10 settle_low 0 settle_high 1.8 qrise 1.8e-13 qfall -1.62e-13} 1.8
-} -result {tr_ps 150.00 tf_ps 140.00 load_ff 95.00}
+test buf-deck-2 {the ramp's own source gives the input's charge over each edge} -body {
+    set text [::weft::bench::buf::deck BUFX2 [file join $cases BUFWEAK.spice] [::weft::bench::buf::point 2 2 1400 1400] "* models" 1.8]
+    list [regexp -all -line {^vin a 0 pwl\(} $text] \
+        [regexp -all -line {^meas tran qin_rise integ i\(vin\) from=0 to=} $text] \
+        [regexp -all -line {^meas tran qin_fall integ i\(vin\) from=} $text]
+} -result {1 1 1}
+
+set measured {tr 1.5e-10 tf 1.4e-10 settle_low 0 settle_high 1.8 qrise 1.8e-13 qfall -1.62e-13 qin_rise -1.9e-14 qin_fall 1.7e-14}
+
+test buf-delays-1 {delays in ps, and the load and input in fF, from the charge of each edge} -body {
+    ::weft::bench::buf::delays $measured 1.8
+} -result {tr_ps 150.00 tf_ps 140.00 load_ff 95.00 input_ff 10.00}
 
 test buf-delays-2 {a missing measurement fails} -body {
-    ::weft::bench::buf::delays {tr 1.5e-10 tf 1.4e-10 settle_low 0 settle_high 1.8 qrise 1.8e-13} 1.8
+    ::weft::bench::buf::delays [dict remove $measured qfall] 1.8
 } -returnCodes error -result {the deck measured no qfall}
 
 test buf-delays-3 {a charge of the wrong sign fails} -body {
-    ::weft::bench::buf::delays {tr 1.5e-10 tf 1.4e-10 settle_low 0 settle_high 1.8 qrise 1.8e-13 qfall 1e-15} 1.8
+    ::weft::bench::buf::delays [dict replace $measured qfall 1e-15] 1.8
 } -returnCodes error -result {the load took a charge of 1.8e-13 C on the rise and 1e-15 C on the fall, not one each way}
+
+test buf-delays-4 {an input charge of the wrong sign fails, on either edge} -body {
+    list [catch {::weft::bench::buf::delays [dict replace $measured qin_fall -1e-16] 1.8} one] $one \
+        [catch {::weft::bench::buf::delays [dict replace $measured qin_rise 1e-16] 1.8} two] $two
+} -result {1 {the input took a charge of 1.9e-14 C on the rise and 1e-16 C on the fall, not one each way} 1 {the input took a charge of -1e-16 C on the rise and -1.7e-14 C on the fall, not one each way}}
+
+test buf-delays-5 {a missing input charge fails} -body {
+    ::weft::bench::buf::delays [dict remove $measured qin_rise] 1.8
+} -returnCodes error -result {the deck measured no qin_rise}
+
+# Driver's delay into the input, against INVX1's table in the committed TT Liberty
+
+set liberty [file join $::test_root lib weft__tt_025C_1v80.lib]
+
+# INVX1's mean delay in ps at the study's slew and one load index of its table
+proc table_mean {index} {
+    set sum 0.0
+    foreach name {cell_rise cell_fall} {
+        set table [::weft::libtable::read $::liberty INVX1 Y $name A]
+        set row [lsearch -real [dict get $table index_1] 0.1224745]
+        set sum [expr {$sum + [lindex [dict get $table values] $row $index]}]
+    }
+    list [expr {1000.0 * [lindex [dict get $table index_2] $index]}] [expr {500.0 * $sum}]
+}
+
+test buf-driver-1 {on a load of the table, the driver's delay is the mean of INVX1's rise and fall there} -body {
+    lassign [table_mean 2] load expected
+    expr {abs([::weft::bench::buf::driver_delay $liberty $load] - $expected) < 0.006}
+} -result 1
+
+test buf-driver-2 {halfway between two loads of the table, it is halfway between their delays} -body {
+    lassign [table_mean 1] low low_delay
+    lassign [table_mean 2] high high_delay
+    set delay [::weft::bench::buf::driver_delay $liberty [expr {($low + $high) / 2.0}]]
+    list [expr {abs($delay - ($low_delay + $high_delay) / 2.0) < 0.006}] [expr {$high_delay > $low_delay}]
+} -result {1 1}
+
+test buf-driver-3 {an input of 0 fF or not a number fails} -body {
+    list [catch {::weft::bench::buf::driver_delay $liberty 0} one] $one [catch {::weft::bench::buf::driver_delay $liberty nan} two] $two
+} -result {1 {input capacitance '0' fF is not a positive number} 1 {input capacitance 'nan' fF is not a positive number}}
+
+test buf-driver-4 {a missing Liberty fails} -body {
+    ::weft::bench::buf::driver_delay [file join $base none.lib] 5.0
+} -returnCodes error -match glob -result {*none.lib*}
 
 test buf-parse-1 {an integral's result line is read, and a cut one fails} -body {
     set good "qrise               =  6.75729e-14 from=  0.00000e+00 to=  4.30412e-09"
@@ -148,13 +210,25 @@ test buf-sim-1 {each delay is a plain deck's with a capacitor of the measured lo
 } -result {1 1 1 1}
 
 test buf-sim-2 {4 unit loads at the unit's widths take 4 times INVX1's input capacitance in the TT Liberty, within 15%} -body {
-    set study [study_deck BUFWEAK [file join $cases BUFWEAK.spice] [::weft::bench::buf::point 1 1 1660 1660] [file join $base unit]]
+    set study [study_deck BUFWEAK [file join $cases BUFWEAK.spice] [::weft::bench::buf::point 1 1 1215 1215] [file join $base unit]]
     set text [::weft::views::read_file [file join $::test_root lib weft__tt_025C_1v80.lib]]
     set start [string first "cell (INVX1)" $text]
     regexp -start $start {\n\s*capacitance : ([0-9.]+);} $text -> pin
     set expected [expr {4 * $pin * 1000.0}]
     puts [format "  load %.2f fF, 4 x INVX1 %.2f fF" [dict get $study load_ff] $expected]
     expr {abs([dict get $study load_ff] / $expected - 1) < 0.15}
+} -result 1
+
+test buf-sim-3 {the committed BUFX2 takes the input capacitance of its A pin in the TT Liberty, within 15%} -body {
+    set entry [dict get $::weft::sizing::buf 2]
+    set point [dict create drive 2 taper [dict get $entry taper] widths [dict get $entry stages]]
+    set study [study_deck BUFX2 [file join $::test_root cells BUFX2 BUFX2.spice] $point [file join $base bufx2]]
+    set text [::weft::views::read_file $liberty]
+    set start [string first "cell (BUFX2)" $text]
+    regexp -start $start {\n\s*capacitance : ([0-9.]+);} $text -> pin
+    set expected [expr {$pin * 1000.0}]
+    puts [format "  input %.2f fF, BUFX2's A %.2f fF" [dict get $study input_ff] $expected]
+    expr {abs([dict get $study input_ff] / $expected - 1) < 0.15}
 } -result 1
 
 # Runner
@@ -181,21 +255,21 @@ test runner-run-1 {every candidate's result is read, with its index and point} -
     lmap result $results {list [dict get $result index] [::weft::bench::buf::key [dict get $result point]] [dict get $result tr_ps]}
 } -setup {
     file mkdir [file join $base pool1]
-} -result {{4 {X2 T2 605/1100 605/1100} 100.00} {5 {X2 T2.5 605/1100 605/1100} 100.00}}
+} -result {{4 {X2 T2 460/1100 460/1100} 100.00} {5 {X2 T2.5 460/1100 460/1100} 100.00}}
 
 test runner-run-2 {a candidate whose run fails ends the study with its name} -body {
     set points [list [::weft::bench::buf::point 2 2 1100 1100] [::weft::bench::buf::point 8 3 1100 1100]]
     ::weft::bench::sizing::run [file join $base pool2] $script $points 0 2 ::weft::bench::buf::key
 } -setup {
     file mkdir [file join $base pool2]
-} -returnCodes error -match glob -result {candidate c001 (X8 T3 605/1100 605/1100) has no result; see *pool2/c001}
+} -returnCodes error -match glob -result {candidate c001 (X8 T3 460/1100 460/1100) has no result; see *pool2/c001}
 
 test runner-collect-1 {a garbled result ends the study} -body {
     set folder [file join $base collect c000]
     file mkdir $folder
     ::weft::views::write_file [file join $folder result.txt] "tr_ps \{100"
     ::weft::bench::sizing::collect [list $folder] [list [::weft::bench::buf::point 2 2 1100 1100]] 0 ::weft::bench::buf::key
-} -returnCodes error -match glob -result {candidate c000 (X2 T2 605/1100 605/1100) has a garbled result in *}
+} -returnCodes error -match glob -result {candidate c000 (X2 T2 460/1100 460/1100) has a garbled result in *}
 
 test runner-pool-1 {the pool reports a failed candidate} -body {
     set folders [::weft::bench::sizing::folders [file join $base pool3] [list [::weft::bench::buf::point 2 3 1100 1100]] 0]
@@ -250,7 +324,7 @@ test buf-rewrite-1 {the buf entry is keyed by drive, its comments replaced and t
     eval $text
     list [dict get $::weft::sizing::buf 2] [dict get $::weft::sizing::buf 8] [string match "*old record*" $text] \
         [string match "*# new record*" $text] [dict get $::weft::sizing::clkbuf 2 load]
-} -result {{stages {{wn 605 wp 1100} {wn 605 wp 1400}} taper 2 load 0} {stages {{wn 605 wp 1200} {wn 605 wp 1300}} taper 2.5 load 0} 0 1 5}
+} -result {{stages {{wn 460 wp 1100} {wn 460 wp 1400}} taper 2 load 0} {stages {{wn 460 wp 1200} {wn 460 wp 1300}} taper 2.5 load 0} 0 1 5}
 
 test buf-rewrite-2 {a table without a buf entry fails} -body {
     ::weft::bench::sizing::rewrite "namespace eval ::weft::sizing {\n    variable clkbuf {}\n}" buf x

@@ -255,35 +255,52 @@ test clkbuf-reason-2 {the reason says when none is within 9%} -body {
 
 # Whether drive 4's entry is replaced
 
-test clkbuf-replace-1 {less energy but more area is not written} -body {
+test clkbuf-replace-1 {less energy but more area in the same tier is not written} -body {
     ::weft::bench::clkbuf::replaces [result 0 8.0 8.0 141.0 180.0 20.78] [result 5 8.0 8.0 120.0 180.0 20.79]
-} -result {0 {c005 draws 120.00 fJ at 20.79 um2, the current entry (c000) 141.00 fJ at 20.78 um2, so the choice draws less energy but takes more area}}
+} -result {0 {c005 has worst 8.00% and operating 1.00% and draws 120.00 fJ at 20.79 um2, the current entry (c000) 8.00%, 1.00%, 141.00 fJ and 20.78 um2, so the choice ranks ahead of it but takes more area}}
 
 test clkbuf-replace-2 {less energy at an equal area is written} -body {
     ::weft::bench::clkbuf::replaces [result 0 8.0 8.0 141.0 180.0 20.78] [result 5 8.0 8.0 120.0 180.0 20.78]
-} -result {1 {c005 draws 120.00 fJ at 20.78 um2, the current entry (c000) 141.00 fJ at 20.78 um2, so the choice draws less energy at an equal or smaller area}}
+} -result {1 {c005 has worst 8.00% and operating 1.00% and draws 120.00 fJ at 20.78 um2, the current entry (c000) 8.00%, 1.00%, 141.00 fJ and 20.78 um2, so the choice ranks ahead of it at an equal or smaller area}}
 
 test clkbuf-replace-3 {less energy at a smaller area is written} -body {
     lindex [::weft::bench::clkbuf::replaces [result 0 8.0 8.0 141.0 180.0 20.78] [result 5 8.0 8.0 120.0 180.0 17.58]] 0
 } -result 1
 
-test clkbuf-replace-4 {equal energy at a smaller area is not written} -body {
-    ::weft::bench::clkbuf::replaces [result 0 8.0 8.0 141.0 180.0 20.78] [result 5 8.0 8.0 141.0 180.0 17.58]
-} -result {0 {c005 draws 141.00 fJ at 17.58 um2, the current entry (c000) 141.00 fJ at 20.78 um2, so the choice draws no less energy}}
+test clkbuf-replace-4 {equal energy at a smaller area ranks ahead and is written} -body {
+    lindex [::weft::bench::clkbuf::replaces [result 0 8.0 8.0 141.0 180.0 20.78] [result 5 8.0 8.0 141.0 180.0 17.58]] 0
+} -result 1
 
 test clkbuf-replace-5 {the current entry chosen again is not written} -body {
     ::weft::bench::clkbuf::replaces [result 0 8.0 8.0 141.0] [result 0 8.0 8.0 141.0]
 } -result {0 {the current entry (c000) is itself the choice}}
 
+test clkbuf-replace-6 {a current entry past the limit gives way to a balanced choice of more energy and area} -body {
+    ::weft::bench::clkbuf::replaces [result 0 7.7 12.59 141.0 180.0 20.78] [result 5 8.0 8.0 150.0 180.0 22.0]
+} -result {1 {c005 has worst 8.00% and operating 1.00% and draws 150.00 fJ at 22.00 um2, the current entry (c000) 12.59%, 1.00%, 141.00 fJ and 20.78 um2, so the choice is better balanced}}
+
+test clkbuf-replace-7 {a choice within 2% operating replaces one at 2.01%, in either energy order} -body {
+    list [lindex [::weft::bench::clkbuf::replaces [result 0 8.0 8.0 120.0 180.0 19.0 2.01 1.0] [result 5 8.0 8.0 141.0 180.0 21.0 2.0 2.0]] 0] \
+        [lindex [::weft::bench::clkbuf::replaces [result 0 8.0 8.0 141.0 180.0 19.0 2.01 1.0] [result 5 8.0 8.0 120.0 180.0 21.0 2.0 2.0]] 0]
+} -result {1 1}
+
+test clkbuf-replace-8 {a choice that does not rank ahead of the entry is not written} -body {
+    ::weft::bench::clkbuf::replaces [result 0 8.0 8.0 120.0 180.0 19.0] [result 5 8.0 8.0 141.0 180.0 17.0]
+} -result {0 {c005 has worst 8.00% and operating 1.00% and draws 141.00 fJ at 17.00 um2, the current entry (c000) 8.00%, 1.00%, 120.00 fJ and 19.00 um2, so the choice does not rank ahead of it}}
+
 # Points, keys and entries
 
 test clkbuf-key-1 {defaults stay out of the key, other values go in} -body {
     keys [list [point 1660 1430 5] [point 1660 1430 1 300 2 500] [point 1660 1430 0 150 1 500]]
-} -result {{X4 S2 T4 L5 605/1660 605/1430} {X4 S2 T4 L1 LL500 605/1660:l300:s2 605/1430} {X4 S2 T4 L0 605/1660 605/1430}}
+} -result {{X4 S2 T4 L5 460/1660 460/1430} {X4 S2 T4 L1 LL500 460/1660:l300:s2 460/1430} {X4 S2 T4 L0 460/1660 460/1430}}
+
+test clkbuf-key-2 {unequal N and P gates go in as ln and lp, equal ones as l, in both orders} -body {
+    keys [list [point 1660 1430 0 {300 200}] [point 1660 1430 0 {150 250}] [point 1660 1430 0 {250 250}]]
+} -result {{X4 S2 T4 L0 460/1660:ln300:lp200 460/1430} {X4 S2 T4 L0 460/1660:ln150:lp250 460/1430} {X4 S2 T4 L0 460/1660:l250 460/1430}}
 
 test clkbuf-sizing-1 {the entry leaves out the keys at their defaults} -body {
     list [::weft::bench::clkbuf::sizing [point 1660 1430 5]] [::weft::bench::clkbuf::sizing [point 1660 1430 1 300 2 500]]
-} -result {{stages {{wn 605 wp 1660} {wn 605 wp 1430}} taper 4 load 5} {stages {{wn 605 wp 1660 l 300 stack 2} {wn 605 wp 1430}} taper 4 load 1 load_l 500}}
+} -result {{stages {{wn 460 wp 1660} {wn 460 wp 1430}} taper 4 load 5} {stages {{wn 460 wp 1660 l 300 stack 2} {wn 460 wp 1430}} taper 4 load 1 load_l 500}}
 
 test clkbuf-sizing-2 {an entry turned into a point and back is the same, with its other keys kept} -body {
     set entry {stages {{wn 605 wp 1660 l 300 pitch 460} {wn 605 wp 1430}} taper 4 load 1 load_l 500}
@@ -291,37 +308,62 @@ test clkbuf-sizing-2 {an entry turned into a point and back is the same, with it
     list [::weft::bench::clkbuf::key $point] [::weft::bench::clkbuf::sizing $point]
 } -result {{X4 S2 T4 L1 LL500 605/1660:l300:pitch460 605/1430} {stages {{wn 605 wp 1660 l 300 pitch 460} {wn 605 wp 1430}} taper 4 load 1 load_l 500}}
 
+test clkbuf-sizing-3 {an entry with an N and P gate pair, or one of them beside l, comes back as its pair} -body {
+    set pair {stages {{wn 460 wp 1215 ln 300 lp 200} {wn 460 wp 1100}} taper 4 load 0}
+    set one {stages {{wn 460 wp 1215 l 200 ln 300} {wn 460 wp 1100}} taper 4 load 0}
+    set same {stages {{wn 460 wp 1215 ln 200 lp 200} {wn 460 wp 1100}} taper 4 load 0}
+    lmap entry [list $pair $one $same] {::weft::bench::clkbuf::sizing [::weft::bench::clkbuf::point 4 2 $entry]}
+} -result {{stages {{wn 460 wp 1215 ln 300 lp 200} {wn 460 wp 1100}} taper 4 load 0} {stages {{wn 460 wp 1215 ln 300 lp 200} {wn 460 wp 1100}} taper 4 load 0} {stages {{wn 460 wp 1215 l 200} {wn 460 wp 1100}} taper 4 load 0}}
+
 # Coarse grids
 
 set current {stages {{wn 605 wp 1660} {wn 605 wp 1430}} taper 4 load 5}
 
-test clkbuf-coarse-1 {drive 4 has at most 30 candidates, the current entry first, each once} -body {
+test clkbuf-coarse-1 {drive 4 has at most 36 candidates, the current entry first, each once} -body {
     set points [::weft::bench::clkbuf::coarse 4 $current]
-    list [expr {[llength $points] <= 30}] [lindex [keys $points] 0] [llength [lsort -unique [keys $points]]] [llength $points]
-} -result {1 {X4 S2 T4 L5 605/1660 605/1430} 20 20}
+    list [expr {[llength $points] <= 36}] [lindex [keys $points] 0] [llength [lsort -unique [keys $points]]] [llength $points]
+} -result {1 {X4 S2 T4 L5 605/1660 605/1430} 33 33}
 
-test clkbuf-coarse-2 {drive 16 has at most 36 candidates, each once} -body {
+test clkbuf-coarse-2 {drive 16 has at most 24 candidates, each once} -body {
     set points [::weft::bench::clkbuf::coarse 16]
-    list [expr {[llength $points] <= 36}] [llength [lsort -unique [keys $points]]] [llength $points]
-} -result {1 29 29}
+    list [expr {[llength $points] <= 24}] [llength [lsort -unique [keys $points]]] [llength $points]
+} -result {1 22 22}
 
-test clkbuf-coarse-3 {every candidate has two stages, N 605 nm a unit but 550 nm in a series first stage, and stacks only a first stage of one unit} -body {
+test clkbuf-coarse-3 {every new candidate has two stages on the unit's N, a narrower N only in a series first stage of one unit, and a longer N gate where the two differ} -body {
     set bad {}
     foreach drive {4 16} {
-        foreach point [::weft::bench::clkbuf::coarse $drive $current] {
-            set widths [dict get $point widths]
-            if {[dict get $point stages] != 2 || [llength $widths] != 2
-                    || [dict get [lindex $widths 1] wn] != 605
-                    || [dict get [lindex $widths 0] wn] ni {550 605}
-                    || ([dict get [lindex $widths 0] wn] == 550 && [dict get [lindex $widths 0] stack] != 2)
-                    || [dict get [lindex $widths 1] stack] != 1
-                    || ([dict get [lindex $widths 0] stack] != 1 && [::weft::bench::clkbuf::first_units $point] != 1)} {
+        foreach point [lrange [::weft::bench::clkbuf::coarse $drive $current] [expr {$drive == 4}] end] {
+            lassign [dict get $point widths] first last
+            if {[dict get $point stages] != 2 || [llength [dict get $point widths]] != 2
+                    || [dict get $last wn] != 460 || [dict get $last ln] != 150 || [dict get $last lp] != 150
+                    || [dict get $first wn] ni {420 440 460}
+                    || ([dict get $first wn] != 460 && [dict get $first stack] != 2)
+                    || [dict get $last stack] != 1
+                    || [dict get $first ln] < [dict get $first lp]
+                    || ([dict get $first stack] != 1 && [::weft::bench::clkbuf::first_units $point] != 1)} {
                 lappend bad [::weft::bench::clkbuf::key $point]
             }
         }
     }
     set bad
 } -result {}
+
+test clkbuf-coarse-7 {both drives try unequal N and P gates, and drive 4 a series stage with them} -body {
+    set found {}
+    foreach drive {4 16} {
+        set pairs 0
+        set series 0
+        foreach point [::weft::bench::clkbuf::coarse $drive $current] {
+            set first [lindex [dict get $point widths] 0]
+            if {[dict get $first ln] != [dict get $first lp]} {
+                incr pairs
+                incr series [expr {[dict get $first stack] > 1}]
+            }
+        }
+        lappend found $pairs $series
+    }
+    set found
+} -result {10 2 4 0}
 
 test clkbuf-coarse-4 {drive 16 tries first stages of 4, 2 and 1 units} -body {
     lsort -real -unique [lmap point [::weft::bench::clkbuf::coarse 16] {::weft::bench::clkbuf::first_units $point}]
@@ -337,13 +379,29 @@ test clkbuf-coarse-6 {drive 4 without the current entry is refused} -body {
 
 # Neighbours
 
-test clkbuf-neighbours-1 {one step each way on each P width, the first N width, the load, the first gate and the load's gate} -body {
+test clkbuf-neighbours-1 {one step each way on each P width, the first N width, the load, the first stage's N and P gates and the load's gate} -body {
     keys [::weft::bench::clkbuf::neighbours [point 1660 1450 5 200 1 500] {wp 40 wn 20 load 1 l 50 load_l 200}]
-} -result {{X4 S2 T4 L5 LL500 605/1620:l200 605/1450} {X4 S2 T4 L5 LL500 605/1700:l200 605/1450} {X4 S2 T4 L5 LL500 605/1660:l200 605/1410} {X4 S2 T4 L5 LL500 605/1660:l200 605/1490} {X4 S2 T4 L5 LL500 585/1660:l200 605/1450} {X4 S2 T4 L5 LL500 625/1660:l200 605/1450} {X4 S2 T4 L4 LL500 605/1660:l200 605/1450} {X4 S2 T4 L6 LL500 605/1660:l200 605/1450} {X4 S2 T4 L5 LL500 605/1660 605/1450} {X4 S2 T4 L5 LL500 605/1660:l250 605/1450} {X4 S2 T4 L5 LL300 605/1660:l200 605/1450} {X4 S2 T4 L5 LL700 605/1660:l200 605/1450}}
+} -result {{X4 S2 T4 L5 LL500 460/1620:l200 460/1450} {X4 S2 T4 L5 LL500 460/1700:l200 460/1450} {X4 S2 T4 L5 LL500 460/1660:l200 460/1410} {X4 S2 T4 L5 LL500 460/1660:l200 460/1490} {X4 S2 T4 L5 LL500 440/1660:l200 460/1450} {X4 S2 T4 L5 LL500 480/1660:l200 460/1450} {X4 S2 T4 L4 LL500 460/1660:l200 460/1450} {X4 S2 T4 L6 LL500 460/1660:l200 460/1450} {X4 S2 T4 L5 LL500 460/1660:ln150:lp200 460/1450} {X4 S2 T4 L5 LL500 460/1660:ln250:lp200 460/1450} {X4 S2 T4 L5 LL500 460/1660:ln200:lp150 460/1450} {X4 S2 T4 L5 LL500 460/1660:ln200:lp250 460/1450} {X4 S2 T4 L5 LL300 460/1660:l200 460/1450} {X4 S2 T4 L5 LL700 460/1660:l200 460/1450}}
 
 test clkbuf-neighbours-2 {no load below zero, no gate below 150 nm, no load gate without a load, widths on the grid} -body {
     keys [::weft::bench::clkbuf::neighbours [point 1660 1450 0] {wp 22 wn 20 load 1 l 50 load_l 200}]
-} -result {{X4 S2 T4 L0 605/1640 605/1450} {X4 S2 T4 L0 605/1680 605/1450} {X4 S2 T4 L0 605/1660 605/1430} {X4 S2 T4 L0 605/1660 605/1470} {X4 S2 T4 L0 585/1660 605/1450} {X4 S2 T4 L0 625/1660 605/1450} {X4 S2 T4 L1 605/1660 605/1450} {X4 S2 T4 L0 605/1660:l200 605/1450}}
+} -result {{X4 S2 T4 L0 460/1640 460/1450} {X4 S2 T4 L0 460/1680 460/1450} {X4 S2 T4 L0 460/1660 460/1430} {X4 S2 T4 L0 460/1660 460/1470} {X4 S2 T4 L0 440/1660 460/1450} {X4 S2 T4 L0 480/1660 460/1450} {X4 S2 T4 L1 460/1660 460/1450} {X4 S2 T4 L0 460/1660:ln200:lp150 460/1450} {X4 S2 T4 L0 460/1660:ln150:lp200 460/1450}}
+
+# Search steps
+
+test clkbuf-search-1 {a single first stage steps N by 40 nm down to 10 nm over the given rounds} -body {
+    set search [::weft::bench::clkbuf::search [point 1215 1100 0] 3]
+    list [dict get $search steps wn] [dict get $search least wn] [dict get $search rounds] [dict get $search steps wp]
+} -result {40 10 3 80}
+
+test clkbuf-search-2 {a series first stage steps N by 20 nm down to 5 nm over twice the rounds} -body {
+    set search [::weft::bench::clkbuf::search [point 1215 1100 0 150 2] 3]
+    list [dict get $search steps wn] [dict get $search least wn] [dict get $search rounds] [dict get $search steps wp]
+} -result {20 5 6 80}
+
+test clkbuf-search-3 {rounds that are not a positive integer are refused} -body {
+    ::weft::bench::clkbuf::search [point 1215 1100 0] 0
+} -returnCodes error -result {rounds must be a positive integer, got '0'}
 
 # What the generator drew
 
@@ -353,17 +411,27 @@ test clkbuf-drawn-1 {a cell drawn as asked gives no difference} -body {
 } -result {}
 
 test clkbuf-drawn-2 {a gate length that the cell does not have is told} -body {
-    set description [dict create stages [list [dict create l 150] [dict create l 150]] loads {}]
+    set description [dict create stages [list [dict create l 150 ln 150 lp 150] [dict create l 150 ln 150 lp 150]] loads {}]
     ::weft::bench::clkbuf::drawn [point 1660 1430 0 300] $description
-} -result {stage 1 is drawn with l 150 nm, not 300 nm}
+} -result {stage 1 is drawn with a N gate of 150 nm, not 300 nm}
+
+test clkbuf-drawn-5 {a P gate that the cell does not have is told} -body {
+    set description [dict create stages [list [dict create l 300 ln 300 lp 300] [dict create l 150 ln 150 lp 150]] loads {}]
+    ::weft::bench::clkbuf::drawn [point 1660 1430 0 {300 200}] $description
+} -result {stage 1 is drawn with a P gate of 300 nm, not 200 nm}
+
+test clkbuf-drawn-6 {a cell that gives no per-type lengths fails} -body {
+    set description [dict create stages [list [dict create l 150] [dict create l 150]] loads {}]
+    ::weft::bench::clkbuf::drawn [point 1660 1430 0] $description
+} -result {stage 1 of the cell gives no ln}
 
 test clkbuf-drawn-3 {a stack that the cell does not have is told} -body {
-    set description [dict create stages [list [dict create l 150] [dict create l 150]] loads {}]
+    set description [dict create stages [list [dict create l 150 ln 150 lp 150] [dict create l 150 ln 150 lp 150]] loads {}]
     ::weft::bench::clkbuf::drawn [point 1660 1430 0 150 2] $description
 } -result {stage 1 is drawn with stack 1, not 2}
 
 test clkbuf-drawn-4 {a load gate length that the cell does not have is told} -body {
-    set description [dict create stages [list [dict create l 150] [dict create l 150]] loads [list [dict create l 150]]]
+    set description [dict create stages [list [dict create l 150 ln 150 lp 150] [dict create l 150 ln 150 lp 150]] loads [list [dict create l 150]]]
     ::weft::bench::clkbuf::drawn [point 1660 1430 2 150 1 500] $description
 } -result {the load on n1 is drawn with l 150 nm, not 500 nm}
 
@@ -437,12 +505,12 @@ namespace eval ::weft::sizing {
 # Evaluate a sizing text and return its clkbuf and buf tables
 proc tables {text} {
     namespace eval ::weft::sizing {}
-    set saved [list $::weft::sizing::clkbuf $::weft::sizing::buf]
+    set saved [list $::weft::sizing::clkbuf $::weft::sizing::buf $::weft::sizing::unit]
     try {
         eval $text
         list $::weft::sizing::clkbuf $::weft::sizing::buf
     } finally {
-        lassign $saved ::weft::sizing::clkbuf ::weft::sizing::buf
+        lassign $saved ::weft::sizing::clkbuf ::weft::sizing::buf ::weft::sizing::unit
     }
 }
 
@@ -455,7 +523,7 @@ test clkbuf-write-1 {writing drive 16 keeps both entries of drive 4, its record 
         [regexp -line {^    # CLKBUFX4: Clock buffers, old record of drive 4:$} $text] \
         [regexp -line {^    # two stages c050, 8.58%; four stages c093, 6.45%.$} $text] \
         [regexp -line {^    # CLKBUFX16: drive 16 record$} $text] [string match "*# Buffers, their record*" $text]
-} -result {{2 {stages {{wn 605 wp 1660} {wn 605 wp 1430}} taper 4 load 5} 4 {stages {{wn 605 wp 1660} {wn 605 wp 1450} {wn 605 wp 1490} {wn 605 wp 1450}} taper 1.5874 load 9}} {2 {stages {{wn 605 wp 1660 l 250} {wn 605 wp 1430}} taper 8 load 1 load_l 500}} 2 1 1 1 1}
+} -result {{2 {stages {{wn 605 wp 1660} {wn 605 wp 1430}} taper 4 load 5} 4 {stages {{wn 605 wp 1660} {wn 605 wp 1450} {wn 605 wp 1490} {wn 605 wp 1450}} taper 1.5874 load 9}} {2 {stages {{wn 460 wp 1660 l 250} {wn 460 wp 1430}} taper 8 load 1 load_l 500}} 2 1 1 1 1}
 
 test clkbuf-write-2 {writing drive 4 then replaces its two-stage entry and record, and keeps its four-stage entry and drive 16} -body {
     set text [::weft::bench::clkbuf::write_sizing $sizing 16 $wide {drive 16 record}]
@@ -469,7 +537,7 @@ test clkbuf-write-2 {writing drive 4 then replaces its two-stage entry and recor
         [string match "*old record*" $text] [regexp -all -line {^    # CLKBUFX4: new drive 4 record new} $text] \
         [regexp -all {new drive 4 record} [string map [list "\n    # " " "] $text]] \
         [regexp -line {^    # CLKBUFX16: drive 16 record$} $text] [expr {$longest <= 100}]
-} -result {{stages {{wn 605 wp 1660 l 300 stack 2} {wn 605 wp 1300}} taper 4 load 1 load_l 500} 9 8 0 1 12 1 1}
+} -result {{stages {{wn 460 wp 1660 l 300 stack 2} {wn 460 wp 1300}} taper 4 load 1 load_l 500} 9 8 0 1 12 1 1}
 
 test clkbuf-write-3 {a written table reads back the same, records included} -body {
     set text [::weft::bench::clkbuf::write_sizing $sizing 16 $wide {drive 16 record}]

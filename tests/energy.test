@@ -164,6 +164,23 @@ test energy-load-5 {an output stage of another gate length is refused} -body {
         nf_n 4 wn 605 nf_p 4 wp 1430]]] $unit
 } -result {output stage of CLKBUFX4 has a gate length of 250 nm, not the unit's 150 nm}
 
+foreach {name stage message} {
+    n-longer {l 300 ln 300 lp 150} {output stage of CLKBUFX4 has an N gate length of 300 nm, not the unit's 150 nm}
+    p-longer {l 250 ln 150 lp 250} {output stage of CLKBUFX4 has a P gate length of 250 nm, not the unit's 150 nm}
+    n-short  {l 150 ln 145 lp 150} {output stage of CLKBUFX4 has an N gate length of 145 nm, not the unit's 150 nm}
+    p-alone  {lp 155} {output stage of CLKBUFX4 has a P gate length of 155 nm, not the unit's 150 nm}
+} {
+    test energy-load-pair-$name "an output stage of $stage is refused" -body {
+        refusal ::weft::energy::load [dict replace $described stages [list [dict merge [dict create in A out Y \
+            units 4.0 nf_n 4 wn 605 nf_p 4 wp 1430] $stage]]] $unit
+    } -result $message
+}
+
+test energy-load-pair-unit {an output stage whose N and P lengths are both the unit's is taken} -setup case_unit -cleanup table_unit -body {
+    set stage [dict create in n1 out Y l 150 ln 150 lp 150 units 4.0 nf_n 4 wn 605 nf_p 4 wp 1100]
+    format %.9f [::weft::energy::load [dict replace $described stages [list $stage]] $unit]
+} -result 0.009635320
+
 test energy-load-6 {an output stage without its P width is refused} -body {
     refusal ::weft::energy::load [dict create name CLKBUFX4 stages [list [dict create units 4.0 nf_n 4 wn 605 nf_p 4]]] $unit
 } -result {output stage of CLKBUFX4 has no positive wp}

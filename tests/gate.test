@@ -25,6 +25,13 @@ proc gates {cell} {
     }
 }
 
+# Lengths l, ln and lp of each stage and then each load
+proc lengths {cell} {
+    lmap element [concat [dict get $cell stages] [dict get $cell loads]] {
+        list [dict get $element l] [dict get $element ln] [dict get $element lp]
+    }
+}
+
 # Rectangles of one layer in a plan, left to right
 proc layer {plan name} {
     set found {}
@@ -100,7 +107,7 @@ foreach {name drive sizing message} [list \
     stack-zero    4 [entry {stack 0}] {CLKBUFX4 stage 1: stack must be a positive integer, got '0'} \
     stack-fingers 8 [entry {stack 2}] {CLKBUFX8 stage 1: a stack of 2 is drawn with one N and one P finger, but the stage takes 2 N and 2 P fingers} \
     load-short    4 [entry {} load 1 load_l 145] {CLKBUFX4 load on n1: gate length 0.145 um is below the models' shortest, 0.15 um} \
-    stage-key     4 [entry {lenght 300}] {CLKBUFX4: stage 1 of the sizing entry has an unknown key 'lenght' (known: wn, wp, l, stack, pitch)} \
+    stage-key     4 [entry {lenght 300}] {CLKBUFX4: stage 1 of the sizing entry has an unknown key 'lenght' (known: wn, wp, l, ln, lp, stack, pitch)} \
     entry-key     4 [entry {} load_length 300] {CLKBUFX4: sizing entry has an unknown key 'load_length' (known: stages, taper, load, load_l)} \
 ] {
     test bad-$name "a sizing entry with $name is refused" -body {
@@ -111,6 +118,59 @@ foreach {name drive sizing message} [list \
 test stack-finger-either {a stack is refused when only the P side needs a second finger} -body {
     ::weft::cells::buffer clkbuf 4 2 [entry {wn 605 wp 2430 stack 2}]
 } -returnCodes error -result {CLKBUFX4 stage 1: a stack of 2 is drawn with one N and one P finger, but the stage takes 1 N and 2 P fingers}
+
+# Refusals of an N and P length pair
+
+foreach {name first message} {
+    n-short     {ln 145 lp 200} {CLKBUFX4 stage 1: N gate length 0.145 um is below the models' shortest, 0.15 um}
+    p-short     {ln 200 lp 145} {CLKBUFX4 stage 1: P gate length 0.145 um is below the models' shortest, 0.15 um}
+    n-off       {ln 152 lp 200} {CLKBUFX4 stage 1: N gate length 152 nm is off the 5 nm grid}
+    p-half      {ln 200 lp 152.5} {CLKBUFX4 stage 1: P gate length 152.5 nm is off the 5 nm grid}
+    p-word      {ln 200 lp long} {CLKBUFX4 stage 1: P gate length must be a positive number of nm, got 'long'}
+    n-zero      {ln 0 lp 200} {CLKBUFX4 stage 1: N gate length must be a positive number of nm, got '0'}
+    l-beside-n  {l 200 ln 145} {CLKBUFX4 stage 1: N gate length 0.145 um is below the models' shortest, 0.15 um}
+    l-taken-p   {l 145 ln 200} {CLKBUFX4 stage 1: P gate length 0.145 um is below the models' shortest, 0.15 um}
+    pitch-p     {ln 150 lp 200 pitch 470} {CLKBUFX4 stage 1: contact pitch 470 nm cannot hold gates of 0.15 um (N) and 0.2 um (P), which need 480 nm}
+    pitch-n     {ln 200 lp 150 pitch 470} {CLKBUFX4 stage 1: contact pitch 470 nm cannot hold gates of 0.2 um (N) and 0.15 um (P), which need 480 nm}
+    pitch-stack {ln 150 lp 200 stack 2 pitch 880} {CLKBUFX4 stage 1: contact pitch 880 nm cannot hold stacks of 2 gates of 0.15 um (N) and 0.2 um (P), which need 890 nm}
+    pitch-odd   {ln 150 lp 200 pitch 485} {CLKBUFX4 stage 1: contact pitch 485 nm is not a multiple of 10 nm}
+    ambiguous   {l 200 ln 150 lp 200} {CLKBUFX4 stage 1: l cannot be given with both ln and lp}
+} {
+    test pair-$name "a first stage of $first is refused" -body {
+        ::weft::cells::buffer clkbuf 4 2 [entry $first]
+    } -returnCodes error -result $message
+}
+
+test pair-load {the load on n1 takes one length, not a pair} -body {
+    ::weft::cells::buffer clkbuf 4 2 [entry {} load 1 load_l {150 200}]
+} -returnCodes error -result {CLKBUFX4 load on n1: gate length must be a positive number of nm, got '150 200'}
+
+# Room for the width step on the gate contact's bar
+
+test step-room {the bar must lie poly.8's 130 nm past both bands for a gate that steps in width} -body {
+    set rules $::weft::template::rules
+    set n_edge [expr {[dict get $rules nband_top] + 130 - 75}]
+    set p_edge [expr {[dict get $rules pband_bottom] - 130 + 75}]
+    lmap gate_y [list $n_edge [expr {$n_edge - 5}] $p_edge [expr {$p_edge + 5}]] {
+        dict set rules gate_contact_y $gate_y
+        list $gate_y [catch {::weft::layout::check_step $rules} message] $message
+    }
+} -result {{935 0 {}} {930 1 {template: the poly bar at the gate contact (930 nm) leaves 125 nm past the N band for the width step of a longer N gate, less than poly.8's 130 nm}} {1785 0 {}} {1790 1 {template: the poly bar at the gate contact (1790 nm) leaves 125 nm past the P band for the width step of a longer P gate, less than poly.8's 130 nm}}}
+
+test step-room-template {the template's bar holds the step on both sides} -body {
+    ::weft::layout::check_step $::weft::template::rules
+} -result {}
+
+test step-room-entry {a template without room for the step refuses a pair, and still takes equal lengths} -body {
+    set saved $::weft::template::rules
+    dict set ::weft::template::rules gate_contact_y 930
+    try {
+        list [catch {::weft::cells::buffer clkbuf 4 2 [entry {ln 200 lp 150}]} message] $message \
+            [lindex [lengths [::weft::cells::buffer clkbuf 4 2 [entry {ln 200 lp 200}]]] 0]
+    } finally {
+        set ::weft::template::rules $saved
+    }
+} -result {1 {CLKBUFX4 stage 1: template: the poly bar at the gate contact (930 nm) leaves 125 nm past the N band for the width step of a longer N gate, less than poly.8's 130 nm} {200 200 200}}
 
 # Accepted limits and the description
 
@@ -146,6 +206,31 @@ foreach {name value message} {
         ::weft::cells::describe inv -drive 1 -l $value
     } -returnCodes error -result $message
 }
+
+test pair-least {an N or a P gate of exactly 0.15 um is accepted beside a longer one} -body {
+    lmap first {{ln 150 lp 200} {ln 200 lp 150}} {
+        set stage [lindex [dict get [::weft::cells::buffer clkbuf 4 2 [entry $first]] stages] 0]
+        lmap key {l ln lp pitch stack} { dict get $stage $key }
+    }
+} -result {{200 150 200 480 1} {200 200 150 480 1}}
+
+test pair-pitch-least {a pitch of exactly what the longer gate needs is accepted in both orders} -body {
+    lmap first {{ln 150 lp 200 pitch 480} {ln 200 lp 150 pitch 480} {ln 150 lp 200 stack 2 pitch 890}} {
+        lindex [gates [::weft::cells::buffer clkbuf 4 2 [entry $first]]] 0
+    }
+} -result {{200 480 1} {200 480 1} {200 890 2}}
+
+test pair-defaults {ln and lp each take the stage's l, and that the unit's, unless given} -body {
+    lmap first {{} {l 250} {ln 200} {lp 200} {l 250 ln 150} {l 250 lp 300} {ln 170 lp 170}} {
+        lindex [lengths [::weft::cells::buffer clkbuf 4 2 [entry $first]]] 0
+    }
+} -result {{150 150 150} {250 250 250} {200 200 150} {200 150 200} {250 150 250} {300 250 300} {170 170 170}}
+
+test describe-lengths {every stage and load carries ln and lp beside l} -body {
+    list [lengths [dict merge [::weft::cells::describe inv -drive 1 -l 0.2] {loads {}}]] \
+        [lengths [dict merge [::weft::cells::describe tielo] {loads {}}]] \
+        [lengths [::weft::cells::buffer clkbuf 4 2 [entry {ln 300 lp 200} load 1 load_l 400]]]
+} -result {{{200 200 200}} {{150 150 150}} {{300 300 200} {150 150 150} {400 400 400}}}
 
 # Layout plans
 
@@ -187,6 +272,76 @@ test plan-widths {sites of a plain clock buffer and of its longer, stacked and l
     }
 } -result {9 9 10 11 12 13}
 
+test plan-pair {a gate is ln wide over the N band and lp over the P band, from one left edge, stepping on the bar} -body {
+    set bottom [expr {[dict get $::weft::template::rules nband_bottom] - 130}]
+    set top [expr {[dict get $::weft::template::rules pband_top] + 130}]
+    lmap first {{ln 300 lp 200} {ln 150 lp 250} {ln 200 lp 300 stack 2}} {
+        set plan [::weft::layout::plan [::weft::cells::buffer clkbuf 4 2 [entry $first]]]
+        set x0 [dict get [lindex [dict get $plan elements] 0] x]
+        set n_gates [lmap box [layer $plan poly] {
+            if {[lindex $box 1] == $bottom && [lindex $box 0] < $x0 + 800} { set box } else { continue }
+        }]
+        set p_gates [lmap box [layer $plan poly] {
+            if {[lindex $box 3] == $top && [lindex $box 0] < $x0 + 800} { set box } else { continue }
+        }]
+        lmap n $n_gates p $p_gates {
+            list [expr {[lindex $n 0] - $x0}] [expr {[lindex $p 0] - $x0}] [expr {[lindex $n 2] - [lindex $n 0]}] \
+                [expr {[lindex $p 2] - [lindex $p 0]}] [lindex $n 3] [lindex $p 1]
+        }
+    }
+} -result {{{140 140 300 200 1595 1595}} {{140 140 150 250 1445 1445}} {{140 140 200 300 1445 1445} {650 650 200 300 1445 1445}}}
+
+test plan-pair-lone {a column with one device type draws that type's length from the bar, in both orders} -body {
+    lmap first {{wp 1660 ln 300 lp 200} {wp 1660 ln 150 lp 250} {wn 1210 ln 300 lp 200} {wn 1210 ln 150 lp 250}} {
+        set cell [::weft::cells::buffer clkbuf 4 2 [entry $first]]
+        set stage [lindex [dict get $cell stages] 0]
+        set plan [::weft::layout::plan $cell]
+        set x [expr {[dict get [lindex [dict get $plan elements] 0] x] + [dict get $stage pitch] + 140}]
+        lmap box [layer $plan poly] {
+            lassign $box x1 y1 x2 y2
+            if {$x1 == $x} { list $y1 [expr {$x2 - $x1}] $y2 } else { continue }
+        }
+    }
+} -result {{{1445 200 3185}} {{1445 250 3185}} {{145 300 1595}} {{145 150 1595}}}
+
+test plan-pair-step-room {the wider gate keeps its full width for 130 nm or more past its own diffusion} -body {
+    lmap first {{ln 300 lp 200} {ln 150 lp 250}} {
+        set cell [::weft::cells::buffer clkbuf 4 2 [entry $first]]
+        set stage [lindex [dict get $cell stages] 0]
+        set plan [::weft::layout::plan $cell]
+        set x0 [dict get [lindex [dict get $plan elements] 0] x]
+        foreach box [layer $plan poly] {
+            if {[lindex $box 0] == $x0 + 140 && [lindex $box 2] - [lindex $box 0] == [dict get $stage l]} {
+                set wide $box
+            }
+        }
+        if {[dict get $stage ln] > [dict get $stage lp]} {
+            expr {[lindex $wide 3] - [lindex [layer $plan ndiff] 0 3]}
+        } else {
+            expr {[lindex [layer $plan pdiff] 0 1] - [lindex $wide 1]}
+        }
+    }
+} -result {715 395}
+
+test plan-pair-contact-space {a gate pair keeps the gate space to its contacts, and its edges lie on the grid} -body {
+    set sizings [list [entry {ln 300 lp 200}] [entry {ln 155 lp 150}] [entry {ln 150 lp 305 pitch 700}] \
+        [entry {ln 200 lp 150 stack 2}]]
+    list [lmap sizing $sizings {
+        contact_gap [::weft::layout::plan [::weft::cells::buffer clkbuf 4 2 $sizing]]
+    }] [llength [lmap sizing $sizings {
+        set plan [::weft::layout::plan [::weft::cells::buffer clkbuf 4 2 $sizing]]
+        foreach shape [dict get $plan shapes] {
+            foreach value [lrange $shape 1 end] { if {$value % 5} { error "off grid: $shape" } }
+        }
+    }]]
+} -result {{55 55 55 55} 4}
+
+test plan-pair-sites {a pair takes the sites of its longer length drawn on both devices} -body {
+    lmap pair {{{ln 300 lp 150} {l 300}} {{ln 150 lp 300} {l 300}} {{ln 200 lp 150 stack 2} {l 200 stack 2}}} {
+        lmap first $pair { ::weft::layout::sites [::weft::cells::buffer clkbuf 4 2 [entry $first]] }
+    }
+} -result {{9 9} {9 9} {10 10}}
+
 # Schematic of a stacked stage
 
 test netlist-stack {a stack of two netlists as two pfets in series from VPWR and two nfets in series to VGND} -body {
@@ -226,6 +381,39 @@ test netlist-stack-missing {a netlist with one device of a stack missing fails t
     ::weft::schematic::check_netlist test $cell $text
 } -returnCodes error -result {test: devices are 'XMN1_1 XMN2 XMP1_1 XMP1_2 XMP2', expected 'XMN1_1 XMN1_2 XMN2 XMP1_1 XMP1_2 XMP2'}
 
+# Netlists of a gate pair
+
+# Netlist a clock buffer of one first stage and return its device cards' names, nodes, model, L and W
+proc pair_netlist {name first} {
+    set cell [::weft::cells::buffer clkbuf 4 2 [entry $first]]
+    set folder [file join $::base pair $name CLKBUFX4]
+    file mkdir $folder
+    puts "  netlisting CLKBUFX4 with a first stage of $first in $folder"
+    ::weft::views::write_file $folder/CLKBUFX4.sch [::weft::schematic::sch_text $cell]
+    ::weft::schematic::netlist $cell $folder/CLKBUFX4.sch $folder/CLKBUFX4.spice
+    set spice [::weft::views::read_file $folder/CLKBUFX4.spice]
+    set cards {}
+    foreach card [::weft::schematic::cards $spice] {
+        set words [regexp -all -inline {\S+} $card]
+        if {[string match XM?1* [lindex $words 0]]} {
+            lappend cards [concat [lindex $words 0] [lindex $words 5] [lsearch -all -inline -regexp $words {^(L|W)=}]]
+        }
+    }
+    set cdl [lsearch -all -inline -glob [split [::weft::schematic::cdl_text $cell $spice] \n] {MM?1*}]
+    list $cards [lmap line $cdl { lrange $line 0 0 } ] [lmap line $cdl { lindex $line end }]
+}
+
+foreach {name first result} {
+    n-longer {ln 300 lp 200} {{{XMP1 sky130_fd_pr__pfet_01v8 L=0.2 W=1.215} {XMN1 sky130_fd_pr__nfet_01v8 L=0.3 W=0.605}} {MMP1 MMN1} {l=0.2 l=0.3}}
+    p-longer {ln 150 lp 250} {{{XMP1 sky130_fd_pr__pfet_01v8 L=0.25 W=1.215} {XMN1 sky130_fd_pr__nfet_01v8 L=0.15 W=0.605}} {MMP1 MMN1} {l=0.25 l=0.15}}
+    stack-n  {ln 300 lp 200 stack 2} {{{XMP1_1 sky130_fd_pr__pfet_01v8 L=0.2 W=1.215} {XMN1_1 sky130_fd_pr__nfet_01v8 L=0.3 W=0.605} {XMP1_2 sky130_fd_pr__pfet_01v8 L=0.2 W=1.215} {XMN1_2 sky130_fd_pr__nfet_01v8 L=0.3 W=0.605}} {MMP1_1 MMN1_1 MMP1_2 MMN1_2} {l=0.2 l=0.3 l=0.2 l=0.3}}
+    stack-p  {ln 150 lp 250 stack 2} {{{XMP1_1 sky130_fd_pr__pfet_01v8 L=0.25 W=1.215} {XMN1_1 sky130_fd_pr__nfet_01v8 L=0.15 W=0.605} {XMP1_2 sky130_fd_pr__pfet_01v8 L=0.25 W=1.215} {XMN1_2 sky130_fd_pr__nfet_01v8 L=0.15 W=0.605}} {MMP1_1 MMN1_1 MMP1_2 MMN1_2} {l=0.25 l=0.15 l=0.25 l=0.15}}
+} {
+    test netlist-pair-$name "the netlist and CDL give each nfet ln and each pfet lp, for a first stage of $first" -body {
+        pair_netlist $name $first
+    } -result $result
+}
+
 # Refusals through weft gen
 
 foreach {name first extra message} {
@@ -238,6 +426,17 @@ foreach {name first extra message} {
 } {
     test gen-$name "weft gen clkbuf refuses an entry with $name, exits 1 and writes nothing" -body {
         outcome [project_with $name $first $extra] gen clkbuf -drive 4
+    } -result [list 1 0 "weft: $message"]
+}
+
+foreach {name first message} {
+    pair-n-short   {wn 605 wp 1215 ln 145 lp 200} {CLKBUFX4 stage 1: N gate length 0.145 um is below the models' shortest, 0.15 um}
+    pair-p-off     {wn 605 wp 1215 ln 200 lp 152} {CLKBUFX4 stage 1: P gate length 152 nm is off the 5 nm grid}
+    pair-pitch     {wn 605 wp 1215 ln 150 lp 200 pitch 470} {CLKBUFX4 stage 1: contact pitch 470 nm cannot hold gates of 0.15 um (N) and 0.2 um (P), which need 480 nm}
+    pair-ambiguous {wn 605 wp 1215 l 200 ln 150 lp 200} {CLKBUFX4 stage 1: l cannot be given with both ln and lp}
+} {
+    test gen-$name "weft gen clkbuf refuses a first stage of $first, exits 1 and writes nothing" -body {
+        outcome [project_with $name $first] gen clkbuf -drive 4
     } -result [list 1 0 "weft: $message"]
 }
 
@@ -273,6 +472,14 @@ test gen-entry-least {weft gen clkbuf accepts a first stage of exactly 0.15 um a
     set text [slurp [file join $dir build cells CLKBUFX4 CLKBUFX4.cdl]]
     lsearch -all -inline -regexp [split $text \n] {^MM[NP][13] }
 } -result {{MMP1 n1 A VPWR VPWR pfet_01v8 m=1 w=1.215 l=0.15} {MMN1 n1 A VGND VGND nfet_01v8 m=1 w=0.605 l=0.15} {MMP3 VPWR n1 VPWR VPWR pfet_01v8 m=1 w=1.215 l=0.5} {MMN3 VGND n1 VGND VGND nfet_01v8 m=1 w=0.605 l=0.5}}
+
+test gen-pair-least {weft gen clkbuf accepts a first stage of N 0.15 um and P 0.2 um and writes both lengths} -body {
+    set dir [project_with pair-least {wn 605 wp 1215 ln 150 lp 200}]
+    lassign [run_weft $dir gen clkbuf -drive 4] status output
+    if {$status} { error $output }
+    set text [slurp [file join $dir build cells CLKBUFX4 CLKBUFX4.cdl]]
+    lsearch -all -inline -regexp [split $text \n] {^MM[NP]1 }
+} -result {{MMP1 n1 A VPWR VPWR pfet_01v8 m=1 w=1.215 l=0.2} {MMN1 n1 A VGND VGND nfet_01v8 m=1 w=0.605 l=0.15}}
 
 file delete -force $base
 cleanupTests

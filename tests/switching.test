@@ -31,17 +31,36 @@ test switching-parse-4 {a garbled switching point is an error} -body {
 # Deck
 
 test switching-deck-1 {a stack of two puts two devices of each type in series} -body {
-    set deck [::weft::bench::switching::deck {150 2 550 1660} $tt]
+    set deck [::weft::bench::switching::deck {150 150 2 460 1215} $tt]
     list [regexp -all -line {^xn[0-9] } $deck] [regexp -all -line {^xp[0-9] } $deck] \
-        [regexp -line {^xn1 n1 a 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15$} $deck] \
+        [regexp -line {^xn1 n1 a 0 0 sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 m=1$} $deck] \
         [regexp -line {^xn2 y a n1 0 } $deck] [regexp -line {^xp2 y a p1 vdd } $deck]
 } -result {2 2 1 1 1}
+
+test switching-deck-2 {each type takes its own gate length, in both orders} -body {
+    set long_n [::weft::bench::switching::deck {300 200 1 460 1215} $tt]
+    set long_p [::weft::bench::switching::deck {150 250 1 460 1215} $tt]
+    list [regexp -line {^xn1 y a 0 0 sky130_fd_pr__nfet_01v8 w=0.46 l=0.3 m=1$} $long_n] \
+        [regexp -line {^xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.215 l=0.2 m=1$} $long_n] \
+        [regexp -line {^xn1 y a 0 0 sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 m=1$} $long_p] \
+        [regexp -line {^xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.215 l=0.25 m=1$} $long_p]
+} -result {1 1 1 1}
+
+test switching-deck-3 {a P width past the band is split into the fingers that the generator draws} -body {
+    set deck [::weft::bench::switching::deck {150 150 1 605 1660} $tt]
+    list [regexp -line {^xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.83 l=0.15 m=2$} $deck] \
+        [regexp -line {^xn1 y a 0 0 sky130_fd_pr__nfet_01v8 w=0.605 l=0.15 m=1$} $deck]
+} -result {1 1}
+
+test switching-deck-4 {a stack whose widths need a second finger is refused} -body {
+    ::weft::bench::switching::deck {150 150 2 605 1660} $tt
+} -returnCodes error -result {a stack of 2 is drawn with one N and one P finger, and 605/1660 nm takes more}
 
 # Second simulation: the output at the switching point, from an operating point
 
 test switching-op-1 {at the switching point of the unit pair the output sits within 5 mV of the input} -body {
-    set vm [::weft::bench::switching::run {150 1 605 1660} $tt $folder]
-    set deck [::weft::bench::switching::deck {150 1 605 1660} $tt]
+    set vm [::weft::bench::switching::run {150 150 1 460 1215} $tt $folder]
+    set deck [::weft::bench::switching::deck {150 150 1 460 1215} $tt]
     set deck [regsub {vin a 0 0} $deck "vin a 0 $vm"]
     set deck [regsub {\.dc .*\.endc} $deck ".control\nop\nprint v(y)\n.endc"]
     set path [file join $folder op.sp]

@@ -15,9 +15,13 @@ namespace eval ::weft::bench::buf {
     # Diffusion length beside the gate of a load device, in um, as in the sizing bench
     variable diffusion 0.29
 
-    # Measurements of the deck; the levels and the falling charge may be zero or negative
-    variable names {tr tf settle_low settle_high qrise qfall}
-    variable levels {settle_low settle_high qfall}
+    # Measurements of the deck; the levels and the falling charges may be zero or negative
+    variable names {tr tf settle_low settle_high qrise qfall qin_rise qin_fall}
+    variable levels {settle_low settle_high qfall qin_rise}
+
+    # Cell that drives a candidate's input in the ranking, and the Liberty of its delay table
+    variable driver INVX1
+    variable driver_liberty lib/weft__tt_025C_1v80.lib
 }
 
 # Canonical text of a candidate, used to run each one once
@@ -33,10 +37,11 @@ proc ::weft::bench::buf::sizing {point} {
     dict create stages [dict get $point widths] taper [dict get $point taper] load 0
 }
 
-# A candidate of one drive, taper and the P width per unit of each stage
+# A candidate of one drive, taper and the P width per unit of each stage; N is the unit's
 proc ::weft::bench::buf::point {drive taper wp1 wp2} {
+    set wn [dict get $::weft::sizing::unit wn]
     dict create drive $drive taper $taper \
-        widths [list [dict create wn 605 wp $wp1] [dict create wn 605 wp $wp2]]
+        widths [list [dict create wn $wn wp $wp1] [dict create wn $wn wp $wp2]]
 }
 
 # Candidates one step away on each stage's P width, kept on the 5 nm grid
@@ -76,7 +81,9 @@ proc ::weft::bench::buf::load {point} {
     return $lines
 }
 
-# Deck of one candidate: a ramp into A, the unit loads on Y through a sense source, one rise and one fall
+# Deck of one candidate: a ramp into A, the unit loads on Y through a sense source, one rise and one fall.
+# The input's charge is read from the ramp's own source, because a second source in series with it
+# stopped one BUFX8 candidate with a time step too small.
 proc ::weft::bench::buf::deck {name netlist point header vdd {fixed 0}} {
     variable slew
     variable fanout
@@ -107,11 +114,14 @@ proc ::weft::bench::buf::deck {name netlist point header vdd {fixed 0}} {
     lappend lines [format "meas tran settle_low find v(y) at=%.6fn" $end]
     lappend lines [format "meas tran qrise integ i(vload) from=0 to=%.6fn" $fall]
     lappend lines [format "meas tran qfall integ i(vload) from=%.6fn to=%.6fn" $fall $end]
+    lappend lines [format "meas tran qin_rise integ i(vin) from=0 to=%.6fn" $fall]
+    lappend lines [format "meas tran qin_fall integ i(vin) from=%.6fn to=%.6fn" $fall $end]
     lappend lines ".endc" "" ".end"
     return [join $lines \n]\n
 }
 
-# Turn the deck's measurements into delays in ps and the load in fF, refusing a wrong sign
+# Turn the deck's measurements into delays in ps and the load and input capacitance in fF,
+# refusing a wrong sign
 proc ::weft::bench::buf::delays {figures vdd} {
     variable names
     foreach name $names {
@@ -124,16 +134,40 @@ proc ::weft::bench::buf::delays {figures vdd} {
     if {$rise <= 0 || $fall >= 0} {
         error "the load took a charge of $rise C on the rise and $fall C on the fall, not one each way"
     }
+    # the ramp's source counts the charge that it drives into A as negative
+    set in_rise [expr {-[dict get $figures qin_rise]}]
+    set in_fall [expr {-[dict get $figures qin_fall]}]
+    if {$in_rise <= 0 || $in_fall >= 0} {
+        error "the input took a charge of $in_rise C on the rise and $in_fall C on the fall, not one each way"
+    }
     dict create \
         tr_ps [format %.2f [expr {[dict get $figures tr] * 1e12}]] \
         tf_ps [format %.2f [expr {[dict get $figures tf] * 1e12}]] \
-        load_ff [format %.2f [expr {($rise - $fall) / 2.0 / $vdd * 1e15}]]
+        load_ff [format %.2f [expr {($rise - $fall) / 2.0 / $vdd * 1e15}]] \
+        input_ff [format %.2f [expr {($in_rise - $in_fall) / 2.0 / $vdd * 1e15}]]
 }
 
-# Check a candidate's result and give its mean delay and rise and fall difference, each as printed
+# Mean of the driver's rise and fall delay in ps at the study's slew into a load in fF, from its
+# Liberty: the delay that a candidate's input capacitance costs the stage before it
+proc ::weft::bench::buf::driver_delay {liberty input_ff} {
+    variable driver
+    variable slew
+    if {![regexp "^$::weft::wave::number\$" $input_ff] || $input_ff <= 0} {
+        error "input capacitance '$input_ff' fF is not a positive number"
+    }
+    set delays {}
+    foreach table {cell_rise cell_fall} {
+        set values [::weft::libtable::read $liberty $driver Y $table A]
+        lappend delays [::weft::libtable::interpolate $values $slew [expr {$input_ff / 1000.0}]]
+    }
+    format %.2f [expr {500.0 * ([lindex $delays 0] + [lindex $delays 1])}]
+}
+
+# Check a candidate's result and give its mean delay, rise and fall difference and the mean delay
+# with its driver's, each as printed
 proc ::weft::bench::buf::figures {result} {
     set name [format c%03d [dict get $result index]]
-    foreach key {tr_ps tf_ps area} {
+    foreach key {tr_ps tf_ps area driver_ps} {
         if {![dict exists $result $key]} {
             error "candidate $name has no $key"
         }
@@ -145,7 +179,8 @@ proc ::weft::bench::buf::figures {result} {
     set tr [dict get $result tr_ps]
     set tf [dict get $result tf_ps]
     set mean [expr {($tr + $tf) / 2.0}]
-    dict create mean [format %.2f $mean] pct [format %.2f [expr {abs($tr - $tf) / $mean * 100.0}]]
+    dict create mean [format %.2f $mean] pct [format %.2f [expr {abs($tr - $tf) / $mean * 100.0}]] \
+        driven [format %.2f [expr {$mean + [dict get $result driver_ps]}]]
 }
 
 # Whether rise and fall lie within the limit of their mean
@@ -154,10 +189,10 @@ proc ::weft::bench::buf::feasible {result} {
     expr {[dict get [figures $result] pct] <= $limit}
 }
 
-# Order two results: shorter mean delay, then smaller area, then earlier
+# Order two results: shorter mean delay with the driver's, then smaller area, then earlier
 proc ::weft::bench::buf::compare {a b} {
-    foreach value [list [dict get [figures $a] mean] [dict get $a area]] \
-            other [list [dict get [figures $b] mean] [dict get $b area]] {
+    foreach value [list [dict get [figures $a] driven] [dict get $a area]] \
+            other [list [dict get [figures $b] driven] [dict get $b area]] {
         if {$value < $other} {
             return -1
         }

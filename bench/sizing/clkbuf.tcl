@@ -154,7 +154,11 @@ proc row {result} {
         }
     }
     set widths [join [lmap stage [dict get $point widths] {format %d/%d [dict get $stage wn] [dict get $stage wp]}] " "]
-    set gates [join [lmap stage [dict get $point widths] {format %s/%s [dict get $stage l] [dict get $stage stack]}] " "]
+    set gates [join [lmap stage [dict get $point widths] {
+        set ln [dict get $stage ln]
+        set lp [dict get $stage lp]
+        format %s/%s [expr {$ln == $lp ? $ln : "$ln:$lp"}] [dict get $stage stack]
+    }] " "]
     format "| c%03d | %d | %s | %s | %s | %s | %s | %s | %.2f | %.2f | %.1f | %.2f |" [dict get $result index] \
         [dict get $point stages] [dict get $point taper] [dict get $point load] \
         [expr {[dict get $point load] > 0 ? [dict get $point load_l] : "-"}] $widths $gates \
@@ -162,7 +166,7 @@ proc row {result} {
         [dict get $result delay] [dict get $result area]
 }
 
-set table_head {| run | stages | taper | load | load l nm | N/P per unit nm | l nm/stack | worst TT % | worst SS % | operating TT % | operating SS % | clock TT % | clock SS % | energy fJ | energy load fF | delay ps | area um2 |
+set table_head {| run | stages | taper | load | load l nm | N/P per unit nm | l nm (N:P)/stack | worst TT % | worst SS % | operating TT % | operating SS % | clock TT % | clock SS % | energy fJ | energy load fF | delay ps | area um2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|}
 
 file mkdir $work
@@ -198,9 +202,12 @@ if {[catch {::weft::bench::clkbuf::leaders $results $reach} starts]} {
 puts "clkbuf study: [llength $starts] families within $reach%: [join [lmap start $starts {::weft::bench::clkbuf::family [dict get $start point]}] {; }]"
 foreach best $starts {
     set family [::weft::bench::clkbuf::family [dict get $best point]]
-    set steps [dict create wp 80 wn 40 load 1 l 50 load_l 200]
-    set least [dict create wp 20 wn 10 load 0.5 l 25 load_l 100]
-    for {set round 1} {$round <= $rounds} {incr round} {
+    if {[catch {::weft::bench::clkbuf::search [dict get $best point] $rounds} search]} {
+        fail $search
+    }
+    set steps [dict get $search steps]
+    set least [dict get $search least]
+    for {set round 1} {$round <= [dict get $search rounds]} {incr round} {
         set fresh {}
         foreach point [::weft::bench::clkbuf::neighbours [dict get $best point] $steps] {
             set key [::weft::bench::clkbuf::key $point]
@@ -335,7 +342,7 @@ if {[llength $refused]} {
     lappend section ""
 }
 lappend section {*}$lines
-set head "Each candidate is built with `::weft::cells::buffer`, extracted with RC by `signoff extract` and run through the balance bench at tt_025C_1v80 and ss_100C_1v60. worst is worst_pct over all 49 table points, operating is operating_pct (input slew up to 0.2823 ns and load up to 4 times the energy load) and clock is clock_worst_pct (input slew up to 0.2823 ns). The energy is that of one cycle at TT with a 0.1224745 ns input slew and a load of 4 units of the candidate's own output stage (the energy load, from INVX1's input capacitance in the TT Liberty), taken from the candidate's TT balance table, linear in load between the two table loads around it, as rise plus fall internal energy plus C VDD^2 at 1.80 V. delay is the mean of rise and fall at TT, 0.1225 ns and 0.5 fF, and area is from the LEF. load is the MOS-capacitor gate on n1 in units per unit of the first stage, and l/stack gives each stage's gate length and series devices. The output stage has N 605 nm per unit, and the first stage's N is one of the search's axes. After the coarse grid, the pattern search starts from the leader of each first-stage family (its units and stack) whose worst is within 15%, and steps each P width, the first stage's N width, the load, the first gate's length and the load's gate length. A candidate's worst and operating are the larger of its two corners. A candidate whose worst is above 10% is never chosen. Among those whose worst is at most 9% and operating at most 2%, the least energy wins, then the smaller area, the shorter delay and the earlier run. When none of those within 9% is within 2% operating, the least operating among them wins, then the same order. When none is within 9%, the least worst wins, then the same order. For drive 4 the first candidate is the entry in tech/sizing.tcl when the run began, and -write writes the choice over it only when the choice draws less energy at an equal or smaller area."
+set head "Each candidate is built with `::weft::cells::buffer`, extracted with RC by `signoff extract` and run through the balance bench at tt_025C_1v80 and ss_100C_1v60. worst is worst_pct over all 49 table points, operating is operating_pct (input slew up to 0.2823 ns and load up to 4 times the energy load) and clock is clock_worst_pct (input slew up to 0.2823 ns). The energy is that of one cycle at TT with a 0.1224745 ns input slew and a load of 4 units of the candidate's own output stage (the energy load, from INVX1's input capacitance in the TT Liberty), taken from the candidate's TT balance table, linear in load between the two table loads around it, as rise plus fall internal energy plus C VDD^2 at 1.80 V. delay is the mean of rise and fall at TT, 0.1225 ns and 0.5 fF, and area is from the LEF. load is the MOS-capacitor gate on n1 in units per unit of the first stage, and l/stack gives each stage's gate length (N:P where the two differ) and series devices. The output stage has the unit's N, [dict get $::weft::sizing::unit wn] nm, per unit, and the first stage's N is one of the search's axes. After the coarse grid, the pattern search starts from the leader of each first-stage family (its units and stack) whose worst is within 15%, and steps each P width, the first stage's N width, the load, the first stage's N and P gate lengths and the load's gate length. A series first stage steps its N width by 20 nm down to 5 nm, against 40 nm down to 10 nm, and runs twice the rounds. A candidate's worst and operating are the larger of its two corners. A candidate whose worst is above 10% is never chosen. Among those whose worst is at most 9% and operating at most 2%, the least energy wins, then the smaller area, the shorter delay and the earlier run. When none of those within 9% is within 2% operating, the least operating among them wins, then the same order. When none is within 9%, the least worst wins, then the same order. For drive 4 the first candidate is the entry in tech/sizing.tcl when the run began. -write writes the choice over it when the choice is in a better tier of that order than the entry, or in the same tier comes first at an equal or smaller area."
 
 set record_path [file join $base record.md]
 set old [expr {[file exists $record_path] ? [::weft::views::read_file $record_path] : ""}]

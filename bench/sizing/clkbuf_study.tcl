@@ -66,16 +66,22 @@ proc ::weft::bench::clkbuf::optional {values key default} {
     expr {[dict exists $values $key] ? [dict get $values $key] : $default}
 }
 
-# A point from a sizing entry, with every optional key filled in
+# A point from a sizing entry, with every optional key filled in. A stage's gate lengths are
+# held as ln and lp, each from its own key, else from l, else the default.
 proc ::weft::bench::clkbuf::point {drive stages entry} {
     variable default_l
     variable default_stack
     variable default_load_l
     set widths [lmap stage [dict get $entry stages] {
-        foreach {key default} [list l $default_l stack $default_stack] {
+        set length [optional $stage l $default_l]
+        foreach key {ln lp} {
             if {![dict exists $stage $key]} {
-                dict set stage $key $default
+                dict set stage $key $length
             }
+        }
+        set stage [dict remove $stage l]
+        if {![dict exists $stage stack]} {
+            dict set stage stack $default_stack
         }
         set stage
     }]
@@ -91,18 +97,32 @@ proc ::weft::bench::clkbuf::number {value} {
     format %g $value
 }
 
-# Text of one stage: N/P per unit, then l and stack where they are not the defaults
-proc ::weft::bench::clkbuf::stage_text {stage} {
+# Gate lengths of a point's stage as one l where both types share it, else as ln and lp,
+# leaving out the default
+proc ::weft::bench::clkbuf::lengths {stage} {
     variable default_l
+    set ln [optional $stage ln $default_l]
+    set lp [optional $stage lp $default_l]
+    if {$ln != $lp} {
+        return [dict create ln $ln lp $lp]
+    }
+    if {$ln != $default_l} {
+        return [dict create l $ln]
+    }
+    return {}
+}
+
+# Text of one stage: N/P per unit, then the gate lengths and stack where they are not the defaults
+proc ::weft::bench::clkbuf::stage_text {stage} {
     variable default_stack
     set text [format %d/%d [dict get $stage wn] [dict get $stage wp]]
-    if {[optional $stage l $default_l] != $default_l} {
-        append text :l[number [dict get $stage l]]
+    dict for {key value} [lengths $stage] {
+        append text :$key[number $value]
     }
     if {[optional $stage stack $default_stack] != $default_stack} {
         append text :s[dict get $stage stack]
     }
-    foreach key [lsort [dict keys [dict remove $stage wn wp l stack]]] {
+    foreach key [lsort [dict keys [dict remove $stage wn wp l ln lp stack]]] {
         append text :$key[dict get $stage $key]
     }
     return $text
@@ -129,9 +149,10 @@ proc ::weft::bench::clkbuf::sizing {point} {
     variable default_stack
     variable default_load_l
     set stages [lmap stage [dict get $point widths] {
-        if {[optional $stage l $default_l] == $default_l} {
-            set stage [dict remove $stage l]
-        }
+        set given [lengths $stage]
+        set stage [dict remove $stage l ln lp]
+        set front [dict create wn [dict get $stage wn] wp [dict get $stage wp]]
+        set stage [dict merge $front $given [dict remove $stage wn wp]]
         if {[optional $stage stack $default_stack] == $default_stack} {
             set stage [dict remove $stage stack]
         }
@@ -150,17 +171,30 @@ proc ::weft::bench::clkbuf::first_units {point} {
     expr {double([dict get $point drive]) / [dict get $point taper] ** ([dict get $point stages] - 1)}
 }
 
-# A two-stage point, with the first stage's gate length, stack and N width and the load's gate length
-proc ::weft::bench::clkbuf::grid_point {drive taper load wp1 wp2 {l1 150} {stack1 1} {load_l 150} {wn1 605}} {
+# A two-stage point, with the first stage's gate length (one for both types, or an N and P pair),
+# stack and N width and the load's gate length. N is the unit's unless given.
+proc ::weft::bench::clkbuf::grid_point {drive taper load wp1 wp2 {l1 150} {stack1 1} {load_l 150} {wn1 ""}} {
+    set wn [dict get $::weft::sizing::unit wn]
+    if {$wn1 eq ""} {
+        set wn1 $wn
+    }
+    lassign $l1 ln lp
+    if {$lp eq ""} {
+        set lp $ln
+    }
     dict create drive $drive stages 2 taper $taper load $load load_l $load_l \
-        widths [list [dict create wn $wn1 wp $wp1 l $l1 stack $stack1] [dict create wn 605 wp $wp2 l 150 stack 1]]
+        widths [list [dict create wn $wn1 wp $wp1 ln $ln lp $lp stack $stack1] \
+            [dict create wn $wn wp $wp2 ln 150 lp 150 stack 1]]
 }
 
 # Coarse candidates of a drive, in the order they run; drive 4 starts with the current entry
 #   A weak first stage (long gate, two devices in series, or for drive 16 a small first stage) or a
 #   load on n1 slows n1 so that the output stage follows the input ramp. A long-channel load gives
-#   the same capacitance in fewer columns.
+#   the same capacitance in fewer columns. A longer pfet pulls the first stage's switching point
+#   down far more than a longer nfet, so a first stage weakened by its gates takes the longer gate
+#   on the nfet.
 proc ::weft::bench::clkbuf::coarse {drive {current ""}} {
+    set wp [dict get $::weft::sizing::unit wp]
     set points {}
     switch -- $drive {
         4 {
@@ -169,71 +203,64 @@ proc ::weft::bench::clkbuf::coarse {drive {current ""}} {
             }
             lappend points [point 4 2 $current]
 
-            # Long-channel loads of about the current capacitance
-            foreach {load load_l} {2 400 1.5 550 1 800} {
-                lappend points [grid_point 4 4 $load 1660 1430 150 1 $load_l]
-            }
-
-            # Longer first-stage gate, with the P width that the band allows
-            foreach l1 {200 300} {
-                foreach load {0 2.5} {
-                    lappend points [grid_point 4 4 $load 1660 1430 $l1]
-                }
-            }
-
-            # Two first-stage devices in series; N 550 nm keeps the switching point of the single pair
-            foreach wn1 {550 605} {
-                foreach load {0 1 2 3} {
-                    lappend points [grid_point 4 4 $load 1660 1430 150 2 150 $wn1]
-                }
-            }
-
-            # Series first stage with a long-channel load
-            foreach load_l {500 800} {
-                lappend points [grid_point 4 4 1 1660 1430 150 2 $load_l 550]
-            }
-
-            # Output P width around the series first stage
-            foreach wp2 {1300 1580} {
-                lappend points [grid_point 4 4 2 1660 $wp2 150 2 150 550]
-            }
-        }
-        16 {
-            # First stage of 4 units
-            foreach load {0 2 4} {
-                foreach wp2 {1430 1660} {
-                    lappend points [grid_point 16 4 $load 1660 $wp2]
-                }
-            }
-
-            # First stage of 2 units
+            # Plain first stage of one unit, output P around the balanced ratio
             foreach load {0 1 2} {
-                foreach wp2 {1430 1660} {
-                    lappend points [grid_point 16 8 $load 1660 $wp2]
-                }
-            }
-            lappend points [grid_point 16 8 1 1820 1660]
-
-            # First stage of 1 unit, alone or as two devices in series
-            foreach load {0 1 2} {
-                foreach wp2 {1430 1660} {
-                    lappend points [grid_point 16 16 $load 1660 $wp2]
-                }
-            }
-            foreach load {0 1} {
-                foreach wp2 {1430 1660} {
-                    lappend points [grid_point 16 16 $load 1660 $wp2 150 2 150 550]
+                foreach wp2 {1000 1100 1215} {
+                    lappend points [grid_point 4 4 $load $wp $wp2]
                 }
             }
 
             # Long-channel loads
-            foreach taper {4 8 16} load {2 1 1} {
-                lappend points [grid_point 16 $taper $load 1660 1660 150 1 500]
+            foreach {load load_l} {1 400 0.5 800} {
+                lappend points [grid_point 4 4 $load $wp 1100 150 1 $load_l]
             }
 
-            # Longer first-stage gate
-            foreach taper {8 8 16} l1 {200 300 250} {
-                lappend points [grid_point 16 $taper 0 1660 1660 $l1]
+            # Longer first-stage gate on both types, then on the nfet more than the pfet
+            foreach l1 {200 300} {
+                lappend points [grid_point 4 4 0 $wp 1100 $l1]
+            }
+            foreach pair {{300 150} {300 200} {400 200} {500 250}} {
+                foreach load {0 1} {
+                    lappend points [grid_point 4 4 $load $wp 1100 $pair]
+                }
+            }
+
+            # Two first-stage devices in series, the narrower N keeping the switching point
+            foreach wn1 {420 440 460} {
+                foreach load {0 1 2} {
+                    lappend points [grid_point 4 4 $load $wp 1100 150 2 150 $wn1]
+                }
+            }
+            foreach pair {{200 150} {250 150}} {
+                lappend points [grid_point 4 4 0 $wp 1100 $pair 2]
+            }
+        }
+        16 {
+            # First stages of 4, 2 and 1 units
+            foreach taper {4 8 16} {
+                foreach load {0 1} {
+                    foreach wp2 {1100 1215} {
+                        lappend points [grid_point 16 $taper $load $wp $wp2]
+                    }
+                }
+            }
+
+            # One unit as two devices in series
+            foreach wn1 {420 460} {
+                lappend points [grid_point 16 16 0 $wp 1100 150 2 150 $wn1]
+            }
+
+            # Long-channel loads
+            foreach taper {4 8} load {1 0.5} {
+                lappend points [grid_point 16 $taper $load $wp 1100 150 1 500]
+            }
+
+            # Longer first-stage gates, on both types and on the nfet more than the pfet
+            foreach taper {8 16} l1 {200 250} {
+                lappend points [grid_point 16 $taper 0 $wp 1100 $l1]
+            }
+            foreach taper {4 8 8 16} pair {{300 150} {300 150} {400 200} {300 200}} {
+                lappend points [grid_point 16 $taper 0 $wp 1100 $pair]
             }
         }
         default {
@@ -254,8 +281,13 @@ proc ::weft::bench::clkbuf::drawn {point description} {
         if {$cell eq ""} {
             return "the cell has no stage $index"
         }
-        if {[dict get $cell l] != [dict get $stage l]} {
-            return "stage $index is drawn with l [dict get $cell l] nm, not [dict get $stage l] nm"
+        foreach key {ln lp} type {N P} {
+            if {![dict exists $cell $key]} {
+                return "stage $index of the cell gives no $key"
+            }
+            if {[dict get $cell $key] != [dict get $stage $key]} {
+                return "stage $index is drawn with a $type gate of [dict get $cell $key] nm, not [dict get $stage $key] nm"
+            }
         }
         set stack [optional $cell stack $default_stack]
         if {$stack != [dict get $stage stack]} {
@@ -272,8 +304,8 @@ proc ::weft::bench::clkbuf::drawn {point description} {
     return ""
 }
 
-# Candidates one step away on each axis: each stage's P width, the load, the first stage's gate
-# length and the load's gate length, where the point has a load
+# Candidates one step away on each axis: each stage's P width, the first stage's N width, the
+# load, the first stage's N and P gate lengths and the load's gate length, where the point has a load
 proc ::weft::bench::clkbuf::neighbours {point steps} {
     variable default_l
     variable default_load_l
@@ -304,15 +336,17 @@ proc ::weft::bench::clkbuf::neighbours {point steps} {
         }
         lappend result [dict replace $point load [number $load]]
     }
-    foreach sign {-1 1} {
-        set widths [dict get $point widths]
-        set stage [lindex $widths 0]
-        set l [expr {int(round(([dict get $stage l] + $sign * [dict get $steps l]) / double($grid))) * $grid}]
-        if {$l < $default_l} {
-            continue
+    foreach key {ln lp} {
+        foreach sign {-1 1} {
+            set widths [dict get $point widths]
+            set stage [lindex $widths 0]
+            set l [expr {int(round(([dict get $stage $key] + $sign * [dict get $steps l]) / double($grid))) * $grid}]
+            if {$l < $default_l} {
+                continue
+            }
+            lset widths 0 [dict set stage $key $l]
+            lappend result [dict replace $point widths $widths]
         }
-        lset widths 0 [dict set stage l $l]
-        lappend result [dict replace $point widths $widths]
     }
     if {[dict get $point load] > 0} {
         foreach sign {-1 1} {
@@ -476,6 +510,23 @@ proc ::weft::bench::clkbuf::family {point} {
     format "%s units, stack %s" [number [first_units $point]] [optional $stage stack 1]
 }
 
+# Steps of the pattern search from a family's leader: the first steps, the least ones and the
+# rounds. A series first stage sits within a few points of the limit at far less energy, so its
+# N width takes finer steps and it runs twice the rounds.
+proc ::weft::bench::clkbuf::search {point rounds} {
+    set steps [dict create wp 80 wn 40 load 1 l 50 load_l 200]
+    set least [dict create wp 20 wn 10 load 0.5 l 25 load_l 100]
+    if {![string is integer -strict $rounds] || $rounds < 1} {
+        error "rounds must be a positive integer, got '$rounds'"
+    }
+    if {[optional [lindex [dict get $point widths] 0] stack 1] > 1} {
+        dict set steps wn 20
+        dict set least wn 5
+        set rounds [expr {2 * $rounds}]
+    }
+    dict create steps $steps least $least rounds $rounds
+}
+
 # Leader of each family whose leader's score is at most reach, in the order of the choice
 proc ::weft::bench::clkbuf::leaders {results reach} {
     set groups [dict create]
@@ -530,25 +581,30 @@ proc ::weft::bench::clkbuf::reason {results chosen} {
         $preferred $limit $allowed $count
 }
 
-# Whether the chosen result replaces the current entry: it must draw less energy at an equal or
+# Whether the chosen result replaces the current entry. A choice in a better tier of the order
+# (balance first) replaces it; in the same tier it must come first in the order at an equal or
 # smaller area. Returns {replace reason}.
 proc ::weft::bench::clkbuf::replaces {current chosen} {
-    set energy [figure $chosen energy]
-    set area [figure $chosen area]
-    set old_energy [figure $current energy]
-    set old_area [figure $current area]
-    set figures [format "%s draws %.2f fJ at %.2f um2, the current entry (%s) %.2f fJ at %.2f um2" \
-        [name $chosen] $energy $area [name $current] $old_energy $old_area]
     if {[dict get $chosen index] == [dict get $current index]} {
         return [list 0 "the current entry ([name $current]) is itself the choice"]
     }
-    if {$energy >= $old_energy} {
-        return [list 0 "$figures, so the choice draws no less energy"]
+    set tier [lindex [order $chosen] 0]
+    set old_tier [lindex [order $current] 0]
+    set energy [figure $chosen energy]
+    set area [figure $chosen area]
+    set figures [format "%s has worst %.2f%% and operating %.2f%% and draws %.2f fJ at %.2f um2, the current entry (%s) %.2f%%, %.2f%%, %.2f fJ and %.2f um2" \
+        [name $chosen] [score $chosen] [operating $chosen] $energy $area \
+        [name $current] [score $current] [operating $current] [figure $current energy] [figure $current area]]
+    if {$tier < $old_tier} {
+        return [list 1 "$figures, so the choice is better balanced"]
     }
-    if {$area > $old_area} {
-        return [list 0 "$figures, so the choice draws less energy but takes more area"]
+    if {$tier > $old_tier || [compare $chosen $current] >= 0} {
+        return [list 0 "$figures, so the choice does not rank ahead of it"]
     }
-    list 1 "$figures, so the choice draws less energy at an equal or smaller area"
+    if {$area > [figure $current area]} {
+        return [list 0 "$figures, so the choice ranks ahead of it but takes more area"]
+    }
+    list 1 "$figures, so the choice ranks ahead of it at an equal or smaller area"
 }
 
 # Words of a text in lines of at most width characters

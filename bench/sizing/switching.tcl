@@ -6,12 +6,15 @@ set root [file dirname [file dirname $bench]]
 source [file join $root src weft.tcl]
 
 namespace eval ::weft::bench::switching {
-    # Pairs of the clock buffer study's first stage: gate length and stack of both devices, then
-    # N and P width, all in nm
+    # Pairs of the clock buffer study's first stage: N and P gate length, stack of both devices,
+    # then N and P width of one unit, all in nm. Each width is split into the fingers that the
+    # template's bands give it, as the generator draws them.
     variable pairs {
-        {150 1 605 1660} {150 1 550 1660}
-        {200 1 605 1660} {200 1 605 3320} {300 1 605 1660} {300 1 605 3320}
-        {150 2 605 1660} {150 2 550 1660} {150 2 500 1660}
+        {150 150 1 605 1660} {150 150 1 460 1215} {150 150 1 420 1215}
+        {200 200 1 460 1215} {300 300 1 460 1215}
+        {200 150 1 460 1215} {300 150 1 460 1215} {300 200 1 460 1215} {400 200 1 460 1215}
+        {500 250 1 460 1215} {150 200 1 460 1215}
+        {150 150 2 460 1215} {150 150 2 420 1215} {200 150 2 460 1215} {250 150 2 460 1215}
     }
 
     # Corners of the table: name, process, temperature in C, supply in V
@@ -20,17 +23,22 @@ namespace eval ::weft::bench::switching {
 
 # Deck of one pair: a DC sweep of the input, and the input where the output equals it
 proc ::weft::bench::switching::deck {pair corner} {
-    lassign $pair length stack wn wp
+    lassign $pair ln lp stack wn wp
     lassign $corner name process temp vdd
-    set l [expr {$length / 1000.0}]
+    set devices [::weft::cells::devices "switching pair" 1 $wn $wp]
+    if {$stack > 1 && ([dict get $devices nf_n] > 1 || [dict get $devices nf_p] > 1)} {
+        error "a stack of $stack is drawn with one N and one P finger, and $wn/$wp nm takes more"
+    }
     set lines [list "* weft first-stage switching point, $name" {*}[::weft::models::cards $process $temp]]
     lappend lines ".temp $temp" "vdd vdd 0 $vdd" "vin a 0 0"
-    foreach {type model rail body} {p pfet_01v8 vdd vdd n nfet_01v8 0 0} {
-        set w [expr {($type eq "p" ? $wp : $wn) / 1000.0}]
+    foreach {type model rail body length} [list p pfet_01v8 vdd vdd $lp n nfet_01v8 0 0 $ln] {
+        set w [expr {[dict get $devices w$type] / 1000.0}]
+        set l [expr {$length / 1000.0}]
+        set count [dict get $devices nf_$type]
         set from $rail
         for {set k 1} {$k <= $stack} {incr k} {
             set to [expr {$k == $stack ? "y" : "$type$k"}]
-            lappend lines "x$type$k $to a $from $body sky130_fd_pr__$model w=$w l=$l"
+            lappend lines "x$type$k $to a $from $body sky130_fd_pr__$model w=$w l=$l m=$count"
             set from $to
         }
     }
@@ -73,8 +81,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     set folder [file join $root build bench switching]
-    puts "| L (nm) | stack | N (nm) | P (nm) | TT (V) | TT share of VDD | SS (V) | SS share of VDD |"
-    puts "|---|---|---|---|---|---|---|---|"
+    puts "| N L (nm) | P L (nm) | stack | N (nm) | P (nm) | fingers N / P | TT (V) | TT share of VDD | SS (V) | SS share of VDD |"
+    puts "|---|---|---|---|---|---|---|---|---|---|"
     foreach pair $::weft::bench::switching::pairs {
         set cells {}
         foreach corner $::weft::bench::switching::corners {
@@ -84,6 +92,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             }
             lappend cells [format %.4f $vm] [format %.4f [expr {$vm / [lindex $corner 3]}]]
         }
-        puts "| [join $pair { | }] | [join $cells { | }] |"
+        set devices [::weft::cells::devices "switching pair" 1 [lindex $pair 3] [lindex $pair 4]]
+        set fingers [format "%d x %d / %d x %d" [dict get $devices nf_n] [dict get $devices wn] \
+            [dict get $devices nf_p] [dict get $devices wp]]
+        puts "| [join $pair { | }] | $fingers | [join $cells { | }] |"
     }
 }

@@ -63,7 +63,7 @@ The generator itself is `bin/weft`:
 | `bin/weft kit CELL` | the kit comparison bench that signoff runs: simulates CLKBUFX4 or CLKBUFX16 at one point, sets it beside `sky130_fd_sc_hd__clkbuf_4` or `clkbuf_16` from the kit's Liberty of the same corner, prints `load_ff`, `energy_fj`, `kit_energy_fj`, `energy_ratio`, `area_um2`, `kit_area_um2`, `area_ratio`, `rise_ps`, `fall_ps`, `slower_ps`, `kit_slower_ps` and `edge_ratio`, and writes `build/kit/CELL__CORNER.md` |
 | `bin/weft block CELL ...` | writes the fan-out tree of the drawn CELLs on weft's, the hd and the hs cells, places, routes and times each, simulates the weft tree again in ngspice, and writes `build/block/skew.md` (`-out DIR` for another folder, `-jobs N` for the OpenROAD threads that the three flows share, default 2) |
 
-Every view lands in `build/cells/CELL/`. A run that fails leaves the old views in place and writes its logs to `build/log/CELL/`. Bad input (an unknown kind or option, a drive that is not a positive integer, a stage count that is odd, below 2, not an integer or without a sizing entry, a buffer drive without a sizing entry, a device or finger narrower than the models' 0.42 um or wider than its band, a gate length below the models' 0.15 um or off the 5 nm grid, a contact pitch off the 10 nm grid or too narrow for its gates, a stacked stage of more than one finger a device, a missing `PDK_ROOT` or tool, a kit other than sky130A) is refused with a message and exit status 1, and nothing is written.
+Every view lands in `build/cells/CELL/`. A run that fails leaves the old views in place and writes its logs to `build/log/CELL/`. Bad input (an unknown kind or option, a drive that is not a positive integer, a stage count that is odd, below 2, not an integer or without a sizing entry, a buffer drive without a sizing entry, a device or finger narrower than the models' 0.42 um or wider than its band, a gate length (N or P) below the models' 0.15 um or off the 5 nm grid, a stage that gives `l` with both `ln` and `lp`, a contact pitch off the 10 nm grid or too narrow for its gates, a stacked stage of more than one finger a device, a missing `PDK_ROOT` or tool, a kit other than sky130A) is refused with a message and exit status 1, and nothing is written.
 
 `bin/weft check` judges cells that are already built in `build/cells/`. The template check reads each cell's GDS and LEF and reports every nwell, diffusion, tap, nsdm and psdm shape that reaches past the cell boundary, every tap implant island that stands less than 0.38 um from the split or from a cell edge, every rail mcon off the edge or off a site centre line and every site centre line without one, and every signal pin that covers no crossing of an li1 track and a met1 track inside the cell. It ends with `template: CELL pass` or `template: CELL fail (N findings)` for each cell. You need `PYTHON_EXE` to name a Python that has the klayout module. The command exits with status 1 when any named cell fails, and refuses a cell that is not in `signoff/weft.toml` or has no GDS or LEF. `make template` runs the template check on every drawn cell, and `make test` runs it between the build and the sign-off.
 
@@ -157,10 +157,14 @@ A stage may also carry these keys:
 | key | meaning |
 |---|---|
 | `l` | gate length of the stage's devices in nm, 150 unless given |
+| `ln` | gate length of the stage's nfets in nm, `l` unless given |
+| `lp` | gate length of the stage's pfets in nm, `l` unless given |
 | `stack` | devices in series in each of the stage's N and P branches, 1 unless given |
 | `pitch` | contact pitch of the stage in nm, by default the least that holds its gates |
 
 The least contact pitch is the contact, a gate space on each side, the gates and a poly space (0.21 um, kit rule poly.2) between stacked gates, rounded up to 10 nm so that half a pitch stays on the grid, and never below `contact_pitch`. A 0.30 um gate takes 0.58 um, and two 0.15 um gates in series take 0.79 um. A stacked stage is drawn with one N and one P finger, each holding its gates in series between two contacts, and the schematic draws the same chain (MN1_1, MN1_2 and so on, with inner nets s1n1 and s1p1). A stack that needs more than one finger is refused.
+
+With `ln` and `lp` a stage's nfets and pfets take gate lengths of their own. `l` may go with one of them, which the other then takes, but a stage that gives all three is refused. Each gate is drawn `ln` wide over the N diffusion and `lp` wide over the P diffusion, both from the same left edge, and the wider part runs on through the poly bar at the gate contact, so the width steps on the bar at least 0.13 um (poly.8) past the diffusion of the wider gate. The longer of the two sets the contact pitch and the spacing of stacked gates, and the netlists give each nfet `ln` and each pfet `lp`. The load keeps its one `load_l`.
 
 The load is an nfet with its drain, source and body on VGND and a pfet with all three on VPWR, both gated by n1. They follow the stages in the netlist as one more device pair, so a two-stage buffer's load is MN3 and MP3. A load of 0 adds no devices.
 

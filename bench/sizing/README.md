@@ -38,22 +38,30 @@ The table below is the output of `tclsh bench/sizing/run.tcl` on the current dec
 | 3.1 | 59.13 | 53.62 | -5.51 |
 | 3.2 | 60.11 | 53.52 | -6.59 |
 
-On schematic devices, rise and fall delay are equal at P/N 2.591. The split of 1.82 um at that ratio, N 0.505 um and P 1.315 um, needs more P than the 1.215 um P band holds, so the bench's unit is P 1.215 um and N 0.470 um. The unit in `tech/sizing.tcl` comes instead from the same fanout-of-4 circuit on RC-extracted layouts, in the layout study (`bench/layout/study.tcl`), which finds P/N 2.646 with the P finger at its whole band, so N 0.460 um and P 1.215 um. This bench stays as the quick pre-layout estimate, and it no longer writes the sizing table. Clock buffers are sized by a separate study on extracted layouts, `clkbuf.tcl`, which the main README describes under Clock buffer sizing. It runs one drive at a time (`-drive 4` or `-drive 16`) and ranks the candidates by their energy per cycle among those balanced within 9%. Its arithmetic (the coarse grids, the score, the energy, the choice, the neighbours of a point and the rewrite of the sizing table and of the report) is in `clkbuf_study.tcl`, and `tests/clkbuf_study.test` covers it. Buffers are sized by `buf.tcl`, which the main README describes under Buffer sizing, with its arithmetic and deck in `buf_study.tcl` and its tests in `tests/buf_study.test`. Both studies share `runner.tcl`, which writes the corner header, sets up a folder for each candidate, extracts it with `signoff extract`, runs the candidates through `xargs`, reads their results, runs the balance bench at the CI corners and rewrites one entry of the sizing table. The energy figures themselves are in `src/energy.tcl`, with their tests in `tests/energy.test`.
+On schematic devices, rise and fall delay are equal at P/N 2.591. The split of 1.82 um at that ratio, N 0.505 um and P 1.315 um, needs more P than the 1.215 um P band holds, so the bench's unit is P 1.215 um and N 0.470 um. The unit in `tech/sizing.tcl` comes instead from the same fanout-of-4 circuit on RC-extracted layouts, in the layout study (`bench/layout/study.tcl`), which finds P/N 2.646 with the P finger at its whole band, so N 0.460 um and P 1.215 um. This bench stays as the quick pre-layout estimate, and it no longer writes the sizing table. Clock buffers are sized by a separate study on extracted layouts, `clkbuf.tcl`, which the main README describes under Clock buffer sizing. It runs one drive at a time (`-drive 4` or `-drive 16`) and ranks the candidates by their energy per cycle among those whose worst_pct is within 9% and whose operating_pct is within 2%. Its arithmetic (the coarse grids, the score, the energy, the choice, the neighbours of a point and the rewrite of the sizing table and of the report) is in `clkbuf_study.tcl`, and `tests/clkbuf_study.test` covers it. Buffers are sized by `buf.tcl`, which the main README describes under Buffer sizing, with its arithmetic and deck in `buf_study.tcl` and its tests in `tests/buf_study.test`. Both studies share `runner.tcl`, which writes the corner header, sets up a folder for each candidate, extracts it with `signoff extract`, runs the candidates through `xargs`, reads their results, runs the balance bench at the CI corners and rewrites one entry of the sizing table. The energy figures themselves are in `src/energy.tcl`, with their tests in `tests/energy.test`.
 
 ## First-stage switching point
 
-A clock buffer's balance at slow input slews rests on the switching point of its first stage, so the clock buffer study's first stages are chosen to keep the switching point of the plain unit pair (N 0.605 um, P 1.660 um, L 0.15 um). `tclsh bench/sizing/switching.tcl` sweeps the input of one first-stage pair on schematic devices at both CI corners and prints the input voltage where the output equals it. Its decks and logs stay in build/bench/switching/, and tests/switching.test checks the reading and holds one point against an operating point at the found voltage.
+A clock buffer's balance at slow input slews rests on the switching point of its first stage, so the clock buffer study's first stages are chosen to keep the switching point of the plain unit pair (N 0.460 um, P 1.215 um, L 0.15 um). `tclsh bench/sizing/switching.tcl` sweeps the input of one first-stage pair on schematic devices at both CI corners and prints the input voltage where the output equals it. Each pair gives the N and P gate length, the stack and the N and P width of one unit, and each width is split into the fingers that the template's bands give it (the P band holds 1.215 um and the N band 0.605 um), as the generator draws them. Its decks and logs stay in build/bench/switching/, and tests/switching.test checks the reading and the decks and holds one point against an operating point at the found voltage.
 
-| L (nm) | stack | N (nm) | P (nm) | TT (V) | TT share of VDD | SS (V) | SS share of VDD |
-|---|---|---|---|---|---|---|---|
-| 150 | 1 | 605 | 1660 | 0.8940 | 0.4967 | 0.8387 | 0.5242 |
-| 150 | 1 | 550 | 1660 | 0.9023 | 0.5013 | 0.8467 | 0.5292 |
-| 200 | 1 | 605 | 1660 | 0.8093 | 0.4496 | 0.7593 | 0.4745 |
-| 200 | 1 | 605 | 3320 | 0.8355 | 0.4642 | 0.7841 | 0.4900 |
-| 300 | 1 | 605 | 1660 | 0.7609 | 0.4227 | 0.7139 | 0.4462 |
-| 300 | 1 | 605 | 3320 | 0.7817 | 0.4343 | 0.7359 | 0.4599 |
-| 150 | 2 | 605 | 1660 | 0.8817 | 0.4899 | 0.8346 | 0.5216 |
-| 150 | 2 | 550 | 1660 | 0.8896 | 0.4942 | 0.8421 | 0.5263 |
-| 150 | 2 | 500 | 1660 | 0.8930 | 0.4961 | 0.8505 | 0.5316 |
+| N L (nm) | P L (nm) | stack | N (nm) | P (nm) | fingers N / P | TT (V) | TT share of VDD | SS (V) | SS share of VDD |
+|---|---|---|---|---|---|---|---|---|---|
+| 150 | 150 | 1 | 605 | 1660 | 1 x 605 / 2 x 830 | 0.9003 | 0.5002 | 0.8451 | 0.5282 |
+| 150 | 150 | 1 | 460 | 1215 | 1 x 460 / 1 x 1215 | 0.8956 | 0.4976 | 0.8516 | 0.5322 |
+| 150 | 150 | 1 | 420 | 1215 | 1 x 420 / 1 x 1215 | 0.9020 | 0.5011 | 0.8622 | 0.5389 |
+| 200 | 200 | 1 | 460 | 1215 | 1 x 460 / 1 x 1215 | 0.8141 | 0.4523 | 0.7713 | 0.4821 |
+| 300 | 300 | 1 | 460 | 1215 | 1 x 460 / 1 x 1215 | 0.7582 | 0.4212 | 0.7174 | 0.4484 |
+| 200 | 150 | 1 | 460 | 1215 | 1 x 460 / 1 x 1215 | 0.8899 | 0.4944 | 0.8358 | 0.5224 |
+| 300 | 150 | 1 | 460 | 1215 | 1 x 460 / 1 x 1215 | 0.8946 | 0.4970 | 0.8367 | 0.5229 |
+| 300 | 200 | 1 | 460 | 1215 | 1 x 460 / 1 x 1215 | 0.8132 | 0.4518 | 0.7687 | 0.4804 |
+| 400 | 200 | 1 | 460 | 1215 | 1 x 460 / 1 x 1215 | 0.8305 | 0.4614 | 0.7837 | 0.4898 |
+| 500 | 250 | 1 | 460 | 1215 | 1 x 460 / 1 x 1215 | 0.8132 | 0.4518 | 0.7677 | 0.4798 |
+| 150 | 200 | 1 | 460 | 1215 | 1 x 460 / 1 x 1215 | 0.8248 | 0.4582 | 0.7902 | 0.4939 |
+| 150 | 150 | 2 | 460 | 1215 | 1 x 460 / 1 x 1215 | 0.8847 | 0.4915 | 0.8483 | 0.5302 |
+| 150 | 150 | 2 | 420 | 1215 | 1 x 420 / 1 x 1215 | 0.8906 | 0.4948 | 0.8607 | 0.5379 |
+| 200 | 150 | 2 | 460 | 1215 | 1 x 460 / 1 x 1215 | 0.8724 | 0.4846 | 0.8282 | 0.5176 |
+| 250 | 150 | 2 | 460 | 1215 | 1 x 460 / 1 x 1215 | 0.8664 | 0.4814 | 0.8206 | 0.5129 |
 
-The table is the output of that command on the commit that added it. A longer gate lowers the switching point by 4.7% of VDD at 0.20 um and 7.4% at 0.30 um, because the pfet loses more of its current than the nfet, and twice the P width wins back little more than 1%. Since 1% of VDD costs about 18% of balance at a 1.5 ns slew, a longer first-stage gate of both devices cannot keep the balance. Two devices in series keep the switching point within 0.7% of VDD, and N 0.550 um in series brings it within 0.3% at TT and SS alike, so the study's series first stages take N 0.550 um.
+The table is the output of that command on the commit that added the per-type gate lengths. The first row is the first stage that the clock buffers had before template 2's second sizing, with its P width of 1.66 um now split into two fingers of 0.83 um. Its switching point is within 0.3% of VDD of the new unit pair at TT and 0.4% at SS.
+
+A longer gate on both devices lowers the switching point by 4.5% of VDD at 0.20 um and 7.6% at 0.30 um, because the pfet loses more of its current than the nfet. A longer nfet alone hardly moves it (0.30 um against 0.15 um lowers it by 0.1% of VDD at TT and 0.9% at SS), because the nfet's threshold falls as its gate grows, while a longer pfet alone lowers it by 3.9% at 0.20 um. A first stage that is weakened by its gates therefore takes the longer gate on the nfet. Two devices in series keep the switching point within 0.6% of VDD, and N 0.420 um in series brings it within 0.3% at TT and 0.6% at SS. The N band leaves little room below the unit's 0.460 um, since 0.420 um is the models' narrowest device, so the study's series first stages try N 0.420, 0.440 and 0.460 um, and the search steps that width by 20 nm down to 5 nm.

@@ -319,10 +319,10 @@ test clkbuf-sizing-3 {an entry with an N and P gate pair, or one of them beside 
 
 set current {stages {{wn 605 wp 1660} {wn 605 wp 1430}} taper 4 load 5}
 
-test clkbuf-coarse-1 {drive 4 has at most 36 candidates, the current entry first, each once} -body {
+test clkbuf-coarse-1 {drive 4 has at most 40 candidates, the current entry first, each once} -body {
     set points [::weft::bench::clkbuf::coarse 4 $current]
-    list [expr {[llength $points] <= 36}] [lindex [keys $points] 0] [llength [lsort -unique [keys $points]]] [llength $points]
-} -result {1 {X4 S2 T4 L5 605/1660 605/1430} 33 33}
+    list [expr {[llength $points] <= 40}] [lindex [keys $points] 0] [llength [lsort -unique [keys $points]]] [llength $points]
+} -result {1 {X4 S2 T4 L5 605/1660 605/1430} 37 37}
 
 test clkbuf-coarse-2 {drive 16 has at most 24 candidates, each once} -body {
     set points [::weft::bench::clkbuf::coarse 16]

@@ -203,24 +203,26 @@ proc ::weft::bench::clkbuf::coarse {drive {current ""}} {
             }
             lappend points [point 4 2 $current]
 
-            # Plain first stage of one unit, output P around the balanced ratio
-            foreach load {0 1 2} {
+            # Plain first stage of one unit, output P around the balanced ratio. On the unit of
+            # template 2 the output stage's gates load n1 less against the first stage than on
+            # the first template, so the load that balances it is larger.
+            foreach load {2 3 4 5} {
                 foreach wp2 {1000 1100 1215} {
                     lappend points [grid_point 4 4 $load $wp $wp2]
                 }
             }
 
-            # Long-channel loads
-            foreach {load load_l} {1 400 0.5 800} {
+            # Long-channel loads of 3.7 to 5.3 plain units of gate capacitance
+            foreach {load load_l} {1.5 400 1 550 1 800} {
                 lappend points [grid_point 4 4 $load $wp 1100 150 1 $load_l]
             }
 
             # Longer first-stage gate on both types, then on the nfet more than the pfet
             foreach l1 {200 300} {
-                lappend points [grid_point 4 4 0 $wp 1100 $l1]
+                lappend points [grid_point 4 4 2 $wp 1100 $l1]
             }
             foreach pair {{300 150} {300 200} {400 200} {500 250}} {
-                foreach load {0 1} {
+                foreach load {2 4} {
                     lappend points [grid_point 4 4 $load $wp 1100 $pair]
                 }
             }

@@ -41,12 +41,13 @@ namespace eval ::weft::sizing {
             2 [dict create stages {{wn 605 wp 1660} {wn 605 wp 1430}} taper 8 load 0.5]]]
 
     # Buffers, by drive: each stage's N and P width for one unit, first stage first, in nm, and the
-    # taper from stage to stage. Each entry is the least mean of rise and fall delay, with rise and
-    # fall within 5% of their mean, at TT, 0.1225 ns and a load of 4 output-stage units per unit of
-    # drive, found by bench/sizing/buf.tcl on 2026-12-20 over 151 candidates on RC-extracted
-    # BUFX2 and BUFX8 (record in reports/buf_sizing.md):
-    # BUFX2 c126, 142.97 ps; BUFX8 c138, 147.63 ps.
+    # taper from stage to stage. Each entry is the least mean of rise and fall delay plus INVX1's
+    # delay into its input capacitance, with rise and fall within 5% of their mean, at TT, 0.1225 ns
+    # and a load of 4 output-stage units per unit of drive, found by bench/sizing/buf.tcl on 2026-12-21
+    # over 165 candidates on RC-extracted BUFX2 and BUFX8 (record in
+    # reports/buf_sizing.md):
+    # BUFX2 c004, 141.36 ps with 2.63 fF at A, 205.37 ps with INVX1's; BUFX8 c163, 148.66 ps with 7.92 fF at A, 246.84 ps with INVX1's.
     variable buf [dict create \
-        2 [dict create stages {{wn 605 wp 1400} {wn 605 wp 1080}} taper 2 load 0] \
-        8 [dict create stages {{wn 605 wp 1180} {wn 605 wp 940}} taper 2 load 0]]
+        2 [dict create stages {{wn 460 wp 1050} {wn 460 wp 850}} taper 1.75 load 0] \
+        8 [dict create stages {{wn 460 wp 830} {wn 460 wp 670}} taper 2 load 0]]
 }

@@ -173,7 +173,7 @@ The `clkbuf` entries come from the clock buffer study and the `buf` entries from
 A study can build a candidate from its own entry without editing the table. In Tcl, after sourcing `src/weft.tcl`, the following writes CLKBUFX4 into `build/sizing/c03/CLKBUFX4/`, and the logs of a failed run into `build/sizing/c03/log/CLKBUFX4/`:
 
 ```
-set entry {stages {{wn 605 wp 1660} {wn 605 wp 1660}} taper 4 load 2}
+set entry {stages {{wn 460 wp 1215 ln 300} {wn 460 wp 1100}} taper 4 load 2}
 ::weft::views::generate [::weft::cells::buffer clkbuf 4 2 $entry] build/sizing/c03
 ```
 
@@ -188,19 +188,17 @@ The 0.13 um gap keeps the next input pad's poly 0.21 um from the last gate on th
 
 | cell | units per stage | load | sites |
 |---|---|---|---|
-| CLKBUFX4 | 1, 4 | 4.5 | 15 |
+| CLKBUFX4 | 1, 4 | 6 | 15 |
 | CLKBUFX4, `-stages 4` | 1, 1.59, 2.52, 4 | 9 | 24 |
-| CLKBUFX16 | 2, 16 | 1 | 25 |
-| BUFX2 | 1, 2 | 0 | 7 |
-| BUFX8 | 4, 8 | 0 | 14 |
+| CLKBUFX16 | 1, 16 | 1 | 20 |
+| BUFX2 | 1.14, 2 | 0 | 7 |
+| BUFX8 | 4, 8 | 0 | 13 |
 
-These are the widths with the current sizing table on template 2. The buffers' entries were chosen on the first template's 1.66 um P band, and a stage whose P width exceeds the 1.215 um band is split into fingers (CLKBUFX16's output stage takes 19 P fingers of 1.2 um). The load column gives the whole load on n1 in plain units.
+These are the widths with the current sizing table on template 2. The load column gives the whole load on n1 in plain units. CLKBUFX4's first stage has a 0.20 um nfet gate and a 0.15 um pfet gate. CLKBUFX16's output stage takes 13 N fingers of 0.565 um and 15 P fingers of 1.17 um, and its one-unit first stage splits its 1.295 um of P into two fingers. The four-stage CLKBUFX4 keeps the first template's entry, whose P widths past the 1.215 um band are split into fingers.
 
 ## Clock buffer sizing
 
-The study runs below were made on the first template, whose unit was N 0.605 um and P 1.66 um in one finger each. CLKBUFX4 and CLKBUFX16 are now drawn on template 2 from the same entries, whose per-unit widths and loads no longer mean the same cells, so the figures of this section describe the cells as they were then drawn. The clock buffers' balance on template 2 is in the Balance section.
-
-A clock buffer cannot be sized stage by stage for equal rise and fall. At a 1.5 ns input slew the input ramp lasts 2.5 ns, so a first-stage switching point 1% of VDD away from VDD/2 moves the two edges about 25 ps apart. The switching point of a plain inverter moves by 2 to 3% of VDD between TT 1.80 V 25 C and SS 1.60 V 100 C, so a buffer balanced at TT misses the 10% limit at slow slews at one corner or the other. A clock buffer therefore slows its first stage's output n1, so that n1 ramps slowly enough to follow a slow input, and the second stage's drift then cancels most of the first's. n1 is slowed by MOS-capacitor load devices, by a first stage that is small against the output stage (a large taper), or by two first-stage devices in series. The first stage's P/N ratio sets where the slow-slew points sit, and the output stage's P/N sets the balance at the heaviest loads.
+A clock buffer cannot be sized stage by stage for equal rise and fall. At a 1.5 ns input slew the input ramp lasts 2.5 ns, so a first-stage switching point 1% of VDD away from VDD/2 moves the two edges about 25 ps apart. The switching point of a plain inverter moves by 2 to 3% of VDD between TT 1.80 V 25 C and SS 1.60 V 100 C, so a buffer balanced at TT misses the 10% limit at slow slews at one corner or the other. A clock buffer therefore slows its first stage's output n1, so that n1 ramps slowly enough to follow a slow input, and the second stage's drift then cancels most of the first's. n1 is slowed by MOS-capacitor load devices, by a first stage that is small against the output stage (a large taper), by longer first-stage gates or by two first-stage devices in series. The first stage's switching point sets where the slow-slew points sit, and the output stage's P/N sets the balance at the heaviest loads. A longer gate on both first-stage devices pulls the switching point down, because the pfet loses more current than the nfet, while a longer nfet alone hardly moves it at TT and lowers it by about 1% of VDD at SS (the table in bench/sizing/README.md). The first stage may therefore take unequal N and P gates (`ln` and `lp`).
 
 A clock buffer switches every cycle, so among the sizings that balance, the study takes the one that draws the least energy. A non-inverting clock buffer also adds its rise and fall difference at its operating point to the tree's duty-cycle distortion at every level, so the study ranks on energy only the candidates that balance there too. The study is `bench/sizing/clkbuf.tcl`. Each candidate is built with `::weft::cells::buffer` into its own folder under `build/sizing/clkbuf/XD/`, extracted with `signoff extract` (with `-D cells=` pointing `signoff/weft.toml` at the folder), and run through the balance bench at both CI corners with the corner's model header, as signoff runs it. A candidate's score is the larger worst_pct of the two corners, and its operating difference the larger operating_pct (see the Balance section). A candidate whose score is above 10% is never chosen. The choice is made in this order:
 
@@ -210,52 +208,53 @@ A clock buffer switches every cycle, so among the sizings that balance, the stud
 
 A candidate whose balance bench printed no operating_pct ends the study with an error. The candidate tables of the record and the report give worst_pct and operating_pct at each corner side by side.
 
-The energy per cycle is read from the candidate's own TT balance table at 0.1224745 ns, at the energy load: the input capacitance of 4 units of the candidate's output stage. That is four times INVX1's A capacitance in the committed TT Liberty, scaled by the output stage's N plus P width against the unit's, 11.54 fF for an output stage of 0.605 um and 1.430 um a unit. The energy is linear in load between the two table loads around it, and it is the rise plus the fall energy plus C VDD^2 at 1.80 V, the sum that bench/char's README explains. `tests/study_energy.test` holds the same figure, from the balance bench's TT table of each clock buffer as now drawn, within 2% of the same sum from the committed Liberty.
+The energy per cycle is read from the candidate's own TT balance table at 0.1224745 ns, at the energy load: the input capacitance of 4 units of the candidate's output stage. That is four times INVX1's A capacitance in the committed TT Liberty, scaled by the output stage's N plus P width against the unit's, 9.39 fF for an output stage of 0.460 um and 1.100 um a unit. The energy is linear in load between the two table loads around it, and it is the rise plus the fall energy plus C VDD^2 at 1.80 V, the sum that bench/char's README explains. `tests/study_energy.test` holds the same figure, from the balance bench's TT table of each clock buffer as now drawn, within 2% of the same sum from the committed Liberty.
 
-Each drive has its own coarse grid (`coarse` in `bench/sizing/clkbuf_study.tcl`). Both cover long-channel loads, longer first-stage gates and two first-stage devices in series. Drive 4's grid starts with the current two-stage entry, and drive 16's also tries first stages of 4, 2 and 1 units. A series first stage takes N 0.550 um a unit, which keeps the switching point of the single pair, as the table of bench/sizing/README.md shows. From the leader of each first-stage family (its units and its stack) whose worst is within 15%, a pattern search then tries one step up and one step down on every stage's P width, the first stage's N width, the load, the first gate's length and the load's gate length. It halves the steps (from 80 nm, 40 nm, 1 unit, 50 nm and 200 nm, down to 20 nm, 10 nm, 0.5 units, 25 nm and 100 nm) when no neighbour leads, and `-rounds` limits the rounds of each family. Candidates run `-jobs` at a time (default 4), each in its own folder with one ngspice thread, in a fixed order.
+Each drive has its own coarse grid (`coarse` in `bench/sizing/clkbuf_study.tcl`), on the unit of template 2: the output stage has the unit's N of 0.460 um per unit, and P 1.00, 1.10 or 1.215 um. Both grids cover MOS-capacitor loads, long-channel loads, longer first-stage gates on both devices, first stages whose nfet takes the longer gate (N and P gates of 0.30 and 0.15, 0.30 and 0.20, 0.40 and 0.20 or 0.50 and 0.25 um) and two first-stage devices in series. Drive 4's grid starts with the current two-stage entry and takes loads of 2 to 5 units, because on this unit the output stage's gates load n1 less against the first stage than on the first template. Drive 16's grid tries first stages of 4, 2 and 1 units. A series first stage takes N 0.420, 0.440 or 0.460 um a unit, which keep the switching point of the single pair within 0.6% of VDD. From the leader of each first-stage family (its units and its stack) whose worst is within 15%, a pattern search then tries one step up and one step down on every stage's P width, the first stage's N width, the load, the first stage's N and P gate lengths and the load's gate length. It halves the steps (from 80 nm, 40 nm, 1 unit, 50 nm and 200 nm, down to 20 nm, 10 nm, 0.5 units, 25 nm and 100 nm) when no neighbour leads, and `-rounds` limits the rounds of each family. A series first stage came closest to the limit at far less energy on the first template, so its family steps the N width by 20 nm down to 5 nm and runs twice the rounds. Candidates run `-jobs` at a time (default 4), each in its own folder with one ngspice thread, in a fixed order.
 
 ```
 tclsh bench/sizing/clkbuf.tcl -drive 16 -jobs 8 -rounds 3 -write
 tclsh bench/sizing/clkbuf.tcl -drive 4 -jobs 8 -rounds 3 -write
 ```
 
-The run prints every candidate as it ends and writes its section of `build/sizing/clkbuf/record.md`. With `-write` it also writes the drive's section of `reports/clkbuf_sizing.md`, and puts the choice into `tech/sizing.tcl` as the drive's two-stage entry. For drive 4 the choice goes in only when it draws less energy than the current entry at an equal or smaller area, and otherwise the report says why not. Each section ends with the chosen candidate beside the kit's clock buffer of the same drive, at the energy point, from the kit's TT Liberty.
+The run prints every candidate as it ends and writes its section of `build/sizing/clkbuf/record.md`. With `-write` it also writes the drive's section of `reports/clkbuf_sizing.md`, and puts the choice into `tech/sizing.tcl` as the drive's two-stage entry. For drive 4 the choice goes in when it sits in a better tier of the order above than the current entry (within 9% and 2% against outside them, within 9% against outside, within 10% against outside), and otherwise only when it comes first in that order at an equal or smaller area. The report says why an entry is kept. Each section ends with the chosen candidate beside the kit's clock buffer of the same drive, at the energy point, from the kit's TT Liberty.
 
-The runs above, on 2026-12-20, chose these two-stage entries. Their tables are in `reports/clkbuf_sizing.md`.
+The runs of 2026-12-21 on template 2, `tclsh bench/sizing/clkbuf.tcl -drive 16 -jobs 5 -rounds 1 -write` and `tclsh bench/sizing/clkbuf.tcl -drive 4 -jobs 8 -rounds 2 -write`, chose these two-stage entries. Their tables are in `reports/clkbuf_sizing.md`.
 
-| cell | candidate | taper | P per unit, first and output stage (um) | load per first-stage unit | worst_pct TT / SS | clock_worst_pct TT / SS | energy | small-load delay | area | candidates | run time |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| CLKBUFX16 | c042 | 8 | 1.66, 1.43 | 0.5 | 8.24 / 8.90 | 8.24 / 3.28 | 299.55 fJ | 180.5 ps | 31.97 um2 | 115 | 4300 s |
-| CLKBUFX4 | c034 | 4 | 1.66, 1.43 | 4.5 | 8.38 / 8.94 | 7.05 / 3.99 | 142.15 fJ | 177.4 ps | 20.78 um2 | 61 | 2065 s |
+| cell | candidate | taper | first stage N / P per unit, gates (um) | output P per unit (um) | load per first-stage unit | worst_pct TT / SS | operating_pct TT / SS | clock_worst_pct TT / SS | energy | small-load delay | area | candidates | run time |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| CLKBUFX16 | c023 | 16 | 0.460 / 1.295, 0.15 | 1.10 | 1 | 5.33 / 8.76 | 3.31 / 4.48 | 5.33 / 5.23 | 257.83 fJ | 279.3 ps | 31.97 um2 | 54 | 3193 s |
+| CLKBUFX4 | c053 | 4 | 0.460 / 1.215, N 0.20 and P 0.15 | 1.10 | 6 | 6.59 / 9.13 | 2.70 / 6.28 | 6.59 / 8.84 | 124.34 fJ | 207.2 ps | 23.98 um2 | 76 | 1489 s |
 
-Every N device has 0.605 um per unit, and every gate is 0.15 um long. Both runs shared the machine's 8 cores: drive 16 ran 8 candidates at a time, and drive 4 ran 3 at a time beside it for most of its run. CLKBUFX4's earlier entry (load 5, c000 of its run) drew 146.28 fJ at the same 20.78 um2, so c034 took its place. CLKBUFX16's first stage has 2 units against 16 in the output stage, and half a unit of load for each first-stage unit, so n1 carries one unit of MOS capacitor beside the output stage's gates.
+Every output stage has the unit's N of 0.460 um per unit. Drive 16 ran 5 candidates at a time, and drive 4 ran 8 at a time beside it for most of its run, on the machine's 8 cores. Drive 16 ran one round of the pattern search and drive 4 two (four for its series family), because both had to end within the hour. Neither choice reaches 2% at the operating point, so the study took, for CLKBUFX16, the least operating difference of the 2 candidates within 9%, and for CLKBUFX4, where none was within 9%, the least worst of the 2 within 10%. CLKBUFX4's earlier entry (c000 of its run, drawn on template 2) reached 12.59% at SS, so c053, within the limit, took its place.
 
-The other ways of slowing n1 did not win:
+What the runs show:
 
-- A longer first-stage gate lowers the switching point of the first stage by 4.7% of VDD at 0.20 um (bench/sizing/README.md), and every such candidate missed the limit by far: 51% to 79% on CLKBUFX4.
-- Two first-stage devices in series keep the switching point, and need no load. CLKBUFX4's best series candidate (c052, N 0.550 um a unit, output P 1.39 um) reached 10.32% at TT and 9.44% at SS, just past the limit, at 101.5 fJ, 14.39 um2 and 188.5 ps. It would draw 29% less energy in 31% less area than c034.
-- Long-channel loads give the same capacitance in fewer columns, so they save area, not energy. None was within 9% on CLKBUFX4 (the best, c001, reached 13.11%).
-- On CLKBUFX16, a 1-unit first stage (taper 16) balances best, 7.10% / 4.94% without any load (c013), but draws 316.5 fJ and is 264 ps slow, because n1's slow ramp keeps the output stage conducting longer.
+- A longer nfet gate in the first stage is what brings CLKBUFX4 within the limit. With N 0.20 um and P 0.15 um gates (c043, load 5) the worst falls to 6.69% / 9.77% from 9.66% / 11.08% with plain gates (c011), because at SS the longer nfet lowers the first stage's switching point, which sat high, while at TT it hardly moves it. A longer pfet (N 0.15 um and P 0.20 um) or a longer gate on both devices moves the switching point the other way and misses by far, with a worst of 49% to 73%.
+- On the unit of template 2, CLKBUFX4 needs a larger load on n1 than before, 5 or 6 units against 4.5 on the first template's wider output stage, and the largest loads cost energy: c053 draws 124.34 fJ against 110.0 fJ for c052 (load 4, 7.39% / 10.63%).
+- Two first-stage devices in series draw the least energy, 80 to 87 fJ on CLKBUFX4, but the N band leaves no room to narrow their nfets below the models' 0.42 um, so the best (c058, N 0.420 um, output P 1.02 um) reached 12.13% / 13.32%.
+- Long-channel loads give the same capacitance in fewer columns, and none was within 10% (CLKBUFX4's best, c056, 11.86% / 7.83%).
+- On CLKBUFX16, a one-unit first stage (taper 16) balances best, and the chosen c023 is slow: 279.3 ps at the small load against 180 to 200 ps with a first stage of 2 units (taper 8), whose best (c039, half a unit of load with 0.50 um gates and a 0.20 um first-stage nfet gate) reached 8.02% / 9.70%, just past 9%.
 
 The four-stage entry of drive 4 comes from the run of 2026-12-19 (`tclsh bench/sizing/clkbuf.tcl -jobs 8 -rounds 5 -write`, 98 candidates in 73 min), whose table the history of `reports/clkbuf_sizing.md` keeps: c093, 6.39% / 6.45%, 314.0 ps and 35.16 um2. The four-stage buffer balances better but is 1.7 times slower and 1.7 times larger, so CLKBUFX4 keeps two stages.
 
 ## Buffer sizing
 
-Like the clock buffer study, the buffer study below ran on the first template. BUFX2 and BUFX8 are now drawn on template 2 from the same entries.
+BUFX2 and BUFX8 are sized for speed as the stage before them sees it. Their entries come from `bench/sizing/buf.tcl`, which shares the clock buffer study's runner (`bench/sizing/runner.tcl`). Each candidate is built with `::weft::cells::buffer` into its own folder under `build/sizing/buf/`, extracted with RC by `signoff extract` and simulated once at TT 1.80 V 25 C on one ngspice thread.
 
-BUFX2 and BUFX8 are sized for speed. Their entries come from `bench/sizing/buf.tcl`, which shares the clock buffer study's runner (`bench/sizing/runner.tcl`). Each candidate is built with `::weft::cells::buffer` into its own folder under `build/sizing/buf/`, extracted with RC by `signoff extract` and simulated once at TT 1.80 V 25 C on one ngspice thread.
+The deck drives A with an ideal ramp of 0.1225 ns from 20% to 80%, the stimulus of the delay bench's point deck, and loads Y with the buffer's own fanout of 4. That load is four unit inverters of the output stage's per-unit widths for each unit of drive, so 8 for BUFX2 and 32 for BUFX8. Each is a sky130_fd_pr__nfet_01v8 and pfet_01v8 pair with L 0.15 um and an open output, written out one by one because ngspice ignores m on a subcircuit instance. The load hangs from Y through a 0 V source, and the charge through it over each edge, divided by VDD, is the load in fF that the report gives (the mean of both edges). The charge that the ramp's own source drives into A, divided by VDD in the same way, is the input capacitance. tr and tf are the delays from A to Y rising and falling, 50% to 50%.
 
-The deck drives A with an ideal ramp of 0.1225 ns from 20% to 80%, the stimulus of the delay bench's point deck, and loads Y with the buffer's own fanout of 4. That load is four unit inverters of the output stage's per-unit widths for each unit of drive, so 8 for BUFX2 and 32 for BUFX8. Each is a sky130_fd_pr__nfet_01v8 and pfet_01v8 pair with L 0.15 um and an open output, written out one by one because ngspice ignores m on a subcircuit instance. The load hangs from Y through a 0 V source, and the charge through it over each edge, divided by VDD, is the load in fF that the report gives (the mean of both edges). tr and tf are the delays from A to Y rising and falling, 50% to 50%.
+An ideal ramp charges nothing for the input capacitance, so on its own the mean delay always favours the largest first stage, and the first run on the first template chose the smallest taper on its grid for both drives. Each candidate is therefore scored with the delay that its input adds to the stage before it, taken as INVX1: the mean of INVX1's rise and fall delay at 0.1225 ns into the measured input capacitance, from the committed TT Liberty.
 
 | figure | rule |
 |---|---|
 | kept | tr and tf within 5% of their mean |
-| score | the mean of tr and tf, least first |
+| score | the mean of tr and tf plus INVX1's delay into the input (driven), least first |
 | tie | the smaller area from the LEF, then the earlier candidate |
 
-The mean and the difference are rounded to 0.01 ps and 0.01% before they are compared, so the printed figure is the one that is judged. A candidate whose run fails or that leaves no result ends the study with an error, and is never scored.
+The mean, the difference and the driven delay are rounded to 0.01 ps and 0.01% before they are compared, so the printed figure is the one that is judged. A candidate whose run fails or that leaves no result ends the study with an error, and is never scored.
 
-The coarse grid crosses each drive with the taper (2, 2.5, 3, 4, 5 and 6) and each stage's P width per unit (1.10, 1.40, 1.70 and 2.00 um), 192 candidates, with N 0.605 um per unit in every stage. The generator refuses 80 of them, because their first stage would need an N finger below 0.42 um: BUFX2 with a taper of 3 or more, and BUFX8 with a taper of 6. The report lists them as not buildable, with the generator's message. From the best candidate of each drive a pattern search then moves each stage's P width one step each way, and halves the step from 160 nm down to 20 nm when no neighbour is better. `-rounds` (default 6) limits the rounds of each drive. You run the study with:
+The coarse grid crosses each drive with the taper (1.25, 1.5, 1.75, 2, 2.5, 3 and 4) and each stage's P width per unit (0.85, 1.05, 1.25 and 1.45 um), 224 candidates, with the unit's N of 0.460 um per unit in every stage. The generator refuses 96 of them, because their first stage would need an N finger below 0.42 um: BUFX2 with a taper of 1.25, 1.5, 3 or 4 (a first stage of 1.6 or 1.33 units needs two N fingers, and one of 0.67 or 0.5 units is too narrow), and BUFX8 with a taper of 3. The report lists them as not buildable, with the generator's message. From the best candidate of each drive a pattern search then moves each stage's P width one step each way, and halves the step from 160 nm down to 20 nm when no neighbour is better. `-rounds` (default 6) limits the rounds of each drive. You run the study with:
 
 ```
 tclsh bench/sizing/buf.tcl -jobs 6 -write
@@ -263,31 +262,42 @@ tclsh bench/sizing/buf.tcl -jobs 6 -write
 
 The run prints each candidate as it ends and writes the table to `build/sizing/buf/record.md`. With `-write` it also puts the chosen entry of each drive into `tech/sizing.tcl` and the table into `reports/buf_sizing.md`.
 
-The run above tried 151 candidates in 181 s, 6 at a time on an 8-core machine that other work shared, and both pattern searches stopped at the smallest step. A second run without `-write` took 175 s and gave the same table. The chosen entries are:
+The run of `tclsh bench/sizing/buf.tcl -jobs 2 -rounds 6 -write` on 2026-12-21 tried 165 candidates in 991 s, 2 at a time beside the clock buffer studies on an 8-core machine, and chose:
 
-| cell | candidate | taper | P per unit, stage 1 / 2 | tr | tf | mean | difference | load | area |
-|---|---|---|---|---|---|---|---|---|---|
-| BUFX2 | c126 | 2 | 1.40 / 1.08 um | 146.38 ps | 139.56 ps | 142.97 ps | 4.77% | 17.28 fF | 9.59 um2 |
-| BUFX8 | c138 | 2 | 1.18 / 0.94 um | 151.20 ps | 144.07 ps | 147.63 ps | 4.83% | 64.07 fF | 22.38 um2 |
+| cell | candidate | taper | P per unit, stage 1 / 2 | tr | tf | mean | difference | input | driven | load | area |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| BUFX2 | c004 | 1.75 | 1.05 / 0.85 um | 144.86 ps | 137.86 ps | 141.36 ps | 4.95% | 2.63 fF | 205.37 ps | 13.42 fF | 11.19 um2 |
+| BUFX8 | c163 | 2 | 0.83 / 0.67 um | 151.31 ps | 146.01 ps | 148.66 ps | 3.57% | 7.92 fF | 246.84 ps | 46.96 fF | 20.78 um2 |
 
-Both drives take a taper of 2, the smallest on the grid. The input is an ideal ramp, so the first stage's own input capacitance costs nothing in the score, while a larger first stage drives the output stage faster. Near the choice the mean delay changes by only a few ps across the P widths, and the least mean lies where the rise and fall difference reaches the 5% limit, because a narrower P lowers the gate load of each stage but slows the rising edges.
+The best driven delay of each taper shows where the input starts to cost more than it gains:
 
-The load is 2.16 fF per unit of drive for BUFX2 and 2.00 fF for BUFX8. A unit test runs the deck with 4 loads of the unit's widths (0.605 and 1.66 um) and measures 11.23 fF, 12.5% below four times INVX1's input capacitance in the TT Liberty (3.21 fF), which is measured on the extracted cell with its wiring. On the chosen candidates' extracted netlists, a plain deck with a capacitor of the measured load and a fixed 1 ps step gives delays 2.1% to 3.5% longer than the study's (BUFX2 149.41 and 144.45 ps, BUFX8 154.99 and 148.67 ps), with the rise the slower edge as in the study.
+| taper | BUFX2 mean | BUFX2 driven | BUFX8 mean | BUFX8 driven |
+|---|---|---|---|---|
+| 1.25 | not buildable | | 139.33 ps | 260.87 ps |
+| 1.5 | not buildable | | 143.21 ps | 255.44 ps |
+| 1.75 | 141.36 ps | 205.37 ps | 147.82 ps | 253.16 ps |
+| 2 | 146.17 ps | 208.17 ps | 148.66 ps | 246.84 ps |
+| 2.5 | | | 158.53 ps | 252.34 ps |
+| 4 | | | 178.44 ps | 257.11 ps |
+
+The mean delay alone still falls all the way to the smallest taper, but BUFX8's driven delay is least at a taper of 2, with a first stage of 4 units. BUFX2's least lies at 1.75, the smallest taper whose first stage the N band holds in one finger. BUFX2 rows at tapers of 2.5 and more, and the empty cells, had no kept candidate in the grid. Near each choice the driven delay changes by about 1 ps across the P widths, and the least lies close to the 5% limit on rise and fall, because a narrower P lowers each stage's gate load but slows the rising edges.
+
+The load is 1.68 fF per load inverter for BUFX2 and 1.47 fF for BUFX8. A unit test runs the deck with 4 loads of the unit's widths (0.460 and 1.215 um) and measures 8.37 fF, 17% below four times INVX1's input capacitance in the TT Liberty (2.52 fF), which is measured on the extracted cell with its poly bar, input pad and li1. That test fails its 15% bound and is a listed miss in `tests/misses.txt`. The study's load is therefore lighter than 4 real INVX1s. Another unit test runs the deck on the committed BUFX2 and holds the measured input capacitance within 15% of BUFX2's A capacitance in the TT Liberty, and a third holds INVX1's delay at a point of its table and halfway between two loads against a direct read of the Liberty.
 
 A buffer has no balance limit at each table point. The report still gives each chosen candidate's figures from `weft balance` on its extracted netlist at both CI corners, beside those of the kit's buffers from `bench/char/balance_kit.tcl`:
 
 | cell | corner | worst_pct | points above 10% | clock_worst_pct |
 |---|---|---|---|---|
-| BUFX2 | tt_025C_1v80 | 33.52 | 23 | 33.52 |
-| BUFX2 | ss_100C_1v60 | 23.57 | 26 | 18.99 |
+| BUFX2 | tt_025C_1v80 | 32.20 | 21 | 32.20 |
+| BUFX2 | ss_100C_1v60 | 28.08 | 21 | 13.31 |
 | sky130_fd_sc_hd__buf_2 | tt_025C_1v80 | 64.60 | 44 | 56.20 |
 | sky130_fd_sc_hd__buf_2 | ss_100C_1v60 | 42.70 | 42 | 42.70 |
-| BUFX8 | tt_025C_1v80 | 47.58 | 37 | 47.58 |
-| BUFX8 | ss_100C_1v60 | 34.17 | 22 | 34.17 |
+| BUFX8 | tt_025C_1v80 | 50.83 | 40 | 50.83 |
+| BUFX8 | ss_100C_1v60 | 34.92 | 25 | 34.92 |
 | sky130_fd_sc_hd__buf_8 | tt_025C_1v80 | 101.30 | 46 | 76.60 |
 | sky130_fd_sc_hd__buf_8 | ss_100C_1v60 | 68.70 | 46 | 68.70 |
 
-The chosen output stages have a P/N of 1.79 (BUFX2) and 1.55 (BUFX8), so at the heaviest loads Y rises much later than it falls. BUFX8's worst point at TT is at 0.01 ns and 1.44 pF, where the rise is 47.6% slower, and at 1.5 ns and 0.5 fF the fall is 32.8% slower. The kit's tables end at other loads (0.316 pF for buf_2 and 5.0 pF for buf_8, against 0.36 and 1.44 pF for BUFX2 and BUFX8), so the two grids share the slews but not the loads.
+The chosen output stages have a P/N of 1.85 (BUFX2) and 1.46 (BUFX8), so at the heaviest loads Y rises much later than it falls. The kit's tables end at other loads (0.316 pF for buf_2 and 5.0 pF for buf_8), so the two grids share the slews but not the loads.
 
 ## Tie cells
 

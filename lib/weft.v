@@ -108,7 +108,7 @@ module BUFX2 (
     buf (Y, A);
 
     specify
-        (A => Y) = (0.1271, 0.1251);
+        (A => Y) = (0.1348, 0.1328);
     endspecify
 
 endmodule
@@ -131,7 +131,7 @@ module BUFX8 (
     buf (Y, A);
 
     specify
-        (A => Y) = (0.1048, 0.1128);
+        (A => Y) = (0.1074, 0.1180);
     endspecify
 
 endmodule
@@ -154,7 +154,7 @@ module CLKBUFX4 (
     buf (Y, A);
 
     specify
-        (A => Y) = (0.1893, 0.1930);
+        (A => Y) = (0.2393, 0.2420);
     endspecify
 
 endmodule
@@ -177,7 +177,7 @@ module CLKBUFX16 (
     buf (Y, A);
 
     specify
-        (A => Y) = (0.1900, 0.2064);
+        (A => Y) = (0.2874, 0.2950);
     endspecify
 
 endmodule

@@ -149,12 +149,12 @@ test balance-operating-9 {a missing or garbled table fails with a bound too} -bo
         [catch {figures short_row.tsv 0.04885} short] [string match "*line 12 has 3 fields, expected 6" $short]
 } -result {1 1 1 1}
 
-test balance-operating-10 {the bound is 4 energy loads of the cell, about 49 fF for CLKBUFX4} -body {
+test balance-operating-10 {the bound is 4 energy loads of the cell, about 38 fF for CLKBUFX4} -body {
     set description [::weft::cells::lookup CLKBUFX4]
     set bound [::weft::balance::operating_load CLKBUFX4 $description]
     set energy [::weft::energy::load $description]
     puts [format "balance: CLKBUFX4 energy load %.3f fF, operating bound %.3f fF" [expr {$energy * 1000}] [expr {$bound * 1000}]]
-    list [expr {abs($bound - 4 * $energy) < 1e-12}] [expr {$bound > 0.040 && $bound < 0.060}]
+    list [expr {abs($bound - 4 * $energy) < 1e-12}] [expr {$bound > 0.030 && $bound < 0.045}]
 } -result {1 1}
 
 test balance-operating-11 {a cell without a stage description fails, never giving a bound} -body {

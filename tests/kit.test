@@ -257,9 +257,9 @@ test kit-cli-3 {a missing kit Liberty file fails before any simulation} -body {
 } -result {1 1 0 {} {}}
 
 test kit-cli-4 {a point outside the kit's table fails} -body {
-    set root [kit_root short_kit [variant short_loads {0.0005000, 0.0100000, 0.1000000} {0.0005000, 0.0050000, 0.0100000}]]
+    set root [kit_root short_kit [variant short_loads {0.0005000, 0.0100000, 0.1000000} {0.0005000, 0.0050000, 0.0090000}]]
     lassign [run_kit $bench_env $root CLKBUFX4] status output errors
-    list $status [string match "*load 0.0122* is outside index_2 (0.0005 to 0.01)*" $errors] {*}[left $output]
+    list $status [string match "*load 0.00938* is outside index_2 (0.0005 to 0.009)*" $errors] {*}[left $output]
 } -result {1 1 0 {}}
 
 test kit-cli-5 {a kit cell without its output pin fails} -body {

@@ -5,97 +5,95 @@ timestamp 1700000000
 << nwell >>
 rect 0 332 672 666
 << nmos >>
-rect 255 55 285 176
-rect 453 55 483 176
-rect 539 55 569 176
+rect 259 55 289 160
+rect 449 55 479 147
+rect 535 55 565 147
 << pmos >>
-rect 255 471 285 611
-rect 341 471 371 611
-rect 453 395 483 611
-rect 539 395 569 611
+rect 259 371 289 611
+rect 449 441 479 611
+rect 535 441 565 611
 << ndiff >>
-rect 202 132 255 176
-rect 202 98 210 132
-rect 244 98 255 132
-rect 202 55 255 98
-rect 285 132 338 176
-rect 285 98 296 132
-rect 330 98 338 132
-rect 285 55 338 98
-rect 400 132 453 176
-rect 400 98 408 132
-rect 442 98 453 132
-rect 400 55 453 98
-rect 483 132 539 176
-rect 483 98 494 132
-rect 528 98 539 132
-rect 483 55 539 98
-rect 569 132 622 176
-rect 569 98 580 132
-rect 614 98 622 132
-rect 569 55 622 98
+rect 206 124 259 160
+rect 206 90 214 124
+rect 248 90 259 124
+rect 206 55 259 90
+rect 289 124 342 160
+rect 289 90 300 124
+rect 334 90 342 124
+rect 289 55 342 90
+rect 396 118 449 147
+rect 396 84 404 118
+rect 438 84 449 118
+rect 396 55 449 84
+rect 479 118 535 147
+rect 479 84 490 118
+rect 524 84 535 118
+rect 479 55 535 84
+rect 565 118 618 147
+rect 565 84 576 118
+rect 610 84 618 118
+rect 565 55 618 84
 << pdiff >>
-rect 202 592 255 611
-rect 202 558 210 592
-rect 244 558 255 592
-rect 202 524 255 558
-rect 202 490 210 524
-rect 244 490 255 524
-rect 202 471 255 490
-rect 285 592 341 611
-rect 285 558 296 592
-rect 330 558 341 592
-rect 285 524 341 558
-rect 285 490 296 524
-rect 330 490 341 524
-rect 285 471 341 490
-rect 371 592 453 611
-rect 371 558 395 592
-rect 429 558 453 592
-rect 371 524 453 558
-rect 371 490 395 524
-rect 429 490 453 524
-rect 371 471 453 490
-rect 400 395 453 471
-rect 483 588 539 611
-rect 483 554 494 588
-rect 528 554 539 588
-rect 483 520 539 554
-rect 483 486 494 520
-rect 528 486 539 520
-rect 483 452 539 486
-rect 483 418 494 452
-rect 528 418 539 452
-rect 483 395 539 418
-rect 569 588 622 611
-rect 569 554 580 588
-rect 614 554 622 588
-rect 569 520 622 554
-rect 569 486 580 520
-rect 614 486 622 520
-rect 569 452 622 486
-rect 569 418 580 452
-rect 614 418 622 452
-rect 569 395 622 418
+rect 206 584 259 611
+rect 206 550 214 584
+rect 248 550 259 584
+rect 206 516 259 550
+rect 206 482 214 516
+rect 248 482 259 516
+rect 206 448 259 482
+rect 206 414 214 448
+rect 248 414 259 448
+rect 206 371 259 414
+rect 289 576 342 611
+rect 289 542 300 576
+rect 334 542 342 576
+rect 289 508 342 542
+rect 289 474 300 508
+rect 334 474 342 508
+rect 289 440 342 474
+rect 396 577 449 611
+rect 396 543 404 577
+rect 438 543 449 577
+rect 396 509 449 543
+rect 396 475 404 509
+rect 438 475 449 509
+rect 396 441 449 475
+rect 479 577 535 611
+rect 479 543 490 577
+rect 524 543 535 577
+rect 479 509 535 543
+rect 479 475 490 509
+rect 524 475 535 509
+rect 479 441 535 475
+rect 565 577 618 611
+rect 565 543 576 577
+rect 610 543 618 577
+rect 565 509 618 543
+rect 565 475 576 509
+rect 610 475 618 509
+rect 565 441 618 475
+rect 289 406 300 440
+rect 334 406 342 440
+rect 289 371 342 406
 << ndiffc >>
-rect 210 98 244 132
-rect 296 98 330 132
-rect 408 98 442 132
-rect 494 98 528 132
-rect 580 98 614 132
+rect 214 90 248 124
+rect 300 90 334 124
+rect 404 84 438 118
+rect 490 84 524 118
+rect 576 84 610 118
 << pdiffc >>
-rect 210 558 244 592
-rect 210 490 244 524
-rect 296 558 330 592
-rect 296 490 330 524
-rect 395 558 429 592
-rect 395 490 429 524
-rect 494 554 528 588
-rect 494 486 528 520
-rect 494 418 528 452
-rect 580 554 614 588
-rect 580 486 614 520
-rect 580 418 614 452
+rect 214 550 248 584
+rect 214 482 248 516
+rect 214 414 248 448
+rect 300 542 334 576
+rect 300 474 334 508
+rect 404 543 438 577
+rect 404 475 438 509
+rect 490 543 524 577
+rect 490 475 524 509
+rect 576 543 610 577
+rect 576 475 610 509
+rect 300 406 334 440
 << psubdiff >>
 rect 101 183 135 231
 rect 101 101 135 149
@@ -107,35 +105,31 @@ rect 101 149 135 183
 << nsubdiffcont >>
 rect 101 482 135 516
 << poly >>
-rect 255 611 285 637
-rect 341 611 371 637
-rect 453 611 483 637
-rect 539 611 569 637
-rect 255 337 285 471
-rect 215 321 285 337
-rect 215 287 225 321
-rect 259 319 285 321
-rect 341 319 371 471
-rect 453 337 483 395
-rect 259 289 371 319
-rect 413 321 483 337
-rect 259 287 285 289
-rect 215 271 285 287
-rect 413 287 423 321
-rect 457 319 483 321
-rect 539 319 569 395
-rect 457 289 569 319
-rect 457 287 483 289
-rect 413 271 483 287
-rect 255 176 285 271
-rect 453 176 483 271
-rect 539 176 569 289
-rect 255 29 285 55
-rect 453 29 483 55
-rect 539 29 569 55
+rect 259 611 289 637
+rect 449 611 479 637
+rect 535 611 565 637
+rect 259 337 289 371
+rect 449 337 479 441
+rect 219 321 289 337
+rect 219 287 229 321
+rect 263 287 289 321
+rect 219 271 289 287
+rect 409 321 479 337
+rect 409 287 419 321
+rect 453 319 479 321
+rect 535 319 565 441
+rect 453 289 565 319
+rect 453 287 479 289
+rect 409 271 479 287
+rect 259 160 289 271
+rect 449 147 479 271
+rect 535 147 565 289
+rect 259 29 289 55
+rect 449 29 479 55
+rect 535 29 565 55
 << polycont >>
-rect 225 287 259 321
-rect 423 287 457 321
+rect 229 287 263 321
+rect 419 287 453 321
 << locali >>
 rect 0 649 31 683
 rect 65 649 127 683
@@ -147,42 +141,42 @@ rect 545 649 607 683
 rect 641 649 672 683
 rect 101 516 135 649
 rect 101 466 135 482
-rect 210 592 244 649
-rect 210 524 244 558
-rect 210 474 244 490
-rect 296 592 330 608
-rect 296 524 330 558
-rect 296 350 330 490
-rect 395 592 429 649
-rect 395 524 429 558
-rect 395 474 429 490
-rect 494 588 528 604
-rect 494 520 528 554
-rect 494 452 528 486
-rect 494 350 528 418
-rect 580 588 614 649
-rect 580 520 614 554
-rect 580 452 614 486
-rect 580 402 614 418
-rect 223 321 259 350
-rect 223 287 225 321
-rect 223 271 259 287
-rect 296 321 457 350
-rect 296 287 423 321
-rect 296 271 457 287
-rect 494 271 545 350
+rect 214 584 248 649
+rect 214 516 248 550
+rect 214 448 248 482
+rect 214 398 248 414
+rect 300 576 334 592
+rect 300 508 334 542
+rect 300 440 334 474
+rect 404 577 438 649
+rect 404 509 438 543
+rect 404 459 438 475
+rect 490 577 524 593
+rect 490 509 524 543
+rect 300 350 334 406
+rect 490 350 524 475
+rect 576 577 610 649
+rect 576 509 610 543
+rect 576 459 610 475
+rect 223 321 263 350
+rect 223 287 229 321
+rect 223 271 263 287
+rect 300 321 453 350
+rect 300 287 419 321
+rect 300 271 453 287
+rect 490 271 545 350
 rect 101 183 135 199
 rect 101 17 135 149
-rect 210 132 244 148
-rect 210 17 244 98
-rect 296 132 330 271
-rect 296 82 330 98
-rect 408 132 442 148
-rect 408 17 442 98
-rect 494 132 528 271
-rect 494 82 528 98
-rect 580 132 614 148
-rect 580 17 614 98
+rect 214 124 248 140
+rect 214 17 248 90
+rect 300 124 334 271
+rect 300 74 334 90
+rect 404 118 438 134
+rect 404 17 438 84
+rect 490 118 524 271
+rect 490 68 524 84
+rect 576 118 610 134
+rect 576 17 610 84
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -228,9 +222,9 @@ rect 545 -17 607 17
 rect 641 -17 672 17
 rect 0 -59 672 -17
 << labels >>
-rlabel locali 223 271 259 350 0 A
+rlabel locali 223 271 263 350 0 A
 port 1 nsew signal input
-rlabel locali 494 271 545 350 0 Y
+rlabel locali 490 271 545 350 0 Y
 port 2 nsew signal output
 rlabel metal1 0 607 672 725 0 VPWR
 port 3 nsew power bidirectional

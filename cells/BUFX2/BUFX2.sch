@@ -22,9 +22,9 @@ C {devices/iopin.sym} -280 -80 0 0 {name=p3 lab=VPWR sim_pinnumber=3}
 C {devices/iopin.sym} -280 -40 0 0 {name=p4 lab=VGND sim_pinnumber=4}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -80 0 0 {name=MP1
 L=0.15
-W=0.7
+W=1.2
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -35,7 +35,7 @@ model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=MN1
 L=0.15
-W=0.605
+W=0.525
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 120 80 0 1 {name=l5 lab=VGND}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l6 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 320 -80 0 0 {name=MP2
 L=0.15
-W=1.08
+W=0.85
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -67,7 +67,7 @@ model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 320 80 0 0 {name=MN2
 L=0.15
-W=0.605
+W=0.46
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"

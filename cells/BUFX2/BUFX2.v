@@ -15,7 +15,7 @@ module BUFX2 (
     buf (Y, A);
 
     specify
-        (A => Y) = (0.1271, 0.1251);
+        (A => Y) = (0.1348, 0.1328);
     endspecify
 
 endmodule

@@ -5,33 +5,32 @@ MACRO BUFX8
   CLASS CORE ;
   FOREIGN BUFX8 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 6.720 BY 3.330 ;
+  SIZE 6.240 BY 3.330 ;
   SYMMETRY X Y ;
   SITE weft9t ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.071000 ;
+    ANTENNAGATEAREA 0.773250 ;
     PORT
       LAYER li1 ;
-        RECT 0.635 1.355 1.255 1.750 ;
+        RECT 0.635 1.355 1.230 1.750 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.859950 ;
+    ANTENNADIFFAREA 1.462875 ;
     PORT
       LAYER li1 ;
-        RECT 3.290 1.750 3.460 3.025 ;
-        RECT 4.150 1.750 4.320 3.025 ;
-        RECT 5.010 1.750 5.180 3.025 ;
-        RECT 5.870 1.750 6.040 3.025 ;
-        RECT 3.290 1.355 6.040 1.750 ;
-        RECT 3.290 0.410 3.460 1.355 ;
-        RECT 4.150 0.410 4.320 1.355 ;
-        RECT 5.010 0.410 5.180 1.355 ;
-        RECT 5.870 0.410 6.040 1.355 ;
+        RECT 3.265 1.750 3.435 3.025 ;
+        RECT 4.125 1.750 4.295 3.025 ;
+        RECT 4.985 1.750 5.155 3.025 ;
+        RECT 3.265 1.355 6.015 1.750 ;
+        RECT 3.265 0.370 3.435 1.355 ;
+        RECT 4.125 0.370 4.295 1.355 ;
+        RECT 4.985 0.370 5.155 1.355 ;
+        RECT 5.845 0.370 6.015 1.355 ;
     END
   END Y
   PIN VPWR
@@ -39,16 +38,15 @@ MACRO BUFX8
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 0.000 3.245 6.720 3.415 ;
+        RECT 0.000 3.245 6.240 3.415 ;
         RECT 0.505 2.330 0.675 3.245 ;
-        RECT 1.010 1.990 1.180 3.245 ;
-        RECT 1.870 1.990 2.040 3.245 ;
-        RECT 2.795 2.015 2.965 3.245 ;
-        RECT 3.720 2.015 3.890 3.245 ;
-        RECT 4.580 2.015 4.750 3.245 ;
-        RECT 5.440 2.015 5.610 3.245 ;
+        RECT 0.985 1.995 1.155 3.245 ;
+        RECT 1.845 1.995 2.015 3.245 ;
+        RECT 2.835 2.015 3.005 3.245 ;
+        RECT 3.695 2.015 3.865 3.245 ;
+        RECT 4.555 2.015 4.725 3.245 ;
       LAYER met1 ;
-        RECT 0.000 3.035 6.720 3.625 ;
+        RECT 0.000 3.035 6.240 3.625 ;
     END
   END VPWR
   PIN VGND
@@ -57,25 +55,24 @@ MACRO BUFX8
     PORT
       LAYER li1 ;
         RECT 0.505 0.085 0.675 0.995 ;
-        RECT 1.010 0.085 1.180 0.740 ;
-        RECT 1.870 0.085 2.040 0.740 ;
-        RECT 2.795 0.085 2.965 0.740 ;
-        RECT 3.720 0.085 3.890 0.740 ;
-        RECT 4.580 0.085 4.750 0.740 ;
-        RECT 5.440 0.085 5.610 0.740 ;
-        RECT 6.300 0.085 6.470 0.740 ;
-        RECT 0.000 -0.085 6.720 0.085 ;
+        RECT 0.985 0.085 1.155 0.670 ;
+        RECT 1.845 0.085 2.015 0.670 ;
+        RECT 2.770 0.085 2.940 0.670 ;
+        RECT 3.695 0.085 3.865 0.700 ;
+        RECT 4.555 0.085 4.725 0.700 ;
+        RECT 5.415 0.085 5.585 0.700 ;
+        RECT 0.000 -0.085 6.240 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.295 6.720 0.295 ;
+        RECT 0.000 -0.295 6.240 0.295 ;
     END
   END VGND
   OBS
       LAYER li1 ;
-        RECT 1.440 1.750 1.610 2.970 ;
-        RECT 2.300 1.750 2.470 2.970 ;
-        RECT 1.440 1.355 3.105 1.750 ;
-        RECT 1.440 0.410 1.610 1.355 ;
-        RECT 2.300 0.410 2.470 1.355 ;
+        RECT 1.415 1.750 1.585 3.005 ;
+        RECT 2.275 1.750 2.445 3.005 ;
+        RECT 1.415 1.355 3.080 1.750 ;
+        RECT 1.415 0.340 1.585 1.355 ;
+        RECT 2.275 0.340 2.445 1.355 ;
   END
 END BUFX8
 END LIBRARY

@@ -22,9 +22,9 @@ C {devices/iopin.sym} -280 -80 0 0 {name=p3 lab=VPWR sim_pinnumber=3}
 C {devices/iopin.sym} -280 -40 0 0 {name=p4 lab=VGND sim_pinnumber=4}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -80 0 0 {name=MP1
 L=0.15
-W=1.18
+W=1.105
 nf=1
-mult=4
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -35,7 +35,7 @@ model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=MN1
 L=0.15
-W=0.605
+W=0.46
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -56,7 +56,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 320 -80 0 0 {name=MP2
 L=0.15
 W=1.07
 nf=1
-mult=7
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -67,9 +67,9 @@ model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 320 80 0 0 {name=MN2
 L=0.15
-W=0.605
+W=0.525
 nf=1
-mult=8
+mult=7
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

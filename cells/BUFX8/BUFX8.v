@@ -15,7 +15,7 @@ module BUFX8 (
     buf (Y, A);
 
     specify
-        (A => Y) = (0.1048, 0.1128);
+        (A => Y) = (0.1074, 0.1180);
     endspecify
 
 endmodule

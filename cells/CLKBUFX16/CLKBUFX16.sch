@@ -26,9 +26,9 @@ C {devices/iopin.sym} -280 -80 0 0 {name=p3 lab=VPWR sim_pinnumber=3}
 C {devices/iopin.sym} -280 -40 0 0 {name=p4 lab=VGND sim_pinnumber=4}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -80 0 0 {name=MP1
 L=0.15
-W=1.105
+W=0.645
 nf=1
-mult=3
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -39,9 +39,9 @@ model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=MN1
 L=0.15
-W=0.605
+W=0.46
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -58,9 +58,9 @@ C {devices/lab_pin.sym} 120 80 0 1 {name=l5 lab=VGND}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l6 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 320 -80 0 0 {name=MP2
 L=0.15
-W=1.2
+W=1.17
 nf=1
-mult=19
+mult=15
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -71,9 +71,9 @@ model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 320 80 0 0 {name=MN2
 L=0.15
-W=0.605
+W=0.565
 nf=1
-mult=16
+mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -15,7 +15,7 @@ module CLKBUFX16 (
     buf (Y, A);
 
     specify
-        (A => Y) = (0.1900, 0.2064);
+        (A => Y) = (0.2874, 0.2950);
     endspecify
 
 endmodule

@@ -11,24 +11,23 @@ MACRO CLKBUFX4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.339750 ;
+    ANTENNAGATEAREA 0.274250 ;
     PORT
       LAYER li1 ;
-        RECT 1.115 1.355 1.430 1.750 ;
+        RECT 1.115 1.355 1.425 1.750 ;
     END
   END A
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.279300 ;
+    ANTENNADIFFAREA 0.873600 ;
     PORT
       LAYER li1 ;
-        RECT 4.885 1.750 5.055 2.990 ;
-        RECT 5.745 1.750 5.915 2.990 ;
-        RECT 6.605 1.750 6.775 2.990 ;
-        RECT 4.885 1.355 6.775 1.750 ;
-        RECT 4.885 0.410 5.055 1.355 ;
-        RECT 5.745 0.410 5.915 1.355 ;
+        RECT 5.320 1.750 5.490 3.010 ;
+        RECT 6.180 1.750 6.350 3.010 ;
+        RECT 5.320 1.355 6.350 1.750 ;
+        RECT 5.320 0.340 5.490 1.355 ;
+        RECT 6.180 0.340 6.350 1.355 ;
     END
   END Y
   PIN VPWR
@@ -38,15 +37,16 @@ MACRO CLKBUFX4
       LAYER li1 ;
         RECT 0.000 3.245 7.200 3.415 ;
         RECT 0.505 2.330 0.675 3.245 ;
-        RECT 1.185 2.305 1.355 3.245 ;
-        RECT 2.110 2.305 2.280 3.245 ;
-        RECT 2.605 2.005 2.775 3.245 ;
-        RECT 3.035 2.005 3.205 3.245 ;
-        RECT 3.465 2.005 3.635 3.245 ;
-        RECT 3.895 2.005 4.065 3.245 ;
-        RECT 4.390 2.005 4.560 3.245 ;
-        RECT 5.315 1.990 5.485 3.245 ;
-        RECT 6.175 1.990 6.345 3.245 ;
+        RECT 1.180 1.990 1.350 3.245 ;
+        RECT 2.180 1.990 2.350 3.245 ;
+        RECT 2.610 1.990 2.780 3.245 ;
+        RECT 3.040 1.990 3.210 3.245 ;
+        RECT 3.470 1.990 3.640 3.245 ;
+        RECT 3.900 1.990 4.070 3.245 ;
+        RECT 4.330 1.990 4.500 3.245 ;
+        RECT 4.825 2.000 4.995 3.245 ;
+        RECT 5.750 2.000 5.920 3.245 ;
+        RECT 6.610 2.000 6.780 3.245 ;
       LAYER met1 ;
         RECT 0.000 3.035 7.200 3.625 ;
     END
@@ -57,15 +57,16 @@ MACRO CLKBUFX4
     PORT
       LAYER li1 ;
         RECT 0.505 0.085 0.675 0.995 ;
-        RECT 1.185 0.085 1.355 0.740 ;
-        RECT 2.175 0.085 2.345 0.695 ;
-        RECT 2.605 0.085 2.775 0.695 ;
-        RECT 3.035 0.085 3.205 0.695 ;
-        RECT 3.465 0.085 3.635 0.695 ;
-        RECT 3.895 0.085 4.065 0.695 ;
-        RECT 4.455 0.085 4.625 0.740 ;
-        RECT 5.315 0.085 5.485 0.740 ;
-        RECT 6.175 0.085 6.345 0.740 ;
+        RECT 1.180 0.085 1.350 0.670 ;
+        RECT 2.180 0.085 2.350 0.715 ;
+        RECT 2.610 0.085 2.780 0.715 ;
+        RECT 3.040 0.085 3.210 0.715 ;
+        RECT 3.470 0.085 3.640 0.715 ;
+        RECT 3.900 0.085 4.070 0.715 ;
+        RECT 4.330 0.085 4.500 0.715 ;
+        RECT 4.890 0.085 5.060 0.670 ;
+        RECT 5.750 0.085 5.920 0.670 ;
+        RECT 6.610 0.085 6.780 0.670 ;
         RECT 0.000 -0.085 7.200 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.295 7.200 0.295 ;
@@ -73,9 +74,9 @@ MACRO CLKBUFX4
   END VGND
   OBS
       LAYER li1 ;
-        RECT 1.615 1.750 1.785 2.975 ;
-        RECT 1.615 1.355 4.700 1.750 ;
-        RECT 1.615 0.410 1.785 1.355 ;
+        RECT 1.660 1.750 1.830 2.950 ;
+        RECT 1.660 1.355 5.135 1.750 ;
+        RECT 1.660 0.340 1.830 1.355 ;
   END
 END CLKBUFX4
 END LIBRARY

@@ -5,251 +5,267 @@ timestamp 1700000000
 << nwell >>
 rect 0 332 1440 666
 << nmos >>
-rect 282 55 312 176
-rect 480 55 510 158
-rect 566 55 596 158
-rect 652 55 682 158
-rect 738 55 768 158
-rect 936 55 966 176
-rect 1022 55 1052 176
-rect 1108 55 1138 176
-rect 1194 55 1224 176
+rect 281 55 321 147
+rect 481 55 511 165
+rect 567 55 597 165
+rect 653 55 683 165
+rect 739 55 769 165
+rect 825 55 855 165
+rect 1023 55 1053 147
+rect 1109 55 1139 147
+rect 1195 55 1225 147
+rect 1281 55 1311 147
 << pmos >>
-rect 282 445 312 611
-rect 368 445 398 611
-rect 480 393 510 611
-rect 566 393 596 611
-rect 652 393 682 611
-rect 738 393 768 611
-rect 824 393 854 611
-rect 936 383 966 611
-rect 1022 383 1052 611
-rect 1108 383 1138 611
-rect 1194 383 1224 611
-rect 1280 383 1310 611
+rect 281 368 311 611
+rect 481 368 511 611
+rect 567 368 597 611
+rect 653 368 683 611
+rect 739 368 769 611
+rect 825 368 855 611
+rect 911 368 941 611
+rect 1023 391 1053 611
+rect 1109 391 1139 611
+rect 1195 391 1225 611
+rect 1281 391 1311 611
 << ndiff >>
-rect 229 132 282 176
-rect 229 98 237 132
-rect 271 98 282 132
-rect 229 55 282 98
-rect 312 132 365 176
-rect 312 98 323 132
-rect 357 98 365 132
-rect 312 55 365 98
-rect 427 123 480 158
-rect 427 89 435 123
-rect 469 89 480 123
-rect 427 55 480 89
-rect 510 123 566 158
-rect 510 89 521 123
-rect 555 89 566 123
-rect 510 55 566 89
-rect 596 123 652 158
-rect 596 89 607 123
-rect 641 89 652 123
-rect 596 55 652 89
-rect 682 123 738 158
-rect 682 89 693 123
-rect 727 89 738 123
-rect 682 55 738 89
-rect 768 123 821 158
-rect 768 89 779 123
-rect 813 89 821 123
-rect 768 55 821 89
-rect 883 132 936 176
-rect 883 98 891 132
-rect 925 98 936 132
-rect 883 55 936 98
-rect 966 132 1022 176
-rect 966 98 977 132
-rect 1011 98 1022 132
-rect 966 55 1022 98
-rect 1052 132 1108 176
-rect 1052 98 1063 132
-rect 1097 98 1108 132
-rect 1052 55 1108 98
-rect 1138 132 1194 176
-rect 1138 98 1149 132
-rect 1183 98 1194 132
-rect 1138 55 1194 98
-rect 1224 132 1277 176
-rect 1224 98 1235 132
-rect 1269 98 1277 132
-rect 1224 55 1277 98
+rect 228 118 281 147
+rect 228 84 236 118
+rect 270 84 281 118
+rect 228 55 281 84
+rect 321 118 374 147
+rect 321 84 332 118
+rect 366 84 374 118
+rect 321 55 374 84
+rect 428 127 481 165
+rect 428 93 436 127
+rect 470 93 481 127
+rect 428 55 481 93
+rect 511 127 567 165
+rect 511 93 522 127
+rect 556 93 567 127
+rect 511 55 567 93
+rect 597 127 653 165
+rect 597 93 608 127
+rect 642 93 653 127
+rect 597 55 653 93
+rect 683 127 739 165
+rect 683 93 694 127
+rect 728 93 739 127
+rect 683 55 739 93
+rect 769 127 825 165
+rect 769 93 780 127
+rect 814 93 825 127
+rect 769 55 825 93
+rect 855 127 908 165
+rect 855 93 866 127
+rect 900 93 908 127
+rect 855 55 908 93
+rect 970 118 1023 147
+rect 970 84 978 118
+rect 1012 84 1023 118
+rect 970 55 1023 84
+rect 1053 118 1109 147
+rect 1053 84 1064 118
+rect 1098 84 1109 118
+rect 1053 55 1109 84
+rect 1139 118 1195 147
+rect 1139 84 1150 118
+rect 1184 84 1195 118
+rect 1139 55 1195 84
+rect 1225 118 1281 147
+rect 1225 84 1236 118
+rect 1270 84 1281 118
+rect 1225 55 1281 84
+rect 1311 118 1364 147
+rect 1311 84 1322 118
+rect 1356 84 1364 118
+rect 1311 55 1364 84
 << pdiff >>
-rect 229 579 282 611
-rect 229 545 237 579
-rect 271 545 282 579
-rect 229 511 282 545
-rect 229 477 237 511
-rect 271 477 282 511
-rect 229 445 282 477
-rect 312 579 368 611
-rect 312 545 323 579
-rect 357 545 368 579
-rect 312 511 368 545
-rect 312 477 323 511
-rect 357 477 368 511
-rect 312 445 368 477
-rect 398 579 480 611
-rect 398 545 422 579
-rect 456 545 480 579
-rect 398 511 480 545
-rect 398 477 422 511
-rect 456 477 480 511
-rect 398 445 480 477
-rect 427 393 480 445
-rect 510 587 566 611
-rect 510 553 521 587
-rect 555 553 566 587
-rect 510 519 566 553
-rect 510 485 521 519
-rect 555 485 566 519
-rect 510 451 566 485
-rect 510 417 521 451
-rect 555 417 566 451
-rect 510 393 566 417
-rect 596 587 652 611
-rect 596 553 607 587
-rect 641 553 652 587
-rect 596 519 652 553
-rect 596 485 607 519
-rect 641 485 652 519
-rect 596 451 652 485
-rect 596 417 607 451
-rect 641 417 652 451
-rect 596 393 652 417
-rect 682 587 738 611
-rect 682 553 693 587
-rect 727 553 738 587
-rect 682 519 738 553
-rect 682 485 693 519
-rect 727 485 738 519
-rect 682 451 738 485
-rect 682 417 693 451
-rect 727 417 738 451
-rect 682 393 738 417
-rect 768 587 824 611
-rect 768 553 779 587
-rect 813 553 824 587
-rect 768 519 824 553
-rect 768 485 779 519
-rect 813 485 824 519
-rect 768 451 824 485
-rect 768 417 779 451
-rect 813 417 824 451
-rect 768 393 824 417
-rect 854 587 936 611
-rect 854 553 878 587
-rect 912 553 936 587
-rect 854 519 936 553
-rect 854 485 878 519
-rect 912 485 936 519
-rect 854 451 936 485
-rect 854 417 878 451
-rect 912 417 936 451
-rect 854 393 936 417
-rect 883 383 936 393
-rect 966 582 1022 611
-rect 966 548 977 582
-rect 1011 548 1022 582
-rect 966 514 1022 548
-rect 966 480 977 514
-rect 1011 480 1022 514
-rect 966 446 1022 480
-rect 966 412 977 446
-rect 1011 412 1022 446
-rect 966 383 1022 412
-rect 1052 584 1108 611
-rect 1052 550 1063 584
-rect 1097 550 1108 584
-rect 1052 516 1108 550
-rect 1052 482 1063 516
-rect 1097 482 1108 516
-rect 1052 448 1108 482
-rect 1052 414 1063 448
-rect 1097 414 1108 448
-rect 1052 383 1108 414
-rect 1138 582 1194 611
-rect 1138 548 1149 582
-rect 1183 548 1194 582
-rect 1138 514 1194 548
-rect 1138 480 1149 514
-rect 1183 480 1194 514
-rect 1138 446 1194 480
-rect 1138 412 1149 446
-rect 1183 412 1194 446
-rect 1138 383 1194 412
-rect 1224 584 1280 611
-rect 1224 550 1235 584
-rect 1269 550 1280 584
-rect 1224 516 1280 550
-rect 1224 482 1235 516
-rect 1269 482 1280 516
-rect 1224 448 1280 482
-rect 1224 414 1235 448
-rect 1269 414 1280 448
-rect 1224 383 1280 414
-rect 1310 582 1363 611
-rect 1310 548 1321 582
-rect 1355 548 1363 582
-rect 1310 514 1363 548
-rect 1310 480 1321 514
-rect 1355 480 1363 514
-rect 1310 446 1363 480
-rect 1310 412 1321 446
-rect 1355 412 1363 446
-rect 1310 383 1363 412
+rect 228 584 281 611
+rect 228 550 236 584
+rect 270 550 281 584
+rect 228 516 281 550
+rect 228 482 236 516
+rect 270 482 281 516
+rect 228 448 281 482
+rect 228 414 236 448
+rect 270 414 281 448
+rect 228 368 281 414
+rect 311 574 374 611
+rect 311 540 332 574
+rect 366 540 374 574
+rect 311 506 374 540
+rect 311 472 332 506
+rect 366 472 374 506
+rect 311 438 374 472
+rect 311 404 332 438
+rect 366 404 374 438
+rect 311 368 374 404
+rect 428 584 481 611
+rect 428 550 436 584
+rect 470 550 481 584
+rect 428 516 481 550
+rect 428 482 436 516
+rect 470 482 481 516
+rect 428 448 481 482
+rect 428 414 436 448
+rect 470 414 481 448
+rect 428 368 481 414
+rect 511 584 567 611
+rect 511 550 522 584
+rect 556 550 567 584
+rect 511 516 567 550
+rect 511 482 522 516
+rect 556 482 567 516
+rect 511 448 567 482
+rect 511 414 522 448
+rect 556 414 567 448
+rect 511 368 567 414
+rect 597 584 653 611
+rect 597 550 608 584
+rect 642 550 653 584
+rect 597 516 653 550
+rect 597 482 608 516
+rect 642 482 653 516
+rect 597 448 653 482
+rect 597 414 608 448
+rect 642 414 653 448
+rect 597 368 653 414
+rect 683 584 739 611
+rect 683 550 694 584
+rect 728 550 739 584
+rect 683 516 739 550
+rect 683 482 694 516
+rect 728 482 739 516
+rect 683 448 739 482
+rect 683 414 694 448
+rect 728 414 739 448
+rect 683 368 739 414
+rect 769 584 825 611
+rect 769 550 780 584
+rect 814 550 825 584
+rect 769 516 825 550
+rect 769 482 780 516
+rect 814 482 825 516
+rect 769 448 825 482
+rect 769 414 780 448
+rect 814 414 825 448
+rect 769 368 825 414
+rect 855 584 911 611
+rect 855 550 866 584
+rect 900 550 911 584
+rect 855 516 911 550
+rect 855 482 866 516
+rect 900 482 911 516
+rect 855 448 911 482
+rect 855 414 866 448
+rect 900 414 911 448
+rect 855 368 911 414
+rect 941 586 1023 611
+rect 941 552 965 586
+rect 999 552 1023 586
+rect 941 518 1023 552
+rect 941 484 965 518
+rect 999 484 1023 518
+rect 941 450 1023 484
+rect 941 416 965 450
+rect 999 416 1023 450
+rect 941 391 1023 416
+rect 1053 586 1109 611
+rect 1053 552 1064 586
+rect 1098 552 1109 586
+rect 1053 518 1109 552
+rect 1053 484 1064 518
+rect 1098 484 1109 518
+rect 1053 450 1109 484
+rect 1053 416 1064 450
+rect 1098 416 1109 450
+rect 1053 391 1109 416
+rect 1139 586 1195 611
+rect 1139 552 1150 586
+rect 1184 552 1195 586
+rect 1139 518 1195 552
+rect 1139 484 1150 518
+rect 1184 484 1195 518
+rect 1139 450 1195 484
+rect 1139 416 1150 450
+rect 1184 416 1195 450
+rect 1139 391 1195 416
+rect 1225 586 1281 611
+rect 1225 552 1236 586
+rect 1270 552 1281 586
+rect 1225 518 1281 552
+rect 1225 484 1236 518
+rect 1270 484 1281 518
+rect 1225 450 1281 484
+rect 1225 416 1236 450
+rect 1270 416 1281 450
+rect 1225 391 1281 416
+rect 1311 586 1364 611
+rect 1311 552 1322 586
+rect 1356 552 1364 586
+rect 1311 518 1364 552
+rect 1311 484 1322 518
+rect 1356 484 1364 518
+rect 1311 450 1364 484
+rect 1311 416 1322 450
+rect 1356 416 1364 450
+rect 1311 391 1364 416
+rect 941 368 994 391
 << ndiffc >>
-rect 237 98 271 132
-rect 323 98 357 132
-rect 435 89 469 123
-rect 521 89 555 123
-rect 607 89 641 123
-rect 693 89 727 123
-rect 779 89 813 123
-rect 891 98 925 132
-rect 977 98 1011 132
-rect 1063 98 1097 132
-rect 1149 98 1183 132
-rect 1235 98 1269 132
+rect 236 84 270 118
+rect 332 84 366 118
+rect 436 93 470 127
+rect 522 93 556 127
+rect 608 93 642 127
+rect 694 93 728 127
+rect 780 93 814 127
+rect 866 93 900 127
+rect 978 84 1012 118
+rect 1064 84 1098 118
+rect 1150 84 1184 118
+rect 1236 84 1270 118
+rect 1322 84 1356 118
 << pdiffc >>
-rect 237 545 271 579
-rect 237 477 271 511
-rect 323 545 357 579
-rect 323 477 357 511
-rect 422 545 456 579
-rect 422 477 456 511
-rect 521 553 555 587
-rect 521 485 555 519
-rect 521 417 555 451
-rect 607 553 641 587
-rect 607 485 641 519
-rect 607 417 641 451
-rect 693 553 727 587
-rect 693 485 727 519
-rect 693 417 727 451
-rect 779 553 813 587
-rect 779 485 813 519
-rect 779 417 813 451
-rect 878 553 912 587
-rect 878 485 912 519
-rect 878 417 912 451
-rect 977 548 1011 582
-rect 977 480 1011 514
-rect 977 412 1011 446
-rect 1063 550 1097 584
-rect 1063 482 1097 516
-rect 1063 414 1097 448
-rect 1149 548 1183 582
-rect 1149 480 1183 514
-rect 1149 412 1183 446
-rect 1235 550 1269 584
-rect 1235 482 1269 516
-rect 1235 414 1269 448
-rect 1321 548 1355 582
-rect 1321 480 1355 514
-rect 1321 412 1355 446
+rect 236 550 270 584
+rect 236 482 270 516
+rect 236 414 270 448
+rect 332 540 366 574
+rect 332 472 366 506
+rect 332 404 366 438
+rect 436 550 470 584
+rect 436 482 470 516
+rect 436 414 470 448
+rect 522 550 556 584
+rect 522 482 556 516
+rect 522 414 556 448
+rect 608 550 642 584
+rect 608 482 642 516
+rect 608 414 642 448
+rect 694 550 728 584
+rect 694 482 728 516
+rect 694 414 728 448
+rect 780 550 814 584
+rect 780 482 814 516
+rect 780 414 814 448
+rect 866 550 900 584
+rect 866 482 900 516
+rect 866 414 900 448
+rect 965 552 999 586
+rect 965 484 999 518
+rect 965 416 999 450
+rect 1064 552 1098 586
+rect 1064 484 1098 518
+rect 1064 416 1098 450
+rect 1150 552 1184 586
+rect 1150 484 1184 518
+rect 1150 416 1184 450
+rect 1236 552 1270 586
+rect 1236 484 1270 518
+rect 1236 416 1270 450
+rect 1322 552 1356 586
+rect 1322 484 1356 518
+rect 1322 416 1356 450
 << psubdiff >>
 rect 101 183 135 231
 rect 101 101 135 149
@@ -261,70 +277,69 @@ rect 101 149 135 183
 << nsubdiffcont >>
 rect 101 482 135 516
 << poly >>
-rect 282 611 312 637
-rect 368 611 398 637
-rect 480 611 510 637
-rect 566 611 596 637
-rect 652 611 682 637
-rect 738 611 768 637
-rect 824 611 854 637
-rect 936 611 966 637
-rect 1022 611 1052 637
-rect 1108 611 1138 637
-rect 1194 611 1224 637
-rect 1280 611 1310 637
-rect 282 337 312 445
-rect 242 321 312 337
-rect 242 287 252 321
-rect 286 319 312 321
-rect 368 319 398 445
-rect 480 337 510 393
-rect 286 289 398 319
-rect 440 321 510 337
-rect 286 287 312 289
-rect 242 271 312 287
-rect 440 287 450 321
-rect 484 319 510 321
-rect 566 319 596 393
-rect 652 319 682 393
-rect 738 319 768 393
-rect 824 319 854 393
-rect 936 337 966 383
-rect 484 289 854 319
-rect 896 321 966 337
-rect 484 287 510 289
-rect 440 271 510 287
-rect 282 176 312 271
-rect 480 158 510 271
-rect 566 158 596 289
-rect 652 158 682 289
-rect 738 158 768 289
-rect 896 287 906 321
-rect 940 319 966 321
-rect 1022 319 1052 383
-rect 1108 319 1138 383
-rect 1194 319 1224 383
-rect 1280 319 1310 383
-rect 940 289 1310 319
-rect 940 287 966 289
-rect 896 271 966 287
-rect 936 176 966 271
-rect 1022 176 1052 289
-rect 1108 176 1138 289
-rect 1194 176 1224 289
-rect 282 29 312 55
-rect 480 29 510 55
-rect 566 29 596 55
-rect 652 29 682 55
-rect 738 29 768 55
-rect 936 29 966 55
-rect 1022 29 1052 55
-rect 1108 29 1138 55
-rect 1194 29 1224 55
+rect 281 611 311 637
+rect 481 611 511 637
+rect 567 611 597 637
+rect 653 611 683 637
+rect 739 611 769 637
+rect 825 611 855 637
+rect 911 611 941 637
+rect 1023 611 1053 637
+rect 1109 611 1139 637
+rect 1195 611 1225 637
+rect 1281 611 1311 637
+rect 281 337 311 368
+rect 481 337 511 368
+rect 241 321 311 337
+rect 241 287 251 321
+rect 285 319 311 321
+rect 441 321 511 337
+rect 285 287 321 319
+rect 241 271 321 287
+rect 441 287 451 321
+rect 485 319 511 321
+rect 567 319 597 368
+rect 653 319 683 368
+rect 739 319 769 368
+rect 825 319 855 368
+rect 911 319 941 368
+rect 1023 337 1053 391
+rect 485 289 941 319
+rect 983 321 1053 337
+rect 485 287 511 289
+rect 441 271 511 287
+rect 281 147 321 271
+rect 481 165 511 271
+rect 567 165 597 289
+rect 653 165 683 289
+rect 739 165 769 289
+rect 825 165 855 289
+rect 983 287 993 321
+rect 1027 319 1053 321
+rect 1109 319 1139 391
+rect 1195 319 1225 391
+rect 1281 319 1311 391
+rect 1027 289 1311 319
+rect 1027 287 1053 289
+rect 983 271 1053 287
+rect 1023 147 1053 271
+rect 1109 147 1139 289
+rect 1195 147 1225 289
+rect 1281 147 1311 289
+rect 281 29 321 55
+rect 481 29 511 55
+rect 567 29 597 55
+rect 653 29 683 55
+rect 739 29 769 55
+rect 825 29 855 55
+rect 1023 29 1053 55
+rect 1109 29 1139 55
+rect 1195 29 1225 55
+rect 1281 29 1311 55
 << polycont >>
-rect 252 287 286 321
-rect 450 287 484 321
-rect 906 287 940 321
+rect 251 287 285 321
+rect 451 287 485 321
+rect 993 287 1027 321
 << locali >>
 rect 0 649 31 683
 rect 65 649 127 683
@@ -344,89 +359,94 @@ rect 1313 649 1375 683
 rect 1409 649 1440 683
 rect 101 516 135 649
 rect 101 466 135 482
-rect 237 579 271 649
-rect 237 511 271 545
-rect 237 461 271 477
-rect 323 579 357 595
-rect 323 511 357 545
-rect 323 350 357 477
-rect 422 579 456 649
-rect 422 511 456 545
-rect 422 461 456 477
-rect 521 587 555 649
-rect 521 519 555 553
-rect 521 451 555 485
-rect 521 401 555 417
-rect 607 587 641 649
-rect 607 519 641 553
-rect 607 451 641 485
-rect 607 401 641 417
-rect 693 587 727 649
-rect 693 519 727 553
-rect 693 451 727 485
-rect 693 401 727 417
-rect 779 587 813 649
-rect 779 519 813 553
-rect 779 451 813 485
-rect 779 401 813 417
-rect 878 587 912 649
-rect 878 519 912 553
-rect 878 451 912 485
-rect 878 401 912 417
-rect 977 582 1011 598
-rect 977 514 1011 548
-rect 977 446 1011 480
-rect 977 350 1011 412
-rect 1063 584 1097 649
-rect 1063 516 1097 550
-rect 1063 448 1097 482
-rect 1063 398 1097 414
-rect 1149 582 1183 598
-rect 1149 514 1183 548
-rect 1149 446 1183 480
-rect 1149 350 1183 412
-rect 1235 584 1269 649
-rect 1235 516 1269 550
-rect 1235 448 1269 482
-rect 1235 398 1269 414
-rect 1321 582 1355 598
-rect 1321 514 1355 548
-rect 1321 446 1355 480
-rect 1321 350 1355 412
-rect 223 321 286 350
-rect 223 287 252 321
-rect 223 271 286 287
-rect 323 321 940 350
-rect 323 287 450 321
-rect 484 287 906 321
-rect 323 271 940 287
-rect 977 271 1355 350
+rect 236 584 270 649
+rect 236 516 270 550
+rect 236 448 270 482
+rect 236 398 270 414
+rect 332 574 366 590
+rect 332 506 366 540
+rect 332 438 366 472
+rect 332 350 366 404
+rect 436 584 470 649
+rect 436 516 470 550
+rect 436 448 470 482
+rect 436 398 470 414
+rect 522 584 556 649
+rect 522 516 556 550
+rect 522 448 556 482
+rect 522 398 556 414
+rect 608 584 642 649
+rect 608 516 642 550
+rect 608 448 642 482
+rect 608 398 642 414
+rect 694 584 728 649
+rect 694 516 728 550
+rect 694 448 728 482
+rect 694 398 728 414
+rect 780 584 814 649
+rect 780 516 814 550
+rect 780 448 814 482
+rect 780 398 814 414
+rect 866 584 900 649
+rect 866 516 900 550
+rect 866 448 900 482
+rect 866 398 900 414
+rect 965 586 999 649
+rect 965 518 999 552
+rect 965 450 999 484
+rect 965 400 999 416
+rect 1064 586 1098 602
+rect 1064 518 1098 552
+rect 1064 450 1098 484
+rect 1064 350 1098 416
+rect 1150 586 1184 649
+rect 1150 518 1184 552
+rect 1150 450 1184 484
+rect 1150 400 1184 416
+rect 1236 586 1270 602
+rect 1236 518 1270 552
+rect 1236 450 1270 484
+rect 1236 350 1270 416
+rect 1322 586 1356 649
+rect 1322 518 1356 552
+rect 1322 450 1356 484
+rect 1322 400 1356 416
+rect 223 321 285 350
+rect 223 287 251 321
+rect 223 271 285 287
+rect 332 321 1027 350
+rect 332 287 451 321
+rect 485 287 993 321
+rect 332 271 1027 287
+rect 1064 271 1270 350
 rect 101 183 135 199
 rect 101 17 135 149
-rect 237 132 271 148
-rect 237 17 271 98
-rect 323 132 357 271
-rect 323 82 357 98
-rect 435 123 469 139
-rect 435 17 469 89
-rect 521 123 555 139
-rect 521 17 555 89
-rect 607 123 641 139
-rect 607 17 641 89
-rect 693 123 727 139
-rect 693 17 727 89
-rect 779 123 813 139
-rect 779 17 813 89
-rect 891 132 925 148
-rect 891 17 925 98
-rect 977 132 1011 271
-rect 977 82 1011 98
-rect 1063 132 1097 148
-rect 1063 17 1097 98
-rect 1149 132 1183 271
-rect 1149 82 1183 98
-rect 1235 132 1269 148
-rect 1235 17 1269 98
+rect 236 118 270 134
+rect 236 17 270 84
+rect 332 118 366 271
+rect 332 68 366 84
+rect 436 127 470 143
+rect 436 17 470 93
+rect 522 127 556 143
+rect 522 17 556 93
+rect 608 127 642 143
+rect 608 17 642 93
+rect 694 127 728 143
+rect 694 17 728 93
+rect 780 127 814 143
+rect 780 17 814 93
+rect 866 127 900 143
+rect 866 17 900 93
+rect 978 118 1012 134
+rect 978 17 1012 84
+rect 1064 118 1098 271
+rect 1064 68 1098 84
+rect 1150 118 1184 134
+rect 1150 17 1184 84
+rect 1236 118 1270 271
+rect 1236 68 1270 84
+rect 1322 118 1356 134
+rect 1322 17 1356 84
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -512,9 +532,9 @@ rect 1313 -17 1375 17
 rect 1409 -17 1440 17
 rect 0 -59 1440 -17
 << labels >>
-rlabel locali 223 271 286 350 0 A
+rlabel locali 223 271 285 350 0 A
 port 1 nsew signal input
-rlabel locali 977 271 1355 350 0 Y
+rlabel locali 1064 271 1270 350 0 Y
 port 2 nsew signal output
 rlabel metal1 0 607 1440 725 0 VPWR
 port 3 nsew power bidirectional

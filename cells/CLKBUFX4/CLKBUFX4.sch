@@ -26,9 +26,9 @@ C {devices/iopin.sym} -280 -80 0 0 {name=p3 lab=VPWR sim_pinnumber=3}
 C {devices/iopin.sym} -280 -40 0 0 {name=p4 lab=VGND sim_pinnumber=4}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -80 0 0 {name=MP1
 L=0.15
-W=0.83
+W=1.215
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -38,8 +38,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=MN1
-L=0.15
-W=0.605
+L=0.2
+W=0.46
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -58,9 +58,9 @@ C {devices/lab_pin.sym} 120 80 0 1 {name=l5 lab=VGND}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l6 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 320 -80 0 0 {name=MP2
 L=0.15
-W=1.14
+W=1.1
 nf=1
-mult=5
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -71,7 +71,7 @@ model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 320 80 0 0 {name=MN2
 L=0.15
-W=0.605
+W=0.46
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -90,9 +90,9 @@ C {devices/lab_pin.sym} 440 80 0 1 {name=l11 lab=VGND}
 C {devices/lab_pin.sym} 340 110 0 1 {name=l12 lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -80 0 0 {name=MP3
 L=0.15
-W=1.09
+W=1.215
 nf=1
-mult=5
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -103,9 +103,9 @@ model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 640 80 0 0 {name=MN3
 L=0.15
-W=0.515
+W=0.55
 nf=1
-mult=4
+mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

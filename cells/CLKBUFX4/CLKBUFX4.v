@@ -15,7 +15,7 @@ module CLKBUFX4 (
     buf (Y, A);
 
     specify
-        (A => Y) = (0.1893, 0.1930);
+        (A => Y) = (0.2393, 0.2420);
     endspecify
 
 endmodule

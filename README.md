@@ -400,7 +400,7 @@ The measured delays go to `balance_table.tsv` in the run's folder, one line per 
 | `worst_pct` | the largest `abs(rise - fall) / ((rise + fall) / 2) x 100` over the 49 points |
 | `misses` | the number of points above 10% |
 | `clock_worst_pct` | the largest of the same over the points whose input slew is at most 0.2823 ns, the range of a built clock tree |
-| `operating_pct` | the largest of the same over the points whose input slew is at most 0.2823 ns and whose load is at most four times the energy load (the input of 4 units of the cell's output stage, 48.87 fF for both clock buffers as now drawn), where a clock tree runs the cell |
+| `operating_pct` | the largest of the same over the points whose input slew is at most 0.2823 ns and whose load is at most four times the energy load (the input of 4 units of the cell's output stage, so loads up to 37.56 fF for CLKBUFX4 and 37.46 fF for CLKBUFX16 as now drawn), where a clock tree runs the cell |
 
 The energy load is that of the Clock buffer sizing section, computed from the cell's own description and INVX1's input capacitance in the committed TT Liberty, so a cell without a stage description or a missing TT Liberty stops the bench before it simulates. Each point's percentage is rounded to 0.0001 % before it is compared, so the printed figure is the one that is judged, and a point at exactly 10% is not a miss. The bench prints the four figures as `name = value` lines, then one line for each missing point with its slew, load, rise and fall delay and percentage. It writes the same figures, the operating region and the point that sets operating_pct to `build/balance/CELL__CORNER.md`, and `bin/weft balance -report` gathers every such file into `reports/balance.md`.
 
@@ -412,16 +412,16 @@ While you work on a clock buffer, `signoff sim` runs the bench alone at one corn
 
 | cell | corner | worst_pct | misses | clock_worst_pct |
 |---|---|---|---|---|
-| CLKBUFX4 | tt_025C_1v80 | 7.70 | 0 | 7.70 |
-| CLKBUFX4 | ss_100C_1v60 | 12.59 | 5 | 4.01 |
+| CLKBUFX4 | tt_025C_1v80 | 6.59 | 0 | 6.59 |
+| CLKBUFX4 | ss_100C_1v60 | 9.13 | 0 | 8.84 |
 | sky130_fd_sc_hd__clkbuf_4 | tt_025C_1v80 | 44.5 | 35 | 32.4 |
 | sky130_fd_sc_hd__clkbuf_4 | ss_100C_1v60 | 22.8 | 13 | 22.8 |
-| CLKBUFX16 | tt_025C_1v80 | 10.58 | 4 | 10.58 |
-| CLKBUFX16 | ss_100C_1v60 | 9.39 | 0 | 5.97 |
+| CLKBUFX16 | tt_025C_1v80 | 5.33 | 0 | 5.23 |
+| CLKBUFX16 | ss_100C_1v60 | 8.76 | 0 | 5.15 |
 | sky130_fd_sc_hd__clkbuf_16 | tt_025C_1v80 | 61.9 | 42 | 38.8 |
 | sky130_fd_sc_hd__clkbuf_16 | ss_100C_1v60 | 31.1 | 41 | 31.1 |
 
-The weft rows come from `signoff run signoff/weft.toml` on the cells drawn on template 2 from the first template's sizing entries. Three of the rows miss the 10% limit (CLKBUFX4 at SS, CLKBUFX16 at TT over the table and over the clock range), and stand in `signoff/pending` until the clock buffer study sizes both cells again on the new unit. On the first template the same entries gave 8.38% and 8.94% for CLKBUFX4 and 8.24% and 8.90% for CLKBUFX16 at TT and SS. The kit's rows from `tclsh bench/char/balance_kit.tcl` and `tclsh bench/char/balance_kit.tcl sky130_fd_sc_hd__clkbuf_16`. The loads of weft's grid run to 0.18 pF a unit of drive (0.72 pF for CLKBUFX4 and 2.88 pF for CLKBUFX16), past the kit's largest, so the two grids share the slews but not the largest loads.
+The weft rows come from `signoff run signoff/weft.toml` on the cells that the clock buffer study of 2026-12-21 sized on template 2, and every row is within the 10% limit. The same run gave operating_pct of 2.70% (TT) and 6.28% (SS) for CLKBUFX4 and 3.31% and 4.48% for CLKBUFX16, so both stretch rows are missed. CLKBUFX4's largest operating difference is at SS, 0.01 ns and 19.0 fF, where the rise is 6.5% slower than the fall. CLKBUFX16's is at SS, 0.01 ns and 2.1 fF, with the rise 4.6% slower. The kit's rows from `tclsh bench/char/balance_kit.tcl` and `tclsh bench/char/balance_kit.tcl sky130_fd_sc_hd__clkbuf_16`. The loads of weft's grid run to 0.18 pF a unit of drive (0.72 pF for CLKBUFX4 and 2.88 pF for CLKBUFX16), past the kit's largest, so the two grids share the slews but not the largest loads.
 
 ### Targets against the kit's clock buffers
 
@@ -437,17 +437,17 @@ The clock buffers carry three targets of the project's own against the kit's hd 
 
 `signoff/weft.toml` runs it as the benches `kit_clkbufx4` and `kit_clkbufx16`, under six `[[spec]]` rows with `stretch = true` and `corners = ["tt_025C_1v80"]` (clkbufx4_energy_kit, clkbufx4_area_kit, clkbufx4_edge_kit and the same for clkbufx16). Every sign-off measures and prints them, and none gates it. `tests/kit.test` holds the bench's delays within 1% of a plain `.meas` deck at the same point, and its energy sums against hand calculations that a doubled edge or a missing C VDD^2 would fail.
 
-On the run of `signoff run signoff/weft.toml` on the cells drawn on template 2, with the energy load 12.22 fF for both cells, the bench printed:
+On the run of `signoff run signoff/weft.toml` on the cells that the clock buffer study of 2026-12-21 sized, with the energy load 9.39 fF for CLKBUFX4 and 9.36 fF for CLKBUFX16, the bench printed:
 
 | figure | CLKBUFX4 | clkbuf_4 | ratio | CLKBUFX16 | clkbuf_16 | ratio |
 |---|---|---|---|---|---|---|
-| energy per cycle | 136.49 fJ | 84.49 fJ | 1.62, missed | 319.63 fJ | 207.45 fJ | 1.54, missed |
-| area | 23.98 um2 | 7.51 um2 | 3.19, missed | 39.96 um2 | 25.02 um2 | 1.60, missed |
-| rise delay | 193.91 ps | 166.65 ps | | 191.59 ps | 146.57 ps | |
-| fall delay | 197.22 ps | 181.90 ps | | 207.86 ps | 176.66 ps | |
-| slower edge | 197.22 ps | 181.90 ps | 1.08, missed | 207.86 ps | 176.66 ps | 1.18, missed |
+| energy per cycle | 124.34 fJ | 74.73 fJ | 1.66, missed | 257.83 fJ | 197.35 fJ | 1.31, missed |
+| area | 23.98 um2 | 7.51 um2 | 3.19, missed | 31.97 um2 | 25.02 um2 | 1.28, met |
+| rise delay | 237.54 ps | 159.62 ps | | 286.67 ps | 143.86 ps | |
+| fall delay | 240.21 ps | 175.98 ps | | 294.37 ps | 174.34 ps | |
+| slower edge | 240.21 ps | 175.98 ps | 1.37, missed | 294.37 ps | 174.34 ps | 1.69, missed |
 
-All six targets are missed. On the first template the same entries gave energy ratios of 1.73 and 1.46, area ratios of 2.77 and 1.28 and edge ratios of 1.16 and 1.11. Template 2's tap column and narrower P band cost CLKBUFX16 five sites, which takes its area past the target. The balance costs both buffers a slow n1, which keeps the output stage conducting longer and adds delay, and CLKBUFX4 still carries 4.5 units of MOS capacitor on n1. The Clock buffer sizing section names the variants that came closer.
+Five of the six targets are missed, and CLKBUFX16's area is met. On the unit of template 2 each output stage has 0.460 um of N a unit against 0.605 um before, close to the kit's 0.42 um, so CLKBUFX16 takes 20 sites against 25 and draws less energy than the cells drawn from the first template's entries (257.83 fJ against 319.63 fJ at their own energy loads). The balance costs both buffers a slow n1, which keeps the output stage conducting longer and adds delay: CLKBUFX4 carries 6 units of MOS capacitor on n1, and CLKBUFX16 a first stage of one unit against 16, so both are slower than before (the slower edge was 197.22 ps and 207.86 ps). The Clock buffer sizing section names the variants that came closer.
 
 ## Fan-out block
 
@@ -534,26 +534,26 @@ A positive duty-cycle distortion means that the falling leaf input comes later t
 
 ### Results
 
-`reports/skew.md` holds the figures of the last committed run. On the run of `bin/weft block INVX1 INVX2 INVX4 INVX8 BUFX2 BUFX8 CLKBUFX4 CLKBUFX16 TIEHI TIELO TAP FILLX1 -jobs 8` that wrote it, on an 8-core machine, on the cells drawn on template 2, the figures were:
+`reports/skew.md` holds the figures of the last committed run. On the run of `bin/weft block INVX1 INVX2 INVX4 INVX8 BUFX2 BUFX8 CLKBUFX4 CLKBUFX16 TIEHI TIELO TAP FILLX1 -jobs 3` that wrote it, on an 8-core machine beside a 21-corner characterisation, on the cells that the sizing studies of 2026-12-21 sized on template 2, the figures were:
 
 | figure | weft | hd | hs |
 |---|---|---|---|
-| leaf skew at TT, CLK rise / fall | 9.41 / 8.99 ps | 14.74 / 15.61 ps | 8.42 / 9.91 ps |
-| leaf skew at SS, CLK rise / fall | 12.66 / 12.07 ps | 24.34 / 24.66 ps | no SS Liberty |
-| insertion delay at TT, CLK rise / fall | 755.1 / 760.2 ps | 664.0 / 765.1 ps | 524.0 / 598.5 ps |
-| insertion delay at SS, CLK rise / fall | 1071.3 / 1024.2 ps | 1190.3 / 1354.0 ps | no SS Liberty |
-| duty-cycle distortion at TT / SS | -5.1 / 47.1 ps | -101.2 / -163.7 ps | -74.5 ps / none |
-| die area | 2362.9 um2 | 1364.9 um2 | 1704.9 um2 |
-| core area | 1764.6 um2 | 963.4 um2 | 1214.8 um2 |
-| cell area of the tree | 796.0 um2 | 434.2 um2 | 556.2 um2 |
-| instances, taps and fillers included | 607 | 205 | 201 |
-| routed wire length | 1164.7 um | 792.4 um | 900.6 um |
+| leaf skew at TT, CLK rise / fall | 9.65 / 9.19 ps | 14.74 / 15.61 ps | 8.42 / 9.91 ps |
+| leaf skew at SS, CLK rise / fall | 13.01 / 12.37 ps | 24.34 / 24.66 ps | no SS Liberty |
+| insertion delay at TT, CLK rise / fall | 926.6 / 920.9 ps | 664.0 / 765.1 ps | 524.0 / 598.5 ps |
+| insertion delay at SS, CLK rise / fall | 1364.3 / 1272.1 ps | 1190.3 / 1354.0 ps | no SS Liberty |
+| duty-cycle distortion at TT / SS | 5.6 / 92.2 ps | -101.2 / -163.7 ps | -74.5 ps / none |
+| die area | 2336.8 um2 | 1364.9 um2 | 1704.9 um2 |
+| core area | 1745.5 um2 | 963.4 um2 | 1214.8 um2 |
+| cell area of the tree | 786.4 um2 | 434.2 um2 | 556.2 um2 |
+| instances, taps and fillers included | 601 | 205 | 201 |
+| routed wire length | 1165.7 um | 792.4 um | 900.6 um |
 
-The weft tree's leaf skew is 0.58 to 0.64 of the hd tree's at TT and 0.49 to 0.52 of it at SS, and 0.91 to 1.12 of the hs tree's at TT. Its duty-cycle distortion at TT is -5.1 ps against -101 ps for hd and -75 ps for hs, because weft's inverters and buffers rise and fall alike at TT, while the kit's hd inverters rise 1.4 to 2.1 times slower than they fall and its clock buffers fall slower than they rise. At SS weft's distortion is 47.1 ps against hd's -163.7 ps. On the first template's cells the weft tree had 7.19 and 6.64 ps of skew at TT and 9.65 and 9.09 ps at SS, in a die of 2223.1 um2. Template 2's cells are wider, and its clock buffers stand in `signoff/pending` until they are sized again, so these figures will move with the next sizing.
+The weft tree's leaf skew is 0.59 to 0.65 of the hd tree's at TT and 0.50 to 0.53 of it at SS, and 0.93 to 1.15 of the hs tree's at TT. Its duty-cycle distortion at TT is 5.6 ps against -101 ps for hd and -75 ps for hs, because weft's inverters and buffers rise and fall alike at TT, while the kit's hd inverters rise 1.4 to 2.1 times slower than they fall and its clock buffers fall slower than they rise. At SS weft's distortion is 92.2 ps against hd's -163.7 ps. Before the second sizing on template 2, the weft tree had 9.41 and 8.99 ps of skew at TT, 12.66 and 12.07 ps at SS, insertion delays of 755.1 and 760.2 ps at TT and a distortion of -5.1 ps at TT and 47.1 ps at SS. The re-sized clock buffers are slower (see Targets against the kit's clock buffers), and the SS distortion has grown: CLKBUFX4 and CLKBUFX16 rise 6.5% and 4.6% slower than they fall at their worst operating point at SS, and BUFX8's output stage now has a P/N of 1.46.
 
 The leaf skew changed as cells joined the tree. With the central cells only, the weft tree's skew at TT was 6.77 and 6.38 ps. With INVX2, INVX8 and the ties it was 9.37 and 8.77 ps. The hd tree's was 9.95 and 10.88 ps, then 13.74 and 14.81 ps. With BUFX2 and BUFX8 and a CLKBUFX4 root, weft's was 8.64 and 7.95 ps and hd's 11.87 and 12.35 ps. The placement changes with every cell that joins, and no run has separated that from the cells' own part.
 
-In the second simulation every arrival lay within 1.1% of OpenSTA's at both corners, with the order kept, and the simulated leaf skews lay within 2.1 ps of OpenSTA's. The duty-cycle distortion agrees less well: ngspice gives 2.5 ps at TT and 58.1 ps at SS, against OpenSTA's -5.1 and 47.1 ps, because the mean arrival after the falling CLK edge comes 7.8 ps earlier in ngspice at TT and 4.6 ps earlier at SS while that after the rising edge comes 0.2 ps earlier at TT and 6.4 ps later at SS. The whole `bin/weft block` took 52 s.
+In the second simulation every arrival lay within 1.1% of OpenSTA's at both corners, with the order kept, and the simulated leaf skews lay within 0.91 ps of OpenSTA's. The duty-cycle distortion agrees less well: ngspice gives 14.5 ps at TT and 107.4 ps at SS, against OpenSTA's 5.6 and 92.2 ps, because the mean arrival after the falling CLK edge comes 9.1 ps earlier in ngspice at TT and 6.8 ps earlier at SS, while that after the rising edge comes 0.2 ps earlier at TT and 8.5 ps later at SS. The whole `bin/weft block` took 55 s.
 
 ## Continuous integration
 

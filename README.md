@@ -226,7 +226,7 @@ The runs of 2026-12-21 on template 2, `tclsh bench/sizing/clkbuf.tcl -drive 16 -
 | CLKBUFX16 | c023 | 16 | 0.460 / 1.295, 0.15 | 1.10 | 1 | 5.33 / 8.76 | 3.31 / 4.48 | 5.33 / 5.23 | 257.83 fJ | 279.3 ps | 31.97 um2 | 54 | 3193 s |
 | CLKBUFX4 | c053 | 4 | 0.460 / 1.215, N 0.20 and P 0.15 | 1.10 | 6 | 6.59 / 9.13 | 2.70 / 6.28 | 6.59 / 8.84 | 124.34 fJ | 207.2 ps | 23.98 um2 | 76 | 1489 s |
 
-Every output stage has the unit's N of 0.460 um per unit. Drive 16 ran 5 candidates at a time, and drive 4 ran 8 at a time beside it for most of its run, on the machine's 8 cores. Drive 16 ran one round of the pattern search and drive 4 two (four for its series family), because both had to end within the hour. Neither choice reaches 2% at the operating point, so the study took, for CLKBUFX16, the least operating difference of the 2 candidates within 9%, and for CLKBUFX4, where none was within 9%, the least worst of the 2 within 10%. CLKBUFX4's earlier entry (c000 of its run, drawn on template 2) reached 12.59% at SS, so c053, within the limit, took its place.
+Every output stage has the unit's N of 0.460 um per unit. Drive 16 ran 5 candidates at a time, and drive 4 ran 8 at a time beside it, on the machine's 8 cores. Drive 16 ran one round of the pattern search and drive 4 two (four for its series family), to keep the runs short, so neither search went as far as the earlier runs of three rounds. Neither choice reaches 2% at the operating point, so the study took, for CLKBUFX16, the least operating difference of the 2 candidates within 9%, and for CLKBUFX4, where none was within 9%, the least worst of the 2 within 10%. CLKBUFX4's earlier entry (c000 of its run, drawn on template 2) reached 12.59% at SS, so c053, within the limit, took its place.
 
 What the runs show:
 
@@ -559,28 +559,26 @@ In the second simulation every arrival lay within 1.1% of OpenSTA's at both corn
 
 `.ci/run` installs the Debian packages that it uses, checks that every EDA tool is on PATH and that `FLOW_HOME` holds the sky130hs and sky130hd platforms, and runs `make test` with an empty HOME. Each stage of `make test` prints its time. CI characterises the two CI corners only, TT 1.80 V 25 C and SS 1.60 V 100 C, each in one ngspice session with the models loaded once, and the unit tests run on one core beside the two sessions. The 21 corners' Liberty is not characterised in CI. `signoff run signoff/corners.toml` judges the committed files in `lib/corners/` against the cells that CI has just rebuilt, so `make corners` must be run, and its files committed, after every change to a cell or to the characterisation.
 
-Both runs below are `bash .ci/run` on clean clones of the commit that drew every cell on template 2 (0f6bc6c), one on an 8-core machine and one under `taskset -c 0,1` on the same machine, while other work used the other six cores:
+Both runs below are `bash .ci/run` on clean clones of the commit that drew every cell from the second sizing on template 2 (3fadb62), one on an 8-core machine and one under `taskset -c 0,1` on the same machine, each with nothing else running:
 
 | stage | 8 cores | 2 cores |
 |---|---|---|
-| install the Debian packages | 5 s | 3 s |
-| generate the drawn cells, with `make -j` | 2 s | 5 s |
-| characterise TT and SS, one session each | 489 s | 566 s |
-| the unit tests (1228 cases) on one core, beside the characterisation | within the 489 s | 603 s |
+| install the Debian packages | 5 s | 5 s |
+| generate the drawn cells, with `make -j` | 2 s | 6 s |
+| characterise TT and SS, one session each | 486 s | 732 s |
+| the unit tests (1330 cases) on one core, beside the characterisation | within the 486 s | within the 732 s |
 | merge the library of the CI corners | 1 s | 0 s |
-| template check | 3 s | 4 s |
-| `weft block`: place, route and time the weft, hd and hs trees, and the second simulation | 44 s | 53 s |
-| `signoff run signoff/weft.toml`, with the balance, tie and kit benches, the two faults and the routed block | 163 s | 316 s |
-| `signoff run signoff/corners.toml` on the committed Liberty, with the routed block and the INVX4 fault | 73 s | 271 s |
-| whole run | 13 min 0 s | 20 min 55 s |
+| template check | 4 s | 4 s |
+| `weft block`: place, route and time the weft, hd and hs trees, and the second simulation | 47 s | 59 s |
+| `signoff run signoff/weft.toml`, with the balance, tie and kit benches, the two faults and the routed block | 185 s | 303 s |
+| `signoff run signoff/corners.toml` on the committed Liberty, with the routed block and the INVX4 fault | 79 s | 283 s |
+| whole run | 13 min 29 s | 23 min 12 s |
 
-The characterisation stage is the two sessions' 49 transients (331 s and 336 s on 8 cores), then a second session for the points whose outputs had not settled (3 at TT and 7 at SS), which took 97 s at SS. On 2 cores the unit tests outlast the characterisation, because the three processes share the two cores.
+The characterisation stage is the two sessions' 49 transients (286 s and 287 s on 8 cores), then a second session for the points whose outputs had not settled (10 at TT and 12 at SS, 104 s and 115 s), and a third for 3 and 5 points that needed four times the settling time. The re-sized clock buffers are slower than before, so more points need the longer window. On 2 cores the TT session's 49 transients took 460 s and the SS session's 347 s, as the unit tests shared the two cores with them.
 
-A later 2-core run, of the commit that added the balance report's operating_pct (fad5e12), with nothing else on the machine, took 27 min 23 s: characterisation 765 s, the unit tests 816 s, block 68 s, and the two sign-off runs 409 s and 336 s. The 2-core figures above are therefore not an upper bound.
+Earlier runs took longer on 2 cores when other work shared the machine: 20 min 55 s on 0f6bc6c with six other cores busy, and 27 min 23 s on fad5e12 with nothing else running. On the commit before template 2 (3afe4bd) the pair took 12 min 28 s on 8 cores and 26 min 47 s on 2 cores. The characterisation sessions of one deck took between 242 s and 328 s on 8 cores in two runs of the first template's cells, so a stage's time can move by a third from run to run.
 
-On the commit before template 2 (3afe4bd), the same pair of runs took 12 min 28 s on 8 cores and 26 min 47 s on 2 cores, and on the commit before the block flows ran side by side (6d6527c) the 8-core run took 15 min 16 s, with a block stage of 114 s. The characterisation sessions of one deck took between 242 s and 328 s on 8 cores in two runs of the first template's cells, so a stage's time can move by a third from run to run.
-
-The 21-corner characterisation of `make corners` runs as many sessions at once as `JOBS` allows. On 8 cores, with 7 corners at a time and other work beside it, it took 25 min for the files now in `lib/corners/`.
+The 21-corner characterisation of `make corners` runs as many sessions at once as `JOBS` allows. On 8 cores, with 6 corners at a time (`make corners JOBS=6`) and the CI-corner characterisation, the block and a sign-off beside it, it took 31 min 15 s for the files now in `lib/corners/`.
 
 ## Layout of the repository
 

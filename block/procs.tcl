@@ -12,7 +12,6 @@ namespace eval ::weft::flow {
         masters masters
         wire_length_um number
         drc_count count
-        cts cts
         run_time_s number
     }
 }
@@ -279,11 +278,6 @@ proc ::weft::flow::check_figure {name kind value} {
         count {
             if {![string is integer -strict $value] || $value < 0} {
                 error "figure $name must be a whole number of at least 0, got '$value'"
-            }
-        }
-        cts {
-            if {$value ni {unchanged refused crashed}} {
-                error "figure $name must be unchanged, refused or crashed, got '$value'"
             }
         }
         masters {

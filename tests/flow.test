@@ -195,11 +195,11 @@ test figures-garbled {an unclosed list is refused} -body {
 
 test figures-twice {a figure given twice is refused} -body {
     ::weft::flow::read_figures [case figures_twice.tcl]
-} -returnCodes error -match glob -result {*figures_twice.tcl:13: figure drc_count is given twice}
+} -returnCodes error -match glob -result {*figures_twice.tcl:12: figure drc_count is given twice}
 
 test figures-unknown {an unknown figure is refused} -body {
     ::weft::flow::read_figures [case figures_unknown.tcl]
-} -returnCodes error -match glob -result {*figures_unknown.tcl:13: unknown figure skew_ps}
+} -returnCodes error -match glob -result {*figures_unknown.tcl:12: unknown figure skew_ps}
 
 test figures-negative {a negative area is refused when written} -body {
     set figures [::weft::flow::read_figures [case figures.tcl]]
@@ -213,11 +213,11 @@ test figures-zero-count {a master counted zero times is refused} -body {
     ::weft::flow::format_figures $figures block/flow.tcl
 } -returnCodes error -result {figure masters: INVX1 has a bad count '0'}
 
-test figures-cts {a clock tree result other than the three known is refused} -body {
+test figures-cts {a clock tree result, which the flow no longer writes, is refused as unknown} -body {
     set figures [::weft::flow::read_figures [case figures.tcl]]
-    dict set figures cts skipped
+    dict set figures cts unchanged
     ::weft::flow::format_figures $figures block/flow.tcl
-} -returnCodes error -result {figure cts must be unchanged, refused or crashed, got 'skipped'}
+} -returnCodes error -result {unknown figure cts}
 
 test figures-extra {a figure that the list does not name is refused when written} -body {
     set figures [::weft::flow::read_figures [case figures.tcl]]

@@ -8,5 +8,4 @@ instances 557
 masters {CLKBUFX4 5 FILLX1 437 INVX1 64 INVX4 16 TAP 35}
 wire_length_um 1115.91
 drc_count 0
-cts refused
 run_time_s 7.2

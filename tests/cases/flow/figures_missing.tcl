@@ -7,5 +7,4 @@ physical_area_um2 810.389
 instances 557
 masters {CLKBUFX4 5 FILLX1 437 INVX1 64 INVX4 16 TAP 35}
 drc_count 0
-cts refused
 run_time_s 9.2

@@ -484,9 +484,9 @@ BLOCK_LIBRARY=hs BLOCK_NETLIST=build/block/tree_hs.v BLOCK_OUT=build/block/hs \
     openroad -exit -no_init -threads 3 block/flow.tcl
 ```
 
-The weft run reads the sky130hs platform's technology LEF, RC rules and layer map, because its rows and tracks equal weft's, with `build/lib/weft.lef` and the TT Liberty. It stops if reading `weft.lef` gives any ODB warning or error. Its li1, met1 and met2 tracks come from the rule table in `tech/template.tcl`, and its met1 rails are the rule table's 0.59 um wide. TAP is the tap and end cell, and FILLX1 fills the gaps. The hd and hs runs take every setting from their own platforms, sky130hd and sky130hs. All three runs name the supply nets VPWR and VGND, floorplan at 40% utilisation, and draw the platform's met4 and met5 straps. The steps are floorplan, make_tracks, place_pins, tapcell, pdngen, global and detailed placement, clock_tree_synthesis, filler_placement, global and detailed routing, and extract_parasitics with OpenRCX. The flow never buffers or resizes: it fails if the routed block holds any instance other than those of the tree, the taps and the fillers, or if any connection has changed. `block/fanout.sdc` holds the block's constraints: a 10 ns clock on CLK with a 0.1224745 ns input transition, 2 fF on every output, and propagated clocks.
+The weft run reads the sky130hs platform's technology LEF, RC rules and layer map, because its rows and tracks equal weft's, with `build/lib/weft.lef` and the TT Liberty. It stops if reading `weft.lef` gives any ODB warning or error. Its li1, met1 and met2 tracks come from the rule table in `tech/template.tcl`, and its met1 rails are the rule table's 0.59 um wide. TAP is the tap and end cell, and FILLX1 fills the gaps. The hd and hs runs take every setting from their own platforms, sky130hd and sky130hs. All three runs name the supply nets VPWR and VGND, floorplan at 40% utilisation, and draw the platform's met4 and met5 straps. The steps are floorplan, make_tracks, place_pins, tapcell, pdngen, global and detailed placement, filler_placement, global and detailed routing, and extract_parasitics with OpenRCX. The flow never buffers or resizes: it fails if the routed block holds any instance other than those of the tree, the taps and the fillers, or if any connection has changed. `block/fanout.sdc` holds the block's constraints: a 10 ns clock on CLK with a 0.1224745 ns input transition, 2 fF on every output, and propagated clocks.
 
-The tree has no register sinks, so the structural fan-out tree is the clock tree. Clock tree synthesis runs in a process of its own on the placed block, and `cts.txt` keeps what it printed. It must change nothing. OpenROAD 26Q2 crashes inside `TritonCTS::separateMacroRegSinks` on all three trees when it follows the tree to the nets that end at output ports. Before BUFX2 and BUFX8 were drawn, it stopped on weft's cells with RSZ-0022 (no buffers found) instead, because its resizer leaves out every buffer whose name marks it as a clock buffer. In every case the flow goes on with the placed block as it was. Because the step does not complete, `signoff/pending` lists it under `release1:block:cts_run` until it does. Clock tree synthesis with register sinks waits for the sequential cells, as the roadmap (`doc/roadmap.rst`) says.
+The tree has no register sinks, so the structural fan-out tree is the clock tree, and the flow does not run `clock_tree_synthesis`. OpenROAD 26Q2's clock tree synthesis crashes on all three trees inside `TritonCTS::separateMacroRegSinks`. The trigger is an inverter on a clock net whose output net has no instance load, for which `dbNet::get1stSignalInput` returns null before `getInst` is called on it: a netlist of one `CLK -> sky130_fd_sc_hd__inv_1 -> output port` crashes, and the same netlist with buf_1 completes. The options -sink_clustering_enable, -obstruction_aware and -repair_clock_nets crash the same way. With buffered leaves, buffer leaves or flip-flop leaves, CTS treats each four-load net as a tree of its own and adds 63 clock buffers, so the result is no longer the structural tree that the skew report measures. Only `-clk_nets CLK`, or skipping all 21 nets, leaves the tree unchanged, and both make CTS do nothing. Clock tree synthesis with register sinks, where weft's clock buffers are meant to be used, needs a block with registers, and the roadmap (`doc/roadmap.rst`) keeps it for the block.
 
 The run folder holds these files, and appears only when the run has finished with no routing violation. A failed run leaves `BLOCK_OUT.partial` behind.
 
@@ -497,9 +497,7 @@ The run folder holds these files, and appears only when the run has finished wit
 | `fanout.spef` | parasitics from OpenRCX with the platform's `rcx_patterns.rules` |
 | `fanout.gds` | the routed DEF streamed by `block/stream.py`, with each cell's own GDS (weft: `build/cells/CELL/CELL.gds`) |
 | `figures.tcl` | the block's figures, also printed at the end of the run |
-| `cts.txt` | what clock tree synthesis printed, and its result |
 | `drc.rpt` | the detailed router's violations, empty when there are none |
-| `placed.odb` | the placed block that clock tree synthesis reads |
 
 Two runs of one library give the same DEF and GDS. `signoff run signoff/weft.toml` (and `signoff/corners.toml`) judges the weft block in its `routed` check: the block must use every row cell as now drawn, and its GDS must pass Magic's and the kit's KLayout DRC and Magic and netgen LVS. The hd and hs blocks are not signed off. A unit test adds up the routed segments of a weft block's DEF and sets the sum beside the wire length that OpenROAD reported for it (1120.5 um against 1115.9 um), and the die area beside the DEF's DIEAREA.
 

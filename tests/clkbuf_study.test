@@ -413,7 +413,7 @@ test clkbuf-drawn-1 {a cell drawn as asked gives no difference} -body {
 test clkbuf-drawn-2 {a gate length that the cell does not have is told} -body {
     set description [dict create stages [list [dict create l 150 ln 150 lp 150] [dict create l 150 ln 150 lp 150]] loads {}]
     ::weft::bench::clkbuf::drawn [point 1660 1430 0 300] $description
-} -result {stage 1 is drawn with a N gate of 150 nm, not 300 nm}
+} -result {stage 1 is drawn with an N gate of 150 nm, not 300 nm}
 
 test clkbuf-drawn-5 {a P gate that the cell does not have is told} -body {
     set description [dict create stages [list [dict create l 300 ln 300 lp 300] [dict create l 150 ln 150 lp 150]] loads {}]

@@ -145,7 +145,6 @@ proc ::weft::bench::clkbuf::key {point} {
 
 # The sizing-table entry of a candidate, without the optional keys at their defaults
 proc ::weft::bench::clkbuf::sizing {point} {
-    variable default_l
     variable default_stack
     variable default_load_l
     set stages [lmap stage [dict get $point widths] {
@@ -283,12 +282,12 @@ proc ::weft::bench::clkbuf::drawn {point description} {
         if {$cell eq ""} {
             return "the cell has no stage $index"
         }
-        foreach key {ln lp} type {N P} {
+        foreach key {ln lp} type {{an N} {a P}} {
             if {![dict exists $cell $key]} {
                 return "stage $index of the cell gives no $key"
             }
             if {[dict get $cell $key] != [dict get $stage $key]} {
-                return "stage $index is drawn with a $type gate of [dict get $cell $key] nm, not [dict get $stage $key] nm"
+                return "stage $index is drawn with $type gate of [dict get $cell $key] nm, not [dict get $stage $key] nm"
             }
         }
         set stack [optional $cell stack $default_stack]

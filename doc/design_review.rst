@@ -237,10 +237,12 @@ found these cases.
        it.
      - High
      - weft cells stay out of an hs design's outermost rows: the weft9t rows
-       there are removed after ``initialize_floorplan``, and the README says
+       there are removed after ``initialize_floorplan``. The README and the
+       user's page on flows (`Using weft cells in a flow <flow.rst>`_) say
        so.
-     - The README's Template section. The clock tree synthesis study with
-       hs register blocks must apply the rule in its own flow.
+     - Built: ``bench/cts/rows.tcl`` removes the rows in the clock tree
+       study's block, and signoff's routed check runs Magic's and the kit's
+       KLayout DRC on that block (reports/cts.md).
    * - 13
      - With rail li1 on the edge and the first template's bands (N from
        0.235 um, P to 3.095 um), a drain's li1, which ends 0.08 um past its
@@ -253,3 +255,30 @@ found these cases.
      - Built: ``tests/edge.test``, which sweeps finger widths in 5 nm steps
        across both bands and runs signoff's drc on the cell with the worst
        finger of each band.
+
+Clock tree study
+----------------
+
+The clock tree study (``bench/cts``) placed and routed an hs register block
+whose clock tree is built from weft's clock buffers, and found one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The first met1 track clear of a rail lies 0.555 um from the rail's
+       centre. The met1 pad of the platform's M1M2_PR via (0.32 by 0.26 um)
+       on that track comes within 0.13 um of a 0.59 um rail, short of
+       m1.2's 0.14 um, while an hs cell's 0.49 um rail leaves 0.18 um. Over
+       a weft cell the detailed router must keep such vias off that track.
+     - Medium
+     - Open. The 0.59 um rail width is a rule of the template.
+     - ``rail-via-track`` in ``tests/template.test``, a listed miss, and the
+       detailed routing figures of the `clock tree study report
+       <../reports/cts.md>`_.

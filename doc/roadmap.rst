@@ -28,7 +28,9 @@ the release can be cut. The work below follows release one.
      - Once the library has sequential cells, the block gains registers and
        ``clock_tree_synthesis`` builds a clock tree to them. Until then the
        block's clock tree is the structural fan-out tree, and the skew report
-       says so.
+       says so. The clock tree study (``bench/cts``) already runs clock tree
+       synthesis with weft's clock buffers on a register block of hs cells,
+       outside continuous integration.
 
 When you start one of these items, add its rows to ``signoff/pending`` under
 the project's own keys, and move them to signoff's keys once the part exists.

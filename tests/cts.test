@@ -72,6 +72,144 @@ test cts-sta-skew-missing {a report without a setup skew line is refused} -body 
     ::weft::bench::cts::sta_skew "Clock clk\nNo launch/capture paths found.\n"
 } -returnCodes error -result {report_clock_skew gave no setup skew line}
 
+test cts-sta-pair {the worst pair's pins and latencies are read, the target's sign turned} -body {
+    ::weft::bench::cts::sta_pair "Clock clk\n 0.3870 source latency a/CLK ^\n-0.3626 target latency b/CLK ^\n 0.1000 clock uncertainty\n"
+} -result {source_pin a/CLK source 0.3870 target_pin b/CLK target 0.3626}
+
+test cts-sta-pair-missing {a report without a target latency line is refused} -body {
+    ::weft::bench::cts::sta_pair "Clock clk\n 0.3870 source latency a/CLK ^\n"
+} -returnCodes error -result {report_clock_skew gave no rising-edge source and target latency lines}
+
+test cts-sta-latency-missing {a report_clock_latency without its falling section is refused} -body {
+    ::weft::bench::cts::sta_latency "Clock clk\nrise -> rise\n    min     max\n 0.3626  0.3871 latency\n         0.0245 skew\n"
+} -returnCodes error -result {report_clock_latency gave no 'fall -> fall' section}
+
+test cts-sta-latency-garbled {a section whose skew is no number is refused} -body {
+    ::weft::bench::cts::sta_latency "rise -> rise\n 0.3626  0.3871 latency\n         0.0245 skew\n\nfall -> fall\n 0.3857  0.4097 latency\n         n/a skew\n"
+} -returnCodes error -result {report_clock_latency's 'fall -> fall' section has no latency and skew lines}
+
+# The routed weft block against OpenSTA's own reports of it
+
+proc block_file {name} {
+    set channel [open [file join [case block] $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Differences in ps, rounded to 0.01 ps
+proc differences {pairs} {
+    lmap {ours theirs} $pairs {format %.2f [expr {1000.0 * abs($ours - $theirs)}]}
+}
+
+test cts-second-skew {the leaf skew and the earliest and latest leaves of each edge match report_clock_latency within 0.1 ps} -body {
+    set table [::weft::bench::cts::read_leaves [file join [case block] leaves.tsv]]
+    set figures [::weft::bench::cts::leaf_figures $table]
+    set sta [::weft::bench::cts::sta_latency [block_file clock_latency.txt]]
+    set fall_edge [dict get $table fall_edge]
+    set falls [lsort -real [lmap leaf [dict get $table leaves] {expr {[lindex $leaf 2] - $fall_edge}}]]
+    set found [differences [list \
+        [dict get $figures skew] [dict get $sta rise skew] \
+        [dict get $figures fall_skew] [dict get $sta fall skew] \
+        [dict get $figures earliest] [dict get $sta rise least] \
+        [dict get $figures latest] [dict get $sta rise greatest] \
+        [lindex $falls 0] [dict get $sta fall least] \
+        [lindex $falls end] [dict get $sta fall greatest]]]
+    lmap difference $found {expr {$difference <= 0.1}}
+} -result {1 1 1 1 1 1}
+
+test cts-second-pair {the leaf table gives report_clock_skew's launch and capture latencies within 0.1 ps} -body {
+    set table [::weft::bench::cts::read_leaves [file join [case block] leaves.tsv]]
+    set pair [::weft::bench::cts::sta_pair [block_file clock_skew.txt]]
+    set rise_edge [dict get $table rise_edge]
+    foreach leaf [dict get $table leaves] {
+        dict set arrivals [lindex $leaf 0] [expr {[lindex $leaf 1] - $rise_edge}]
+    }
+    lmap difference [differences [list \
+        [dict get $arrivals [dict get $pair source_pin]] [dict get $pair source] \
+        [dict get $arrivals [dict get $pair target_pin]] [dict get $pair target]]] {expr {$difference <= 0.1}}
+} -result {1 1}
+
+test cts-second-distortion {the distortion, -7.3 ps, lies within 2 ps of the one from report_clock_latency's spreads, which a swapped edge would turn to +7.3 ps} -body {
+    set figures [::weft::bench::cts::leaf_figures [::weft::bench::cts::read_leaves [file join [case block] leaves.tsv]]]
+    set sta [::weft::bench::cts::sta_latency [block_file clock_latency.txt]]
+    set middle [expr {([dict get $sta rise least] + [dict get $sta rise greatest]) / 2.0
+        - ([dict get $sta fall least] + [dict get $sta fall greatest]) / 2.0}]
+    list [format %.1f [expr {1000.0 * [dict get $figures distortion]}]] \
+        [expr {1000.0 * abs([dict get $figures distortion] - $middle) <= 2.0}]
+} -result {-7.3 1}
+
+# Router and signoff reports
+
+test cts-route-1 {both violations of a router report are read} -body {
+    ::weft::bench::cts::route_violations [case route_drc.rpt]
+} -result {{Metal Spacing on met1 at (44.2400, 162.7450) - (44.5600, 162.8750), net:_1459_} {Metal Spacing on met1 at (167.6000, 69.5050) - (167.9200, 69.6350), net:_0813_}}
+
+test cts-route-clean {an empty router report holds no violation} -body {
+    ::weft::bench::cts::route_violations [case route_clean.rpt]
+} -result {}
+
+test cts-route-garbled {a violation without its bbox line is refused} -body {
+    ::weft::bench::cts::route_violations [case route_drc_garbled.rpt]
+} -returnCodes error -match glob -result {router report *route_drc_garbled.rpt has a violation that is not read: Metal Spacing*}
+
+test cts-route-missing {a missing router report is refused} -body {
+    ::weft::bench::cts::route_violations [case no_such.rpt]
+} -returnCodes error -match glob -result {router report *no_such.rpt is missing}
+
+test cts-signoff-1 {the routed check's verdict, status and items are read} -body {
+    set result [::weft::bench::cts::routed_items [case signoff.json]]
+    list [dict get $result verdict] [dict get $result status] [lmap item [dict get $result items] {lrange $item 0 1}]
+} -result {FAIL fail {{lvs error} {drc/KLayout pass} {drc/Magic pass}}}
+
+test cts-signoff-no-routed {a report without the routed check is refused} -body {
+    ::weft::bench::cts::routed_items [case signoff_no_routed.json]
+} -returnCodes error -match glob -result {signoff report *signoff_no_routed.json has no verdict or no items of the routed check}
+
+test cts-signoff-garbled {a report that is no JSON is refused} -body {
+    ::weft::bench::cts::routed_items [case signoff_garbled.json]
+} -returnCodes error -match glob -result {signoff report *signoff_garbled.json is not valid JSON}
+
+test cts-signoff-missing {a missing report is refused} -body {
+    ::weft::bench::cts::routed_items [case no_such.json]
+} -returnCodes error -match glob -result {signoff report *no_such.json is missing}
+
+test cts-flow-seconds {the steps' times are added, hours and all: 1.5 s and 1 h 2 min 3.5 s} -body {
+    ::weft::bench::cts::flow_seconds [case logs]
+} -result 3725.0
+
+test cts-flow-seconds-garbled {an elapsed time that is not read is refused with its log} -body {
+    ::weft::bench::cts::flow_seconds [case logs_garbled]
+} -returnCodes error -result {5_2_route.log: elapsed time not read: Elapsed time: soon[h:]min:sec.}
+
+test cts-flow-seconds-none {logs without an elapsed time are refused} -body {
+    ::weft::bench::cts::flow_seconds [case logs_none]
+} -returnCodes error -match glob -result {flow logs in *logs_none give no elapsed time}
+
+test cts-flow-seconds-missing {a folder without logs is refused} -body {
+    ::weft::bench::cts::flow_seconds [case no_such]
+} -returnCodes error -match glob -result {flow log folder *no_such holds no logs}
+
+test cts-route-step {the highest iteration is taken wherever it stands, with the step's time} -body {
+    ::weft::bench::cts::route_step [file join [case route] 5_2_route.log]
+} -result {iterations 12 seconds 100.5}
+
+test cts-route-step-garbled {a routing log without its elapsed time is refused} -body {
+    ::weft::bench::cts::route_step [file join [case route_garbled] 5_2_route.log]
+} -returnCodes error -match glob -result {routing log *5_2_route.log gives no iteration or not one elapsed time}
+
+test cts-interim-1 {the interim report of iteration 40 is taken over 5, though 5 sorts after it as text} -body {
+    ::weft::bench::cts::last_interim [case interim_a]
+} -result {40 {{Short on met2 at (5.0000, 6.0000) - (5.1400, 6.1400), net:_b_ net:_c_}}}
+
+test cts-interim-2 {the interim report of iteration 10 is taken over 9} -body {
+    ::weft::bench::cts::last_interim [case interim_b]
+} -result {10 {{Metal Spacing on met1 at (1.0000, 2.0000) - (1.3200, 2.1300), net:_a_}}}
+
+test cts-interim-none {a folder without interim reports gives none} -body {
+    ::weft::bench::cts::last_interim [case logs]
+} -result {}
+
 # Run command checks, which come before any flow
 
 set scratch [scratch cts]

@@ -248,4 +248,28 @@ test readme-table {the README's template table equals the rule table} -body {
     set differ
 } -result {}
 
+# met1 landing pad of the platform's M1M2_PR via, {width height} in nm
+proc via_pad {} {
+    set lef [file join $::env(FLOW_HOME) platforms sky130hs lef sky130_fd_sc_hs.tlef]
+    set channel [open $lef]
+    set text [read $channel]
+    close $channel
+    if {![regexp {VIA M1M2_PR DEFAULT.*?LAYER met1 ;\s*RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s*;} $text -> x1 y1 x2 y2]} {
+        error "$lef has no met1 rectangle of M1M2_PR"
+    }
+    list [expr {round(($x2 - $x1) * 1000)}] [expr {round(($y2 - $y1) * 1000)}]
+}
+
+test rail-via-track {a M1M2_PR pad on the first met1 track clear of a rail keeps m1.2's 140 nm from the rail} -body {
+    # first track whose 140 nm wire keeps 140 nm from the rail, measured from the rail's centre
+    set half [expr {[r rail_width] / 2}]
+    set track [r met1_offset]
+    while {$track - 70 - $half < 140} {
+        incr track [r met1_pitch]
+    }
+    lassign [via_pad] width height
+    set gap [expr {$track - $height / 2 - $half}]
+    list $track $gap [expr {$gap >= 140}]
+} -match glob -result {555 * 1}
+
 cleanupTests

@@ -18,6 +18,14 @@ namespace eval ::weft::bench::cts {
     variable summary_ids {0050 0051 0018 0012 0013 0017 0099 0100 0101 0102 0207}
 }
 
+# Whole text of a file
+proc ::weft::bench::cts::slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Options of the run command, checked for form only
 proc ::weft::bench::cts::options {arguments defaults} {
     set options $defaults
@@ -51,9 +59,7 @@ proc ::weft::bench::cts::liberty_cells {path} {
     if {![file isfile $path] || ![file readable $path]} {
         error "Liberty file $path is missing"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [slurp $path]
     set starts [regexp -all -inline -indices {\mcell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)\s*\{} $text]
     if {[llength $starts] == 0} {
         error "Liberty file $path holds no cells"
@@ -122,7 +128,7 @@ proc ::weft::bench::cts::check {options root} {
         lappend gds $path
     }
 
-    foreach tool {make openroad yosys sta} {
+    foreach tool {make openroad yosys sta signoff} {
         if {[auto_execok $tool] eq ""} {
             error "$tool is not on PATH"
         }
@@ -140,9 +146,7 @@ proc ::weft::bench::cts::read_leaves {path} {
     if {![file readable $path]} {
         error "leaf table $path is missing"
     }
-    set channel [open $path]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
+    set lines [split [string trimright [slurp $path] \n] \n]
     if {![regexp {^# clock (\S+) rise (\S+) fall (\S+)$} [lindex $lines 0] -> clock rise_edge fall_edge]
         || ![string is double -strict $rise_edge] || ![string is double -strict $fall_edge]} {
         error "$path:1: not a clock line with its rise and fall edge times"
@@ -198,9 +202,7 @@ proc ::weft::bench::cts::read_tree {path} {
     if {![file readable $path]} {
         error "tree table $path is missing"
     }
-    set channel [open $path]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
+    set lines [split [string trimright [slurp $path] \n] \n]
     if {[lindex $lines 0] ne "kind\tname\tmaster\tdepth\tloads"} {
         error "$path:1: not the heading kind, name, master, depth, loads"
     }
@@ -238,9 +240,7 @@ proc ::weft::bench::cts::summary_lines {path} {
     if {![file readable $path]} {
         error "CTS log $path is missing"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [slurp $path]
     set pattern "^\\\[INFO CTS-([join $summary_ids |])\\\].*$"
     set lines [regexp -all -inline -line $pattern $text]
     set quoted {}
@@ -261,4 +261,35 @@ proc ::weft::bench::cts::sta_skew {text} {
         error "report_clock_skew gave no setup skew line"
     }
     return $skew
+}
+
+# Launch and capture pins of report_clock_skew's worst pair, with their latencies in ns
+proc ::weft::bench::cts::sta_pair {text} {
+    if {![regexp -line {^\s*(-?[0-9.]+)\s+source latency\s+(\S+)\s+\^\s*$} $text -> source source_pin]
+        || ![regexp -line {^\s*(-?[0-9.]+)\s+target latency\s+(\S+)\s+\^\s*$} $text -> target target_pin]} {
+        error "report_clock_skew gave no rising-edge source and target latency lines"
+    }
+    dict create source_pin $source_pin source $source target_pin $target_pin target [expr {-$target}]
+}
+
+# Least and greatest network latency and the skew of each clock edge in report_clock_latency, in ns
+proc ::weft::bench::cts::sta_latency {text} {
+    set result {}
+    foreach {edge heading} {rise {rise -> rise} fall {fall -> fall}} {
+        set start [string first $heading $text]
+        if {$start < 0} {
+            error "report_clock_latency gave no '$heading' section"
+        }
+        set section [string range $text $start end]
+        set next [string first " -> " $section [string length $heading]]
+        if {$next >= 0} {
+            set section [string range $section 0 $next]
+        }
+        if {![regexp -line {^\s*(-?[0-9.]+)\s+(-?[0-9.]+)\s+latency\s*$} $section -> least greatest]
+            || ![regexp -line {^\s+(-?[0-9.]+)\s+skew\s*$} $section -> skew]} {
+            error "report_clock_latency's '$heading' section has no latency and skew lines"
+        }
+        dict set result $edge [dict create least $least greatest $greatest skew $skew]
+    }
+    return $result
 }

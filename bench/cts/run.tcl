@@ -38,14 +38,15 @@ foreach {side buffers} $sides {
     set ::env(WEFT_ROOT) $root
     set ::env(CTS_BUFFERS) $list
     set ::env(CTS_ROOT_BUFFER) $root_buffer
-    set target [file join $home $base 6_report.log]
+    set targets [list [file join $home $base 6_report.log] \
+        [file join $home results [dict get $settings platform] cts_bank base 6_final.gds]]
     set log [file join $work $side.log]
     set status [file join $work $side.status]
     file delete $status
     puts "cts: $side flow, clock buffers $list, root $root_buffer, log [file join build cts $side.log]"
     exec sh -c {log=$1; status=$2; shift 2; make "$@" >"$log" 2>&1; echo $? >"$status"} sh $log $status \
         -C [dict get $settings flow] DESIGN_CONFIG=[file join $bench config.mk] WORK_HOME=$home NUM_CORES=2 \
-        "LIB_FILES=[dict get $settings liberty] [dict get $settings weft_liberty]" $target &
+        "LIB_FILES=[dict get $settings liberty] [dict get $settings weft_liberty]" {*}$targets &
     dict set runs $side [dict create log $log home $home status $status]
 }
 
@@ -71,7 +72,7 @@ while {[llength $waiting] > 0} {
 foreach side [dict keys $runs] {
     set home [dict get $runs $side home]
     set results [file join $home results [dict get $settings platform] cts_bank base]
-    foreach name {6_final.v 6_final.spef 5_route.sdc} {
+    foreach name {6_final.v 6_final.spef 5_route.sdc 6_final.odb 6_final.gds} {
         if {![file exists [file join $results $name]]} {
             fail "the $side flow wrote no $name, see [dict get $runs $side log]"
         }
@@ -101,13 +102,29 @@ foreach side [dict keys $runs] {
     }
 }
 
+# Judge both routed blocks with signoff's routed check
+set judged {}
+foreach side [dict keys $runs] {
+    set judge [list signoff run signoff/cts.toml --only routed -D side=$side -D work=$work]
+    set json [file join $root build signoff cts-$side report.json]
+    file delete $json
+    puts "cts: [join $judge]"
+    catch {exec -ignorestderr sh -c {cd "$1" && shift && exec "$@"} sh $root {*}$judge \
+        >[file join $work signoff_$side.log] 2>@1}
+    try {
+        dict set judged $side [::weft::bench::cts::routed_items $json]
+    } on error message {
+        fail "$side: $message, see [file join $work signoff_$side.log]"
+    }
+}
+
 # Write the report
 set seconds [expr {[clock seconds] - $started}]
 set run [dict create command $command date [clock format $started -format "%Y-%m-%d %H:%M" ] \
     seconds $seconds platform [dict get $settings platform] liberty [dict get $settings liberty] \
     flow [dict get $settings flow]]
 try {
-    set text [::weft::bench::cts::report $run $figures]
+    set text [::weft::bench::cts::report $run $figures $judged]
 } on error message {
     fail $message
 }

@@ -486,7 +486,7 @@ BLOCK_LIBRARY=hs BLOCK_NETLIST=build/block/tree_hs.v BLOCK_OUT=build/block/hs \
 
 The weft run reads the sky130hs platform's technology LEF, RC rules and layer map, because its rows and tracks equal weft's, with `build/lib/weft.lef` and the TT Liberty. It stops if reading `weft.lef` gives any ODB warning or error. Its li1, met1 and met2 tracks come from the rule table in `tech/template.tcl`, and its met1 rails are the rule table's 0.59 um wide. TAP is the tap and end cell, and FILLX1 fills the gaps. The hd and hs runs take every setting from their own platforms, sky130hd and sky130hs. All three runs name the supply nets VPWR and VGND, floorplan at 40% utilisation, and draw the platform's met4 and met5 straps. The steps are floorplan, make_tracks, place_pins, tapcell, pdngen, global and detailed placement, filler_placement, global and detailed routing, and extract_parasitics with OpenRCX. The flow never buffers or resizes: it fails if the routed block holds any instance other than those of the tree, the taps and the fillers, or if any connection has changed. `block/fanout.sdc` holds the block's constraints: a 10 ns clock on CLK with a 0.1224745 ns input transition, 2 fF on every output, and propagated clocks.
 
-The tree has no register sinks, so the structural fan-out tree is the clock tree, and the flow does not run `clock_tree_synthesis`. OpenROAD 26Q2's clock tree synthesis crashes on all three trees inside `TritonCTS::separateMacroRegSinks`. The trigger is an inverter on a clock net whose output net has no instance load, for which `dbNet::get1stSignalInput` returns null before `getInst` is called on it: a netlist of one `CLK -> sky130_fd_sc_hd__inv_1 -> output port` crashes, and the same netlist with buf_1 completes. The options -sink_clustering_enable, -obstruction_aware and -repair_clock_nets crash the same way. With buffered leaves, buffer leaves or flip-flop leaves, CTS treats each four-load net as a tree of its own and adds 63 clock buffers, so the result is no longer the structural tree that the skew report measures. Only `-clk_nets CLK`, or skipping all 21 nets, leaves the tree unchanged, and both make CTS do nothing. Clock tree synthesis with register sinks, where weft's clock buffers are meant to be used, needs a block with registers, and the roadmap (`doc/roadmap.rst`) keeps it for the block.
+The tree has no register sinks, so the structural fan-out tree is the clock tree, and the flow does not run `clock_tree_synthesis`. OpenROAD 26Q2's clock tree synthesis crashes on all three trees inside `TritonCTS::separateMacroRegSinks`. The trigger is an inverter on a clock net whose output net has no instance load, for which `dbNet::get1stSignalInput` returns null before `getInst` is called on it: a netlist of one `CLK -> sky130_fd_sc_hd__inv_1 -> output port` crashes, and the same netlist with buf_1 completes. The options -sink_clustering_enable, -obstruction_aware and -repair_clock_nets crash the same way. With buffered leaves, buffer leaves or flip-flop leaves, CTS treats each four-load net as a tree of its own and adds 63 clock buffers, so the result is no longer the structural tree that the skew report measures. Only `-clk_nets CLK`, or skipping all 21 nets, leaves the tree unchanged, and both make CTS do nothing. Clock tree synthesis with register sinks, where weft's clock buffers are meant to be used, runs in the clock tree study below, on a register block of hs cells, and the roadmap (`doc/roadmap.rst`) keeps it for the fan-out block until weft has sequential cells.
 
 The run folder holds these files, and appears only when the run has finished with no routing violation. A failed run leaves `BLOCK_OUT.partial` behind.
 
@@ -553,6 +553,30 @@ The leaf skew changed as cells joined the tree. With the central cells only, the
 
 In the second simulation every arrival lay within 1.1% of OpenSTA's at both corners, with the order kept, and the simulated leaf skews lay within 0.91 ps of OpenSTA's. The duty-cycle distortion agrees less well: ngspice gives 14.5 ps at TT and 107.4 ps at SS, against OpenSTA's 5.6 and 92.2 ps, because the mean arrival after the falling CLK edge comes 9.1 ps earlier in ngspice at TT and 6.8 ps earlier at SS, while that after the rising edge comes 0.2 ps earlier at TT and 8.5 ps later at SS. The whole `bin/weft block` took 55 s.
 
+## Clock tree study
+
+The study shows weft's clock buffers where they are meant to be used: in a clock tree that OpenROAD's `clock_tree_synthesis` builds to the registers of an hs block. `bench/cts/bank.v` is a bank of 32 counters of 12 bits with 8 output registers, 392 flip-flops, synthesised by yosys against the sky130hs platform's TT Liberty. OpenROAD-flow-scripts places and routes it twice on sky130hs rows with the project's own configuration, `bench/cts/config.mk`: once with the tree built from CLKBUFX4 and CLKBUFX16 (CLKBUFX16 at the root), and once from sky130_fd_sc_hs__clkbuf_4 and clkbuf_16 as the reference. [Using weft cells in a flow](doc/flow.rst) explains each setting of that configuration, and `bench/cts/README.md` the command and its options. The study runs outside CI, after `make all`:
+
+```
+tclsh bench/cts/run.tcl
+```
+
+It writes `reports/cts.md`. On the run of 2026-12-21 06:28, 1281 s on an 8-core machine with each flow on two cores, the figures at TT were:
+
+| figure | weft | hs |
+|---|---|---|
+| clock tree cells | 90 CLKBUFX16 | 39 clkbuf_16 |
+| levels | 3 | 3 |
+| leaf skew, CLK rise / fall | 28.7 / 27.7 ps | 24.5 / 24.0 ps |
+| insertion delay, CLK rise / fall | 910.4 / 917.7 ps | 371.0 / 395.0 ps |
+| duty-cycle distortion | -7.3 ps | -24.0 ps |
+| worst setup slack at 4.0 ns | 1840.2 ps | 1867.3 ps |
+| detailed routing | 44 iterations, 930 s | 3 iterations, 87 s |
+
+clock_tree_synthesis placed no CLKBUFX4 and no dummy load. The weft tree's duty-cycle distortion is less than a third of the hs tree's, and its skew is 4 ps larger. Its insertion delay is 2.45 times the hs tree's, because CLKBUFX16's slower edge is 1.69 times that of the kit's clkbuf_16 (see Targets against the kit's clock buffers), and CTS used more than twice as many buffers. The routed blocks passed Magic's DRC and the kit's KLayout DRC in signoff's routed check (`signoff run signoff/cts.toml --only routed`), and the weft block's outer rows held no weft cell. signoff's routed LVS could not run, because the kit on this machine has no netlist of the hs cells.
+
+The weft block took 44 detailed routing iterations against the reference's 3. After each iteration from the 8th to the 42nd it still held two met1 spacing violations, and its interim reports from the 10th to the 40th list the same two, each a M1M2_PR via whose met1 pad lay 0.13 um from the VGND rail of a weft CLKBUFX16, short of m1.2's 0.14 um. The first met1 track clear of a rail lies 0.555 um from the rail's centre, and weft's 0.59 um rails leave 0.13 um to a via pad there, where the hs cells' 0.49 um rails leave 0.18 um. The test `rail-via-track` in `tests/template.test` states the case and stands in `tests/misses.txt`.
+
 ## Continuous integration
 
 `.ci/run` installs the Debian packages that it uses, checks that every EDA tool is on PATH and that `FLOW_HOME` holds the sky130hs and sky130hd platforms, and runs `make test` with an empty HOME. Each stage of `make test` prints its time. CI characterises the two CI corners only, TT 1.80 V 25 C and SS 1.60 V 100 C, each in one ngspice session with the models loaded once, and the unit tests run on one core beside the two sessions. The 21 corners' Liberty is not characterised in CI. `signoff run signoff/corners.toml` judges the committed files in `lib/corners/` against the cells that CI has just rebuilt, so `make corners` must be run, and its files committed, after every change to a cell or to the characterisation.
@@ -588,10 +612,10 @@ The 21-corner characterisation of `make corners` runs as many sessions at once a
 | `cells/CELL/` | committed views, the Verilog model among them |
 | `lib/` | the committed library: `weft.lef`, `weft.v` and `weft__CORNER.lib` at the CI corners, and in `lib/corners/` the Liberty of all 21 corners from `make corners` |
 | `block/` | the fan-out block's flow, its stream script, its constraints and its OpenSTA script |
-| `bench/` | the sizing bench, the delay benches on extracted netlists, the layout study, the characterisation benchmark, the Liberty comparison with the kit and the fan-out tree in SPICE |
+| `bench/` | the sizing bench, the delay benches on extracted netlists, the layout study, the characterisation benchmark, the Liberty comparison with the kit, the fan-out tree in SPICE and the clock tree study |
 | `reports/` | short generated reports, such as the layout study and the balance list |
-| `doc/` | the design review table and the roadmap |
-| `signoff/` | the sign-off configuration, its locked limits, and the pending list |
+| `doc/` | the design review table, the roadmap and the page on using weft cells in a flow |
+| `signoff/` | the sign-off configurations, their locked limits, and the pending list |
 | `tests/` | tcltest unit tests, run by `tclsh tests/all.tcl` |
 
 ## Corners

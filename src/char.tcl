@@ -44,9 +44,15 @@ namespace eval ::weft::char {
     # Output pin of each tie kind, which is measured for leakage alone
     variable ties [dict create tiehi HI tielo LO]
 
-    # A tie draws less than the operating point resolves, which is ngspice's default abstol,
-    # in A, since the deck leaves it as it is
-    variable current_resolution 1e-12
+    # Current tolerance of the ties' own operating point, in A, and the least supply current that
+    # it resolves. With the output open an extracted tie has no path from VPWR in the kit's models,
+    # and its supply current read 5.6e-17 to 1.1e-16 A at abstol 1e-12, 1e-15, 1e-18 and 1e-21
+    # alike, which is the round-off of the solution. The resolution lies about ten times above it.
+    variable tie_abstol 1e-17
+    variable current_resolution 1e-15
+
+    # ngspice's default abstol, which the timing tables run at
+    variable default_abstol 1e-12
 
     # Channel of the progress lines
     variable progress stdout
@@ -115,8 +121,8 @@ proc ::weft::char::tie_output {description} {
     expr {[dict exists $ties $kind] ? [dict get $ties $kind] : ""}
 }
 
-# Leakage of a tie in nW: a supply current within the resolution reads as none, and a tie that
-# returns more than that to its supply is refused
+# Leakage of a tie in nW: a supply current within the resolution of the ties' operating point
+# reads as none, and a tie that returns more than that to its supply is refused
 proc ::weft::char::tie_leakage {name power vdd} {
     variable current_resolution
     if {![string is double -strict $power] || ![string is double -strict $vdd] || $vdd <= 0} {
@@ -124,8 +130,8 @@ proc ::weft::char::tie_leakage {name power vdd} {
     }
     set floor [expr {$current_resolution * $vdd * 1e9}]
     if {$power <= -$floor} {
-        error [format "%s returns %.4g nW to its supply, past the %.4g nW that the operating point resolves" \
-            $name [expr {-$power}] $floor]
+        error [format "%s returns %.4g nW to its supply, past the %.4g nW (%g A at %g V) that the ties' operating point resolves" \
+            $name [expr {-$power}] $floor $current_resolution $vdd]
     }
     expr {$power < $floor ? 0 : $power}
 }
@@ -173,6 +179,8 @@ proc ::weft::char::session_ties {session} {
 proc ::weft::char::deck {session} {
     variable slews
     variable options
+    variable tie_abstol
+    variable default_abstol
     set cells [dict get $session cells]
     set ties [session_ties $session]
     set corner [dict get $session corner]
@@ -223,11 +231,21 @@ proc ::weft::char::deck {session} {
     lappend lines "" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
 
     # Leakage in each input state
-    set currents [lmap cell [concat $cells $ties] {format "i(%s)" [node vpwr [dict get $cell name]]}]
-    foreach {state level} {low 0 high 1} {
-        lappend lines "alterparam high=$level" "reset" "op" "wrdata leakage_$state [join $currents]"
+    if {[llength $cells]} {
+        set currents [lmap cell $cells {format "i(%s)" [node vpwr [dict get $cell name]]}]
+        foreach {state level} {low 0 high 1} {
+            lappend lines "alterparam high=$level" "reset" "op" "wrdata leakage_$state [join $currents]"
+        }
+        lappend lines "alterparam high=0"
     }
-    lappend lines "alterparam high=0"
+
+    # The ties draw far below the default abstol, so their operating point alone runs at a finer one.
+    # The tolerance goes back to the default before the tables, and every table point resets anyway.
+    if {[llength $ties]} {
+        set currents [lmap tie $ties {format "i(%s)" [node vpwr [dict get $tie name]]}]
+        lappend lines "reset" "option abstol=$tie_abstol" "op" "wrdata leakage_ties [join $currents]" \
+            "option abstol=$default_abstol"
+    }
 
     # One transient a table point
     foreach point [dict get $session points] {
@@ -312,11 +330,11 @@ proc ::weft::char::finish {folder channel output} {
     return [expr {$ended - $started}]
 }
 
-# Read the leakage power of each cell in one input state, in nW
-proc ::weft::char::leakage {folder cells state vdd} {
+# Read the leakage power of each cell from one operating point file, in nW; the file's first column
+# is the first node of the deck, the supply of the session's first cell or tie
+proc ::weft::char::leakage {folder cells file scale vdd} {
     set names [lmap cell $cells {format "i(%s)" [node vpwr [dict get $cell name]]}]
-    set scale [node vpwr [dict get [lindex $cells 0] name]]
-    set table [::weft::wave::read [file join $folder leakage_$state] $names $scale]
+    set table [::weft::wave::read [file join $folder $file] $names $scale]
     set result [dict create]
     foreach cell $cells name $names {
         set current [lindex [dict get $table $name] 0]
@@ -616,6 +634,7 @@ proc ::weft::char::run {sessions jobs} {
                 dict set result points [dict merge [dict get $before points] [dict get $result points]]
                 dict set result leakage_low [dict get $before leakage_low]
                 dict set result leakage_high [dict get $before leakage_high]
+                dict set result leakage_ties [dict get $before leakage_ties]
                 set seconds [expr {$seconds + [dict get $before seconds]}]
             }
             dict set result seconds $seconds
@@ -657,12 +676,21 @@ proc ::weft::char::collect {session folder} {
     set deck [file join $folder session.sp]
     set log [file join $folder session.log]
     set stretch [expr {[dict exists $session stretch] ? [dict get $session stretch] : 1}]
-    set supplied [concat $cells [session_ties $session]]
+    set ties [session_ties $session]
+    set scale [node vpwr [dict get [lindex [concat $cells $ties] 0] name]]
     set unsettled {}
     set first ""
     if {[catch {
-        set low [leakage $folder $supplied low $vdd]
-        set high [leakage $folder $supplied high $vdd]
+        set low [dict create]
+        set high [dict create]
+        set tied [dict create]
+        if {[llength $cells]} {
+            set low [leakage $folder $cells leakage_low $scale $vdd]
+            set high [leakage $folder $cells leakage_high $scale $vdd]
+        }
+        if {[llength $ties]} {
+            set tied [leakage $folder $ties leakage_ties $scale $vdd]
+        }
         set points [dict create]
         foreach point [dict get $session points] {
             if {[catch {measure $folder $cells $point $vdd $low $high $stretch} value options]} {
@@ -683,8 +711,8 @@ proc ::weft::char::collect {session folder} {
     if {[llength $unsettled]} {
         set first "$first (deck $deck, log $log)"
     }
-    dict create corner [dict get $session corner] leakage_low $low leakage_high $high points $points \
-        unsettled $unsettled settle_message $first
+    dict create corner [dict get $session corner] leakage_low $low leakage_high $high leakage_ties $tied \
+        points $points unsettled $unsettled settle_message $first
 }
 
 # Read a cell's area from its LEF, in um2
@@ -758,9 +786,9 @@ proc ::weft::char::groups {result cells {ties {}}} {
     set groups [dict create]
     foreach tie $ties {
         set name [dict get $tie name]
-        set leakage [tie_leakage $name [dict get $result leakage_low $name] [dict get $result corner vdd]]
-        dict set groups $name [::weft::liberty::tie_cell $name [dict get $tie output] [dict get $tie function] \
-            [dict get $tie area] $leakage]
+        set leakage [tie_leakage $name [dict get $result leakage_ties $name] [dict get $result corner vdd]]
+        dict set groups $name [::weft::liberty::tie_cell $name [dict get $tie kind] [dict get $tie output] \
+            [dict get $tie function] [dict get $tie area] $leakage]
     }
     foreach cell $cells {
         set name [dict get $cell name]
@@ -779,8 +807,8 @@ proc ::weft::char::groups {result cells {ties {}}} {
         set point [dict get $result points $capacitance_point $name]
         set capacitance [dict create rise [dict get $point rise_capacitance] fall [dict get $point fall_capacitance]]
         set leakage [dict create low [dict get $result leakage_low $name] high [dict get $result leakage_high $name]]
-        dict set groups $name [::weft::liberty::logic_cell $name [dict get $cell sense] [dict get $cell area] $slews \
-            [loads [dict get $cell drive]] $tables $leakage $capacitance]
+        dict set groups $name [::weft::liberty::logic_cell $name [dict get $cell kind] [dict get $cell sense] \
+            [dict get $cell area] $slews [loads [dict get $cell drive]] $tables $leakage $capacitance]
     }
     return $groups
 }
@@ -799,9 +827,11 @@ proc ::weft::char::main {names spec jobs {out ""}} {
         set sense [sense $description]
         set output [tie_output $description]
         if {$sense ne "none"} {
-            lappend cells [dict create name $name drive [dict get $description drive] area $area sense $sense]
+            lappend cells [dict create name $name kind [dict get $description kind] drive [dict get $description drive] \
+                area $area sense $sense]
         } elseif {$output ne ""} {
-            lappend ties [dict create name $name output $output function [dict get $description function] area $area]
+            lappend ties [dict create name $name kind [dict get $description kind] output $output \
+                function [dict get $description function] area $area]
         } else {
             lappend physical [list $name $area]
         }

@@ -6,6 +6,9 @@ namespace eval ::weft::liberty {
 
     # Function of Y for each timing sense of the arc from A
     variable functions [dict create negative (!A) positive A]
+
+    # Footprint of each cell kind, one a function, so that a resizer swaps only within a function
+    variable footprints [dict create inv weft_inv buf weft_buf clkbuf weft_clkbuf tiehi weft_tiehi tielo weft_tielo]
 }
 
 # Format a number for a table
@@ -100,6 +103,15 @@ proc ::weft::liberty::header {corner} {
     return $lines
 }
 
+# Footprint of a cell of the given kind
+proc ::weft::liberty::footprint {name kind} {
+    variable footprints
+    if {![dict exists $footprints $kind]} {
+        error "$name is of kind '$kind', which has no footprint (known: [join [dict keys $footprints] {, }])"
+    }
+    return [dict get $footprints $kind]
+}
+
 # Power and ground pins of every cell
 proc ::weft::liberty::pg_pins {} {
     list \
@@ -116,7 +128,10 @@ proc ::weft::liberty::physical_cell {name area} {
 }
 
 # Write a tie cell: an output of constant function "1" or "0", its leakage in nW, and no arc
-proc ::weft::liberty::tie_cell {name pin function area leakage} {
+proc ::weft::liberty::tie_cell {name kind pin function area leakage} {
+    if {$kind ni {tiehi tielo}} {
+        error "$name is of kind '$kind', expected tiehi or tielo"
+    }
     if {$function ni {0 1}} {
         error "$name has function '$function', expected 1 or 0"
     }
@@ -124,6 +139,7 @@ proc ::weft::liberty::tie_cell {name pin function area leakage} {
         error "$name has leakage '$leakage', which is not a number"
     }
     set lines [list "    cell (\"$name\") \{" "        area : [number $area];"]
+    lappend lines "        cell_footprint : \"[footprint $name $kind]\";"
     lappend lines "        cell_leakage_power : [number $leakage];"
     lappend lines {*}[pg_pins]
     lappend lines "        pin (\"$pin\") \{" "            direction : \"output\";" \
@@ -133,13 +149,17 @@ proc ::weft::liberty::tie_cell {name pin function area leakage} {
     return $lines
 }
 
-# Write a cell A to Y from its characterised tables; sense is negative (inverter) or positive (buffer)
+# Write a cell A to Y from its characterised tables; kind is inv, buf or clkbuf, and sense is
+# negative (inverter) or positive (buffer)
 #   tables: dict of 7 x 7 row lists by group name; leakage: {low NW high NW}; capacitance: {rise PF fall PF}
-proc ::weft::liberty::logic_cell {name sense area slews loads tables leakage capacitance} {
+proc ::weft::liberty::logic_cell {name kind sense area slews loads tables leakage capacitance} {
     variable max_transition
     variable functions
     if {![dict exists $functions $sense]} {
         error "$name has sense '$sense', expected negative or positive"
+    }
+    if {$kind ni {inv buf clkbuf}} {
+        error "$name is of kind '$kind', expected inv, buf or clkbuf"
     }
     set low [dict get $leakage low]
     set high [dict get $leakage high]
@@ -147,6 +167,7 @@ proc ::weft::liberty::logic_cell {name sense area slews loads tables leakage cap
     set fall [dict get $capacitance fall]
 
     set lines [list "    cell (\"$name\") \{" "        area : [number $area];"]
+    lappend lines "        cell_footprint : \"[footprint $name $kind]\";"
     lappend lines "        cell_leakage_power : [number [expr {($low + $high) / 2.0}]];"
     lappend lines "        leakage_power () \{" "            value : [number $high];" "            when : \"A\";" "        \}"
     lappend lines "        leakage_power () \{" "            value : [number $low];" "            when : \"!A\";" "        \}"

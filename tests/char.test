@@ -144,16 +144,16 @@ test char-buffer-3 {a buffer measured as an inverter finds its output at the sta
     session buffer-negative [list [dict replace [buffer BUFTEST $buffer_netlist] sense negative]] {{0 0}}
 } -returnCodes error -match glob -result "BUFTEST at slew 0.01* its starting rail, when the rising input's window ends*"
 
-test char-buffer-4 {the buffer's Liberty group is positive_unate with function A} -body {
+test char-buffer-4 {the buffer's Liberty group is positive_unate with function A and the buffer footprint} -body {
     set point [dict get $buffers points {1 5} BUFTEST]
     set result [dict create leakage_low [dict get $buffers leakage_low] leakage_high [dict get $buffers leakage_high]]
     foreach index [::weft::char::table_points] {
         dict set result points $index BUFTEST $point
     }
-    set text [join [dict get [::weft::char::groups $result [list [dict create name BUFTEST drive 4 sense positive area 5.0]]] BUFTEST] \n]
+    set text [join [dict get [::weft::char::groups $result [list [dict create name BUFTEST kind buf drive 4 sense positive area 5.0]]] BUFTEST] \n]
     list [regexp -all {timing_sense : "positive_unate";} $text] [regexp -all {function : "A";} $text] \
-        [regexp {negative_unate|!A\)} $text]
-} -result {1 1 0}
+        [regexp {negative_unate|!A\)} $text] [regexp -all -inline {cell_footprint : "[a-z_]+";} $text]
+} -result {1 1 0 {{cell_footprint : "weft_buf";}}}
 
 # Failures of a session name the deck and the log
 

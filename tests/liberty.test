@@ -31,7 +31,7 @@ proc tables {} {
 
 # Write a one-inverter library into a scratch file
 proc write_library {name tables} {
-    set cell [::weft::liberty::logic_cell INVX1 negative 6.3936 $::slews $::loads $tables \
+    set cell [::weft::liberty::logic_cell INVX1 inv negative 6.3936 $::slews $::loads $tables \
         {low 0.5 high 600} {rise 0.0032 fall 0.0031}]
     set path [file join [scratch liberty-$name] weft__tt_025C_1v80.lib]
     set handle [open $path w]
@@ -88,8 +88,8 @@ test liberty-write-6 {a table entry that is not a number fails} -body {
 
 # A buffer's group
 
-proc group {name sense} {
-    join [::weft::liberty::logic_cell $name $sense 5.0 $::slews $::loads [tables] \
+proc group {name sense {kind buf}} {
+    join [::weft::liberty::logic_cell $name $kind $sense 5.0 $::slews $::loads [tables] \
         {low 0.5 high 600} {rise 0.0032 fall 0.0031}] \n
 }
 
@@ -99,12 +99,65 @@ test liberty-buffer-1 {a buffer's group is positive_unate with function A} -body
 } -result {{timing_sense : "positive_unate";} {function : "A";}}
 
 test liberty-buffer-2 {apart from the name, sense and function a buffer's group is the inverter's} -body {
-    string map {BUFX2 INVX1 positive_unate negative_unate {function : "A";} {function : "(!A)";}} [group BUFX2 positive]
-} -result [group INVX1 negative]
+    string map {BUFX2 INVX1 positive_unate negative_unate {function : "A";} {function : "(!A)";} weft_buf weft_inv} \
+        [group BUFX2 positive]
+} -result [group INVX1 negative inv]
 
 test liberty-buffer-3 {an unknown sense is refused} -body {
     group BUFX2 non_unate
 } -returnCodes error -result "BUFX2 has sense 'non_unate', expected negative or positive"
+
+# Footprints, one a function
+
+# Footprint lines of a written group, and whether the first comes right after the area
+proc footprints {lines} {
+    set found [lsearch -all -inline -regexp $lines {cell_footprint}]
+    set area [lsearch -regexp $lines {^ +area : }]
+    list $found [string match "*cell_footprint*" [lindex $lines $area+1]]
+}
+
+test liberty-footprint-1 {inverters, buffers and clock buffers each carry their function's footprint once, after the area} -body {
+    lmap {name kind sense} {INVX1 inv negative BUFX2 buf positive CLKBUFX4 clkbuf positive} {
+        footprints [::weft::liberty::logic_cell $name $kind $sense 5.0 $::slews $::loads [tables] \
+            {low 0.5 high 600} {rise 0.0032 fall 0.0031}]
+    }
+} -result {{{{        cell_footprint : "weft_inv";}} 1} {{{        cell_footprint : "weft_buf";}} 1} {{{        cell_footprint : "weft_clkbuf";}} 1}}
+
+test liberty-footprint-2 {each tie carries its own footprint once, after the area} -body {
+    lmap {name kind pin function} {TIEHI tiehi HI 1 TIELO tielo LO 0} {
+        footprints [::weft::liberty::tie_cell $name $kind $pin $function 6.3936 0]
+    }
+} -result {{{{        cell_footprint : "weft_tiehi";}} 1} {{{        cell_footprint : "weft_tielo";}} 1}}
+
+test liberty-footprint-3 {TAP and FILLX1 carry no footprint} -body {
+    lmap {name area} {TAP 3.1968 FILLX1 1.5984} {
+        regexp -all {cell_footprint} [join [::weft::liberty::physical_cell $name $area] \n]
+    }
+} -result {0 0}
+
+test liberty-footprint-4 {the footprint follows the kind of each release cell's description} -body {
+    lmap name {INVX1 INVX2 INVX4 INVX8 BUFX2 BUFX8 CLKBUFX4 CLKBUFX16 TIEHI TIELO TAP FILLX1} {
+        set kind [dict get [::weft::cells::lookup $name] kind]
+        if {[catch {::weft::liberty::footprint $name $kind} footprint]} {
+            set footprint none
+        }
+        list $name $footprint
+    }
+} -result {{INVX1 weft_inv} {INVX2 weft_inv} {INVX4 weft_inv} {INVX8 weft_inv} {BUFX2 weft_buf} {BUFX8 weft_buf} {CLKBUFX4 weft_clkbuf} {CLKBUFX16 weft_clkbuf} {TIEHI weft_tiehi} {TIELO weft_tielo} {TAP none} {FILLX1 none}}
+
+test liberty-footprint-5 {a clock buffer written with the buffer's kind takes the buffer's footprint, whatever its name} -body {
+    regexp -inline {cell_footprint : "[a-z_]+";} [group CLKBUFX4 positive buf]
+} -result {{cell_footprint : "weft_buf";}}
+
+test liberty-footprint-6 {a kind without a footprint is refused} -body {
+    ::weft::liberty::footprint FILLX1 fill
+} -returnCodes error -result "FILLX1 is of kind 'fill', which has no footprint (known: inv, buf, clkbuf, tiehi, tielo)"
+
+test liberty-footprint-7 {a tie kind for a logic cell, a logic kind for a tie and an empty kind are refused} -body {
+    list [catch {group INVX1 negative tiehi} first] $first \
+        [catch {::weft::liberty::tie_cell TIEHI inv HI 1 6.3936 0} second] $second \
+        [catch {group BUFX2 positive {}} third] $third
+} -result {1 {INVX1 is of kind 'tiehi', expected inv, buf or clkbuf} 1 {TIEHI is of kind 'inv', expected tiehi or tielo} 1 {BUFX2 is of kind '', expected inv, buf or clkbuf}}
 
 test liberty-loads-1 {loads run in equal ratios from 0.5 fF to 0.18 pF per unit of drive} -body {
     set four [::weft::char::loads 4]

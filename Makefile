@@ -9,7 +9,9 @@ CI_CORNERS := tt_025C_1v80 ss_100C_1v60
 JOBS ?= $(shell nproc)
 VIEWS := sch sym spice cdl mag lef
 
-.PHONY: all lib views block block-views unit template signoff corners signoff-corners test clean corners-table
+PENDING ?= signoff/pending
+
+.PHONY: all lib views block block-views unit template signoff corners signoff-corners datasheets release test clean corners-table
 
 all: $(foreach cell,$(DRAWN),build/cells/$(cell)/$(cell).mag)
 
@@ -83,6 +85,26 @@ signoff: block
 	signoff run signoff/weft.toml
 	$(WEFT) balance -report
 
+# write the datasheets from the last sign-off into the committed doc/datasheets
+datasheets: all
+	$(WEFT) sheet $(DRAWN)
+	mkdir -p doc/datasheets
+	cp build/datasheets/* doc/datasheets/
+
+# Cut the release. Nothing may be pending, the 21 corners characterised afresh must equal the
+# committed ones, and both sign-offs must pass at the release bars before the bundle is written.
+release:
+	tclsh src/release.tcl pending $(PENDING)
+	$(MAKE) --no-print-directory block
+	$(WEFT) char $(DRAWN) -corners all -jobs $(JOBS) -out build/lib/corners
+	tclsh src/release.tcl same build/lib/corners lib/corners
+	signoff run signoff/weft.toml --release 2>&1 | tee build/release_weft.log
+	tail -n 1 build/release_weft.log | grep -q '^SIGNOFF PASS'
+	$(WEFT) sheet $(DRAWN)
+	signoff run signoff/corners.toml --release 2>&1 | tee build/release_corners.log
+	tail -n 1 build/release_corners.log | grep -q '^SIGNOFF PASS'
+	tclsh src/release.tcl bundle build/release
+
 # characterise at all 21 corners of the thesis's table into the committed lib/corners
 corners: all
 	$(WEFT) char $(DRAWN) -corners all -jobs $(JOBS) -out build/lib/corners
@@ -93,6 +115,7 @@ corners: all
 signoff-corners: block
 	mkdir -p build/lib/corners
 	cp lib/corners/weft__*.lib build/lib/corners/
+	$(WEFT) sheet $(DRAWN)
 	signoff run signoff/corners.toml
 
 # Time each stage so that CI's log shows where the minutes go. The unit tests take one core beside
@@ -115,6 +138,8 @@ test:
 	echo "time: block $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); signoff run signoff/weft.toml; $(WEFT) balance -report; \
 	echo "time: signoff run $$(( $$(date +%s) - start )) s"
+	@set -e; start=$$(date +%s); $(WEFT) sheet $(DRAWN); \
+	echo "time: datasheets $$(( $$(date +%s) - start )) s"
 	@set -e; start=$$(date +%s); mkdir -p build/lib/corners; cp lib/corners/weft__*.lib build/lib/corners/; \
 	signoff run signoff/corners.toml; \
 	echo "time: signoff run at 21 corners, on the committed Liberty, $$(( $$(date +%s) - start )) s"

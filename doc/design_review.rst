@@ -237,9 +237,9 @@ found these cases.
        it.
      - High
      - weft cells stay out of an hs design's outermost rows: the weft9t rows
-       there are removed after ``initialize_floorplan``. The README and the
-       user's page on flows (`Using weft cells in a flow <flow.rst>`_) say
-       so.
+       there are removed after ``initialize_floorplan``. The README, the
+       template notes (`Template <template.md>`_) and the user's page on
+       flows (`Using weft cells in a flow <flow.rst>`_) say so.
      - Built: ``bench/cts/rows.tcl`` removes the rows in the clock tree
        study's block, and signoff's routed check runs Magic's and the kit's
        KLayout DRC on that block (reports/cts.md).

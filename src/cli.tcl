@@ -30,6 +30,9 @@ namespace eval ::weft::cli {
   weft block CELL ... [-out DIR] [-jobs N]   fan-out tree of the drawn cells on weft, hd and hs,
                                             placed, routed and timed, with the skew report, into DIR
                                             (default build/block)
+  weft sheet CELL ... [-out DIR] [-lib DIR] datasheet of each cell, its pictures and plot, and the
+                                            index README.md into DIR (default build/datasheets),
+                                            from the Liberty and LEF in DIR of -lib (default lib)
   options of gen: -kit NAME (default: $PDK, else sky130A)}
 }
 
@@ -80,6 +83,9 @@ proc ::weft::cli::dispatch {argv} {
         }
         block {
             block {*}$rest
+        }
+        sheet {
+            sheet {*}$rest
         }
         help - -h - --help {
             puts $usage
@@ -345,4 +351,42 @@ proc ::weft::cli::block {args} {
         fail $message
     }
     ::weft::block::main $names [file normalize $out] $jobs
+}
+
+# Write datasheets after reading the options
+proc ::weft::cli::sheet {args} {
+    variable usage
+    set out [::weft::env::path build datasheets]
+    set lib_dir [::weft::env::path lib]
+    set names {}
+    for {set i 0} {$i < [llength $args]} {incr i} {
+        set word [lindex $args $i]
+        switch -- $word {
+            -out - -lib {
+                incr i
+                if {$i >= [llength $args]} {
+                    fail "$word needs a folder\n$usage"
+                }
+                set [dict get {-out out -lib lib_dir} $word] [lindex $args $i]
+            }
+            default {
+                if {[string index $word 0] eq "-"} {
+                    fail "unknown option '$word' of sheet\n$usage"
+                }
+                if {$word ni $names} {
+                    lappend names $word
+                }
+            }
+        }
+    }
+    if {![llength $names]} {
+        fail "sheet needs at least one cell name\n$usage"
+    }
+    if {![file isdirectory $lib_dir]} {
+        fail "-lib names $lib_dir, which is not a folder"
+    }
+    if {[file exists $out] && ![file isdirectory $out]} {
+        fail "-out names $out, which is not a folder"
+    }
+    ::weft::sheet::main $names [file normalize $out] [file normalize $lib_dir]
 }

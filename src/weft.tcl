@@ -28,6 +28,7 @@ foreach file {
     src/path.tcl
     src/skew.tcl
     src/kit.tcl
+    src/sheet.tcl
     src/cli.tcl
 } {
     source [file join $::weft_root $file]

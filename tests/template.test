@@ -215,12 +215,12 @@ test unit-fills-bands {the unit's P finger fills the P band and its N finger fit
         [expr {[dict get $unit wn] >= [r min_width]}]
 } -result {1 1 1}
 
-test readme-table {the README's template table equals the rule table} -body {
-    set handle [open [file join $::test_root README.md] r]
+test template-page-table {the template page's rule table equals the rule table} -body {
+    set handle [open [file join $::test_root doc template.md] r]
     set text [read $handle]
     close $handle
-    if {![regexp {## Template\n(.*?)\n## } $text -> text]} {
-        error "README.md has no Template section"
+    if {![regexp {^# Template\n} $text]} {
+        error "doc/template.md does not begin with its Template title"
     }
     set table [dict create]
     foreach {-> key value} [regexp -all -inline -line {^\| `([a-z0-9_]+)` \| ([^|]+?) \|} $text] {
@@ -237,7 +237,7 @@ test readme-table {the README's template table equals the rule table} -body {
             set shown [expr {round($microns * 1000)}]
         }
         if {$shown ne $value} {
-            lappend differ "$key: README $shown, table $value"
+            lappend differ "$key: template page $shown, table $value"
         }
     }
     dict for {key value} $table {

@@ -1,0 +1,2 @@
+library ("weft__ff_n40C_1v95") {
+}

@@ -1,0 +1,2 @@
+library ("weft__ss_100C_1v60") {
+}

@@ -1,0 +1,2 @@
+library ("weft__tt_025C_1v80") {
+}

@@ -66,7 +66,7 @@ The energy per cycle is the energy drawn from VPWR while the input rises and fal
 
 This sum means the same in both libraries, although the two split the load's energy between the edges differently:
 
-- weft's characteriser takes the whole of C VDD^2 off the edge on which the output rises, where the supply charges the load, and nothing off the falling edge (weft README, section Characterisation). Along the row at 0.1224745 ns of INVX1's and CLKBUFX4's tables, at TT and SS, `rise_power` and `fall_power` change by less than 0.004 pJ for each pF of load.
+- weft's characteriser takes the whole of C VDD^2 off the edge on which the output rises, where the supply charges the load, and nothing off the falling edge (section Characterisation of doc/characterisation.md). Along the row at 0.1224745 ns of INVX1's and CLKBUFX4's tables, at TT and SS, `rise_power` and `fall_power` change by less than 0.004 pJ for each pF of load.
 - The kit's libraries take half of C VDD^2 off each edge, and they set `switching_power_split_model`. Along the row at 0.1224745 ns of `sky130_fd_sc_hd__inv_1` at TT, `rise_power` grows by 1.60 pJ and `fall_power` falls by 1.62 pJ for each pF of load, against VDD^2/2 = 1.62 pJ/pF. At SS the slopes are 1.27 and 1.28, against 1.28.
 
 The two edges together therefore lack exactly C VDD^2 in both libraries, and adding it back gives the supply's energy for the whole cycle. The rise and fall energies alone are not comparable between the libraries, so the table gives only their sum. Note that the kit's `rise_power` grows about 1% more slowly than VDD^2/2 with the load, so the kit's sum drops at large loads (`sky130_fd_sc_hd__inv_1` at TT from 5.6 fJ at 25 fF to 3.5 fJ at 181 fF). At 10 fF the shortfall is below 0.2 fJ.

@@ -38,7 +38,7 @@ The table below is the output of `tclsh bench/sizing/run.tcl` on the current dec
 | 3.1 | 59.13 | 53.62 | -5.51 |
 | 3.2 | 60.11 | 53.52 | -6.59 |
 
-On schematic devices, rise and fall delay are equal at P/N 2.591. The split of 1.82 um at that ratio, N 0.505 um and P 1.315 um, needs more P than the 1.215 um P band holds, so the bench's unit is P 1.215 um and N 0.470 um. The unit in `tech/sizing.tcl` comes instead from the same fanout-of-4 circuit on RC-extracted layouts, in the layout study (`bench/layout/study.tcl`), which finds P/N 2.646 with the P finger at its whole band, so N 0.460 um and P 1.215 um. This bench stays as the quick pre-layout estimate, and it no longer writes the sizing table. Clock buffers are sized by a separate study on extracted layouts, `clkbuf.tcl`, which the main README describes under Clock buffer sizing. It runs one drive at a time (`-drive 4` or `-drive 16`) and ranks the candidates by their energy per cycle among those whose worst_pct is within 9% and whose operating_pct is within 2%. Its arithmetic (the coarse grids, the score, the energy, the choice, the neighbours of a point and the rewrite of the sizing table and of the report) is in `clkbuf_study.tcl`, and `tests/clkbuf_study.test` covers it. Buffers are sized by `buf.tcl`, which the main README describes under Buffer sizing, with its arithmetic and deck in `buf_study.tcl` and its tests in `tests/buf_study.test`. Both studies share `runner.tcl`, which writes the corner header, sets up a folder for each candidate, extracts it with `signoff extract`, runs the candidates through `xargs`, reads their results, runs the balance bench at the CI corners and rewrites one entry of the sizing table. The energy figures themselves are in `src/energy.tcl`, with their tests in `tests/energy.test`.
+On schematic devices, rise and fall delay are equal at P/N 2.591. The split of 1.82 um at that ratio, N 0.505 um and P 1.315 um, needs more P than the 1.215 um P band holds, so the bench's unit is P 1.215 um and N 0.470 um. The unit in `tech/sizing.tcl` comes instead from the same fanout-of-4 circuit on RC-extracted layouts, in the layout study (`bench/layout/study.tcl`), which finds P/N 2.646 with the P finger at its whole band, so N 0.460 um and P 1.215 um. This bench stays as the quick pre-layout estimate, and it no longer writes the sizing table. Clock buffers are sized by a separate study on extracted layouts, `clkbuf.tcl`, which the Clock buffer sizing section of doc/sizing.md describes. It runs one drive at a time (`-drive 4` or `-drive 16`) and ranks the candidates by their energy per cycle among those whose worst_pct is within 9% and whose operating_pct is within 2%. Its arithmetic (the coarse grids, the score, the energy, the choice, the neighbours of a point and the rewrite of the sizing table and of the report) is in `clkbuf_study.tcl`, and `tests/clkbuf_study.test` covers it. Buffers are sized by `buf.tcl`, which the Buffer sizing section of doc/sizing.md describes, with its arithmetic and deck in `buf_study.tcl` and its tests in `tests/buf_study.test`. Both studies share `runner.tcl`, which writes the corner header, sets up a folder for each candidate, extracts it with `signoff extract`, runs the candidates through `xargs`, reads their results, runs the balance bench at the CI corners and rewrites one entry of the sizing table. The energy figures themselves are in `src/energy.tcl`, with their tests in `tests/energy.test`.
 
 ## First-stage switching point
 

@@ -1,0 +1,398 @@
+#!/usr/bin/env tclsh
+# Characterisation timing bench
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root src weft.tcl]
+source [file join $root bench char timing_split.tcl]
+set usage "usage: tclsh bench/char/timing.tcl ?-corner NAME? ?-cells LIST? ?-points LIST? ?-out DIR?"
+set origin "bench/char/timing.tcl"
+
+proc fail {message} {
+    puts stderr "timing: $message"
+    exit 1
+}
+
+proc progress {line} {
+    puts $line
+    flush stdout
+}
+
+# Read the options
+set given [dict create]
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    set word [lindex $argv $i]
+    if {$word ni {-corner -cells -points -out}} {
+        fail "unknown option '$word'\n$usage"
+    }
+    if {[dict exists $given $word]} {
+        fail "$word is given twice\n$usage"
+    }
+    incr i
+    if {$i >= [llength $argv]} {
+        fail "$word needs a value\n$usage"
+    }
+    dict set given $word [lindex $argv $i]
+}
+set corner_name [expr {[dict exists $given -corner] ? [dict get $given -corner] : "tt_025C_1v80"}]
+set cell_words [expr {[dict exists $given -cells] ? [dict get $given -cells] : "INVX1 INVX2 INVX4 INVX8 BUFX2 BUFX8 CLKBUFX4 CLKBUFX16 TIEHI TIELO"}]
+set out [file normalize [expr {[dict exists $given -out] ? [dict get $given -out] : [file join $root build bench char_timing]}]]
+
+# Take one corner by its name alone
+if {![regexp {^[A-Za-z0-9_]+$} $corner_name] || $corner_name in {ci all}} {
+    fail "-corner takes one corner name, got '$corner_name'"
+}
+if {[catch {::weft::corners::select $corner_name} corners]} {
+    fail $corners
+}
+set corner [lindex $corners 0]
+
+# Describe each cell as weft char does; only cells with transistors run
+set cells {}
+set ties {}
+set names {}
+foreach name [split [string trim $cell_words] ", "] {
+    if {$name eq ""} {
+        continue
+    }
+    if {$name in $names} {
+        fail "-cells names $name twice"
+    }
+    if {[catch {::weft::cells::lookup $name} description]} {
+        fail $description
+    }
+    if {[catch {::weft::char::area $name} message]} {
+        fail $message
+    }
+    set sense [::weft::char::sense $description]
+    set output [::weft::char::tie_output $description]
+    if {$sense ne "none"} {
+        lappend cells [dict create name $name kind [dict get $description kind] drive [dict get $description drive] sense $sense]
+    } elseif {$output ne ""} {
+        lappend ties [dict create name $name kind [dict get $description kind] output $output]
+    } else {
+        fail "$name has no transistors, so weft char does not simulate it"
+    }
+    lappend names $name
+}
+if {![llength $names]} {
+    fail "-cells names no cell"
+}
+if {![llength $cells]} {
+    fail "-cells names no cell with timing, so the session would run no transient"
+}
+
+# Points are slew and load indices, written S,L and separated by spaces
+if {[dict exists $given -points]} {
+    set points {}
+    foreach word [split [string trim [dict get $given -points]]] {
+        if {$word eq ""} {
+            continue
+        }
+        if {![regexp {^([0-6]),([0-6])$} $word -> slew load]} {
+            fail "-points takes slew and load indices 0 to 6 written S,L, got '$word'"
+        }
+        if {[list $slew $load] in $points} {
+            fail "-points names $word twice"
+        }
+        lappend points [list $slew $load]
+    }
+    if {![llength $points]} {
+        fail "-points names no point"
+    }
+    set sample $points
+} else {
+    set points [::weft::char::table_points]
+    set sample [lmap index {0 1 2 3 4 5 6} {list $index $index}]
+}
+
+# Tools and models must be at hand before anything is written
+foreach tool {ngspice signoff} {
+    if {[auto_execok $tool] eq ""} {
+        fail "$tool is not on PATH"
+    }
+}
+if {[catch {::weft::models::cards [dict get $corner process] [dict get $corner temp]} message]} {
+    fail $message
+}
+if {[file exists $out] && ![file isdirectory $out]} {
+    fail "$out is not a folder"
+}
+
+set report_path [file join $out $corner_name.md]
+set work [file join $out $corner_name]
+file delete -force $report_path $work
+set command [join [concat tclsh bench/char/timing.tcl [lmap word $argv {expr {[regexp {\s} $word] ? "\"$word\"" : $word}}]]]
+set hertz [exec getconf CLK_TCK]
+set started [clock seconds]
+set load_before [lrange [::weft::views::read_file /proc/loadavg] 0 2]
+
+# Write a session's deck with its marks and run ngspice on it, one thread, in a fresh folder
+proc simulate {folder session} {
+    global origin
+    file delete -force $folder
+    file mkdir $folder
+    set deck [::weft::bench::timing::instrument [::weft::char::deck $session]]
+    ::weft::char::write_file [file join $folder session.sp] $deck
+    ::weft::char::write_file [file join $folder timing.sh] \
+        [string map [list @HERTZ@ $::hertz] $::weft::bench::timing::mark_script]
+    ::weft::char::write_file [file join $folder .spiceinit] \
+        "* Generated by $origin\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+    # The shell adds the processor time of ngspice and its children to weft char's own wrapper
+    set here [pwd]
+    cd $folder
+    try {
+        set channel [open [list | sh -c {start=$(date +%s.%N); ngspice -b -o session.log session.sp;\
+            code=$?; times; echo "ngspice exit $code $start $(date +%s.%N)"} 2>@1] r]
+    } finally {
+        cd $here
+    }
+    set output [read $channel]
+    set seconds [::weft::char::finish $folder $channel $output]
+
+    set marks [::weft::bench::timing::parse [::weft::views::read_file [file join $folder session.log]]]
+    set split [::weft::bench::timing::split_session $marks [dict get $session points]]
+    dict set split seconds $seconds
+    dict set split counted [::weft::bench::timing::children $output]
+    return $split
+}
+
+# Measure a finished session in a process of its own, as weft char does
+proc measure {folder session} {
+    set session_file [file join $folder measure_session.txt]
+    set result_file [file join $folder measure_result.txt]
+    ::weft::char::write_file $session_file [dict set session folder $folder]
+    set began [clock milliseconds]
+    set status [catch {exec sh -c {"$0" "$1" "$2" "$3"; code=$?; times; exit $code} \
+        [info nameofexecutable] [file join $::weft_root src collect.tcl] $session_file $result_file 2>@1} output]
+    set wall [expr {([clock milliseconds] - $began) / 1000.0}]
+    if {$status} {
+        error "measuring $folder failed: $output"
+    }
+    set outcome [::weft::views::read_file $result_file]
+    if {[catch {lindex $outcome 0} kind] || $kind ni {ok error}} {
+        error "measuring $folder wrote a garbled result"
+    }
+    if {$kind eq "error"} {
+        error [lindex $outcome 2]
+    }
+    dict create result [lindex $outcome 1] cpu [::weft::bench::timing::children $output] wall $wall
+}
+
+# Processor time of a split outside its transients
+proc rest {split} {
+    expr {[dict get $split load cpu] + [dict get $split operating cpu] + [dict get $split sums setup cpu]
+        + [dict get $split sums write cpu]}
+}
+
+# Check a simulated session against its second measurements, keeping each line
+proc check_simulated {what split} {
+    global checks
+    set sums [dict get $split sums]
+    lappend checks [::weft::bench::timing::check_processor $what [dict get $split last cpu] [dict get $split counted]]
+    lappend checks [::weft::bench::timing::check_wall $what [dict get $split last wall] [dict get $split seconds]]
+    lappend checks [::weft::bench::timing::check_transients $what [dict get $sums ngspice_transient] [dict get $sums transient wall] \
+        [dict size [dict get $split points]]]
+    lappend checks [::weft::bench::timing::check_share "$what, loading" [dict get $split load cpu] [dict get $split load wall]]
+    set count [dict size [dict get $split points]]
+    lappend checks [::weft::bench::timing::check_share "$what, transients" [dict get $sums transient cpu] \
+        [dict get $sums transient wall] $count]
+    lappend checks [::weft::bench::timing::check_session $what [dict get $sums transient cpu] [rest $split] \
+        [dict get $split seconds] [expr {3 * $count + 2}]]
+}
+
+set checks {}
+set log {}
+proc session_line {line} {
+    global log
+    lappend log $line
+    progress $line
+}
+
+if {[catch {
+    # Extract the cells as weft char does
+    progress "timing: extracting [join $names {, }]"
+    set netlists [::weft::char::extract $names]
+    set cells [lmap cell $cells {dict set cell netlist [dict get $netlists [dict get $cell name]]}]
+    set ties [lmap tie $ties {dict set tie netlist [dict get $netlists [dict get $tie name]]}]
+
+    # All cells together, and the points that did not settle again with a longer window
+    set passes {}
+    set stretch 1
+    set pass_points $points
+    while 1 {
+        set folder [file join $work all_$stretch]
+        set session [dict create corner $corner cells $cells ties $ties points $pass_points fixed 0 \
+            stretch $stretch origin $origin]
+        set split [simulate $folder $session]
+        session_line [format "weft: corner %s simulated, %d transients in %.1f s" \
+            $corner_name [llength $pass_points] [dict get $split seconds]]
+        check_simulated "all cells, settling x$stretch" $split
+
+        set measured [measure $folder $session]
+        lappend checks [::weft::bench::timing::check_share "all cells, settling x$stretch, measuring" \
+            [dict get $measured cpu] [dict get $measured wall]]
+        lappend passes [dict create stretch $stretch points $pass_points split $split measured $measured]
+        set unsettled [dict get $measured result unsettled]
+        if {![llength $unsettled]} {
+            session_line [format "weft: corner %s measured in %.1f s" $corner_name [dict get $measured wall]]
+            break
+        }
+        if {$stretch >= (1 << $::weft::char::settle_retries)} {
+            error [dict get $measured result settle_message]
+        }
+        session_line "weft: corner $corner_name: [llength $unsettled] points did not settle; running them again with [expr {2 * $stretch}] times the settling time"
+        set stretch [expr {2 * $stretch}]
+        set pass_points $unsettled
+    }
+    set first [dict get [lindex $passes 0] split]
+
+    # Each cell alone at the sample points
+    set alone [dict create]
+    foreach entry [concat $cells $ties] {
+        set name [dict get $entry name]
+        set own_cells [expr {$entry in $cells ? [list $entry] : {}}]
+        set own_ties [expr {$entry in $ties ? [list $entry] : {}}]
+        set session [dict create corner $corner cells $own_cells ties $own_ties points $sample fixed 0 \
+            stretch 1 origin $origin]
+        set split [simulate [file join $work alone_$name] $session]
+        progress [format "timing: %s alone, %d transients in %.1f s" $name [llength $sample] [dict get $split seconds]]
+        check_simulated "$name alone" $split
+        foreach point $sample {
+            dict set alone $name $point [dict get $split points $point transient cpu]
+        }
+    }
+    set together [dict create]
+    foreach point $sample {
+        dict set together $point [dict get $first points $point transient cpu]
+    }
+    set shares [::weft::bench::timing::shares $alone $together]
+    set costliest [::weft::bench::timing::costliest $shares]
+} message]} {
+    fail $message
+}
+
+# Seconds to two places
+proc seconds {value} {
+    format %.2f $value
+}
+
+# Write the report
+set lines {}
+lappend lines "# Characterisation timing at $corner_name" ""
+lappend lines "Written by `$command`, started [clock format $started -format {%Y-%m-%d %H:%M:%S} -gmt 1] UTC on [info hostname]\
+    ([exec getconf _NPROCESSORS_ONLN] processors, load average $load_before at the start and\
+    [lrange [::weft::views::read_file /proc/loadavg] 0 2] at the end). Processor times are ngspice's user and\
+    system time from the kernel, read at each mark. Wall times are ngspice's `rusage totalcputime`,\
+    which this build counts as [dict get $first clock] time." ""
+lappend lines "## Session log" "" "```" {*}$log "```" ""
+
+# Totals, one column a pass
+lappend lines "## Totals" ""
+set header "| step (processor s) |"
+set rule "|---|"
+foreach pass $passes {
+    append header " settling x[dict get $pass stretch] |"
+    append rule "---|"
+}
+append header " all |"
+append rule "---|"
+lappend lines $header $rule
+set rows {
+    points {llength [dict get $pass points]} %d
+    {loading models and netlists} {dict get $pass split load cpu} %.2f
+    {operating points} {dict get $pass split operating cpu} %.2f
+    {setup of points (alterparam, reset)} {dict get $pass split sums setup cpu} %.2f
+    transients {dict get $pass split sums transient cpu} %.2f
+    {writing waveforms} {dict get $pass split sums write cpu} %.2f
+    {ngspice exit and marks} {expr {[dict get $pass split counted] - [dict get $pass split last cpu]}} %.2f
+    {ngspice in all, by the shell's times} {dict get $pass split counted} %.2f
+    {session wall time, progress line} {dict get $pass split seconds} %.2f
+    measuring {dict get $pass measured cpu} %.2f
+    {measuring wall time} {dict get $pass measured wall} %.2f
+}
+foreach {label script form} $rows {
+    set line "| $label |"
+    set sum 0
+    foreach pass $passes {
+        set value [eval $script]
+        set sum [expr {$sum + $value}]
+        append line " [format $form $value] |"
+    }
+    append line " [format $form $sum] |"
+    lappend lines $line
+}
+lappend lines ""
+
+# Every point of every pass
+lappend lines "## Per point" ""
+lappend lines "| pass | slew (ns) | load index | window (ns) | largest step (ps) | setup (s) | transient (s) | write (s) | transient wall (s) | ngspice transient (s) | timepoints | rejected | iterations |"
+lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+set transient_range {}
+foreach pass $passes {
+    set stretch [dict get $pass stretch]
+    foreach point [dict get $pass points] {
+        lassign $point slew_index load_index
+        set slew [lindex $::weft::char::slews $slew_index]
+        set time [::weft::char::timing $slew [expr {$load_index / 6.0}] $stretch]
+        set step [::weft::char::step [dict get $time ramp] 0]
+        set row [dict get $pass split points $point]
+        lappend lines [format "| %d | %.4g | %d | %.3f | %.3g | %.2f | %.2f | %.2f | %.2f | %.2f | %d | %d | %d |" \
+            $stretch $slew $load_index [expr {[dict get $time end] + 0.05}] $step \
+            [dict get $row setup cpu] [dict get $row transient cpu] [dict get $row write cpu] \
+            [dict get $row transient wall] [dict get $row ngspice_transient] \
+            [dict get $row timepoints] [dict get $row rejected] [dict get $row iterations]]
+        if {$stretch == 1} {
+            lappend transient_range [dict get $row transient cpu]
+        }
+    }
+}
+lappend lines ""
+set transient_range [lsort -real $transient_range]
+
+# Each cell alone at the sample points
+lappend lines "## Per cell" ""
+set header "| cell |"
+set rule "|---|"
+foreach point $sample {
+    append header " [join $point ,] |"
+    append rule "---|"
+}
+append header " sum (s) | share of all cells |"
+append rule "---|---|"
+lappend lines $header $rule
+set alone_sum 0.0
+set together_sum 0.0
+foreach point $sample {
+    set together_sum [expr {$together_sum + [dict get $together $point]}]
+}
+dict for {name times} $alone {
+    set line "| $name |"
+    set sum 0.0
+    foreach point $sample {
+        append line " [seconds [dict get $times $point]] |"
+        set sum [expr {$sum + [dict get $times $point]}]
+    }
+    set alone_sum [expr {$alone_sum + $sum}]
+    append line [format " %.2f | %.1f%% |" $sum [expr {100.0 * [dict get $shares $name]}]]
+    lappend lines $line
+}
+set line "| all cells together |"
+foreach point $sample {
+    append line " [seconds [dict get $together $point]] |"
+}
+append line [format " %.2f | 100.0%% |" $together_sum]
+lappend lines $line
+lappend lines [format "| sum of the cells alone |%s %.2f | %.1f%% |" [string repeat " |" [llength $sample]] \
+    $alone_sum [expr {100.0 * $alone_sum / $together_sum}]]
+lappend lines "" "The costliest cell alone is $costliest, at [format %.1f%% [expr {100.0 * [dict get $shares $costliest]}]] of the all-cell transients at the sample points.\
+    A transient of the first pass takes [seconds [lindex $transient_range 0]] s to [seconds [lindex $transient_range end]] s of processor time." ""
+
+lappend lines "## Checks" "" {*}[lmap check $checks {string cat "- " $check}] ""
+
+set text [join $lines \n]
+file mkdir $out
+::weft::char::write_file $report_path $text
+puts ""
+puts -nonewline $text
+progress "timing: wrote [::weft::views::relative $report_path]"

@@ -89,3 +89,173 @@ The script stops with a message on stderr and exit status 1, and prints or write
 - the folder of the `-write` file does not exist.
 
 `tests/compare.test` holds the tests of this script, on small libraries of their own in `tests/cases/compare`, and `tests/libtable.test` those of the table reader.
+
+## Timing a characterisation session
+
+`timing.tcl` runs one corner session of `weft char` and splits its processor time between loading the models and netlists, the operating points, and each table point's setup (`alterparam` and `reset`), transient and `wrdata`. It then measures the session's waveforms and runs the points that did not settle again, both as `weft char` does. Finally it runs each cell alone at a sample of points and sets each cell's transients beside those of all cells together at the same points.
+
+The deck is the one that `weft char` writes, with marks added to its `.control` block: one after loading, one after the operating points, and one before and after each `tran` line and each point's `wrdata`. A mark echoes its name, prints ngspice's `rusage totalcputime`, and runs a short shell script (`timing.sh`, which the bench writes into the session folder) that reads ngspice's user and system time from `/proc` in clock ticks. After a transient the mark also prints ngspice's own statistics of the run: its transient analysis time, timepoints, rejected timepoints and iterations. The processor time of a step is the difference of two marks' readings.
+
+Note that the ngspice 45 of this machine counts no processor time in `rusage`. Both `rusage cputime` and `rusage totalcputime` print an elapsed time ("Total elapsed time (seconds)"), and a `shell sleep 2` between two calls added 2.004 s. The bench therefore takes processor time from the kernel and uses ngspice's figure as the wall time of each step. A mark's script costs some milliseconds of wall time in a shell of its own, which does not count in ngspice's processor time.
+
+### Running the bench
+
+From the top of the repository, run:
+
+```
+tclsh bench/char/timing.tcl
+tclsh bench/char/timing.tcl -corner ss_100C_1v60 -cells INVX1,CLKBUFX16 -points "0,0 3,3 6,6"
+```
+
+| argument | meaning | default |
+|---|---|---|
+| `-corner NAME` | one corner of the corner table | `tt_025C_1v80` |
+| `-cells LIST` | cells with timing and tie cells, separated by commas or spaces | INVX1, INVX2, INVX4, INVX8, BUFX2, BUFX8, CLKBUFX4, CLKBUFX16, TIEHI and TIELO |
+| `-points LIST` | table points as slew and load indices from 0 to 6, written `S,L` and separated by spaces, which the session and the runs of each cell alone both take | all 49 points for the session, and the 7 points of the diagonal for the cells alone |
+| `-out DIR` | folder of the report and the sessions | `build/bench/char_timing` |
+
+The bench extracts the cells with `signoff extract`, as `weft char` does, and runs one ngspice process at a time on one thread. Each session runs in a folder of its own under `DIR/CORNER/`: `all_1` for the first pass, `all_2` and `all_4` for the points that run again with two and four times the settling time, and `alone_CELL` for each cell alone. It prints the progress lines of `weft char` for the session of all cells (`weft: corner CORNER simulated, N transients in T s` and the rest), one line for each cell alone, and then the report, which it also writes to `DIR/CORNER.md`.
+
+The report holds three tables, all in processor seconds unless a row or column says otherwise:
+
+| table | rows |
+|---|---|
+| Totals | one column for each pass and their sum, with rows for loading, operating points, setup, transients, writing, ngspice's exit, ngspice in all as the shell's `times` counts it, the session's wall time from its progress line, and the measurement of its waveforms with its wall time |
+| Per point | one row for each point of each pass, with its window and largest time step, the processor time of its setup, transient and write, the wall time of the transient by ngspice's clock and by ngspice's own transient analysis time, and ngspice's timepoints, rejected timepoints and iterations |
+| Per cell | one row for each cell run alone, with its transient time at each sample point, their sum, and that sum's share of the all-cell transients at the same points, then the all-cell transients and the sum of the cells alone |
+
+The report names the costliest cell, the one with the largest share, and the range of the first pass's transient times.
+
+### Second measurements
+
+Every session's figures are held against a second measurement, and the bench stops with exit status 1 when one misses its bounds. In the session of all cells the bounds catch a figure that is off by a factor of 2. In the short sessions of one cell alone, the allowances for the marks and for ngspice's exit are a larger share of each figure, so the bounds there are looser.
+
+| figure | second measurement | bounds |
+|---|---|---|
+| processor time of the session by its last mark | the shell's `times` for ngspice and its children | from the mark less 10 ms to 1.1 times the mark plus 0.5 s, which leaves room for ngspice's exit and the marks' scripts |
+| ngspice's clock at the last mark | the session's wall time in its progress line | from the clock less 0.05 s to 1.1 times the clock plus 0.5 s |
+| wall time of the transients by the marks | ngspice's own transient analysis time | from 0.8 times the marks' time less 20 ms a point to the marks' time plus 10 ms |
+| processor time of loading and of the transients | their wall time by ngspice's clock | from half of the wall time less 20 ms a transient, less another 20 ms, to the wall time plus 20 ms |
+| the split's processor time, transients and the rest | the session's wall time in its progress line | from 0.7 times the session's time less 20 ms a mark to the session's time plus 10 ms |
+| processor time of the measurement, by the shell's `times` | its wall time | as for loading |
+
+### Failures
+
+The bench stops with a message on stderr and exit status 1 when:
+
+- an option is unknown, given twice or without a value,
+- `-corner` names no corner of the corner table, or names a selection such as `ci` or `all`,
+- `-cells` names a cell that weft does not know, one without built views, one without transistors (TAP, FILLX1), a cell twice, no cell, or tie cells alone,
+- `-points` holds an index outside 0 to 6, a word not written `S,L`, a point twice, or no point,
+- `ngspice` or `signoff` is not on PATH, or the kit's models cannot be read,
+- the extraction, ngspice or the measurement fails, or points still do not settle after the last rerun that `weft char` allows,
+- a mark's rusage line, processor time or statistics line is missing or garbled, a mark is missing or out of order, or a reading runs backwards,
+- a figure misses the bounds of its second measurement.
+
+Bad options are refused before anything is written. A run that fails writes no report and removes the report of an earlier run of the same corner. `tests/char_timing.test` holds the tests of the bench. Its cases in `tests/cases/char_timing` are the session log of a run of INVX1 and TIEHI at two points and the report of the run below.
+
+### Release one at TT
+
+The tables below are the report of `tclsh bench/char/timing.tcl`, started at 08:39 UTC on 2026-12-21, on release one's cells at `tt_025C_1v80`. The machine had 8 processors (Intel Xeon at 2.00 GHz) and 24 GB of memory, and a release build (`make release` in another clone) ran on the other cores beside the bench, with a load average of 7.9 at the start and 6.6 at the end. The bench's ngspice processes ran one at a time, on one thread each.
+
+The first pass ran 49 transients in 318.0 s of wall time, and 294.3 s of its processor time went into the transients. 10 points ran again with twice the settling time and 3 of them with four times, as in the release build's own characterisation of TT on the same machine, whose first pass took 268.6 s. The three passes took 463.5 s of processor time in ngspice and 59.5 s in the measurement of their waveforms. Loading the models and netlists took 0.6 s to 1.0 s in each session of all cells, and 0.35 s to 0.53 s in each session of one cell alone.
+
+| step (processor s) | settling x1 | settling x2 | settling x4 | all |
+|---|---|---|---|---|
+| points | 49 | 10 | 3 | 62 |
+| loading models and netlists | 0.99 | 0.92 | 0.63 | 2.54 |
+| operating points | 0.70 | 0.47 | 0.48 | 1.65 |
+| setup of points (alterparam, reset) | 14.55 | 2.01 | 0.57 | 17.13 |
+| transients | 294.29 | 125.49 | 15.03 | 434.81 |
+| writing waveforms | 4.59 | 1.41 | 0.21 | 6.21 |
+| ngspice exit and marks | 0.84 | 0.23 | 0.08 | 1.15 |
+| ngspice in all, by the shell's times | 315.96 | 130.53 | 17.00 | 463.49 |
+| session wall time, progress line | 317.98 | 131.16 | 17.08 | 466.22 |
+| measuring | 43.89 | 13.20 | 2.41 | 59.50 |
+| measuring wall time | 44.01 | 13.22 | 2.42 | 59.65 |
+
+Note that contention disturbs processor time too. A run of the same deck and marks 15 minutes earlier (started at 08:24 UTC, load average 8.5 at the start) counted 256.0 s of transients in its first pass and 364.0 s in all three. The timepoints, rejected timepoints and iterations of every point were the same in both runs, so they measure the work of a point without the machine's load.
+
+A transient of the first pass took 1.91 s to 34.08 s of processor time. The 7 points of the smallest slew, whose time step is capped at 1 ps over the whole window, took 100.4 s of the first pass's 294.3 s, and the 7 points of the next slew (1.92 ps) took 58.8 s.
+
+| pass | slew (ns) | load index | window (ns) | largest step (ps) | setup (s) | transient (s) | write (s) | transient wall (s) | ngspice transient (s) | timepoints | rejected | iterations |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0.01 | 0 | 0.983 | 1 | 0.21 | 2.94 | 0.04 | 2.95 | 2.91 | 1202 | 74 | 3243 |
+| 1 | 0.01 | 1 | 2.983 | 1 | 0.20 | 6.95 | 0.10 | 6.96 | 6.92 | 3199 | 73 | 7275 |
+| 1 | 0.01 | 2 | 4.983 | 1 | 0.20 | 9.56 | 0.08 | 9.56 | 9.52 | 5160 | 58 | 11168 |
+| 1 | 0.01 | 3 | 6.983 | 1 | 0.13 | 9.72 | 0.11 | 9.73 | 9.70 | 7115 | 36 | 15012 |
+| 1 | 0.01 | 4 | 8.983 | 1 | 0.13 | 14.79 | 0.23 | 14.79 | 14.76 | 9108 | 34 | 19187 |
+| 1 | 0.01 | 5 | 10.983 | 1 | 0.13 | 22.40 | 0.27 | 22.43 | 22.40 | 11109 | 33 | 24262 |
+| 1 | 0.01 | 6 | 12.983 | 1 | 0.21 | 34.08 | 0.30 | 34.09 | 34.05 | 13102 | 26 | 31141 |
+| 1 | 0.02305 | 0 | 1.027 | 1.92 | 0.25 | 2.48 | 0.04 | 2.48 | 2.44 | 843 | 98 | 2377 |
+| 1 | 0.02305 | 1 | 3.027 | 1.92 | 0.24 | 4.99 | 0.07 | 4.99 | 4.95 | 1891 | 108 | 4493 |
+| 1 | 0.02305 | 2 | 5.027 | 1.92 | 0.25 | 7.22 | 0.09 | 7.24 | 7.20 | 2885 | 91 | 6434 |
+| 1 | 0.02305 | 3 | 7.027 | 1.92 | 0.21 | 8.62 | 0.09 | 8.64 | 8.59 | 3834 | 51 | 8266 |
+| 1 | 0.02305 | 4 | 9.027 | 1.92 | 0.15 | 8.35 | 0.09 | 8.36 | 8.33 | 4846 | 37 | 10362 |
+| 1 | 0.02305 | 5 | 11.027 | 1.92 | 0.23 | 12.18 | 0.14 | 12.18 | 12.15 | 5875 | 31 | 13049 |
+| 1 | 0.02305 | 6 | 13.027 | 1.92 | 0.24 | 14.98 | 0.20 | 14.99 | 14.94 | 6911 | 26 | 17281 |
+| 1 | 0.05313 | 0 | 1.127 | 4.43 | 0.30 | 2.06 | 0.04 | 2.07 | 2.02 | 666 | 129 | 1925 |
+| 1 | 0.05313 | 1 | 3.127 | 4.43 | 0.28 | 3.28 | 0.06 | 3.30 | 3.23 | 1121 | 124 | 2846 |
+| 1 | 0.05313 | 2 | 5.127 | 4.43 | 0.29 | 4.87 | 0.07 | 4.89 | 4.83 | 1531 | 101 | 3636 |
+| 1 | 0.05313 | 3 | 7.127 | 4.43 | 0.27 | 5.17 | 0.08 | 5.20 | 5.14 | 1902 | 72 | 4308 |
+| 1 | 0.05313 | 4 | 9.127 | 4.43 | 0.31 | 5.84 | 0.10 | 5.88 | 5.82 | 2294 | 62 | 5091 |
+| 1 | 0.05313 | 5 | 11.127 | 4.43 | 0.25 | 7.51 | 0.09 | 7.61 | 7.55 | 2712 | 48 | 6187 |
+| 1 | 0.05313 | 6 | 13.127 | 4.43 | 0.27 | 9.47 | 0.09 | 9.65 | 9.59 | 3147 | 39 | 8253 |
+| 1 | 0.1225 | 0 | 1.358 | 10 | 0.27 | 1.91 | 0.04 | 1.94 | 1.88 | 608 | 143 | 1756 |
+| 1 | 0.1225 | 1 | 3.358 | 10 | 0.29 | 2.38 | 0.05 | 2.43 | 2.36 | 811 | 132 | 2173 |
+| 1 | 0.1225 | 2 | 5.358 | 10 | 0.30 | 2.81 | 0.05 | 2.85 | 2.78 | 1001 | 118 | 2540 |
+| 1 | 0.1225 | 3 | 7.358 | 10 | 0.38 | 3.83 | 0.06 | 3.95 | 3.87 | 1128 | 89 | 2743 |
+| 1 | 0.1225 | 4 | 9.358 | 10 | 0.34 | 3.95 | 0.06 | 4.03 | 3.95 | 1247 | 76 | 2922 |
+| 1 | 0.1225 | 5 | 11.358 | 10 | 0.29 | 4.07 | 0.07 | 4.12 | 4.06 | 1390 | 66 | 3310 |
+| 1 | 0.1225 | 6 | 13.358 | 10 | 0.32 | 5.45 | 0.08 | 5.51 | 5.44 | 1571 | 57 | 4266 |
+| 1 | 0.2823 | 0 | 1.891 | 10 | 0.32 | 2.07 | 0.06 | 2.08 | 2.01 | 616 | 137 | 1763 |
+| 1 | 0.2823 | 1 | 3.891 | 10 | 0.34 | 2.30 | 0.06 | 2.31 | 2.25 | 824 | 132 | 2193 |
+| 1 | 0.2823 | 2 | 5.891 | 10 | 0.32 | 3.05 | 0.08 | 3.06 | 2.99 | 1016 | 113 | 2562 |
+| 1 | 0.2823 | 3 | 7.891 | 10 | 0.31 | 3.71 | 0.10 | 4.07 | 3.95 | 1160 | 104 | 2803 |
+| 1 | 0.2823 | 4 | 9.891 | 10 | 0.38 | 3.50 | 0.09 | 3.57 | 3.48 | 1275 | 81 | 2981 |
+| 1 | 0.2823 | 5 | 11.891 | 10 | 0.33 | 4.28 | 0.07 | 4.29 | 4.22 | 1419 | 69 | 3372 |
+| 1 | 0.2823 | 6 | 13.891 | 10 | 0.38 | 4.53 | 0.10 | 4.59 | 4.52 | 1604 | 61 | 4345 |
+| 1 | 0.6507 | 0 | 3.119 | 10 | 0.34 | 1.99 | 0.07 | 2.00 | 1.93 | 677 | 128 | 1922 |
+| 1 | 0.6507 | 1 | 5.119 | 10 | 0.35 | 2.45 | 0.07 | 2.46 | 2.38 | 890 | 130 | 2335 |
+| 1 | 0.6507 | 2 | 7.119 | 10 | 0.32 | 2.98 | 0.08 | 2.99 | 2.92 | 1061 | 101 | 2654 |
+| 1 | 0.6507 | 3 | 9.119 | 10 | 0.36 | 3.25 | 0.08 | 3.26 | 3.19 | 1226 | 90 | 2952 |
+| 1 | 0.6507 | 4 | 11.119 | 10 | 0.35 | 3.46 | 0.08 | 3.47 | 3.39 | 1336 | 73 | 3111 |
+| 1 | 0.6507 | 5 | 13.119 | 10 | 0.39 | 4.00 | 0.10 | 4.04 | 3.96 | 1492 | 63 | 3542 |
+| 1 | 0.6507 | 6 | 15.119 | 10 | 0.36 | 4.12 | 0.09 | 4.12 | 4.04 | 1680 | 61 | 4507 |
+| 1 | 1.5 | 0 | 5.950 | 10 | 0.46 | 2.38 | 0.05 | 2.38 | 2.31 | 870 | 102 | 2385 |
+| 1 | 1.5 | 1 | 7.950 | 10 | 0.37 | 2.49 | 0.08 | 2.50 | 2.43 | 1104 | 117 | 2854 |
+| 1 | 1.5 | 2 | 9.950 | 10 | 0.36 | 3.44 | 0.10 | 3.45 | 3.38 | 1274 | 86 | 3178 |
+| 1 | 1.5 | 3 | 11.950 | 10 | 0.37 | 4.43 | 0.11 | 4.46 | 4.38 | 1465 | 92 | 3526 |
+| 1 | 1.5 | 4 | 13.950 | 10 | 0.43 | 4.44 | 0.10 | 4.46 | 4.38 | 1564 | 61 | 3639 |
+| 1 | 1.5 | 5 | 15.950 | 10 | 0.38 | 4.22 | 0.11 | 4.24 | 4.15 | 1723 | 55 | 4079 |
+| 1 | 1.5 | 6 | 17.950 | 10 | 0.39 | 5.34 | 0.12 | 5.35 | 5.28 | 1903 | 43 | 5010 |
+| 2 | 0.01 | 0 | 1.783 | 1 | 0.13 | 4.07 | 0.06 | 4.08 | 4.05 | 2005 | 77 | 4889 |
+| 2 | 0.01 | 6 | 25.783 | 1 | 0.21 | 56.98 | 0.52 | 57.40 | 57.36 | 25903 | 29 | 56746 |
+| 2 | 0.02305 | 0 | 1.827 | 1.92 | 0.21 | 3.30 | 0.05 | 3.34 | 3.31 | 1260 | 99 | 3235 |
+| 2 | 0.02305 | 6 | 25.827 | 1.92 | 0.21 | 29.56 | 0.37 | 29.70 | 29.65 | 13579 | 34 | 30636 |
+| 2 | 0.05313 | 0 | 1.927 | 4.43 | 0.25 | 2.64 | 0.04 | 2.66 | 2.61 | 847 | 125 | 2292 |
+| 2 | 0.05313 | 6 | 25.927 | 4.43 | 0.25 | 12.44 | 0.17 | 12.46 | 12.42 | 6040 | 44 | 14046 |
+| 2 | 0.1225 | 0 | 2.158 | 10 | 0.21 | 2.03 | 0.03 | 2.03 | 1.98 | 689 | 142 | 1931 |
+| 2 | 0.1225 | 6 | 26.158 | 10 | 0.25 | 6.76 | 0.05 | 6.77 | 6.73 | 2855 | 61 | 6843 |
+| 2 | 0.2823 | 0 | 2.691 | 10 | 0.13 | 1.41 | 0.03 | 1.41 | 1.38 | 692 | 134 | 1917 |
+| 2 | 0.2823 | 6 | 26.691 | 10 | 0.16 | 6.30 | 0.09 | 6.31 | 6.27 | 2886 | 64 | 6906 |
+| 4 | 0.01 | 0 | 3.383 | 1 | 0.11 | 7.26 | 0.10 | 7.30 | 7.27 | 3606 | 77 | 8096 |
+| 4 | 0.02305 | 0 | 3.427 | 1.92 | 0.23 | 4.79 | 0.07 | 4.80 | 4.76 | 2095 | 99 | 4899 |
+| 4 | 0.05313 | 0 | 3.527 | 4.43 | 0.23 | 2.98 | 0.04 | 2.98 | 2.94 | 1202 | 124 | 3005 |
+
+At the seven points of the diagonal the cells alone took 17.25 s together, 58.5% of the 29.47 s that all cells took in one session. CLKBUFX16 is the costliest cell alone, at 18.1%.
+
+| cell | 0,0 | 1,1 | 2,2 | 3,3 | 4,4 | 5,5 | 6,6 | sum (s) | share of all cells |
+|---|---|---|---|---|---|---|---|---|---|
+| INVX1 | 0.04 | 0.05 | 0.04 | 0.03 | 0.03 | 0.05 | 0.08 | 0.32 | 1.1% |
+| INVX2 | 0.07 | 0.10 | 0.08 | 0.05 | 0.07 | 0.09 | 0.13 | 0.59 | 2.0% |
+| INVX4 | 0.14 | 0.21 | 0.16 | 0.11 | 0.13 | 0.19 | 0.25 | 1.19 | 4.0% |
+| INVX8 | 0.24 | 0.36 | 0.30 | 0.21 | 0.26 | 0.33 | 0.41 | 2.11 | 7.2% |
+| BUFX2 | 0.12 | 0.12 | 0.13 | 0.08 | 0.10 | 0.14 | 0.20 | 0.89 | 3.0% |
+| BUFX8 | 0.32 | 0.52 | 0.41 | 0.31 | 0.35 | 0.44 | 0.59 | 2.94 | 10.0% |
+| CLKBUFX4 | 0.38 | 0.53 | 0.41 | 0.28 | 0.37 | 0.52 | 0.73 | 3.22 | 10.9% |
+| CLKBUFX16 | 0.63 | 1.01 | 0.61 | 0.50 | 0.53 | 0.74 | 1.30 | 5.32 | 18.1% |
+| TIEHI | 0.04 | 0.08 | 0.05 | 0.03 | 0.04 | 0.06 | 0.09 | 0.39 | 1.3% |
+| TIELO | 0.03 | 0.06 | 0.03 | 0.02 | 0.03 | 0.05 | 0.06 | 0.28 | 1.0% |
+| all cells together | 2.94 | 4.99 | 4.87 | 3.83 | 3.50 | 4.00 | 5.34 | 29.47 | 100.0% |
+| sum of the cells alone | | | | | | | | 17.25 | 58.5% |

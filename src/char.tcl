@@ -14,10 +14,37 @@ namespace eval ::weft::char {
     # The first input edge starts this long after time zero, in ns
     variable lead 0.1
 
-    # Time after the end of each input ramp for the output to settle, in ns: a fixed part and a
-    # part that grows with the load's share of the cell's largest load
-    variable settle_base 0.4
-    variable settle_load 6.0
+    # Time after the end of each input ramp for the output to settle, in ns: a fixed part, and a
+    # part that grows with the load in proportion, as the delay does. A point's place in the
+    # table, from 0 to 1, stands for the load of a unit-drive cell over its largest load, so
+    # the load's part is 1/360 of settle_load at the smallest load and the whole at the
+    # largest. The fixed part meets the four-delay wait below at ss_100C_1v60, where CLKBUFX16
+    # asks for 1.36 ns at the smallest load. The load's part is twice what that wait asks there
+    # (BUFX8, 8.91 ns), because BUFX8's output and inner node settle later still: with 10.6 ns
+    # at the largest load its fall delay came out 0.5% and its rise energy 47% short of a run
+    # with 25.6 ns.
+    variable settle_base 1.6
+    variable settle_load 18.0
+
+    # Largest time step outside the input ramps, as a share of the settling time. At each corner
+    # of a ramp ngspice cuts its step to at most a tenth of the time to the next corner, and its
+    # error control holds it small while the cells switch, so mostly the quiet tail of a window
+    # runs at this step.
+    variable settle_steps 100
+
+    # A ramp longer than long_ramp ns keeps the ramp's step over the whole window, unless the
+    # settling time is more than long_tail times the ramp. The cells draw short-circuit current
+    # for as long as such a ramp lasts, and the error control does not follow it: at
+    # ss_100C_1v60, 1.5 ns and the fourth load, a 106 ps step moved INVX8's fall energy by
+    # 0.17 fJ (18%) from a run at a fixed 1 ps step, and a 10 ps step by 0.004 fJ. At the
+    # larger loads the tail is the costly part of the window.
+    variable long_ramp 1.0
+    variable long_tail 3.0
+
+    # Capacitance in F of the integrators that count each cell's supply and input charge, and
+    # the resistance in ohm that gives them a DC path; the time constant is 1 s
+    variable integrator_capacitance 1e-9
+    variable integrator_resistance 1e9
 
     # A session whose outputs do not settle runs again with the settling time doubled, this often
     variable settle_retries 3
@@ -80,11 +107,15 @@ proc ::weft::char::loads {drive} {
     return $loads
 }
 
-# Time after an input ramp that a point allows the output to settle, in ns
-proc ::weft::char::settle {share} {
+# Time after an input ramp that a point allows the output to settle, in ns, from the point's
+# place in the table, 0 at the smallest load and 1 at the largest
+proc ::weft::char::settle {place} {
     variable settle_base
     variable settle_load
-    return [expr {$settle_base + $settle_load * $share}]
+    variable least_load
+    variable load_per_drive
+    set span [expr {$load_per_drive / $least_load}]
+    return [expr {$settle_base + $settle_load * pow($span, $place - 1.0)}]
 }
 
 # Whether the second edge of a point waited long enough after the first input ramp ended, given
@@ -95,19 +126,27 @@ proc ::weft::char::waited {wait own} {
     expr {$wait >= $settle_delays * max(0.0, $own)}
 }
 
-# Largest time step of a run in ps, tied to a twentieth of the input ramp
-proc ::weft::char::step {ramp fixed} {
+# Largest time step of a run in ps: a twentieth of the input ramp, between 1 ps and 10 ps, or
+# a share of the settling time where that is longer, unless a long ramp fills the window
+proc ::weft::char::step {ramp fixed {settle 0}} {
+    variable settle_steps
+    variable long_ramp
+    variable long_tail
     if {$fixed} {
         return 1
     }
-    return [expr {min(10.0, max(1.0, $ramp * 1000.0 / 20.0))}]
+    set ramp_step [expr {min(10.0, max(1.0, $ramp * 1000.0 / 20.0))}]
+    if {$ramp > $long_ramp && $settle <= $long_tail * $ramp} {
+        return $ramp_step
+    }
+    return [expr {max($ramp_step, $settle * 1000.0 / $settle_steps)}]
 }
 
 # Lay out the two input edges of a point, in ns; stretch multiplies the settling time
-proc ::weft::char::timing {slew share {stretch 1}} {
+proc ::weft::char::timing {slew place {stretch 1}} {
     variable lead
     set ramp [expr {$slew / 0.6}]
-    set settle [expr {[settle $share] * $stretch}]
+    set settle [expr {[settle $place] * $stretch}]
     set rise $lead
     set fall [expr {$rise + $ramp + $settle}]
     set end [expr {$fall + $ramp + $settle}]
@@ -141,9 +180,10 @@ proc ::weft::char::node {net cell} {
     return [string tolower ${net}_$cell]
 }
 
-# Names of the vectors that each point writes for a cell
+# Names of the vectors that each point writes for a cell: input, output, and the integrated
+# charge of the supply and of the input source
 proc ::weft::char::vectors {cell} {
-    list "v([node a $cell])" "v([node y $cell])" "i([node vpwr $cell])" "i([node vin $cell])"
+    list "v([node a $cell])" "v([node y $cell])" "v([node q $cell])" "v([node qin $cell])"
 }
 
 # Title line of a session's deck
@@ -181,6 +221,8 @@ proc ::weft::char::deck {session} {
     variable options
     variable tie_abstol
     variable default_abstol
+    variable integrator_capacitance
+    variable integrator_resistance
     set cells [dict get $session cells]
     set ties [session_ties $session]
     set corner [dict get $session corner]
@@ -217,6 +259,15 @@ proc ::weft::char::deck {session} {
             {rise+ramp+settle} {vdd} {rise+2*ramp+settle} 0)"
         lappend lines "x_$cellname $a $y $supply 0 $cellname"
         lappend lines "[node c $cellname] $y 0 {[node load $cellname]}"
+
+        # Integrate the supply's and the input source's current in the simulator, so that the
+        # charge follows ngspice's own integration however long the step
+        foreach charge {q qin} sense [list $supply $source] {
+            set integrator [node $charge $cellname]
+            lappend lines "f$integrator 0 $integrator $sense 1"
+            lappend lines "c$integrator $integrator 0 $integrator_capacitance"
+            lappend lines "r$integrator $integrator 0 $integrator_resistance"
+        }
     }
 
     # Ties have a supply of their own and an open output
@@ -247,12 +298,21 @@ proc ::weft::char::deck {session} {
             "option abstol=$default_abstol"
     }
 
+    # Keep only the vectors that the points write
+    if {[llength $cells] && [llength [dict get $session points]]} {
+        set vectors {}
+        foreach cell $cells {
+            lappend vectors {*}[vectors [dict get $cell name]]
+        }
+        lappend lines "save [join $vectors]"
+    }
+
     # One transient a table point
     foreach point [dict get $session points] {
         lassign $point s l
         set slew [lindex $slews $s]
         set time [timing $slew [expr {$l / 6.0}] $stretch]
-        set step [step [dict get $time ramp] $fixed]
+        set step [step [dict get $time ramp] $fixed [dict get $time settle]]
         lappend lines "" "* slew $slew ns, load index $l"
         lappend lines [format "alterparam ramp=%.7gn" [dict get $time ramp]]
         lappend lines [format "alterparam settle=%.7gn" [dict get $time settle]]
@@ -430,16 +490,16 @@ proc ::weft::char::measure {folder cells point vdd leak_low leak_high {stretch 1
         }
 
         # Charge into the input over each whole edge, over the swing
-        set inputs [dict get $table $source]
-        set rise_charge [expr {-[::weft::wave::integral $times $inputs $rise $fall]}]
-        set fall_charge [::weft::wave::integral $times $inputs $fall $end]
+        set input_levels [dict get $table $source]
+        set rise_charge [expr {-[charge $times $input_levels $rise $fall]}]
+        set fall_charge [charge $times $input_levels $fall $end]
 
         # Energy from the supply over each input edge, less the leakage of the input's new state
-        set currents [dict get $table $supply]
+        set supply_levels [dict get $table $supply]
         set energy [dict create]
-        dict set energy $first_direction [expr {-$vdd * [::weft::wave::integral $times $currents $rise $fall]
+        dict set energy $first_direction [expr {-$vdd * [charge $times $supply_levels $rise $fall]
             - [dict get $leak_high $cellname] * 1e-9 * ($fall - $rise)}]
-        dict set energy $second_direction [expr {-$vdd * [::weft::wave::integral $times $currents $fall $end]
+        dict set energy $second_direction [expr {-$vdd * [charge $times $supply_levels $fall $end]
             - [dict get $leak_low $cellname] * 1e-9 * ($end - $fall)}]
 
         # Take off the load's CV2 on the edge where the cell charges it
@@ -457,6 +517,17 @@ proc ::weft::char::measure {folder cells point vdd leak_low leak_high {stretch 1
             rise_power [expr {$rise_energy * 1e12}]]
     }
     return $result
+}
+
+# Charge that flowed between two times, in C, from an integrator's levels: what its capacitor
+# gained and what its resistor drained. The resistor drains the operating point's current from
+# the start, so it is added back, not left out.
+proc ::weft::char::charge {times levels from to} {
+    variable integrator_capacitance
+    variable integrator_resistance
+    set gained [expr {[::weft::wave::value_at $times $levels $to] - [::weft::wave::value_at $times $levels $from]}]
+    set drained [::weft::wave::integral $times $levels $from $to]
+    expr {$integrator_capacitance * $gained + $drained / $integrator_resistance}
 }
 
 # Every point of the 7 x 7 table

@@ -174,15 +174,16 @@ test char-fail-3 {a missing waveform file stops the measurement} -body {
 
 # Outputs that settle late: their points run again with the window doubled, three times at most
 
-test char-settle-1 {an output with a 200 ps time constant settles once the window is stretched} -body {
-    set result [session slow [list [inverter INVX1 $netlist] [inverter INVX1SLOW [file join $cases slow_200p.spice]]] {{0 0}}]
+test char-settle-1 {an output with a 1 ns time constant settles once the window is stretched} -body {
+    set result [session slow [list [inverter INVX1 $netlist] [inverter INVX1SLOW [file join $cases slow_1n.spice]]] {{0 0}}]
     list [expr {[dict get $result stretch] > 1}] [expr {[dict get $result stretch] <= 8}]
 } -result {1 1}
 
 test char-settle-7 {an output that has not left its starting rail when the first window ends runs again and is measured} -body {
-    set result [session late [list [inverter INVX1 $netlist] [inverter INVX1LATE [file join $cases late_800p.spice]]] {{0 0}}]
+    set result [session late [list [inverter INVX1 $netlist] [inverter INVX1LATE [file join $cases late_3n.spice]]] {{0 0}}]
     set delay [dict get $result points {0 0} INVX1LATE cell_fall]
-    list [expr {[dict get $result stretch] > 1}] [expr {$delay > 0.5 && $delay < 1.5}]
+    puts [format "char: INVX1LATE fall delay %.3f ns at %d times the window" $delay [dict get $result stretch]]
+    list [expr {[dict get $result stretch] > 1}] [expr {$delay > 1.0 && $delay < 3.0}]
 } -result {1 1}
 
 test char-settle-4 {only the points that did not settle run again, and the result holds every point} -body {
@@ -190,7 +191,7 @@ test char-settle-4 {only the points that did not settle run again, and the resul
     set log [file join $::project settle4.txt]
     set ::weft::char::progress [open $log w]
     try {
-        set result [session partial [list [inverter INVX1 $netlist] [inverter INVX1SLOW [file join $cases slow_200p.spice]]] {{0 0} {0 6}}]
+        set result [session partial [list [inverter INVX1 $netlist] [inverter INVX1LATE [file join $cases late_800p.spice]]] {{0 0} {0 6}}]
     } finally {
         close $::weft::char::progress
         set ::weft::char::progress $saved
@@ -213,10 +214,54 @@ test char-settle-2 {an output with a 10 ns time constant fails after the last re
     session never [list [inverter INVX1 $netlist] [inverter INVX1STUCK [file join $cases slow_10n.spice]]] {{0 0}}
 } -returnCodes error -match glob -result "INVX1STUCK at slew 0.01* not within * of its rails*"
 
-test char-settle-3 {the retry count is a count: a first window of 0.4 ns grows to 3.2 ns and no further} -body {
-    list [dict get [::weft::char::timing 0.01 0 1] settle] [dict get [::weft::char::timing 0.01 0 8] settle] \
-        [expr {1 << $::weft::char::settle_retries}]
-} -result {0.4 3.2 8}
+test char-settle-3 {the retry count is a count: a first window of 1.65 ns grows to 13.2 ns and no further} -body {
+    list [format %.4g [dict get [::weft::char::timing 0.01 0 1] settle]] \
+        [format %.4g [dict get [::weft::char::timing 0.01 0 8] settle]] [expr {1 << $::weft::char::settle_retries}]
+} -result {1.65 13.2 8}
+
+test char-settle-8 {the settling time grows with the load in proportion, from 1.65 ns to 19.6 ns at the largest load} -body {
+    lmap place {0 0.5 1} {format %.4g [::weft::char::settle $place]}
+} -result {1.65 2.549 19.6}
+
+# Largest time step: a twentieth of the ramp between 1 ps and 10 ps, or a hundredth of the settling time
+# unless a long ramp fills the window
+
+test char-step-1 {the ramp's step holds its limits: 1 ps below 20 ps of ramp, 10 ps above 200 ps} -body {
+    lmap ramp {0.0199 0.02 0.0201 0.1 0.1999 0.2 0.2001} {format %.5g [::weft::char::step $ramp 0 0]}
+} -result {1 1 1.005 5 9.995 10 10}
+
+test char-step-2 {a settling time past 100 times the ramp's step takes over, and just short of it does not} -body {
+    lmap settle {0.9999 1.0 1.0001} {format %.5g [::weft::char::step 0.2 0 $settle]}
+} -result {10 10 10.001}
+
+test char-step-5 {a ramp just past 1 ns keeps its own step while the settling time is at most three ramps} -body {
+    lmap {ramp settle} {1.0 2.0 1.001 2.0 1.001 3.0 1.001 3.004 0.999 2.0} {format %.5g [::weft::char::step $ramp 0 $settle]}
+} -result {20 10 10 30.04 20}
+
+test char-step-3 {a fixed run keeps 1 ps whatever its window} -body {
+    list [::weft::char::step 1.5 1 10.6] [::weft::char::step 0.01 1 1.6]
+} -result {1 1}
+
+test char-step-4 {each point's transient in the deck takes the step of its own window} -body {
+    set deck [::weft::char::deck [dict create corner $::tt cells [list [inverter INVX1 $netlist]] \
+        points {{0 0} {0 6} {6 3} {6 6}} fixed 0 models {}]]
+    regexp -all -inline -line {^tran .*$} $deck
+} -result {{tran 16.5p 3.483333n 0 16.5p} {tran 196p 39.38333n 0 196p} {tran 10p 10.24737n 0 10p} {tran 196p 44.35n 0 196p}}
+
+# Charge from an integrator: what its capacitor gained and what its resistor drained
+
+test char-charge-1 {a level that stands still still counts the current that its resistor drains} -body {
+    format %.6g [::weft::char::charge {0 1e-9 2e-9} {0.1 0.1 0.1} 0 2e-9]
+} -result 2e-19
+
+test char-charge-2 {a level that climbs counts C times its rise, and one that falls a negative charge} -body {
+    list [format %.6g [::weft::char::charge {0 1e-9 2e-9} {0 0 1e-3} 1e-9 2e-9]] \
+        [format %.6g [::weft::char::charge {0 1e-9 2e-9} {1e-3 0 0} 0 1e-9]]
+} -result {1e-12 -1e-12}
+
+test char-charge-3 {a window past the end of the waveform is refused} -body {
+    ::weft::char::charge {0 1e-9 2e-9} {0 0 1e-3} 1e-9 2.1e-9
+} -returnCodes error -match glob -result "time 2.1e-09 lies outside the waveform*"
 
 # The command: bad input writes no Liberty
 

@@ -155,7 +155,7 @@ test char_timing-instrument {marks stand after loading, after the operating poin
     lmap line [split $deck \n] {
         expr {[regexp {^(echo weft-timing|tran |wrdata point|\.control|\.endc|rusage trantime)} $line] ? $line : [continue]}
     }
-} -match regexp -result {^\.control \{echo weft-timing load\} \{echo weft-timing operating\} \{echo weft-timing setup_0_0\} \{tran 1p 0\.98\d*n 0 1p\} \{echo weft-timing transient_0_0\} \{rusage trantime tranpoints accept rejected traniter\} \{wrdata point_0_0 [^\}]+\} \{echo weft-timing write_0_0\} \{echo weft-timing setup_6_6\} \{tran 10p [0-9.]+n 0 10p\} \{echo weft-timing transient_6_6\} \{rusage trantime tranpoints accept rejected traniter\} \{wrdata point_6_6 [^\}]+\} \{echo weft-timing write_6_6\} \.endc$}
+} -match regexp -result {^\.control \{echo weft-timing load\} \{echo weft-timing operating\} \{echo weft-timing setup_0_0\} \{tran 16\.5p 3\.48\d*n 0 16\.5p\} \{echo weft-timing transient_0_0\} \{rusage trantime tranpoints accept rejected traniter\} \{wrdata point_0_0 [^\}]+\} \{echo weft-timing write_0_0\} \{echo weft-timing setup_6_6\} \{tran 196p [0-9.]+n 0 196p\} \{echo weft-timing transient_6_6\} \{rusage trantime tranpoints accept rejected traniter\} \{wrdata point_6_6 [^\}]+\} \{echo weft-timing write_6_6\} \.endc$}
 
 test char_timing-instrument-keeps {the marked deck holds every line of weft's deck in order} -body {
     set deck [case_deck]
@@ -176,7 +176,7 @@ test char_timing-instrument-no-control {a deck without a control block fails} -b
 
 test char_timing-instrument-no-wrdata {a transient without its point's wrdata fails} -body {
     ::weft::bench::timing::instrument [regsub -line {^wrdata point_6_6 .*$} [case_deck] ""]
-} -returnCodes error -result {deck has a transient without its point's wrdata: 'tran 10p 17.95n 0 10p'}
+} -returnCodes error -result {deck has a transient without its point's wrdata: 'tran 196p 44.35n 0 196p'}
 
 # Second measurements, each just inside and just past its limits
 

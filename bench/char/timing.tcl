@@ -335,7 +335,7 @@ foreach pass $passes {
         lassign $point slew_index load_index
         set slew [lindex $::weft::char::slews $slew_index]
         set time [::weft::char::timing $slew [expr {$load_index / 6.0}] $stretch]
-        set step [::weft::char::step [dict get $time ramp] 0]
+        set step [::weft::char::step [dict get $time ramp] 0 [dict get $time settle]]
         set row [dict get $pass split points $point]
         lappend lines [format "| %d | %.4g | %d | %.3f | %.3g | %.2f | %.2f | %.2f | %.2f | %.2f | %d | %d | %d |" \
             $stretch $slew $load_index [expr {[dict get $time end] + 0.05}] $step \

@@ -83,16 +83,9 @@ proc ::weft::kit::kit_side {path cell output slew load vdd} {
     if {[string tolower $voltage] ne "1v"} {
         error "$path: voltage_unit is $voltage, the bench reads 1V"
     }
-    set supplies {}
-    foreach map [::weft::libtable::library_complex $path voltage_map] {
-        if {[lindex $map 0] eq "VPWR"} {
-            lappend supplies [lindex $map 1]
-        }
+    if {[catch {::weft::libtable::vpwr $path} supply]} {
+        error "$path: $supply"
     }
-    if {[llength $supplies] != 1} {
-        error "$path: [llength $supplies] voltage_map attributes of VPWR, one is needed"
-    }
-    set supply [lindex $supplies 0]
     if {![regexp $::weft::libtable::number_pattern $supply] || abs($supply - $vdd) > 1e-6 * $vdd} {
         error "$path: VPWR is '$supply' V, not the corner's $vdd V"
     }

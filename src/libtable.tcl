@@ -132,6 +132,20 @@ proc ::weft::libtable::library_complex {path name} {
     return $found
 }
 
+# Supply of the library's VPWR from its one voltage_map, as written
+proc ::weft::libtable::vpwr {path} {
+    set supplies {}
+    foreach map [library_complex $path voltage_map] {
+        if {[lindex $map 0] eq "VPWR"} {
+            lappend supplies [lindex $map 1]
+        }
+    }
+    if {[llength $supplies] != 1} {
+        error "[llength $supplies] voltage_map attributes of VPWR, one is needed"
+    }
+    return [lindex $supplies 0]
+}
+
 # Offsets of a whole word outside comments
 proc ::weft::libtable::word_offsets {path text word} {
     set length [string length $word]

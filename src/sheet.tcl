@@ -268,16 +268,9 @@ proc ::weft::sheet::library {path corner} {
     }
     set scale [expr {$factor * [dict get {pw 1 nw 1e3 uw 1e6 mw 1e9 w 1e12} [string tolower $prefix]]}]
 
-    set supplies {}
-    foreach map [::weft::libtable::library_complex $path voltage_map] {
-        if {[lindex $map 0] eq "VPWR"} {
-            lappend supplies [lindex $map 1]
-        }
+    if {[catch {::weft::libtable::vpwr $path} vdd]} {
+        error "[shown $path]: $vdd"
     }
-    if {[llength $supplies] != 1} {
-        error "[shown $path]: [llength $supplies] voltage_map attributes of VPWR, one is needed"
-    }
-    set vdd [lindex $supplies 0]
     if {![regexp $::weft::libtable::number_pattern $vdd] || $vdd <= 0} {
         error "[shown $path]: VPWR is '$vdd' V, not a positive number"
     }

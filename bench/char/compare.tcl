@@ -77,14 +77,10 @@ proc library {path} {
             error "[relative $path]: $attribute is $value, the comparison reads $unit"
         }
     }
-    set supplies [lmap map [::weft::libtable::library_complex $path voltage_map] {
-        if {[lindex $map 0] ne "VPWR"} continue
-        lindex $map 1
-    }]
-    if {[llength $supplies] != 1} {
-        error "[relative $path]: [llength $supplies] voltage_map attributes of VPWR, one is needed"
+    if {[catch {::weft::libtable::vpwr $path} supply]} {
+        error "[relative $path]: $supply"
     }
-    set vdd [number $path "voltage_map of VPWR" [lindex $supplies 0] 1]
+    set vdd [number $path "voltage_map of VPWR" $supply 1]
     return [dict create name $name corner $corner vdd $vdd]
 }
 

@@ -32,6 +32,36 @@ committed.
 Release 1.0.0
 -------------
 
+Release 1.0.0 was cut from commit cd5fbff (tag ``v1.0.0``) by ``make release``
+on a clean clone on 2026-12-21, in 42 min 9 s on an 8-core machine with one
+other single-core job beside it. The fresh 21-corner Liberty equalled the
+committed files, and both sign-offs ended ``SIGNOFF PASS`` at the release
+bars. The bundle holds 138 files, 2.2 MB in all, and its tarball
+``weft-1.0.0.tar.gz`` is 419546 bytes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Files
+     - Count
+     - Bytes
+   * - ``cells/CELL/CELL.{gds,lef,cdl,spice,v}``
+     - 60
+     - 109353, of which the GDS 75292
+   * - ``lib/weft__CORNER.lib``
+     - 21
+     - 1397389
+   * - ``lib/weft.lef``, ``lib/weft.v``
+     - 2
+     - 20068
+   * - ``datasheets/``
+     - 53
+     - 615859
+   * - ``VERSION``, ``SHA256SUMS``
+     - 2
+     - 12424
+
 Release one holds twelve cells on 3.33 um rows: INVX1, INVX2, INVX4 and
 INVX8, the buffers BUFX2 and BUFX8, the clock buffers CLKBUFX4 and
 CLKBUFX16, the tie cells TIEHI and TIELO, TAP and FILLX1. Every cell abuts

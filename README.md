@@ -144,22 +144,23 @@ These pages record how the cells were designed and sized, and the studies behind
 
 `.ci/run` installs the Debian packages that it uses, checks that every EDA tool is on PATH and that `FLOW_HOME` holds the sky130hs and sky130hd platforms, and runs `make test` with an empty HOME. Each stage of `make test` prints its time. CI characterises the two CI corners only, TT 1.80 V 25 C and SS 1.60 V 100 C, each in one ngspice session with the models loaded once, and the unit tests run on one core beside the two sessions. The 21 corners' Liberty is not characterised in CI. `signoff run signoff/corners.toml` judges the committed files in `lib/corners/` against the cells that CI has just rebuilt, so `make corners` must be run, and its files committed, after every change to a cell or to the characterisation.
 
-Both runs below are `bash .ci/run` on clean clones of the commit that drew every cell from the second sizing on template 2 (3fadb62), one on an 8-core machine and one under `taskset -c 0,1` on the same machine, each with nothing else running:
+Both runs below are `bash .ci/run` on clean clones of the commit that added the datasheets and `make release` (cd5fbff), one on an 8-core machine with nothing else running, and one under `taskset -c 0,1` on the same machine while other work (two characterisation benches and a characterisation study) ran on the other six cores:
 
 | stage | 8 cores | 2 cores |
 |---|---|---|
-| install the Debian packages | 5 s | 5 s |
+| install the Debian packages | 6 s | 5 s |
 | generate the drawn cells, with `make -j` | 2 s | 6 s |
-| characterise TT and SS, one session each | 486 s | 732 s |
-| the unit tests (1330 cases) on one core, beside the characterisation | within the 486 s | within the 732 s |
+| characterise TT and SS, one session each | 413 s | 879 s |
+| the unit tests (1480 cases) on one core, beside the characterisation | within the 413 s | 920 s, 41 s past it |
 | merge the library of the CI corners | 1 s | 0 s |
 | template check | 4 s | 4 s |
-| `weft block`: place, route and time the weft, hd and hs trees, and the second simulation | 47 s | 59 s |
-| `signoff run signoff/weft.toml`, with the balance, tie and kit benches, the two faults and the routed block | 185 s | 303 s |
-| `signoff run signoff/corners.toml` on the committed Liberty, with the routed block and the INVX4 fault | 79 s | 283 s |
-| whole run | 13 min 29 s | 23 min 12 s |
+| `weft block`: place, route and time the weft, hd and hs trees, and the second simulation | 48 s | 53 s |
+| `signoff run signoff/weft.toml`, with the balance, tie and kit benches, the two faults and the routed block | 212 s | 384 s |
+| `weft sheet`: the twelve datasheets | 42 s | 44 s |
+| `signoff run signoff/corners.toml` on the committed Liberty, with the routed block, the INVX4 fault and the datasheets | 91 s | 305 s |
+| whole run | 13 min 39 s | 28 min 41 s |
 
-The characterisation stage is the two sessions' 49 transients (286 s and 287 s on 8 cores), then a second session for the points whose outputs had not settled (10 at TT and 12 at SS, 104 s and 115 s), and a third for 3 and 5 points that needed four times the settling time. The re-sized clock buffers are slower than before, so more points need the longer window. On 2 cores the TT session's 49 transients took 460 s and the SS session's 347 s, as the unit tests shared the two cores with them.
+On 8 cores the characterisation stage is the two sessions' 49 transients (219 s each), then a second session for the points whose outputs had not settled (10 at TT and 12 at SS, 99 s and 116 s), and a third for 3 and 5 points that needed four times the settling time. On 2 cores the first sessions took 420 s and 496 s, as the unit tests shared the two cores with them. The run before, on 3fadb62, took 13 min 29 s on 8 cores and 23 min 12 s on 2 cores with nothing else running.
 
 Earlier runs took longer on 2 cores when other work shared the machine: 20 min 55 s on 0f6bc6c with six other cores busy, and 27 min 23 s on fad5e12 with nothing else running. On the commit before template 2 (3afe4bd) the pair took 12 min 28 s on 8 cores and 26 min 47 s on 2 cores. The characterisation sessions of one deck took between 242 s and 328 s on 8 cores in two runs of the first template's cells, so a stage's time can move by a third from run to run.
 

@@ -154,7 +154,7 @@ module CLKBUFX4 (
     buf (Y, A);
 
     specify
-        (A => Y) = (0.2393, 0.2420);
+        (A => Y) = (0.2393, 0.2419);
     endspecify
 
 endmodule

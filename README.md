@@ -93,14 +93,14 @@ Release one holds twelve cells. Every cell is 3.33 um high, and its width is a w
 
 | cell | function | sites | rise / fall delay and energy per cycle at TT, 0.1225 ns, 10 fF |
 |---|---|---|---|
-| INVX1 | inverter of 1 unit, Y = !A | 4 | 110.05 / 110.18 ps, 38.31 fJ |
-| INVX2 | inverter of 2 units, Y = !A | 5 | 78.48 / 78.17 ps, 40.78 fJ |
-| INVX4 | inverter of 4 units, Y = !A | 7 | 61.18 / 61.44 ps, 48.61 fJ |
-| INVX8 | inverter of 8 units, Y = !A | 11 | 54.68 / 56.40 ps, 64.90 fJ |
-| BUFX2 | buffer of two stages, output stage of 2 units, Y = A | 7 | 134.81 / 132.81 ps, 59.11 fJ |
-| BUFX8 | buffer of two stages, output stage of 8 units, Y = A | 13 | 107.39 / 118.01 ps, 115.25 fJ |
-| CLKBUFX4 | clock buffer of two stages, output stage of 4 units, Y = A | 15 | 239.34 / 241.95 ps, 126.31 fJ |
-| CLKBUFX16 | clock buffer of two stages, output stage of 16 units, Y = A | 20 | 287.40 / 295.04 ps, 259.37 fJ |
+| INVX1 | inverter of 1 unit, Y = !A | 4 | 110.05 / 110.18 ps, 38.32 fJ |
+| INVX2 | inverter of 2 units, Y = !A | 5 | 78.49 / 78.17 ps, 40.81 fJ |
+| INVX4 | inverter of 4 units, Y = !A | 7 | 61.18 / 61.44 ps, 48.64 fJ |
+| INVX8 | inverter of 8 units, Y = !A | 11 | 54.67 / 56.40 ps, 64.95 fJ |
+| BUFX2 | buffer of two stages, output stage of 2 units, Y = A | 7 | 134.81 / 132.80 ps, 59.14 fJ |
+| BUFX8 | buffer of two stages, output stage of 8 units, Y = A | 13 | 107.39 / 118.00 ps, 115.34 fJ |
+| CLKBUFX4 | clock buffer of two stages, output stage of 4 units, Y = A | 15 | 239.34 / 241.95 ps, 126.33 fJ |
+| CLKBUFX16 | clock buffer of two stages, output stage of 16 units, Y = A | 20 | 287.40 / 295.04 ps, 259.44 fJ |
 | TIEHI | tie cell, HI = 1 | 4 | no timing |
 | TIELO | tie cell, LO = 0 | 4 | no timing |
 | TAP | well and substrate taps | 3 | no timing |
@@ -164,7 +164,7 @@ On 8 cores the characterisation stage is the two sessions' 49 transients (219 s 
 
 Earlier runs took longer on 2 cores when other work shared the machine: 20 min 55 s on 0f6bc6c with six other cores busy, and 27 min 23 s on fad5e12 with nothing else running. On the commit before template 2 (3afe4bd) the pair took 12 min 28 s on 8 cores and 26 min 47 s on 2 cores. The characterisation sessions of one deck took between 242 s and 328 s on 8 cores in two runs of the first template's cells, so a stage's time can move by a third from run to run.
 
-The 21-corner characterisation of `make corners` runs as many sessions at once as `JOBS` allows. On 8 cores, with 7 corners at a time (`make corners JOBS=7`) and the unit tests of single files beside it, it took 26 min 21 s on 2026-12-21 for the files now in `lib/corners/`, which differ from the run before only by their `cell_footprint` lines. That run before, with 6 corners at a time and the CI-corner characterisation, the block and a sign-off beside it, took 31 min 15 s.
+The 21-corner characterisation of `make corners` runs as many sessions at once as `JOBS` allows. The files now in `lib/corners/` come from `make corners JOBS=8` on 2026-12-21 after the characterisation's windows were fitted to the load, which took 7 min 22 s of wall time and 51 min 59 s of processor time on 8 cores with other jobs beside it ([Characterisation](doc/characterisation.md#windows-and-time-steps)). Before that change, `make corners JOBS=7` took 26 min 21 s of wall time, and `JOBS=6` with the CI-corner characterisation, the block and a sign-off beside it 31 min 15 s.
 
 ## Layout of the repository
 

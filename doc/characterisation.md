@@ -20,7 +20,7 @@ weft characterises its cells in ngspice on their extracted netlists and writes a
 
 A cell's timing sense follows its kind. An inverter's output falls on the rising input, and the output of a buffer or clock buffer rises on it, so `cell_rise`, `rise_transition` and `rise_power` always come from the edge on which the output rises. The Liberty group of a buffer has the function `A` and `timing_sense` `positive_unate`.
 
-Each point runs the input up, then down. After each input ramp the output gets 0.4 ns plus up to 6 ns, in proportion to the load's place in the table, to settle within 2% of VDD of its rail. The wait from the end of the first input ramp to the start of the second must also be at least four times the time from the end of the first ramp to the output's midpoint, because a clock buffer's inner node settles long after its output. At ss_100C_1v60, 0.01 ns and 0.5 fF, CLKBUFX4's output once crossed 0.18 ns after the ramp and the second ramp came 0.4 ns after it, and its fall delay came out 6.6% short of a run with three times the window. With this rule, CLKBUFX4's and INVX1's delays at both CI corners lie within 0.2%, and their transitions within 0.3%, of that longer run. Points whose outputs are still between the rails at the end of an edge, still at the rail they started from (a cell slower than the window, as some of the clock buffer study's candidates were), or whose second edge came too soon, run again, in a session of their own, with twice that time, at most three times, because at slow corners such as `ss_n40C_1v28` some outputs need longer. The points that settled keep their first measurement. The measured input slew must be the table's within 1%, or the run stops. The time step is a twentieth of the input ramp, between 1 ps and 10 ps, with the integration settings of signoff's own decks (`klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`). A unit test compares one INVX1 point with a run at a fixed 1 ps step.
+Each point runs the input up, then down. After each input ramp the output gets a settling time that grows with the load (see Windows and time steps below) to settle within 2% of VDD of its rail. The wait from the end of the first input ramp to the start of the second must also be at least four times the time from the end of the first ramp to the output's midpoint, because a clock buffer's inner node settles long after its output. At ss_100C_1v60, 0.01 ns and 0.5 fF, CLKBUFX4's output once crossed 0.18 ns after the ramp and the second ramp came 0.4 ns after it, and its fall delay came out 6.6% short of a run with three times the window. With this rule, CLKBUFX4's and INVX1's delays at both CI corners lie within 0.2%, and their transitions within 0.3%, of that longer run. Points whose outputs are still between the rails at the end of an edge, still at the rail they started from (a cell slower than the window, as some of the clock buffer study's candidates were), or whose second edge came too soon, run again, in a session of their own, with twice that time, at most three times, because at slow corners such as `ss_n40C_1v28` some outputs need longer. The points that settled keep their first measurement. The measured input slew must be the table's within 1%, or the run stops. The largest time step is set as Windows and time steps below gives, with the integration settings of signoff's own decks (`klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`). A unit test compares one INVX1 point with a run at a fixed 1 ps step.
 
 A run that cannot finish writes no Liberty file and removes the one of each corner that it was asked for. That happens for an unknown corner or cell, a cell with no generated views or no extracted netlist, an ngspice error and a failed measurement. The message names the session's deck and log.
 
@@ -64,6 +64,8 @@ The figures below come from `tclsh bench/char/timing.tcl` at `tt_025C_1v80` and 
 The session and its measurement took 27.0% of the processor time that they took before at TT, and 24.7% at SS. A transient of the first pass took 1.20 s to 4.16 s of processor time at TT, against 1.46 s to 31.96 s before. At 0.01 ns and the largest load it ran 686 timepoints in 1.76 s, against 13,102 in 31.96 s. The setup of each point (alterparam and reset, which parses the deck again) takes about 0.3 s, 10% of the session now.
 
 `bin/weft char INVX1 INVX2 INVX4 INVX8 BUFX2 BUFX8 CLKBUFX4 CLKBUFX16 TIEHI TIELO TAP FILLX1 -corners ci -jobs 2`, run under `taskset -c 3,4` on the same machine and counted by `/usr/bin/time`, took 1096.1 s of processor time and 553.4 s of wall time before the change, and 257.5 s and 132.1 s after it (23.5% and 23.9%).
+
+`make corners JOBS=8`, run after the change on 2026-12-21 at 09:40 UTC on the same machine with other jobs beside it and counted by the shell's `time`, took 7 min 22 s of wall time and 51 min 59 s of processor time (user and system, extraction and measuring included) for all 21 corners. Three corners ran points a second time. The 21 corners of the cells before the change were counted at about 134 processor-minutes in an earlier CI study, so this run took about 39% of that, not a third. The slow corners, such as `ss_n40C_1v28`, need the longest windows, and no run has counted the 21 corners before the change with the same `time` on this machine.
 
 ### Figures that moved
 

@@ -6,14 +6,14 @@ Each cell at tt_025C_1v80, an input slew of 0.1224745 ns and a load of 10 fF, be
 
 | cell | function | sites | area (um2) | rise delay (ps) | fall delay (ps) | energy per cycle (fJ) | hd cell | hd rise (ps) | hd fall (ps) | hs cell | hs rise (ps) | hs fall (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| [INVX1](INVX1.md) | `Y = (!A)` | 4 | 6.3936 | 110.05 | 110.18 | 38.31 | sky130_fd_sc_hd__inv_1 | 123.84 | 88.90 | sky130_fd_sc_hs__inv_1 | 98.52 | 70.60 |
-| [INVX2](INVX2.md) | `Y = (!A)` | 5 | 7.9920 | 78.48 | 78.17 | 40.78 | sky130_fd_sc_hd__inv_2 | 96.59 | 60.49 | sky130_fd_sc_hs__inv_2 | 75.33 | 47.02 |
-| [INVX4](INVX4.md) | `Y = (!A)` | 7 | 11.1888 | 61.18 | 61.44 | 48.61 | sky130_fd_sc_hd__inv_4 | 84.06 | 45.77 | sky130_fd_sc_hs__inv_4 | 64.06 | 32.93 |
-| [INVX8](INVX8.md) | `Y = (!A)` | 11 | 17.5824 | 54.68 | 56.40 | 64.90 | sky130_fd_sc_hd__inv_8 | 75.32 | 35.91 | sky130_fd_sc_hs__inv_8 | 58.10 | 26.00 |
-| [BUFX2](BUFX2.md) | `Y = A` | 7 | 11.1888 | 134.81 | 132.81 | 59.11 | sky130_fd_sc_hd__buf_2 | 146.00 | 168.43 | sky130_fd_sc_hs__buf_2 | 108.33 | 127.80 |
-| [BUFX8](BUFX8.md) | `Y = A` | 13 | 20.7792 | 107.39 | 118.01 | 115.25 | sky130_fd_sc_hd__buf_8 | 110.36 | 151.26 | sky130_fd_sc_hs__buf_8 | 89.37 | 121.06 |
-| [CLKBUFX4](CLKBUFX4.md) | `Y = A` | 15 | 23.9760 | 239.34 | 241.95 | 126.31 | sky130_fd_sc_hd__clkbuf_4 | 161.14 | 177.26 | sky130_fd_sc_hs__clkbuf_4 | 131.28 | 139.09 |
-| [CLKBUFX16](CLKBUFX16.md) | `Y = A` | 20 | 31.9680 | 287.40 | 295.04 | 259.37 | sky130_fd_sc_hd__clkbuf_16 | 144.46 | 174.86 | sky130_fd_sc_hs__clkbuf_16 | 114.28 | 132.87 |
+| [INVX1](INVX1.md) | `Y = (!A)` | 4 | 6.3936 | 110.05 | 110.18 | 38.32 | sky130_fd_sc_hd__inv_1 | 123.84 | 88.90 | sky130_fd_sc_hs__inv_1 | 98.52 | 70.60 |
+| [INVX2](INVX2.md) | `Y = (!A)` | 5 | 7.9920 | 78.49 | 78.17 | 40.81 | sky130_fd_sc_hd__inv_2 | 96.59 | 60.49 | sky130_fd_sc_hs__inv_2 | 75.33 | 47.02 |
+| [INVX4](INVX4.md) | `Y = (!A)` | 7 | 11.1888 | 61.18 | 61.44 | 48.64 | sky130_fd_sc_hd__inv_4 | 84.06 | 45.77 | sky130_fd_sc_hs__inv_4 | 64.06 | 32.93 |
+| [INVX8](INVX8.md) | `Y = (!A)` | 11 | 17.5824 | 54.67 | 56.40 | 64.95 | sky130_fd_sc_hd__inv_8 | 75.32 | 35.91 | sky130_fd_sc_hs__inv_8 | 58.10 | 26.00 |
+| [BUFX2](BUFX2.md) | `Y = A` | 7 | 11.1888 | 134.81 | 132.80 | 59.14 | sky130_fd_sc_hd__buf_2 | 146.00 | 168.43 | sky130_fd_sc_hs__buf_2 | 108.33 | 127.80 |
+| [BUFX8](BUFX8.md) | `Y = A` | 13 | 20.7792 | 107.39 | 118.00 | 115.34 | sky130_fd_sc_hd__buf_8 | 110.36 | 151.26 | sky130_fd_sc_hs__buf_8 | 89.37 | 121.06 |
+| [CLKBUFX4](CLKBUFX4.md) | `Y = A` | 15 | 23.9760 | 239.34 | 241.95 | 126.33 | sky130_fd_sc_hd__clkbuf_4 | 161.14 | 177.26 | sky130_fd_sc_hs__clkbuf_4 | 131.28 | 139.09 |
+| [CLKBUFX16](CLKBUFX16.md) | `Y = A` | 20 | 31.9680 | 287.40 | 295.04 | 259.44 | sky130_fd_sc_hd__clkbuf_16 | 144.46 | 174.86 | sky130_fd_sc_hs__clkbuf_16 | 114.28 | 132.87 |
 | [TIEHI](TIEHI.md) | `HI = 1` | 4 | 6.3936 |  |  |  | sky130_fd_sc_hd__conb_1 |  |  | sky130_fd_sc_hs__conb_1 |  |  |
 | [TIELO](TIELO.md) | `LO = 0` | 4 | 6.3936 |  |  |  | sky130_fd_sc_hd__conb_1 |  |  | sky130_fd_sc_hs__conb_1 |  |  |
 | [TAP](TAP.md) | `well tap` | 3 | 4.7952 |  |  |  |  |  |  |  |  |  |

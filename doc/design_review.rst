@@ -282,3 +282,22 @@ whose clock tree is built from weft's clock buffers, and found one more case.
      - ``rail-via-track`` in ``tests/template.test``, a listed miss, and the
        detailed routing figures of the `clock tree study report
        <../reports/cts.md>`_.
+
+Tie cells after power-up
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - After power-up at cold or low-supply corners a tie cannot carry
+       10 uA: n1 stays near a threshold voltage.
+     - Low
+     - The Tie cells page names the corners; the cells stay.
+     - None: the tie bench reads the operating point.

@@ -11,7 +11,7 @@ A tie cell gives a constant to an input that a design ties off, so that no gate 
 
 Both devices are one unit, L 0.15 um, and the cell is four sites wide, as INVX1. The layout is the inverter's: one poly gate crosses both devices and is contacted between the bands. The diode-connected device's drain runs into the gate pad, which is no pin, while the output device's drain stands alone, clear of the pad, and carries the output pin on li1. The pin is an li1 bar on the met1 track nearest the middle of the drain's contacts, and it reaches to the next li1 track.
 
-The output must stay within 100 mV of its rail with 64 INVX1 inputs and 10 uA on it, which the tie bench below checks. One unit meets that with room to spare. In `signoff run signoff/weft.toml` on the cells drawn on template 2 (unit N 0.46 um, P 1.215 um), the rows `tiehi_level` and `tielo_level` read, on the RC-extracted cells:
+At both CI corners the output stays within 100 mV of its rail with 64 INVX1 inputs and 10 uA on it, which the tie bench below checks at the operating point. After a power-up at ss_n40C_1v28, ss_n40C_1v44, ss_n40C_1v60, tt_025C_1v20 and tt_025C_1v35 (TIEHI), and at ss_n40C_1v28 and ss_n40C_1v44 (TIELO), a tie fails to carry 10 uA: the power-up leaves n1 near a threshold voltage, the diode-connected device drains it by subthreshold current alone, and the output stays far from its rail, at first near the other rail for TIEHI at ss_n40C_1v28 and ss_n40C_1v44 and for TIELO at ss_n40C_1v28. With gate inputs alone the output reaches its rail. In `signoff run signoff/weft.toml` on the cells drawn on template 2 (unit N 0.46 um, P 1.215 um), the rows `tiehi_level` and `tielo_level` read, on the RC-extracted cells:
 
 | corner | VPWR - V(HI) | V(LO) |
 |---|---|---|
